@@ -1,0 +1,47 @@
+# Inlet-Domino top Makefile.
+#   make        build every view of every cell into build/ (the main job)
+#   make check  run the tests (every gate, with its planted misses)
+# Each area adds its own targets in <area>/area.mk, included below.
+
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+TOP := $(CURDIR)
+BUILD := $(TOP)/build
+VENV := $(TOP)/.venv
+PY := $(VENV)/bin/python
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
+endif
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export PYTHONPATH := $(TOP)
+export IDOM_BUILD := $(BUILD)
+# one thread per tool run; parallelism comes from running several runs at once
+export OMP_NUM_THREADS := 1
+
+CELLS := idom_ao32_1
+LIBNAME := idom
+# the two corners built in CI; the others come from `make corners`
+CI_CORNERS := typ_1p20V_25C slow_1p08V_125C
+
+$(VENV)/.stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.stamp
+
+include $(wildcard */area.mk)
+
+.PHONY: all check venv clean unmet
+all: venv $(ALL_TARGETS)
+
+check: all
+	@cat UNMET.md
+	$(PY) -m pytest -q -p no:cacheprovider tests $(PYTEST_ARGS)
+
+unmet:
+	@cat UNMET.md
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,16 @@
+# Layout: GDS of every cell, rebuilt from source by our PCells (pcells/, cells/<cell>/layout.py)
+GDS_FILES := $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS))
+LAYOUT_SRC := $(wildcard pdk/*.py pcells/*.py) requirements.txt
+
+$(BUILD)/gds/%.gds: cells/%/layout.py cells/%/cell.yaml $(LAYOUT_SRC) | $(VENV)/.stamp
+	@mkdir -p $(@D)
+	$(PY) -m cells.$*.layout $@
+
+$(BUILD)/cdl/%.cdl: cells/%/cell.yaml $(wildcard cells/*/*.cdl)
+	@mkdir -p $(@D)
+	cp cells/$*/$*.cdl $@
+
+gds: $(GDS_FILES)
+cdl: $(patsubst %,$(BUILD)/cdl/%.cdl,$(CELLS))
+ALL_TARGETS += gds cdl
+.PHONY: gds cdl

@@ -1,0 +1,68 @@
+"""The slice template of Inlet-Domino, in numbers (nm unless said otherwise).
+
+Four numbers are the template's own choice (they make our cells share rows with the kit's
+standard cells: the kit's CoreSite is 0.48 x 3.78 um, its rails are 0.44 um Metal1 centred on
+the row edges, its NWell starts 1.75 um above the row's bottom edge and its pSD reaches 0.07 um
+past the cell's left and right edges). Every other number is derived here from the rule table
+(pdk/rules.py), so a changed rule moves the template with it.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from pdk.rules import Rules, default_rules
+
+# -- the template's own numbers ---------------------------------------------------------------
+M1_TRACK = 420             # Metal1 routing pitch of the kit's tech LEF
+HEIGHT = 9 * M1_TRACK      # 3780: one kit row
+SITE = 480                 # width unit (kit CoreSite, Metal2 pitch)
+RAIL_W = 440               # Metal1 rail width, centred on the bottom (VSS) and top (VDD) edge
+NWELL_BOTTOM = 1750        # NWell lower edge, as the kit's cells draw it
+PSD_X_EXT = 70             # pSD reaches this far past the left and right cell edges
+
+
+@dataclass(frozen=True)
+class Template:
+    """All template numbers for one rule table."""
+    height: int
+    site: int
+    rail_w: int
+    tap_h: int                 # tap Activ height (one contact plus its Activ enclosure)
+    tap_cont_pitch: int        # one tap contact per site
+    ptap_psd: tuple[int, int]  # pSD y range around the VSS tap
+    nwell_y: tuple[int, int]   # NWell y range
+    nwell_x_ext: int           # NWell reach past the left/right cell edges
+    pmos_psd_y: tuple[int, int]
+    psd_x_ext: int
+    nmos_band: tuple[int, int]  # y range allowed for NMOS Activ (gate regions)
+    pmos_band: tuple[int, int]  # y range allowed for PMOS Activ
+    edge_margin: dict          # least distance of a shape on a layer from the left/right edges
+
+    def check_width(self, width: int, what: str = "width") -> None:
+        if width <= 0 or width % self.site:
+            raise ValueError(f"{what} {width / 1000:.3f} um is not a positive multiple of the "
+                             f"site width {self.site / 1000:.2f} um")
+
+
+def template(r: Rules | None = None) -> Template:
+    r = r or default_rules()
+    tap_h = r.dbu("Cnt_a") + 2 * r.dbu("Cnt_c")            # 300
+    ptap_psd = (-(tap_h // 2 + r.dbu("pSD_c1")), tap_h // 2 + r.dbu("pSD_c1"))
+    ntap_bot = HEIGHT - tap_h // 2
+    nwell_top = HEIGHT + tap_h // 2 + r.dbu("NW_e")         # NWell encloses the n-tap
+    pmos_psd_bot = NWELL_BOTTOM + r.dbu("NW_c") - r.dbu("pSD_i")
+    pmos_psd_top = ntap_bot - r.dbu("pSD_d1")
+    nmos_lo = ptap_psd[1] + r.dbu("pSD_j")                  # pSD space to NFET gate
+    nmos_hi = NWELL_BOTTOM - r.dbu("NW_d")                  # NWell space to N+Activ
+    pmos_lo = max(NWELL_BOTTOM + r.dbu("NW_c"), pmos_psd_bot + r.dbu("pSD_i"))
+    pmos_hi = min(ntap_bot - r.dbu("Act_b"), pmos_psd_top - r.dbu("pSD_c"))
+    half = lambda rule: -(-r.dbu(rule) // 2)  # noqa: E731  half a spacing, rounded up
+    return Template(
+        height=HEIGHT, site=SITE, rail_w=RAIL_W, tap_h=tap_h, tap_cont_pitch=SITE,
+        ptap_psd=ptap_psd, nwell_y=(NWELL_BOTTOM, nwell_top), nwell_x_ext=r.dbu("NW_e"),
+        pmos_psd_y=(pmos_psd_bot, pmos_psd_top), psd_x_ext=PSD_X_EXT,
+        nmos_band=(nmos_lo, nmos_hi), pmos_band=(pmos_lo, pmos_hi),
+        edge_margin={"Activ": max(half("Act_b"), r.dbu("pSD_c") - PSD_X_EXT),
+                     "GatPoly": half("Gat_b"),
+                     "Metal1": half("M1_b"), "Cont": half("Cnt_b")},
+    )
