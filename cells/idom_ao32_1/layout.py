@@ -75,7 +75,7 @@ def build(r: Rules | None = None, t: Template | None = None, sizes: dict | None 
     if gap_u < gb:
         raise ParamError("input gate pitch leaves less than Gat.b between gates")
     gap_x = max(2 * cf + c, 2 * m1s + m1w + (pad - L) + 2 * m1e)
-    gap_x = -(-(gap_x + L) // pitch_in) * pitch_in - L   # keep B1 on the input pitch
+    gap_x += (-gap_x) % 10                  # centred contact stays on the 5 nm grid
     x0 = t.edge_margin["Activ"]
     x0 += (-x0) % 5
 
@@ -94,14 +94,18 @@ def build(r: Rules | None = None, t: Template | None = None, sizes: dict | None 
     pre_dx = x_foot - pre.gate_x[0]
 
     # keeper + inverter PMOS strip: X | keep | VDD | Pout | Y
-    k0 = x_b2 + L // 2 + pad // 2 + gb      # keeper poly: Gat.b right of the B2 pad
+    # keeper gate: Lk wide over its Activ; below it a stem one pad wide at its right end runs
+    # down to level L, Gat.b right of the B2 pad
+    stem = min(pad, Lk)
+    k0 = x_b2 + L // 2 + pad // 2 + gb - (Lk - stem)
     k0 += (-k0) % 5
-    inv_c_half = c // 2
-    # Y contact column must clear the X wire's end over the inverter contact by M1.b
-    y_node = (inv_c_half + L // 2 + m1e + m1s) - L + c + enc
-    y_node = max(y_node, enc + c + cf)
-    y_node += (-y_node) % 5
-    kp = strip(r, yP0, [(Lk, Wk), (L, Wp)], [Node(True), Node(True), Node(True, y_node, contact_at="outer")])
+    # Y node at its least length; the inverter's level-U contact sits left of the gate so that
+    # the X wire's end clears the Y column by M1.b
+    y_node = enc + c + cf
+    # VDD node between keeper and Pout: the Activ step (Gat.d, Cnt.c, Cnt.f), and room for the
+    # inverter's pad Gat.b right of the keeper gate
+    vdd_node = max(gd + enc + c + cf, gb - L - cf + m1s + m1e + c + d)
+    kp = strip(r, yP0, [(Lk, Wk), (L, Wp)], [Node(True), Node(True, vdd_node), Node(True, y_node, contact_at="outer")])
     kp_dx = k0 - kp.gate_x[0]
     x_inv = kp_dx + kp.gate_x[1]
     # NMOS inverter strip: VSS | Nout | Y, Nout aligned with Pout
@@ -143,12 +147,17 @@ def build(r: Rules | None = None, t: Template | None = None, sizes: dict | None 
     s.add(POLY, x_foot, yN1 + endcap, x_foot + L, yP0 - endcap)
     # inverter gate: one poly column from Nout to Pout, contact at level U
     s.add(POLY, x_inv, yN1 + endcap, x_inv + L, yP0 - endcap)
-    pcu = poly_contact(r, centre(x_inv), yU)
+    inv_c_right = x_inv + L + cf - m1s - m1e
+    pcu = poly_contact(r, inv_c_right - c // 2, yU)
     s.merge(pcu)
+    if pcu.boxes[POLY][0][0] - (k0 + Lk) < gb:
+        raise ParamError("inverter gate pad closer than Gat.b to the keeper gate")
+    if pcu.boxes[POLY][0][2] < x_inv:
+        raise ParamError("inverter gate pad does not reach its gate")
     inv_cont = pcu.boxes[CONT][0]
     # keeper gate: poly down to level L, contact centred in the keeper length
-    s.add(POLY, k0, yLpad[0], k0 + Lk, yP0 - endcap)
-    kc = poly_contact(r, k0 + Lk // 2, yL)
+    s.add(POLY, k0 + Lk - stem, yLpad[0], k0 + Lk, yP0 - endcap)
+    kc = poly_contact(r, k0 + Lk - stem // 2, yL)
     s.merge(kc)
     kcont = kc.boxes[CONT][0]
 
