@@ -1,0 +1,1 @@
+"""Physical sign-off gates: DRC, LVS, abutment array, LEF, XOR, template check."""

@@ -1,0 +1,55 @@
+# Physical sign-off area: DRC, LVS, abutment array, LEF, XOR against the kit, template check.
+#   build/signoff/<cell>/drc.ok        DRC verdict (JSON) of the cell; run folder build/signoff/<cell>/drc
+#   build/signoff/<cell>/lvs.ok        LVS verdict (JSON) against cells/<cell>/<cell>.cdl; folder .../lvs
+#   build/signoff/<cell>/xor.txt       XOR of the cell against every kit cell; verdict xor.ok
+#   build/signoff/<cell>/template.txt  template check against pdk/template.py; verdict template.ok
+#   build/signoff/array/<cell>_array.gds/.cdl  abutment array and its parent schematic;
+#                                      verdicts build/signoff/array/<cell>.abut.ok, .drc.ok, .lvs.ok
+#   build/lef/idom.lef                 LEF abstract made from the layout (committed copy views/idom.lef)
+# A verdict file is written whether the gate passes or fails: `make` builds the reports and
+# `make check` (tests/test_signoff_*.py) asserts them. A verdict that could not be written (a
+# crash) leaves no file, and the tests fail on the missing file.
+SIGNOFF_SRC := $(wildcard signoff/*.py) signoff/drc_expected_categories.txt
+SIGNOFF_OUT :=
+
+define SIGNOFF_CELL
+$(BUILD)/signoff/$(1)/drc.ok: $(BUILD)/gds/$(1).gds $(SIGNOFF_SRC) | $(VENV)/.stamp
+	@mkdir -p $$(@D)
+	-$(PY) -m signoff.drc $$< $(1) $(BUILD)/signoff/$(1)/drc --verdict $$@
+
+$(BUILD)/signoff/$(1)/lvs.ok: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl $(SIGNOFF_SRC) | $(VENV)/.stamp
+	@mkdir -p $$(@D)
+	-$(PY) -m signoff.lvs $$< $(1) cells/$(1)/$(1).cdl $(BUILD)/signoff/$(1)/lvs --verdict $$@
+
+$(BUILD)/signoff/$(1)/xor.ok: $(BUILD)/gds/$(1).gds $(SIGNOFF_SRC) | $(VENV)/.stamp
+	@mkdir -p $$(@D)
+	-$(PY) -m signoff.xor $$< $(1) $(BUILD)/signoff/$(1)/xor.txt --verdict $$@
+
+$(BUILD)/signoff/$(1)/template.ok: $(BUILD)/gds/$(1).gds cells/$(1)/cell.yaml pdk/template.py $(SIGNOFF_SRC) | $(VENV)/.stamp
+	@mkdir -p $$(@D)
+	-$(PY) -m signoff.template_check $$< $(1) $(BUILD)/signoff/$(1)/template.txt --verdict $$@
+
+$(BUILD)/signoff/array/$(1).abut.ok: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl cells/$(1)/cell.yaml $(SIGNOFF_SRC) | $(VENV)/.stamp
+	@mkdir -p $$(@D)
+	-$(PY) -m signoff.array $$< $(1) $(BUILD)/signoff/array --verdict $$@
+
+$(BUILD)/signoff/array/$(1).drc.ok: $(BUILD)/signoff/array/$(1).abut.ok
+	-$(PY) -m signoff.drc $(BUILD)/signoff/array/$(1)_array.gds $(1)_array $(BUILD)/signoff/array/$(1)/drc --verdict $$@
+
+$(BUILD)/signoff/array/$(1).lvs.ok: $(BUILD)/signoff/array/$(1).abut.ok
+	-$(PY) -m signoff.lvs $(BUILD)/signoff/array/$(1)_array.gds $(1)_array $(BUILD)/signoff/array/$(1)_array.cdl $(BUILD)/signoff/array/$(1)/lvs --verdict $$@
+
+SIGNOFF_OUT += $(addprefix $(BUILD)/signoff/$(1)/,drc.ok lvs.ok xor.ok template.ok) \
+  $(addprefix $(BUILD)/signoff/array/$(1).,abut.ok drc.ok lvs.ok)
+endef
+$(foreach c,$(CELLS),$(eval $(call SIGNOFF_CELL,$(c))))
+
+$(BUILD)/lef/$(LIBNAME).lef: $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS)) $(patsubst %,cells/%/cell.yaml,$(CELLS)) $(SIGNOFF_SRC) | $(VENV)/.stamp
+	@mkdir -p $(@D)
+	$(PY) -m signoff.lef $@.tmp $(foreach c,$(CELLS),$(c)=$(BUILD)/gds/$(c).gds)
+	mv $@.tmp $@
+
+lef: $(BUILD)/lef/$(LIBNAME).lef
+signoff: $(SIGNOFF_OUT)
+ALL_TARGETS += lef signoff
+.PHONY: lef signoff

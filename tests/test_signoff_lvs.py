@@ -1,0 +1,137 @@
+"""LVS gate (signoff/lvs.py): the build's verdicts, and every way the verdict must say FAIL.
+
+run_lvs.py exits 0 on every mismatch, so the verdict needs exit 0 AND the match line in the
+log. Here: the build's cell and array LVS are read back; a log without the match line fails
+even with exit code 0; missing and truncated inputs fail; two ports swapped in the cell's
+.SUBCKT line pass as top cell (a limit of a top-level LVS) and fail in the array.
+"""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from signoff import kit, lvs
+from signoff.array import build_array, read_port_order
+from signoff.lvs import judge_lvs, run_lvs
+from tests.conftest import BUILD, CELL, ROOT, need
+
+CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
+RUNS = {
+    BUILD / "signoff" / CELL / "lvs.ok": CELL,
+    BUILD / "signoff" / "array" / f"{CELL}.lvs.ok": f"{CELL}_array",
+}
+
+
+@pytest.mark.parametrize("vpath", list(RUNS), ids=["cell", "array"])
+def test_build_lvs_match(vpath):
+    v = kit.read_verdict(need(vpath))
+    assert v["gate"] == "lvs" and v["target"] == RUNS[vpath]
+    assert v["ok"] is True, v["reason"]
+    res = judge_lvs(need(Path(v["run_dir"])), v["gds_stem"], v["returncode"])
+    assert res.ok, res.reason
+
+
+def test_cell_lvs_uses_handwritten_cdl():
+    v = kit.read_verdict(need(BUILD / "signoff" / CELL / "lvs.ok"))
+    assert Path(v["netlist"]).resolve() == CDL.resolve()
+
+
+@pytest.fixture
+def clean_lvs(tmp_path):
+    v = kit.read_verdict(need(BUILD / "signoff" / CELL / "lvs.ok"))
+    dst = tmp_path / "lvs"
+    shutil.copytree(need(Path(v["run_dir"])), dst)
+    assert judge_lvs(dst, v["gds_stem"], v["returncode"]).ok
+    return dst, v["gds_stem"]
+
+
+def test_log_without_match_line_fails_with_exit_0(clean_lvs):
+    d, stem = clean_lvs
+    log = d / f"{stem}.log"
+    log.write_text("\n".join(ln for ln in log.read_text().splitlines() if lvs.MATCH_LINE not in ln))
+    res = judge_lvs(d, stem, 0)
+    assert not res.ok and "Congratulations" in res.reason
+
+
+def test_log_with_mismatch_line_fails(clean_lvs):
+    d, stem = clean_lvs
+    log = d / f"{stem}.log"
+    log.write_text(log.read_text() + "\n2026 : ERROR : Netlists don't match\n")
+    assert not judge_lvs(d, stem, 0).ok
+
+
+def test_missing_log_fails(clean_lvs):
+    d, stem = clean_lvs
+    (d / f"{stem}.log").unlink()
+    assert not judge_lvs(d, stem, 0).ok
+
+
+@pytest.mark.parametrize("rc", [1, 2, None])
+def test_nonzero_exit_fails_with_match_line(clean_lvs, rc):
+    d, stem = clean_lvs
+    assert not judge_lvs(d, stem, rc).ok
+
+
+def test_missing_gds_fails_lvs(tmp_path):
+    res = run_lvs(tmp_path / "nothing.gds", CELL, CDL, tmp_path / "run")
+    assert not res.ok and "GDS missing" in res.reason
+
+
+def test_missing_netlist_fails_lvs(tmp_path):
+    res = run_lvs(need(BUILD / "gds" / f"{CELL}.gds"), CELL, tmp_path / "none.cdl", tmp_path / "run")
+    assert not res.ok and "netlist missing" in res.reason
+
+
+def test_ignore_top_ports_mismatch_refused(tmp_path):
+    res = run_lvs(need(BUILD / "gds" / f"{CELL}.gds"), CELL, CDL, tmp_path / "run",
+                  extra_args=("--ignore_top_ports_mismatch",))
+    assert not res.ok and "not allowed" in res.reason
+
+
+def test_truncated_netlist_fails_lvs(tmp_path):
+    text = CDL.read_text()
+    cut = tmp_path / f"{CELL}.cdl"
+    lines = text.splitlines()
+    # keep the .SUBCKT line and the first half of the devices, drop the rest and .ENDS
+    cut.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    res = run_lvs(need(BUILD / "gds" / f"{CELL}.gds"), CELL, cut, tmp_path / "run")
+    assert not res.ok, res.reason
+
+
+def _swap_first_two_ports(text: str) -> str:
+    out = []
+    done = False
+    for ln in text.splitlines():
+        toks = ln.split()
+        if not done and len(toks) > 3 and toks[0].upper() == ".SUBCKT" and toks[1] == CELL:
+            toks[2], toks[3] = toks[3], toks[2]
+            ln = " ".join(toks)
+            done = True
+        out.append(ln)
+    assert done
+    return "\n".join(out) + "\n"
+
+
+def test_swapped_ports_caught_by_array_not_by_top(tmp_path):
+    """Two ports swapped in the .SUBCKT line: the top-level LVS cannot see it (ports are matched
+    by name), the array's LVS (our cell instantiated by position) must."""
+    gds = need(BUILD / "gds" / f"{CELL}.gds")
+    swapped = tmp_path / f"{CELL}.cdl"
+    swapped.write_text(_swap_first_two_ports(CDL.read_text()))
+    top = run_lvs(gds, CELL, swapped, tmp_path / "top")
+    assert top.ok, "top-level LVS is expected to pass a .SUBCKT port swap: " + top.reason
+    agds, acdl = build_array(gds, CELL, read_port_order(CELL), swapped, tmp_path / "array")
+    arr = run_lvs(agds, f"{CELL}_array", acdl, tmp_path / "array" / "lvs")
+    assert not arr.ok, "array LVS missed two swapped ports"
+    # control: the same array with the right schematic matches
+    agds2, acdl2 = build_array(gds, CELL, read_port_order(CELL), CDL, tmp_path / "array_ok")
+    assert run_lvs(agds2, f"{CELL}_array", acdl2, tmp_path / "array_ok" / "lvs").ok
+
+
+def test_unreadable_gds_fails_lvs(tmp_path):
+    bad = tmp_path / f"{CELL}.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02garbage" * 10)
+    res = run_lvs(bad, CELL, CDL, tmp_path / "run")
+    assert not res.ok, res.reason

@@ -1,0 +1,49 @@
+# Inlet-Domino
+
+Domino-CMOS cells for IHP SG13G2 (the kit at `$PDK_ROOT/ihp-sg13g2`), drawn by our own KLayout
+Python PCells from a rule table read out of the kit's own DRC deck, for a SerDes serialiser
+datapath. This first step is the spine: one cell, `idom_ao32_1` (footed domino AO32,
+`Y = CLK & (A1&A2&A3 | B1&B2)`, drive 1), taken through layout and every sign-off step, two
+corners, and one small routed block. What is not built yet is listed in `UNMET.md`.
+
+## Set-up (a fresh machine of the `chip` kind)
+
+```
+make          # build the library: every view of every cell into build/
+make check    # run the tests: every gate with its planted misses (pytest)
+```
+
+Both need `PDK_ROOT`, `PYTHON_EXE` (the kit's Python for `run_drc.py` / `run_lvs.py`) and
+`FLOW_HOME` (OpenROAD-flow-scripts), which this kind of machine sets. `make` creates `.venv`
+(Python 3.11 with the packages of `requirements.txt`). `.ci/run` installs what it uses, runs
+both commands and prints `UNMET.md`.
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `pdk/rules.py` | SG13G2 rule values keyed by the deck's rule names, read from the files the kit's DRC deck loads (tech JSON merged under the default JSON, as the deck merges them), and layer numbers from the deck and the kit's layer properties. A missing rule is an error that names it. |
+| `pdk/template.py` | the slice template in numbers: height 3.78 um (9 x 0.42), width a multiple of 0.48 um, Metal1 rails 0.44 um on the row edges, NWell and pSD edges (equal to the kit's cells), tap strips under both rails, NMOS and PMOS bands. |
+| `pcells/` | our KLayout PCell library `IDOM` (`klayout -zz -r pcells/library.py`): series stack, precharge/keeper pair, foot, inverter, tap strip; `geometry.py` draws them from `rules.py` only; `writer.py` writes byte-identical GDS. |
+| `cells/<cell>/` | one folder per cell: hand-written schematic (`<cell>.cdl`, written from the circuit), description (`cell.yaml`: function, device roles, sizes), functional Verilog, layout composition (`layout.py`). |
+| `signoff/` | DRC, LVS, abutment array, LEF, XOR against the kit's cells, template check. |
+| `extract/` | extraction (Magic) and the domino-structure check. |
+| `char/` | ngspice benches, function and droop checks, Liberty writer, Verilog with specify blocks. |
+| `views/` | committed LEF, Liberty, Verilog and CDL; tests compare them with the regenerated ones. |
+| `block/` | OpenROAD-flow-scripts block using the AO32 beside kit cells. |
+| `tests/` | pytest; `cases/` (inputs we write), `fixtures/` (files from elsewhere), `bugs/` (deliberate-bug patches applied to copies). |
+| `reports/` | short committed reports; each figure names the command and commit that made it. |
+
+## Circuit of `idom_ao32_1`
+
+Clocked precharge PMOS (CLK) from VDD to the dynamic node X; NMOS evaluation tree from X to the
+foot node F (stack A1-A2-A3 and stack B1-B2); clocked NMOS foot (CLK) from F to VSS; static
+output inverter X -> Y; weak PMOS keeper (W 0.30 um, L 0.50 um) from VDD to X gated by Y.
+CLK low: precharge, Y low. CLK high: evaluate; inputs may only rise while CLK is high.
+Sizes are in `cells/idom_ao32_1/cell.yaml`.
+
+## Tools
+
+KLayout 0.30.8 (layout, DRC and LVS with the kit's decks), Magic 8.3.629 (extraction), ngspice 45
+(characterisation), Icarus Verilog (reference model), OpenROAD-flow-scripts and OpenSTA (block),
+all as installed on this kind of machine.

@@ -1,0 +1,38 @@
+# signoff: physical sign-off gates
+
+Run by `make` (targets `signoff` and `lef`, see `area.mk`); asserted by `make check`
+(`tests/test_signoff_*.py`). Each gate writes a JSON verdict (`ok`, `reason`) whether it passes
+or fails; the tests read the verdicts, judge the run folders again and run damaged copies.
+The kit's scripts run with `$PYTHON_EXE`, from `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech`.
+
+| module | gate | build output |
+|---|---|---|
+| `drc.py` | kit DRC, full rule set (main + sg13g2_maximal decks), `--no_density --mp=1 --density_thr=1`; clean = exit 0, zero `<item>` in the `_full.lyrdb`, every category of `drc_expected_categories.txt` listed, completion lines in the main, maximal and driver logs, no ERROR line | `build/signoff/<cell>/drc.ok`, run folder `drc/` |
+| `lvs.py` | kit LVS `--run_mode=deep`, never `--ignore_top_ports_mismatch`, against `cells/<cell>/<cell>.cdl`; match = exit 0 AND `Congratulations! Netlists match.` in `<run_dir>/<gds stem>.log` AND no ERROR / "don't match" line | `build/signoff/<cell>/lvs.ok`, run folder `lvs/` |
+| `array.py` | abutment array (3 rows: N, FS about the VDD rail, FS about the VSS rail; our cell next to itself in N, FN and FS; kit `sg13g2_inv_1` and `sg13g2_a221oi_1` read from the kit GDS at build time on both sides); geometric abutment check; kit DRC and deep LVS of the parent against a generated parent CDL that instantiates our cell by the port order of `cell.yaml` | `build/signoff/array/<cell>_array.{gds,cdl}`, `<cell>.abut.ok`, `<cell>.drc.ok`, `<cell>.lvs.ok` |
+| `lef.py` | LEF from the layout (SIZE from prBoundary, pins from 8/2 shapes and 8/25 labels, ANTENNAGATEAREA / ANTENNADIFFAREA, OBS for other metal) and a strict reader that checks a LEF against the layout | `build/lef/idom.lef` (committed copy `views/idom.lef`) |
+| `xor.py` | XOR of Activ, GatPoly, Metal1 against all 84 kit cells (origins aligned) | `build/signoff/<cell>/xor.{txt,ok}` |
+| `template_check.py` | cell against `pdk/template.py` (boundary, rails, NWell, pSD, taps, pins; for our cells also allowed layers, gate bands and edge margins) | `build/signoff/<cell>/template.{txt,ok}` |
+
+Run one gate by hand (repo root, `PYTHONPATH=.`):
+
+    .venv/bin/python -m signoff.drc build/gds/idom_ao32_1.gds idom_ao32_1 /tmp/drc_run
+    .venv/bin/python -m signoff.lvs build/gds/idom_ao32_1.gds idom_ao32_1 cells/idom_ao32_1/idom_ao32_1.cdl /tmp/lvs_run
+    .venv/bin/python -m signoff.array build/gds/idom_ao32_1.gds idom_ao32_1 /tmp/array_run
+
+After a layout change, refresh the committed LEF: `make lef && cp build/lef/idom.lef views/idom.lef`.
+
+Notes, as measured:
+- In the array the two VSS rails (y=0 and y=7.56 um) are one net of the extracted layout: the
+  taps join them through the common substrate. Both carry the label VSS. The VDD rails at
+  y=3.78 and y=-3.78 um sit in separate NWells and are separate nets (VDD, VDD_M1).
+- A `.SUBCKT` port swap passes a top-level LVS (ports matched by name) and fails the array LVS.
+- One mirrored row moved by 5 nm fails the abutment check and the kit DRC (CntB.a1 on the tap
+  contacts that then overlap).
+- The LEF pins hold only the 8/2 pin shapes; the Metal1 joined to a pin outside its pin shape
+  is written under OBS (the kit's LEF puts that metal into the PIN).
+- The kit-shared template checks pass on sg13g2_inv_1, a221oi_1, nand2_1, nor2_1, fill_2 and
+  xor2_1 (tested). 31 of the 84 kit cells fail the strict form that our cells must meet (NWell or
+  pSD outside the template box or different in an abutment zone, a site without a tap contact,
+  a port with two labels or none, Metal1 5 nm past the cell edge); this was run once by hand, it
+  is not a test.
