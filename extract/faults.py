@@ -1,0 +1,462 @@
+"""The fixed fault list (tests/cases/faults.yaml): damage a copy of one view, run the named gate.
+
+Each fault of the list names a ``damage`` (what is changed, in a copy), a ``gate`` (the check
+that must judge it) and ``expect`` (``fail``: the gate must reject the damaged copy; ``pass``:
+the gate must accept it, e.g. a spacing exactly at its rule). ``run_fault(fault, ctx, run_dir)``
+does one fault in its own folder and returns a ``FaultResult`` whose ``verdict`` is ``pass`` or
+``fail`` for the gate's answer, or ``error`` when the damage or the gate could not run (an error
+is never a catch: the test counts it as a failure).
+
+Damages (all on copies; the build outputs are only read):
+  none                 the view unchanged (control: the gate must accept it)
+  metal1_spacing       a Metal1 shape extended over a 200 nm span towards a facing
+                       shape, leaving M1_b + offset_nm between them (the pair with the
+                       least gap above the rule is taken; no other Metal1 within M1_b + 20 nm
+                       of the extension); the rule value is read from pdk/rules.py
+  activ_spacing        the same on Activ with rule Act_b (the extension kept 150 nm from
+                       GatPoly and 400 nm from pSD and NWell)
+  remove_only_contact  the one Cont under the Metal1 pin of ``pin`` removed (an error if the
+                       pin has not exactly one contact)
+  swap_labels          the texts of pins ``a`` and ``b`` exchanged (8/25)
+  cut_inner_activ      a 100 nm slice cut out of the middle of an uncontacted Activ region
+                       between two gates (an inner node of a series stack), splitting it
+  schematic_param      ``param`` (w or l) of schematic device ``device`` changed by ``delta_nm``
+  subckt_port_swap     ports ``a`` and ``b`` exchanged on the schematic's .SUBCKT line
+  lef_pin_shift        every RECT of pin ``pin`` in a copy of the LEF moved by ``dx_nm``
+  liberty_scale        the middle entry of the first ``cell_rise`` table of a copy of the
+                       committed Liberty of ``corner`` multiplied by ``factor``
+Gates:
+  drc       signoff.drc.run_drc(gds, cell, run_dir)              (``.ok``; rule in ``.items``)
+  lvs       signoff.lvs.run_lvs(gds, cell, cdl, run_dir)         (``.ok``)
+  lvs_array signoff.array.build_array + run_lvs of the parent that instantiates the cell by
+            position (``.ok``)
+  lef       signoff.lef.check_lef(lef_text, {cell: gds})          (empty list = accepted)
+  liberty_compare  the comparison of a committed Liberty with the regenerated one
+            (build/lib/<lib>_<corner>.lib), named by ``liberty_compare`` in the fault file as
+            ``module:function``; with ``liberty_reader`` (also ``module:function``) both files
+            are read by it first. It is called as compare(committed, regenerated) and must
+            return a list of problems (empty = accepted) or an object with ``.ok``
+"""
+from __future__ import annotations
+
+import importlib
+import re
+import shutil
+import traceback
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+M1 = (8, 0)
+M1_PIN = (8, 2)
+TXT = (8, 25)
+CONT = (6, 0)
+ACTIV = (1, 0)
+POLY = (5, 0)
+SLICE_NM = 100        # width of the Activ slice removed by cut_inner_activ
+
+
+class DamageError(RuntimeError):
+    pass
+
+
+@dataclass
+class FaultResult:
+    id: str
+    verdict: str                  # 'pass', 'fail' or 'error'
+    reason: str = ""
+    details: dict = field(default_factory=dict)
+
+
+@dataclass
+class Context:
+    """Inputs of the faults: the build outputs and the committed views, read only."""
+    cell: str
+    gds: Path                      # build/gds/<cell>.gds
+    cdl: Path                      # cells/<cell>/<cell>.cdl
+    lef: Path                      # build/lef/<lib>.lef
+    views: Path                    # views/
+    build: Path                    # build/
+    liberty_compare: str | None = None
+    liberty_reader: str | None = None
+    libname: str = "idom"
+
+
+# -- layout damages ------------------------------------------------------------------------------
+def _load(gds: Path, cell: str):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise DamageError(f"{gds}: no cell {cell}")
+    top.flatten(-1, True)
+    return ly, top
+
+
+def _layer(ly, ld):
+    li = ly.find_layer(*ld)
+    if li is None:
+        raise DamageError(f"layer {ld[0]}/{ld[1]} absent from the layout")
+    return li
+
+
+def _pin_shape(ly, top, pin: str) -> kdb.Region:
+    """The Metal1 pin polygon (8/2) on which the label ``pin`` (8/25) lies."""
+    pins = kdb.Region(top.begin_shapes_rec(_layer(ly, M1_PIN))).merged()
+    hits = []
+    for s in top.shapes(_layer(ly, TXT)).each():
+        if s.is_text() and s.text.string == pin:
+            pt = kdb.Point(s.text.x, s.text.y)
+            for poly in pins.each():
+                if poly.inside(pt) or kdb.Region(poly).interacting(
+                        kdb.Region(kdb.Box(pt, pt).enlarged(1, 1))).count():
+                    hits.append(poly)
+    if len(hits) != 1:
+        raise DamageError(f"pin {pin}: {len(hits)} pin shapes under its label (want 1)")
+    return kdb.Region(hits[0])
+
+
+def _covers(r: kdb.Region, x: int, y: int) -> bool:
+    """Whether region r covers the 1 nm square at (x, y)."""
+    return (r & kdb.Region(kdb.Box(x, y, x + 1, y + 1))).area() > 0
+
+
+def _facing(poly_a, poly_b, rule: int):
+    """(gap, x_a, x_b, y_lo, y_hi): a right-side vertical edge of A facing a left-side vertical
+    edge of B, gap > rule, with a common y span of at least 200 nm."""
+    ra, rb = kdb.Region(poly_a), kdb.Region(poly_b)
+    out = []
+    for ea in poly_a.each_edge():
+        if ea.dx() != 0:
+            continue
+        ya = sorted((ea.p1.y, ea.p2.y))
+        ym = (ya[0] + ya[1]) // 2
+        if not (_covers(ra, ea.p1.x - 1, ym) and not _covers(ra, ea.p1.x, ym)):
+            continue  # not a right-side edge of A
+        for eb in poly_b.each_edge():
+            if eb.dx() != 0 or eb.p1.x <= ea.p1.x:
+                continue
+            yb = sorted((eb.p1.y, eb.p2.y))
+            lo, hi = max(ya[0], yb[0]), min(ya[1], yb[1])
+            if hi - lo < 200:
+                continue
+            gap = eb.p1.x - ea.p1.x
+            if gap <= rule:
+                continue
+            mid = (lo + hi) // 2
+            if not (_covers(rb, eb.p1.x, mid) and not _covers(rb, eb.p1.x - 1, mid)):
+                continue  # not a left-side edge of B
+            out.append((gap, ea.p1.x, eb.p1.x, lo, hi))
+    return out
+
+
+SPACING_LAYERS = {  # damage layer name -> (GDS layer, layers to keep clear of, distance nm)
+    "Metal1": (M1, []),
+    "Activ": (ACTIV, [(POLY, 150), ((14, 0), 400), ((31, 0), 400)]),  # GatPoly, pSD, NWell
+}
+
+
+def layer_spacing(gds: Path, cell: str, out: Path, layer: str, space_nm: int,
+                  rule_nm: int) -> dict:
+    """Extend a shape A of ``layer`` towards a facing shape B of the same layer so that they
+    are ``space_nm`` apart over a 200 nm span: the spacing of an existing pair is cut. The
+    extension faces B over 200 nm only, below the 1 um parallel run of the wide-metal spacing
+    rule, so every shape may take part. The pair with the least gap above the rule is taken."""
+    if layer not in SPACING_LAYERS:
+        raise DamageError(f"spacing damage on layer {layer!r} is not supported")
+    ld, clear = SPACING_LAYERS[layer]
+    ly, top = _load(gds, cell)
+    li = _layer(ly, ld)
+    reg = kdb.Region(top.begin_shapes_rec(li)).merged()
+    keep = [(kdb.Region(top.begin_shapes_rec(ly.find_layer(*c))).merged(), d)
+            for c, d in clear if ly.find_layer(*c) is not None]
+    polys = sorted(reg.each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
+    cands = []
+    for pa in polys:
+        for pb in polys:
+            if pa == pb:
+                continue
+            for gap, xa, xb, lo, hi in _facing(pa, pb, rule_nm + 5):
+                cands.append((gap, xa, lo, pa, pb, xb, hi))
+    cands.sort(key=lambda c: (c[0], c[1], c[2]))
+    for gap, xa, lo, pa, pb, xb, hi in cands:
+        mid = (lo + hi) // 2 // 5 * 5
+        box = kdb.Box(xa, mid - 100, xb - space_nm, mid + 100)
+        br = kdb.Region(box)
+        others = reg - kdb.Region(pa) - kdb.Region(pb)
+        if not (others.sized(rule_nm + 20) & br).is_empty():
+            continue
+        if not (kdb.Region(pb).sized(space_nm - 1) & br).is_empty():
+            continue
+        if any(not ((r - kdb.Region(pa)).sized(d) & br).is_empty() for r, d in keep):
+            continue
+        top.shapes(li).insert(box)
+        ly.write(str(out))
+        bb_a, bb_b = pa.bbox(), pb.bbox()
+        return {"layer": layer, "added_nm": [box.left, box.bottom, box.right, box.top],
+                "space_nm": space_nm, "was_nm": gap,
+                "a": [bb_a.left, bb_a.bottom, bb_a.right, bb_a.top],
+                "b": [bb_b.left, bb_b.bottom, bb_b.right, bb_b.top]}
+    raise DamageError(f"no pair of facing {layer} shapes more than {rule_nm} nm apart with "
+                      "room for the extension")
+
+
+def metal1_spacing(gds: Path, cell: str, out: Path, space_nm: int, rule_nm: int) -> dict:
+    return layer_spacing(gds, cell, out, "Metal1", space_nm, rule_nm)
+
+
+def remove_only_contact(gds: Path, cell: str, out: Path, pin: str) -> dict:
+    ly, top = _load(gds, cell)
+    shape = _pin_shape(ly, top, pin)
+    lc = _layer(ly, CONT)
+    hits = [s for s in top.shapes(lc).each()
+            if not (kdb.Region(s.polygon) & shape).is_empty()]
+    if len(hits) != 1:
+        raise DamageError(f"pin {pin} has {len(hits)} contacts under its pin shape (want 1)")
+    b = hits[0].bbox()
+    top.shapes(lc).erase(hits[0])
+    ly.write(str(out))
+    return {"removed_contact_nm": [b.left, b.bottom, b.right, b.top]}
+
+
+def swap_labels(gds: Path, cell: str, out: Path, a: str, b: str) -> dict:
+    ly, top = _load(gds, cell)
+    lt = _layer(ly, TXT)
+    found = {a: 0, b: 0}
+    for s in list(top.shapes(lt).each()):
+        if s.is_text() and s.text.string in (a, b):
+            t = s.text
+            found[t.string] += 1
+            t.string = b if t.string == a else a
+            s.text = t
+    if found != {a: 1, b: 1}:
+        raise DamageError(f"labels found {found}, want one each")
+    ly.write(str(out))
+    return {"swapped": [a, b]}
+
+
+def cut_inner_activ(gds: Path, cell: str, out: Path) -> dict:
+    ly, top = _load(gds, cell)
+    la = _layer(ly, ACTIV)
+    act = kdb.Region(top.begin_shapes_rec(la)).merged()
+    poly = kdb.Region(top.begin_shapes_rec(_layer(ly, POLY))).merged()
+    cont = kdb.Region(top.begin_shapes_rec(_layer(ly, CONT))).merged()
+    sd = (act - poly).merged()
+    inner = [p for p in sd.each() if (kdb.Region(p) & cont).is_empty()]
+    # an inner node touches gates on both sides
+    inner = [p for p in inner
+             if kdb.Region(p).sized(1).interacting(poly).count() and
+             (kdb.Region(p.bbox().enlarged(1, 0)) & poly).area() > 0]
+    if not inner:
+        raise DamageError("no uncontacted Activ region between two gates")
+    p = sorted(inner, key=lambda q: (q.bbox().left, q.bbox().bottom))[0]
+    bb = p.bbox()
+    if bb.width() <= SLICE_NM + 20:
+        raise DamageError(f"inner Activ region {bb} too narrow to cut {SLICE_NM} nm")
+    xc = (bb.left + bb.right) // 2 // 5 * 5
+    cut = kdb.Box(xc - SLICE_NM // 2, bb.bottom - 50, xc + SLICE_NM // 2, bb.top + 50)
+    new = act - kdb.Region(cut)
+    top.shapes(la).clear()
+    top.shapes(la).insert(new)
+    ly.write(str(out))
+    return {"inner_region_nm": [bb.left, bb.bottom, bb.right, bb.top],
+            "cut_nm": [cut.left, cut.bottom, cut.right, cut.top]}
+
+
+# -- netlist / view damages ----------------------------------------------------------------------
+def schematic_param(cdl: Path, out: Path, device: str, param: str, delta_nm: int) -> dict:
+    text = cdl.read_text()
+    pat = re.compile(rf"^({re.escape(device)}\s.*\s{param}=)([0-9.]+)([un])(\s|$)", re.M | re.I)
+    m = pat.search(text)
+    if not m:
+        raise DamageError(f"device {device} with {param}= not in {cdl.name}")
+    v_nm = float(m.group(2)) * (1000.0 if m.group(3).lower() == "u" else 1.0) + delta_nm
+    new = text[:m.start()] + f"{m.group(1)}{v_nm:.2f}n{m.group(4)}" + text[m.end():]
+    out.write_text(new)
+    return {"device": device, param: f"{v_nm:.2f}n"}
+
+
+def subckt_port_swap(cdl: Path, out: Path, cell: str, a: str, b: str) -> dict:
+    lines = cdl.read_text().splitlines()
+    for i, l in enumerate(lines):
+        t = l.split()
+        if len(t) > 2 and t[0].upper() == ".SUBCKT" and t[1] == cell:
+            if a not in t or b not in t:
+                raise DamageError(f"ports {a}/{b} not on the .SUBCKT line")
+            ia, ib = t.index(a), t.index(b)
+            t[ia], t[ib] = t[ib], t[ia]
+            lines[i] = " ".join(t)
+            out.write_text("\n".join(lines) + "\n")
+            return {"subckt": lines[i]}
+    raise DamageError(f".SUBCKT {cell} not found")
+
+
+def lef_pin_shift(lef: Path, out: Path, cell: str, pin: str, dx_nm: int) -> dict:
+    lines = lef.read_text().splitlines()
+    in_macro = in_pin = False
+    moved = 0
+    for i, l in enumerate(lines):
+        t = l.split()
+        if t[:1] == ["MACRO"]:
+            in_macro = t[1:2] == [cell]
+        elif in_macro and t[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and t[:2] == ["END", pin]:
+            in_pin = False
+        elif in_macro and in_pin and t[:1] == ["RECT"]:
+            nums = [float(x) for x in t[1:5]]
+            nums[0] += dx_nm / 1000
+            nums[2] += dx_nm / 1000
+            indent = l[:len(l) - len(l.lstrip())]
+            lines[i] = indent + "RECT " + " ".join(f"{v:.3f}" for v in nums) + " ;"
+            moved += 1
+    if not moved:
+        raise DamageError(f"no RECT of pin {pin} in macro {cell}")
+    out.write_text("\n".join(lines) + "\n")
+    return {"rects_moved": moved, "dx_nm": dx_nm}
+
+
+def liberty_scale(lib: Path, out: Path, factor: float) -> dict:
+    """One delay of the first ``cell_rise`` table (its middle entry) multiplied by factor;
+    every other figure of the file unchanged."""
+    text = lib.read_text()
+    m = re.search(r"cell_rise\s*\([^)]*\)\s*\{", text)
+    if not m:
+        raise DamageError(f"no cell_rise table in {lib.name}")
+    v = re.compile(r"values\s*\(", re.S).search(text, m.end())
+    if not v:
+        raise DamageError("cell_rise table without values")
+    end = text.index(";", v.end())
+    nums = list(re.finditer(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", text[v.end():end]))
+    if not nums:
+        raise DamageError("cell_rise values hold no number")
+    k = len(nums) // 2
+    n = nums[k]
+    old = float(n.group(0))
+    if old == 0:
+        raise DamageError("the chosen cell_rise entry is 0: scaling changes nothing")
+    a, b = v.end() + n.start(), v.end() + n.end()
+    out.write_text(text[:a] + f"{old * factor:.6g}" + text[b:])
+    return {"table_at_char": m.start(), "entry": k, "of": len(nums), "was": old,
+            "now": float(f"{old * factor:.6g}")}
+
+
+# -- gates ---------------------------------------------------------------------------------------
+def _named(spec: str | None, what: str):
+    """The function named ``module:function``."""
+    if not spec or ":" not in spec:
+        raise DamageError(f"no function named for {what} (module:function)")
+    mod, fn = spec.split(":", 1)
+    f = getattr(importlib.import_module(mod), fn, None)
+    if not callable(f):
+        raise DamageError(f"{what}: {spec} is not a function")
+    return f
+
+
+def _verdict_of(res) -> tuple[str, str]:
+    if isinstance(res, list):
+        return ("pass" if not res else "fail"), "; ".join(map(str, res))[:500]
+    ok = getattr(res, "ok", None)
+    if not isinstance(ok, bool):
+        raise DamageError(f"gate returned {type(res).__name__} without a boolean .ok")
+    return ("pass" if ok else "fail"), str(getattr(res, "reason", ""))[:500]
+
+
+def run_fault(f: dict, ctx: Context, run_dir: Path) -> FaultResult:
+    fid = f["id"]
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    try:
+        dmg = f.get("damage") or {"kind": "none"}
+        kind = dmg["kind"]
+        gate = f["gate"]
+        gds, cdl, lef = ctx.gds, ctx.cdl, ctx.lef
+        details: dict = {}
+        for need in ([ctx.gds] if gate in ("drc", "lvs", "lvs_array", "lef") else []):
+            if not need.is_file():
+                raise DamageError(f"input missing: {need}")
+        if kind == "none":
+            pass
+        elif kind in ("metal1_spacing", "activ_spacing"):
+            from pdk.rules import default_rules
+            layer, rname = {"metal1_spacing": ("Metal1", "M1_b"),
+                            "activ_spacing": ("Activ", "Act_b")}[kind]
+            rule = default_rules().dbu(dmg.get("rule", rname))
+            gds = run_dir / f"{ctx.cell}.gds"
+            details = layer_spacing(ctx.gds, ctx.cell, gds, layer,
+                                    rule + int(dmg["offset_nm"]), rule)
+        elif kind == "remove_only_contact":
+            gds = run_dir / f"{ctx.cell}.gds"
+            details = remove_only_contact(ctx.gds, ctx.cell, gds, dmg["pin"])
+        elif kind == "swap_labels":
+            gds = run_dir / f"{ctx.cell}.gds"
+            details = swap_labels(ctx.gds, ctx.cell, gds, dmg["a"], dmg["b"])
+        elif kind == "cut_inner_activ":
+            gds = run_dir / f"{ctx.cell}.gds"
+            details = cut_inner_activ(ctx.gds, ctx.cell, gds)
+        elif kind == "schematic_param":
+            cdl = run_dir / ctx.cdl.name
+            details = schematic_param(ctx.cdl, cdl, dmg["device"], dmg["param"],
+                                      int(dmg["delta_nm"]))
+        elif kind == "subckt_port_swap":
+            cdl = run_dir / ctx.cdl.name
+            details = subckt_port_swap(ctx.cdl, cdl, ctx.cell, dmg["a"], dmg["b"])
+        elif kind == "lef_pin_shift":
+            if not ctx.lef.is_file():
+                raise DamageError(f"input missing: {ctx.lef}")
+            lef = run_dir / ctx.lef.name
+            details = lef_pin_shift(ctx.lef, lef, ctx.cell, dmg["pin"], int(dmg["dx_nm"]))
+        elif kind == "liberty_scale":
+            pass  # done in the gate below (needs the corner's files)
+        else:
+            raise DamageError(f"unknown damage kind {kind!r}")
+
+        if gate == "drc":
+            from signoff.drc import run_drc
+            res = run_drc(gds, ctx.cell, run_dir / "drc")
+            v, why = _verdict_of(res)
+            details["drc_items"] = dict(res.items)
+            rule = f.get("expect_rule")
+            if v == "fail" and rule and rule not in res.items:
+                return FaultResult(fid, "error", f"DRC failed but not on {rule}: {res.reason}",
+                                   details)
+        elif gate == "lvs":
+            from signoff.lvs import run_lvs
+            v, why = _verdict_of(run_lvs(gds, ctx.cell, cdl, run_dir / "lvs"))
+        elif gate == "lvs_array":
+            from signoff.array import build_array, read_port_order
+            from signoff.lvs import run_lvs
+            agds, acdl = build_array(gds, ctx.cell, read_port_order(ctx.cell), cdl,
+                                     run_dir / "array")
+            v, why = _verdict_of(run_lvs(agds, f"{ctx.cell}_array", acdl, run_dir / "lvs"))
+        elif gate == "lef":
+            from signoff.lef import check_lef
+            if not lef.is_file():
+                raise DamageError(f"input missing: {lef}")
+            v, why = _verdict_of(check_lef(lef.read_text(), {ctx.cell: gds}))
+        elif gate == "liberty_compare":
+            corner = dmg.get("corner") or f["corner"]
+            committed = ctx.views / f"{ctx.libname}_{corner}.lib"
+            regenerated = ctx.build / "lib" / f"{ctx.libname}_{corner}.lib"
+            for p in (committed, regenerated):
+                if not p.is_file():
+                    raise DamageError(f"input missing: {p}")
+            if kind == "liberty_scale":
+                damaged = run_dir / committed.name
+                details = liberty_scale(committed, damaged, float(dmg["factor"]))
+                committed = damaged
+            compare = _named(ctx.liberty_compare, "liberty_compare")
+            if ctx.liberty_reader:
+                read = _named(ctx.liberty_reader, "liberty_reader")
+                v, why = _verdict_of(compare(read(committed), read(regenerated)))
+            else:
+                v, why = _verdict_of(compare(committed, regenerated))
+        else:
+            raise DamageError(f"unknown gate {gate!r}")
+        return FaultResult(fid, v, why, details)
+    except Exception as e:  # a fault that cannot run is an error, reported with its cause
+        return FaultResult(fid, "error", f"{type(e).__name__}: {e}",
+                           {"traceback": traceback.format_exc()[-2000:]})

@@ -1,0 +1,220 @@
+"""Domino-structure check (extract/structure.py) on the schematic, on planted single faults of
+it, and on the extracted netlist of the build.
+
+Every planted case changes one thing in a copy of the schematic text and names the one term
+that must fail; the other terms must still pass, so a case proves that its term is judged on
+its own.
+"""
+from __future__ import annotations
+
+import random
+import re
+from pathlib import Path
+
+import pytest
+
+from conftest import BUILD, CELL, ROOT, need
+from extract import structure
+
+CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
+YAML = ROOT / "cells" / CELL / "cell.yaml"
+
+
+def check_text(text: str, tmp_path: Path, name: str = "mut.cdl") -> structure.Result:
+    p = tmp_path / name
+    p.write_text(text)
+    return structure.run(p, YAML, CELL)
+
+
+def sub_line(text: str, pattern: str, repl: str) -> str:
+    new, n = re.subn(pattern, repl, text, count=1, flags=re.M)
+    assert n == 1, f"pattern {pattern!r} not found in the schematic"
+    return new
+
+
+def failing(r: structure.Result) -> set[str]:
+    return {v.term for v in r.verdicts if not v.ok}
+
+
+def test_schematic_passes_every_term():
+    r = structure.run(CDL, YAML, CELL)
+    assert [v.term for v in r.verdicts] == list(structure.TERMS)
+    assert r.ok, r.text()
+    assert r.nets["X"] == "X" and r.nets["F"] == "F"
+    assert sorted(map(tuple, r.pulldown_paths)) == [("A1", "A2", "A3"), ("B1", "B2")]
+
+
+def test_cli_prints_one_verdict_line_per_term_and_exit_status(capsys, tmp_path):
+    assert structure.main([str(CDL), "--cell", str(YAML), "--subckt", CELL]) == 0
+    out = capsys.readouterr().out.splitlines()
+    for t in structure.TERMS:
+        assert sum(1 for l in out if l.startswith(f"PASS {t}:")) == 1, t
+    assert out[-1] == "RESULT PASS"
+    bad = tmp_path / "bad.cdl"
+    bad.write_text(sub_line(CDL.read_text(), r"^MPkeep X Y ", "MPkeep X CLK "))
+    assert structure.main([str(bad), "--cell", str(YAML), "--subckt", CELL]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert "FAIL keeper:" in "\n".join(out) and out[-1] == "RESULT FAIL"
+
+
+# (id, change of the schematic text, the one term that must fail)
+def _mut_cases():
+    return [
+        ("keeper_gate_clk", [(r"^MPkeep X Y ", "MPkeep X CLK ")], {"keeper"}),
+        ("keeper_to_vss", [(r"^MPkeep X Y VDD VDD", "MPkeep X Y VSS VDD")], {"keeper", "devices"}),
+        ("precharge_removed", [(r"^MPpre .*\n", "")], {"precharge", "evaluation", "keeper",
+                                                          "inverter", "devices"}),
+        ("precharge_gate_a1", [(r"^MPpre X CLK ", "MPpre X A1 ")], {"precharge", "evaluation",
+                                                                     "keeper", "inverter",
+                                                                     "devices"}),
+        ("foot_gate_vdd", [(r"^MNfoot F CLK ", "MNfoot F VDD ")], {"foot", "evaluation",
+                                                                    "devices"}),
+        ("foot_removed_tree_to_vss", [(r"^MNfoot .*\n", ""), (r"^MNa3 n2 A3 F ", "MNa3 n2 A3 VSS "),
+                                      (r"^MNb2 n3 B2 F ", "MNb2 n3 B2 VSS ")],
+         {"foot", "evaluation", "devices"}),
+        ("eval_gate_b2_to_a2", [(r"^MNb2 n3 B2 ", "MNb2 n3 A2 ")], {"evaluation"}),
+        ("eval_gate_clk", [(r"^MNa2 n1 A2 ", "MNa2 n1 CLK ")], {"evaluation"}),
+        ("eval_inner_node_to_y", [(r"^MNa2 n1 A2 n2", "MNa2 n1 A2 Y")],
+         {"evaluation", "inverter", "devices"}),
+        ("inverter_nmos_gate_vss", [(r"^MNout Y X ", "MNout Y VSS ")], {"inverter", "devices"}),
+        ("inverter_pmos_removed", [(r"^MPout .*\n", "")], {"inverter"}),
+        ("x_drives_extra_gate", [(r"^\.ENDS", "MNx VSS X VSS VSS sg13_lv_nmos m=1 w=640.00n "
+                                             "l=130.00n ng=1\n.ENDS")], {"inverter", "devices"}),
+        ("extra_decap_device", [(r"^\.ENDS", "MNd VSS VDD VSS VSS sg13_lv_nmos m=1 w=640.00n "
+                                            "l=130.00n ng=1\n.ENDS")], {"devices"}),
+        ("nmos_bulk_on_f", [(r"^MNa1 X A1 n1 VSS", "MNa1 X A1 n1 F")], {"bulk"}),
+        ("pmos_bulk_on_vss", [(r"^MPout Y X VDD VDD", "MPout Y X VDD VSS")], {"bulk"}),
+        ("port_renamed", [(r"^\.SUBCKT idom_ao32_1 A1 A2 A3 B1 B2 CLK Y VDD VSS",
+                           ".SUBCKT idom_ao32_1 A1 A2 A3 B1 B2 CLK Y VDD VSS2")], {"ports"}),
+    ]
+
+
+@pytest.mark.parametrize("case", _mut_cases(), ids=[c[0] for c in _mut_cases()])
+def test_planted_fault_fails_its_terms_only(case, tmp_path):
+    name, edits, want = case
+    text = CDL.read_text()
+    for pat, repl in edits:
+        text = sub_line(text, pat, repl)
+    r = check_text(text, tmp_path)
+    assert not r.ok
+    assert failing(r) == want, r.text()
+
+
+def test_function_mismatch_on_a_single_input_pattern(tmp_path):
+    """A stack A1-A2-A3 that ends in B1 || B2 before F: the pull-down is
+    A1&A2&A3&(B1|B2) | B1&B2, wrong on exactly one of the 32 patterns (A1A2A3B1B2 = 11100)."""
+    text = CDL.read_text()
+    text = sub_line(text, r"^MNa3 n2 A3 F ", "MNa3 n2 A3 n4 ")
+    text = sub_line(text, r"^\.ENDS", "MNe1 n4 B1 F VSS sg13_lv_nmos m=1 w=640.00n l=130.00n "
+                    "ng=1\nMNe2 n4 B2 F VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1\n.ENDS")
+    r = check_text(text, tmp_path)
+    assert failing(r) == {"evaluation"}, r.text()
+    msg = r.verdict("evaluation").message
+    assert "on 1 of 32 patterns" in msg and "11100" in msg, msg
+
+
+def test_function_extra_path_single_pattern(tmp_path):
+    """An extra series path A1-B1-... that adds one minterm: X to F through A1, A2, B1, ~ only
+    the pattern 11010 (A1 A2 B1 high, A3 B2 low) is new."""
+    text = CDL.read_text()
+    text = sub_line(text, r"^\.ENDS",
+                    "MNe1 X A1 m1 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1\n"
+                    "MNe2 m1 A2 m2 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1\n"
+                    "MNe3 m2 B1 F VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1\n.ENDS")
+    r = check_text(text, tmp_path)
+    assert failing(r) == {"evaluation"}, r.text()
+    msg = r.verdict("evaluation").message
+    # new minterms: A1 A2 B1 = 1 with (A3 B2) != (1, x) and B2 = 0: 11010; 11011 has B1B2
+    assert "on 1 of 32 patterns" in msg and "11010" in msg, msg
+
+
+def test_names_are_not_used(tmp_path):
+    """Internal nets and devices renamed at random (fixed seed), lines shuffled: still PASS,
+    and X / F found by topology."""
+    rng = random.Random(1234)
+    text = CDL.read_text()
+    ren = {n: f"net{rng.randrange(10**6)}_{i}" for i, n in enumerate(["X", "F", "n1", "n2", "n3"])}
+    lines = text.splitlines()
+    dev, head, tail = [], [], []
+    for l in lines:
+        if l.startswith("M"):
+            toks = l.split()
+            toks[0] = f"X{rng.randrange(10**6)}"
+            toks[1:5] = [ren.get(t, t) for t in toks[1:5]]
+            dev.append(" ".join(toks))
+        elif l.startswith(".ENDS"):
+            tail.append(l)
+        elif not dev:
+            head.append(l)
+    rng.shuffle(dev)
+    r = check_text("\n".join(head + dev + tail) + "\n", tmp_path)
+    assert r.ok, r.text()
+    assert r.nets["X"] == ren["X"] and r.nets["F"] == ren["F"]
+
+
+def test_ambiguous_dynamic_node_fails(tmp_path):
+    text = sub_line(CDL.read_text(), r"^\.ENDS",
+                    "MPx W CLK VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1\n.ENDS")
+    r = check_text(text, tmp_path)
+    assert not r.verdict("precharge").ok
+    assert "several" in r.verdict("precharge").message
+
+
+def test_unparsed_line_fails_every_term(tmp_path):
+    text = sub_line(CDL.read_text(), r"^MNa2 ", "Q1 n1 A2 n2 qmodel\nMNa2 ")
+    r = check_text(text, tmp_path)
+    assert not r.ok and failing(r) == set(structure.TERMS)
+    assert "not understood" in r.verdict("parse").message
+
+
+def test_foreign_device_model_fails(tmp_path):
+    text = sub_line(CDL.read_text(), r"^MNa2 (.*) sg13_lv_nmos", r"MNa2 \1 sg13_hv_nmos")
+    r = check_text(text, tmp_path)
+    assert failing(r) == set(structure.TERMS)
+
+
+def test_missing_netlist_fails(tmp_path):
+    r = structure.run(tmp_path / "absent.cdl", YAML, CELL)
+    assert not r.ok and failing(r) == set(structure.TERMS)
+
+
+def test_truncated_netlist_fails(tmp_path):
+    text = CDL.read_text()
+    r = check_text(text[: text.index(".ENDS")], tmp_path)
+    assert failing(r) == set(structure.TERMS)
+
+
+def test_garbled_function_fails(tmp_path):
+    y = tmp_path / "cell.yaml"
+    y.write_text(YAML.read_text().replace('function: "CLK & ((A1 & A2 & A3) | (B1 & B2))"',
+                                          'function: "CLK & ((A1 & A2 & A3) | (B1 + B2))"'))
+    assert "B1 + B2" in y.read_text()
+    r = structure.run(CDL, y, CELL)
+    assert not r.verdict("evaluation").ok
+
+
+@pytest.mark.parametrize("stem", ["spice", "rc.spice"])
+def test_extracted_netlist_passes(stem):
+    net = need(BUILD / "extract" / f"{CELL}.{stem}")
+    r = structure.run(net, YAML, CELL)
+    assert r.ok, r.text()
+    sch = structure.run(CDL, YAML, CELL)
+    assert sorted(map(sorted, r.pulldown_paths)) == sorted(map(sorted, sch.pulldown_paths))
+
+
+@pytest.mark.parametrize("name", ["structure.txt", "sch_structure.txt"])
+def test_build_structure_reports(name):
+    text = need(BUILD / "extract" / f"{CELL}.{name}").read_text().splitlines()
+    assert text[-1] == "RESULT PASS"
+    assert [l.split()[1].rstrip(":") for l in text[:-1]] == list(structure.TERMS)
+    assert all(l.startswith("PASS ") for l in text[:-1])
+
+
+def test_a_missing_or_reordered_term_fails():
+    r = structure.run(CDL, YAML, CELL)
+    assert r.ok
+    for i in range(len(r.verdicts)):
+        cut = structure.Result(verdicts=r.verdicts[:i] + r.verdicts[i + 1:])
+        assert not cut.ok, structure.TERMS[i]
+    swapped = structure.Result(verdicts=[r.verdicts[1], r.verdicts[0], *r.verdicts[2:]])
+    assert not swapped.ok
