@@ -1,0 +1,35 @@
+# OpenROAD-flow-scripts configuration of idom_block (platform ihp-sg13g2).
+# Used by block/area.mk as DESIGN_CONFIG; the paths of our cell's views come from there
+# (IDOM_LEF, IDOM_LIB_TYP, IDOM_LIB_SLOW, IDOM_GDS, IDOM_CDL), normally the files in build/.
+BLOCK_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+
+export DESIGN_NAME     = idom_block
+export DESIGN_NICKNAME = idom_block
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES = $(BLOCK_DIR)/src/idom_block.v
+export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
+
+# our cell beside the kit's standard cells
+export ADDITIONAL_LEFS      = $(IDOM_LEF)
+export ADDITIONAL_TYP_LIBS  = $(IDOM_LIB_TYP)
+export ADDITIONAL_SLOW_LIBS = $(IDOM_LIB_SLOW)
+export ADDITIONAL_GDS       = $(IDOM_GDS)
+export CDL_FILE             = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl $(IDOM_CDL)
+
+# two analysis corners, named after the platform's TYP_LIB_FILES / SLOW_LIB_FILES
+export CORNERS = typ slow
+export LAYER_PARASITICS_FILE = $(BLOCK_DIR)/setRC.tcl
+
+# the domino cell is hand-instantiated only; the resizer must neither insert nor resize it
+export DONT_USE_CELLS += idom_ao32_1
+export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/pre_floorplan.tcl
+
+# floorplan: core of 100 um with the power ring 20 um inside the die (block/spec.yaml)
+export DIE_AREA  = 0 0 150 150
+export CORE_AREA = 25 25 125 125
+export PLACE_DENSITY = 0.60
+
+# dont_touch is lifted for the CTS step only (block/pre_cts.tcl, block/post_cts.tcl)
+export PRE_CTS_TCL  = $(BLOCK_DIR)/pre_cts.tcl
+export POST_CTS_TCL = $(BLOCK_DIR)/post_cts.tcl

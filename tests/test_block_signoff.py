@@ -1,0 +1,165 @@
+"""Block physical gate: the flow's 6_final.gds exists and holds our real cell, kit DRC is clean,
+kit LVS matches (deep mode, strict ports) against the block CDL, and the verdicts fail on a
+missing GDS, an LVS log without the match line, a DRC report with an item, and a schematic with
+two domino inputs swapped."""
+from __future__ import annotations
+
+import json
+import shutil
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from conftest import BUILD, CELL, ROOT, need
+from block import signoff as bso
+from signoff import drc as sdrc
+from signoff import lvs as slvs
+
+RES = BUILD / "block" / "flow" / "results" / "ihp-sg13g2" / "idom_block" / "base"
+GDS = RES / "6_final.gds"
+LVS_DIR = BUILD / "block" / "lvs"
+DRC_DIR = BUILD / "block" / "drc"
+NETLIST = LVS_DIR / "idom_block.cdl"
+INSTANCES = ["u_ao0", "u_ao1", "u_ao2"]
+
+
+def verdict(name: str) -> dict:
+    return json.loads(need(BUILD / "block" / f"{name}.json").read_text())
+
+
+def test_final_gds_exists():
+    assert need(GDS).stat().st_size > 0
+
+
+def test_drc_clean():
+    v = verdict("drc")
+    assert v["ok"], v["reason"]
+    assert Path(v["gds"]).resolve() == GDS.resolve()
+    assert v["items"] == {}
+
+
+def test_lvs_match():
+    v = verdict("lvs")
+    assert v["ok"], v["reason"]
+    assert Path(v["gds"]).resolve() == GDS.resolve()
+    # the verdict again from the files, not from the JSON
+    assert slvs.judge_lvs(LVS_DIR, GDS.stem, 0).ok
+
+
+def test_block_uses_our_cell_layout():
+    """The idom_ao32_1 inside 6_final.gds is, shape for shape, build/gds/idom_ao32_1.gds."""
+    a, b = kdb.Layout(), kdb.Layout()
+    a.read(str(need(GDS)))
+    b.read(str(need(BUILD / "gds" / f"{CELL}.gds")))
+    ca, cb = a.cell(CELL), b.cell(CELL)
+    assert ca is not None and cb is not None
+    assert a.dbu == b.dbu
+    layers = set()
+    for lay in (a, b):
+        for li in lay.layer_indexes():
+            info = lay.get_info(li)
+            layers.add((info.layer, info.datatype))
+    for ld in sorted(layers):
+        ra = kdb.Region(ca.begin_shapes_rec(a.find_layer(*ld))) if a.find_layer(*ld) is not None else kdb.Region()
+        rb = kdb.Region(cb.begin_shapes_rec(b.find_layer(*ld))) if b.find_layer(*ld) is not None else kdb.Region()
+        assert (ra ^ rb).is_empty(), f"layer {ld} differs"
+
+
+def test_netlist_holds_our_schematic():
+    text = need(NETLIST).read_text()
+    ours = (ROOT / "cells" / CELL / f"{CELL}.cdl").read_text()
+    assert ours in text
+    inst = [t for t in bso.cdl_instances(text) if t[-1] == CELL]
+    assert sorted(t[0] for t in inst) == [f"X{i}" for i in INSTANCES]
+
+
+def test_domino_instances_survive_in_netlist():
+    text = need(RES / "6_final.v").read_text()
+    import re
+    got = sorted(re.findall(r"^\s*idom_ao32_1\s+(\S+)\s*\(", text, re.M))
+    assert got == INSTANCES
+
+
+# ------------------------------------------------------------------ verdicts fail when they must
+
+def test_missing_gds_fails(tmp_path):
+    v = bso.block_lvs(tmp_path / "6_final.gds", need(NETLIST), tmp_path / "lvs")
+    assert not v["ok"] and "GDS missing" in v["reason"]
+    v = bso.block_drc(tmp_path / "6_final.gds", tmp_path / "drc")
+    assert not v["ok"] and "GDS missing" in v["reason"]
+
+
+def test_lvs_log_without_match_line_fails(tmp_path):
+    log = need(LVS_DIR / f"{GDS.stem}.log")
+    text = log.read_text()
+    assert slvs.MATCH_LINE in text
+    (tmp_path / log.name).write_text(text.replace(slvs.MATCH_LINE, ""))
+    res = slvs.judge_lvs(tmp_path, GDS.stem, 0)
+    assert not res.ok and "Congratulations" in res.reason
+
+
+def test_lvs_log_missing_fails(tmp_path):
+    assert not slvs.judge_lvs(tmp_path, GDS.stem, 0).ok
+
+
+def test_drc_report_with_an_item_fails(tmp_path):
+    for p in need(DRC_DIR).iterdir():
+        if p.is_file():
+            shutil.copy(p, tmp_path / p.name)
+    lyrdb = tmp_path / f"{GDS.stem}_idom_block_full.lyrdb"
+    assert sdrc.judge_drc(tmp_path, GDS.stem, "idom_block", 0).ok
+    text = lyrdb.read_text()
+    _, cats, _ = sdrc.parse_lyrdb(lyrdb)
+    cat = sorted(cats)[0]
+    item = (f"<item><tags/><category>'{cat}'</category><cell>idom_block</cell><visited>false</visited>"
+            f"<multiplicity>1</multiplicity><values/></item>")
+    text = text.replace("<items/>", f"<items>{item}</items>") if "<items/>" in text else \
+        text.replace("<items>", f"<items>{item}", 1)
+    lyrdb.write_text(text)
+    res = sdrc.judge_drc(tmp_path, GDS.stem, "idom_block", 0)
+    assert not res.ok and "violation" in res.reason
+
+
+def test_lvs_swapped_domino_inputs_fail(tmp_path):
+    """The block schematic with A1 and B2 of u_ao1 swapped must not match the layout."""
+    text = need(NETLIST).read_text()
+    lines = text.splitlines()
+    i = next(k for k, ln in enumerate(lines) if ln.startswith("Xu_ao1 "))
+    joined = lines[i].split()
+    assert len(joined) >= 6
+    joined[1], joined[5] = joined[5], joined[1]
+    lines[i] = " ".join(joined)
+    bad = tmp_path / "idom_block.cdl"
+    bad.write_text("\n".join(lines) + "\n")
+    v = bso.block_lvs(need(GDS), bad, tmp_path / "lvs")
+    assert not v["ok"], v["reason"]
+
+
+def dont_touch_state(odb: Path, tmp_path: Path) -> dict[str, str]:
+    """{instance: '1' | '0' | 'NONE'} for the domino instances of a database, read by openroad."""
+    import subprocess
+    exe = shutil.which("openroad")
+    if not exe:
+        pytest.fail("openroad not on PATH")
+    tcl = tmp_path / "dt.tcl"
+    tcl.write_text(f"read_db {{{need(odb)}}}\n"
+                   "foreach i {" + " ".join(INSTANCES) + "} {\n"
+                   "  set inst [[ord::get_db_block] findInst $i]\n"
+                   '  if {$inst eq "NULL"} { puts "DT $i NONE" } else { puts "DT $i [$inst isDoNotTouch]" }\n'
+                   "}\n")
+    p = subprocess.run([exe, "-no_init", "-exit", str(tcl)], stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True, cwd=tmp_path)
+    assert p.returncode == 0, p.stdout[-500:]
+    got = dict(ln.split()[1:3] for ln in p.stdout.splitlines() if ln.startswith("DT "))
+    assert set(got) == set(INSTANCES), p.stdout[-500:]
+    return got
+
+
+def test_domino_cells_dont_touch_in_final_db(tmp_path):
+    assert dont_touch_state(RES / "6_final.odb", tmp_path) == {i: "1" for i in INSTANCES}
+
+
+def test_dont_touch_query_sees_a_cell_without_it(tmp_path):
+    """Before the floorplan hook (1_synth.odb) the cells are not dont_touch: the query says so."""
+    assert dont_touch_state(RES / "1_synth.odb", tmp_path) == {i: "0" for i in INSTANCES}

@@ -1,0 +1,235 @@
+"""Block specification gate: block/spec.yaml against the SDC, the flow configuration, the per-corner
+RC file, and what the flow and the sign-off STA report they used. Exact equality; each kind of
+value also gets a planted mismatch that must be caught."""
+from __future__ import annotations
+
+import copy
+import json
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from conftest import BUILD, ROOT, need
+from block import spec_check as sc
+
+BLOCK = ROOT / "block"
+SPEC = BLOCK / "spec.yaml"
+SDC = BLOCK / "constraint.sdc"
+RES = BUILD / "block" / "flow" / "results" / "ihp-sg13g2" / "idom_block" / "base"
+LOGS = BUILD / "block" / "flow" / "logs" / "ihp-sg13g2" / "idom_block" / "base"
+INSTANCES = ["u_ao0", "u_ao1", "u_ao2"]
+
+
+def flow_home() -> Path:
+    fh = os.environ.get("FLOW_HOME")
+    if not fh:
+        pytest.fail("FLOW_HOME is not set: the platform files cannot be read")
+    return Path(fh)
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return sc.load_spec(SPEC)
+
+
+@pytest.fixture(scope="module")
+def ports():
+    return sc.design_ports((BLOCK / "src" / "idom_block.v").read_text(), "idom_block")
+
+
+def typ_libs(spec) -> list[Path]:
+    c = spec["corners"]["typ"]
+    return ([flow_home() / "platforms" / "ihp-sg13g2" / "lib" / n for n in c["liberty_kit"]]
+            + [need(BUILD / "lib" / n) for n in c["liberty_idom"]])
+
+
+def normalized(sdc_path, spec, run_dir) -> dict:
+    text = sc.normalize_sdc(sdc_path, need(RES / "6_final.v"), typ_libs(spec), run_dir)
+    return sc.parse_written_sdc(text)
+
+
+# ------------------------------------------------------------------ the real files
+
+def test_constraint_sdc_matches_spec(spec, ports, tmp_path):
+    assert sc.compare_sdc(normalized(SDC, spec, tmp_path), spec, ports, INSTANCES) == []
+
+
+def test_flow_written_sdc_matches_spec(spec, ports):
+    """6_final.sdc is the SDC that the flow itself wrote at its last step."""
+    parsed = sc.parse_written_sdc(need(RES / "6_final.sdc").read_text())
+    assert sc.compare_sdc(parsed, spec, ports, INSTANCES) == []
+    assert parsed["propagated"] == [spec["clock"]["name"]]
+
+
+def test_rc_file_matches_spec_and_platform(spec):
+    rc = sc.parse_rc_tcl((BLOCK / "setRC.tcl").read_text())
+    plat = sc.parse_rc_tcl((flow_home() / "platforms" / "ihp-sg13g2" / "setRC.tcl").read_text())
+    assert sc.compare_rc(rc, spec, plat) == []
+
+
+def test_config_matches_spec(spec):
+    cfg = sc.parse_config_mk((BLOCK / "config.mk").read_text())
+    assert sc.compare_config(cfg, spec) == []
+    assert cfg["LAYER_PARASITICS_FILE"] == "$(BLOCK_DIR)/setRC.tcl"
+    assert cfg["SDC_FILE"] == "$(BLOCK_DIR)/constraint.sdc"
+
+
+def test_flow_logs_match_spec(spec):
+    """The flow's stage logs name every Liberty file it read per corner and the RC file."""
+    logs = {p.name: p.read_text() for p in sorted(need(LOGS).glob("*.log"))}
+    if not logs:
+        pytest.fail(f"no flow logs in {LOGS}")
+    libs, rc = sc.flow_liberty_and_rc(logs)
+    assert sc.compare_flow_logs(libs, rc, spec, BLOCK / "setRC.tcl") == []
+
+
+def test_flow_die_area_matches_spec(spec):
+    assert sc.def_die_area(need(RES / "6_final.def").read_text()) == [float(x) for x in spec["floorplan"]["die"]]
+
+
+def test_sta_read_spec_liberty(spec):
+    res = json.loads(need(BUILD / "block" / "sta.json").read_text())
+    for c, v in spec["corners"].items():
+        got = [Path(p).name for p in res["liberty"][c]]
+        assert got == v["liberty_kit"] + v["liberty_idom"], c
+
+
+# ------------------------------------------------------------------ planted mismatches: SDC
+
+SDC_PLANTS = {
+    "period": ("replace", "-period 4.0 ", "-period 4.1 "),
+    "period_just_above": ("replace", "-period 4.0 ", "-period 4.000001 "),
+    "period_just_below": ("replace", "-period 4.0 ", "-period 3.999999 "),
+    "data_check_setup_just_above": ("append", "set_data_check -rise_from [get_pins u_ao0/CLK] -to [get_pins u_ao0/A1] -setup 0.050001"),
+    "uncertainty_setup": ("append", "set_clock_uncertainty -setup 0.06 [get_clocks clk]"),
+    "uncertainty_hold": ("append", "set_clock_uncertainty -hold 0.03 [get_clocks clk]"),
+    "input_delay_max_one_port": ("append", "set_input_delay -max 0.81 -clock clk [get_ports {d[3]}]"),
+    "input_delay_min_one_port": ("append", "set_input_delay -min 0.11 -clock clk [get_ports {rst_n}]"),
+    "output_delay_max_one_port": ("append", "set_output_delay -max 0.79 -clock clk [get_ports {q[1]}]"),
+    "output_delay_min_one_port": ("append", "set_output_delay -min 0.09 -clock clk [get_ports {q[2]}]"),
+    "load_one_port": ("append", "set_load 0.02 [get_ports {q[0]}]"),
+    "driving_cell_one_port": ("append", "set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {d[7]}]"),
+    "derate_early": ("append", "set_timing_derate -early 0.96"),
+    "derate_late": ("append", "set_timing_derate -late 1.04"),
+    "max_transition": ("append", "set_max_transition 1.1 [current_design]"),
+    "max_capacitance": ("append", "set_max_capacitance 0.19 [current_design]"),
+    "max_fanout": ("append", "set_max_fanout 9 [current_design]"),
+    "data_check_setup_one_pin": ("append", "set_data_check -rise_from [get_pins u_ao1/CLK] -to [get_pins u_ao1/B2] -setup 0.06"),
+    "data_check_hold_one_pin": ("append", "set_data_check -fall_from [get_pins u_ao2/CLK] -to [get_pins u_ao2/A1] -hold 0.04"),
+    "multicycle_one_pin": ("append", "set_multicycle_path -hold 0 -to [get_pins u_ao0/A3]"),
+    "extra_clock": ("append", "create_clock -name vclk -period 4.0"),
+    "data_check_missing": ("replace", "-fall_from [get_pins $inst/CLK]", "-rise_from [get_pins $inst/CLK]"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(SDC_PLANTS))
+def test_planted_sdc_mismatch_fails(name, spec, ports, tmp_path):
+    plant = SDC_PLANTS[name]
+    text = SDC.read_text()
+    if plant[0] == "replace":
+        assert plant[1] in text, f"plant {name} does not apply"
+        text = text.replace(plant[1], plant[2])
+    else:
+        text += "\n" + plant[1] + "\n"
+    bad_sdc = tmp_path / "constraint.sdc"
+    bad_sdc.write_text(text)
+    mism = sc.compare_sdc(normalized(bad_sdc, spec, tmp_path / "run"), spec, ports, INSTANCES)
+    assert mism, f"planted {name} not caught"
+
+
+def test_planted_spec_mismatch_fails(spec, ports):
+    parsed = sc.parse_written_sdc(need(RES / "6_final.sdc").read_text())
+    for path, value in ((("clock", "period"), 4.5), (("derate", "late"), 1.06),
+                        (("limits", "max_fanout"), 7), (("outputs", "load"), 0.011)):
+        s2 = copy.deepcopy(spec)
+        s2[path[0]][path[1]] = value
+        assert sc.compare_sdc(parsed, s2, ports, INSTANCES), path
+
+
+def test_unknown_sdc_line_fails():
+    text = need(RES / "6_final.sdc").read_text() + "\nset_case_analysis 0 [get_ports {rst_n}]\n"
+    with pytest.raises(sc.SpecError):
+        sc.parse_written_sdc(text)
+
+
+def test_sdc_that_sta_cannot_read_fails(spec, tmp_path):
+    bad = tmp_path / "bad.sdc"
+    bad.write_text(SDC.read_text().replace("create_clock", "create_clok"))
+    with pytest.raises(sc.SpecError):
+        sc.normalize_sdc(bad, need(RES / "6_final.v"), typ_libs(spec), tmp_path / "run")
+
+
+def test_missing_sdc_fails(spec, tmp_path):
+    with pytest.raises(sc.SpecError):
+        sc.normalize_sdc(tmp_path / "none.sdc", need(RES / "6_final.v"), typ_libs(spec), tmp_path)
+
+
+# ------------------------------------------------------------------ planted mismatches: RC
+
+def _rc_text_with(line_pat: str, new_value: str) -> str:
+    lines = (BLOCK / "setRC.tcl").read_text().splitlines()
+    hits = [i for i, ln in enumerate(lines) if re.search(line_pat, ln)]
+    assert len(hits) == 1, line_pat
+    lines[hits[0]] = re.sub(r"-resistance \S+", f"-resistance {new_value}", lines[hits[0]])
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("pat", [r"-corner slow -layer Metal3 ", r"-corner typ -via Via2 ",
+                                 r"-corner slow -signal ", r"-corner typ -clock "])
+def test_planted_rc_mismatch_one_corner_fails(pat, spec):
+    parsed = sc.parse_rc_tcl(_rc_text_with(pat, "9.99E-03"))
+    bad = sc.compare_rc(parsed, spec)
+    corner = pat.split()[1]
+    assert bad and all(b.startswith(f"corner {corner}:") for b in bad), bad
+
+
+def test_planted_rc_line_missing_fails(spec):
+    lines = [ln for ln in (BLOCK / "setRC.tcl").read_text().splitlines()
+             if "-corner typ -layer Metal5 " not in ln]
+    assert sc.compare_rc(sc.parse_rc_tcl("\n".join(lines)), spec)
+
+
+def test_planted_platform_rc_mismatch_fails(spec):
+    """A spec value that the RC file copies but the platform does not have is caught."""
+    rc = sc.parse_rc_tcl((BLOCK / "setRC.tcl").read_text())
+    plat_text = (flow_home() / "platforms" / "ihp-sg13g2" / "setRC.tcl").read_text()
+    plat_text = plat_text.replace("-layer Metal4 -resistance 6.31424E-04", "-layer Metal4 -resistance 6.31425E-04")
+    assert "6.31425E-04" in plat_text
+    assert sc.compare_rc(rc, spec, sc.parse_rc_tcl(plat_text))
+
+
+def test_unknown_rc_line_fails():
+    with pytest.raises(sc.SpecError):
+        sc.parse_rc_tcl((BLOCK / "setRC.tcl").read_text() + "\nset_layer_rc -layer Metal1 -res 1\n")
+
+
+# ------------------------------------------------------------------ planted: config, corners
+
+def test_planted_config_mismatch_fails(spec):
+    text = (BLOCK / "config.mk").read_text()
+    for old, new in (("DIE_AREA  = 0 0 150 150", "DIE_AREA  = 0 0 150 160"),
+                     ("CORE_AREA = 25 25 125 125", "CORE_AREA = 25 25 125 120"),
+                     ("CORNERS = typ slow", "CORNERS = slow typ")):
+        assert old in text
+        assert sc.compare_config(sc.parse_config_mk(text.replace(old, new)), spec), old
+
+
+def test_planted_corner_liberty_swap_fails(spec):
+    logs = {p.name: p.read_text() for p in sorted(need(LOGS).glob("*.log"))}
+    libs, rc = sc.flow_liberty_and_rc(logs)
+    swapped = {"typ": libs.get("slow", set()), "slow": libs.get("typ", set())}
+    assert sc.compare_flow_logs(swapped, rc, spec, BLOCK / "setRC.tcl")
+    # our Liberty of one corner replaced by the other corner's file
+    one = copy.deepcopy(libs)
+    one["slow"] = (one["slow"] - {"idom_slow_1p08V_125C.lib"}) | {"idom_typ_1p20V_25C.lib"}
+    assert sc.compare_flow_logs(one, rc, spec, BLOCK / "setRC.tcl")
+    assert sc.compare_flow_logs(libs, {"/elsewhere/setRC.tcl"}, spec, BLOCK / "setRC.tcl")
+
+
+def test_source_instantiates_spec_domino_cells(spec):
+    text = (BLOCK / "src" / "idom_block.v").read_text()
+    got = sorted(re.findall(r"^\s*idom_ao32_1\s+(\w+)\s*\(", text, re.M))
+    assert got == sorted(spec["domino_instances"]) == INSTANCES

@@ -1,0 +1,90 @@
+# block/ — a routed block that uses idom_ao32_1
+
+`idom_block` (src/idom_block.v) puts three hand-instantiated domino AO32 cells (`u_ao0..2`,
+our `idom_ao32_1`) between kit flip-flops, and runs it through OpenROAD-flow-scripts (platform
+ihp-sg13g2) to GDS, then through the kit's DRC and LVS decks and OpenSTA in both CI corners.
+
+    make block            # flow + DRC + LVS + STA, outputs in build/block/
+    make check            # tests/test_block_*.py assert the verdicts (and the planted misses)
+
+Inputs from other areas: build/lef/idom.lef, build/lib/idom_typ_1p20V_25C.lib,
+build/lib/idom_slow_1p08V_125C.lib, build/gds/idom_ao32_1.gds, cells/idom_ao32_1/idom_ao32_1.cdl.
+
+## Circuit and clocking
+
+    d[14:0] --> 15 launch flops d_r (kit sg13g2_dfrbpq_1, rising clk) --> A1 A2 A3 B1 B2 of u_ao0..2
+    clk --> u_dclk (kit sg13g2_inv_2) --> dclk --> CLK of u_ao0..2
+    Y of u_ao0..2 --> 3 capture flops q_r (rising clk) --> q[2:0]
+
+A footed domino gate precharges Y to 0 while its CLK is low and evaluates while CLK is high. Its
+data inputs may only rise while CLK is high: a falling input during evaluation can discharge
+the dynamic node wrongly and nothing recharges it before the next precharge. A library user
+therefore clocks it so that its inputs change only during precharge. Here every kit flop is
+clocked on the rising edge of `clk`, and the domino cells on `dclk = ~clk`:
+
+| time (period T = 4 ns)   | clk  | dclk | what happens                                             |
+|--------------------------|------|------|----------------------------------------------------------|
+| 0 (clk rises)            | 1    | 0    | dclk falls: Y precharges to 0; capture flops sample Y of the last evaluation; launch flops change the domino inputs |
+| 0 .. T/2                 | 1    | 0    | precharge; the inputs settle                             |
+| T/2 (clk falls)          | 0    | 1    | evaluation: Y rises if A1&A2&A3 or B1&B2                 |
+| T (clk rises)            | 1    | 0    | capture flops sample Y (end of evaluation), Y precharges |
+
+So the inputs are launched at the falling edge of the domino clock and Y is captured at the end
+of the evaluation phase, which is the same clk edge. The timing checks that follow from this,
+all timed by the sign-off STA (block/sta.py):
+
+* our Liberty's checks on each data pin (rising data, related to CLK): `setup_falling` (the
+  input may rise until its setup time before CLK falls) and `hold_falling` (it does not rise
+  again until its hold time after CLK falls);
+* domino setup, from constraint.sdc: each data pin settles, rising or falling,
+  `domino_check.setup` before dclk rises (a `set_data_check` from CLK rise, half a period after
+  the launch). Inputs from flops can fall, and a domino input must not fall while the cell
+  evaluates, so the block asks more than the Liberty's setup_falling;
+* domino hold for a falling input, from constraint.sdc: it falls no earlier than
+  `domino_check.hold` after dclk falls (a `set_data_check` from CLK fall to the falling pin);
+* OpenSTA times a data check as a zero-cycle check. `set_multicycle_path -setup 1 -through <pin>
+  -fall_to clk` and `set_multicycle_path -hold -1 -fall_to <pin>` move its edges to the ones
+  above. `-fall_to clk` touches only the data check's setup (the only check captured by a falling
+  clk edge) and `-fall_to <pin>` only the falling-data check (the Liberty checks constrain
+  rising data), so no other check or path moves;
+* evaluation to capture: clk falls -> dclk rises -> CLK->Y (rise) -> capture flop D before the next
+  rising clk (a clock-as-data path: OpenSTA reports it from the clock source);
+* precharge race (hold of the capture flop): clk rises -> dclk falls -> CLK->Y (fall) must come
+  after the capture flop's hold time;
+* flop -> data pin -> Y -> capture flop, as an ordinary single-cycle path.
+
+The flow's hold repair puts delay cells (`sg13g2_dlygate4sd3_1`) on the domino inputs when the
+launch flop's clock-to-Q is shorter than the domino hold check needs.
+
+## Flow set-up (config.mk)
+
+* `ADDITIONAL_LEFS`, `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`, `ADDITIONAL_GDS`, `CDL_FILE`
+  name our views; `CORNERS = typ slow` makes every flow step read both corners
+  (`TYP_LIB_FILES`, `SLOW_LIB_FILES`).
+* `LAYER_PARASITICS_FILE = block/setRC.tcl`: per-corner `set_layer_rc` / `set_wire_rc`, the
+  values of the platform's setRC.tcl (the platform has one set for all corners; spec.yaml says
+  so). The flow's detail_place.tcl sources the platform's setRC.tcl itself as well; the values
+  are the same.
+* The domino cells are kept from the resizer: `DONT_USE_CELLS += idom_ao32_1` (it is never
+  inserted or swapped in), a Liberty footprint of its own, and `set_dont_touch` in
+  pre_floorplan.tcl after `global_connect`. CTS must reconnect each domino CLK pin to a leaf of
+  the clock tree, which it refuses on a dont_touch instance; pre_cts.tcl lifts dont_touch for the
+  CTS step and post_cts.tcl sets it again for routing. The clock inverter u_dclk is not
+  dont_touch (CTS clones it next to its sinks).
+* Floorplan: die 150 x 150 um, core 100 x 100 um inside it (the power ring needs a core of 100
+  um or more, 20 um inside the die).
+
+## Sign-off
+
+* DRC: signoff.drc.run_drc (kit run_drc.py, full rule set, `--no_density`) on 6_final.gds.
+* LVS: signoff.lvs.run_lvs (kit run_lvs.py, `--run_mode=deep`, strict top ports) on 6_final.gds
+  against build/block/lvs/idom_block.cdl = OpenROAD `write_cdl -include_fillers` of
+  6_final.odb (the decap cells hold devices) + the kit's stdcell CDL + our hand-written CDL.
+  The flow's GDS carries pins on datatype 2 and labels on 25, which the deck reads as they are.
+* STA: block/sta.py, one OpenSTA run with both corners, the routed netlist, constraint.sdc with
+  propagated clocks, and the SPEF that the flow's OpenRCX extraction wrote (one extraction
+  corner; the same SPEF is read for both corners). Verdict rules: see the docstring of sta.py.
+
+spec.yaml holds every specification value; tests/test_block_spec.py compares it with
+constraint.sdc, config.mk, setRC.tcl, the SDC the flow wrote (6_final.sdc) and what the flow
+and the STA say they read.
