@@ -10,7 +10,13 @@ $(BUILD)/cdl/%.cdl: cells/%/cell.yaml $(wildcard cells/*/*.cdl)
 	@mkdir -p $(@D)
 	cp cells/$*/$*.cdl $@
 
+# the library CDL (committed as views/idom.cdl): every cell's hand-written schematic
+$(BUILD)/cdl/$(LIBNAME).cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
+	@mkdir -p $(@D)
+	{ echo "* $(LIBNAME): hand-written schematics of every cell (cells/<cell>/<cell>.cdl), in cell order"; \
+	  for f in $^; do echo; cat $$f; done; } > $@
+
 gds: $(GDS_FILES)
-cdl: $(patsubst %,$(BUILD)/cdl/%.cdl,$(CELLS))
+cdl: $(patsubst %,$(BUILD)/cdl/%.cdl,$(CELLS)) $(BUILD)/cdl/$(LIBNAME).cdl
 ALL_TARGETS += gds cdl
 .PHONY: gds cdl

@@ -135,3 +135,15 @@ def test_unreadable_gds_fails_lvs(tmp_path):
     bad.write_bytes(b"\x00\x06\x00\x02garbage" * 10)
     res = run_lvs(bad, CELL, CDL, tmp_path / "run")
     assert not res.ok, res.reason
+
+
+def test_committed_library_cdl_matches_rebuilt():
+    """views/idom.cdl is the library CDL: equal to build/cdl/idom.cdl, and each of its
+    subcircuits is the cell's hand-written schematic, the one LVS checked."""
+    view = ROOT / "views" / "idom.cdl"
+    assert view.is_file(), "committed view missing: views/idom.cdl"
+    text = view.read_text()
+    assert text == need(BUILD / "cdl" / "idom.cdl").read_text(), \
+        "views/idom.cdl differs from the rebuilt build/cdl/idom.cdl"
+    assert CDL.read_text() in text
+    assert text.count(".SUBCKT ") == len(list((ROOT / "cells").glob("*/*.cdl")))

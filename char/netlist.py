@@ -1,0 +1,208 @@
+"""Netlist under test for the characterisation benches.
+
+load_extracted(): the extracted netlist build/extract/<cell>.spice.  The port order is
+read from its .subckt line (never assumed); device lines of the kit MOS subcircuits get
+pre_layout=0 (the extracted netlist already holds the overlap capacitance); M-lines are
+turned into X-lines (the kit devices are subcircuits).
+
+load_schematic(): the hand-written CDL turned into an ngspice subcircuit (M -> X lines,
+pre_layout left at the model default 1).  Used only as a reference in tests.
+
+Both return a Dut whose internal nets are renamed to plain names that ngspice can probe:
+the dynamic node (found from the circuit: the gate net of the devices that drive the output
+pin) becomes `dynx`, the other internal nets `i1`, `i2`, ...  Any line that is not
+understood raises NetlistError.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PORTS = ["A1", "A2", "A3", "B1", "B2", "CLK", "Y", "VDD", "VSS"]
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+    params: list[str]
+
+
+@dataclass
+class Dut:
+    cell: str
+    ports: list[str]            # port order of the .subckt line
+    text: str                   # ngspice subcircuit text (renamed nets)
+    source: str                 # path it came from
+    kind: str                   # "extracted" or "schematic"
+    devices: list[Device] = field(default_factory=list)
+    dyn: str = "dynx"           # name of the dynamic node inside the subcircuit
+    netmap: dict = field(default_factory=dict)  # original net -> renamed net
+
+    def instance(self, inst: str, conn: dict[str, str]) -> str:
+        """An X-line instantiating the DUT with nets given by port name."""
+        missing = [p for p in self.ports if p not in conn]
+        if missing:
+            raise NetlistError(f"no connection for ports {missing}")
+        return f"X{inst} " + " ".join(conn[p] for p in self.ports) + f" {self.cell}"
+
+
+def _logical_lines(text: str) -> list[str]:
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if not line.strip():
+            continue
+        s = line.lstrip()
+        if s.startswith("*") or s.startswith("$"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise NetlistError(f"continuation without a line: {raw!r}")
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def _safe(net: str) -> bool:
+    return re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net) is not None
+
+
+def parse(text: str, cell: str, source: str, kind: str) -> Dut:
+    lines = _logical_lines(text)
+    ports = None
+    body: list[list[str]] = []
+    inside = False
+    seen = False
+    for ln in lines:
+        tok = ln.split()
+        key = tok[0].lower()
+        if key == ".subckt":
+            if inside:
+                raise NetlistError("nested .subckt")
+            if len(tok) < 2:
+                raise NetlistError(f"bad .subckt line: {ln!r}")
+            if tok[1] == cell:
+                if seen:
+                    raise NetlistError(f"two .subckt {cell}")
+                seen = True
+                inside = True
+                ports = [t for t in tok[2:] if "=" not in t]
+            else:
+                raise NetlistError(f"unexpected subcircuit {tok[1]} in {source}")
+            continue
+        if key == ".ends":
+            if not inside:
+                raise NetlistError(".ends without .subckt")
+            inside = False
+            continue
+        if key in (".end",):
+            continue
+        if not inside:
+            raise NetlistError(f"line outside the subcircuit: {ln!r}")
+        body.append(tok)
+    if not seen:
+        raise NetlistError(f"no .subckt {cell} in {source}")
+    if inside:
+        raise NetlistError(f"no .ends for {cell} in {source} (truncated?)")
+    if sorted(p.upper() for p in ports) != sorted(PORTS) or len(ports) != len(PORTS):
+        raise NetlistError(f"ports of {cell} are {ports}, expected the set {PORTS}")
+    # normalise port case to the names of PORTS
+    canon = {p.upper(): p for p in PORTS}
+    portmap = {p: canon[p.upper()] for p in ports}
+    ports = [portmap[p] for p in ports]
+
+    devices: list[Device] = []
+    others: list[tuple[str, list[str], list[str]]] = []  # (name, nets, rest)
+    for tok in body:
+        c = tok[0][0].upper()
+        if c in "MX":
+            pos = [t for t in tok[1:] if "=" not in t]
+            params = [t for t in tok[1:] if "=" in t]
+            if len(pos) != 5:
+                raise NetlistError(f"device line not d g s b model: {' '.join(tok)}")
+            model = pos[4]
+            if model not in MODELS:
+                raise NetlistError(f"device model {model} is not one of {MODELS}")
+            name = tok[0] if c == "X" else "X" + tok[0]
+            devices.append(Device(name, model, *pos[:4], params))
+        elif c in "CR":
+            if len(tok) < 4:
+                raise NetlistError(f"bad {c} line: {' '.join(tok)}")
+            others.append((tok[0], tok[1:3], tok[3:]))
+        else:
+            raise NetlistError(f"unknown element line: {' '.join(tok)}")
+    if not devices:
+        raise NetlistError(f"no devices in {source}")
+
+    def pn(n):
+        return portmap.get(n, n)
+    for d in devices:
+        d.d, d.g, d.s, d.b = pn(d.d), pn(d.g), pn(d.s), pn(d.b)
+    others = [(n, [pn(x) for x in nets], rest) for n, nets, rest in others]
+
+    # the dynamic node: gate net of every device with a source/drain on Y
+    drv = [d for d in devices if "Y" in (d.d, d.s)]
+    gates = {d.g for d in drv}
+    if len(gates) != 1:
+        raise NetlistError(f"cannot identify the dynamic node: devices on Y have gates {gates}")
+    dyn = gates.pop()
+    if dyn in PORTS:
+        raise NetlistError(f"the output is driven by a port ({dyn}), not by a dynamic node")
+
+    nets = set()
+    for d in devices:
+        nets.update((d.d, d.g, d.s, d.b))
+    for _, ns, _ in others:
+        nets.update(ns)
+    internal = sorted(n for n in nets if n not in PORTS and n != "0")
+    netmap = {dyn: "dynx"}
+    k = 1
+    for n in internal:
+        if n == dyn:
+            continue
+        netmap[n] = f"i{k}"
+        k += 1
+
+    def rn(n):
+        return netmap.get(n, n)
+    out = [f".subckt {cell} " + " ".join(ports)]
+    for d in devices:
+        d.d, d.g, d.s, d.b = rn(d.d), rn(d.g), rn(d.s), rn(d.b)
+        params = list(d.params)
+        if kind == "extracted":
+            params = [p for p in params if not p.lower().startswith("pre_layout=")]
+            params.append("pre_layout=0")
+        d.params = params
+        out.append(f"{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} " + " ".join(params))
+    for n, ns, rest in others:
+        out.append(f"{n} " + " ".join(rn(x) for x in ns) + " " + " ".join(rest))
+    out.append(f".ends {cell}")
+    return Dut(cell=cell, ports=ports, text="\n".join(out) + "\n", source=source,
+               kind=kind, devices=devices, netmap=netmap)
+
+
+def load_extracted(path: str | Path, cell: str = "idom_ao32_1") -> Dut:
+    p = Path(path)
+    if not p.is_file():
+        raise NetlistError(f"extracted netlist missing: {p}")
+    return parse(p.read_text(), cell, str(p), "extracted")
+
+
+def load_schematic(path: str | Path, cell: str = "idom_ao32_1") -> Dut:
+    p = Path(path)
+    if not p.is_file():
+        raise NetlistError(f"schematic missing: {p}")
+    text = "\n".join(l for l in p.read_text().splitlines() if not l.startswith("*.PININFO"))
+    return parse(text, cell, str(p), "schematic")

@@ -1,0 +1,333 @@
+"""Characterisation area: checks of the build outputs (build/lib, build/verilog,
+build/char) and of the committed views.  A missing build output is a failure."""
+from __future__ import annotations
+
+import copy
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from char import gates
+from char.libcompare import differences
+from char.liberty_parse import kit_liberty, parse, parse_file, table, template_axes
+from char.sta_check import StaError, check
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("IDOM_BUILD", ROOT / "build"))
+CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
+CELL = "idom_ao32_1"
+DATA = ["A1", "A2", "A3", "B1", "B2"]
+
+
+def need(p: Path) -> Path:
+    assert p.is_file(), f"build output missing: {p} (run make)"
+    return p
+
+
+def lib_path(c):
+    return need(BUILD / "lib" / f"idom_{c}.lib")
+
+
+def results(c):
+    return json.loads(need(BUILD / "char" / c / "results.json").read_text())
+
+
+def summary():
+    return json.loads(need(BUILD / "char" / "summary.json").read_text())
+
+
+# ------------------------------------------------------------------ OpenSTA gate
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_read_by_opensta_without_warning(corner):
+    r = check(lib_path(corner))
+    assert r["pins"]["CLK"] == "input" and r["pins"]["Y"] == "output"
+
+
+GARBLES = {
+    "unknown_timing_type": lambda t: t.replace("timing_type : combinational_rise;",
+                                               "timing_type : combinational_rize;", 1),
+    "not_a_number": lambda t: t.replace("default_max_capacitance : 0.3;",
+                                        "default_max_capacitance : abc;", 1),
+    "truncated": lambda t: t[: len(t) // 2],
+    "bad_table_number": lambda t: re.sub(r'values \( \\\n(\s*)"([-0-9.e]+),',
+                                         r'values ( \\\n\1"\2x,', t, count=1),
+    "unknown_attribute": lambda t: t.replace('cell_footprint : "idom_ao32";',
+                                             'cell_footprint : "idom_ao32";\n    foo_bar : 1;', 1),
+    "arc_removed": lambda t: re.sub(r"timing_type : hold_falling;", "timing_type : hold_rising;", t, count=1),
+    "empty": lambda t: "",
+}
+
+
+@pytest.mark.parametrize("garble", sorted(GARBLES))
+def test_opensta_gate_fails_on_garbled_liberty(garble, tmp_path):
+    text = lib_path("typ_1p20V_25C").read_text()
+    bad = GARBLES[garble](text)
+    assert bad != text, "the garble did not change the file"
+    p = tmp_path / "idom_typ_1p20V_25C.lib"
+    p.write_text(bad)
+    with pytest.raises(StaError):
+        check(p)
+
+
+def test_opensta_gate_planted_single_corner(tmp_path):
+    """Garble the slow file only: typ still passes, slow fails; then the other way round."""
+    for bad in CORNERS:
+        for c in CORNERS:
+            text = lib_path(c).read_text()
+            if c == bad:
+                text = GARBLES["unknown_timing_type"](text)
+            p = tmp_path / bad / f"idom_{c}.lib"
+            p.parent.mkdir(exist_ok=True)
+            p.write_text(text)
+        for c in CORNERS:
+            p = tmp_path / bad / f"idom_{c}.lib"
+            if c == bad:
+                with pytest.raises(StaError):
+                    check(p)
+            else:
+                check(p)
+
+
+def test_opensta_gate_fails_on_missing_file(tmp_path):
+    with pytest.raises(StaError):
+        check(tmp_path / "none.lib")
+
+
+# ------------------------------------------------------------------ Liberty content
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_axes_and_units_are_the_kits(corner):
+    ours = parse_file(lib_path(corner))
+    kit = parse_file(kit_liberty(corner))
+    assert ours.args == [f"idom_{corner}"]
+    for k in ("time_unit", "current_unit", "leakage_power_unit", "voltage_unit",
+              "pulling_resistance_unit", "nom_voltage", "nom_temperature"):
+        assert ours.attrs[k] == kit.attrs[k], k
+    assert ours.complex["capacitive_load_unit"] == kit.complex["capacitive_load_unit"]
+    for t in ("TIMING_DELAY_7x7ds1", "CONSTRAINT_4x4"):
+        assert template_axes(ours, t) == template_axes(kit, t), t
+    # every table of the cell carries the kit's axes
+    kd = template_axes(kit, "TIMING_DELAY_7x7ds1")
+    kc = template_axes(kit, "CONSTRAINT_4x4")
+    cell = ours.one("cell", CELL)
+    n = 0
+    for pin in cell.find("pin"):
+        for t in pin.find("timing"):
+            for g in t.children:
+                i1, i2, rows = table(g)
+                assert (i1, i2) == (kc if g.kind == "rise_constraint" else kd), (pin.args, g.kind)
+                n += 1
+    assert n == 4 + 2 * 5 + 2 * 5
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_cell_structure(corner):
+    lib = parse_file(lib_path(corner))
+    cell = lib.one("cell", CELL)
+    assert {g.args[0]: g.attrs["pg_type"] for g in cell.find("pg_pin")} == \
+        {"VDD": "primary_power", "VSS": "primary_ground"}
+    clk = cell.one("pin", "CLK")
+    assert clk.attrs.get("clock") == "true"
+    for p in DATA + ["CLK"]:
+        g = cell.one("pin", p)
+        for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            assert float(g.attrs[k]) > 0
+    y = cell.one("pin", "Y")
+    arcs = {t.attrs["related_pin"]: t for t in y.find("timing")}
+    assert sorted(arcs) == sorted(DATA + ["CLK"])
+    assert arcs["CLK"].attrs["timing_type"] == "combinational"
+    assert arcs["CLK"].attrs["timing_sense"] == "positive_unate"
+    assert sorted(c.kind for c in arcs["CLK"].children) == \
+        ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    for p in DATA:
+        assert arcs[p].attrs["timing_type"] == "combinational_rise"
+        assert arcs[p].attrs["timing_sense"] == "positive_unate"
+        assert sorted(c.kind for c in arcs[p].children) == ["cell_rise", "rise_transition"]
+        checks = {t.attrs["timing_type"]: t for t in cell.one("pin", p).find("timing")}
+        assert sorted(checks) == ["hold_falling", "setup_falling"]
+        for t in checks.values():
+            assert t.attrs["related_pin"] == "CLK"
+            assert [c.kind for c in t.children] == ["rise_constraint"]
+    # leakage: one entry per state, 32 patterns x CLK low/high, and their mean
+    whens = [g.attrs["when"] for g in cell.find("leakage_power")]
+    assert len(whens) == 64 and len(set(whens)) == 64
+    assert sum("&!CLK" in w for w in whens) == 32
+    vals = [float(g.attrs["value"]) for g in cell.find("leakage_power")]
+    assert float(cell.attrs["cell_leakage_power"]) == pytest.approx(sum(vals) / 64, rel=1e-4)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_area_is_width_times_row_from_gds(corner):
+    import klayout.db as db
+    gds = need(BUILD / "gds" / f"{CELL}.gds")
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(CELL)
+    li = ly.find_layer(189, 4)
+    box = db.Region(top.begin_shapes_rec(li)).bbox() if li is not None else top.bbox()
+    if box.empty():
+        box = top.bbox()
+    width = box.width() * ly.dbu
+    area = float(parse_file(lib_path(corner)).one("cell", CELL).attrs["area"])
+    assert area == pytest.approx(width * 3.78, rel=1e-6)
+
+
+# ------------------------------------------------------------------ figures come from the extracted netlist
+def test_results_come_from_the_current_extracted_netlist():
+    net = need(BUILD / "extract" / f"{CELL}.spice")
+    digest = hashlib.sha256(net.read_bytes()).hexdigest()
+    for c in CORNERS:
+        r = results(c)
+        assert r["netlist"]["kind"] == "extracted", c
+        assert r["netlist"]["sha256"] == digest, f"{c}: results.json is older than the netlist"
+    s = summary()
+    assert s["netlist"]["sha256"] == digest and s["netlist"]["kind"] == "extracted"
+
+
+# ------------------------------------------------------------------ summary gates
+def test_function_charge_sharing_and_keeper_gates_pass():
+    fails = gates.judge(summary(), CORNERS)
+    assert fails == []
+
+
+def test_gate_planted_single_corner_failures():
+    s = summary()
+    for bad, good in ((CORNERS[0], CORNERS[1]), (CORNERS[1], CORNERS[0])):
+        for plant in ("droop", "keeper", "function", "missing"):
+            t = copy.deepcopy(s)
+            c = t["corners"][bad]
+            if plant == "droop":
+                c["droop"]["margin_vs_vm"] = -1e-3
+            elif plant == "keeper":
+                c["keeper"]["static_margin"] = -1e-3
+            elif plant == "function":
+                c["function"]["mismatches"]["eval"] = ["00011 eval: V(Y)=0.000 V, model 1"]
+            else:
+                del t["corners"][bad]
+            fails = gates.judge(t, CORNERS)
+            assert fails and all(f.startswith(bad + ":") for f in fails), (plant, fails)
+            assert not any(f.startswith(good + ":") for f in fails)
+
+
+def test_gate_limits_each_side():
+    s = summary()
+    c = copy.deepcopy(s["corners"][CORNERS[0]])
+    for key, sub in (("droop", "margin_vs_vm"), ("keeper", "static_margin")):
+        for v, ok in ((1e-6, True), (0.0, False), (-1e-6, False)):
+            t = copy.deepcopy(c)
+            t[key][sub] = v
+            assert (gates.judge_corner(t) == []) == ok, (key, v)
+
+
+# ------------------------------------------------------------------ committed views
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_matches_regenerated(corner):
+    committed = ROOT / "views" / f"idom_{corner}.lib"
+    assert committed.is_file(), f"committed view missing: {committed}"
+    d = differences(parse_file(committed), parse_file(lib_path(corner)))
+    assert d == [], "\n".join(d[:20])
+
+
+def _nudge_first_table_value(text: str, factor: float) -> str:
+    m = re.search(r'cell_rise \(TIMING_DELAY_7x7ds1\) \{.*?values \( \\\n\s*"([-0-9.e]+)', text, re.S)
+    v = float(m.group(1))
+    return text[: m.start(1)] + f"{v * factor:.6g}" + text[m.end(1):], v
+
+
+def test_view_comparison_limits_each_side():
+    text = lib_path("typ_1p20V_25C").read_text()
+    ref = parse(text)
+    for factor, ok in ((1.011, False), (0.989, False), (1.009, True), (0.991, True)):
+        t, v = _nudge_first_table_value(text, factor)
+        assert v * 0.01 > 0.0005, "pick a table value where 1 % is above 0.5 ps"
+        assert (differences(parse(t), ref) == []) == ok, factor
+    # 0.5 ps absolute: with a planted table value of 0.02 ns (1 % = 0.2 ps) a shift of
+    # 0.4 ps passes and one of 0.6 ps fails, on each side
+    m = re.search(r'rise_constraint \(CONSTRAINT_4x4\) \{.*?values \( \\\n\s*"([-0-9.e]+)', text, re.S)
+    base = text[: m.start(1)] + "0.02" + text[m.end(1):]
+    ref2 = parse(base)
+    for delta, ok in ((0.0004, True), (-0.0004, True), (0.0006, False), (-0.0006, False)):
+        t = text[: m.start(1)] + f"{0.02 + delta:.6g}" + text[m.end(1):]
+        assert (differences(parse(t), ref2) == []) == ok, delta
+
+
+def _numbers(text):
+    return [float(x) for x in re.findall(r"[-]?\d+\.\d+", text)]
+
+
+def test_committed_verilog_matches_regenerated():
+    committed = ROOT / "views" / "idom.v"
+    assert committed.is_file(), f"committed view missing: {committed}"
+    built = need(BUILD / "verilog" / "idom.v")
+    a, b = committed.read_text(), built.read_text()
+    strip = lambda t: re.sub(r"[-]?\d+\.\d+", "N", t)
+    assert strip(a) == strip(b)
+    for x, y in zip(_numbers(a), _numbers(b)):
+        assert abs(x - y) <= max(0.01 * abs(y), 0.0005), (x, y)
+
+
+# ------------------------------------------------------------------ Verilog model
+TB = """`timescale 1ns/1ps
+module tb;
+  reg A1, A2, A3, B1, B2, CLK;
+  wire Y;
+  real t0;
+  integer k, bad;
+  idom_ao32_1 dut (.A1(A1), .A2(A2), .A3(A3), .B1(B1), .B2(B2), .CLK(CLK), .Y(Y));
+  initial begin
+    bad = 0;
+    for (k = 0; k < 32; k = k + 1) begin
+      CLK = 0; {A1, A2, A3, B1, B2} = k[4:0]; #5;
+      if (Y !== 1'b0) bad = bad + 1;
+      CLK = 1; #5;
+      if (Y !== ((A1 & A2 & A3) | (B1 & B2))) bad = bad + 1;
+    end
+    CLK = 0; {A1, A2, A3, B1, B2} = 5'b01100; #5; CLK = 1; #5;
+    t0 = $realtime; A1 = 1; @(posedge Y); $display("DELAY_A1 %0.4f", $realtime - t0);
+    CLK = 0; t0 = $realtime; @(negedge Y); $display("DELAY_CLKFALL %0.4f", $realtime - t0);
+    $display("BAD %0d", bad);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_verilog_model_compiles_and_runs(tmp_path):
+    v = need(BUILD / "verilog" / "idom.v")
+    (tmp_path / "tb.v").write_text(TB)
+    c = subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", str(tmp_path / "a.out"),
+                        str(tmp_path / "tb.v"), str(v)], capture_output=True, text=True)
+    assert c.returncode == 0, c.stderr
+    # the only warnings allowed are Icarus's notes that it ignores timing checks
+    for line in c.stderr.splitlines():
+        assert "Timing checks are not supported" in line, line
+    r = subprocess.run(["vvp", "-n", str(tmp_path / "a.out")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    out = dict(re.findall(r"^(\w+) (\S+)$", r.stdout, re.M))
+    assert out["BAD"] == "0"
+    text = v.read_text()
+    a1 = float(re.search(r"\(posedge A1 => \(Y \+: A1\)\) = \(([\d.]+)", text).group(1))
+    clk = re.search(r"\(CLK => Y\) = \(([\d.]+), ([\d.]+)\)", text)
+    assert float(out["DELAY_A1"]) == pytest.approx(a1, abs=0.002)
+    assert float(out["DELAY_CLKFALL"]) == pytest.approx(float(clk.group(2)), abs=0.002)
+    # and the specify values are the typ Liberty table entries at the middle slew and load
+    lib = parse_file(lib_path("typ_1p20V_25C")).one("cell", CELL).one("pin", "Y")
+    arcs = {t.attrs["related_pin"]: t for t in lib.find("timing")}
+    assert a1 == pytest.approx(table(arcs["A1"].one("cell_rise"))[2][3][3], abs=1e-4)
+    assert float(clk.group(1)) == pytest.approx(table(arcs["CLK"].one("cell_rise"))[2][3][3], abs=1e-4)
+    assert float(clk.group(2)) == pytest.approx(table(arcs["CLK"].one("cell_fall"))[2][3][3], abs=1e-4)
+
+
+# ------------------------------------------------------------------ committed reports
+@pytest.mark.parametrize("report", ["idom_ao32_1_char.md", "idom_ao32_1_leakage.md"])
+def test_committed_reports_name_the_current_netlist(report):
+    p = ROOT / "reports" / report
+    assert p.is_file(), f"committed report missing: {p}"
+    s = summary()
+    assert s["netlist"]["sha256"][:16] in p.read_text(), \
+        f"{report} was made from another netlist: run make char-reports"

@@ -45,5 +45,12 @@ Sizes are in `cells/idom_ao32_1/cell.yaml`.
 ## Tools
 
 KLayout 0.30.8 (layout, DRC and LVS with the kit's decks), Magic 8.3.629 (extraction), ngspice 45
-(characterisation), Icarus Verilog (reference model), OpenROAD-flow-scripts and OpenSTA (block),
-all as installed on this kind of machine.
+(characterisation), Icarus Verilog (reference model and the Verilog view), OpenROAD-flow-scripts
+and OpenSTA (block), all as installed on this kind of machine.
+
+Where the issue names a tool that is not served here, the nearest one is used:
+
+- extraction: the issue allows klayout-pex (RC) or Magic. klayout-pex installs only on Python
+  3.12 on this kind of machine and the project is Python 3.11, so Magic is used (`extract/`).
+- LVS of the block: the flow's `make lvs` fails as installed; `block/` runs the kit's
+  `run_lvs.py` itself, through `signoff/lvs.py`.

@@ -21,3 +21,20 @@ release is cut while it holds a row.
 | one-page datasheet per cell | not written yet |
 | choice of the parked clock state for standby (high or low) | the leakage table gives both; the choice is not made |
 | corners other than typ_1p20V_25C and slow_1p08V_125C in CI | by design only two corners run in CI; `make corners` builds the fast corner; the 1.50/1.35/1.65 V corners of the kit are not built |
+
+## Checks and views of the spine not met or not built
+
+| item | reason |
+|---|---|
+| ntap1 / ptap1 devices at both ends of the cell | `idom_ao32_1` has plain kit-style taps under both rails (Activ + Cont + pSD / NWell), as the kit's own cells have, not ntap1/ptap1 device recognitions. Marked as ntap1/ptap1, the taps of the kit cells in the same merged NWell row of a block would also be read as ntap1 devices and the block's LVS would no longer match the kit's CDL. The template asks for them; not met. |
+| LEF PIN shapes | each PIN of `views/idom.lef` holds the pin's label shape(s) only (8 pins of 1 shape, 2 of 2); the rest of the pin's connected Metal1 is written as OBS. The kit's LEF puts the connected Metal1 in the PIN. The block routes with it; a router has fewer access points than it could. |
+| DRC sees a removed contact (fault `contact_removed_a1_drc`) | listed miss: the kit's DRC deck has no rule that a missing contact breaks; LVS catches the same fault (`contact_removed_a1_lvs`). The fault stays in `tests/cases/faults.yaml` as an expected miss. |
+| the cell's own LVS sees two ports swapped on the `.SUBCKT` line (fault `subckt_a1_a2_swapped_cell_lvs`) | listed miss: run_lvs.py matches the top cell's ports by name, so the order on the top `.SUBCKT` line is never compared; the LVS of the abutment array (a parent that instantiates the cell by position) catches it (`subckt_a1_a2_swapped_parent_lvs`). Stays in the fault list as an expected miss. |
+| a random draw of faults (score, run at review with a new seed) | not built; only the fixed list runs. |
+| block: parasitics per corner | the flow's OpenRCX extraction writes one SPEF, read for both STA corners; the platform has one RC set for all corners, so `block/setRC.tcl` gives both corners the same values. |
+| block: fast corner | the block is timed at typ and slow only. |
+| block: flow-log warnings | the flow's own logs are not read for warnings; the sign-off gates read DRC, LVS and STA evidence only. |
+| block: dont_touch on the domino cells during CTS | lifted for the CTS step (CTS must reconnect each CLK pin to a clock-tree leaf) and set again after it; a CTS change of a domino cell in that window would not be refused. |
+| block: hold of rising data | the hold of a rising domino input comes from our Liberty `hold_falling` only; no check of the block's own. The block's SDC domino setup check is stricter than the Liberty `setup_falling` (it also covers falling inputs), by design. |
+| kit cells against the kit-shared template checks | `signoff.template_check.check_cell(..., project=False)` run over the 84 top cells of the kit's stdcell GDS (ports from the kit's CDL) on 2026-12-17 at commit ca419ec: 31 fail (pSD 16, NWell 15, taps 2, pins 2, rails 1), e.g. the kit's own flops and sg13g2_a21oi_1. The template's abutment numbers hold for the six kit cells the tests run; a kit neighbour whose NWell or pSD edge differs is not judged by any check of ours, only by DRC of the array and the block. |
+| extraction with klayout-pex | the issue names klayout-pex (RC) or Magic; Magic 8.3.629 is used (`extract/`). klayout-pex installs only on Python 3.12 on this kind of machine, the project is Python 3.11. |
