@@ -1,7 +1,7 @@
 # idom_ao32_1 beside the kit's sg13g2_a221oi_1
 
 Reported, not gated.  Made by `make compare-a221oi` (`python -m char.compare_a221oi --char build/char --out reports/compare_a221oi.md`).
-Commit: aec77eb with uncommitted changes in char/, cells/, pcells/ or pdk/.
+Commit: 6a7d101.
 
 The two cells differ in kind: sg13g2_a221oi_1 is a static inverting AOI (Y = !(A1&A2 | B1&B2 | C1)); idom_ao32_1 is a footed domino AO32 whose Y rises in evaluation (data or CLK) and falls only on the CLK fall (precharge).  The closest arcs are set side by side; they are not the same function.
 
