@@ -406,7 +406,7 @@ def test_function_check_catches_planted_bug(tmp_path):
     work.mkdir(parents=True)
     shutil.copy(ROOT / "cells" / CELL / f"{CELL}.cdl", work / f"{CELL}.cdl")
     patch = ROOT / "tests" / "bugs" / "foot_swap_a1.schematic.patch"
-    r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    r = subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     bad = load_schematic(work / f"{CELL}.cdl")
     exp = expected(ROOT / "cells" / CELL / f"{CELL}.v", tmp_path / "v")
