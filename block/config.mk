@@ -21,7 +21,7 @@ export CDL_FILE             = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl
 export CORNERS = typ slow
 export LAYER_PARASITICS_FILE = $(BLOCK_DIR)/setRC.tcl
 
-# the domino cell is hand-instantiated only; the resizer must neither insert nor resize it
+# the domino cell is explicitly instantiated only; the resizer must neither insert nor resize it
 export DONT_USE_CELLS += idom_ao32_1
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/pre_floorplan.tcl
 

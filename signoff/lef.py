@@ -4,20 +4,22 @@
   * SIZE from the prBoundary (189/4), which must start at (0,0); CLASS CORE, SITE CoreSite,
     SYMMETRY X Y, ORIGIN 0 0, FOREIGN <cell> 0 0 (the format of the kit's sg13g2_stdcell.lef);
   * one PIN per port of cells/<cell>/cell.yaml (port_order), its PORT rectangles the Metal1
-    pin shapes (8/2) on which its label (8/25) lies; DIRECTION INPUT for inputs and the clock,
+    drawing (8/0) joined, by Metal1 alone, to the pin shapes (8/2) on which its label (8/25)
+    lies (as the kit's LEF does: the whole connected Metal1 is the pin); DIRECTION INPUT for inputs and the clock,
     OUTPUT for the output, INOUT for the supplies; USE SIGNAL, or POWER / GROUND with
     SHAPE ABUTMENT for VDD / VSS (as the kit's LEF does);
   * ANTENNAGATEAREA (inputs, with ANTENNAMODEL OXIDE1) and ANTENNADIFFAREA (output) on Metal1,
     from the gates and source/drain Activ joined to the pin (see antenna_areas);
-  * OBS: Metal1 drawing (8/0) not covered by pin shapes, and every other metal layer drawn.
-A pin shape without a label, a label off every pin shape, a port without a pin or a pin that
-is not a port is an error.
+  * OBS: Metal1 drawing (8/0) that belongs to no pin, and every other metal layer drawn.
+A pin shape without a label, a label off every pin shape, a pin shape off Metal1, two pins on
+one piece of Metal1, a port without a pin or a pin that is not a port is an error.
 
 ``write_lef(cells, out)`` writes the library file (header as the kit's LEF, no SITE: CoreSite
 comes from the kit's LEF). ``check_lef(lef_text, gds_by_cell)`` parses a LEF strictly (a line
 it cannot read is an error) and checks each macro against the layout: SIZE equals the
-prBoundary, every PIN rectangle lies on the layout's pin shapes (8/2) that carry that pin's
-label, every port is present with its direction and use.
+prBoundary, every PIN rectangle lies on the Metal1 joined to the layout's pin shapes (8/2)
+that carry that pin's label and together they cover it, every port is present with its
+direction and use, OBS Metal1 is the rest of the Metal1.
 """
 from __future__ import annotations
 
@@ -96,6 +98,7 @@ class Layout:
     name: str
     boundary: db.Box
     pins: dict[str, db.Region] = field(default_factory=dict)   # label -> pin shapes (8/2)
+    pin_m1: dict[str, db.Region] = field(default_factory=dict)  # label -> Metal1 joined to them
     m1: db.Region = field(default_factory=db.Region)
     others: dict[str, db.Region] = field(default_factory=dict)
 
@@ -145,6 +148,19 @@ def read_layout(gds, cell: str) -> Layout:
     for i, poly in enumerate(pin_list):
         if i not in used:
             raise LefError(f"{cell}: pin shape {poly} carries no label (8/25)")
+    owner: dict[int, str] = {}
+    m1_list = list(lay.m1.each())
+    for name, shapes in lay.pins.items():
+        if not (shapes - lay.m1).is_empty():
+            raise LefError(f"{cell}: pin shape of {name!r} is not on Metal1 drawing (8/0)")
+        reg = db.Region()
+        for i, poly in enumerate(m1_list):
+            if not (db.Region(poly) & shapes).is_empty():
+                if i in owner and owner[i] != name:
+                    raise LefError(f"{cell}: pins {owner[i]!r} and {name!r} share one piece of Metal1")
+                owner[i] = name
+                reg.insert(poly)
+        lay.pin_m1[name] = reg.merged()
     for ld, lefname in OTHER_METALS:
         r = region(ld)
         if not r.is_empty():
@@ -222,10 +238,10 @@ def make_macro(gds, cell: str, desc: dict | None = None) -> str:
         if use == "SIGNAL" and direction == "OUTPUT" and diff:
             L.append(f"    ANTENNADIFFAREA {area_um2(diff)} LAYER Metal1 ;")
         L += ["    PORT", "      LAYER Metal1 ;"]
-        for b in _rects(lay.pins[port]):
+        for b in _rects(lay.pin_m1[port]):
             L.append(f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;")
         L += ["    END", f"  END {port}"]
-        all_pins += lay.pins[port]
+        all_pins += lay.pin_m1[port]
     obs = [("Metal1", lay.m1 - all_pins)] + sorted(lay.others.items())
     obs = [(n, r) for n, r in obs if not r.is_empty()]
     if obs:
@@ -409,14 +425,14 @@ def check_lef(text: str, gds_by_cell: dict[str, Path], descs: dict[str, dict] | 
                 problems.append(f"{name}.{pname}: supply pin without SHAPE ABUTMENT")
             if set(p["rects"]) != {"Metal1"}:
                 problems.append(f"{name}.{pname}: pin layers {sorted(p['rects'])}, want Metal1 only")
-            shapes = lay.pins.get(pname, db.Region())
+            shapes = lay.pin_m1.get(pname, db.Region())
             lef_reg = db.Region()
             for b in p["rects"].get("Metal1", []):
                 lef_reg.insert(b)
                 if not (db.Region(b) - shapes).is_empty():
-                    problems.append(f"{name}.{pname}: LEF rect {b} is not on the layout's {pname} pin shapes")
+                    problems.append(f"{name}.{pname}: LEF rect {b} is not on the layout's {pname} pin Metal1")
             if lef_reg.is_empty() or not (shapes - lef_reg).is_empty():
-                problems.append(f"{name}.{pname}: LEF rects do not cover the layout's {pname} pin shapes")
+                problems.append(f"{name}.{pname}: LEF rects do not cover the layout's {pname} pin Metal1")
         ant = antenna_areas(gds, name)
         for pname, p in m.pins.items():
             gate, diff = ant.get(pname, (0, 0))
@@ -431,7 +447,7 @@ def check_lef(text: str, gds_by_cell: dict[str, Path], descs: dict[str, dict] | 
         for b in m.obs.get("Metal1", []):
             obs_m1.insert(b)
         pins_all = db.Region()
-        for r in lay.pins.values():
+        for r in lay.pin_m1.values():
             pins_all += r
         if not ((lay.m1 - pins_all) ^ obs_m1.merged()).is_empty():
             problems.append(f"{name}: OBS Metal1 differs from the layout's Metal1 outside pins")

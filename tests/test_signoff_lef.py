@@ -1,5 +1,5 @@
 """LEF view (signoff/lef.py): made from the layout, equal to the committed views/idom.lef, its
-pins on the layout's pin shapes; a moved pin, a wrong size and a garbled file are caught."""
+pins the Metal1 joined to the layout's pin shapes; a moved pin, a wrong size and a garbled file are caught."""
 from __future__ import annotations
 
 import os
@@ -164,9 +164,9 @@ def _kit_cell_gds(tmp_path, name):
 
 
 def test_format_against_kit_lef(tmp_path):
-    """Our writer on a kit cell gives the kit LEF's header lines, and pin rectangles that the
-    kit's LEF lists for the same pins (the kit adds the metal joined to a pin; we write only the
-    8/2 pin shapes and put the rest under OBS)."""
+    """Our writer on a kit cell gives the kit LEF's header lines, and for every pin the same
+    Metal1 area as the kit's LEF (the whole Metal1 joined to the pin; the rectangles may be cut
+    differently, so the merged areas are compared)."""
     name = "sg13g2_inv_1"
     desc = {"inputs": ["A"], "output": "Y", "supplies": {"power": "VDD", "ground": "VSS"},
             "port_order": ["A", "Y", "VDD", "VSS"]}
@@ -181,9 +181,13 @@ def test_format_against_kit_lef(tmp_path):
     ours_m = lef.parse_lef("\n".join(lef.HEADER) + ours + "\nEND LIBRARY\n")[name]
     for pin, p in ours_m.pins.items():
         kblock = block[block.index(f"  PIN {pin}\n"): block.index(f"  END {pin}\n")]
+        kit_reg = db.Region()
+        for m in re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", kblock):
+            kit_reg.insert(db.Box(*[round(float(v) * 1000) for v in m.groups()]))
+        our_reg = db.Region()
         for b in p["rects"]["Metal1"]:
-            rect = f"RECT {lef.um(b.left)} {lef.um(b.bottom)} {lef.um(b.right)} {lef.um(b.top)} ;"
-            assert rect in kblock, (pin, rect)
+            our_reg.insert(b)
+        assert not kit_reg.is_empty() and (kit_reg.merged() ^ our_reg.merged()).is_empty(), pin
 
 
 def test_lef_readable_by_openroad(tmp_path):
@@ -208,3 +212,31 @@ def test_lef_readable_by_openroad(tmp_path):
     assert not [ln for ln in out.splitlines() if re.search(r"\[(WARNING|ERROR)", ln)], out
     w = lef.parse_lef(need(LEF).read_text())[CELL].props["SIZE"].split(" BY ")[0]
     assert f"MASTER {CELL} {round(float(w) * 1000)} 3780" in out, out
+
+
+def _planted(tmp_path, tag, ld, box):
+    ly = db.Layout()
+    ly.read(str(need(BUILD / "gds" / f"{CELL}.gds")))
+    ly.cell(CELL).shapes(ly.layer(*ld)).insert(db.Box(*box))
+    out = tmp_path / f"{tag}.gds"
+    ly.write(str(out))
+    return out
+
+
+def test_two_pins_on_one_metal1_piece_fail(tmp_path):
+    """A Metal1 bridge from the A1 pad to the A2 pad: one piece of Metal1 for two pins."""
+    m = lef.parse_lef(need(VIEW).read_text())[CELL]
+    a1, a2 = m.pins["A1"]["rects"]["Metal1"][0], m.pins["A2"]["rects"]["Metal1"][0]
+    y = (a1.bottom + a1.top) // 2
+    gds = _planted(tmp_path, "bridge", lef.M1, (a2.right - 10, y - 80, a1.left + 10, y + 80))
+    with pytest.raises(lef.LefError, match="share one piece of Metal1"):
+        lef.read_layout(gds, CELL)
+
+
+def test_pin_shape_off_metal1_fails(tmp_path):
+    """A labelled pin shape (8/2) that reaches past its Metal1."""
+    m = lef.parse_lef(need(VIEW).read_text())[CELL]
+    a1 = m.pins["A1"]["rects"]["Metal1"][0]
+    gds = _planted(tmp_path, "off", lef.PIN, (a1.left, a1.bottom, a1.right, a1.top + 5))
+    with pytest.raises(lef.LefError, match="not on Metal1"):
+        lef.read_layout(gds, CELL)

@@ -77,6 +77,7 @@ MACRO idom_ao32_1
     PORT
       LAYER Metal1 ;
         RECT 4.665 0.5 4.825 3.02 ;
+        RECT 3.735 1.26 4.665 1.42 ;
     END
   END Y
   PIN VDD
@@ -85,6 +86,8 @@ MACRO idom_ao32_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 0.69 2.08 0.85 3.56 ;
+        RECT 4.155 2.08 4.315 3.56 ;
         RECT 0 3.56 5.28 4 ;
     END
   END VDD
@@ -95,20 +98,17 @@ MACRO idom_ao32_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 5.28 0.22 ;
+        RECT 0.18 0.22 0.34 0.76 ;
+        RECT 4.155 0.22 4.315 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.18 0.22 0.34 0.76 ;
-      RECT 4.155 0.22 4.315 0.76 ;
       RECT 0.64 0.55 3.77 0.71 ;
       RECT 2.315 0.89 2.575 1.67 ;
-      RECT 3.735 1.26 4.665 1.42 ;
       RECT 0.18 1.67 4.485 1.83 ;
       RECT 0.18 1.83 0.34 3.02 ;
       RECT 3.245 1.83 3.405 2.34 ;
-      RECT 0.69 2.08 0.85 3.56 ;
-      RECT 4.155 2.08 4.315 3.56 ;
   END
 END idom_ao32_1
 

@@ -7,7 +7,7 @@
 //   * falling clk: dclk rises and the domino cells evaluate during the second half period;
 //   * next rising clk: the capture flops sample Y at the end of evaluation, just before the
 //     falling dclk precharges Y back to 0.
-// The domino cells and the clock inverter are instantiated by hand and kept from the resizer
+// The domino cells and the clock inverter are instantiated in this source (not by synthesis) and kept from the resizer
 // (DONT_USE_CELLS, set_dont_touch in block/pre_floorplan.tcl).
 module idom_block (
     input  wire        clk,

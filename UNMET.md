@@ -26,8 +26,7 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| ntap1 / ptap1 devices at both ends of the cell | `idom_ao32_1` has plain kit-style taps under both rails (Activ + Cont + pSD / NWell), as the kit's own cells have, not ntap1/ptap1 device recognitions. Marked as ntap1/ptap1, the taps of the kit cells in the same merged NWell row of a block would also be read as ntap1 devices and the block's LVS would no longer match the kit's CDL. The template asks for them; not met. |
-| LEF PIN shapes | each PIN of `views/idom.lef` holds the pin's label shape(s) only (8 pins of 1 shape, 2 of 2); the rest of the pin's connected Metal1 is written as OBS. The kit's LEF puts the connected Metal1 in the PIN. The block routes with it; a router has fewer access points than it could. |
+| ntap1 / ptap1 devices at both ends of the cell | `idom_ao32_1` has plain kit-style taps under both rails (Activ + Cont + pSD / NWell), as the kit's own cells have, not ntap1/ptap1 devices. The kit's LVS deck (rule_decks/general_derivations.lvs, tap_derivations.lvs, as read) makes an ntap1 from a `well` text label: the whole NWell shape that the label touches becomes the ntap1 marker, and every n-tap inside it an ntap1 device; ptap1 needs the Substrate layer and a `sub!` label. In a block row the NWell of our cell merges with the kit cells' NWell, so their taps would turn into ntap1 devices that the kit's CDL does not hold, and the block LVS would fail. The template asks for them; not met. |
 | DRC sees a removed contact (fault `contact_removed_a1_drc`) | listed miss: the kit's DRC deck has no rule that a missing contact breaks; LVS catches the same fault (`contact_removed_a1_lvs`). The fault stays in `tests/cases/faults.yaml` as an expected miss. |
 | the cell's own LVS sees two ports swapped on the `.SUBCKT` line (fault `subckt_a1_a2_swapped_cell_lvs`) | listed miss: run_lvs.py matches the top cell's ports by name, so the order on the top `.SUBCKT` line is never compared; the LVS of the abutment array (a parent that instantiates the cell by position) catches it (`subckt_a1_a2_swapped_parent_lvs`). Stays in the fault list as an expected miss. |
 | a random draw of faults (score, run at review with a new seed) | not built; only the fixed list runs. |

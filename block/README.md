@@ -1,6 +1,6 @@
 # block/ — a routed block that uses idom_ao32_1
 
-`idom_block` (src/idom_block.v) puts three hand-instantiated domino AO32 cells (`u_ao0..2`,
+`idom_block` (src/idom_block.v) puts three explicitly instantiated domino AO32 cells (`u_ao0..2`,
 our `idom_ao32_1`) between kit flip-flops, and runs it through OpenROAD-flow-scripts (platform
 ihp-sg13g2) to GDS, then through the kit's DRC and LVS decks and OpenSTA in both CI corners.
 

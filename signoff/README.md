@@ -10,11 +10,11 @@ The kit's scripts run with `$PYTHON_EXE`, from `$PDK_ROOT/ihp-sg13g2/libs.tech/k
 | `drc.py` | kit DRC, full rule set (main + sg13g2_maximal decks), `--no_density --mp=1 --density_thr=1`; clean = exit 0, zero `<item>` in the `_full.lyrdb`, every category of `drc_expected_categories.txt` listed, completion lines in the main, maximal and driver logs, no ERROR line | `build/signoff/<cell>/drc.ok`, run folder `drc/` |
 | `lvs.py` | kit LVS `--run_mode=deep`, never `--ignore_top_ports_mismatch`, against `cells/<cell>/<cell>.cdl`; match = exit 0 AND `Congratulations! Netlists match.` in `<run_dir>/<gds stem>.log` AND no ERROR / "don't match" line | `build/signoff/<cell>/lvs.ok`, run folder `lvs/` |
 | `array.py` | abutment array (3 rows: N, FS about the VDD rail, FS about the VSS rail; our cell next to itself in N, FN and FS; kit `sg13g2_inv_1` and `sg13g2_a221oi_1` read from the kit GDS at build time on both sides); geometric abutment check; kit DRC and deep LVS of the parent against a generated parent CDL that instantiates our cell by the port order of `cell.yaml` | `build/signoff/array/<cell>_array.{gds,cdl}`, `<cell>.abut.ok`, `<cell>.drc.ok`, `<cell>.lvs.ok` |
-| `lef.py` | LEF from the layout (SIZE from prBoundary, pins from 8/2 shapes and 8/25 labels, ANTENNAGATEAREA / ANTENNADIFFAREA, OBS for other metal) and a strict reader that checks a LEF against the layout | `build/lef/idom.lef` (committed copy `views/idom.lef`) |
+| `lef.py` | LEF from the layout (SIZE from prBoundary, pins: the Metal1 joined to the 8/2 shapes that carry the 8/25 labels, as the kit's LEF, ANTENNAGATEAREA / ANTENNADIFFAREA, OBS for other metal) and a strict reader that checks a LEF against the layout | `build/lef/idom.lef` (committed copy `views/idom.lef`) |
 | `xor.py` | XOR of Activ, GatPoly, Metal1 against all 84 kit cells (origins aligned) | `build/signoff/<cell>/xor.{txt,ok}` |
 | `template_check.py` | cell against `pdk/template.py` (boundary, rails, NWell, pSD, taps, pins; for our cells also allowed layers, gate bands and edge margins) | `build/signoff/<cell>/template.{txt,ok}` |
 
-Run one gate by hand (repo root, `PYTHONPATH=.`):
+Run one gate on its own (repo root, `PYTHONPATH=.`):
 
     .venv/bin/python -m signoff.drc build/gds/idom_ao32_1.gds idom_ao32_1 /tmp/drc_run
     .venv/bin/python -m signoff.lvs build/gds/idom_ao32_1.gds idom_ao32_1 cells/idom_ao32_1/idom_ao32_1.cdl /tmp/lvs_run
@@ -29,10 +29,11 @@ Notes, as measured:
 - A `.SUBCKT` port swap passes a top-level LVS (ports matched by name) and fails the array LVS.
 - One mirrored row moved by 5 nm fails the abutment check and the kit DRC (CntB.a1 on the tap
   contacts that then overlap).
-- The LEF pins hold only the 8/2 pin shapes; the Metal1 joined to a pin outside its pin shape
-  is written under OBS (the kit's LEF puts that metal into the PIN).
+- The LEF pin of each port is the whole Metal1 joined to its 8/2 shape (for sg13g2_inv_1 our
+  writer gives the same pin areas as the kit's LEF; tested); the rest of the Metal1 is OBS.
 - The kit-shared template checks pass on sg13g2_inv_1, a221oi_1, nand2_1, nor2_1, fill_2 and
-  xor2_1 (tested). 31 of the 84 kit cells fail the strict form that our cells must meet (NWell or
+  xor2_1 (tested). 31 of the 84 kit cells fail the kit-shared checks (NWell or
   pSD outside the template box or different in an abutment zone, a site without a tap contact,
-  a port with two labels or none, Metal1 5 nm past the cell edge); this was run once by hand, it
-  is not a test.
+  a port with two labels or none, Metal1 5 nm past the cell edge): a script run of
+  `check_cell(..., project=False)` over the 84 top cells (ports from the kit's CDL) on 2026-12-17
+  at commit ca419ec; it is not a test (UNMET.md).
