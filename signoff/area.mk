@@ -5,6 +5,10 @@
 #   build/signoff/<cell>/template.txt  template check against pdk/template.py; verdict template.ok
 #   build/signoff/array/<cell>_array.gds/.cdl  abutment array and its parent schematic;
 #                                      verdicts build/signoff/array/<cell>.abut.ok, .drc.ok, .lvs.ok
+#   build/signoff/access/<cell>_access.gds/.cdl  the cell with Metal2 lines on its data pins and
+#                                      output and a Metal3 spine on its clock (signoff/access.py);
+#                                      verdicts build/signoff/access/<cell>.ok (Via1 landings),
+#                                      .drc.ok, .lvs.ok
 #   build/lef/idom.lef                 LEF abstract made from the layout (committed copy views/idom.lef)
 # A verdict file is written whether the gate passes or fails: `make` builds the reports and
 # `make check` (tests/test_signoff_*.py) asserts them. A verdict that could not be written (a
@@ -39,8 +43,19 @@ $(BUILD)/signoff/array/$(1).drc.ok: $(BUILD)/signoff/array/$(1).abut.ok
 $(BUILD)/signoff/array/$(1).lvs.ok: $(BUILD)/signoff/array/$(1).abut.ok
 	-$(PY) -m signoff.lvs $(BUILD)/signoff/array/$(1)_array.gds $(1)_array $(BUILD)/signoff/array/$(1)_array.cdl $(BUILD)/signoff/array/$(1)/lvs --verdict $$@
 
+$(BUILD)/signoff/access/$(1).ok: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl cells/$(1)/cell.yaml $(SIGNOFF_SRC) | $(VENV)/.stamp
+	@mkdir -p $$(@D)
+	-$(PY) -m signoff.access $$< $(1) $(BUILD)/signoff/access --verdict $$@
+
+$(BUILD)/signoff/access/$(1).drc.ok: $(BUILD)/signoff/access/$(1).ok
+	-$(PY) -m signoff.drc $(BUILD)/signoff/access/$(1)_access.gds $(1)_access $(BUILD)/signoff/access/$(1)/drc --verdict $$@
+
+$(BUILD)/signoff/access/$(1).lvs.ok: $(BUILD)/signoff/access/$(1).ok
+	-$(PY) -m signoff.lvs $(BUILD)/signoff/access/$(1)_access.gds $(1)_access $(BUILD)/signoff/access/$(1)_access.cdl $(BUILD)/signoff/access/$(1)/lvs --verdict $$@
+
 SIGNOFF_OUT += $(addprefix $(BUILD)/signoff/$(1)/,drc.ok lvs.ok xor.ok template.ok) \
-  $(addprefix $(BUILD)/signoff/array/$(1).,abut.ok drc.ok lvs.ok)
+  $(addprefix $(BUILD)/signoff/array/$(1).,abut.ok drc.ok lvs.ok) \
+  $(addprefix $(BUILD)/signoff/access/$(1).,ok drc.ok lvs.ok)
 endef
 $(foreach c,$(CELLS),$(eval $(call SIGNOFF_CELL,$(c))))
 

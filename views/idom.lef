@@ -76,7 +76,7 @@ MACRO idom_ao32_1
     ANTENNADIFFAREA 0.5576 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.665 0.5 4.825 3.02 ;
+        RECT 4.665 0.5 4.875 3.02 ;
         RECT 3.735 1.26 4.665 1.42 ;
     END
   END Y

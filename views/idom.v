@@ -14,16 +14,16 @@ module idom_ao32_1 (A1, A2, A3, B1, B2, CLK, Y);
   // Data inputs have rise-only arcs: Y falls only through CLK (precharge).
   // Icarus Verilog ignores $setuphold (it warns that timing checks are not supported).
   specify
-    (CLK => Y) = (0.4998, 0.3427);
-    (posedge A1 => (Y +: A1)) = (0.4972, 0);
-    (posedge A2 => (Y +: A2)) = (0.4985, 0);
+    (CLK => Y) = (0.4999, 0.3428);
+    (posedge A1 => (Y +: A1)) = (0.4973, 0);
+    (posedge A2 => (Y +: A2)) = (0.4986, 0);
     (posedge A3 => (Y +: A3)) = (0.4933, 0);
-    (posedge B1 => (Y +: B1)) = (0.4539, 0);
-    (posedge B2 => (Y +: B2)) = (0.4510, 0);
+    (posedge B1 => (Y +: B1)) = (0.4540, 0);
+    (posedge B2 => (Y +: B2)) = (0.4511, 0);
     $setuphold(negedge CLK, posedge A1, 0.4064, -0.3613);
-    $setuphold(negedge CLK, posedge A2, 0.4102, -0.3670);
-    $setuphold(negedge CLK, posedge A3, 0.4035, -0.3623);
-    $setuphold(negedge CLK, posedge B1, 0.3803, -0.3399);
-    $setuphold(negedge CLK, posedge B2, 0.3823, -0.3436);
+    $setuphold(negedge CLK, posedge A2, 0.4103, -0.3670);
+    $setuphold(negedge CLK, posedge A3, 0.4036, -0.3623);
+    $setuphold(negedge CLK, posedge B1, 0.3809, -0.3394);
+    $setuphold(negedge CLK, posedge B2, 0.3823, -0.3437);
   endspecify
 endmodule

@@ -2,7 +2,7 @@
  Library idom_slow_1p08V_125C: the Inlet-Domino cell idom_ao32_1 at slow_1p08V_125C
  (mos_ss of cornerMOSlv.lib, 1.08 V, 125 C), ngspice 45.
  Written by char/liberty.py from build/char/slow_1p08V_125C/results.json (char/characterize.py);
- netlist under test: extracted build/extract/idom_ao32_1.spice (sha256 aeef7d40dcf34034...).
+ netlist under test: extracted build/extract/idom_ao32_1.spice (sha256 5e019339256a49a6...).
  Delays 50-50 %, transitions 20-80 % of VDD; input ramps are linear over slew/0.6.
  CLK -> Y: inputs static; entry-wise the slower of A1=A2=A3=1,B1=B2=0 and
    A1=A2=A3=0,B1=B2=1 (cell_rise, transitions and cell_fall each the larger value).
@@ -346,10 +346,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.231201, 0.332188, 0.520363, 0.788226", \
-            "0.432604, 0.515591, 0.687266, 0.939129", \
-            "0.694007, 0.760994, 0.943669, 1.21353", \
-            "1.04353, 1.10152, 1.3032, 1.61506" \
+            "0.231942, 0.332359, 0.519964, 0.789132", \
+            "0.433346, 0.515763, 0.687368, 0.938536", \
+            "0.693813, 0.76123, 0.943835, 1.214", \
+            "1.04428, 1.1017, 1.30331, 1.61498" \
           );
         }
       }
@@ -360,10 +360,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.133425, -0.274921, -0.468917, -0.748226", \
-            "-0.322847, -0.443343, -0.623339, -0.889648", \
-            "-0.540394, -0.67489, -0.881386, -1.16769", \
-            "-0.841378, -0.990874, -1.23487, -1.57317" \
+            "-0.133425, -0.275492, -0.469121, -0.748062", \
+            "-0.322847, -0.442914, -0.623543, -0.889484", \
+            "-0.540394, -0.674961, -0.88159, -1.16803", \
+            "-0.841378, -0.990947, -1.23458, -1.57302" \
           );
         }
       }
@@ -383,10 +383,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.248076, 0.350938, 0.547238, 0.827601", \
-            "0.438854, 0.529716, 0.712516, 0.976879", \
-            "0.687757, 0.763369, 0.953419, 1.23128", \
-            "1.02853, 1.09365, 1.30121, 1.61657" \
+            "0.24788, 0.351422, 0.547777, 0.82757", \
+            "0.439284, 0.530076, 0.712681, 0.977474", \
+            "0.687876, 0.763668, 0.954273, 1.23131", \
+            "1.02897, 1.09401, 1.30137, 1.61691" \
           );
         }
       }
@@ -397,10 +397,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.149363, -0.296484, -0.50048, -0.789789", \
-            "-0.33191, -0.464031, -0.656277, -0.934086", \
-            "-0.545082, -0.682953, -0.893449, -1.1875", \
-            "-0.843566, -0.992687, -1.23693, -1.57623" \
+            "-0.149363, -0.297055, -0.500684, -0.79025", \
+            "-0.33191, -0.463602, -0.656481, -0.934547", \
+            "-0.545707, -0.682899, -0.893528, -1.18759", \
+            "-0.843566, -0.99276, -1.23664, -1.57595" \
           );
         }
       }
@@ -420,10 +420,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.258389, 0.364376, 0.569426, 0.859164", \
-            "0.433542, 0.529779, 0.722079, 0.998068", \
-            "0.65307, 0.735557, 0.932857, 1.21859", \
-            "0.956965, 1.02746, 1.24001, 1.55874" \
+            "0.25913, 0.364547, 0.569652, 0.859445", \
+            "0.433659, 0.530076, 0.722181, 0.998474", \
+            "0.653501, 0.735668, 0.932773, 1.21831", \
+            "0.957095, 1.02777, 1.24013, 1.55892" \
           );
         }
       }
@@ -434,10 +434,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.160612, -0.312108, -0.524854, -0.823538", \
-            "-0.327534, -0.46853, -0.671026, -0.95896", \
-            "-0.516956, -0.658452, -0.875448, -1.17738", \
-            "-0.78044, -0.930936, -1.17793, -1.51911" \
+            "-0.160612, -0.312054, -0.525058, -0.823999", \
+            "-0.328159, -0.468851, -0.671105, -0.958546", \
+            "-0.516956, -0.658648, -0.874902, -1.17684", \
+            "-0.78044, -0.931134, -1.17839, -1.51958" \
           );
         }
       }
@@ -459,8 +459,8 @@ library (idom_slow_1p08V_125C) {
           values ( \
             "0.179314, 0.305975, 0.500136, 0.769297", \
             "0.382429, 0.48309, 0.659251, 0.911412", \
-            "0.616481, 0.701142, 0.889303, 1.16146", \
-            "0.922721, 0.99538, 1.20304, 1.5162" \
+            "0.617419, 0.70108, 0.889241, 1.1614", \
+            "0.922722, 0.99538, 1.20354, 1.5157" \
           );
         }
       }
@@ -472,9 +472,9 @@ library (idom_slow_1p08V_125C) {
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
             "-0.102292, -0.259764, -0.454736, -0.731271", \
-            "-0.285438, -0.42041, -0.602382, -0.865917", \
-            "-0.475147, -0.622119, -0.831091, -1.11963", \
-            "-0.731419, -0.892891, -1.13786, -1.4754" \
+            "-0.286009, -0.420481, -0.602453, -0.865988", \
+            "-0.475351, -0.621823, -0.830795, -1.11983", \
+            "-0.732193, -0.892665, -1.13814, -1.47518" \
           );
         }
       }
@@ -484,8 +484,8 @@ library (idom_slow_1p08V_125C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00113865;
-      rise_capacitance : 0.00136282;
+      capacitance : 0.00113864;
+      rise_capacitance : 0.00136281;
       fall_capacitance : 0.000914471;
       timing () {
         related_pin : "CLK";
@@ -494,10 +494,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.189627, 0.320663, 0.524199, 0.80461", \
-            "0.382117, 0.493153, 0.680939, 0.9466", \
-            "0.606169, 0.701205, 0.897241, 1.17765", \
-            "0.904284, 0.986568, 1.2006, 1.51751" \
+            "0.190564, 0.32035, 0.524511, 0.804297", \
+            "0.381804, 0.49309, 0.680751, 0.947287", \
+            "0.606169, 0.701205, 0.897866, 1.17765", \
+            "0.904597, 0.98638, 1.20079, 1.51758" \
           );
         }
       }
@@ -509,9 +509,9 @@ library (idom_slow_1p08V_125C) {
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
             "-0.112605, -0.277577, -0.483174, -0.769709", \
-            "-0.290126, -0.436348, -0.631195, -0.90698", \
-            "-0.47796, -0.628682, -0.843029, -1.13782", \
-            "-0.732982, -0.893704, -1.1403, -1.47884" \
+            "-0.290072, -0.436544, -0.631391, -0.907176", \
+            "-0.478164, -0.629136, -0.842733, -1.13802", \
+            "-0.733131, -0.894353, -1.1407, -1.47949" \
           );
         }
       }
@@ -541,52 +541,52 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.267038, 0.420577, 0.507983, 0.647888, 0.878896, 1.26208, 1.89955", \
-            "0.298859, 0.452276, 0.539713, 0.679702, 0.910919, 1.29419, 1.93168", \
-            "0.327059, 0.48036, 0.567802, 0.707824, 0.939087, 1.32239, 1.9599", \
-            "0.379163, 0.532297, 0.6198, 0.7599, 0.991234, 1.37459, 2.01214", \
-            "0.47212, 0.629211, 0.717123, 0.857517, 1.08907, 1.47261, 2.11028", \
-            "0.626209, 0.7968, 0.888015, 1.03129, 1.26465, 1.64929, 2.28774", \
-            "0.898263, 1.09312, 1.1904, 1.33938, 1.57911, 1.97051, 2.61408" \
+            "0.267196, 0.42069, 0.508095, 0.648, 0.879008, 1.26219, 1.89966", \
+            "0.299016, 0.452389, 0.539825, 0.679813, 0.911031, 1.29431, 1.93179", \
+            "0.327217, 0.480473, 0.567914, 0.707936, 0.939199, 1.32251, 1.96001", \
+            "0.379317, 0.532409, 0.619911, 0.760011, 0.991345, 1.37471, 2.01226", \
+            "0.472284, 0.629325, 0.717235, 0.857629, 1.08918, 1.47272, 2.11039", \
+            "0.6264, 0.796924, 0.888135, 1.03141, 1.26477, 1.6494, 2.28786", \
+            "0.898489, 1.09326, 1.19053, 1.33951, 1.57924, 1.97063, 2.61421" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0670016, 0.217123, 0.323417, 0.502682, 0.806212, 1.31427, 2.16197", \
-            "0.0670026, 0.217129, 0.323437, 0.502676, 0.80623, 1.31427, 2.16196", \
-            "0.0670406, 0.217148, 0.323445, 0.502687, 0.806229, 1.31426, 2.16197", \
-            "0.0671722, 0.217222, 0.323466, 0.502699, 0.806226, 1.31427, 2.16197", \
-            "0.0723812, 0.219107, 0.324292, 0.50293, 0.806275, 1.31426, 2.16196", \
-            "0.0836494, 0.229014, 0.332321, 0.508212, 0.808803, 1.31469, 2.16197", \
-            "0.101626, 0.245562, 0.345901, 0.519041, 0.817899, 1.322, 2.16564" \
+            "0.0671005, 0.217213, 0.323508, 0.502775, 0.806306, 1.31436, 2.16206", \
+            "0.0671074, 0.217219, 0.323529, 0.502768, 0.806323, 1.31436, 2.16206", \
+            "0.0671401, 0.21724, 0.323539, 0.502781, 0.806322, 1.31436, 2.16206", \
+            "0.0672702, 0.217311, 0.32356, 0.502791, 0.806318, 1.31436, 2.16206", \
+            "0.0724867, 0.219196, 0.324382, 0.50302, 0.806368, 1.31436, 2.16206", \
+            "0.0837607, 0.229102, 0.332413, 0.508306, 0.808895, 1.31478, 2.16206", \
+            "0.101746, 0.245658, 0.34599, 0.519132, 0.817993, 1.32209, 2.16573" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.102048, 0.208626, 0.27707, 0.389066, 0.575478, 0.885604, 1.40193", \
-            "0.137061, 0.243471, 0.311995, 0.42412, 0.610798, 0.921057, 1.43741", \
-            "0.171751, 0.27783, 0.346378, 0.45854, 0.64526, 0.955565, 1.47195", \
-            "0.229189, 0.336289, 0.404738, 0.51689, 0.703644, 1.01398, 1.53041", \
-            "0.309068, 0.420466, 0.489023, 0.601084, 0.787607, 1.09784, 1.61426", \
-            "0.411491, 0.532435, 0.601034, 0.713093, 0.899758, 1.20984, 1.72595", \
-            "0.531821, 0.67206, 0.741686, 0.853754, 1.04034, 1.35051, 1.86676" \
+            "0.102134, 0.208695, 0.277139, 0.389135, 0.575547, 0.885672, 1.402", \
+            "0.137146, 0.24354, 0.312064, 0.424189, 0.610867, 0.921126, 1.43748", \
+            "0.171836, 0.2779, 0.346448, 0.458609, 0.645329, 0.955634, 1.47202", \
+            "0.229283, 0.336361, 0.40481, 0.516962, 0.703716, 1.01405, 1.53049", \
+            "0.30918, 0.420545, 0.489101, 0.601162, 0.787685, 1.09792, 1.61433", \
+            "0.411637, 0.532525, 0.601123, 0.713181, 0.899845, 1.20993, 1.72604", \
+            "0.53201, 0.672167, 0.741794, 0.853857, 1.04045, 1.35061, 1.86686" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0380179, 0.165, 0.254898, 0.403835, 0.653435, 1.06965, 1.7636", \
-            "0.0378584, 0.164872, 0.2548, 0.403776, 0.653391, 1.06963, 1.76359", \
-            "0.0379881, 0.164617, 0.254611, 0.403652, 0.65333, 1.06959, 1.76356", \
-            "0.0431821, 0.164918, 0.254483, 0.4035, 0.653223, 1.06954, 1.76354", \
-            "0.054235, 0.168435, 0.256472, 0.404467, 0.653574, 1.06959, 1.76356", \
-            "0.0734122, 0.176374, 0.261576, 0.407904, 0.655943, 1.07105, 1.76416", \
-            "0.101993, 0.194263, 0.273134, 0.415107, 0.661175, 1.07531, 1.76706" \
+            "0.0380843, 0.165071, 0.254969, 0.403906, 0.653506, 1.06972, 1.76367", \
+            "0.0379244, 0.164942, 0.254871, 0.403847, 0.65346, 1.0697, 1.76366", \
+            "0.0380499, 0.164686, 0.254682, 0.403723, 0.6534, 1.06967, 1.76363", \
+            "0.0432393, 0.164988, 0.254552, 0.403571, 0.653292, 1.06961, 1.76361", \
+            "0.0542833, 0.168506, 0.256541, 0.404537, 0.653645, 1.06966, 1.76363", \
+            "0.0734808, 0.176442, 0.261647, 0.407974, 0.656014, 1.07112, 1.76423", \
+            "0.102056, 0.194332, 0.273204, 0.415181, 0.661247, 1.07539, 1.76713" \
           );
         }
       }
@@ -598,26 +598,26 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.22386, 0.377283, 0.464701, 0.604701, 0.835926, 1.21912, 1.85638", \
-            "0.250706, 0.40396, 0.491419, 0.631475, 0.862774, 1.24611, 1.88359", \
-            "0.280627, 0.433545, 0.521059, 0.661205, 0.892597, 1.27603, 1.91358", \
-            "0.345998, 0.498635, 0.586227, 0.726513, 0.958067, 1.34165, 1.97934", \
-            "0.470921, 0.628366, 0.716357, 0.856941, 1.08878, 1.47262, 2.11054", \
-            "0.676174, 0.85059, 0.942057, 1.0859, 1.31949, 1.70452, 2.34333", \
-            "1.0161, 1.22612, 1.32516, 1.4758, 1.71728, 2.11048, 2.75469" \
+            "0.224017, 0.377396, 0.464813, 0.604813, 0.836039, 1.21924, 1.85649", \
+            "0.250863, 0.404072, 0.49153, 0.631587, 0.862886, 1.24622, 1.8837", \
+            "0.280783, 0.433657, 0.52117, 0.661316, 0.892709, 1.27614, 1.9137", \
+            "0.346151, 0.498745, 0.586337, 0.726622, 0.958177, 1.34176, 1.97945", \
+            "0.471091, 0.628481, 0.71647, 0.857054, 1.08889, 1.47273, 2.11065", \
+            "0.676387, 0.85072, 0.942183, 1.08602, 1.31961, 1.70464, 2.34345", \
+            "1.01637, 1.22628, 1.32531, 1.47594, 1.71742, 2.11062, 2.75482" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0669982, 0.217114, 0.32342, 0.502672, 0.80621, 1.31426, 2.16196", \
-            "0.0669886, 0.217139, 0.32343, 0.502673, 0.806215, 1.31427, 2.16196", \
-            "0.067004, 0.217188, 0.323453, 0.502681, 0.806211, 1.31426, 2.16197", \
-            "0.0674381, 0.217352, 0.323531, 0.502704, 0.806218, 1.31427, 2.16197", \
-            "0.075858, 0.219809, 0.324601, 0.503026, 0.806272, 1.31427, 2.16197", \
-            "0.0940911, 0.229462, 0.332255, 0.507972, 0.808592, 1.31448, 2.16197", \
-            "0.119131, 0.246941, 0.344198, 0.516654, 0.816459, 1.32102, 2.16496" \
+            "0.0670997, 0.217205, 0.323513, 0.502765, 0.806304, 1.31435, 2.16205", \
+            "0.0670845, 0.21723, 0.323522, 0.502766, 0.806308, 1.31436, 2.16206", \
+            "0.0671066, 0.217279, 0.323545, 0.502774, 0.806305, 1.31436, 2.16206", \
+            "0.067534, 0.217445, 0.323623, 0.502798, 0.80631, 1.31436, 2.16206", \
+            "0.0759565, 0.219898, 0.324692, 0.503118, 0.806366, 1.31436, 2.16206", \
+            "0.0941852, 0.229553, 0.332342, 0.508065, 0.808683, 1.31457, 2.16206", \
+            "0.119248, 0.247031, 0.344292, 0.516747, 0.816552, 1.32111, 2.16505" \
           );
         }
       }
@@ -629,26 +629,26 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.23995, 0.393284, 0.480709, 0.620725, 0.851969, 1.23517, 1.87244", \
-            "0.26838, 0.421647, 0.509081, 0.649122, 0.880422, 1.26378, 1.90127", \
-            "0.296999, 0.450072, 0.537544, 0.677633, 0.90898, 1.29239, 1.92994", \
-            "0.357642, 0.510509, 0.59808, 0.738293, 0.969763, 1.35328, 1.99093", \
-            "0.474307, 0.631546, 0.719526, 0.860072, 1.09183, 1.47558, 2.11342", \
-            "0.671598, 0.843748, 0.93479, 1.07806, 1.31136, 1.69616, 2.33478", \
-            "1.00373, 1.20567, 1.30312, 1.45214, 1.69198, 2.08356, 2.7269" \
+            "0.240107, 0.393398, 0.480821, 0.620837, 0.852081, 1.23529, 1.87255", \
+            "0.268538, 0.42176, 0.509192, 0.649234, 0.880533, 1.26389, 1.90138", \
+            "0.297155, 0.450185, 0.537655, 0.677744, 0.909092, 1.2925, 1.93005", \
+            "0.357798, 0.510621, 0.59819, 0.738404, 0.969874, 1.35339, 1.99105", \
+            "0.474475, 0.631661, 0.719639, 0.860185, 1.09194, 1.47569, 2.11354", \
+            "0.671803, 0.843875, 0.934914, 1.07818, 1.31148, 1.69628, 2.3349", \
+            "1.00398, 1.20582, 1.30326, 1.45228, 1.69212, 2.08369, 2.72703" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0670022, 0.217123, 0.323423, 0.502673, 0.806215, 1.31426, 2.16197", \
-            "0.0669926, 0.217136, 0.32343, 0.502672, 0.806211, 1.31426, 2.16196", \
-            "0.067011, 0.217168, 0.323443, 0.50268, 0.806213, 1.31426, 2.16197", \
-            "0.0673652, 0.217304, 0.323499, 0.502696, 0.806216, 1.31426, 2.16197", \
-            "0.074236, 0.219443, 0.324426, 0.502973, 0.806261, 1.31427, 2.16197", \
-            "0.0892543, 0.228898, 0.331737, 0.50751, 0.808293, 1.31446, 2.16197", \
-            "0.111618, 0.245589, 0.343889, 0.516558, 0.815978, 1.32054, 2.16469" \
+            "0.0671018, 0.217215, 0.323517, 0.502766, 0.806308, 1.31436, 2.16206", \
+            "0.0670867, 0.217227, 0.323523, 0.502765, 0.806305, 1.31435, 2.16206", \
+            "0.0671058, 0.217259, 0.323535, 0.502773, 0.806307, 1.31435, 2.16206", \
+            "0.0674693, 0.217394, 0.323592, 0.502788, 0.806309, 1.31435, 2.16206", \
+            "0.0743386, 0.21953, 0.324519, 0.503066, 0.806353, 1.31436, 2.16206", \
+            "0.089354, 0.228989, 0.331826, 0.507603, 0.808385, 1.31455, 2.16206", \
+            "0.11174, 0.245678, 0.343985, 0.516652, 0.816072, 1.32063, 2.16478" \
           );
         }
       }
@@ -660,26 +660,26 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.250785, 0.404125, 0.491552, 0.631567, 0.86282, 1.24603, 1.8833", \
-            "0.280482, 0.433782, 0.52121, 0.661242, 0.892535, 1.27589, 1.9134", \
-            "0.307189, 0.460368, 0.547815, 0.687872, 0.919191, 1.30258, 1.94013", \
-            "0.360963, 0.514003, 0.601541, 0.741692, 0.973093, 1.35655, 1.99417", \
-            "0.46344, 0.620847, 0.70884, 0.84934, 1.08102, 1.46469, 2.10247", \
-            "0.637504, 0.809369, 0.900503, 1.0437, 1.27709, 1.66186, 2.30043", \
-            "0.932812, 1.13254, 1.23004, 1.37909, 1.61886, 2.01026, 2.65386" \
+            "0.250942, 0.404238, 0.491664, 0.631679, 0.862932, 1.24615, 1.88341", \
+            "0.28064, 0.433895, 0.521321, 0.661354, 0.892647, 1.27601, 1.91351", \
+            "0.307345, 0.460481, 0.547926, 0.687983, 0.919303, 1.30269, 1.94024", \
+            "0.361119, 0.514115, 0.601651, 0.741803, 0.973204, 1.35667, 1.99428", \
+            "0.463607, 0.620961, 0.708952, 0.849452, 1.08113, 1.4648, 2.10258", \
+            "0.637704, 0.809494, 0.900625, 1.04382, 1.27721, 1.66198, 2.30055", \
+            "0.933053, 1.13268, 1.23018, 1.37922, 1.61899, 2.01039, 2.65399" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0669911, 0.217123, 0.323423, 0.502674, 0.806213, 1.31426, 2.16197", \
-            "0.066987, 0.217134, 0.323428, 0.502673, 0.806215, 1.31426, 2.16196", \
-            "0.0670085, 0.217155, 0.323433, 0.502675, 0.806212, 1.31427, 2.16197", \
-            "0.0672944, 0.217254, 0.32348, 0.502693, 0.806219, 1.31427, 2.16197", \
-            "0.0734161, 0.219393, 0.324433, 0.502972, 0.806261, 1.31426, 2.16197", \
-            "0.0867093, 0.229106, 0.331957, 0.507697, 0.808402, 1.31457, 2.16197", \
-            "0.107934, 0.246236, 0.345251, 0.517733, 0.816529, 1.3209, 2.16495" \
+            "0.0670851, 0.217214, 0.323517, 0.502767, 0.806306, 1.31435, 2.16206", \
+            "0.0670908, 0.217225, 0.323521, 0.502767, 0.806308, 1.31436, 2.16206", \
+            "0.0671044, 0.217246, 0.323525, 0.502767, 0.806306, 1.31436, 2.16206", \
+            "0.0673937, 0.217345, 0.323571, 0.502786, 0.806313, 1.31436, 2.16206", \
+            "0.0735161, 0.219484, 0.324524, 0.503065, 0.806355, 1.31435, 2.16206", \
+            "0.0868114, 0.229191, 0.332046, 0.507789, 0.808493, 1.31467, 2.16206", \
+            "0.108038, 0.246332, 0.34534, 0.517825, 0.816624, 1.32099, 2.16505" \
           );
         }
       }
@@ -691,26 +691,26 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.176923, 0.313909, 0.39674, 0.531491, 0.755604, 1.12805, 1.74813", \
-            "0.206404, 0.343181, 0.426083, 0.560914, 0.785121, 1.15773, 1.77804", \
-            "0.238362, 0.37488, 0.457866, 0.592804, 0.817115, 1.18982, 1.81022", \
-            "0.304914, 0.441582, 0.524655, 0.659727, 0.884184, 1.25703, 1.87754", \
-            "0.419832, 0.563085, 0.646581, 0.781872, 1.00654, 1.3796, 2.0003", \
-            "0.602312, 0.762482, 0.848887, 0.987027, 1.21386, 1.58809, 2.20968", \
-            "0.897821, 1.09339, 1.18655, 1.33061, 1.564, 1.9458, 2.57332" \
+            "0.177052, 0.314007, 0.396838, 0.531589, 0.755702, 1.12815, 1.74822", \
+            "0.206532, 0.343279, 0.426181, 0.561012, 0.785219, 1.15783, 1.77814", \
+            "0.23849, 0.374977, 0.457963, 0.592902, 0.817212, 1.18991, 1.81032", \
+            "0.305043, 0.44168, 0.524752, 0.659824, 0.884282, 1.25713, 1.87764", \
+            "0.419981, 0.563189, 0.646683, 0.781974, 1.00665, 1.3797, 2.0004", \
+            "0.602507, 0.7626, 0.849002, 0.987141, 1.21397, 1.5882, 2.20979", \
+            "0.898079, 1.09353, 1.18668, 1.33074, 1.56413, 1.94592, 2.57345" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0550485, 0.204102, 0.311355, 0.49109, 0.79375, 1.29899, 2.14141", \
-            "0.0550604, 0.204124, 0.311363, 0.491094, 0.793751, 1.29899, 2.14141", \
-            "0.0551496, 0.204165, 0.311375, 0.491096, 0.793748, 1.29899, 2.14141", \
-            "0.0569075, 0.204417, 0.311468, 0.491115, 0.793754, 1.29899, 2.14141", \
-            "0.0677838, 0.208005, 0.313252, 0.49154, 0.793784, 1.29899, 2.14141", \
-            "0.0869699, 0.217107, 0.320089, 0.496575, 0.796658, 1.29973, 2.14141", \
-            "0.112645, 0.23515, 0.331876, 0.504395, 0.803663, 1.30636, 2.14531" \
+            "0.0551408, 0.204189, 0.311443, 0.491179, 0.793839, 1.29908, 2.1415", \
+            "0.0551527, 0.204211, 0.311452, 0.491183, 0.79384, 1.29908, 2.1415", \
+            "0.0552387, 0.204255, 0.311463, 0.491186, 0.793838, 1.29908, 2.1415", \
+            "0.0569943, 0.204505, 0.311557, 0.491203, 0.793843, 1.29908, 2.1415", \
+            "0.0678699, 0.208088, 0.313341, 0.491628, 0.793873, 1.29908, 2.1415", \
+            "0.0870483, 0.217189, 0.320176, 0.496663, 0.796746, 1.29981, 2.1415", \
+            "0.112766, 0.235231, 0.331962, 0.504485, 0.803753, 1.30645, 2.1454" \
           );
         }
       }
@@ -722,26 +722,26 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.187268, 0.324004, 0.406746, 0.54142, 0.765479, 1.13789, 1.75792", \
-            "0.217863, 0.354551, 0.437337, 0.572053, 0.796166, 1.16872, 1.789", \
-            "0.24794, 0.384499, 0.467371, 0.602169, 0.826347, 1.19895, 1.81929", \
-            "0.309245, 0.446015, 0.529024, 0.663973, 0.88828, 1.26099, 1.8814", \
-            "0.417607, 0.560233, 0.643693, 0.778924, 1.00349, 1.3764, 1.99697", \
-            "0.593867, 0.750793, 0.836804, 0.974377, 1.20075, 1.57474, 2.19611", \
-            "0.882899, 1.06867, 1.16023, 1.30274, 1.53459, 1.91485, 2.54138" \
+            "0.187398, 0.324102, 0.406844, 0.541518, 0.765578, 1.13799, 1.75802", \
+            "0.217992, 0.354649, 0.437434, 0.57215, 0.796264, 1.16881, 1.7891", \
+            "0.24807, 0.384597, 0.467468, 0.602267, 0.826445, 1.19905, 1.81939", \
+            "0.309375, 0.446112, 0.529121, 0.664071, 0.888378, 1.26109, 1.8815", \
+            "0.417755, 0.560336, 0.643794, 0.779025, 1.00359, 1.3765, 1.99707", \
+            "0.594046, 0.750908, 0.836916, 0.974488, 1.20086, 1.57485, 2.19622", \
+            "0.883127, 1.0688, 1.16036, 1.30286, 1.53471, 1.91497, 2.5415" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0550566, 0.204121, 0.311365, 0.491094, 0.79375, 1.29899, 2.14141", \
-            "0.0550458, 0.204131, 0.311365, 0.491095, 0.793751, 1.29899, 2.14141", \
-            "0.0551254, 0.204161, 0.311375, 0.491097, 0.793748, 1.29899, 2.14141", \
-            "0.0564933, 0.204348, 0.311446, 0.491111, 0.793752, 1.29899, 2.14141", \
-            "0.0649643, 0.20742, 0.31294, 0.491466, 0.793784, 1.29899, 2.14141", \
-            "0.0806285, 0.216137, 0.319348, 0.495893, 0.796145, 1.2996, 2.1414", \
-            "0.103782, 0.232654, 0.331052, 0.504084, 0.80304, 1.30568, 2.14485" \
+            "0.0551456, 0.20421, 0.311454, 0.491183, 0.793839, 1.29908, 2.1415", \
+            "0.0551389, 0.20422, 0.311455, 0.491184, 0.793839, 1.29908, 2.1415", \
+            "0.0552171, 0.204249, 0.311463, 0.491186, 0.793836, 1.29907, 2.1415", \
+            "0.0565765, 0.204434, 0.311534, 0.4912, 0.793842, 1.29908, 2.14149", \
+            "0.0650504, 0.207507, 0.313028, 0.491556, 0.793873, 1.29908, 2.1415", \
+            "0.0807253, 0.216225, 0.319434, 0.495983, 0.796234, 1.29968, 2.14149", \
+            "0.103885, 0.232744, 0.331142, 0.504172, 0.80313, 1.30577, 2.14494" \
           );
         }
       }

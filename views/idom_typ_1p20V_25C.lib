@@ -2,7 +2,7 @@
  Library idom_typ_1p20V_25C: the Inlet-Domino cell idom_ao32_1 at typ_1p20V_25C
  (mos_tt of cornerMOSlv.lib, 1.2 V, 25 C), ngspice 45.
  Written by char/liberty.py from build/char/typ_1p20V_25C/results.json (char/characterize.py);
- netlist under test: extracted build/extract/idom_ao32_1.spice (sha256 aeef7d40dcf34034...).
+ netlist under test: extracted build/extract/idom_ao32_1.spice (sha256 5e019339256a49a6...).
  Delays 50-50 %, transitions 20-80 % of VDD; input ramps are linear over slew/0.6.
  CLK -> Y: inputs static; entry-wise the slower of A1=A2=A3=1,B1=B2=0 and
    A1=A2=A3=0,B1=B2=1 (cell_rise, transitions and cell_fall each the larger value).
@@ -346,10 +346,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.137804, 0.240503, 0.388202, 0.599651", \
-            "0.322661, 0.40636, 0.547559, 0.751008", \
-            "0.525331, 0.60703, 0.773229, 1.00968", \
-            "0.798313, 0.877012, 1.07521, 1.36166" \
+            "0.138545, 0.240102, 0.388534, 0.599779", \
+            "0.322831, 0.406388, 0.54782, 0.751065", \
+            "0.525867, 0.607424, 0.772856, 1.0101", \
+            "0.798278, 0.877835, 1.07527, 1.36201" \
           );
         }
       }
@@ -362,8 +362,8 @@ library (idom_typ_1p20V_25C) {
           values ( \
             "-0.0785725, -0.204093, -0.355863, -0.575133", \
             "-0.242319, -0.36134, -0.51011, -0.72138", \
-            "-0.409815, -0.552836, -0.737606, -0.988378", \
-            "-0.648561, -0.811582, -1.03985, -1.34262" \
+            "-0.410753, -0.552774, -0.737544, -0.987812", \
+            "-0.648562, -0.811583, -1.03985, -1.34312" \
           );
         }
       }
@@ -383,10 +383,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.149054, 0.254878, 0.410702, 0.630276", \
-            "0.318911, 0.410235, 0.558059, 0.770383", \
-            "0.509081, 0.596905, 0.765229, 1.00456", \
-            "0.766438, 0.850512, 1.05009, 1.33567" \
+            "0.148858, 0.255415, 0.410722, 0.630092", \
+            "0.318769, 0.410326, 0.558633, 0.770753", \
+            "0.509305, 0.596612, 0.765169, 1.00454", \
+            "0.766716, 0.850523, 1.05033, 1.33545" \
           );
         }
       }
@@ -399,8 +399,8 @@ library (idom_typ_1p20V_25C) {
           values ( \
             "-0.088885, -0.22128, -0.381175, -0.607945", \
             "-0.242631, -0.367027, -0.523172, -0.745692", \
-            "-0.402627, -0.545773, -0.731168, -0.98269", \
-            "-0.628248, -0.789144, -1.01579, -1.31706" \
+            "-0.40294, -0.545836, -0.731231, -0.982999", \
+            "-0.628249, -0.789895, -1.01579, -1.31681" \
           );
         }
       }
@@ -420,10 +420,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.155616, 0.26519, 0.427264, 0.653088", \
-            "0.305473, 0.403547, 0.557621, 0.778445", \
-            "0.470018, 0.563092, 0.734666, 0.976492", \
-            "0.692375, 0.781699, 0.983022, 1.26735" \
+            "0.15542, 0.265727, 0.427284, 0.652904", \
+            "0.305331, 0.403638, 0.558195, 0.778065", \
+            "0.470242, 0.562799, 0.734606, 0.976475", \
+            "0.692653, 0.78171, 0.98327, 1.26789" \
           );
         }
       }
@@ -436,8 +436,8 @@ library (idom_typ_1p20V_25C) {
           values ( \
             "-0.0954473, -0.233468, -0.399613, -0.632008", \
             "-0.232319, -0.36234, -0.525485, -0.75588", \
-            "-0.36919, -0.514211, -0.701356, -0.955503", \
-            "-0.561061, -0.723082, -0.949225, -1.24937" \
+            "-0.368878, -0.514399, -0.701544, -0.955187", \
+            "-0.561062, -0.723083, -0.949225, -1.24912" \
           );
         }
       }
@@ -457,10 +457,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.108154, 0.227398, 0.377579, 0.58776", \
-            "0.285024, 0.380268, 0.524449, 0.72863", \
-            "0.460956, 0.5542, 0.721381, 0.957562", \
-            "0.689388, 0.779632, 0.979813, 1.26299" \
+            "0.108895, 0.227569, 0.378118, 0.58773", \
+            "0.285194, 0.380868, 0.524417, 0.729029", \
+            "0.460556, 0.55423, 0.721779, 0.957391", \
+            "0.690293, 0.779967, 0.979517, 1.26313" \
           );
         }
       }
@@ -471,10 +471,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0615237, -0.196745, -0.348841, -0.564687", \
-            "-0.212149, -0.33987, -0.489966, -0.702312", \
-            "-0.353399, -0.50212, -0.687216, -0.937062", \
-            "-0.548087, -0.717808, -0.944904, -1.24475" \
+            "-0.062265, -0.196345, -0.348238, -0.564819", \
+            "-0.212319, -0.339399, -0.490292, -0.702373", \
+            "-0.352998, -0.502078, -0.687971, -0.937052", \
+            "-0.548052, -0.718132, -0.944025, -1.24411" \
           );
         }
       }
@@ -485,7 +485,7 @@ library (idom_typ_1p20V_25C) {
       related_ground_pin : "VSS";
       max_transition : 2.5074;
       capacitance : 0.0011714;
-      rise_capacitance : 0.00141752;
+      rise_capacitance : 0.00141751;
       fall_capacitance : 0.000925283;
       timing () {
         related_pin : "CLK";
@@ -494,10 +494,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.115654, 0.239273, 0.397579, 0.614635", \
-            "0.278149, 0.382268, 0.533074, 0.74638", \
-            "0.442206, 0.542075, 0.713631, 0.952187", \
-            "0.656888, 0.753007, 0.954563, 1.23787" \
+            "0.115458, 0.239757, 0.397806, 0.614918", \
+            "0.278007, 0.382306, 0.533355, 0.746217", \
+            "0.442119, 0.542168, 0.713467, 0.952829", \
+            "0.656856, 0.752905, 0.954705, 1.23757" \
           );
         }
       }
@@ -508,10 +508,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0680862, -0.210808, -0.370404, -0.593125", \
-            "-0.210587, -0.343559, -0.501905, -0.723376", \
-            "-0.344337, -0.494559, -0.681155, -0.932626", \
-            "-0.527775, -0.695997, -0.921593, -1.22006" \
+            "-0.0688275, -0.211033, -0.370426, -0.593257", \
+            "-0.210757, -0.343712, -0.502105, -0.723436", \
+            "-0.344561, -0.495016, -0.680909, -0.93249", \
+            "-0.52774, -0.696195, -0.921338, -1.21942" \
           );
         }
       }
@@ -541,52 +541,52 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.162167, 0.258963, 0.31462, 0.403791, 0.551115, 0.795314, 1.20153", \
-            "0.190288, 0.286938, 0.342599, 0.431814, 0.579209, 0.82358, 1.23001", \
-            "0.214257, 0.310791, 0.366473, 0.455728, 0.603164, 0.84756, 1.254", \
-            "0.256658, 0.354605, 0.410433, 0.499803, 0.64734, 0.8918, 1.29828", \
-            "0.325086, 0.429337, 0.486678, 0.577265, 0.725372, 0.970225, 1.37697", \
-            "0.443311, 0.559009, 0.619111, 0.712353, 0.863528, 1.11128, 1.51979", \
-            "0.659816, 0.794709, 0.860201, 0.958524, 1.1147, 1.36802, 1.78354" \
+            "0.162263, 0.259033, 0.314689, 0.40386, 0.551184, 0.795383, 1.2016", \
+            "0.190382, 0.287008, 0.342668, 0.431883, 0.579278, 0.823649, 1.23008", \
+            "0.214352, 0.31086, 0.366542, 0.455797, 0.603232, 0.847629, 1.25407", \
+            "0.256756, 0.354674, 0.410502, 0.499872, 0.647409, 0.89187, 1.29835", \
+            "0.325197, 0.429411, 0.48675, 0.577337, 0.725443, 0.970297, 1.37704", \
+            "0.443437, 0.559091, 0.61919, 0.71243, 0.863605, 1.11136, 1.51987", \
+            "0.659966, 0.794803, 0.860289, 0.958609, 1.11478, 1.3681, 1.78363" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0420145, 0.139485, 0.208451, 0.324604, 0.521156, 0.850034, 1.39876", \
-            "0.0420152, 0.139506, 0.208458, 0.324601, 0.521157, 0.850041, 1.39875", \
-            "0.0420574, 0.13954, 0.208472, 0.324608, 0.521149, 0.850042, 1.39876", \
-            "0.0444289, 0.140197, 0.208752, 0.324707, 0.521169, 0.850056, 1.39876", \
-            "0.0500675, 0.145175, 0.21258, 0.326979, 0.522071, 0.850123, 1.39876", \
-            "0.0599646, 0.15379, 0.219547, 0.332552, 0.526676, 0.853317, 1.39993", \
-            "0.0730641, 0.168099, 0.23161, 0.341817, 0.533714, 0.859863, 1.40633" \
+            "0.0420791, 0.139545, 0.20851, 0.324664, 0.521215, 0.850093, 1.39882", \
+            "0.0420761, 0.139565, 0.208518, 0.32466, 0.521217, 0.8501, 1.39881", \
+            "0.0421181, 0.139598, 0.208532, 0.324668, 0.521209, 0.850101, 1.39882", \
+            "0.0444887, 0.140254, 0.208809, 0.324766, 0.521228, 0.850115, 1.39881", \
+            "0.0501289, 0.145232, 0.212638, 0.327039, 0.522129, 0.850182, 1.39881", \
+            "0.060025, 0.153844, 0.219607, 0.332611, 0.526735, 0.853376, 1.39999", \
+            "0.0731664, 0.168151, 0.231671, 0.341875, 0.533774, 0.859922, 1.40639" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0668532, 0.131367, 0.172309, 0.239153, 0.35024, 0.534583, 0.841173", \
-            "0.100132, 0.164354, 0.205347, 0.272309, 0.383626, 0.568349, 0.875435", \
-            "0.128275, 0.192887, 0.23385, 0.30082, 0.412214, 0.597129, 0.904506", \
-            "0.167998, 0.234781, 0.275835, 0.342715, 0.454059, 0.639064, 0.946725", \
-            "0.219534, 0.290841, 0.331923, 0.398906, 0.510371, 0.695281, 1.00304", \
-            "0.281037, 0.361501, 0.403001, 0.469989, 0.58137, 0.766414, 1.07435", \
-            "0.347709, 0.44405, 0.487631, 0.555425, 0.66739, 0.852967, 1.1611" \
+            "0.0669065, 0.131409, 0.17235, 0.239194, 0.350281, 0.534624, 0.841213", \
+            "0.100185, 0.164395, 0.205389, 0.272351, 0.383668, 0.568391, 0.875476", \
+            "0.128331, 0.192929, 0.233893, 0.300863, 0.412257, 0.597172, 0.904549", \
+            "0.168063, 0.234827, 0.275882, 0.342761, 0.454105, 0.63911, 0.946771", \
+            "0.219616, 0.290893, 0.331975, 0.398957, 0.510422, 0.695331, 1.00309", \
+            "0.281144, 0.361561, 0.403059, 0.470047, 0.581428, 0.766471, 1.07441", \
+            "0.347842, 0.444124, 0.487702, 0.555494, 0.667458, 0.853034, 1.16116" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0240288, 0.100069, 0.154033, 0.243518, 0.393509, 0.64367, 1.0608", \
-            "0.0239325, 0.0998715, 0.153879, 0.243416, 0.393447, 0.64364, 1.06079", \
-            "0.0264475, 0.0999241, 0.153787, 0.243323, 0.393396, 0.643603, 1.06077", \
-            "0.0319624, 0.101721, 0.154691, 0.243734, 0.393475, 0.643615, 1.06078", \
-            "0.0416639, 0.10559, 0.157263, 0.245469, 0.394652, 0.644308, 1.06097", \
-            "0.056381, 0.114149, 0.162827, 0.248915, 0.397186, 0.646356, 1.0624", \
-            "0.076559, 0.131868, 0.175787, 0.257556, 0.403297, 0.651158, 1.06616" \
+            "0.0240708, 0.10011, 0.154076, 0.24356, 0.393552, 0.643712, 1.06084", \
+            "0.0239681, 0.0999131, 0.153922, 0.243458, 0.393489, 0.643682, 1.06083", \
+            "0.026482, 0.0999659, 0.153829, 0.243366, 0.393438, 0.643645, 1.06081", \
+            "0.0320007, 0.101763, 0.154734, 0.243776, 0.393517, 0.643657, 1.06082", \
+            "0.0417018, 0.105631, 0.157304, 0.245511, 0.394695, 0.644351, 1.06101", \
+            "0.0564121, 0.11419, 0.162868, 0.248959, 0.397228, 0.646399, 1.06244", \
+            "0.0765987, 0.131913, 0.175831, 0.257602, 0.40334, 0.651202, 1.0662" \
           );
         }
       }
@@ -598,26 +598,26 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.134533, 0.23123, 0.286867, 0.376062, 0.523445, 0.767768, 1.1741", \
-            "0.162588, 0.259016, 0.314703, 0.403972, 0.551428, 0.795832, 1.20227", \
-            "0.193796, 0.289961, 0.345686, 0.435037, 0.582586, 0.82707, 1.23357", \
-            "0.254142, 0.351878, 0.407718, 0.497187, 0.644871, 0.889487, 1.2961", \
-            "0.352673, 0.457814, 0.515221, 0.605879, 0.754124, 0.999165, 1.40611", \
-            "0.511586, 0.633265, 0.693811, 0.787557, 0.93945, 1.18774, 1.59662", \
-            "0.777362, 0.928005, 0.996408, 1.09751, 1.25651, 1.51248, 1.93035" \
+            "0.134629, 0.231299, 0.286935, 0.376131, 0.523514, 0.767838, 1.17417", \
+            "0.162682, 0.259085, 0.314771, 0.40404, 0.551497, 0.795901, 1.20234", \
+            "0.193889, 0.290029, 0.345754, 0.435105, 0.582654, 0.827139, 1.23364", \
+            "0.254242, 0.351948, 0.407787, 0.497256, 0.644941, 0.889556, 1.29617", \
+            "0.352794, 0.457892, 0.515296, 0.605953, 0.754198, 0.999239, 1.40618", \
+            "0.511733, 0.633355, 0.693897, 0.787641, 0.939533, 1.18782, 1.5967", \
+            "0.777547, 0.928116, 0.996512, 1.09761, 1.2566, 1.51258, 1.93044" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0420143, 0.139491, 0.208451, 0.324601, 0.521152, 0.850035, 1.39875", \
-            "0.0420202, 0.139529, 0.208469, 0.324606, 0.521153, 0.850035, 1.39875", \
-            "0.0421602, 0.139612, 0.208507, 0.324617, 0.521154, 0.850036, 1.39874", \
-            "0.0461165, 0.140587, 0.208924, 0.324746, 0.521174, 0.850037, 1.39874", \
-            "0.0557752, 0.145777, 0.212777, 0.327007, 0.521966, 0.850076, 1.39875", \
-            "0.0701262, 0.15476, 0.219023, 0.33181, 0.526198, 0.853039, 1.39965", \
-            "0.0868536, 0.171581, 0.231298, 0.33945, 0.531243, 0.858515, 1.40552" \
+            "0.0420789, 0.13955, 0.20851, 0.324661, 0.521212, 0.850094, 1.39881", \
+            "0.0420815, 0.139588, 0.208528, 0.324665, 0.521212, 0.850095, 1.3988", \
+            "0.0422203, 0.139671, 0.208567, 0.324677, 0.521214, 0.850095, 1.3988", \
+            "0.046173, 0.140644, 0.208982, 0.324805, 0.521233, 0.850096, 1.3988", \
+            "0.0558311, 0.145833, 0.212835, 0.327066, 0.522025, 0.850136, 1.3988", \
+            "0.0702031, 0.154815, 0.219083, 0.331871, 0.526258, 0.853098, 1.3997", \
+            "0.0869342, 0.17164, 0.231355, 0.339511, 0.531303, 0.858575, 1.40558" \
           );
         }
       }
@@ -629,26 +629,26 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.145107, 0.241749, 0.297389, 0.386596, 0.533992, 0.778328, 1.18467", \
-            "0.172436, 0.26895, 0.324615, 0.413854, 0.561289, 0.805682, 1.21212", \
-            "0.200645, 0.296984, 0.352697, 0.442003, 0.589503, 0.833949, 1.24043", \
-            "0.255276, 0.353217, 0.409085, 0.498542, 0.646183, 0.890744, 1.29732", \
-            "0.346851, 0.451706, 0.508988, 0.599531, 0.747712, 0.99268, 1.39955", \
-            "0.496547, 0.615834, 0.675987, 0.769252, 0.920564, 1.16838, 1.577", \
-            "0.747305, 0.891884, 0.958728, 1.0581, 1.2153, 1.46962, 1.886" \
+            "0.145201, 0.241818, 0.297458, 0.386664, 0.534061, 0.778397, 1.18474", \
+            "0.172531, 0.269019, 0.324683, 0.413923, 0.561358, 0.805751, 1.21219", \
+            "0.200739, 0.297053, 0.352765, 0.442071, 0.589571, 0.834018, 1.2405", \
+            "0.255375, 0.353286, 0.409154, 0.498611, 0.646252, 0.890814, 1.29739", \
+            "0.346966, 0.451782, 0.509062, 0.599604, 0.747785, 0.992753, 1.39962", \
+            "0.496689, 0.615921, 0.67607, 0.769334, 0.920644, 1.16846, 1.57708", \
+            "0.747494, 0.89199, 0.958827, 1.0582, 1.21539, 1.46971, 1.88609" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0420132, 0.139502, 0.208456, 0.324602, 0.521152, 0.850035, 1.39875", \
-            "0.0420217, 0.139519, 0.208465, 0.324604, 0.521152, 0.850034, 1.39875", \
-            "0.0421523, 0.139582, 0.208494, 0.324611, 0.521154, 0.850033, 1.39874", \
-            "0.0454789, 0.140442, 0.20887, 0.324722, 0.521172, 0.850036, 1.39874", \
-            "0.0534276, 0.145461, 0.212505, 0.326791, 0.521893, 0.850075, 1.39874", \
-            "0.0664281, 0.154436, 0.219062, 0.331738, 0.525949, 0.852798, 1.3996", \
-            "0.082513, 0.170425, 0.23121, 0.339876, 0.531583, 0.858404, 1.40534" \
+            "0.0420737, 0.139561, 0.208516, 0.324662, 0.521211, 0.850094, 1.3988", \
+            "0.0420831, 0.139578, 0.208524, 0.324663, 0.521212, 0.850093, 1.39881", \
+            "0.0422169, 0.139639, 0.208553, 0.32467, 0.521214, 0.850093, 1.3988", \
+            "0.0455425, 0.140501, 0.208929, 0.324781, 0.521231, 0.850095, 1.3988", \
+            "0.0534957, 0.145519, 0.212562, 0.326851, 0.521952, 0.850134, 1.3988", \
+            "0.0664993, 0.154491, 0.219122, 0.331798, 0.526009, 0.852857, 1.39966", \
+            "0.0825991, 0.170483, 0.231272, 0.339936, 0.531642, 0.858465, 1.4054" \
           );
         }
       }
@@ -660,26 +660,26 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.151632, 0.24828, 0.303921, 0.393127, 0.540523, 0.78486, 1.19117", \
-            "0.178222, 0.274789, 0.330444, 0.419669, 0.567091, 0.811473, 1.21791", \
-            "0.2029, 0.299351, 0.355046, 0.444321, 0.591786, 0.836205, 1.24267", \
-            "0.249885, 0.347974, 0.403846, 0.493274, 0.640866, 0.88538, 1.29191", \
-            "0.328749, 0.433597, 0.490897, 0.581454, 0.729631, 0.974562, 1.38139", \
-            "0.457961, 0.576296, 0.636535, 0.729836, 0.88108, 1.12886, 1.53751", \
-            "0.67394, 0.816052, 0.882635, 0.981749, 1.13866, 1.39275, 1.80897" \
+            "0.151727, 0.248349, 0.30399, 0.393196, 0.540592, 0.784929, 1.19124", \
+            "0.178317, 0.274858, 0.330513, 0.419737, 0.567159, 0.811543, 1.21798", \
+            "0.202995, 0.299419, 0.355115, 0.44439, 0.591855, 0.836274, 1.24273", \
+            "0.249985, 0.348044, 0.403915, 0.493342, 0.640935, 0.885449, 1.29198", \
+            "0.328862, 0.433672, 0.49097, 0.581526, 0.729704, 0.974634, 1.38146", \
+            "0.458102, 0.576381, 0.636616, 0.729916, 0.881159, 1.12894, 1.53759", \
+            "0.674107, 0.816153, 0.88273, 0.98184, 1.13875, 1.39284, 1.80906" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0420037, 0.1395, 0.208455, 0.324603, 0.521152, 0.850034, 1.39875", \
-            "0.0420202, 0.13951, 0.208461, 0.324604, 0.521152, 0.850034, 1.39875", \
-            "0.0421214, 0.139557, 0.208482, 0.324609, 0.521152, 0.850035, 1.39875", \
-            "0.0450358, 0.140397, 0.208847, 0.324719, 0.521169, 0.850037, 1.39875", \
-            "0.05194, 0.145382, 0.212491, 0.326806, 0.521948, 0.850085, 1.39875", \
-            "0.0638596, 0.154601, 0.219546, 0.332113, 0.526123, 0.852886, 1.39969", \
-            "0.0796942, 0.170685, 0.232254, 0.341126, 0.532582, 0.858984, 1.40572" \
+            "0.0420702, 0.139558, 0.208514, 0.324662, 0.521211, 0.850093, 1.39881", \
+            "0.0420823, 0.139569, 0.20852, 0.324664, 0.521212, 0.850094, 1.39881", \
+            "0.0421856, 0.139616, 0.208541, 0.324668, 0.521212, 0.850094, 1.39881", \
+            "0.0450969, 0.140453, 0.208905, 0.324779, 0.521229, 0.850096, 1.3988", \
+            "0.0520097, 0.145437, 0.21255, 0.326864, 0.522007, 0.850145, 1.39881", \
+            "0.0639221, 0.154657, 0.219604, 0.332172, 0.526182, 0.852945, 1.39975", \
+            "0.0797685, 0.170738, 0.232312, 0.341184, 0.532641, 0.859044, 1.40578" \
           );
         }
       }
@@ -691,26 +691,26 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.107806, 0.194748, 0.247585, 0.333552, 0.476536, 0.714195, 1.10985", \
-            "0.138026, 0.22469, 0.277613, 0.363679, 0.506755, 0.744508, 1.14028", \
-            "0.169916, 0.256483, 0.309457, 0.395609, 0.538776, 0.776603, 1.17244", \
-            "0.225472, 0.314636, 0.367707, 0.45394, 0.597214, 0.835148, 1.23107", \
-            "0.312423, 0.409019, 0.463384, 0.550908, 0.694757, 0.933096, 1.32933", \
-            "0.448652, 0.561839, 0.618954, 0.708847, 0.855855, 1.09748, 1.49569", \
-            "0.670638, 0.812531, 0.876868, 0.973246, 1.1266, 1.37498, 1.78154" \
+            "0.107886, 0.194809, 0.247646, 0.333613, 0.476597, 0.714256, 1.10991", \
+            "0.138105, 0.22475, 0.277673, 0.363739, 0.506816, 0.744568, 1.14034", \
+            "0.169995, 0.256544, 0.309517, 0.39567, 0.538837, 0.776664, 1.1725", \
+            "0.22556, 0.3147, 0.36777, 0.454003, 0.597277, 0.835212, 1.23114", \
+            "0.312531, 0.40909, 0.463454, 0.550976, 0.694825, 0.933164, 1.3294", \
+            "0.44879, 0.561922, 0.619034, 0.708925, 0.855931, 1.09755, 1.49577", \
+            "0.670823, 0.812634, 0.876965, 0.973338, 1.12669, 1.37507, 1.78163" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0347867, 0.131517, 0.201021, 0.317416, 0.513347, 0.84039, 1.38568", \
-            "0.0348226, 0.131549, 0.201032, 0.317416, 0.513346, 0.840392, 1.38568", \
-            "0.0355352, 0.131662, 0.201075, 0.317428, 0.513349, 0.840392, 1.38568", \
-            "0.0409746, 0.133236, 0.201727, 0.317555, 0.513359, 0.840392, 1.38568", \
-            "0.0512708, 0.137944, 0.20535, 0.319915, 0.514479, 0.84046, 1.38569", \
-            "0.0659537, 0.147134, 0.21114, 0.324008, 0.51828, 0.843673, 1.38702", \
-            "0.0830566, 0.164283, 0.223482, 0.331456, 0.523067, 0.848887, 1.39295" \
+            "0.0348422, 0.131574, 0.201079, 0.317474, 0.513404, 0.840448, 1.38574", \
+            "0.0348765, 0.131606, 0.201089, 0.317473, 0.513402, 0.840449, 1.38574", \
+            "0.0355912, 0.131718, 0.201132, 0.317485, 0.513407, 0.840449, 1.38574", \
+            "0.0410234, 0.133291, 0.201783, 0.317613, 0.513416, 0.840448, 1.38574", \
+            "0.0513175, 0.138, 0.205407, 0.319973, 0.514536, 0.840517, 1.38574", \
+            "0.0660281, 0.147188, 0.211199, 0.324066, 0.518337, 0.843729, 1.38708", \
+            "0.0831584, 0.164345, 0.223537, 0.331514, 0.523126, 0.848945, 1.39301" \
           );
         }
       }
@@ -722,26 +722,26 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.114469, 0.201266, 0.254045, 0.339961, 0.482908, 0.720542, 1.11616", \
-            "0.143258, 0.229944, 0.282795, 0.368774, 0.511772, 0.749466, 1.14521", \
-            "0.171827, 0.258515, 0.311443, 0.39751, 0.540581, 0.778325, 1.1741", \
-            "0.222535, 0.311699, 0.364786, 0.450988, 0.59419, 0.832038, 1.22789", \
-            "0.30366, 0.39947, 0.453724, 0.540986, 0.68477, 0.923014, 1.31915", \
-            "0.431606, 0.541473, 0.598175, 0.687599, 0.834063, 1.07509, 1.47306", \
-            "0.639431, 0.773996, 0.836629, 0.931273, 1.08289, 1.32973, 1.73491" \
+            "0.114549, 0.201327, 0.254106, 0.340022, 0.482969, 0.720603, 1.11622", \
+            "0.143337, 0.230005, 0.282855, 0.368835, 0.511833, 0.749527, 1.14527", \
+            "0.171906, 0.258575, 0.311503, 0.397571, 0.540642, 0.778386, 1.17416", \
+            "0.222621, 0.311761, 0.364848, 0.45105, 0.594253, 0.8321, 1.22795", \
+            "0.303765, 0.399539, 0.453791, 0.541053, 0.684837, 0.923081, 1.31922", \
+            "0.431741, 0.541553, 0.598251, 0.687675, 0.834137, 1.07517, 1.47313", \
+            "0.639598, 0.774093, 0.836721, 0.931361, 1.08298, 1.32981, 1.73499" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0347778, 0.131526, 0.201029, 0.317418, 0.513346, 0.84039, 1.38568", \
-            "0.0348238, 0.131545, 0.201034, 0.317418, 0.513348, 0.840392, 1.38568", \
-            "0.0354263, 0.131634, 0.201066, 0.317425, 0.513346, 0.84039, 1.38568", \
-            "0.0396618, 0.13299, 0.201644, 0.317541, 0.51336, 0.840392, 1.38568", \
-            "0.0480671, 0.137473, 0.204924, 0.31958, 0.514275, 0.840469, 1.38568", \
-            "0.0612961, 0.146177, 0.210913, 0.323833, 0.517872, 0.843304, 1.38684", \
-            "0.0777256, 0.162177, 0.222671, 0.331516, 0.523215, 0.848737, 1.39265" \
+            "0.0348316, 0.131582, 0.201086, 0.317475, 0.513403, 0.840446, 1.38574", \
+            "0.034879, 0.131602, 0.201091, 0.317475, 0.513405, 0.840449, 1.38574", \
+            "0.0354829, 0.13169, 0.201123, 0.317483, 0.513403, 0.840447, 1.38574", \
+            "0.0397216, 0.133045, 0.2017, 0.317598, 0.513417, 0.840449, 1.38574", \
+            "0.0481154, 0.137527, 0.20498, 0.319636, 0.514332, 0.840526, 1.38574", \
+            "0.0613519, 0.146228, 0.21097, 0.32389, 0.517929, 0.84336, 1.3869", \
+            "0.0778, 0.162236, 0.222726, 0.331575, 0.523275, 0.848794, 1.39271" \
           );
         }
       }

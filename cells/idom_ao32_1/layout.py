@@ -189,7 +189,13 @@ def build(r: Rules | None = None, t: Template | None = None, sizes: dict | None 
     yn = [cbox(ni, ni_dx, 1, k) for k in range(len(ni.contacts[1]))]
     ylo = min(b[1] for b in yn) - m1e
     yhi = max(b[3] for b in yp) + m1e
-    pin("Y", yp[0][0], ylo, yp[0][2], yhi)
+    # the Y column is widened to the right to a Via1 landing (V1.a + 2 V1.c), so that a Metal2
+    # line reaches Y on its pin (signoff/access.py)
+    y_x2 = max(yp[0][2], yp[0][0] + r.dbu("V1_a") + 2 * r.dbu("V1_c"))
+    if y_x2 > width - t.edge_margin["Metal1"]:
+        raise ParamError("Y column with its Via1 landing (rules V1.a, V1.c) passes the cell's "
+                         "Metal1 edge margin")
+    pin("Y", yp[0][0], ylo, y_x2, yhi)
     s.add(M1, kcont[0] - m1e, kcont[1], yp[0][2], kcont[3])                 # Y wire to keeper
 
     if inv_cont[2] + m1e + m1s > yp[0][0]:

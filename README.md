@@ -26,7 +26,7 @@ both commands and prints `UNMET.md`.
 | `pdk/template.py` | the slice template in numbers: height 3.78 um (9 x 0.42), width a multiple of 0.48 um, Metal1 rails 0.44 um on the row edges, NWell and pSD edges (equal to the kit's cells), tap strips under both rails, NMOS and PMOS bands. |
 | `pcells/` | our KLayout PCell library `IDOM` (`klayout -zz -r pcells/library.py`): series stack, precharge/keeper pair, foot, inverter, tap strip; `geometry.py` draws them from `rules.py` only; `writer.py` writes byte-identical GDS. |
 | `cells/<cell>/` | one folder per cell: hand-written schematic (`<cell>.cdl`, written from the circuit), description (`cell.yaml`: function, device roles, sizes), functional Verilog, layout composition (`layout.py`). |
-| `signoff/` | DRC, LVS, abutment array, LEF, XOR against the kit's cells, template check. |
+| `signoff/` | DRC, LVS, abutment array, pin access from Metal2 lines and a Metal3 clock spine, LEF, XOR against the kit's cells, template check. |
 | `extract/` | extraction (Magic) and the domino-structure check. |
 | `char/` | ngspice benches, function and droop checks, Liberty writer, Verilog with specify blocks. |
 | `views/` | committed LEF, Liberty, Verilog and CDL; tests compare them with the regenerated ones. |

@@ -57,7 +57,7 @@ of char/, copy `build/lib/idom_typ_1p20V_25C.lib`, `build/lib/idom_slow_1p08V_12
 
 ## Run time
 
-`make` of the four char targets (both CI corners, 3 ngspice processes at a time) took 5 min
-51 s and 6 min 19 s in two runs on this machine while other work shared it; `make corners`
-(fast corner) 2 min 35 s.  The tests tests/test_char_*.py take about 35 s.
-
+In the clean-clone run of `.ci/run` at commit 47cecfd (2026-12-17, `make all` without `-j`),
+`char.characterize` reported 165 s for typ_1p20V_25C and 161 s for slow_1p08V_125C (379 tasks
+each, 3 ngspice processes at a time); the whole `.ci/run` (build and tests) took 12 min 27 s.
+`make corners` (fast corner) took 2 min 29 s at commit b165482.
