@@ -1,7 +1,7 @@
 # idom_ao32_1 beside the kit's sg13g2_a221oi_1
 
 Reported, not gated.  Made by `make compare-a221oi` (`python -m char.compare_a221oi --char build/char --out reports/compare_a221oi.md`).
-Commit: 6a7d101.
+Commit: 69a84fd.
 
 The two cells differ in kind: sg13g2_a221oi_1 is a static inverting AOI (Y = !(A1&A2 | B1&B2 | C1)); idom_ao32_1 is a footed domino AO32 whose Y rises in evaluation (data or CLK) and falls only on the CLK fall (precharge).  The closest arcs are set side by side; they are not the same function.
 
@@ -9,10 +9,10 @@ The two cells differ in kind: sg13g2_a221oi_1 is a static inverting AOI (Y = !(A
 
 | figure | idom_ao32_1 (our Liberty, extracted netlist) | sg13g2_a221oi_1, kit Liberty | sg13g2_a221oi_1, our ngspice run of the kit spice netlist |
 |---|---|---|---|
-| data in rises -> Y (ours: A1 rise, Y rise; kit: A1 rise, Y fall, A2=1 others 0) | 0.4972 ns | 0.4881 ns | 0.4448 ns |
+| data in rises -> Y (ours: A1 rise, Y rise; kit: A1 rise, Y fall, A2=1 others 0) | 0.4973 ns | 0.4881 ns | 0.4448 ns |
 | kit: A1 fall -> Y rise (A2=1 others 0) | - | 0.6614 ns | 0.6358 ns |
-| CLK rise -> Y rise (evaluation) | 0.4998 ns | - | - |
-| CLK fall -> Y fall (precharge) | 0.3427 ns | - | - |
+| CLK rise -> Y rise (evaluation) | 0.4999 ns | - | - |
+| CLK fall -> Y fall (precharge) | 0.3428 ns | - | - |
 | leakage, mean of states | 128.9 pW (64 states: 32 patterns x CLK low/high) | 157.9 pW (cell_leakage_power) | 151.4 pW (mean of 32 states) |
 | area | 19.9584 um2 | 14.5152 um2 | - |
 
@@ -20,10 +20,10 @@ The two cells differ in kind: sg13g2_a221oi_1 is a static inverting AOI (Y = !(A
 
 | figure | idom_ao32_1 (our Liberty, extracted netlist) | sg13g2_a221oi_1, kit Liberty | sg13g2_a221oi_1, our ngspice run of the kit spice netlist |
 |---|---|---|---|
-| data in rises -> Y (ours: A1 rise, Y rise; kit: A1 rise, Y fall, A2=1 others 0) | 0.7265 ns | 0.7007 ns | 0.6550 ns |
+| data in rises -> Y (ours: A1 rise, Y rise; kit: A1 rise, Y fall, A2=1 others 0) | 0.7266 ns | 0.7007 ns | 0.6550 ns |
 | kit: A1 fall -> Y rise (A2=1 others 0) | - | 0.9886 ns | 0.9582 ns |
-| CLK rise -> Y rise (evaluation) | 0.7599 ns | - | - |
-| CLK fall -> Y fall (precharge) | 0.5169 ns | - | - |
+| CLK rise -> Y rise (evaluation) | 0.7600 ns | - | - |
+| CLK fall -> Y fall (precharge) | 0.5170 ns | - | - |
 | leakage, mean of states | 531.8 pW (64 states: 32 patterns x CLK low/high) | 594.0 pW (cell_leakage_power) | 548.6 pW (mean of 32 states) |
 | area | 19.9584 um2 | 14.5152 um2 | - |
 

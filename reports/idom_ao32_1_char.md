@@ -1,8 +1,8 @@
 # idom_ao32_1: function, charge sharing, keeper contention
 
 Made by `make char-reports` from char/summary.json of the build folder (build/ unless BUILD is given to make), which `make` writes (char/characterize.py, char/summary.py).
-Commit: 6a7d101.
-Netlist under test: extracted `build/extract/idom_ao32_1.spice` (sha256 aeef7d40dcf34034...), kit devices with `pre_layout=0` (the extracted netlist carries its own overlap capacitance).
+Commit: 69a84fd.
+Netlist under test: extracted `build/extract/idom_ao32_1.spice` (sha256 5e019339256a49a6...), kit devices with `pre_layout=0` (the extracted netlist carries its own overlap capacitance).
 Simulator: ngspice 45 with the kit's PSP models (cornerMOSlv.lib), one thread per run.
 
 ## Function (32 input patterns, both corners)
@@ -20,7 +20,7 @@ Run for every one of the 21 patterns that must not discharge X: cycle 1 precharg
 
 | corner | VM | worst pattern (A1A2A3B1B2) | min V(X) | droop | margin min V(X) - VM | max V(Y) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.6084 V | 11010 | 1.1917 V | 8.3 mV | 583.4 mV | 8.8 mV |
+| typ_1p20V_25C | 0.6084 V | 11010 | 1.1918 V | 8.2 mV | 583.4 mV | 8.8 mV |
 | slow_1p08V_125C | 0.5481 V | 11010 | 1.0719 V | 8.1 mV | 523.8 mV | 10.8 mV |
 
 ## Keeper contention
@@ -30,4 +30,4 @@ Static: CLK high, A1=A2=A3=1, B1=B2=0 (the 3-device stack plus foot, the weakest
 | corner | settled V(X), keeper on | VM - V(X) | CLK 50 % to X = VM |
 |---|---|---|---|
 | typ_1p20V_25C | 0.0949 V | 513.5 mV | 101.9 ps |
-| slow_1p08V_125C | 0.0826 V | 465.5 mV | 164.8 ps |
+| slow_1p08V_125C | 0.0826 V | 465.5 mV | 164.9 ps |
