@@ -10,7 +10,7 @@ release is cut while it holds a row.
 |---|---|
 | the other central cells of the first release (domino AND/OR variants, the sequential cells with their Liberty arcs) | the spine (issue 2) builds one cell, `idom_ao32_1`, through every sign-off step first; the rest follow on this spine |
 | drives other than 1 | as above |
-| the slices (bit-slice rows with Metal2 bit lines and the Metal3 clock spine) | not started: the template numbers exist in `pdk/template.py`, no slice is drawn |
+| the slices (bit-slice rows with Metal2 bit lines and the Metal3 clock spine) | not started: the template numbers exist in `pdk/template.py`, and the pin-access gate (`signoff/access.py`) reaches every signal pin of the cell from a Metal2 line or the Metal3 clock spine (kit DRC and LVS clean), but no slice is drawn |
 | the 8:1 serialiser + PRBS macro | not started |
 | the next release | not started |
 
@@ -19,7 +19,7 @@ release is cut while it holds a row.
 | item | reason |
 |---|---|
 | one-page datasheet per cell | not written yet |
-| choice of the parked clock state for standby (high or low) | the leakage table gives both; the choice is not made |
+| choice of the parked clock state for standby (high or low) | the leakage table (`reports/idom_ao32_1_leakage.md`) gives both; for `idom_ao32_1` alone CLK parked low leaks less in each corner there (mean of 32 states), but the choice is for the whole library and macro and waits for the sequential cells |
 | corners other than typ_1p20V_25C and slow_1p08V_125C in CI | by design only two corners run in CI; `make corners` builds the fast corner; the 1.50/1.35/1.65 V corners of the kit are not built |
 
 ## Checks and views of the spine not met or not built
