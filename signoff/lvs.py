@@ -9,8 +9,9 @@ API (stable; other areas call it)::
 ``log`` (Path or None, ``<run_dir>/<gds stem>.log``), ``returncode`` (int or None), ``run_dir``.
 
 The run: ``$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=GDS
---netlist=NETLIST --topcell=TOP --run_dir=RUN_DIR --run_mode=deep``. ``--ignore_top_ports_mismatch``
-is never passed (the strict top-port check stays on). The netlist is a hand-written schematic
+--netlist=NETLIST --topcell=TOP --run_dir=RUN_DIR --run_mode=deep`` and no other option: the
+script's option that ignores a top-port mismatch is never given (the strict top-port check stays
+on); the command line is written to ``<run_dir>/run_lvs.stdout``. The netlist is a hand-written schematic
 (for a cell: cells/<cell>/<cell>.cdl), never one extracted from the layout.
 
 Verdict: run_lvs.py exits 0 on every mismatch and its summary says PASS even after a crash, so
@@ -29,7 +30,8 @@ from pathlib import Path
 from signoff import kit
 
 MATCH_LINE = "Congratulations! Netlists match."
-FORBIDDEN_ARG = "--ignore_top_ports_mismatch"
+# the only options given to run_lvs.py (a test reads them back from every run folder)
+OPTIONS = ("--layout", "--netlist", "--topcell", "--run_dir", "--run_mode")
 
 
 @dataclass
@@ -80,18 +82,16 @@ def _clear_outputs(run_dir: Path, stem: str) -> None:
             p.unlink()
 
 
-def run_lvs(gds, topcell: str, netlist, run_dir, extra_args: tuple[str, ...] = ()) -> LvsResult:
+def run_lvs(gds, topcell: str, netlist, run_dir) -> LvsResult:
     """Run the kit's LVS (deep mode, strict top ports) of ``gds``/``topcell`` against ``netlist``.
 
     Returns an LvsResult (fields: ok, reason, log, returncode, run_dir). Never raises for a
     problem of the run: a missing input, tool or log gives ok=False with the reason.
-    ``extra_args`` are passed to run_lvs.py (``--ignore_top_ports_mismatch`` is refused).
+    The command takes no other option (see OPTIONS): the top-port check stays strict.
     """
     gds = Path(gds).resolve()
     netlist = Path(netlist).resolve()
     run_dir = Path(run_dir).resolve()
-    if FORBIDDEN_ARG in extra_args or any(a.startswith(FORBIDDEN_ARG) for a in extra_args):
-        return LvsResult(ok=False, reason=f"{FORBIDDEN_ARG} is not allowed", run_dir=run_dir)
     if not gds.is_file():
         return LvsResult(ok=False, reason=f"GDS missing: {gds}", run_dir=run_dir)
     if not netlist.is_file():
@@ -104,7 +104,7 @@ def run_lvs(gds, topcell: str, netlist, run_dir, extra_args: tuple[str, ...] = (
     run_dir.mkdir(parents=True, exist_ok=True)
     _clear_outputs(run_dir, gds.stem)
     cmd = [exe, str(script), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--run_mode=deep", *extra_args]
+           f"--run_dir={run_dir}", "--run_mode=deep"]
     with open(run_dir / "run_lvs.stdout", "w") as out:
         out.write("# " + " ".join(cmd) + "\n")
         out.flush()

@@ -84,10 +84,26 @@ def test_missing_netlist_fails_lvs(tmp_path):
     assert not res.ok and "netlist missing" in res.reason
 
 
-def test_ignore_top_ports_mismatch_refused(tmp_path):
-    res = run_lvs(need(BUILD / "gds" / f"{CELL}.gds"), CELL, CDL, tmp_path / "run",
-                  extra_args=("--ignore_top_ports_mismatch",))
-    assert not res.ok and "not allowed" in res.reason
+def _options(run_dir: Path) -> list[str]:
+    first = need(run_dir / "run_lvs.stdout").read_text().splitlines()[0]
+    assert first.startswith("# "), first
+    return [a.split("=", 1)[0] for a in first[2:].split()[2:]]
+
+
+def test_lvs_runs_take_only_the_fixed_options():
+    """Every LVS run of the build (cell, array, pin access) was given exactly lvs.OPTIONS, so the
+    strict top-port check was on; a command line with one more option fails this check."""
+    runs = [Path(kit.read_verdict(need(v))["run_dir"]) for v in
+            (*RUNS, BUILD / "signoff" / "access" / f"{CELL}.lvs.ok")]
+    for r in runs:
+        assert _options(r) == list(lvs.OPTIONS), r
+
+
+def test_extra_option_in_command_line_is_seen(tmp_path):
+    run = Path(kit.read_verdict(need(BUILD / "signoff" / CELL / "lvs.ok"))["run_dir"])
+    first = need(run / "run_lvs.stdout").read_text().splitlines()[0]
+    (tmp_path / "run_lvs.stdout").write_text(first + " --extra_option\n")
+    assert _options(tmp_path) != list(lvs.OPTIONS)
 
 
 def test_truncated_netlist_fails_lvs(tmp_path):
