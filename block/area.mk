@@ -3,9 +3,11 @@
 #   flow/                      the flow's WORK_HOME (results/ihp-sg13g2/idom_block/base/6_final.*)
 #   flow.out                   the flow's console output
 #   lvs/idom_block.cdl         LVS netlist (write_cdl of 6_final.odb + kit CDL + our CDL)
-#   lvs.json, drc.json, sta.json  verdicts (JSON, field "ok"), written whether the check passes
-#                              or fails; `make` goes on and `make check` (tests/test_block_*.py)
-#                              asserts them. A crash leaves no verdict and the tests fail on it.
+#   lvs.json, drc.json         verdicts of signoff.lvs / signoff.drc (JSON, field "ok")
+#   sta.json                   verdict of block/sta.py
+# Each verdict is written whether the check passes or fails, the old one deleted first; `make`
+# goes on and `make check` (tests/test_block_*.py) asserts them. A crash leaves no verdict and
+# the tests fail on it.
 # A failed flow leaves no 6_final.* files: the checks after it then write failed verdicts.
 # The flow runs with -j1: its Makefile is not safe under an outer make -j (seen: "No rule to
 # make target 2_1_floorplan.sdc"); the flow itself uses NUM_CORES threads.
@@ -19,11 +21,13 @@ BLOCK_IDOM_TYP  := $(BLOCK_IDOM_LIB_DIR)/$(LIBNAME)_typ_1p20V_25C.lib
 BLOCK_IDOM_SLOW := $(BLOCK_IDOM_LIB_DIR)/$(LIBNAME)_slow_1p08V_125C.lib
 BLOCK_IDOM_GDS  := $(BUILD)/gds/idom_ao32_1.gds
 BLOCK_IDOM_CDL  := $(TOP)/cells/idom_ao32_1/idom_ao32_1.cdl
+# the shared DRC/LVS gates (block/area.mk is read before signoff/area.mk defines SIGNOFF_SRC)
+BLOCK_SIGNOFF_SRC := $(wildcard signoff/*.py) signoff/drc_expected_categories.txt
 BLOCK_SRC := $(addprefix block/,config.mk constraint.sdc setRC.tcl pre_floorplan.tcl pre_cts.tcl \
   post_cts.tcl src/idom_block.v)
 
 $(BLOCK_RES)/6_final.gds $(BLOCK_RES)/6_final.odb $(BLOCK_RES)/6_final.v $(BLOCK_RES)/6_final.spef &: \
-    $(BLOCK_SRC) $(BLOCK_IDOM_LEF) $(BLOCK_IDOM_TYP) $(BLOCK_IDOM_SLOW) $(BLOCK_IDOM_GDS) $(BLOCK_IDOM_CDL)
+    $(BLOCK_SRC) $(BLOCK_IDOM_LEF) $(BLOCK_IDOM_TYP) $(BLOCK_IDOM_SLOW) $(BLOCK_IDOM_GDS)
 	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME does not name OpenROAD-flow-scripts"; exit 1; }
 	rm -rf $(BLOCK_FLOW)
 	mkdir -p $(BLOCK_FLOW)
@@ -31,23 +35,27 @@ $(BLOCK_RES)/6_final.gds $(BLOCK_RES)/6_final.odb $(BLOCK_RES)/6_final.v $(BLOCK
 	-$(MAKE) -j1 --no-print-directory -C $(BLOCK_FLOW) -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(TOP)/block/config.mk WORK_HOME=$(BLOCK_FLOW) NUM_CORES=$(BLOCK_CORES) \
 	  IDOM_LEF=$(BLOCK_IDOM_LEF) IDOM_LIB_TYP=$(BLOCK_IDOM_TYP) IDOM_LIB_SLOW=$(BLOCK_IDOM_SLOW) \
-	  IDOM_GDS=$(BLOCK_IDOM_GDS) IDOM_CDL=$(BLOCK_IDOM_CDL) finish > $(BUILD)/block/flow.out 2>&1 \
+	  IDOM_GDS=$(BLOCK_IDOM_GDS) finish > $(BUILD)/block/flow.out 2>&1 \
 	  || { tail -40 $(BUILD)/block/flow.out; exit 1; }
 	-@for f in $(BLOCK_RES)/6_final.gds $(BLOCK_RES)/6_final.odb $(BLOCK_RES)/6_final.v $(BLOCK_RES)/6_final.spef; do \
 	  test -s $$f || { echo "block: flow finished without $$f"; exit 1; }; done
 
 $(BUILD)/block/lvs/idom_block.cdl: $(BLOCK_RES)/6_final.odb $(BLOCK_IDOM_CDL) block/signoff.py
+	@rm -f $@
 	-$(PY) -m block.signoff cdl --odb $(BLOCK_RES)/6_final.odb --idom-cdl $(BLOCK_IDOM_CDL) --out $@
 
-$(BUILD)/block/lvs.json: $(BLOCK_RES)/6_final.gds $(BUILD)/block/lvs/idom_block.cdl block/signoff.py
-	-$(PY) -m block.signoff lvs --gds $(BLOCK_RES)/6_final.gds --netlist $(BUILD)/block/lvs/idom_block.cdl \
-	  --run-dir $(BUILD)/block/lvs --out $@
+$(BUILD)/block/lvs.json: $(BLOCK_RES)/6_final.gds $(BUILD)/block/lvs/idom_block.cdl $(BLOCK_SIGNOFF_SRC)
+	@rm -f $@
+	-$(PY) -m signoff.lvs $(BLOCK_RES)/6_final.gds idom_block $(BUILD)/block/lvs/idom_block.cdl \
+	  $(BUILD)/block/lvs --verdict $@
 
-$(BUILD)/block/drc.json: $(BLOCK_RES)/6_final.gds block/signoff.py
-	-$(PY) -m block.signoff drc --gds $(BLOCK_RES)/6_final.gds --run-dir $(BUILD)/block/drc --out $@
+$(BUILD)/block/drc.json: $(BLOCK_RES)/6_final.gds $(BLOCK_SIGNOFF_SRC)
+	@rm -f $@
+	-$(PY) -m signoff.drc $(BLOCK_RES)/6_final.gds idom_block $(BUILD)/block/drc --verdict $@
 
 $(BUILD)/block/sta.json: $(BLOCK_RES)/6_final.v $(BLOCK_RES)/6_final.spef block/constraint.sdc block/spec.yaml \
     block/sta.py $(BLOCK_IDOM_TYP) $(BLOCK_IDOM_SLOW)
+	@rm -f $@
 	-$(PY) -m block.sta --netlist $(BLOCK_RES)/6_final.v --spef $(BLOCK_RES)/6_final.spef \
 	  --sdc block/constraint.sdc --spec block/spec.yaml \
 	  --kit-lib-dir $(FLOW_HOME)/platforms/ihp-sg13g2/lib --idom-lib-dir $(BLOCK_IDOM_LIB_DIR) \

@@ -1,6 +1,6 @@
 # OpenROAD-flow-scripts configuration of idom_block (platform ihp-sg13g2).
 # Used by block/area.mk as DESIGN_CONFIG; the paths of our cell's views come from there
-# (IDOM_LEF, IDOM_LIB_TYP, IDOM_LIB_SLOW, IDOM_GDS, IDOM_CDL), normally the files in build/.
+# (IDOM_LEF, IDOM_LIB_TYP, IDOM_LIB_SLOW, IDOM_GDS), normally the files in build/.
 BLOCK_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 
 export DESIGN_NAME     = idom_block
@@ -15,7 +15,6 @@ export ADDITIONAL_LEFS      = $(IDOM_LEF)
 export ADDITIONAL_TYP_LIBS  = $(IDOM_LIB_TYP)
 export ADDITIONAL_SLOW_LIBS = $(IDOM_LIB_SLOW)
 export ADDITIONAL_GDS       = $(IDOM_GDS)
-export CDL_FILE             = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl $(IDOM_CDL)
 
 # two analysis corners, named after the platform's TYP_LIB_FILES / SLOW_LIB_FILES
 export CORNERS = typ slow

@@ -1,35 +1,24 @@
-"""Sign-off of the routed block idom_block: kit DRC and kit LVS on the flow's 6_final.gds.
+"""The LVS netlist of the routed block idom_block (its kit DRC and LVS are signoff.drc and
+signoff.lvs, run by block/area.mk with their --verdict files build/block/drc.json, lvs.json).
 
 Run (block/area.mk does this)::
 
     python -m block.signoff cdl --odb 6_final.odb --idom-cdl cells/idom_ao32_1/idom_ao32_1.cdl \
         --out build/block/lvs/idom_block.cdl
-    python -m block.signoff lvs --gds 6_final.gds --netlist build/block/lvs/idom_block.cdl \
-        --run-dir build/block/lvs --out build/block/lvs.json
-    python -m block.signoff drc --gds 6_final.gds --run-dir build/block/drc --out build/block/drc.json
 
-The LVS netlist: OpenROAD's ``write_cdl -include_fillers`` of 6_final.odb (the decap cells hold
+The netlist: OpenROAD's ``write_cdl -include_fillers`` of 6_final.odb (the decap cells hold
 devices, so they must be in the schematic), followed by the kit's stdcell CDL and our cell's
-hand-written CDL. DRC and LVS use signoff.drc.run_drc and signoff.lvs.run_lvs (the kit's
-run_drc.py with --no_density; run_lvs.py with --run_mode=deep and strict top ports), whose
-verdicts read the reports and logs, never the exit code alone.
-
-Each check writes its JSON verdict to ``--out`` whether it passes or fails (exit 1 on a
-failure); ``make`` goes on and ``make check`` (tests/test_block_*.py) asserts the verdicts, as
-the signoff area does. A crash writes no verdict, and the tests fail on the missing file.
+hand-written CDL. The old output is deleted first: a failed step leaves no netlist for LVS.
 """
 from __future__ import annotations
 
 import argparse
-import json
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from signoff import drc as sdrc
 from signoff import kit
-from signoff import lvs as slvs
 
 TOP = "idom_block"
 
@@ -47,9 +36,10 @@ def cdl_instances(text: str) -> list[list[str]]:
     return [t for t in out if t]
 
 
-def write_block_cdl(odb, idom_cdl, out, run_dir=None) -> tuple[bool, str]:
+def write_block_cdl(odb, idom_cdl, out) -> tuple[bool, str]:
     """Write the block's LVS netlist from the routed database. (ok, reason)."""
     odb, idom_cdl, out = Path(odb).resolve(), Path(idom_cdl).resolve(), Path(out).resolve()
+    out.unlink(missing_ok=True)
     try:
         kit_cdl = kit.stdcell_cdl()
     except kit.KitError as e:
@@ -60,7 +50,7 @@ def write_block_cdl(odb, idom_cdl, out, run_dir=None) -> tuple[bool, str]:
     exe = shutil.which("openroad")
     if not exe:
         return False, "openroad not on PATH"
-    run_dir = Path(run_dir).resolve() if run_dir else out.parent
+    run_dir = out.parent
     run_dir.mkdir(parents=True, exist_ok=True)
     top_cdl = run_dir / f"{TOP}_top.cdl"
     if top_cdl.exists():
@@ -87,29 +77,6 @@ def write_block_cdl(odb, idom_cdl, out, run_dir=None) -> tuple[bool, str]:
     return True, f"wrote {out.name} ({n_ao} idom_ao32_1 instance(s))"
 
 
-def _emit(out: Path, verdict: dict) -> int:
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(verdict, indent=1, sort_keys=True) + "\n")
-    print(f"{verdict['check'].upper()} {'PASS' if verdict['ok'] else 'FAIL'} {TOP}: {verdict['reason']}")
-    return 0 if verdict["ok"] else 1
-
-
-def block_lvs(gds, netlist, run_dir) -> dict:
-    res = slvs.run_lvs(gds, TOP, netlist, run_dir)
-    return {"check": "lvs", "ok": res.ok, "reason": res.reason, "gds": str(gds),
-            "netlist": str(netlist), "returncode": res.returncode,
-            "log": str(res.log) if res.log else None, "mode": "deep, strict top ports"}
-
-
-def block_drc(gds, run_dir) -> dict:
-    res = sdrc.run_drc(gds, TOP, run_dir)
-    return {"check": "drc", "ok": res.ok, "reason": res.reason, "gds": str(gds),
-            "items": res.items, "categories": len(res.categories),
-            "returncode": res.returncode, "lyrdb": str(res.lyrdb) if res.lyrdb else None,
-            "options": "--no_density (block, not a chip)"}
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -117,23 +84,10 @@ def main(argv=None) -> int:
     c.add_argument("--odb", required=True)
     c.add_argument("--idom-cdl", required=True)
     c.add_argument("--out", required=True)
-    lv = sub.add_parser("lvs")
-    lv.add_argument("--gds", required=True)
-    lv.add_argument("--netlist", required=True)
-    lv.add_argument("--run-dir", required=True)
-    lv.add_argument("--out", required=True)
-    dr = sub.add_parser("drc")
-    dr.add_argument("--gds", required=True)
-    dr.add_argument("--run-dir", required=True)
-    dr.add_argument("--out", required=True)
     a = ap.parse_args(argv)
-    if a.cmd == "cdl":
-        ok, reason = write_block_cdl(a.odb, a.idom_cdl, a.out)
-        print(f"CDL {'OK' if ok else 'FAIL'}: {reason}")
-        return 0 if ok else 1
-    if a.cmd == "lvs":
-        return _emit(a.out, block_lvs(a.gds, a.netlist, a.run_dir))
-    return _emit(a.out, block_drc(a.gds, a.run_dir))
+    ok, reason = write_block_cdl(a.odb, a.idom_cdl, a.out)
+    print(f"CDL {'OK' if ok else 'FAIL'}: {reason}")
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

@@ -187,9 +187,14 @@ def compare_sdc(sdc: dict, spec: dict, ports: dict[str, list[str]], instances: l
         v = sdc["uncertainty"].get((ck["name"], kind))
         if v != ck[f"uncertainty_{kind}"]:
             bad.append(f"clock uncertainty {kind} {v} != spec {ck[f'uncertainty_{kind}']}")
+    if sdc.get("design") not in (None, spec["design"]):
+        bad.append(f"current_design {sdc.get('design')} != spec {spec['design']}")
     ins = [p for p in ports["input"] if p != ck["port"]]
     if sorted({_base(p) for p in ins}) != sorted(spec["inputs"]["ports"]):
         bad.append(f"input ports {sorted({_base(p) for p in ins})} != spec {spec['inputs']['ports']}")
+    if sorted({_base(p) for p in ports["output"]}) != sorted(spec["outputs"]["ports"]):
+        bad.append(f"output ports {sorted({_base(p) for p in ports['output']})} != spec "
+                   f"{spec['outputs']['ports']}")
     for key, plist, sp in (("input_delay", ins, spec["inputs"]),
                            ("output_delay", ports["output"], spec["outputs"])):
         for p in plist:
@@ -266,9 +271,9 @@ def normalize_sdc(sdc, netlist, libs: list, run_dir, top: str = "idom_block") ->
     proc = subprocess.run([exe, "-no_init", "-exit", str(run_dir / "normalize.tcl")], cwd=run_dir,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run_dir / "normalize.out").write_text(proc.stdout)
-    errs = [ln for ln in proc.stdout.splitlines() if ln.startswith("Error")]
+    errs = [ln for ln in proc.stdout.splitlines() if ln.startswith(("Error", "Warning"))]
     if proc.returncode != 0 or errs or not out.is_file():
-        raise SpecError(f"sta could not read/write the SDC (exit {proc.returncode}): "
+        raise SpecError(f"sta could not read/write the SDC cleanly (exit {proc.returncode}): "
                         f"{errs[0] if errs else proc.stdout[-300:]}")
     return out.read_text()
 

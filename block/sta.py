@@ -21,15 +21,14 @@ Gate (``ok`` in the JSON is True only when all hold):
   * for each corner and each idom_ao32_1 instance: a setup and a hold path runs through each
     data pin and on through Y, and one through CLK and on through Y (so an arc that vanished
     from the Liberty fails), and each data pin has its domino data checks (setup and hold,
-    from the SDC) and, when spec ``sta.liberty_checks`` is true, the setup and hold checks of
-    our Liberty (a check that OpenSTA dropped fails);
+    from the SDC) and the setup and hold checks of our Liberty (a check that OpenSTA dropped
+    fails);
   * every driver pin without parasitics in the SPEF drives nothing (CTS dummy loads).
 """
 from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -107,9 +106,6 @@ def build_script(netlist: Path, spef: Path, sdc: Path, libs: dict[str, list[Path
                                  f"-through [get_pins {{{inst}/{pin}}}] "
                                  f"-through [get_pins {{{inst}/Y}}] -digits 4")
             for pin in DATA_PINS:
-                lines.append(f'puts "@@DCHECK {c} {inst} {pin}"')
-                lines.append(f"report_checks -corner {c} -path_delay min_max -format end "
-                             f"-to [get_pins {{{inst}/{pin}}}] -digits 4")
                 lines.append(f'puts "@@KINDS {c} {inst} {pin}"')
                 lines.append(f"report_checks -corner {c} -path_delay min_max -format short "
                              f"-to [get_pins {{{inst}/{pin}}}] -endpoint_path_count 8 "
@@ -298,26 +294,13 @@ def judge(output: str, returncode: int, spec: dict, instances: list[str]) -> dic
                     d[arc] = min(s for _, s in rows)
                     if d[arc] < 0:
                         problems.append(f"{corner}: {arc} path {inst}/{pin}->Y slack {d[arc]}")
-            elif w[0] == "@@DCHECK":
-                corner, inst, pin = w[1], w[2], w[3]
-                tables = parse_end_tables(body)
-                d = res["domino"].setdefault(corner, {}).setdefault(inst, {}).setdefault(pin, {})
-                for kind, arc in (("max", "check_setup"), ("min", "check_hold")):
-                    rows = [r for (k, g), rs in tables.items() if k == kind for r in rs
-                            if r[0] == f"{inst}/{pin}"]
-                    if not rows:
-                        d[arc] = None
-                        problems.append(f"{corner}: no domino data check {arc} at {inst}/{pin}")
-                    else:
-                        d[arc] = min(s for _, s in rows)
             elif w[0] == "@@KINDS":
                 corner, inst, pin = w[1], w[2], w[3]
                 kinds = parse_check_kinds(body, inst)
                 d = res["domino"].setdefault(corner, {}).setdefault(inst, {}).setdefault(pin, {})
                 d["check_kinds"] = sorted(f"{k[0]} {k[1]}" for k in kinds)
-                want = {("max", "data check"), ("min", "data check")}
-                if spec["sta"].get("liberty_checks"):
-                    want |= {("max", "liberty check"), ("min", "liberty check")}
+                want = {("max", "data check"), ("min", "data check"),
+                        ("max", "liberty check"), ("min", "liberty check")}
                 for k in sorted(want - kinds):
                     problems.append(f"{corner}: {inst}/{pin} has no {k[0]} {k[1]}")
         except (StaError, ValueError, IndexError) as e:
@@ -341,8 +324,7 @@ def judge(output: str, returncode: int, spec: dict, instances: list[str]) -> dic
     return res
 
 
-def run(netlist, spef, sdc, spec_path, kit_lib_dir, idom_lib_dir, run_dir, top="idom_block",
-        sta_exe: str | None = None) -> dict:
+def run(netlist, spef, sdc, spec_path, kit_lib_dir, idom_lib_dir, run_dir, top="idom_block") -> dict:
     """Run OpenSTA and judge it. Never raises for a problem of the run: it is in 'problems'."""
     spec = load_spec(spec_path)
     netlist, spef, sdc = (Path(p).resolve() for p in (netlist, spef, sdc))
@@ -353,7 +335,7 @@ def run(netlist, spef, sdc, spec_path, kit_lib_dir, idom_lib_dir, run_dir, top="
     missing = [str(p) for p in (netlist, spef, sdc) if not Path(p).is_file()]
     libs = liberty_files(spec, kit_lib_dir, idom_lib_dir)
     missing += [str(f) for fs in libs.values() for f in fs if not Path(f).is_file()]
-    exe = sta_exe or shutil.which("sta")
+    exe = shutil.which("sta")
     if not exe:
         missing.append("OpenSTA executable 'sta' (not on PATH)")
     if missing:
@@ -366,7 +348,6 @@ def run(netlist, spef, sdc, spec_path, kit_lib_dir, idom_lib_dir, run_dir, top="
     (run_dir / "sta.out").write_text(proc.stdout)
     res = judge(proc.stdout, proc.returncode, spec, instances)
     res.update(base)
-    res["liberty"] = {c: [str(f) for f in fs] for c, fs in libs.items()}
     res["instances"] = instances
     res["spef_note"] = "one SPEF (OpenRCX, written by the flow) read for every corner"
     return res

@@ -51,5 +51,5 @@ corners: $(BUILD)/lib/$(LIBNAME)_$(CHAR_FAST).lib
 char-reports: $(BUILD)/char/summary.json
 	$(PY) -m char.report --summary $< --out-dir $(TOP)/reports
 
-compare-a221oi: $(CHAR_CI_LIBS) $(BUILD)/char/summary.json
+compare-a221oi: $(CHAR_CI_RESULTS)
 	$(PY) -m char.compare_a221oi --char $(BUILD)/char --out $(TOP)/reports/compare_a221oi.md

@@ -90,12 +90,6 @@ def load_window(load: float, corner: Corner) -> float:
     return k * (0.4e-9 + load * 15e-9 / 1e-12)
 
 
-@dataclass
-class Arc:
-    delay: float
-    trans: float
-
-
 def run(name: str, lines: list[str], results: list[str]) -> dict[str, float]:
     return spice.run_deck(name, "\n".join(lines) + "\n", results)
 
@@ -241,7 +235,7 @@ def constraint(dut: Dut, corner: Corner, pin: str, kind: str, dslew: float, csle
 
     Bench: side inputs from side_inputs(pin), CLK rises (fast edge) at 0.3 ns, 1 fF on Y;
     the earlier of the two judged edges starts 0.5 ns after that; max V(Y) is taken from
-    0.6 ns to 1.5 ns (slow corner 2.5 ns) after the later edge ends.
+    0.3 ns after the CLK rise to SETTLE_TYP (slow corner SETTLE_SLOW) after the later edge ends.
       setup: `pin` rises at td (50 %), CLK falls at tc = td + offset (50 %); passes when
              max V(Y) >= 0.9 VDD (the evaluation completed before the precharge).
       hold:  the pattern is false while CLK is high; CLK falls at tc, `pin` rises at
@@ -356,7 +350,7 @@ let res_havehi = $havehi"""
     r = run(f"{corner.name}/{kind}_{tag}", lines, names)
     if not (r["res_havelo"] == 1 and r["res_havehi"] == 1):
         raise spice.SpiceError(f"{kind} {pin} {tag}: no pass/fail bracket in {max_runs} runs")
-    if r["res_hi"] - r["res_lo"] > CONSTRAINT_TOL * 1.001:
+    if not 0 < abs(r["res_hi"] - r["res_lo"]) <= CONSTRAINT_TOL * 1.001:
         raise spice.SpiceError(f"{kind} {pin} {tag}: bracket [{r['res_lo']}, {r['res_hi']}] "
                                f"wider than {CONSTRAINT_TOL} after {max_runs} runs")
     return r["res_hi"], int(r["res_runs"])

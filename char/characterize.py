@@ -39,7 +39,8 @@ def kit_axes() -> dict:
 
 
 def gds_area(gds: Path) -> dict:
-    """Width from the prBoundary (189/4) of the top cell, else its bounding box."""
+    """Width and height from the prBoundary (189/4) of the top cell; a cell without one, or
+    whose height is not the row height, is an error."""
     import klayout.db as db
     if not gds.is_file():
         raise FileNotFoundError(f"GDS missing: {gds}")
@@ -49,17 +50,15 @@ def gds_area(gds: Path) -> dict:
     if cell is None:
         raise RuntimeError(f"no cell {CELL} in {gds}")
     li = ly.find_layer(189, 4)
-    box = None
+    r = db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
+    if r.is_empty():
+        raise RuntimeError(f"{gds}: {CELL} has no prBoundary (189/4)")
+    box = r.bbox()
     source = "prBoundary 189/4"
-    if li is not None:
-        r = db.Region(cell.begin_shapes_rec(li))
-        if not r.is_empty():
-            box = r.bbox()
-    if box is None:
-        box = cell.bbox()
-        source = "cell bounding box"
     width = round(box.width() * ly.dbu, 4)
     height = round(box.height() * ly.dbu, 4)
+    if abs(height - ROW_HEIGHT) > 1e-6:
+        raise RuntimeError(f"{gds}: prBoundary height {height} um is not the row height {ROW_HEIGHT} um")
     return {"width_um": width, "height_um": height, "area_um2": round(width * ROW_HEIGHT, 4),
             "source": source}
 

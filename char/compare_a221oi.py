@@ -132,7 +132,7 @@ def main(argv=None) -> int:
         kl_sim = kit_sim_leakage(cn)
         kl_lib = float(parse_file(kit_liberty(cn)).one("cell", KIT).attrs["cell_leakage_power"])
         L += [f"## {cn}: input slew {s:g} ns, load {l:g} pF", "",
-              "| figure | idom_ao32_1 (our Liberty, extracted netlist) | sg13g2_a221oi_1, kit Liberty | "
+              "| figure | idom_ao32_1 (our characterisation of the extracted netlist, the numbers of our Liberty) | sg13g2_a221oi_1, kit Liberty | "
               "sg13g2_a221oi_1, our ngspice run of the kit spice netlist |",
               "|---|---|---|---|",
               f"| data in rises -> Y (ours: A1 rise, Y rise; kit: A1 rise, Y fall, A2=1 others 0) | "
@@ -143,8 +143,8 @@ def main(argv=None) -> int:
               f"| leakage, mean of states | {o['leak_mean'] * 1e12:.1f} pW (64 states: 32 patterns x CLK low/high) | "
               f"{kl_lib:.1f} pW (cell_leakage_power) | {kl_sim * 1e12:.1f} pW (mean of 32 states) |",
               f"| area | {o['area']:.4f} um2 | {kit_area:.4f} um2 | - |", ""]
-    L += ["Our delays: build/lib/idom_<corner>.lib tables (values in results.json, seconds, "
-          "converted here).  Kit simulated figures: char/compare_a221oi.py, ngspice 45, "
+    L += ["Our figures: build/char/<corner>/results.json, the values that char/liberty.py writes "
+          "into the idom_<corner>.lib tables (seconds, converted here).  Kit simulated figures: char/compare_a221oi.py, ngspice 45, "
           "linear ramps of slew/0.6, 50 % thresholds, gmin 1e-15.", ""]
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     Path(a.out).write_text("\n".join(L))

@@ -20,8 +20,6 @@ CORNERS = {
     "tt_1p20V_125C": Corner("tt_1p20V_125C", "mos_tt", 1.20, 125.0),
 }
 
-CI_CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
-LIB_CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
 
 
 def get(name: str) -> Corner:

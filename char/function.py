@@ -54,7 +54,7 @@ def expected(model: Path, workdir: Path) -> dict[int, dict[str, int]]:
     for line in sim.stdout.splitlines():
         m = re.fullmatch(r"VEC (\d+) CLK([01]) ([01xzXZ])", line.strip())
         if not m:
-            if line.strip() and not line.startswith("tb.v") and "$finish" not in line:
+            if line.strip() and not re.fullmatch(r"\S*tb\.v:\d+: \$finish called at \d+ \(\S+\)", line.strip()):
                 raise VerilogError(f"unparsed vvp line: {line!r}")
             continue
         k, clk, y = int(m.group(1)), m.group(2), m.group(3)

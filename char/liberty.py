@@ -14,7 +14,7 @@ from pathlib import Path
 
 import yaml
 
-from char.benches import INPUTS, func, pattern_bits, pattern_name
+from char.benches import INPUTS, pattern_bits, pattern_name
 
 CELL = "idom_ao32_1"
 LIBNAME = "idom"
@@ -50,7 +50,7 @@ def mean(xs):
     return sum(xs) / len(xs)
 
 
-def write(res: dict, cell_yaml: dict, commit: str | None = None) -> str:
+def write(res: dict, cell_yaml: dict) -> str:
     c = res["corner"]
     name = f"{LIBNAME}_{c['name']}"
     ax = res["axes"]

@@ -8,6 +8,8 @@ Anything it cannot read raises LibertyError (never skipped).
 """
 from __future__ import annotations
 
+import math
+
 import os
 import re
 from dataclasses import dataclass, field
@@ -98,6 +100,8 @@ def parse(text: str) -> Group:
                 expect(";")
                 if len(vals) != 1:
                     raise LibertyError(f"attribute {name} has {len(vals)} values")
+                if name in g.attrs:
+                    raise LibertyError(f"attribute {name} given twice in {g.kind}")
                 g.attrs[name] = vals[0]
             elif t2 == ("p", "("):
                 i += 1
@@ -154,7 +158,10 @@ def floats(s: str) -> list[float]:
         x = x.strip()
         if not x:
             raise LibertyError(f"empty number in {s!r}")
-        out.append(float(x))
+        v = float(x)
+        if not math.isfinite(v):
+            raise LibertyError(f"{x!r} in {s!r} is not a finite number")
+        out.append(v)
     return out
 
 

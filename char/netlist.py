@@ -75,10 +75,6 @@ def _logical_lines(text: str) -> list[str]:
     return out
 
 
-def _safe(net: str) -> bool:
-    return re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net) is not None
-
-
 def parse(text: str, cell: str, source: str, kind: str) -> Dut:
     lines = _logical_lines(text)
     ports = None

@@ -22,14 +22,15 @@ def commit_label() -> str:
         h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                            capture_output=True, text=True)
         head = h.stdout.strip() if h.returncode == 0 else None
-        st = subprocess.run(["git", "status", "--porcelain", "--", "char", "cells", "pcells", "pdk"],
+        st = subprocess.run(["git", "status", "--porcelain", "--", "char", "cells", "pcells", "pdk",
+                             "extract"],
                             cwd=ROOT, capture_output=True, text=True)
         dirty = bool(st.stdout.strip())
     except OSError:
         return "unknown (git not available)"
     if head is None:
         return "none yet (the repository had no commit when this ran)"
-    return head + (" with uncommitted changes in char/, cells/, pcells/ or pdk/" if dirty else "")
+    return head + (" with uncommitted changes in char/, cells/, pcells/, pdk/ or extract/" if dirty else "")
 
 
 def mv(x):

@@ -87,7 +87,7 @@ def check_log(text: str) -> None:
             raise SpiceError(f"ngspice reported: {line.strip()}")
 
 
-def run_deck(name: str, deck: str, names: list[str], keep: bool = True) -> dict[str, float]:
+def run_deck(name: str, deck: str, names: list[str]) -> dict[str, float]:
     """Write deck into run_root()/name, run ngspice -b, return the named results."""
     folder = run_root() / name
     if folder.exists():
@@ -113,8 +113,6 @@ def run_deck(name: str, deck: str, names: list[str], keep: bool = True) -> dict[
         res = parse_results(proc.stdout, names)
     except SpiceError as e:
         raise SpiceError(f"{name}: {e} (run folder {folder})") from None
-    if not keep:
-        shutil.rmtree(folder, ignore_errors=True)
     return res
 
 

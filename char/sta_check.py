@@ -10,6 +10,8 @@ wording fails), and when the cell, its pins or its arcs are missing from what Op
 """
 from __future__ import annotations
 
+import math
+
 import re
 import shutil
 import subprocess
@@ -79,7 +81,8 @@ def lint(lib: Path) -> None:
         for k, v in g.attrs.items():
             if k in NUMERIC:
                 try:
-                    float(v)
+                    if not math.isfinite(float(v)):
+                        raise ValueError(v)
                 except ValueError:
                     raise StaError(f"{lib}: {g.kind}({','.join(g.args)}) {k} : {v!r} is not a number") from None
             elif k not in WORDS:

@@ -62,7 +62,7 @@ def summarize(results: dict[str, dict], extra_leak: dict[str, dict]) -> dict:
         s["corners"][cn] = {
             "netlist": r["netlist"],
             "vdd": r["corner"]["vdd"], "temp": r["corner"]["temp"],
-            "function": {"mismatches": fm, "pass": all(not v for v in fm.values())},
+            "function": {"mismatches": fm},
             "vm": r["vm"],
             "droop": {"worst_pattern": d["worst_pattern"], "worst_droop": d["worst_droop"],
                       "worst_xmin": d["worst_xmin"], "margin_vs_vm": d["margin_vs_vm"],

@@ -202,10 +202,6 @@ def layer_spacing(gds: Path, cell: str, out: Path, layer: str, space_nm: int,
                       "room for the extension")
 
 
-def metal1_spacing(gds: Path, cell: str, out: Path, space_nm: int, rule_nm: int) -> dict:
-    return layer_spacing(gds, cell, out, "Metal1", space_nm, rule_nm)
-
-
 def remove_only_contact(gds: Path, cell: str, out: Path, pin: str) -> dict:
     ly, top = _load(gds, cell)
     shape = _pin_shape(ly, top, pin)
@@ -363,6 +359,36 @@ def _verdict_of(res) -> tuple[str, str]:
     return ("pass" if ok else "fail"), str(getattr(res, "reason", ""))[:500]
 
 
+MISMATCH = "Netlists don't match"
+
+
+def _lvs_verdict(res) -> tuple[str, str]:
+    """An LVS that matched is a pass; it counts as a fail (a catch) only when run_lvs.py ran to
+    its end (log present, exit 0) and says the netlists don't match, with no other ERROR line.
+    Anything else (no log, a crash, a missing tool) is an error, never a catch."""
+    v, why = _verdict_of(res)
+    if v == "pass":
+        return v, why
+    if res.log is None or res.returncode != 0:
+        raise DamageError(f"LVS did not run to its end: {why}")
+    lines = Path(res.log).read_text(errors="replace").splitlines()
+    if not any(MISMATCH in ln for ln in lines):
+        raise DamageError(f"LVS failed without a mismatch line: {why}")
+    other = [ln.strip() for ln in lines if "ERROR" in ln and MISMATCH not in ln]
+    if other:
+        raise DamageError(f"LVS log has an error besides the mismatch: {other[0]}")
+    return v, why
+
+
+def _drc_verdict(res) -> tuple[str, str]:
+    """A DRC fail counts only with violations in the report; a run that failed without any
+    (a crash, a missing report or category) is an error."""
+    v, why = _verdict_of(res)
+    if v == "fail" and not res.items:
+        raise DamageError(f"DRC failed without a violation: {why}")
+    return v, why
+
+
 def run_fault(f: dict, ctx: Context, run_dir: Path) -> FaultResult:
     fid = f["id"]
     run_dir = Path(run_dir)
@@ -417,7 +443,7 @@ def run_fault(f: dict, ctx: Context, run_dir: Path) -> FaultResult:
         if gate == "drc":
             from signoff.drc import run_drc
             res = run_drc(gds, ctx.cell, run_dir / "drc")
-            v, why = _verdict_of(res)
+            v, why = _drc_verdict(res)
             details["drc_items"] = dict(res.items)
             rule = f.get("expect_rule")
             if v == "fail" and rule and rule not in res.items:
@@ -425,13 +451,13 @@ def run_fault(f: dict, ctx: Context, run_dir: Path) -> FaultResult:
                                    details)
         elif gate == "lvs":
             from signoff.lvs import run_lvs
-            v, why = _verdict_of(run_lvs(gds, ctx.cell, cdl, run_dir / "lvs"))
+            v, why = _lvs_verdict(run_lvs(gds, ctx.cell, cdl, run_dir / "lvs"))
         elif gate == "lvs_array":
             from signoff.array import build_array, read_port_order
             from signoff.lvs import run_lvs
             agds, acdl = build_array(gds, ctx.cell, read_port_order(ctx.cell), cdl,
                                      run_dir / "array")
-            v, why = _verdict_of(run_lvs(agds, f"{ctx.cell}_array", acdl, run_dir / "lvs"))
+            v, why = _lvs_verdict(run_lvs(agds, f"{ctx.cell}_array", acdl, run_dir / "lvs"))
         elif gate == "lef":
             from signoff.lef import check_lef
             if not lef.is_file():

@@ -363,10 +363,6 @@ def main(argv=None) -> int:
     return 0
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
-
 def extract_unchecked(gds: Path, cell: str, run_dir: Path) -> Subckt:
     """Magic C extraction of ``gds`` into ``run_dir`` with no check: the circuit as Magic sees
     it (used by the tests to judge damaged layouts with the structure check)."""
@@ -387,3 +383,7 @@ def missing_pre_layout(path: Path) -> list[str]:
             if not re.search(r"(^|\s)pre_layout=0(\s|$)", s):
                 out.append(s.split()[0])
     return out
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -58,7 +58,6 @@ def build_layout(copy: Path, cell: str, out_gds: Path) -> Path:
     """Run the layout generator of the copy (``python -m cells.<cell>.layout``)."""
     copy = Path(copy).resolve()
     env = dict(os.environ, PYTHONPATH=str(copy))
-    env.pop("IDOM_DECK_DIR", None)
     p = subprocess.run([sys.executable, "-m", f"cells.{cell}.layout", str(out_gds)], cwd=copy,
                        env=env, capture_output=True, text=True)
     if p.returncode != 0 or not Path(out_gds).is_file():

@@ -90,7 +90,9 @@ class Node:
     contacted: bool
     width: int | None = None      # region length along x; None: the least the rules allow
     rows: str = "all"             # which contact rows: 'all', 'low', 'high'
-    contact_at: str = "centre"    # 'centre', or for end regions 'outer' (at the Activ edge)
+    # where an end region's contact sits: 'gate' (next to the gate), else at the outer Activ
+    # edge ('centre' and 'outer' both); an inner region always centres its contact
+    contact_at: str = "centre"
 
 
 @dataclass

@@ -17,16 +17,12 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from pcells.geometry import (CONT, POLY, Node, ParamError, Shapes, parse_int, parse_um,
+from pcells.geometry import (POLY, Node, ParamError, Shapes, parse_int, parse_um,
                              strip, tap_strip)
 from pdk.rules import default_rules
 from pdk.template import template
 
 LIB_NAME = "IDOM"
-
-
-def _rule_um(r, name):
-    return r.um(name)
 
 
 def _check_pitch(t, pitch_s: str) -> int:

@@ -130,8 +130,8 @@ _default: Rules | None = None
 
 
 def default_rules() -> Rules:
-    """The table read from $PDK_ROOT, or from $IDOM_DECK_DIR (a copy of libs.tech/klayout)."""
+    """The table read from the kit under $PDK_ROOT (tests read copies with Rules(deck_dir))."""
     global _default
     if _default is None:
-        _default = Rules(os.environ.get("IDOM_DECK_DIR") or None)
+        _default = Rules()
     return _default

@@ -75,11 +75,11 @@ def build_access(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir, 
         if p not in lay.pins:
             raise AccessError(f"{cell}: port {p} has no labelled pin shape")
     W, H = lay.boundary.width(), lay.boundary.height()
-    va, m2w, mnc, vnc1 = r.dbu("V1_a"), r.dbu("Mn_a"), r.dbu("Mn_c"), r.dbu("Vn_c1")
-    line_w = max(m2w, va + 2 * mnc)
+    va, v2a, m2w, mnc, vnc1 = r.dbu("V1_a"), r.dbu("Vn_a"), r.dbu("Mn_a"), r.dbu("Mn_c"), r.dbu("Vn_c1")
+    line_w = max(m2w, va + 2 * mnc, v2a + 2 * mnc)
     line_w += line_w % 10                       # centred on a 5 nm grid
-    pad_x = va + 2 * vnc1                       # Metal2 pad of the clock stack: Via2 endcaps
-    pad_y = max(va + 2 * r.dbu("Vn_c"), _up(-(-round(r.um("Mn_d") * 1e6) // pad_x)))
+    pad_x = max(va, v2a) + 2 * vnc1             # Metal2 pad of the clock stack: Via2 endcaps
+    pad_y = max(v2a + 2 * r.dbu("Vn_c"), _up(-(-round(r.um("Mn_d") * 1e6) // pad_x)))
     pad_y += pad_y % 10
 
     ly = db.Layout()
@@ -123,7 +123,8 @@ def build_access(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir, 
             m2 = db.Box(cx - pad_x // 2, cy - pad_y // 2, cx + pad_x // 2, cy + pad_y // 2)
             m3 = db.Box(0, cy - line_w // 2, W, cy + line_w // 2)
             top.shapes(L[("Metal2", "drawing")]).insert(m2)
-            top.shapes(L[("Via2", "drawing")]).insert(via)
+            h2 = v2a // 2
+            top.shapes(L[("Via2", "drawing")]).insert(db.Box(cx - h2, cy - h2, cx - h2 + v2a, cy - h2 + v2a))
             top.shapes(L[("Metal3", "drawing")]).insert(m3)
             top.shapes(L[("Metal3", "pin")]).insert(m3)
             top.shapes(L[("Metal3", "text")]).insert(db.Text(p, db.Trans(db.Point(cx, cy))))

@@ -11,46 +11,56 @@
 #                                      .drc.ok, .lvs.ok
 #   build/lef/idom.lef                 LEF abstract made from the layout (committed copy views/idom.lef)
 # A verdict file is written whether the gate passes or fails: `make` builds the reports and
-# `make check` (tests/test_signoff_*.py) asserts them. A verdict that could not be written (a
-# crash) leaves no file, and the tests fail on the missing file.
+# `make check` (tests/test_signoff_*.py) asserts them. Each recipe first deletes its old
+# verdict (and the array its old layout), so a crash leaves no file and the tests fail on it.
 SIGNOFF_SRC := $(wildcard signoff/*.py) signoff/drc_expected_categories.txt
 SIGNOFF_OUT :=
 
 define SIGNOFF_CELL
 $(BUILD)/signoff/$(1)/drc.ok: $(BUILD)/gds/$(1).gds $(SIGNOFF_SRC) | $(VENV)/.stamp
 	@mkdir -p $$(@D)
+	@rm -f $$@
 	-$(PY) -m signoff.drc $$< $(1) $(BUILD)/signoff/$(1)/drc --verdict $$@
 
 $(BUILD)/signoff/$(1)/lvs.ok: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl $(SIGNOFF_SRC) | $(VENV)/.stamp
 	@mkdir -p $$(@D)
+	@rm -f $$@
 	-$(PY) -m signoff.lvs $$< $(1) cells/$(1)/$(1).cdl $(BUILD)/signoff/$(1)/lvs --verdict $$@
 
 $(BUILD)/signoff/$(1)/xor.ok: $(BUILD)/gds/$(1).gds $(SIGNOFF_SRC) | $(VENV)/.stamp
 	@mkdir -p $$(@D)
+	@rm -f $$@
 	-$(PY) -m signoff.xor $$< $(1) $(BUILD)/signoff/$(1)/xor.txt --verdict $$@
 
 $(BUILD)/signoff/$(1)/template.ok: $(BUILD)/gds/$(1).gds cells/$(1)/cell.yaml pdk/template.py $(SIGNOFF_SRC) | $(VENV)/.stamp
 	@mkdir -p $$(@D)
+	@rm -f $$@
 	-$(PY) -m signoff.template_check $$< $(1) $(BUILD)/signoff/$(1)/template.txt --verdict $$@
 
 $(BUILD)/signoff/array/$(1).abut.ok: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl cells/$(1)/cell.yaml $(SIGNOFF_SRC) | $(VENV)/.stamp
 	@mkdir -p $$(@D)
+	@rm -f $$@ $(BUILD)/signoff/array/$(1)_array.gds $(BUILD)/signoff/array/$(1)_array.cdl
 	-$(PY) -m signoff.array $$< $(1) $(BUILD)/signoff/array --verdict $$@
 
 $(BUILD)/signoff/array/$(1).drc.ok: $(BUILD)/signoff/array/$(1).abut.ok
+	@rm -f $$@
 	-$(PY) -m signoff.drc $(BUILD)/signoff/array/$(1)_array.gds $(1)_array $(BUILD)/signoff/array/$(1)/drc --verdict $$@
 
 $(BUILD)/signoff/array/$(1).lvs.ok: $(BUILD)/signoff/array/$(1).abut.ok
+	@rm -f $$@
 	-$(PY) -m signoff.lvs $(BUILD)/signoff/array/$(1)_array.gds $(1)_array $(BUILD)/signoff/array/$(1)_array.cdl $(BUILD)/signoff/array/$(1)/lvs --verdict $$@
 
 $(BUILD)/signoff/access/$(1).ok: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl cells/$(1)/cell.yaml $(SIGNOFF_SRC) | $(VENV)/.stamp
 	@mkdir -p $$(@D)
+	@rm -f $$@
 	-$(PY) -m signoff.access $$< $(1) $(BUILD)/signoff/access --verdict $$@
 
 $(BUILD)/signoff/access/$(1).drc.ok: $(BUILD)/signoff/access/$(1).ok
+	@rm -f $$@
 	-$(PY) -m signoff.drc $(BUILD)/signoff/access/$(1)_access.gds $(1)_access $(BUILD)/signoff/access/$(1)/drc --verdict $$@
 
 $(BUILD)/signoff/access/$(1).lvs.ok: $(BUILD)/signoff/access/$(1).ok
+	@rm -f $$@
 	-$(PY) -m signoff.lvs $(BUILD)/signoff/access/$(1)_access.gds $(1)_access $(BUILD)/signoff/access/$(1)_access.cdl $(BUILD)/signoff/access/$(1)/lvs --verdict $$@
 
 SIGNOFF_OUT += $(addprefix $(BUILD)/signoff/$(1)/,drc.ok lvs.ok xor.ok template.ok) \

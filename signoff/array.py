@@ -20,7 +20,7 @@ separate nets: VDD (y=3.78, rows 0 and 1) and VDD_M1 (y=-3.78, row -1). The pare
 instantiates each cell by position: our cell with the port order of cells/<cell>/cell.yaml,
 kit cells with the order of their .SUBCKT line in the kit CDL. A cell schematic whose .SUBCKT
 line lists two ports in the wrong order therefore fails this LVS (it passes when the cell is
-the top). ``row_shift_nm`` moves row 1 up by that many nm (a test uses it: the abutment breaks).
+the top).
 """
 from __future__ import annotations
 
@@ -32,9 +32,13 @@ from pathlib import Path
 import klayout.db as db
 import yaml
 
+from pdk.template import template
 from signoff import kit
 
-ROW_H = 3780  # nm, CoreSite height
+_T = template()
+ROW_H = _T.height        # nm, CoreSite height
+SITE_W = _T.site         # nm
+RAIL_HALF = _T.rail_w // 2
 KIT_LEFT = "sg13g2_inv_1"
 KIT_RIGHT = "sg13g2_a221oi_1"
 LABEL_LAYER = (8, 25)
@@ -99,8 +103,7 @@ def _width(layout: db.Layout, cell: db.Cell) -> int:
     return b.width()
 
 
-def build_array(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir,
-                row_shift_nm: int = 0) -> tuple[Path, Path]:
+def build_array(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir) -> tuple[Path, Path]:
     """Write the array GDS and its parent CDL; returns (gds path, cdl path)."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -142,7 +145,7 @@ def build_array(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir,
             x += w
 
     row([KIT_LEFT, cell, cell, KIT_RIGHT], None, ("VDD", "VSS"), "R0_", flip_x=(2,))
-    row([KIT_RIGHT, cell, cell, KIT_LEFT], 2 * ROW_H + row_shift_nm, ("VDD", "VSS"), "R1_")
+    row([KIT_RIGHT, cell, cell, KIT_LEFT], 2 * ROW_H, ("VDD", "VSS"), "R1_")
     row([KIT_LEFT, cell, KIT_RIGHT], 0, ("VDD_M1", "VSS"), "RM1_")
 
     text_li = layout.layer(*LABEL_LAYER)
@@ -153,10 +156,10 @@ def build_array(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir,
                 continue
             pt = p.trans * labels[p.cell][pin]
             top.shapes(text_li).insert(db.Text(f"{p.inst}_{pin}", db.Trans(pt)))
-    # rail labels, at x = 0.24 um on each rail (all rows start at x = 0)
-    rails = [("VSS", 0), ("VDD", ROW_H), ("VSS", 2 * ROW_H + row_shift_nm), ("VDD_M1", -ROW_H)]
+    # rail labels, half a site from x = 0 on each rail (all rows start at x = 0)
+    rails = [("VSS", 0), ("VDD", ROW_H), ("VSS", 2 * ROW_H), ("VDD_M1", -ROW_H)]
     for net, y in rails:
-        top.shapes(text_li).insert(db.Text(net, db.Trans(db.Point(240, y))))
+        top.shapes(text_li).insert(db.Text(net, db.Trans(db.Point(SITE_W // 2, y))))
     # keep only the array's tree
     for c in list(layout.top_cells()):
         if c.cell_index() != top.cell_index():
@@ -200,8 +203,6 @@ class AbutResult:
         raise TypeError("use AbutResult.ok")
 
 
-SITE_W = 480  # nm
-
 
 def check_abutment(gds, top: str) -> AbutResult:
     """Geometric abutment check of a row array (the instances of ``top``), independent of DRC.
@@ -209,7 +210,7 @@ def check_abutment(gds, top: str) -> AbutResult:
     * every instance's prBoundary (189/4) starts on the site grid: x multiple of 480 nm,
       y multiple of 3780 nm; rows at an even multiple are N/FN, at an odd multiple FS/S;
     * no two prBoundaries overlap, and each row's boundaries tile one gap-free rectangle;
-    * on every row edge, the Metal1 rail of the flattened array spans exactly y = edge +- 0.22.
+    * on every row edge, the Metal1 rail of the flattened array spans exactly y = edge +- rail_w/2.
     A row moved by one 5 nm grid step breaks the grid and the rail width.
     """
     layout = db.Layout()
@@ -261,13 +262,14 @@ def check_abutment(gds, top: str) -> AbutResult:
     for y0, reg in sorted(rows.items()):
         rb = reg.bbox()
         for y in (y0, y0 + ROW_H):
-            full = db.Region(db.Box(rb.left, y - 220, rb.right, y + 220))
+            h = RAIL_HALF
+            full = db.Region(db.Box(rb.left, y - h, rb.right, y + h))
             if not (full - flat).is_empty():
-                problems.append(f"rail at y={y} nm does not cover {rb.left}..{rb.right} x {y - 220}..{y + 220}")
-            for lo, hi in ((y + 220, y + 225), (y - 225, y - 220)):
+                problems.append(f"rail at y={y} nm does not cover {rb.left}..{rb.right} x {y - h}..{y + h}")
+            for lo, hi in ((y + h, y + h + 5), (y - h - 5, y - h)):
                 strip = db.Region(db.Box(rb.left, lo, rb.right, hi))
                 if (strip - flat).is_empty():
-                    problems.append(f"rail at y={y} nm is wider than 0.44 um (Metal1 covers {lo}..{hi} along the row)")
+                    problems.append(f"rail at y={y} nm is wider than {2 * h} nm (Metal1 covers {lo}..{hi} along the row)")
     if problems:
         return AbutResult(False, "; ".join(problems[:8]), len(boxes))
     return AbutResult(True, f"{len(boxes)} instances abut on the site grid", len(boxes))
@@ -280,12 +282,11 @@ def main(argv=None) -> int:
     ap.add_argument("out_dir")
     ap.add_argument("--cdl", help="cell schematic (default cells/<cell>/<cell>.cdl)")
     ap.add_argument("--port-order", help="comma list (default: port_order of cells/<cell>/cell.yaml)")
-    ap.add_argument("--row-shift-nm", type=int, default=0)
     ap.add_argument("--verdict", help="write the abutment check's verdict as JSON to this file")
     a = ap.parse_args(argv)
     cdl = Path(a.cdl) if a.cdl else kit.repo_root() / "cells" / a.cell / f"{a.cell}.cdl"
     order = a.port_order.split(",") if a.port_order else read_port_order(a.cell)
-    gds, net = build_array(a.cell_gds, a.cell, order, cdl, a.out_dir, a.row_shift_nm)
+    gds, net = build_array(a.cell_gds, a.cell, order, cdl, a.out_dir)
     print(f"wrote {gds} and {net}")
     res = check_abutment(gds, f"{a.cell}_array")
     print(f"ABUTMENT {'PASS' if res.ok else 'FAIL'} {a.cell}_array: {res.reason}")

@@ -284,7 +284,7 @@ def main(argv=None) -> int:
     print(line)
     if a.verdict:
         kit.write_verdict(a.verdict, "drc", a.topcell, res.ok, res.reason, returncode=res.returncode,
-                          run_dir=str(res.run_dir), gds_stem=Path(a.gds).stem, items=res.items,
+                          run_dir=str(res.run_dir), gds=str(Path(a.gds).resolve()), gds_stem=Path(a.gds).stem, items=res.items,
                           categories=len(res.categories))
     return 0 if res.ok else 1
 

@@ -128,7 +128,7 @@ def main(argv=None) -> int:
     print(line)
     if a.verdict:
         kit.write_verdict(a.verdict, "lvs", a.topcell, res.ok, res.reason, returncode=res.returncode,
-                          run_dir=str(res.run_dir), gds_stem=Path(a.gds).stem, netlist=str(a.netlist))
+                          run_dir=str(res.run_dir), gds=str(Path(a.gds).resolve()), gds_stem=Path(a.gds).stem, netlist=str(a.netlist))
     return 0 if res.ok else 1
 
 

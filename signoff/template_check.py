@@ -56,7 +56,7 @@ class TemplateResult:
 
 
 def load_template():
-    """The template of pdk/template.py (the lead's module); raises if it is missing."""
+    """The template of pdk/template.py; raises if it is missing."""
     from pdk.template import template  # noqa: PLC0415
     return template()
 

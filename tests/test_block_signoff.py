@@ -4,7 +4,6 @@ missing GDS, an LVS log without the match line, a DRC report with an item, and a
 two domino inputs swapped."""
 from __future__ import annotations
 
-import json
 import shutil
 from pathlib import Path
 
@@ -14,6 +13,7 @@ import pytest
 from conftest import BUILD, CELL, ROOT, need
 from block import signoff as bso
 from signoff import drc as sdrc
+from signoff import kit
 from signoff import lvs as slvs
 
 RES = BUILD / "block" / "flow" / "results" / "ihp-sg13g2" / "idom_block" / "base"
@@ -25,7 +25,7 @@ INSTANCES = ["u_ao0", "u_ao1", "u_ao2"]
 
 
 def verdict(name: str) -> dict:
-    return json.loads(need(BUILD / "block" / f"{name}.json").read_text())
+    return kit.read_verdict(need(BUILD / "block" / f"{name}.json"))
 
 
 def test_final_gds_exists():
@@ -43,8 +43,9 @@ def test_lvs_match():
     v = verdict("lvs")
     assert v["ok"], v["reason"]
     assert Path(v["gds"]).resolve() == GDS.resolve()
+    assert v["target"] == "idom_block" and Path(v["netlist"]).resolve() == NETLIST.resolve()
     # the verdict again from the files, not from the JSON
-    assert slvs.judge_lvs(LVS_DIR, GDS.stem, 0).ok
+    assert slvs.judge_lvs(LVS_DIR, GDS.stem, v["returncode"]).ok
 
 
 def test_block_uses_our_cell_layout():
@@ -84,10 +85,10 @@ def test_domino_instances_survive_in_netlist():
 # ------------------------------------------------------------------ verdicts fail when they must
 
 def test_missing_gds_fails(tmp_path):
-    v = bso.block_lvs(tmp_path / "6_final.gds", need(NETLIST), tmp_path / "lvs")
-    assert not v["ok"] and "GDS missing" in v["reason"]
-    v = bso.block_drc(tmp_path / "6_final.gds", tmp_path / "drc")
-    assert not v["ok"] and "GDS missing" in v["reason"]
+    r = slvs.run_lvs(tmp_path / "6_final.gds", "idom_block", need(NETLIST), tmp_path / "lvs")
+    assert not r.ok and "GDS missing" in r.reason
+    r = sdrc.run_drc(tmp_path / "6_final.gds", "idom_block", tmp_path / "drc")
+    assert not r.ok and "GDS missing" in r.reason
 
 
 def test_lvs_log_without_match_line_fails(tmp_path):
@@ -132,8 +133,10 @@ def test_lvs_swapped_domino_inputs_fail(tmp_path):
     lines[i] = " ".join(joined)
     bad = tmp_path / "idom_block.cdl"
     bad.write_text("\n".join(lines) + "\n")
-    v = bso.block_lvs(need(GDS), bad, tmp_path / "lvs")
-    assert not v["ok"], v["reason"]
+    r = slvs.run_lvs(need(GDS), "idom_block", bad, tmp_path / "lvs")
+    # a mismatch of a run that went to its end, not a crash
+    assert not r.ok and r.log is not None and r.returncode == 0, r.reason
+    assert "don't match" in r.reason, r.reason
 
 
 def dont_touch_state(odb: Path, tmp_path: Path) -> dict[str, str]:

@@ -4,10 +4,8 @@ value also gets a planted mismatch that must be caught."""
 from __future__ import annotations
 
 import copy
-import json
 import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -90,11 +88,27 @@ def test_flow_die_area_matches_spec(spec):
     assert sc.def_die_area(need(RES / "6_final.def").read_text()) == [float(x) for x in spec["floorplan"]["die"]]
 
 
+def sta_read_liberty(script: str) -> dict[str, list[str]]:
+    """Corner -> Liberty file names, in order, from the read_liberty lines of an STA script."""
+    got: dict[str, list[str]] = {}
+    for m in re.finditer(r"^read_liberty -corner (\S+) \{([^}]*)\}$", script, re.M):
+        got.setdefault(m.group(1), []).append(Path(m.group(2)).name)
+    return got
+
+
 def test_sta_read_spec_liberty(spec):
-    res = json.loads(need(BUILD / "block" / "sta.json").read_text())
-    for c, v in spec["corners"].items():
-        got = [Path(p).name for p in res["liberty"][c]]
-        assert got == v["liberty_kit"] + v["liberty_idom"], c
+    """The Liberty files in the script that OpenSTA ran (build/block/sta/sta.tcl) are the spec's."""
+    got = sta_read_liberty(need(BUILD / "block" / "sta" / "sta.tcl").read_text())
+    assert got == {c: v["liberty_kit"] + v["liberty_idom"] for c, v in spec["corners"].items()}
+
+
+def test_sta_liberty_swap_in_script_is_seen(spec):
+    text = need(BUILD / "block" / "sta" / "sta.tcl").read_text()
+    bad = (text.replace("idom_slow_1p08V_125C.lib", "@@SWAP@@")
+           .replace("idom_typ_1p20V_25C.lib", "idom_slow_1p08V_125C.lib")
+           .replace("@@SWAP@@", "idom_typ_1p20V_25C.lib"))
+    assert bad != text
+    assert sta_read_liberty(bad) != {c: v["liberty_kit"] + v["liberty_idom"] for c, v in spec["corners"].items()}
 
 
 # ------------------------------------------------------------------ planted mismatches: SDC
@@ -158,6 +172,14 @@ def test_unknown_sdc_line_fails():
 def test_sdc_that_sta_cannot_read_fails(spec, tmp_path):
     bad = tmp_path / "bad.sdc"
     bad.write_text(SDC.read_text().replace("create_clock", "create_clok"))
+    with pytest.raises(sc.SpecError):
+        sc.normalize_sdc(bad, need(RES / "6_final.v"), typ_libs(spec), tmp_path / "run")
+
+
+def test_sdc_with_a_warning_fails(spec, tmp_path):
+    """A constraint on a pin that does not exist: OpenSTA only warns, and that fails too."""
+    bad = tmp_path / "warn.sdc"
+    bad.write_text(SDC.read_text() + "\nset_load 0.01 [get_ports nokit_port]\n")
     with pytest.raises(sc.SpecError):
         sc.normalize_sdc(bad, need(RES / "6_final.v"), typ_libs(spec), tmp_path / "run")
 

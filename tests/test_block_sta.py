@@ -61,7 +61,6 @@ def test_every_ao32_arc_and_check_timed(result, corner):
         for pin in ("A1", "A2", "A3", "B1", "B2", "CLK"):
             assert d[pin]["setup"] is not None and d[pin]["hold"] is not None, (inst, pin)
         for pin in ("A1", "A2", "A3", "B1", "B2"):
-            assert d[pin]["check_setup"] is not None and d[pin]["check_hold"] is not None
             assert set(d[pin]["check_kinds"]) == {"max data check", "min data check",
                                                   "max liberty check", "min liberty check"}
 

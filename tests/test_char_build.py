@@ -7,7 +7,6 @@ import hashlib
 import json
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -54,6 +53,10 @@ GARBLES = {
                                                "timing_type : combinational_rize;", 1),
     "not_a_number": lambda t: t.replace("default_max_capacitance : 0.3;",
                                         "default_max_capacitance : abc;", 1),
+    "nan_attribute": lambda t: t.replace("default_max_capacitance : 0.3;",
+                                         "default_max_capacitance : nan;", 1),
+    "attribute_twice": lambda t: t.replace("default_max_capacitance : 0.3;",
+                                           "default_max_capacitance : 0.3;\n  default_max_capacitance : 0.4;", 1),
     "truncated": lambda t: t[: len(t) // 2],
     "bad_table_number": lambda t: re.sub(r'values \( \\\n(\s*)"([-0-9.e]+),',
                                          r'values ( \\\n\1"\2x,', t, count=1),
@@ -168,10 +171,8 @@ def test_liberty_area_is_width_times_row_from_gds(corner):
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(CELL)
-    li = ly.find_layer(189, 4)
-    box = db.Region(top.begin_shapes_rec(li)).bbox() if li is not None else top.bbox()
-    if box.empty():
-        box = top.bbox()
+    box = db.Region(top.begin_shapes_rec(ly.find_layer(189, 4))).bbox()
+    assert not box.empty() and box.height() * ly.dbu == pytest.approx(3.78)
     width = box.width() * ly.dbu
     area = float(parse_file(lib_path(corner)).one("cell", CELL).attrs["area"])
     assert area == pytest.approx(width * 3.78, rel=1e-6)
@@ -325,9 +326,24 @@ def test_verilog_model_compiles_and_runs(tmp_path):
 
 # ------------------------------------------------------------------ committed reports
 @pytest.mark.parametrize("report", ["idom_ao32_1_char.md", "idom_ao32_1_leakage.md"])
-def test_committed_reports_name_the_current_netlist(report):
+def test_committed_reports_match_regenerated(report, tmp_path):
+    """The committed report is the one `make char-reports` writes from this build's summary,
+    line for line except its Commit line (it names the commit of the sources)."""
+    from char import report as R
     p = ROOT / "reports" / report
     assert p.is_file(), f"committed report missing: {p}"
-    s = summary()
-    assert s["netlist"]["sha256"][:16] in p.read_text(), \
-        f"{report} was made from another netlist: run make char-reports"
+    assert R.main(["--summary", str(need(BUILD / "char" / "summary.json")), "--out-dir", str(tmp_path)]) == 0
+    strip = lambda t: [ln for ln in t.splitlines() if not ln.startswith("Commit: ")]
+    assert strip(p.read_text()) == strip((tmp_path / report).read_text()), \
+        f"{report} differs from the regenerated one: run make char-reports"
+    assert summary()["netlist"]["sha256"][:16] in p.read_text()
+
+
+def test_report_comparison_sees_one_changed_figure(tmp_path):
+    from char import report as R
+    assert R.main(["--summary", str(need(BUILD / "char" / "summary.json")), "--out-dir", str(tmp_path)]) == 0
+    text = (tmp_path / "idom_ao32_1_leakage.md").read_text()
+    m = re.search(r"\| (\d+\.\d) \|", text)
+    bad = text[:m.start(1)] + f"{float(m.group(1)) + 0.1:.1f}" + text[m.end(1):]
+    strip = lambda t: [ln for ln in t.splitlines() if not ln.startswith("Commit: ")]
+    assert strip(bad) != strip(text)

@@ -1,7 +1,8 @@
 """Characterisation area: independent re-simulation of the written figures.
 
-The benches here are written in this file (their own decks; only the ngspice runner and the
-netlist reader are shared with char/).  They run on the extracted netlist and compare with
+The benches here are written in this file (their own decks). Shared with char/: the ngspice
+runner, the netlist reader, the Liberty reader, the corner table, and for the planted-bug
+function test the function bench and its comparison.  They run on the extracted netlist and compare with
 the Liberty files and build/char/summary.json.  Tolerances are chosen to catch a factor of
 2, a rise/fall swap and a min written for a max (each asserted where the two candidates
 differ by more than the tolerance)."""
@@ -123,6 +124,9 @@ def data_bench(d, c, pin, slew, load):
 
 
 POINTS = [(3, 3), (0, 6), (6, 0)]
+# the CLK arc also at the fastest slew and least load, where the two stacks differ most (the
+# entry must hold the slower stack: there a min written for the max is seen)
+CLK_POINTS = POINTS + [(0, 0)]
 
 
 @pytest.mark.parametrize("c", CORNERS)
@@ -131,10 +135,11 @@ def test_clk_arc_resimulated(dut, c):
     arc = next(t for t in y.find("timing") if t.attrs["related_pin"] == "CLK")
     tabs = {g.kind: table(g) for g in arc.children}
     i1, i2 = tabs["cell_rise"][0], tabs["cell_rise"][1]
-    jobs = [(st, i, j) for (i, j) in POINTS for st in "AB"]
+    jobs = [(st, i, j) for (i, j) in CLK_POINTS for st in "AB"]
     res = spice.run_many(jobs, lambda t: clk_bench(dut, c, t[0], i1[t[1]] * 1e-9, i2[t[2]] * 1e-12))
     got = dict(zip(jobs, res))
-    for (i, j) in POINTS:
+    sense = {"stack": 0, "edge": 0}       # points where the min/max and the edge checks ran
+    for (i, j) in CLK_POINTS:
         a, b = got[("A", i, j)], got[("B", i, j)]
         for key, k in (("cell_rise", "rise"), ("cell_fall", "fall"),
                        ("rise_transition", "rtr"), ("fall_transition", "ftr")):
@@ -143,11 +148,15 @@ def test_clk_arc_resimulated(dut, c):
             assert close(lib, hi, 0.05, 0.002), (key, i, j, lib, hi)
             if hi - lo > 2 * max(0.05 * hi, 0.002):
                 assert not close(lib, lo, 0.05, 0.002), f"{key} holds the faster stack"
+                sense["stack"] += 1
         # rise and fall differ here: a swap would be seen
         r, f = max(a["rise"], b["rise"]) * 1e9, max(a["fall"], b["fall"]) * 1e9
         if abs(r - f) > 2 * max(0.05 * r, 0.002):
             assert not close(tabs["cell_rise"][2][i][j], f, 0.05, 0.002)
             assert not close(tabs["cell_fall"][2][i][j], r, 0.05, 0.002)
+            sense["edge"] += 1
+    # the min-for-max and the swapped-edge checks must have run somewhere, or they test nothing
+    assert sense["stack"] > 0 and sense["edge"] > 0, sense
 
 
 @pytest.mark.parametrize("c", CORNERS)
@@ -197,6 +206,7 @@ def test_pin_capacitance_resimulated(dut, c):
     cell = lib_cell(c)
     pins = ["A1", "B2", "CLK"]
     res = spice.run_many(pins, lambda p: cap_bench(dut, c, p, 0.0966e-9))
+    swap_checked = 0
     for p, (cr, cf) in zip(pins, res):
         g = cell.one("pin", p)
         lr, lf = float(g.attrs["rise_capacitance"]), float(g.attrs["fall_capacitance"])
@@ -204,6 +214,8 @@ def test_pin_capacitance_resimulated(dut, c):
         assert close(lf, cf * 1e12, 0.02, 0), (p, "fall", lf, cf)
         if abs(cr - cf) > 0.05 * max(cr, cf):
             assert not close(lr, cf * 1e12, 0.02, 0), f"{p}: rise and fall swapped"
+            swap_checked += 1
+    assert swap_checked > 0, "rise and fall capacitance equal on every pin: a swap would not be seen"
 
 
 # ------------------------------------------------------------------ setup / hold

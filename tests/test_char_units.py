@@ -1,17 +1,15 @@
 """Characterisation area: the runner, the netlist reader, the Liberty reader and the
-worst/least selections, each on small planted inputs (no build output needed, except the
-few tests that garble the built Liberty file, which fail when it is missing)."""
+worst/least selections, each on small planted inputs (no build output needed)."""
 from __future__ import annotations
 
 import os
-import shutil
 from pathlib import Path
 
 import pytest
 
 from char import spice
 from char.characterize import worst_table, worst_droop
-from char.liberty_parse import LibertyError, parse
+from char.liberty_parse import LibertyError, floats, parse
 from char.netlist import NetlistError, load_extracted, load_schematic, parse as parse_netlist
 from char.summary import least_state, worst_state
 
@@ -208,6 +206,12 @@ def test_liberty_reader_rejects_garbled():
     for bad in ['library (x) { a : 1; cell (c) { area : 2; }',       # truncated
                 'library (x) { a : 1 cell (c) { } }',                 # missing ;
                 'library (x) { a : ; }',
+                'library (x) { a : 1; a : 2; }',                      # an attribute twice
                 '']:
         with pytest.raises(LibertyError):
             parse(bad)
+    # table numbers: nan and inf are not numbers of a Liberty table
+    assert floats("0.1, 2e-3") == [0.1, 0.002]
+    for bad in ("1, nan", "inf, 2", "1,,2"):
+        with pytest.raises(LibertyError):
+            floats(bad)

@@ -149,3 +149,34 @@ def _no_rise(tmp_path: Path) -> Path:
     p = tmp_path / "norise.lib"
     p.write_text("library (x) { cell (c) { } }\n")
     return p
+
+
+def test_lvs_that_could_not_run_is_never_a_catch(tmp_path):
+    from signoff.lvs import LvsResult
+    log = tmp_path / "x.log"
+    mism = "2026 : ERROR : Netlists don't match\n"
+    log.write_text(mism)
+    assert F._lvs_verdict(LvsResult(ok=False, reason="mismatch", log=log, returncode=0))[0] == "fail"
+    assert F._lvs_verdict(LvsResult(ok=True, reason="netlists match", log=log, returncode=0))[0] == "pass"
+    bad = {
+        "no log": LvsResult(ok=False, reason="kit missing", log=None, returncode=None),
+        "exit 1": LvsResult(ok=False, reason="exit 1", log=log, returncode=1),
+    }
+    other = tmp_path / "y.log"
+    other.write_text("ERROR : netlist file not found\n" + mism)
+    bad["other error"] = LvsResult(ok=False, reason="err", log=other, returncode=0)
+    nomism = tmp_path / "z.log"
+    nomism.write_text("crashed half way\n")
+    bad["no mismatch line"] = LvsResult(ok=False, reason="no match line", log=nomism, returncode=0)
+    for k, r in bad.items():
+        with pytest.raises(F.DamageError):
+            F._lvs_verdict(r)
+            pytest.fail(k)
+
+
+def test_drc_fail_without_violation_is_never_a_catch():
+    from signoff.drc import DrcResult
+    assert F._drc_verdict(DrcResult(ok=False, reason="1 violation", items={"M1.b": 1}))[0] == "fail"
+    assert F._drc_verdict(DrcResult(ok=True, reason="clean"))[0] == "pass"
+    with pytest.raises(F.DamageError):
+        F._drc_verdict(DrcResult(ok=False, reason="report missing"))

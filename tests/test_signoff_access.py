@@ -10,7 +10,6 @@ missing layout or schematic.
 from __future__ import annotations
 
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import klayout.db as db
 import pytest

@@ -13,7 +13,7 @@ import klayout.db as db
 import pytest
 
 from signoff import kit
-from signoff.array import KIT_LEFT, KIT_RIGHT, ROW_H, build_array, check_abutment, read_port_order
+from signoff.array import KIT_LEFT, KIT_RIGHT, ROW_H, check_abutment, read_port_order
 from signoff.drc import run_drc
 from tests.conftest import BUILD, CELL, ROOT, need
 
@@ -72,19 +72,33 @@ def test_array_cdl_instantiates_by_position():
     assert ".INCLUDE" in text and "sg13g2_stdcell.cdl" in text
 
 
+def shifted_array(tmp_path, shift: int) -> Path:
+    """A copy of the build's array with the mirrored row 1 (placed at y = 2 ROW_H) moved by
+    `shift` nm (a damage applied to the copy)."""
+    ly = db.Layout()
+    ly.read(str(need(ARRAY / f"{TOP}.gds")))
+    top = ly.cell(TOP)
+    moved = 0
+    for inst in list(top.each_inst()):
+        if inst.trans.disp.y == 2 * ROW_H:
+            inst.transform(db.Trans(0, shift))
+            moved += 1
+    assert moved == 4, moved
+    out = tmp_path / f"s{shift}" / f"{TOP}.gds"
+    out.parent.mkdir(parents=True)
+    ly.write(str(out))
+    return out
+
+
 @pytest.mark.parametrize("shift", [0, 5, -5])
 def test_row_shift_abutment(tmp_path, shift):
-    gds, _ = build_array(need(BUILD / "gds" / f"{CELL}.gds"), CELL, read_port_order(CELL), CDL,
-                         tmp_path, row_shift_nm=shift)
-    res = check_abutment(gds, TOP)
+    res = check_abutment(shifted_array(tmp_path, shift), TOP)
     assert res.ok == (shift == 0), res.reason
 
 
 def test_row_shift_fails_drc(tmp_path):
     """The kit's DRC of the array with the mirrored row 1 moved 5 nm up, and 5 nm down, fails."""
-    cell_gds = need(BUILD / "gds" / f"{CELL}.gds")
-    gds = {s: build_array(cell_gds, CELL, read_port_order(CELL), CDL, tmp_path / f"s{s}",
-                          row_shift_nm=s)[0] for s in (5, -5)}
+    gds = {s: shifted_array(tmp_path, s) for s in (5, -5)}
     with ThreadPoolExecutor(max_workers=2) as ex:
         futs = {s: ex.submit(run_drc, g, TOP, Path(g).parent / "drc") for s, g in gds.items()}
         res = {s: f.result() for s, f in futs.items()}

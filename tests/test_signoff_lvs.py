@@ -2,8 +2,9 @@
 
 run_lvs.py exits 0 on every mismatch, so the verdict needs exit 0 AND the match line in the
 log. Here: the build's cell and array LVS are read back; a log without the match line fails
-even with exit code 0; missing and truncated inputs fail; two ports swapped in the cell's
-.SUBCKT line pass as top cell (a limit of a top-level LVS) and fail in the array.
+even with exit code 0; missing and truncated inputs fail. Two ports swapped in the cell's
+.SUBCKT line (they pass the cell's own LVS and fail the array's) are in the fault list
+(tests/cases/faults.yaml, subckt_a1_a2_swapped_*).
 """
 from __future__ import annotations
 
@@ -13,7 +14,6 @@ from pathlib import Path
 import pytest
 
 from signoff import kit, lvs
-from signoff.array import build_array, read_port_order
 from signoff.lvs import judge_lvs, run_lvs
 from tests.conftest import BUILD, CELL, ROOT, need
 
@@ -114,36 +114,6 @@ def test_truncated_netlist_fails_lvs(tmp_path):
     cut.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     res = run_lvs(need(BUILD / "gds" / f"{CELL}.gds"), CELL, cut, tmp_path / "run")
     assert not res.ok, res.reason
-
-
-def _swap_first_two_ports(text: str) -> str:
-    out = []
-    done = False
-    for ln in text.splitlines():
-        toks = ln.split()
-        if not done and len(toks) > 3 and toks[0].upper() == ".SUBCKT" and toks[1] == CELL:
-            toks[2], toks[3] = toks[3], toks[2]
-            ln = " ".join(toks)
-            done = True
-        out.append(ln)
-    assert done
-    return "\n".join(out) + "\n"
-
-
-def test_swapped_ports_caught_by_array_not_by_top(tmp_path):
-    """Two ports swapped in the .SUBCKT line: the top-level LVS cannot see it (ports are matched
-    by name), the array's LVS (our cell instantiated by position) must."""
-    gds = need(BUILD / "gds" / f"{CELL}.gds")
-    swapped = tmp_path / f"{CELL}.cdl"
-    swapped.write_text(_swap_first_two_ports(CDL.read_text()))
-    top = run_lvs(gds, CELL, swapped, tmp_path / "top")
-    assert top.ok, "top-level LVS is expected to pass a .SUBCKT port swap: " + top.reason
-    agds, acdl = build_array(gds, CELL, read_port_order(CELL), swapped, tmp_path / "array")
-    arr = run_lvs(agds, f"{CELL}_array", acdl, tmp_path / "array" / "lvs")
-    assert not arr.ok, "array LVS missed two swapped ports"
-    # control: the same array with the right schematic matches
-    agds2, acdl2 = build_array(gds, CELL, read_port_order(CELL), CDL, tmp_path / "array_ok")
-    assert run_lvs(agds2, f"{CELL}_array", acdl2, tmp_path / "array_ok" / "lvs").ok
 
 
 def test_unreadable_gds_fails_lvs(tmp_path):

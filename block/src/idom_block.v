@@ -7,8 +7,9 @@
 //   * falling clk: dclk rises and the domino cells evaluate during the second half period;
 //   * next rising clk: the capture flops sample Y at the end of evaluation, just before the
 //     falling dclk precharges Y back to 0.
-// The domino cells and the clock inverter are instantiated in this source (not by synthesis) and kept from the resizer
-// (DONT_USE_CELLS, set_dont_touch in block/pre_floorplan.tcl).
+// The domino cells and the clock inverter are instantiated in this source (not by synthesis).
+// The domino cells are kept from the resizer (DONT_USE_CELLS, set_dont_touch in
+// block/pre_floorplan.tcl); the clock inverter is not dont_touch, and CTS clones it.
 module idom_block (
     input  wire        clk,
     input  wire        rst_n,

@@ -18,8 +18,8 @@ from pathlib import Path
 
 import yaml
 
-from pcells.geometry import (ACTIV, CONT, M1, M1_PIN, M1_TXT, POLY, Node, ParamError, Shapes,
-                             contact_rows, frame, poly_contact, round_site, strip)
+from pcells.geometry import (CONT, M1, M1_PIN, M1_TXT, POLY, Node, ParamError, Shapes, frame,
+                             poly_contact, round_site, strip)
 from pdk.rules import Rules, default_rules
 from pdk.template import Template, template
 
