@@ -1,13 +1,13 @@
 # idom_ao32_1 beside the kit's sg13g2_a221oi_1
 
 Reported, not gated.  Made by `make compare-a221oi` (`python -m char.compare_a221oi --char build/char --out reports/compare_a221oi.md`).
-Commit: 69a84fd.
+Commit: e0dd176.
 
 The two cells differ in kind: sg13g2_a221oi_1 is a static inverting AOI (Y = !(A1&A2 | B1&B2 | C1)); idom_ao32_1 is a footed domino AO32 whose Y rises in evaluation (data or CLK) and falls only on the CLK fall (precharge).  The closest arcs are set side by side; they are not the same function.
 
 ## typ_1p20V_25C: input slew 0.3294 ns, load 0.0648 pF
 
-| figure | idom_ao32_1 (our Liberty, extracted netlist) | sg13g2_a221oi_1, kit Liberty | sg13g2_a221oi_1, our ngspice run of the kit spice netlist |
+| figure | idom_ao32_1 (our characterisation of the extracted netlist, the numbers of our Liberty) | sg13g2_a221oi_1, kit Liberty | sg13g2_a221oi_1, our ngspice run of the kit spice netlist |
 |---|---|---|---|
 | data in rises -> Y (ours: A1 rise, Y rise; kit: A1 rise, Y fall, A2=1 others 0) | 0.4973 ns | 0.4881 ns | 0.4448 ns |
 | kit: A1 fall -> Y rise (A2=1 others 0) | - | 0.6614 ns | 0.6358 ns |
@@ -18,7 +18,7 @@ The two cells differ in kind: sg13g2_a221oi_1 is a static inverting AOI (Y = !(A
 
 ## slow_1p08V_125C: input slew 0.3294 ns, load 0.0648 pF
 
-| figure | idom_ao32_1 (our Liberty, extracted netlist) | sg13g2_a221oi_1, kit Liberty | sg13g2_a221oi_1, our ngspice run of the kit spice netlist |
+| figure | idom_ao32_1 (our characterisation of the extracted netlist, the numbers of our Liberty) | sg13g2_a221oi_1, kit Liberty | sg13g2_a221oi_1, our ngspice run of the kit spice netlist |
 |---|---|---|---|
 | data in rises -> Y (ours: A1 rise, Y rise; kit: A1 rise, Y fall, A2=1 others 0) | 0.7266 ns | 0.7007 ns | 0.6550 ns |
 | kit: A1 fall -> Y rise (A2=1 others 0) | - | 0.9886 ns | 0.9582 ns |
@@ -27,4 +27,4 @@ The two cells differ in kind: sg13g2_a221oi_1 is a static inverting AOI (Y = !(A
 | leakage, mean of states | 531.8 pW (64 states: 32 patterns x CLK low/high) | 594.0 pW (cell_leakage_power) | 548.6 pW (mean of 32 states) |
 | area | 19.9584 um2 | 14.5152 um2 | - |
 
-Our delays: build/lib/idom_<corner>.lib tables (values in results.json, seconds, converted here).  Kit simulated figures: char/compare_a221oi.py, ngspice 45, linear ramps of slew/0.6, 50 % thresholds, gmin 1e-15.
+Our figures: build/char/<corner>/results.json, the values that char/liberty.py writes into the idom_<corner>.lib tables (seconds, converted here).  Kit simulated figures: char/compare_a221oi.py, ngspice 45, linear ramps of slew/0.6, 50 % thresholds, gmin 1e-15.
