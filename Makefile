@@ -19,7 +19,11 @@ export IDOM_BUILD := $(BUILD)
 # one thread per tool run; parallelism comes from running several runs at once
 export OMP_NUM_THREADS := 1
 
-CELLS := idom_ao32_1
+# the cells of the library: the lines of cells/list.txt (comments after #)
+CELLS := $(shell sed -e 's/\#.*//' $(TOP)/cells/list.txt)
+ifeq ($(strip $(CELLS)),)
+$(error cells/list.txt lists no cell)
+endif
 LIBNAME := idom
 # the two corners built in CI; the others come from `make corners`
 CI_CORNERS := typ_1p20V_25C slow_1p08V_125C

@@ -14,7 +14,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from pdk.rules import Rules, default_rules, snap_up
-from pdk.template import Template, template
+from pdk.template import GROUND, POWER, Template, template
 
 
 class ParamError(ValueError):
@@ -229,8 +229,8 @@ def frame(r: Rules, t: Template, width: int) -> Shapes:
     s.add(M1, 0, t.height - hr, width, t.height + hr)
     s.add(M1_PIN, 0, -hr, width, hr)
     s.add(M1_PIN, 0, t.height - hr, width, t.height + hr)
-    s.label(M1_TXT, "VSS", width // 2, 0)
-    s.label(M1_TXT, "VDD", width // 2, t.height)
+    s.label(M1_TXT, GROUND, width // 2, 0)
+    s.label(M1_TXT, POWER, width // 2, t.height)
     s.add(NWELL, -t.nwell_x_ext, t.nwell_y[0], width + t.nwell_x_ext, t.nwell_y[1])
     s.add(PSD, -t.psd_x_ext, t.pmos_psd_y[0], width + t.psd_x_ext, t.pmos_psd_y[1])
     s.add(BOUNDARY, 0, 0, width, t.height)

@@ -19,6 +19,10 @@ SITE = 480                 # width unit (kit CoreSite, Metal2 pitch)
 RAIL_W = 440               # Metal1 rail width, centred on the bottom (VSS) and top (VDD) edge
 NWELL_BOTTOM = 1750        # NWell lower edge, as the kit's cells draw it
 PSD_X_EXT = 70             # pSD reaches this far past the left and right cell edges
+# names of the two rails (Metal1 labels of every row cell, as the kit names its rails); every
+# cell description names these as its supplies
+POWER = "VDD"
+GROUND = "VSS"
 
 
 @dataclass(frozen=True)

@@ -1,0 +1,455 @@
+"""The cell descriptions: the one place where the flow learns what a cell is.
+
+Every cell of the library has a folder ``cells/<cell>/`` holding its description
+(``cell.yaml``), its hand-written schematic (``<cell>.cdl``) and its functional Verilog model
+(``<cell>.v``). The cells of the library, in order, are the lines of ``cells/list.txt``
+(blank lines and lines starting with ``#`` are skipped). Adding a domino cell is adding its
+folder and one line there.
+
+    from cells.describe import load, cell_names
+    c = load("<cell>")          # a Cell, validated; DescriptionError names what is wrong
+
+No stage of the flow names a cell, a pin, a net or a device: it asks a Cell (tests/
+test_descriptions.py fails on a module outside cells/ and tests/ that does).
+
+A ``Cell`` of kind ``domino_footed`` (a footed single-rail domino stage) holds:
+  ports        inputs (data), clock, output, power, ground; port_order (the .SUBCKT order)
+  function     the boolean function of the inputs and the clock (names, &, |, !/~, 0, 1)
+  network      parallel series stacks between the dynamic node and the foot node, each from
+               the dynamic node down: Stack(inputs, devices, inner)
+  nets         dynamic, foot (inner nets are those of the stacks)
+  roles        precharge, keeper, foot, inverter device names (evaluation: the stacks')
+  sizes        L, Wn, Wp, Wk, Lk (um)
+  char         what is characterised (states as dicts input -> 0/1)
+  counterpart  the kit cell it is compared with
+  faults       its entries of the fixed fault list
+The loader checks the description against itself: the function equals
+clock & OR(AND(stack)) of the network on every pattern, every input sits in exactly one stack,
+every characterised state does what its role needs (a clock-arc state makes the output 1, a
+data-arc state makes the output follow its pin, ...). It does not read the schematic; the
+structure check (extract/structure.py) and LVS compare the schematic with it.
+"""
+from __future__ import annotations
+
+import ast
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+CELLS_DIR = Path(__file__).resolve().parent
+LIST_FILE = CELLS_DIR / "list.txt"
+KINDS = ("domino_footed",)
+
+
+class DescriptionError(ValueError):
+    """A cell description that is missing, incomplete or inconsistent."""
+
+
+class FunctionError(DescriptionError):
+    """A boolean function that does not parse or uses names that are not pins."""
+
+
+# -- boolean functions ------------------------------------------------------------------------
+def compile_function(expr: str, names: list[str]):
+    """A callable f(dict name->bool) for an expression of names, &, |, ~/!, parentheses."""
+    try:
+        tree = ast.parse(str(expr).replace("!", "~"), mode="eval")
+    except SyntaxError as e:
+        raise FunctionError(f"function {expr!r} does not parse: {e}") from None
+
+    def ev(node, env):
+        if isinstance(node, ast.Expression):
+            return ev(node.body, env)
+        if isinstance(node, ast.BinOp) and isinstance(node.op, ast.BitAnd):
+            return ev(node.left, env) and ev(node.right, env)
+        if isinstance(node, ast.BinOp) and isinstance(node.op, ast.BitOr):
+            return ev(node.left, env) or ev(node.right, env)
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.Invert):
+            return not ev(node.operand, env)
+        if isinstance(node, ast.Name):
+            if node.id not in env:
+                raise FunctionError(f"function {expr!r} uses {node.id}, not a pin of the cell")
+            return bool(env[node.id])
+        if isinstance(node, ast.Constant) and node.value in (0, 1):
+            return bool(node.value)
+        raise FunctionError(f"function {expr!r}: operator or token not allowed: "
+                            f"{ast.dump(node)[:60]}")
+
+    # every node of the tree is checked here (evaluation alone short-circuits past some)
+    for node in ast.walk(tree):
+        if isinstance(node, (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Name, ast.Constant,
+                             ast.BitAnd, ast.BitOr, ast.Invert, ast.Load)):
+            if isinstance(node, ast.BinOp) and not isinstance(node.op, (ast.BitAnd, ast.BitOr)):
+                raise FunctionError(f"function {expr!r}: operator not allowed")
+            if isinstance(node, ast.UnaryOp) and not isinstance(node.op, ast.Invert):
+                raise FunctionError(f"function {expr!r}: operator not allowed")
+            if isinstance(node, ast.Name) and node.id not in names:
+                raise FunctionError(f"function {expr!r} uses {node.id}, not a pin of the cell")
+            if isinstance(node, ast.Constant) and node.value not in (0, 1):
+                raise FunctionError(f"function {expr!r}: constant {node.value!r} not allowed")
+            continue
+        raise FunctionError(f"function {expr!r}: token not allowed: {type(node).__name__}")
+    return lambda env: ev(tree, env)
+
+
+# -- the description -------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Stack:
+    inputs: tuple[str, ...]      # gate inputs, from the dynamic node down
+    devices: tuple[str, ...]     # schematic instances, same order
+    inner: tuple[str, ...]       # nets between consecutive devices (len(inputs) - 1)
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    folder: Path
+    function: str
+    liberty_function: str
+    footprint: str
+    drive: int
+    inputs: list[str]
+    clock: str
+    output: str
+    power: str
+    ground: str
+    port_order: list[str]
+    dynamic: str
+    foot_net: str
+    network: list[Stack]
+    roles: dict[str, list[str]]
+    sizes: dict[str, float]
+    char: dict = field(default_factory=dict)
+    counterpart: dict = field(default_factory=dict)
+    faults: dict = field(default_factory=dict)
+    raw: dict = field(default_factory=dict)
+
+    # -- files beside the description --------------------------------------------------------
+    @property
+    def yaml_path(self) -> Path:
+        return self.folder / "cell.yaml"
+
+    @property
+    def schematic(self) -> Path:
+        return self.folder / f"{self.name}.cdl"
+
+    @property
+    def verilog(self) -> Path:
+        return self.folder / f"{self.name}.v"
+
+    # -- pins, nets, devices -----------------------------------------------------------------
+    @property
+    def signals(self) -> list[str]:
+        """Ports that are not supplies, in port order."""
+        return [p for p in self.port_order if p not in (self.power, self.ground)]
+
+    @property
+    def inner_nets(self) -> list[str]:
+        return [n for s in self.network for n in s.inner]
+
+    @property
+    def evaluation_devices(self) -> list[str]:
+        return [d for s in self.network for d in s.devices]
+
+    def stack_of(self, pin: str) -> Stack:
+        for s in self.network:
+            if pin in s.inputs:
+                return s
+        raise DescriptionError(f"{self.name}: {pin} is in no stack")
+
+    def device_of(self, pin: str) -> str:
+        s = self.stack_of(pin)
+        return s.devices[s.inputs.index(pin)]
+
+    # -- patterns ----------------------------------------------------------------------------
+    @property
+    def n_patterns(self) -> int:
+        return 1 << len(self.inputs)
+
+    def pattern_bits(self, k: int) -> dict[str, int]:
+        """Pattern k: the first input is the most significant bit."""
+        n = len(self.inputs)
+        if not 0 <= k < (1 << n):
+            raise ValueError(f"pattern {k} out of range for {n} inputs")
+        return {p: (k >> (n - 1 - i)) & 1 for i, p in enumerate(self.inputs)}
+
+    def pattern_name(self, k: int) -> str:
+        b = self.pattern_bits(k)
+        return "".join(str(b[p]) for p in self.inputs)
+
+    def pattern_index(self, bits: dict[str, int]) -> int:
+        k = 0
+        for p in self.inputs:
+            k = (k << 1) | (1 if bits[p] else 0)
+        return k
+
+    def state(self, high) -> dict[str, int]:
+        """Input state with the listed inputs high and the others low."""
+        high = list(high)
+        bad = [p for p in high if p not in self.inputs]
+        if bad:
+            raise DescriptionError(f"{self.name}: state names {bad}, not data inputs")
+        return {p: int(p in high) for p in self.inputs}
+
+    def evaluate(self, bits: dict[str, int], clk: int = 1) -> int:
+        """The output for an input state and a clock level, from the function."""
+        f = compile_function(self.function, self.inputs + [self.clock])
+        return int(f({**{p: bits[p] for p in self.inputs}, self.clock: clk}))
+
+    def true_patterns(self) -> list[int]:
+        return [k for k in range(self.n_patterns) if self.evaluate(self.pattern_bits(k))]
+
+    def false_patterns(self) -> list[int]:
+        return [k for k in range(self.n_patterns) if not self.evaluate(self.pattern_bits(k))]
+
+    # -- what is characterised (states as dicts) ---------------------------------------------
+    def clock_arc_states(self) -> list[dict[str, int]]:
+        return [self.state(s) for s in self.char["clock_arc_states"]]
+
+    def data_arc_state(self, pin: str) -> dict[str, int]:
+        """The other inputs while ``pin`` rises (``pin`` itself not in the dict)."""
+        st = self.state(self.char["data_arcs"][pin])
+        st.pop(pin)
+        return st
+
+    @property
+    def data_arc_pins(self) -> list[str]:
+        return list(self.char["data_arcs"])
+
+    @property
+    def constraint_kinds(self) -> list[str]:
+        return list(self.char.get("constraints", []))
+
+    @property
+    def constraint_groups(self) -> list[list[str]]:
+        return [list(g) for g in self.char.get("constraint_groups", [])]
+
+    def keeper_state(self) -> dict[str, int]:
+        return self.state(self.char["keeper_state"])
+
+    def clock_cap_state(self) -> dict[str, int]:
+        return self.state(self.char["clock_cap_state"])
+
+    def leakage_patterns(self) -> list[int]:
+        return self._patterns("leakage_states")
+
+    def function_patterns(self) -> list[int]:
+        return self._patterns("function_patterns")
+
+    def charge_sharing_patterns(self) -> list[int]:
+        return self._patterns("charge_sharing_patterns")
+
+    def _patterns(self, key: str) -> list[int]:
+        v = self.char[key]
+        if v == "all":
+            return list(range(self.n_patterns))
+        if v is False or v == "false":
+            return self.false_patterns()
+        if isinstance(v, list):
+            out = []
+            for s in v:
+                if not (isinstance(s, str) and len(s) == len(self.inputs) and set(s) <= {"0", "1"}):
+                    raise DescriptionError(f"{self.name}: char.{key} entry {s!r} is not a "
+                                           f"pattern of {len(self.inputs)} bits")
+                out.append(int(s, 2))
+            return out
+        raise DescriptionError(f"{self.name}: char.{key} must be 'all', false or a list of "
+                               f"patterns, not {v!r}")
+
+
+def _need(d: dict, key: str, where: str):
+    if not isinstance(d, dict) or key not in d or d[key] is None:
+        raise DescriptionError(f"{where}: {key} missing")
+    return d[key]
+
+
+def _names(v, where: str) -> list[str]:
+    if not isinstance(v, list) or not all(isinstance(x, str) and x for x in v):
+        raise DescriptionError(f"{where}: expected a list of names, got {v!r}")
+    if len(set(v)) != len(v):
+        raise DescriptionError(f"{where}: repeated name in {v}")
+    return list(v)
+
+
+def from_dict(d: dict, folder: Path) -> Cell:
+    """Build and check a Cell from the parsed YAML (folder: where its files stand)."""
+    where = f"{folder.name}/cell.yaml"
+    if not isinstance(d, dict):
+        raise DescriptionError(f"{where}: not a mapping")
+    name = _need(d, "name", where)
+    if name != folder.name:
+        raise DescriptionError(f"{where}: name {name!r} differs from its folder {folder.name!r}")
+    kind = _need(d, "kind", where)
+    if kind not in KINDS:
+        raise DescriptionError(f"{where}: kind {kind!r} is not one of {KINDS}")
+    sup = _need(d, "supplies", where)
+    power, ground = _need(sup, "power", where + " supplies"), _need(sup, "ground", where + " supplies")
+    from pdk.template import GROUND, POWER
+    if (power, ground) != (POWER, GROUND):
+        raise DescriptionError(f"{where}: supplies {power}/{ground} are not the slice "
+                               f"template's rails {POWER}/{GROUND}")
+    inputs = _names(_need(d, "inputs", where), where + " inputs")
+    clock, output = _need(d, "clock", where), _need(d, "output", where)
+    order = _names(_need(d, "port_order", where), where + " port_order")
+    want = set(inputs) | {clock, output, power, ground}
+    if set(order) != want or len(order) != len(want):
+        raise DescriptionError(f"{where}: port_order {order} is not the ports {sorted(want)}")
+    nets = _need(d, "nets", where)
+    dyn, foot = _need(nets, "dynamic", where + " nets"), _need(nets, "foot", where + " nets")
+    net_list = _need(d, "network", where)
+    if not isinstance(net_list, list) or not net_list:
+        raise DescriptionError(f"{where}: network must be a non-empty list of stacks")
+    stacks, seen_in, seen_dev, seen_net = [], [], [], [dyn, foot]
+    for i, s in enumerate(net_list):
+        w = f"{where} network[{i}]"
+        ins = _names(_need(s, "inputs", w), w + " inputs")
+        devs = _names(_need(s, "devices", w), w + " devices")
+        inner = _names(s.get("inner", []) or [], w + " inner")
+        if len(devs) != len(ins) or len(inner) != len(ins) - 1:
+            raise DescriptionError(f"{w}: {len(ins)} inputs need {len(ins)} devices and "
+                                   f"{len(ins) - 1} inner nets")
+        stacks.append(Stack(tuple(ins), tuple(devs), tuple(inner)))
+        seen_in += ins
+        seen_dev += devs
+        seen_net += inner
+    if sorted(seen_in) != sorted(inputs) or len(set(seen_in)) != len(seen_in):
+        raise DescriptionError(f"{where}: every input must sit in exactly one stack "
+                               f"(stacks hold {seen_in}, inputs are {inputs})")
+    if len(set(seen_net)) != len(seen_net) or set(seen_net) & want:
+        raise DescriptionError(f"{where}: inner nets {seen_net} repeat or name a port")
+    roles = _need(d, "roles", where)
+    for r in ("precharge", "keeper", "foot", "inverter"):
+        seen_dev += _names(_need(roles, r, where + " roles"), f"{where} roles.{r}")
+    if len(set(seen_dev)) != len(seen_dev):
+        raise DescriptionError(f"{where}: a device has two roles: {seen_dev}")
+    sizes = _need(d, "sizes", where)
+    for k in ("L", "Wn", "Wp", "Wk", "Lk"):
+        v = _need(sizes, k, where + " sizes")
+        if not isinstance(v, (int, float)) or v <= 0:
+            raise DescriptionError(f"{where}: size {k}={v!r} is not a positive number (um)")
+    c = Cell(name=name, kind=kind, folder=folder, function=_need(d, "function", where),
+             liberty_function=_need(d, "liberty_function", where),
+             footprint=_need(d, "footprint", where), drive=int(_need(d, "drive", where)),
+             inputs=inputs, clock=clock, output=output, power=power, ground=ground,
+             port_order=order, dynamic=dyn, foot_net=foot, network=stacks,
+             roles={k: list(v) for k, v in roles.items()}, sizes=dict(sizes),
+             char=dict(_need(d, "char", where)), counterpart=dict(d.get("counterpart") or {}),
+             faults=dict(d.get("faults") or {}), raw=d)
+    _check(c, where)
+    return c
+
+
+def _check(c: Cell, where: str) -> None:
+    names = c.inputs + [c.clock]
+    f = compile_function(c.function, names)
+    g = compile_function(c.liberty_function, names)
+    for k in range(c.n_patterns):
+        b = c.pattern_bits(k)
+        net = int(any(all(b[p] for p in s.inputs) for s in c.network))
+        for clk in (0, 1):
+            env = {**b, c.clock: clk}
+            if int(f(env)) != net * clk:
+                raise DescriptionError(f"{where}: function gives {int(f(env))} for inputs "
+                                       f"{c.pattern_name(k)} {c.clock}={clk}; the network gives "
+                                       f"{net * clk}")
+            if int(g(env)) != int(f(env)):
+                raise DescriptionError(f"{where}: liberty_function differs from function at "
+                                       f"{c.pattern_name(k)} {c.clock}={clk}")
+    ch = c.char
+    for key in ("clock_arc_states", "data_arcs", "keeper_state", "clock_cap_state",
+                "leakage_states", "function_patterns", "charge_sharing_patterns"):
+        if key not in ch:
+            raise DescriptionError(f"{where}: char.{key} missing")
+    for s in c.clock_arc_states():
+        if not c.evaluate(s):
+            raise DescriptionError(f"{where}: clock-arc state {s} does not make "
+                                   f"{c.output} high in evaluation")
+    for pin in ch["data_arcs"]:
+        if pin not in c.inputs:
+            raise DescriptionError(f"{where}: data arc of {pin}, not a data input")
+        st = c.data_arc_state(pin)
+        if c.evaluate({**st, pin: 0}) or not c.evaluate({**st, pin: 1}):
+            raise DescriptionError(f"{where}: with state {st} the output does not follow {pin}")
+    groups = c.constraint_groups
+    flat = [p for g in groups for p in g]
+    if c.constraint_kinds and sorted(flat) != sorted(ch["data_arcs"]):
+        raise DescriptionError(f"{where}: constraint_groups {groups} must hold every data-arc "
+                               f"pin once")
+    for kind in c.constraint_kinds:
+        if kind not in ("setup_falling", "hold_falling"):
+            raise DescriptionError(f"{where}: constraint {kind!r} is not setup_falling or "
+                                   f"hold_falling")
+    if not c.evaluate(c.keeper_state()):
+        raise DescriptionError(f"{where}: keeper_state does not discharge the dynamic node")
+    if not c.evaluate(c.clock_cap_state()):
+        raise DescriptionError(f"{where}: clock_cap_state does not make the output switch")
+    for key in ("leakage_states", "function_patterns", "charge_sharing_patterns"):
+        c._patterns(key)
+    if any(c.evaluate(c.pattern_bits(k)) for k in c.charge_sharing_patterns()):
+        raise DescriptionError(f"{where}: a charge-sharing pattern discharges the dynamic node")
+    fl = c.faults
+    for key in ("label_swap", "port_swap"):
+        if key in fl and (len(fl[key]) != 2 or not set(fl[key]) <= set(c.signals)):
+            raise DescriptionError(f"{where}: faults.{key} must name two signal ports")
+    if "inner_cut" in fl and fl["inner_cut"] not in c.inner_nets:
+        raise DescriptionError(f"{where}: faults.inner_cut {fl['inner_cut']!r} is not an inner net")
+
+
+def cell_names(list_file: Path | None = None) -> list[str]:
+    """The library's cells, in the order of cells/list.txt."""
+    p = Path(list_file) if list_file else LIST_FILE
+    if not p.is_file():
+        raise DescriptionError(f"cell list missing: {p}")
+    out = []
+    for ln in p.read_text().splitlines():
+        s = ln.split("#", 1)[0].strip()
+        if s:
+            if s in out:
+                raise DescriptionError(f"{p.name}: {s} listed twice")
+            out.append(s)
+    if not out:
+        raise DescriptionError(f"{p.name} lists no cell")
+    return out
+
+
+def load(name: str, cells_dir: Path | None = None) -> Cell:
+    folder = (Path(cells_dir) if cells_dir else CELLS_DIR) / name
+    y = folder / "cell.yaml"
+    if not y.is_file():
+        raise DescriptionError(f"no description {y}")
+    try:
+        d = yaml.safe_load(y.read_text())
+    except yaml.YAMLError as e:
+        raise DescriptionError(f"{name}/cell.yaml does not parse: {e}") from None
+    return from_dict(d, folder)
+
+
+def load_all(cells_dir: Path | None = None) -> list[Cell]:
+    base = Path(cells_dir) if cells_dir else CELLS_DIR
+    return [load(n, base) for n in cell_names(base / "list.txt")]
+
+
+def main(argv=None) -> int:
+    """``python -m cells.describe``: print the cell list (for the Makefile); with --check,
+    load and check every description."""
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(description=main.__doc__.splitlines()[0])
+    ap.add_argument("--check", action="store_true")
+    a = ap.parse_args(argv)
+    try:
+        names = cell_names()
+        if a.check:
+            for n in names:
+                load(n)
+    except DescriptionError as e:
+        print(f"cell description error: {e}", file=sys.stderr)
+        return 1
+    print(" ".join(names))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
