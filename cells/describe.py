@@ -395,6 +395,17 @@ def _check(c: Cell, where: str) -> None:
             raise DescriptionError(f"{where}: faults.{key} must name two signal ports")
     if "inner_cut" in fl and fl["inner_cut"] not in c.inner_nets:
         raise DescriptionError(f"{where}: faults.inner_cut {fl['inner_cut']!r} is not an inner net")
+    for key in ("contact_removed", "lef_pin"):
+        if key in fl and fl[key] not in c.signals:
+            raise DescriptionError(f"{where}: faults.{key} {fl[key]!r} is not a signal port")
+    if "size_faults" in fl:
+        devs = set(c.evaluation_devices) | {d for v in c.roles.values() for d in v}
+        sf = fl["size_faults"]
+        if not isinstance(sf, list) or not all(
+                isinstance(e, dict) and e.get("device") in devs and e.get("param") in ("w", "l")
+                for e in sf):
+            raise DescriptionError(f"{where}: faults.size_faults must be a list of "
+                                   f"{{device: <a device of the description>, param: w|l}}")
 
 
 def cell_names(list_file: Path | None = None) -> list[str]:

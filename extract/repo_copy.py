@@ -55,10 +55,11 @@ def apply_patch(copy: Path, patch: Path) -> None:
 
 
 def build_layout(copy: Path, cell: str, out_gds: Path) -> Path:
-    """Run the layout generator of the copy (``python -m cells.<cell>.layout``)."""
+    """Run the copy's domino cell generator on the copy's description of ``cell``
+    (``python -m pcells.domino <cell> <out_gds>`` inside the copy)."""
     copy = Path(copy).resolve()
     env = dict(os.environ, PYTHONPATH=str(copy))
-    p = subprocess.run([sys.executable, "-m", f"cells.{cell}.layout", str(out_gds)], cwd=copy,
+    p = subprocess.run([sys.executable, "-m", "pcells.domino", cell, str(out_gds)], cwd=copy,
                        env=env, capture_output=True, text=True)
     if p.returncode != 0 or not Path(out_gds).is_file():
         raise CopyError(f"layout build failed in {copy}: {p.stdout[-500:]} {p.stderr[-2000:]}")

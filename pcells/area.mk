@@ -1,10 +1,11 @@
-# Layout: GDS of every cell, rebuilt from source by our PCells (pcells/, cells/<cell>/layout.py)
+# Layout: GDS of every cell, drawn by the domino cell generator (pcells/domino.py) from the
+# cell's description (cells/<cell>/cell.yaml, read through cells/describe.py)
 GDS_FILES := $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS))
-LAYOUT_SRC := $(wildcard pdk/*.py pcells/*.py) requirements.txt
+LAYOUT_SRC := $(wildcard pdk/*.py pcells/*.py) cells/describe.py requirements.txt
 
-$(BUILD)/gds/%.gds: cells/%/layout.py cells/%/cell.yaml $(LAYOUT_SRC) | $(VENV)/.stamp
+$(BUILD)/gds/%.gds: cells/%/cell.yaml $(LAYOUT_SRC) | $(VENV)/.stamp
 	@mkdir -p $(@D)
-	$(PY) -m cells.$*.layout $@
+	$(PY) -m pcells.domino $* $@
 
 $(BUILD)/cdl/%.cdl: cells/%/cell.yaml $(wildcard cells/*/*.cdl)
 	@mkdir -p $(@D)

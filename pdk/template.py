@@ -59,7 +59,10 @@ def template(r: Rules | None = None) -> Template:
     nmos_lo = ptap_psd[1] + r.dbu("pSD_j")                  # pSD space to NFET gate
     nmos_hi = NWELL_BOTTOM - r.dbu("NW_d")                  # NWell space to N+Activ
     pmos_lo = max(NWELL_BOTTOM + r.dbu("NW_c"), pmos_psd_bot + r.dbu("pSD_i"))
-    pmos_hi = min(ntap_bot - r.dbu("Act_b"), pmos_psd_top - r.dbu("pSD_c"))
+    # PMOS Activ: Act.b below the n-tap, inside the pSD by pSD.c, and its gates (which reach
+    # the Activ edge) inside the pSD by pSD.i
+    pmos_hi = min(ntap_bot - r.dbu("Act_b"), pmos_psd_top - r.dbu("pSD_c"),
+                  pmos_psd_top - r.dbu("pSD_i"))
     half = lambda rule: -(-r.dbu(rule) // 2)  # noqa: E731  half a spacing, rounded up
     return Template(
         height=HEIGHT, site=SITE, rail_w=RAIL_W, tap_h=tap_h, tap_cont_pitch=SITE,

@@ -1,5 +1,6 @@
 """Primitive PCells: bad parameters name the parameter and the rule and write nothing;
-the cell GDS is rebuilt byte-identical; the library loads in KLayout with -zz -r."""
+the cell GDS (drawn by the domino cell generator, pcells/domino.py) is rebuilt byte-identical;
+the library loads in KLayout with -zz -r."""
 from __future__ import annotations
 
 import hashlib
@@ -55,9 +56,10 @@ def test_good_parameters_build(tmp_path, name, params):
 
 
 def test_cell_gds_is_byte_identical_when_rebuilt(tmp_path):
+    # the cell is drawn by the domino cell generator from its description
     a, b = tmp_path / "a.gds", tmp_path / "b.gds"
     for out in (a, b):
-        p = subprocess.run([sys.executable, "-m", f"cells.{CELL}.layout", str(out)], cwd=ROOT,
+        p = subprocess.run([sys.executable, "-m", "pcells.domino", CELL, str(out)], cwd=ROOT,
                            capture_output=True, text=True)
         assert p.returncode == 0, p.stderr
     built = need(BUILD / "gds" / f"{CELL}.gds")
@@ -72,6 +74,12 @@ def test_library_loads_in_klayout(tmp_path):
         f"sys.path.insert(0, {str(ROOT)!r})\n"
         "import pcells.library\n"
         "ly = pya.Layout()\n"
+        # a library bound to a technology is offered to layouts of that technology only
+        "lib = [pya.Library.library_by_id(i) for i in pya.Library.library_ids()\n"
+        "       if pya.Library.library_by_id(i).name() == 'IDOM']\n"
+        "assert len(lib) == 1, 'IDOM registered %d times' % len(lib)\n"
+        "if lib[0].technologies():\n"
+        "    ly.technology_name = lib[0].technologies()[0]\n"
         "names = []\n"
         "for n in ('IDOM_Stack', 'IDOM_PreKeep', 'IDOM_Foot', 'IDOM_Inverter', 'IDOM_TapStrip'):\n"
         "    c = ly.create_cell(n, 'IDOM', {})\n"

@@ -79,10 +79,13 @@ def test_merge_order_is_the_decks(tmp_path):
 
 
 def _ao32(deck=None):
-    from cells.idom_ao32_1 import layout
+    # the library cell drawn by the domino cell generator under the (possibly edited) rules
+    from cells.describe import load
+    from pcells.domino import domino_shapes
     from pdk.template import template
+    from tests.conftest import CELL
     r = Rules(deck) if deck else Rules()
-    s, w = layout.build(r, template(r))
+    s, w = domino_shapes(load(CELL), r, template(r))
     return s, w
 
 

@@ -1,7 +1,9 @@
 """Deliberate-bug patches (tests/bugs/*.patch), each applied to a copy of the repository.
 
 For each bug (a) keeper gate on CLK, (b) foot and A1 device swap gates, (c) dynamic node cut
-from the inverter:
+from the inverter (the layout halves patch the domino cell generator, pcells/domino.py, and the
+copy's idom_ao32_1 is drawn by it; in (b) the generator swaps the foot with the top device of
+the first stack, which is A1 here):
   (i)  the layout half alone: LVS of the damaged layout against the unchanged schematic fails;
   (ii) both halves: the structure check fails on the damaged schematic and on the Magic
        extraction of the damaged layout; LVS of the two damaged halves gives the recorded
@@ -22,6 +24,7 @@ from extract import structure
 from extract.magic_extract import extract_unchecked
 from extract.repo_copy import BUG_MARK, apply_patch, build_layout, copy_repo
 from signoff.lvs import run_lvs
+from char.scheduler import cores
 
 BUGS = ROOT / "tests" / "bugs"
 YAML = ROOT / "cells" / CELL / "cell.yaml"
@@ -68,7 +71,7 @@ def _run_case(name: str, base: Path) -> dict:
 def results(tmp_path_factory):
     base = tmp_path_factory.mktemp("bugs")
     names = ["control", *CASES]
-    with ThreadPoolExecutor(max_workers=3) as ex:  # at most three runs at once
+    with ThreadPoolExecutor(max_workers=cores()) as ex:  # the cores read at run time, one run folder each
         futs = {n: ex.submit(_run_case, n, base) for n in names}
         return {n: f.result() for n, f in futs.items()}
 
@@ -80,6 +83,10 @@ def test_patches_present_and_marked():
             assert p.is_file(), p
             first = p.read_text().splitlines()[0]
             assert first.startswith(BUG_MARK), p
+        # the layout half changes the generator only (the cell has no layout source of its own)
+        targets = [ln.split()[1] for ln in (BUGS / f"{name}.layout.patch").read_text().splitlines()
+                   if ln.startswith("+++ ")]
+        assert targets == ["b/pcells/domino.py"], targets
 
 
 def test_control_copy_passes(results):
