@@ -1,26 +1,50 @@
 """The Inlet-Domino primitive PCells, registered as one KLayout library ("IDOM").
 
-Load in KLayout with ``klayout -zz -r pcells/library.py`` (PYTHONPATH at the repo root), or
-import it from Python (``import pcells.library``) with the klayout module. Parameters are
-strings in um (as the kit's PCells take them); a bad parameter raises ParamError naming the
-parameter and the rule, and produces no shapes.
+Load in KLayout from the repository root with ``klayout -zz -r pcells/library.py``: it prints
+one line naming the library, its technology and its PCells (exit 0), or one line saying why it
+could not (exit 1). In the KLayout GUI the autorun macro pcells/klayout/pymacros/idom_library.lym
+registers it at start-up (README, "Loading the PCell library in KLayout"). From Python with the
+klayout module: ``import pcells.library``.
+
+KLayout's own Python ignores PYTHONPATH, so this file puts its own repository root on sys.path
+before it imports pcells/ and pdk/. The library is bound to the kit's technology (the <name> of
+$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/*.lyt): KLayout offers it for layouts of that
+technology only. PDK_ROOT is needed (the rule table and the technology name come from the kit).
+
+Parameters are strings in um (as the kit's PCells take them); a bad parameter raises ParamError
+naming the parameter and the rule, and produces no shapes.
 
   IDOM_Stack      series MOS stack: type n|p, W, L, depth, fingers
   IDOM_PreKeep    precharge PMOS and weak keeper PMOS sharing the dynamic node: W, L, keeper_ratio
   IDOM_Foot       clocked NMOS foot: W, L, fingers
   IDOM_Inverter   static output inverter (NMOS and PMOS on one gate column): Wn, Wp, L
   IDOM_TapStrip   kit-style tap under a rail: kind p|n, pitch (slice pitch), sites
+  IDOM_DominoCell a whole domino cell from its description: cell (a name of cells/list.txt),
+                  drawn by pcells.domino.domino_shapes
 
 Every primitive is drawn by pcells.geometry.strip / tap_strip from the rule table only.
 """
 from __future__ import annotations
 
-import klayout.db as db
+import os
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
 
-from pcells.geometry import (POLY, Node, ParamError, Shapes, parse_int, parse_um,
-                             strip, tap_strip)
-from pdk.rules import default_rules
-from pdk.template import template
+# the repository root (this file is <root>/pcells/library.py), first on sys.path
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import klayout.db as db  # noqa: E402
+
+from cells.describe import DescriptionError, cell_names, load  # noqa: E402
+from pcells.domino import domino_shapes  # noqa: E402
+from pcells.geometry import (POLY, Node, ParamError, Shapes, parse_int,  # noqa: E402
+                             parse_um, strip, tap_strip)
+from pcells.writer import TEXT_SIZE_NM  # noqa: E402
+from pdk.rules import RuleError, default_rules  # noqa: E402
+from pdk.template import template  # noqa: E402
 
 LIB_NAME = "IDOM"
 
@@ -105,12 +129,29 @@ def tapstrip_shapes(kind: str, pitch: str, sites: str) -> Shapes:
     return tap_strip(r, t, p * n, kind)
 
 
+def dominocell_shapes(cell: str) -> Shapes:
+    """A whole domino cell drawn by pcells.domino from its description cells/<cell>/."""
+    names = cell_names()
+    if cell not in names:
+        raise ParamError(f"parameter cell={cell!r} is not a cell of cells/list.txt "
+                         f"({', '.join(names)})")
+    try:
+        shapes, _width = domino_shapes(load(cell))
+    except DescriptionError as e:
+        raise ParamError(f"parameter cell={cell}: its description is refused: {e}") from None
+    return shapes
+
+
 def insert_shapes(layout: db.Layout, cell: db.Cell, s: Shapes) -> None:
     r = default_rules()
     for key, boxes in s.boxes.items():
         li = layout.layer(*r.kit_layer(*key))
         for b in boxes:
             cell.shapes(li).insert(db.Box(*b))
+    for key, text, x, y in s.texts:
+        t = db.Text(text, db.Trans(x, y))
+        t.size = TEXT_SIZE_NM
+        cell.shapes(layout.layer(*r.kit_layer(*key))).insert(t)
 
 
 class _Base(db.PCellDeclarationHelper):
@@ -161,17 +202,107 @@ class TapStrip(_Base):
         return tapstrip_shapes(kind, pitch, sites)
 
 
+class DominoCell(_Base):
+    """A whole cell of cells/list.txt (choices read from the list when the library loads)."""
+    PARAMS = (("cell", (cell_names() or [""])[0]),)
+
+    def __init__(self):
+        db.PCellDeclarationHelper.__init__(self)
+        self.param("cell", self.TypeString, "cell (cells/list.txt)", default=self.PARAMS[0][1],
+                   choices=[(n, n) for n in cell_names()])
+
+    def shapes_for(self, cell):
+        return dominocell_shapes(cell)
+
+    def produce(self, layout, layers, parameters, cell):
+        # the helper keeps the target cell in self.cell, which hides a parameter named 'cell':
+        # take the value from the parameter list (declaration order) instead
+        insert_shapes(layout, cell, self.shapes_for(parameters[0]))
+
+
 PCELLS = {"IDOM_Stack": (Stack, stack_shapes), "IDOM_PreKeep": (PreKeep, prekeep_shapes),
           "IDOM_Foot": (Foot, foot_shapes), "IDOM_Inverter": (Inverter, inverter_shapes),
-          "IDOM_TapStrip": (TapStrip, tapstrip_shapes)}
+          "IDOM_TapStrip": (TapStrip, tapstrip_shapes),
+          "IDOM_DominoCell": (DominoCell, dominocell_shapes)}
+
+
+def kit_technology() -> str:
+    """The kit's KLayout technology name: the <name> of
+    $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/*.lyt (exactly one file)."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuleError("PDK_ROOT is not set: set it to the folder that holds ihp-sg13g2 "
+                        "(the PCells read the kit's DRC deck and technology file)")
+    tech_dir = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
+    lyts = sorted(tech_dir.glob("*.lyt"))
+    if len(lyts) != 1:
+        raise RuleError(f"expected one KLayout technology file (*.lyt) in {tech_dir}, "
+                        f"found {len(lyts)}")
+    try:
+        name = ET.parse(lyts[0]).getroot().findtext("name")
+    except ET.ParseError as e:
+        raise RuleError(f"{lyts[0]}: not readable as a technology file ({e})") from None
+    if not name or not name.strip():
+        raise RuleError(f"{lyts[0]}: no technology <name>")
+    return name.strip()
 
 
 class IdomLibrary(db.Library):
-    def __init__(self):
-        self.description = "Inlet-Domino primitive PCells (IHP SG13G2)"
+    def __init__(self, technology: str):
+        self.description = "Inlet-Domino PCells: primitives and domino cells (IHP SG13G2)"
         for name, (cls, _) in PCELLS.items():
             self.layout().register_pcell(name, cls())
+        self.technology = technology   # before register(): KLayout files it under this technology
         self.register(LIB_NAME)
 
 
-_lib = IdomLibrary()
+def register() -> IdomLibrary:
+    """Register the library (once per process) for the kit's technology."""
+    global _lib
+    if _lib is None:
+        _lib = IdomLibrary(kit_technology())
+    return _lib
+
+
+def summary(lib: db.Library) -> str:
+    """One line: library name, technology and the PCells KLayout holds for it."""
+    techs = ", ".join(lib.technologies()) or "no technology"
+    names = lib.layout().pcell_names()
+    return f"{lib.name()} registered for technology {techs}: {len(names)} PCells {', '.join(names)}"
+
+
+def drawn(ly: db.Layout, cell: db.Cell) -> int:
+    """Number of shapes a (PCell) cell holds over all layers; 0 when the PCell failed."""
+    return sum(cell.shapes(li).size() for li in ly.layer_indexes())
+
+
+def _main() -> int:
+    """``klayout -zz -r pcells/library.py``: register through the module pcells.library (one
+    copy of the classes in the process), draw each PCell once with its defaults on a layout of
+    the library's technology, print one line."""
+    try:
+        from pcells import library as module
+        lib = module.register()
+        tech = lib.technologies()[0]
+        ly = db.Layout()
+        ly.technology_name = tech
+        for name in lib.layout().pcell_names():
+            cell = ly.create_cell(name, lib.name(), {})
+            # a PCell that raises leaves a cell with a (0,0;0,0) box and no shapes
+            if cell is None or not drawn(ly, cell):
+                raise RuleError(f"PCell {name} of {lib.name()} drew nothing with its defaults")
+    except (RuleError, ParamError, DescriptionError) as e:
+        print(f"error: PCell library {LIB_NAME} not loaded: {e}", file=sys.stderr)
+        return 1
+    print(module.summary(lib))
+    return 0
+
+
+_lib: IdomLibrary | None = None
+if __name__ == "__main__":
+    # run as a script (klayout -r): the module registers, this copy only reports
+    _status = _main()
+    if _status:
+        sys.exit(_status)
+else:
+    register()

@@ -18,6 +18,56 @@ Both need `PDK_ROOT`, `PYTHON_EXE` (the kit's Python for `run_drc.py` / `run_lvs
 (Python 3.11 with the packages of `requirements.txt`). `.ci/run` installs what it uses, runs
 both commands and prints `UNMET.md`.
 
+## Loading the PCell library in KLayout
+
+Both ways below need `PDK_ROOT` and neither needs `PYTHONPATH` (KLayout's own Python ignores
+it): `pcells/library.py` puts its own repository root on `sys.path`. The library `IDOM` is bound
+to the kit's KLayout technology, the `<name>` of `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/*.lyt`
+(`sg13g2`): KLayout offers it in layouts of that technology only.
+
+Check from the repository root that the library loads:
+
+```
+klayout -zz -r pcells/library.py
+```
+
+It registers `IDOM`, draws each of its PCells once with its default parameters on a layout of
+the kit's technology, prints one line and exits 0:
+
+```
+IDOM registered for technology sg13g2: 6 PCells IDOM_DominoCell, IDOM_Foot, IDOM_Inverter, IDOM_PreKeep, IDOM_Stack, IDOM_TapStrip
+```
+
+Without `PDK_ROOT`, or when the kit's files are missing or a PCell draws nothing, it prints one
+line starting `error: PCell library IDOM not loaded:` with the reason, and exits 1. KLayout
+exits after `-r`, so this is a check, not an installation.
+
+To have `IDOM` in KLayout's library browser, let KLayout find the autorun macro
+`pcells/klayout/pymacros/idom_library.lym` through `KLAYOUT_PATH`, next to the kit's folder
+(which gives KLayout the `sg13g2` technology and the kit's own libraries). From the repository
+root:
+
+```
+export KLAYOUT_PATH="$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:$PWD/pcells/klayout"
+klayout -e
+```
+
+and open or create a layout of technology `sg13g2` (File > New Layout). The macro finds the
+repository from its own location and imports `pcells.library`, which registers `IDOM`. If your
+`KLAYOUT_PATH` holds the kit's folder alone, link the macro into your own macro folder instead
+(the macro follows the link back to the repository):
+
+```
+mkdir -p ~/.klayout/pymacros && ln -s "$PWD/pcells/klayout/pymacros/idom_library.lym" ~/.klayout/pymacros/
+```
+
+`IDOM_DominoCell` draws a whole cell of `cells/list.txt` (parameter `cell`) with
+`pcells/domino.py`; the other PCells are the primitives listed in `pcells/library.py`. The
+PCells run in KLayout's own Python, which needs PyYAML for the cell descriptions.
+KLayout's `-b` switch skips autorun macros (it implies `-rx`); a batch script that needs `IDOM`
+runs with `-zz`. `tests/test_klayout_load.py` runs these commands as written here, in a copy of
+the repository, with `HOME` an empty folder and no `PYTHONPATH`.
+
 ## Layout of the repository
 
 | folder | what |
