@@ -13,7 +13,8 @@
 # written whether their check passes or fails (their last line is RESULT PASS or RESULT FAIL);
 # tests/test_structure_schematic.py and tests/test_extract_netlist.py assert them, and a report
 # cut short by a crash lacks that line and fails there.
-EXTRACT_SRC := $(wildcard extract/*.py)
+# the extraction reads each cell through the description loader
+EXTRACT_SRC := $(wildcard extract/*.py) cells/describe.py
 
 define EXTRACT_CELL
 $(BUILD)/extract/$(1).spice $(BUILD)/extract/$(1).rc.spice $(BUILD)/extract/$(1).caps.json &: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl cells/$(1)/cell.yaml $(EXTRACT_SRC) | $(VENV)/.stamp
@@ -24,12 +25,12 @@ $(BUILD)/extract/$(1).spice $(BUILD)/extract/$(1).rc.spice $(BUILD)/extract/$(1)
 	  --run-dir $(BUILD)/extract/run_$(1)
 
 $(BUILD)/extract/$(1).structure.txt: $(BUILD)/extract/$(1).spice cells/$(1)/cell.yaml $(EXTRACT_SRC)
-	$(PY) -m extract.structure $$< --cell cells/$(1)/cell.yaml --subckt $(1) > $$@.tmp || true
+	$(PY) -m extract.structure $$< --cell $(1) --subckt $(1) > $$@.tmp || true
 	mv $$@.tmp $$@
 
 $(BUILD)/extract/$(1).sch_structure.txt: cells/$(1)/$(1).cdl cells/$(1)/cell.yaml $(EXTRACT_SRC) | $(VENV)/.stamp
 	@mkdir -p $(BUILD)/extract
-	$(PY) -m extract.structure $$< --cell cells/$(1)/cell.yaml --subckt $(1) > $$@.tmp || true
+	$(PY) -m extract.structure $$< --cell $(1) --subckt $(1) > $$@.tmp || true
 	mv $$@.tmp $$@
 
 $(BUILD)/extract/$(1).smoke.txt: $(BUILD)/extract/$(1).spice cells/$(1)/cell.yaml $(EXTRACT_SRC)

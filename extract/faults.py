@@ -1,11 +1,27 @@
-"""The fixed fault list (tests/cases/faults.yaml): damage a copy of one view, run the named gate.
+"""The fault list (tests/cases/faults.yaml): damage a copy of one view, run the named gate.
 
-Each fault of the list names a ``damage`` (what is changed, in a copy), a ``gate`` (the check
-that must judge it) and ``expect`` (``fail``: the gate must reject the damaged copy; ``pass``:
-the gate must accept it, e.g. a spacing exactly at its rule). ``run_fault(fault, ctx, run_dir)``
-does one fault in its own folder and returns a ``FaultResult`` whose ``verdict`` is ``pass`` or
-``fail`` for the gate's answer, or ``error`` when the damage or the gate could not run (an error
-is never a catch: the test counts it as a failure).
+The fault list holds fault kinds, not cells: every fault of ``cell_faults`` runs on every cell
+of cells/list.txt, the faults of ``library_faults`` once on the library. ``expand(spec, cells)``
+makes the concrete faults: each cell fault gets the id ``<cell>.<id>`` and the pins, ports,
+nets and devices it damages from the cell's description (section ``faults`` of
+cells/<cell>/cell.yaml, read through cells/describe.py), by its damage kind:
+  remove_only_contact  pin        = faults.contact_removed
+  swap_labels          a, b       = faults.label_swap
+  cut_inner_activ      net        = faults.inner_cut
+  subckt_port_swap     a, b       = faults.port_swap
+  lef_pin_shift        pin        = faults.lef_pin
+  schematic_param      device, param: one fault per entry of faults.size_faults
+                       (id ``<cell>.<id>.<device>_<param>``)
+A description that lacks the entry gives a fault that cannot run (verdict ``error``), never a
+skip. The other damage kinds and the gates read no description entry.
+
+Each fault names a ``damage`` (what is changed, in a copy), a ``gate`` (the check that must
+judge it) and ``expect`` (``fail``: the gate must reject the damaged copy; ``pass``: the gate
+must accept it, e.g. a spacing exactly at its rule). ``run_fault(fault, ctx, run_dir)`` does
+one fault in its own folder and returns a ``FaultResult`` whose ``verdict`` is ``pass`` or
+``fail`` for the gate's answer, or ``error`` when the damage or the gate could not run (an
+error is never a catch: the test counts it as a failure). ``workers()`` is the number of
+faults run at once: the core count read at run time (``IDOM_JOBS``, a count, may lower it).
 
 Damages (all on copies; the build outputs are only read):
   none                 the view unchanged (control: the gate must accept it)
@@ -18,8 +34,12 @@ Damages (all on copies; the build outputs are only read):
   remove_only_contact  the one Cont under the Metal1 pin of ``pin`` removed (an error if the
                        pin has not exactly one contact)
   swap_labels          the texts of pins ``a`` and ``b`` exchanged (8/25)
-  cut_inner_activ      a 100 nm slice cut out of the middle of an uncontacted Activ region
-                       between two gates (an inner node of a series stack), splitting it
+  cut_inner_activ      the inner stack node ``net`` cut: the gates of the two stack devices
+                       around it are found in the layout from their gate pins (the inputs of
+                       the description's stack: pin label, Metal1, Cont, GatPoly); the one
+                       uncontacted Activ region that touches both gates is the node, and a
+                       100 nm slice across it (at its middle, between the gates) is removed,
+                       splitting it into two parts, one on each gate
   schematic_param      ``param`` (w or l) of schematic device ``device`` changed by ``delta_nm``
   subckt_port_swap     ports ``a`` and ``b`` exchanged on the schematic's .SUBCKT line
   lef_pin_shift        every RECT of pin ``pin`` in a copy of the LEF moved by ``dx_nm``
@@ -28,9 +48,10 @@ Damages (all on copies; the build outputs are only read):
 Gates:
   drc       signoff.drc.run_drc(gds, cell, run_dir)              (``.ok``; rule in ``.items``)
   lvs       signoff.lvs.run_lvs(gds, cell, cdl, run_dir)         (``.ok``)
-  lvs_array signoff.array.build_array + run_lvs of the parent that instantiates the cell by
-            position (``.ok``)
-  lef       signoff.lef.check_lef(lef_text, {cell: gds})          (empty list = accepted)
+  lvs_array signoff.array.build_array (the cell's port order from its description) + run_lvs
+            of the parent that instantiates the cell by position (``.ok``)
+  lef       signoff.lef.check_lef(lef_text, {every cell: gds}), the damaged cell's layout
+            in place of its own (empty list = accepted)
   liberty_compare  the comparison of a committed Liberty with the regenerated one
             (build/lib/<lib>_<corner>.lib), named by ``liberty_compare`` in the fault file as
             ``module:function``; with ``liberty_reader`` (also ``module:function``) both files
@@ -39,6 +60,7 @@ Gates:
 """
 from __future__ import annotations
 
+import copy
 import importlib
 import re
 import shutil
@@ -48,13 +70,29 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from cells.describe import Cell
+
 M1 = (8, 0)
 M1_PIN = (8, 2)
 TXT = (8, 25)
 CONT = (6, 0)
 ACTIV = (1, 0)
 POLY = (5, 0)
+VIA1 = (19, 0)
+M2 = (10, 0)
 SLICE_NM = 100        # width of the Activ slice removed by cut_inner_activ
+
+# damage kind -> (entry of the description's `faults` section, damage parameters from it)
+DESCRIPTION_ENTRY = {
+    "remove_only_contact": ("contact_removed", lambda v: {"pin": v}),
+    "swap_labels": ("label_swap", lambda v: {"a": v[0], "b": v[1]}),
+    "cut_inner_activ": ("inner_cut", lambda v: {"net": v}),
+    "subckt_port_swap": ("port_swap", lambda v: {"a": v[0], "b": v[1]}),
+    "lef_pin_shift": ("lef_pin", lambda v: {"pin": v}),
+    "schematic_param": ("size_faults", lambda v: {"device": v["device"], "param": v["param"]}),
+}
+# entries that hold a list, one fault per item
+LIST_ENTRIES = ("size_faults",)
 
 
 class DamageError(RuntimeError):
@@ -71,16 +109,76 @@ class FaultResult:
 
 @dataclass
 class Context:
-    """Inputs of the faults: the build outputs and the committed views, read only."""
-    cell: str
-    gds: Path                      # build/gds/<cell>.gds
-    cdl: Path                      # cells/<cell>/<cell>.cdl
+    """Inputs of the faults: the build outputs and the committed views, read only. A library
+    fault's context has no cell (``cell`` and ``desc`` None)."""
+    cell: str | None
+    gds: Path | None               # build/gds/<cell>.gds
+    cdl: Path | None               # cells/<cell>/<cell>.cdl
     lef: Path                      # build/lef/<lib>.lef
     views: Path                    # views/
     build: Path                    # build/
     liberty_compare: str | None = None
     liberty_reader: str | None = None
     libname: str = "idom"
+    desc: Cell | None = None       # the cell's description
+    lib_gds: dict = field(default_factory=dict)   # every cell of the library -> its layout
+
+
+def context(cell: Cell | None, cells: list[Cell], spec: dict, build: Path, views: Path) -> Context:
+    """The context of a cell's faults (``cell`` None: the library faults) for a fault file
+    ``spec`` and a build folder."""
+    build, lib = Path(build), spec["libname"]
+    return Context(cell=cell.name if cell else None,
+                   gds=build / "gds" / f"{cell.name}.gds" if cell else None,
+                   cdl=cell.schematic if cell else None,
+                   lef=build / "lef" / f"{lib}.lef", views=Path(views), build=build,
+                   liberty_compare=spec.get("liberty_compare"),
+                   liberty_reader=spec.get("liberty_reader"), libname=lib, desc=cell,
+                   lib_gds={c.name: build / "gds" / f"{c.name}.gds" for c in cells})
+
+
+def expand(spec: dict, cells: list[Cell]) -> list[dict]:
+    """The concrete faults of a fault file: every fault of ``cell_faults`` on every cell (its
+    parameters from the cell's description), then the ``library_faults``. Each fault gets
+    ``cell`` (the cell's name, None for a library fault). A description that lacks the entry
+    a fault needs gives that fault an ``error`` (it cannot run)."""
+    out = []
+    for c in cells:
+        for f in spec.get("cell_faults") or []:
+            dmg = dict(f.get("damage") or {})
+            kind = dmg.get("kind", "none")
+            base = {**copy.deepcopy(f), "id": f"{c.name}.{f['id']}", "cell": c.name}
+            if kind not in DESCRIPTION_ENTRY:
+                out.append(base)
+                continue
+            key, params = DESCRIPTION_ENTRY[kind]
+            if key not in c.faults or c.faults[key] in (None, [], ""):
+                out.append({**base, "error": f"{c.name}: the description has no faults.{key} "
+                                             f"(needed by damage {kind})"})
+                continue
+            items = c.faults[key] if key in LIST_ENTRIES else [c.faults[key]]
+            for v in items:
+                try:
+                    p = params(v)
+                except (KeyError, IndexError, TypeError) as e:
+                    out.append({**base, "error": f"{c.name}: faults.{key} entry {v!r} is not "
+                                                 f"usable: {e!r}"})
+                    continue
+                g = copy.deepcopy(base)
+                g["damage"] = {**dmg, **p}
+                if key in LIST_ENTRIES:
+                    g["id"] = f"{base['id']}.{p['device']}_{p['param']}"
+                out.append(g)
+    for f in spec.get("library_faults") or []:
+        out.append({**copy.deepcopy(f), "cell": None})
+    return out
+
+
+def workers() -> int:
+    """Faults run at once: the cores this process may use, read at run time (IDOM_JOBS, a
+    count, may lower it): the characterisation's scheduler rule."""
+    from char.scheduler import cores
+    return cores()
 
 
 # -- layout damages ------------------------------------------------------------------------------
@@ -232,31 +330,98 @@ def swap_labels(gds: Path, cell: str, out: Path, a: str, b: str) -> dict:
     return {"swapped": [a, b]}
 
 
-def cut_inner_activ(gds: Path, cell: str, out: Path) -> dict:
+def _region(ly, top, ld) -> kdb.Region:
+    li = ly.find_layer(*ld)
+    return kdb.Region(top.begin_shapes_rec(li)).merged() if li is not None else kdb.Region()
+
+
+def pin_gates(ly, top, pin: str) -> kdb.Region:
+    """The gate areas (GatPoly over Activ) of the net of pin ``pin``: from its label (8/25) on
+    Metal1 through Cont, GatPoly, Metal1, Via1 and Metal2 (Activ outside the gates counts as
+    a conductor too), until nothing more joins."""
+    act, poly = _region(ly, top, ACTIV), _region(ly, top, POLY)
+    cond = {"act": (act - poly).merged(), "poly": poly, "m1": _region(ly, top, M1),
+            "m2": _region(ly, top, M2)}
+    cuts = {"cont": (_region(ly, top, CONT), ("act", "poly", "m1")),
+            "via1": (_region(ly, top, VIA1), ("m1", "m2"))}
+    pts = [kdb.Point(s.text.x, s.text.y) for s in top.shapes(_layer(ly, TXT)).each()
+           if s.is_text() and s.text.string == pin]
+    if len(pts) != 1:
+        raise DamageError(f"pin {pin}: {len(pts)} labels (want 1)")
+    probe = kdb.Region(kdb.Box(pts[0], pts[0]).enlarged(1, 1))
+    net = {k: kdb.Region() for k in cond}
+    net["m1"] = cond["m1"].interacting(probe)
+    if net["m1"].is_empty():
+        raise DamageError(f"pin {pin}: no Metal1 under its label")
+    while True:
+        grown = False
+        for cut, layers in cuts.values():
+            on = kdb.Region()
+            for k in layers:
+                on += cut.interacting(net[k])
+            for k in layers:
+                new = cond[k].interacting(on) - net[k]
+                if not new.is_empty():
+                    net[k] = (net[k] + cond[k].interacting(on)).merged()
+                    grown = True
+        if not grown:
+            break
+    gates = (net["poly"] & act).merged()
+    if gates.is_empty():
+        raise DamageError(f"pin {pin}: its net reaches no gate")
+    return gates
+
+
+def cut_inner_activ(gds: Path, cell: str, out: Path, c: Cell, net: str) -> dict:
+    """Cut the inner stack node ``net`` of the description ``c`` (see the module text)."""
+    st = next((s for s in c.network if net in s.inner), None)
+    if st is None:
+        raise DamageError(f"{net} is not an inner net of a stack of {c.name}")
+    k = st.inner.index(net)
+    pa, pb = st.inputs[k], st.inputs[k + 1]
     ly, top = _load(gds, cell)
     la = _layer(ly, ACTIV)
     act = kdb.Region(top.begin_shapes_rec(la)).merged()
-    poly = kdb.Region(top.begin_shapes_rec(_layer(ly, POLY))).merged()
-    cont = kdb.Region(top.begin_shapes_rec(_layer(ly, CONT))).merged()
+    poly = _region(ly, top, POLY)
+    cont = _region(ly, top, CONT)
+    ga, gb = pin_gates(ly, top, pa), pin_gates(ly, top, pb)
     sd = (act - poly).merged()
-    inner = [p for p in sd.each() if (kdb.Region(p) & cont).is_empty()]
-    # an inner node touches gates on both sides
-    inner = [p for p in inner
-             if kdb.Region(p).sized(1).interacting(poly).count() and
-             (kdb.Region(p.bbox().enlarged(1, 0)) & poly).area() > 0]
-    if not inner:
-        raise DamageError("no uncontacted Activ region between two gates")
-    p = sorted(inner, key=lambda q: (q.bbox().left, q.bbox().bottom))[0]
+    hits = [p for p in sd.each()
+            if kdb.Region(p).sized(1).interacting(ga).count()
+            and kdb.Region(p).sized(1).interacting(gb).count()]
+    if len(hits) != 1:
+        raise DamageError(f"{net}: {len(hits)} Activ regions touch the gates of both {pa} and "
+                          f"{pb} (want 1)")
+    p = hits[0]
+    if not (kdb.Region(p) & cont).is_empty():
+        raise DamageError(f"{net}: the Activ region between the gates of {pa} and {pb} has a "
+                          f"contact: not an inner node")
     bb = p.bbox()
-    if bb.width() <= SLICE_NM + 20:
+    ca, cb = ga.interacting(kdb.Region(p).sized(1)).bbox(), gb.interacting(
+        kdb.Region(p).sized(1)).bbox()
+    across_x = abs(ca.center().x - cb.center().x) >= abs(ca.center().y - cb.center().y)
+    span = bb.width() if across_x else bb.height()
+    if span <= SLICE_NM + 20:
         raise DamageError(f"inner Activ region {bb} too narrow to cut {SLICE_NM} nm")
-    xc = (bb.left + bb.right) // 2 // 5 * 5
-    cut = kdb.Box(xc - SLICE_NM // 2, bb.bottom - 50, xc + SLICE_NM // 2, bb.top + 50)
-    new = act - kdb.Region(cut)
+    if across_x:
+        xc = (bb.left + bb.right) // 2 // 5 * 5
+        cut = kdb.Box(xc - SLICE_NM // 2, bb.bottom - 50, xc + SLICE_NM // 2, bb.top + 50)
+    else:
+        yc = (bb.bottom + bb.top) // 2 // 5 * 5
+        cut = kdb.Box(bb.left - 50, yc - SLICE_NM // 2, bb.right + 50, yc + SLICE_NM // 2)
+    removed = kdb.Region(p) & kdb.Region(cut)
+    parts = (kdb.Region(p) - removed).merged()
+    sides = [(kdb.Region(q).sized(1).interacting(ga).count(),
+              kdb.Region(q).sized(1).interacting(gb).count()) for q in parts.each()]
+    if sorted(sides) != [(0, 1), (1, 0)]:
+        raise DamageError(f"{net}: the cut does not split the region into one part on each "
+                          f"gate ({sides})")
+    new = act - removed
     top.shapes(la).clear()
     top.shapes(la).insert(new)
     ly.write(str(out))
-    return {"inner_region_nm": [bb.left, bb.bottom, bb.right, bb.top],
+    return {"net": net, "between": [pa, pb],
+            "inner_region_nm": [bb.left, bb.bottom, bb.right, bb.top],
             "cut_nm": [cut.left, cut.bottom, cut.right, cut.top]}
 
 
@@ -395,12 +560,16 @@ def run_fault(f: dict, ctx: Context, run_dir: Path) -> FaultResult:
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
+    if f.get("error"):
+        return FaultResult(fid, "error", f["error"])
     try:
         dmg = f.get("damage") or {"kind": "none"}
         kind = dmg["kind"]
         gate = f["gate"]
         gds, cdl, lef = ctx.gds, ctx.cdl, ctx.lef
         details: dict = {}
+        if gate in ("drc", "lvs", "lvs_array", "lef") and not ctx.cell:
+            raise DamageError(f"gate {gate} needs a cell")
         for need in ([ctx.gds] if gate in ("drc", "lvs", "lvs_array", "lef") else []):
             if not need.is_file():
                 raise DamageError(f"input missing: {need}")
@@ -422,7 +591,9 @@ def run_fault(f: dict, ctx: Context, run_dir: Path) -> FaultResult:
             details = swap_labels(ctx.gds, ctx.cell, gds, dmg["a"], dmg["b"])
         elif kind == "cut_inner_activ":
             gds = run_dir / f"{ctx.cell}.gds"
-            details = cut_inner_activ(ctx.gds, ctx.cell, gds)
+            if ctx.desc is None:
+                raise DamageError("cut_inner_activ needs the cell's description")
+            details = cut_inner_activ(ctx.gds, ctx.cell, gds, ctx.desc, dmg["net"])
         elif kind == "schematic_param":
             cdl = run_dir / ctx.cdl.name
             details = schematic_param(ctx.cdl, cdl, dmg["device"], dmg["param"],
@@ -453,16 +624,22 @@ def run_fault(f: dict, ctx: Context, run_dir: Path) -> FaultResult:
             from signoff.lvs import run_lvs
             v, why = _lvs_verdict(run_lvs(gds, ctx.cell, cdl, run_dir / "lvs"))
         elif gate == "lvs_array":
-            from signoff.array import build_array, read_port_order
+            from signoff.array import build_array
             from signoff.lvs import run_lvs
-            agds, acdl = build_array(gds, ctx.cell, read_port_order(ctx.cell), cdl,
+            if ctx.desc is None:
+                raise DamageError("lvs_array needs the cell's description (port order)")
+            agds, acdl = build_array(gds, ctx.cell, list(ctx.desc.port_order), cdl,
                                      run_dir / "array")
             v, why = _lvs_verdict(run_lvs(agds, f"{ctx.cell}_array", acdl, run_dir / "lvs"))
         elif gate == "lef":
             from signoff.lef import check_lef
             if not lef.is_file():
                 raise DamageError(f"input missing: {lef}")
-            v, why = _verdict_of(check_lef(lef.read_text(), {ctx.cell: gds}))
+            layouts = {**ctx.lib_gds, ctx.cell: gds}
+            for p in layouts.values():
+                if not Path(p).is_file():
+                    raise DamageError(f"input missing: {p}")
+            v, why = _verdict_of(check_lef(lef.read_text(), layouts))
         elif gate == "liberty_compare":
             corner = dmg.get("corner") or f["corner"]
             committed = ctx.views / f"{ctx.libname}_{corner}.lib"

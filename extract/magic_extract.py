@@ -1,8 +1,11 @@
 """Parasitic extraction of a cell layout with Magic, into a netlist that ngspice simulates.
 
 Usage:
-    python -m extract.magic_extract --cell idom_ao32_1 --gds build/gds/idom_ao32_1.gds \
-        --out build/extract/idom_ao32_1.spice --caps build/extract/idom_ao32_1.caps.json
+    python -m extract.magic_extract --cell <cell> --gds build/gds/<cell>.gds \
+        --out build/extract/<cell>.spice --caps build/extract/<cell>.caps.json
+
+The cell (ports, nets, stacks, schematic) is read from its description, cells/<cell>/cell.yaml,
+through cells/describe.py.
 
 Steps (each failure is an error with its reason, exit status 1, and no output file is left):
  1. the layout is flattened with KLayout into the run folder (Magic then sees one flat cell);
@@ -13,7 +16,8 @@ Steps (each failure is an error with its reason, exit status 1, and no output fi
       - every port of the schematic is on the ``.subckt`` line, and no other port;
       - every extracted MOS device matches one schematic device of the same type and gate
         net with the same W and L (within 0.5 nm), one to one;
-      - the domino-structure check (extract/structure.py) passes;
+      - the domino-structure check (extract/structure.py) passes, on the extracted netlist and
+        on the schematic, and the schematic's dynamic and foot nets are the description's;
  4. the netlist is written with its ports in the schematic's port order, and every device
     line gets ``pre_layout=0``: the kit's MOS subcircuits default to ``pre_layout=1``, which adds
     gate overlap and fringe capacitance that the extracted netlist already holds as C elements.
@@ -21,8 +25,10 @@ Steps (each failure is an error with its reason, exit status 1, and no output fi
     so the parameter is set on each instance here;
  5. with ``--rc-out``, a second Magic run adds ``extresist`` wire resistances; that netlist
     gets the same checks (its resistors shorted for the structure and device checks);
- 6. the total parasitic capacitance of each named net (ports and the inner nets X, F, n1..n3,
-    named as in the schematic by matching the domino structure) is written to the caps JSON.
+ 6. the total parasitic capacitance of each named net (the ports, the dynamic and foot nets
+    and the inner nets of the stacks, named as in the description: the dynamic and foot nets
+    by the domino structure, each inner net by the two stack devices around it) is written to
+    the caps JSON.
 """
 from __future__ import annotations
 
@@ -35,12 +41,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-import yaml
-
+from cells.describe import Cell, DescriptionError, load
 from extract import structure
 from extract.netlist import NetlistError, Subckt, collapse_resistors, parse, read_subckt
 
-REPO = Path(__file__).resolve().parent.parent
 WL_TOL = 0.5e-9  # metres; the layout grid is 5 nm, so any real difference is 5 nm or more
 
 
@@ -138,31 +142,34 @@ def compare_devices(ext: Subckt, sch: Subckt, xmap: dict[str, str]) -> list[str]
     return probs
 
 
-def inner_net_map(ext: Subckt, sch: Subckt, cell_yaml: Path, xmap: dict[str, str]) -> dict:
-    """Schematic name -> extracted net for the nets between consecutive stack devices.
-    Devices are matched by (type, gate net) as in compare_devices."""
-    desc = yaml.safe_load(cell_yaml.read_text())
+def inner_net_map(ext: Subckt, sch: Subckt, c: Cell, xmap: dict[str, str]) -> dict:
+    """Description name -> extracted net for the inner nets of the stacks: the net between two
+    consecutive stack devices. The schematic devices must share exactly that net; the extracted
+    devices are matched by (type, gate net) as in compare_devices."""
     sdev = {d.name: d for d in sch.mos}
     out = {}
-    for stack in desc.get("stacks", []):
-        for a, b in zip(stack, stack[1:]):
-            if a not in sdev or b not in sdev:
-                raise ExtractError(f"cell.yaml stack names {a}/{b}, not schematic devices")
-            sa, sb = sdev[a], sdev[b]
-            sname = ({sa.d, sa.s} & {sb.d, sb.s})
-            if len(sname) != 1:
-                raise ExtractError(f"schematic devices {a} and {b} share {sorted(sname)}")
 
-            def find(s):
-                c = [d for d in ext.mos if d.kind == s.kind and xmap.get(d.g, d.g) == s.g]
-                if len(c) != 1:
-                    raise ExtractError(f"{len(c)} extracted devices match schematic {s.name}")
-                return c[0]
+    def find(s):
+        m = [d for d in ext.mos if d.kind == s.kind and xmap.get(d.g, d.g) == s.g]
+        if len(m) != 1:
+            raise ExtractError(f"{len(m)} extracted devices match schematic {s.name}")
+        return m[0]
+
+    for st in c.network:
+        for k, net in enumerate(st.inner):
+            a, b = st.devices[k], st.devices[k + 1]
+            if a not in sdev or b not in sdev:
+                raise ExtractError(f"description stack names {a}/{b}, not schematic devices")
+            sa, sb = sdev[a], sdev[b]
+            shared = {sa.d, sa.s} & {sb.d, sb.s}
+            if shared != {net}:
+                raise ExtractError(f"schematic devices {a} and {b} share {sorted(shared)}, the "
+                                   f"description names {net} between them")
             ea, eb = find(sa), find(sb)
-            ename = ({ea.d, ea.s} & {eb.d, eb.s})
+            ename = {ea.d, ea.s} & {eb.d, eb.s}
             if len(ename) != 1:
                 raise ExtractError(f"extracted devices for {a} and {b} share {sorted(ename)}")
-            out[sname.pop()] = ename.pop()
+            out[net] = ename.pop()
     return out
 
 
@@ -241,45 +248,52 @@ def _read_raw(raw: Path, cell: str) -> tuple[str, Subckt]:
     return text, subs[cell]
 
 
-def check_extracted(ext: Subckt, sch: Subckt, spec: structure.CellSpec, cell_yaml: Path,
-                    what: str) -> dict[str, str]:
+def check_extracted(ext: Subckt, sch: Subckt, c: Cell, what: str) -> dict[str, str]:
     """Ports, structure and devices of an extracted circuit (resistors already collapsed).
-    Returns schematic net name -> extracted net name for the ports and the named inner nets."""
+    Returns description net name -> extracted net name for the ports, the dynamic and foot
+    nets and the inner nets of the stacks."""
     probs = []
     miss = [p for p in sch.ports if p not in ext.ports]
     extra = [p for p in ext.ports if p not in sch.ports]
     if miss or extra:
         probs.append(f"ports: schematic ports missing from the extracted .subckt line {miss}, "
                      f"extra extracted ports {extra}")
-    sres = structure.check(ext, spec)
+    sres = structure.check(ext, c)
     if not sres.ok:
         probs.append(f"structure check of the {what} netlist failed:\n" + sres.text())
-    sch_res = structure.check(sch, spec)
+    sch_res = structure.check(sch, c)
     if not sch_res.ok:
         probs.append("structure check of the schematic failed:\n" + sch_res.text())
     if probs:
         raise ExtractError("\n".join(probs))
-    X, F = sres.nets["X"], sres.nets["F"]
-    xmap = {X: sch_res.nets["X"], F: sch_res.nets["F"]}
+    sch_dyn, sch_foot = sch_res.nets[structure.DYNAMIC], sch_res.nets[structure.FOOT]
+    if (sch_dyn, sch_foot) != (c.dynamic, c.foot_net):
+        raise ExtractError(f"the schematic's dynamic and foot nets are {sch_dyn}/{sch_foot}, the "
+                           f"description names {c.dynamic}/{c.foot_net}")
+    dyn, foot = sres.nets[structure.DYNAMIC], sres.nets[structure.FOOT]
+    xmap = {dyn: sch_dyn, foot: sch_foot}
     probs = compare_devices(ext, sch, xmap)
     if probs:
         raise ExtractError(f"device check of the {what} netlist failed:\n" + "\n".join(probs))
     names = {p: p for p in sch.ports}
-    names[sch_res.nets["X"]] = X
-    names[sch_res.nets["F"]] = F
-    names.update(inner_net_map(ext, sch, cell_yaml, xmap))
-    desc = yaml.safe_load(cell_yaml.read_text())
-    want = [spec.output, desc["nets"]["dynamic"], desc["nets"]["foot"], *desc["nets"]["inner"]]
+    names[c.dynamic] = dyn
+    names[c.foot_net] = foot
+    names.update(inner_net_map(ext, sch, c, xmap))
+    want = [*c.port_order, c.dynamic, c.foot_net, *c.inner_nets]
     lack = [n for n in want if n not in names]
     if lack:
-        raise ExtractError(f"nets {lack} of cell.yaml not found in the {what} netlist")
+        raise ExtractError(f"nets {lack} of the description not found in the {what} netlist")
     if len(set(names.values())) != len(names):
         raise ExtractError(f"two schematic nets map to one {what} net: {names}")
     return names
 
 
-def extract(cell: str, gds: Path, out: Path, caps: Path, schematic: Path, cell_yaml: Path,
-            run_dir: Path, rc_out: Path | None = None) -> dict:
+def extract(c: Cell, gds: Path, out: Path, caps: Path, run_dir: Path,
+            rc_out: Path | None = None, schematic: Path | None = None) -> dict:
+    """Extract the layout ``gds`` of the cell described by ``c`` (its schematic unless
+    ``schematic`` is given); writes ``out``, ``caps`` and, with ``rc_out``, the RC netlist."""
+    cell = c.name
+    schematic = Path(schematic) if schematic else c.schematic
     outs = [out, caps] + ([rc_out] if rc_out else [])
     for p in outs:
         if p.exists():
@@ -290,19 +304,18 @@ def extract(cell: str, gds: Path, out: Path, caps: Path, schematic: Path, cell_y
     flat = run_dir / "c" / f"{cell}.gds"
     flatten_gds(gds, cell, flat)
     sch = read_subckt(schematic, cell)
-    spec = structure.CellSpec.load(cell_yaml)
 
     raw_text, ext = _read_raw(run_magic(flat, cell, run_dir / "c"), cell)
     if ext.res:
         raise ExtractError("the C extraction holds resistors")
-    names = check_extracted(ext, sch, spec, cell_yaml, "C-extracted")
+    names = check_extracted(ext, sch, c, "C-extracted")
     caps_data = {
         "cell": cell,
         "source": f"Magic {magic_version()} C extraction (ext2spice cthresh 0) of {gds.name}",
         "units": "fF",
         "note": "wiring parasitics only (C elements of the extracted netlist); device "
                 "capacitances are in the transistor models",
-        "nets": net_caps(ext, names, spec.ground),
+        "nets": net_caps(ext, names, c.ground),
     }
     jobs = [(raw_text, ext, out, False)]
     if rc_out:
@@ -312,7 +325,7 @@ def extract(cell: str, gds: Path, out: Path, caps: Path, schematic: Path, cell_y
                                               rc=True), cell)
         if not rc_ext.res:
             raise ExtractError("the RC extraction holds no resistor")
-        check_extracted(collapse_resistors(rc_ext), sch, spec, cell_yaml, "RC-extracted")
+        check_extracted(collapse_resistors(rc_ext), sch, c, "RC-extracted")
         jobs.append((rc_text, rc_ext, rc_out, True))
     for text, sub, dest, rc in jobs:
         dest.parent.mkdir(parents=True, exist_ok=True)
@@ -339,24 +352,22 @@ def magic_version() -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cell", required=True)
+    ap.add_argument("--cell", required=True, help="the cell (cells/<cell>/cell.yaml)")
     ap.add_argument("--gds", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--caps", required=True)
     ap.add_argument("--rc-out", default=None, help="also write an RC-extracted netlist here")
-    ap.add_argument("--schematic", default=None)
-    ap.add_argument("--cell-yaml", default=None)
+    ap.add_argument("--schematic", default=None, help="default: the description's schematic")
     ap.add_argument("--run-dir", default=None)
     a = ap.parse_args(argv)
-    cdir = REPO / "cells" / a.cell
     out = Path(a.out)
     run_dir = Path(a.run_dir) if a.run_dir else out.parent / f"run_{a.cell}"
     try:
-        extract(a.cell, Path(a.gds), out, Path(a.caps),
-                Path(a.schematic) if a.schematic else cdir / f"{a.cell}.cdl",
-                Path(a.cell_yaml) if a.cell_yaml else cdir / "cell.yaml", run_dir,
-                Path(a.rc_out) if a.rc_out else None)
-    except (ExtractError, NetlistError, structure.FunctionError, OSError) as e:
+        c = load(a.cell)
+        extract(c, Path(a.gds), out, Path(a.caps), run_dir,
+                Path(a.rc_out) if a.rc_out else None,
+                Path(a.schematic) if a.schematic else None)
+    except (ExtractError, NetlistError, DescriptionError, OSError) as e:
         print(f"EXTRACTION FAILED for {a.cell}: {e}", file=sys.stderr)
         return 1
     print(f"extracted {a.cell} -> {out}")

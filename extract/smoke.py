@@ -1,16 +1,18 @@
 """Smoke simulation of a cell netlist in ngspice: one transient at the typical corner.
 
 Usage:
-    python -m extract.smoke --netlist build/extract/idom_ao32_1.spice --cell idom_ao32_1 \
-        --run-dir build/extract/smoke_idom_ao32_1
+    python -m extract.smoke --netlist build/extract/<cell>.spice --cell <cell> \
+        --run-dir build/extract/smoke_<cell>
 
 The deck instantiates the subcircuit by the port names of its ``.subckt`` line (the order of
-the line is read, not assumed), drives three precharge/evaluate cycles and samples Y:
-  cycle 1: A1 A2 A3 = 111, B1 B2 = 00 -> Y high while CLK is high
-  cycle 2: A1 A2 A3 = 110, B1 B2 = 10 -> Y stays low (no path; the keeper holds X)
-  cycle 3: A1 A2 A3 = 000, B1 B2 = 11 -> Y high
-and Y low at the end of each precharge phase. The expected values come from cell.yaml's
-function. Inputs change only while CLK is low (domino rule).
+the line is read, not assumed) and drives one precharge/evaluate cycle per input state of
+``cycles(cell)``, all derived from the cell's description (cells/<cell>/cell.yaml):
+  - each clock-arc state (the inputs of one stack high): the output high in evaluation;
+  - one false pattern with the most inputs high (the highest-numbered such pattern): the
+    output stays low in evaluation (no pull-down path; the keeper holds the dynamic node);
+    it runs second, between the first two clock-arc states;
+and the output low at the end of each precharge phase. The expected values come from the
+description's function. Inputs change only while the clock is low (domino rule).
 Corner: ``.lib cornerMOSlv.lib mos_tt``, 1.20 V, 25 C; one thread.
 A sample must be above 0.9 VDD (high) or below 0.1 VDD (low). A missing measurement, an
 ngspice error or a non-zero exit is a failure. Exit status 0 only when every sample is right.
@@ -25,19 +27,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from extract import structure
+from cells.describe import Cell, DescriptionError, load
 from extract.netlist import read_subckt
 
-REPO = Path(__file__).resolve().parent.parent
 VDD = 1.2
-PERIOD = 6e-9     # s; CLK low for the first 2 ns of each period, high for 4 ns
+PERIOD = 6e-9     # s; clock low for the first 2 ns of each period, high for 4 ns
 T_LOW = 2e-9
 EDGE = 50e-12
-CYCLES = [  # input values during each cycle
-    {"A1": 1, "A2": 1, "A3": 1, "B1": 0, "B2": 0},
-    {"A1": 1, "A2": 1, "A3": 0, "B1": 1, "B2": 0},
-    {"A1": 0, "A2": 0, "A3": 0, "B1": 1, "B2": 1},
-]
 
 
 class SmokeError(RuntimeError):
@@ -53,42 +49,57 @@ def pwl(values: list[int]) -> str:
     return " ".join(f"{t * 1e9:.4f}n {v * VDD:.3f}" for t, v in pts)
 
 
-def build_deck(netlist: Path, cell: str, spec: structure.CellSpec) -> tuple[str, list]:
-    sub = read_subckt(netlist, cell)
-    fn = structure.compile_function(spec.function, spec.inputs + [spec.clock])
-    conn = {spec.power: "vdd", spec.ground: "0", spec.output: "y", spec.clock: "clk"}
-    for p in spec.inputs:
-        conn[p] = p.lower()
+def cycles(c: Cell) -> list[dict[str, int]]:
+    """The input state of each cycle: the clock-arc states, with the false pattern that has the
+    most inputs high (the highest-numbered one among them) as the second cycle."""
+    arcs = c.clock_arc_states()
+    false = c.false_patterns()
+    if not arcs or not false:
+        raise SmokeError(f"{c.name}: the description gives {len(arcs)} clock-arc states and "
+                         f"{len(false)} false patterns; the smoke needs both")
+    k = max(false, key=lambda k: (sum(c.pattern_bits(k).values()), k))
+    low = c.pattern_bits(k)
+    return [arcs[0], low, *arcs[1:]]
+
+
+def build_deck(netlist: Path, c: Cell) -> tuple[str, list]:
+    sub = read_subckt(netlist, c.name)
+    cyc = cycles(c)
+    # deck nodes: vdd, 0, out, ck and in<i> for the data inputs (never the pin names)
+    conn = {c.power: "vdd", c.ground: "0", c.output: "out", c.clock: "ck"}
+    for i, p in enumerate(c.inputs):
+        conn[p] = f"in{i}"
     missing = [p for p in sub.ports if p not in conn]
     if missing or set(conn) - set(sub.ports):
-        raise SmokeError(f".subckt ports {sub.ports} do not match cell.yaml pins {sorted(conn)}")
-    n = len(CYCLES)
-    lines = [f"* smoke transient of {cell} ({netlist.name}), typ corner",
+        raise SmokeError(f".subckt ports {sub.ports} do not match the description's pins "
+                         f"{sorted(conn)}")
+    n = len(cyc)
+    lines = [f"* smoke transient of {c.name} ({netlist.name}), typ corner",
              ".lib cornerMOSlv.lib mos_tt",
              f".include {netlist.resolve()}",
              ".temp 25",
              f"Vdd vdd 0 {VDD}",
-             # CLK: low T_LOW, high the rest of each period
-             f"Vclk clk 0 PULSE(0 {VDD} {T_LOW * 1e9}n {EDGE * 1e12}p {EDGE * 1e12}p "
+             # clock: low T_LOW, high the rest of each period
+             f"Vck ck 0 PULSE(0 {VDD} {T_LOW * 1e9}n {EDGE * 1e12}p {EDGE * 1e12}p "
              f"{(PERIOD - T_LOW - EDGE) * 1e9:.4f}n {PERIOD * 1e9}n)"]
-    for p in spec.inputs:
-        lines.append(f"V{p.lower()} {p.lower()} 0 PWL({pwl([c[p] for c in CYCLES])})")
-    lines.append(f"Xdut {' '.join(conn[p] for p in sub.ports)} {cell}")
-    lines.append("Cload y 0 2f")
+    for p in c.inputs:
+        lines.append(f"V{conn[p]} {conn[p]} 0 PWL({pwl([st[p] for st in cyc])})")
+    lines.append(f"Xdut {' '.join(conn[p] for p in sub.ports)} {c.name}")
+    lines.append("Cload out 0 2f")
     samples = []
-    for i, c in enumerate(CYCLES):
+    for i, st in enumerate(cyc):
         t_eval = i * PERIOD + PERIOD - 0.2e-9
         t_pre = i * PERIOD + T_LOW - 0.1e-9
-        samples.append((f"pr{i}", t_pre, fn({**c, spec.clock: 0})))
-        samples.append((f"ev{i}", t_eval, fn({**c, spec.clock: 1})))
+        samples.append((f"pr{i}", t_pre, c.evaluate(st, 0)))
+        samples.append((f"ev{i}", t_eval, c.evaluate(st, 1)))
     lines += [".control", "set num_threads=1", f"tran 5p {n * PERIOD * 1e9}n"]
     for name, t, _ in samples:
-        lines.append(f"meas tran {name} find v(y) at={t * 1e9:.4f}n")
+        lines.append(f"meas tran {name} find v(out) at={t * 1e9:.4f}n")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", samples
 
 
-def run(netlist: Path, cell: str, cell_yaml: Path, run_dir: Path) -> tuple[bool, list[str]]:
+def run(netlist: Path, c: Cell, run_dir: Path) -> tuple[bool, list[str]]:
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SmokeError("PDK_ROOT is not set")
@@ -96,12 +107,11 @@ def run(netlist: Path, cell: str, cell_yaml: Path, run_dir: Path) -> tuple[bool,
         raise SmokeError("ngspice is not on PATH")
     if not netlist.is_file():
         raise SmokeError(f"netlist missing: {netlist}")
-    spec = structure.CellSpec.load(cell_yaml)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     shutil.copy(Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", run_dir)
-    deck, samples = build_deck(netlist, cell, spec)
+    deck, samples = build_deck(netlist, c)
     (run_dir / "smoke.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "smoke.sp"], cwd=run_dir, env=env,
@@ -122,7 +132,7 @@ def run(netlist: Path, cell: str, cell_yaml: Path, run_dir: Path) -> tuple[bool,
         v = float(m.group(1))
         good = v > 0.9 * VDD if want else v < 0.1 * VDD
         ok &= good
-        lines.append(f"{'PASS' if good else 'FAIL'} Y at {t * 1e9:.2f} ns = {v:.3f} V, "
+        lines.append(f"{'PASS' if good else 'FAIL'} {c.output} at {t * 1e9:.2f} ns = {v:.3f} V, "
                      f"expected {'high' if want else 'low'}")
     return ok, lines
 
@@ -130,14 +140,12 @@ def run(netlist: Path, cell: str, cell_yaml: Path, run_dir: Path) -> tuple[bool,
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--netlist", required=True)
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--cell-yaml", default=None)
+    ap.add_argument("--cell", required=True, help="the cell (cells/<cell>/cell.yaml)")
     ap.add_argument("--run-dir", required=True)
     a = ap.parse_args(argv)
-    cy = Path(a.cell_yaml) if a.cell_yaml else REPO / "cells" / a.cell / "cell.yaml"
     try:
-        ok, lines = run(Path(a.netlist), a.cell, cy, Path(a.run_dir))
-    except (SmokeError, OSError, ValueError) as e:
+        ok, lines = run(Path(a.netlist), load(a.cell), Path(a.run_dir))
+    except (SmokeError, DescriptionError, OSError, ValueError) as e:
         print(f"SMOKE FAILED: {e}")
         return 1
     print("\n".join(lines))

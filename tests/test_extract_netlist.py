@@ -9,13 +9,15 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, CELL, ROOT, need
+from cells.describe import load
+from conftest import BUILD, CELL, need
 from extract import magic_extract as mx
 from extract import smoke, structure
 from extract.netlist import NetlistError, collapse_resistors, parse, read_subckt
 
-CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
-YAML = ROOT / "cells" / CELL / "cell.yaml"
+C = load(CELL)
+CDL = C.schematic
+YAML = C.yaml_path
 NETLISTS = ["spice", "rc.spice"]
 
 
@@ -28,8 +30,7 @@ def judge(path: Path) -> dict:
     sub = read_subckt(path, CELL)
     if sub.res:
         sub = collapse_resistors(sub)
-    return mx.check_extracted(sub, read_subckt(CDL, CELL), structure.CellSpec.load(YAML), YAML,
-                              path.name)
+    return mx.check_extracted(sub, read_subckt(CDL, CELL), C, path.name)
 
 
 @pytest.mark.parametrize("stem", NETLISTS)
@@ -41,6 +42,7 @@ def test_ports_in_schematic_order(stem):
 @pytest.mark.parametrize("stem", NETLISTS)
 def test_devices_match_schematic(stem):
     names = judge(ext_path(stem))
+    assert set(names) == {*C.port_order, C.dynamic, C.foot_net, *C.inner_nets}
     assert set(names) >= {"X", "F", "n1", "n2", "n3", "Y"}
 
 
@@ -123,6 +125,7 @@ def test_caps_json_names_every_net_and_matches_netlist():
     data = json.loads(ext_path("caps.json").read_text())
     sub = read_subckt(ext_path("spice"), CELL)
     nets = data["nets"]
+    assert set(nets) == {*C.port_order, C.dynamic, C.foot_net, *C.inner_nets}
     for n in ["X", "Y", "F", "n1", "n2", "n3"]:
         assert n in nets, n
         e = nets[n]["extracted_net"]
@@ -133,7 +136,10 @@ def test_caps_json_names_every_net_and_matches_netlist():
                                                     abs=1e-4)
         assert nets[n]["total_fF"] > 0
     # the dynamic node is the net of the structure check
-    assert nets["X"]["extracted_net"] == structure.run(ext_path("spice"), YAML, CELL).nets["X"]
+    assert nets["X"]["extracted_net"] == \
+        structure.run(ext_path("spice"), YAML, CELL).nets[structure.DYNAMIC]
+    assert nets["F"]["extracted_net"] == \
+        structure.run(ext_path("spice"), YAML, CELL).nets[structure.FOOT]
     assert data["units"] == "fF"
 
 
@@ -148,9 +154,9 @@ def test_net_caps_sums_both_sides():
 
 @pytest.mark.parametrize("stem", NETLISTS)
 def test_smoke_transient_typ(stem, tmp_path):
-    ok, lines = smoke.run(ext_path(stem), CELL, YAML, tmp_path / "smoke")
+    ok, lines = smoke.run(ext_path(stem), C, tmp_path / "smoke")
     assert ok, "\n".join(lines)
-    assert len(lines) == 2 * len(smoke.CYCLES)
+    assert len(lines) == 2 * len(smoke.cycles(C))
     deck = (tmp_path / "smoke" / "smoke.sp").read_text()
     assert "mos_tt" in deck and "set num_threads=1" in deck
 
@@ -158,21 +164,21 @@ def test_smoke_transient_typ(stem, tmp_path):
 def test_smoke_fails_without_the_inverter_nmos(tmp_path):
     """Damaged copy: the output inverter's NMOS removed, Y can no longer fall."""
     sub = read_subckt(ext_path("spice"), CELL)
-    X = structure.run(ext_path("spice"), YAML, CELL).nets["X"]
+    X = structure.run(ext_path("spice"), YAML, CELL).nets[structure.DYNAMIC]
     dev = next(d for d in sub.mos if d.kind == "n" and d.g == X)
     text = ext_path("spice").read_text()
     new = "\n".join(l for l in text.splitlines() if not l.startswith(dev.name + " ")) + "\n"
     assert new != text
     p = tmp_path / "broken.spice"
     p.write_text(new)
-    ok, lines = smoke.run(p, CELL, YAML, tmp_path / "smoke")
+    ok, lines = smoke.run(p, C, tmp_path / "smoke")
     assert not ok
     assert any(l.startswith("FAIL") for l in lines) and any(l.startswith("PASS") for l in lines)
 
 
 def test_smoke_missing_netlist_fails(tmp_path):
     with pytest.raises(smoke.SmokeError):
-        smoke.run(tmp_path / "none.spice", CELL, YAML, tmp_path / "smoke")
+        smoke.run(tmp_path / "none.spice", C, tmp_path / "smoke")
 
 
 def test_smoke_foreign_model_refused(tmp_path):
@@ -182,7 +188,7 @@ def test_smoke_foreign_model_refused(tmp_path):
     assert "nokit_nmos" in text
     p.write_text(text)
     with pytest.raises(NetlistError):
-        smoke.run(p, CELL, YAML, tmp_path / "smoke")
+        smoke.run(p, C, tmp_path / "smoke")
 
 
 def test_smoke_ngspice_error_fails(tmp_path, monkeypatch):
@@ -193,21 +199,21 @@ def test_smoke_ngspice_error_fails(tmp_path, monkeypatch):
     (fake / ".spiceinit").write_text("* empty\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     with pytest.raises(smoke.SmokeError):
-        smoke.run(ext_path("spice"), CELL, YAML, tmp_path / "smoke")
+        smoke.run(ext_path("spice"), C, tmp_path / "smoke")
 
 
 @pytest.mark.parametrize("name", ["smoke.txt", "rc_smoke.txt"])
 def test_build_smoke_reports(name):
     text = need(BUILD / "extract" / f"{CELL}.{name}").read_text().splitlines()
     assert text[-1] == "RESULT PASS"
-    assert len(text) == 2 * len(smoke.CYCLES) + 1
+    assert len(text) == 2 * len(smoke.cycles(C)) + 1
     assert all(l.startswith("PASS ") for l in text[:-1])
 
 
 def test_extraction_refuses_missing_gds(tmp_path):
     with pytest.raises(mx.ExtractError):
-        mx.extract(CELL, tmp_path / "none.gds", tmp_path / "o.spice", tmp_path / "o.json", CDL,
-                   YAML, tmp_path / "run")
+        mx.extract(C, tmp_path / "none.gds", tmp_path / "o.spice", tmp_path / "o.json",
+                   tmp_path / "run")
     assert not (tmp_path / "o.spice").exists()
 
 
@@ -219,14 +225,14 @@ def test_extraction_refuses_wrong_top_cell(tmp_path):
     g = tmp_path / "renamed.gds"
     ly.write(str(g))
     with pytest.raises(mx.ExtractError):
-        mx.extract(CELL, g, tmp_path / "o.spice", tmp_path / "o.json", CDL, YAML, tmp_path / "r")
+        mx.extract(C, g, tmp_path / "o.spice", tmp_path / "o.json", tmp_path / "r")
 
 
 def test_extraction_end_to_end_in_tmp(tmp_path):
     """The extraction run again into a tmp folder gives the same netlist as the build."""
     gds = need(BUILD / "gds" / f"{CELL}.gds")
-    mx.extract(CELL, gds, tmp_path / "o.spice", tmp_path / "o.json", CDL, YAML,
-               tmp_path / "run", tmp_path / "o.rc.spice")
+    mx.extract(C, gds, tmp_path / "o.spice", tmp_path / "o.json", tmp_path / "run",
+               tmp_path / "o.rc.spice")
     assert (tmp_path / "o.spice").read_text() == ext_path("spice").read_text()
     assert json.loads((tmp_path / "o.json").read_text()) == \
         json.loads(ext_path("caps.json").read_text())
@@ -264,3 +270,59 @@ def test_collapse_resistors():
     both = parse(".subckt t a b\nR1 a b 1\n.ends\n")["t"]
     with pytest.raises(NetlistError):
         collapse_resistors(both)
+
+
+# -- the cell is read from its description -----------------------------------------------------
+def test_smoke_cycles_come_from_the_description():
+    cyc = smoke.cycles(C)
+    # each clock-arc state (output high), and a false pattern with the most inputs high second
+    arcs = C.clock_arc_states()
+    assert [cyc[0], *cyc[2:]] == arcs
+    assert all(C.evaluate(s, 1) == 1 and C.evaluate(s, 0) == 0 for s in arcs)
+    low = cyc[1]
+    assert C.evaluate(low, 1) == 0
+    most = max(sum(C.pattern_bits(k).values()) for k in C.false_patterns())
+    assert sum(low.values()) == most
+    # for this cell: A1 A2 A3 high; A1 A2 B1 high (no path); B1 B2 high
+    assert [C.pattern_name(C.pattern_index(s)) for s in cyc] == ["11100", "11010", "00011"]
+
+
+def test_smoke_deck_names_no_pin(tmp_path):
+    """The deck's nodes are its own (in<i>, ck, out), the subcircuit is called by the order of
+    its .subckt line."""
+    deck, samples = smoke.build_deck(ext_path("spice"), C)
+    xline = next(l for l in deck.splitlines() if l.startswith("Xdut "))
+    order = read_subckt(ext_path("spice"), CELL).ports
+    want = {C.power: "vdd", C.ground: "0", C.output: "out", C.clock: "ck",
+            **{p: f"in{i}" for i, p in enumerate(C.inputs)}}
+    assert xline.split()[1:-1] == [want[p] for p in order]
+    assert len(samples) == 2 * len(smoke.cycles(C))
+
+
+def test_inner_net_named_otherwise_in_the_description_is_refused():
+    """A description whose stack names its inner nets in the other order than the schematic:
+    the extraction refuses (it names each inner net from the two devices around it)."""
+    import dataclasses
+    st = next(s for s in C.network if len(s.inner) >= 2)
+    other = dataclasses.replace(st, inner=tuple(reversed(st.inner)))
+    bad = dataclasses.replace(C, network=[other if s is st else s for s in C.network])
+    with pytest.raises(mx.ExtractError) as e:
+        mx.check_extracted(read_subckt(ext_path("spice"), CELL), read_subckt(CDL, CELL), bad,
+                           "C-extracted")
+    assert "the description names" in str(e.value)
+
+
+def test_dynamic_net_named_otherwise_in_the_description_is_refused():
+    import dataclasses
+    bad = dataclasses.replace(C, dynamic=C.dynamic + "_other")
+    with pytest.raises(mx.ExtractError) as e:
+        mx.check_extracted(read_subckt(ext_path("spice"), CELL), read_subckt(CDL, CELL), bad,
+                           "C-extracted")
+    assert "dynamic and foot nets" in str(e.value)
+
+
+def test_extraction_cli_refuses_an_unknown_cell(tmp_path, capsys):
+    assert mx.main(["--cell", "nokit_cell", "--gds", str(tmp_path / "x.gds"), "--out",
+                    str(tmp_path / "o.spice"), "--caps", str(tmp_path / "o.json")]) == 1
+    assert "EXTRACTION FAILED" in capsys.readouterr().err
+    assert not (tmp_path / "o.spice").exists()

@@ -1,67 +1,160 @@
-"""The fixed fault list (tests/cases/faults.yaml): each fault damages a copy and its gate must
-give the expected verdict. Faults run three at a time, each in its own folder.
+"""The fault list (tests/cases/faults.yaml): each fault damages a copy and its gate must
+give the expected verdict. The list holds fault kinds: every cell fault runs on every cell of
+cells/list.txt with its entries read from the cell's description, the library faults once.
+Faults run as many at once as the cores read at run time (extract.faults.workers), each in its
+own folder.
 
 A fault marked ``expected_miss`` is reported as xfail while the gate still misses it, and fails
 when the gate starts catching it (the list must then be updated). A fault that cannot run
 (verdict ``error``) fails, whatever its marking."""
 from __future__ import annotations
 
+import dataclasses
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 import yaml
 
-from conftest import BUILD, CELL, ROOT, need
+from cells.describe import load_all
+from conftest import BUILD, CELL, CELLS, ROOT, need
 from extract import faults as F
 
 FAULTS_FILE = ROOT / "tests" / "cases" / "faults.yaml"
 SPEC = yaml.safe_load(FAULTS_FILE.read_text())
-FAULTS = SPEC["faults"]
+DESCS = load_all()
+BY_NAME = {c.name: c for c in DESCS}
+FAULTS = F.expand(SPEC, DESCS)
 IDS = [f["id"] for f in FAULTS]
 
 
-def context() -> F.Context:
-    return F.Context(cell=SPEC["cell"], gds=BUILD / "gds" / f"{SPEC['cell']}.gds",
-                     cdl=ROOT / "cells" / SPEC["cell"] / f"{SPEC['cell']}.cdl",
-                     lef=BUILD / "lef" / f"{SPEC['libname']}.lef", views=ROOT / "views",
-                     build=BUILD, liberty_compare=SPEC.get("liberty_compare"),
-                     liberty_reader=SPEC.get("liberty_reader"),
-                     libname=SPEC["libname"])
+def context(cell: str | None = CELL) -> F.Context:
+    return F.context(BY_NAME[cell] if cell else None, DESCS, SPEC, BUILD, ROOT / "views")
 
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
-    need(BUILD / "gds" / f"{CELL}.gds")
+    for c in CELLS:
+        need(BUILD / "gds" / f"{c}.gds")
     base = tmp_path_factory.mktemp("faults")
-    ctx = context()
-    with ThreadPoolExecutor(max_workers=3) as ex:   # at most three runs at once
-        futs = {f["id"]: ex.submit(F.run_fault, f, ctx, base / f["id"]) for f in FAULTS}
+    ctxs = {c: context(c) for c in [*CELLS, None]}
+    with ThreadPoolExecutor(max_workers=F.workers()) as ex:   # one run folder per fault
+        futs = {f["id"]: ex.submit(F.run_fault, f, ctxs[f["cell"]], base / f["id"])
+                for f in FAULTS}
         return {k: v.result() for k, v in futs.items()}
+
+
+def test_descriptions_are_the_cell_list():
+    assert [c.name for c in DESCS] == CELLS
 
 
 def test_fault_list_is_complete():
     assert len(IDS) == len(set(IDS)), "duplicate fault ids"
+    assert set(SPEC) == {"libname", "liberty_compare", "liberty_reader", "cell_faults",
+                         "library_faults"}
+    assert "cell" not in SPEC, "the fault list names no cell: it runs on every cell"
     kinds = {(f.get("damage") or {"kind": "none"})["kind"] for f in FAULTS}
     assert kinds >= {"none", "metal1_spacing", "activ_spacing", "remove_only_contact", "swap_labels",
                      "cut_inner_activ", "schematic_param", "subckt_port_swap", "lef_pin_shift",
                      "liberty_scale"}
-    for k in ("metal1_spacing", "activ_spacing"):   # just past the rule, and at the rule
-        offs = {f["damage"]["offset_nm"] for f in FAULTS
-                if (f.get("damage") or {}).get("kind") == k}
-        assert offs == {-5, 0}, k
-        for f in FAULTS:
-            if (f.get("damage") or {}).get("kind") == k:
-                assert (f["expect"] == "fail") == (f["damage"]["offset_nm"] < 0), f["id"]
-                assert f["expect"] == "pass" or f.get("expect_rule"), f["id"]
+    # every cell has every cell fault kind, and every description entry is used
+    for c in CELLS:
+        mine = [f for f in FAULTS if f["cell"] == c]
+        assert {(f.get("damage") or {"kind": "none"})["kind"] for f in mine} >= \
+            {"none", "metal1_spacing", "activ_spacing", *F.DESCRIPTION_ENTRY}, c
+        assert not [f for f in mine if f.get("error")], [f["error"] for f in mine
+                                                          if f.get("error")]
+        for k in ("metal1_spacing", "activ_spacing"):   # just past the rule, and at the rule
+            offs = {f["damage"]["offset_nm"] for f in mine
+                    if (f.get("damage") or {}).get("kind") == k}
+            assert offs == {-5, 0}, (c, k)
+            for f in mine:
+                if (f.get("damage") or {}).get("kind") == k:
+                    assert (f["expect"] == "fail") == (f["damage"]["offset_nm"] < 0), f["id"]
+                    assert f["expect"] == "pass" or f.get("expect_rule"), f["id"]
+        # both sides of every size fault of the description
+        sizes = {(f["damage"]["device"], f["damage"]["param"], f["damage"]["delta_nm"])
+                 for f in mine if (f.get("damage") or {}).get("kind") == "schematic_param"}
+        want = {(e["device"], e["param"], d) for e in BY_NAME[c].faults["size_faults"]
+                for d in (5, -5)}
+        assert sizes == want, c
+        # the listed misses stay listed, beside the gate that catches the same fault
+        misses = {f["id"] for f in mine if "expected_miss" in f}
+        assert misses == {f"{c}.contact_removed_drc", f"{c}.port_swap_cell_lvs"}, misses
+        assert {f"{c}.contact_removed_lvs", f"{c}.port_swap_parent_lvs"} <= {f["id"] for f in mine}
     gates = {f["gate"] for f in FAULTS}
-    for g in gates:  # every gate has its control
-        assert any(f["gate"] == g and not f.get("damage") and f["expect"] == "pass"
-                   for f in FAULTS), g
+    for g in gates:  # every gate has its control (on every cell for a cell gate)
+        owners = {f["cell"] for f in FAULTS if f["gate"] == g}
+        for o in owners:
+            assert any(f["gate"] == g and f["cell"] == o and not f.get("damage")
+                       and f["expect"] == "pass" for f in FAULTS), (g, o)
     for f in FAULTS:
         assert f["expect"] in ("pass", "fail"), f["id"]
         if "expected_miss" in f:
             assert f["expect"] == "fail" and f["expected_miss"].strip(), f["id"]
+
+
+def test_entries_come_from_the_description():
+    """Each fault damages what the cell's description names."""
+    for c in DESCS:
+        fl = c.faults
+        got = {f["id"].split(".", 1)[1]: f["damage"] for f in FAULTS
+               if f["cell"] == c.name and f.get("damage")}
+        assert got["contact_removed_lvs"]["pin"] == fl["contact_removed"]
+        assert got["contact_removed_drc"]["pin"] == fl["contact_removed"]
+        assert [got["label_swap"]["a"], got["label_swap"]["b"]] == list(fl["label_swap"])
+        assert got["inner_node_cut"]["net"] == fl["inner_cut"]
+        for k in ("port_swap_cell_lvs", "port_swap_parent_lvs"):
+            assert [got[k]["a"], got[k]["b"]] == list(fl["port_swap"])
+        for k in ("lef_pin_moved_off", "lef_pin_5nm_right", "lef_pin_5nm_left"):
+            assert got[k]["pin"] == fl["lef_pin"]
+    # this cell's entries, as its description holds them
+    c = BY_NAME[CELL]
+    assert c.faults["label_swap"] == ["A1", "B1"] and c.faults["inner_cut"] == "n1"
+
+
+def test_description_without_an_entry_gives_a_fault_that_cannot_run(tmp_path):
+    c = BY_NAME[CELL]
+    for key in ("inner_cut", "label_swap", "size_faults"):
+        bad = dataclasses.replace(c, faults={k: v for k, v in c.faults.items() if k != key})
+        fs = [f for f in F.expand(SPEC, [bad]) if f.get("error")]
+        assert fs and all(key in f["error"] for f in fs), key
+        r = F.run_fault(fs[0], context(), tmp_path / key)
+        assert r.verdict == "error" and key in r.reason
+
+
+def test_inner_cut_finds_the_named_node_between_its_gates(tmp_path):
+    """Every inner net of every stack: the region cut is the one between the gates of the two
+    stack inputs around it (their gate pins traced in the layout), and no two nets share one."""
+    import klayout.db as kdb
+    for c in DESCS:
+        gds = need(BUILD / "gds" / f"{c.name}.gds")
+        ly, top = F._load(gds, c.name)
+        seen = set()
+        for st in c.network:
+            for k, net in enumerate(st.inner):
+                d = F.cut_inner_activ(gds, c.name, tmp_path / f"{c.name}_{net}.gds", c, net)
+                assert d["between"] == [st.inputs[k], st.inputs[k + 1]]
+                reg = kdb.Box(*d["inner_region_nm"])
+                for p in d["between"]:
+                    g = F.pin_gates(ly, top, p)
+                    assert g.interacting(kdb.Region(reg).sized(1)).count() == 1, (net, p)
+                assert tuple(d["inner_region_nm"]) not in seen
+                seen.add(tuple(d["inner_region_nm"]))
+                cut = kdb.Box(*d["cut_nm"])
+                assert reg.left < cut.left and cut.right < reg.right  # inside, between gates
+    c = BY_NAME[CELL]
+    with pytest.raises(F.DamageError):
+        F.cut_inner_activ(need(BUILD / "gds" / f"{CELL}.gds"), CELL, tmp_path / "x.gds", c,
+                          c.dynamic)
+
+
+def test_workers_read_at_run_time(monkeypatch):
+    import os
+    monkeypatch.delenv("IDOM_JOBS", raising=False)
+    assert F.workers() == len(os.sched_getaffinity(0))
+    monkeypatch.setenv("IDOM_JOBS", "1")
+    assert F.workers() == 1
 
 
 @pytest.mark.parametrize("fid", IDS)
@@ -106,6 +199,12 @@ def test_damage_that_finds_nothing_is_an_error(tmp_path):
                                                           "device": "MNnone", "param": "w",
                                                           "delta_nm": 5}}, ctx, tmp_path / "b")
     assert r.verdict == "error"
+    r = F.run_fault({"id": "z", "gate": "lvs", "damage": {"kind": "cut_inner_activ",
+                                                          "net": "nonet"}}, ctx, tmp_path / "c")
+    assert r.verdict == "error" and "nonet" in r.reason
+    # a cell gate without a cell (the library's context) cannot run
+    r = F.run_fault({"id": "w", "gate": "lvs"}, context(None), tmp_path / "d")
+    assert r.verdict == "error"
 
 
 def test_gate_result_without_verdict_is_an_error():
@@ -116,15 +215,16 @@ def test_gate_result_without_verdict_is_an_error():
 
 
 @pytest.mark.parametrize("layer,rname", [("Metal1", "M1_b"), ("Activ", "Act_b")])
-def test_spacing_damage_geometry(tmp_path, layer, rname):
+@pytest.mark.parametrize("cell", CELLS)
+def test_spacing_damage_geometry(tmp_path, layer, rname, cell):
     """The spacing damage leaves exactly the asked distance: rule - 5 and rule."""
     import klayout.db as kdb
     from pdk.rules import default_rules
     rule = default_rules().dbu(rname)
-    gds = need(BUILD / "gds" / f"{CELL}.gds")
+    gds = need(BUILD / "gds" / f"{cell}.gds")
     for off in (-5, 0):
         out = tmp_path / f"s{off}.gds"
-        d = F.layer_spacing(gds, CELL, out, layer, rule + off, rule)
+        d = F.layer_spacing(gds, cell, out, layer, rule + off, rule)
         assert d["space_nm"] == rule + off
         box = kdb.Box(*d["added_nm"])
         b = kdb.Box(*d["b"])

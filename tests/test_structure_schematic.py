@@ -13,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+from cells.describe import compile_function, load
 from conftest import BUILD, CELL, ROOT, need
 from extract import structure
 
@@ -40,7 +41,10 @@ def test_schematic_passes_every_term():
     r = structure.run(CDL, YAML, CELL)
     assert [v.term for v in r.verdicts] == list(structure.TERMS)
     assert r.ok, r.text()
-    assert r.nets["X"] == "X" and r.nets["F"] == "F"
+    assert r.nets[structure.DYNAMIC] == "X" and r.nets[structure.FOOT] == "F"
+    c = load(CELL)
+    assert (r.nets[structure.DYNAMIC], r.nets[structure.FOOT]) == (c.dynamic, c.foot_net)
+    assert sorted(map(tuple, r.pulldown_paths)) == sorted(s.inputs for s in c.network)
     assert sorted(map(tuple, r.pulldown_paths)) == [("A1", "A2", "A3"), ("B1", "B2")]
 
 
@@ -149,7 +153,7 @@ def test_names_are_not_used(tmp_path):
     rng.shuffle(dev)
     r = check_text("\n".join(head + dev + tail) + "\n", tmp_path)
     assert r.ok, r.text()
-    assert r.nets["X"] == ren["X"] and r.nets["F"] == ren["F"]
+    assert r.nets[structure.DYNAMIC] == ren["X"] and r.nets[structure.FOOT] == ren["F"]
 
 
 def test_ambiguous_dynamic_node_fails(tmp_path):
@@ -185,12 +189,43 @@ def test_truncated_netlist_fails(tmp_path):
 
 
 def test_garbled_function_fails(tmp_path):
-    y = tmp_path / "cell.yaml"
+    """A description whose function does not compile: the description is refused (every term
+    fails, the reason on 'parse')."""
+    y = tmp_path / CELL / "cell.yaml"
+    y.parent.mkdir()
     y.write_text(YAML.read_text().replace('function: "CLK & ((A1 & A2 & A3) | (B1 & B2))"',
                                           'function: "CLK & ((A1 & A2 & A3) | (B1 + B2))"'))
     assert "B1 + B2" in y.read_text()
     r = structure.run(CDL, y, CELL)
     assert not r.verdict("evaluation").ok
+    assert failing(r) == set(structure.TERMS)
+    assert "function" in r.verdict("parse").message
+
+
+def test_description_given_three_ways_is_the_same():
+    """By its Cell, its name, or its cell.yaml: the same verdicts."""
+    texts = {structure.run(CDL, x, CELL).text() for x in (load(CELL), CELL, YAML, str(YAML))}
+    assert len(texts) == 1
+    with pytest.raises(structure.DescriptionError):
+        structure.load_spec(YAML.with_name("other.yaml"))
+
+
+def test_function_compiler_is_the_loaders():
+    assert structure.compile_function is compile_function
+
+
+def test_function_differing_from_network_in_one_pattern_fails_evaluation():
+    """The description's function changed in one pattern (a Cell built in memory, past the
+    loader's own check): the schematic's pull-down no longer matches on exactly that one."""
+    import dataclasses
+    c = load(CELL)
+    k = c.false_patterns()[-1]
+    term = " & ".join(p if b else f"!{p}" for p, b in c.pattern_bits(k).items())
+    bad = dataclasses.replace(c, function=f"({c.function}) | ({c.clock} & {term})")
+    r = structure.run(CDL, bad, CELL)
+    assert failing(r) == {"evaluation"}, r.text()
+    msg = r.verdict("evaluation").message
+    assert f"on 1 of {c.n_patterns} patterns" in msg and c.pattern_name(k) in msg, msg
 
 
 @pytest.mark.parametrize("stem", ["spice", "rc.spice"])

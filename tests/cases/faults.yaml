@@ -1,13 +1,21 @@
-# The fixed fault list, run by tests/test_faults.py with extract/faults.py.
+# The fault list, run by tests/test_faults.py with extract/faults.py.
+# It lists fault KINDS, not cells: every fault of `cell_faults` runs on every cell of
+# cells/list.txt (id `<cell>.<id>`), with the pins, ports, nets and devices it damages read from
+# that cell's description (cells/<cell>/cell.yaml, section `faults`):
+#   remove_only_contact  faults.contact_removed     swap_labels       faults.label_swap
+#   cut_inner_activ      faults.inner_cut           subckt_port_swap  faults.port_swap
+#   lef_pin_shift        faults.lef_pin             schematic_param   faults.size_faults (one
+#                                                   fault per entry, id `<cell>.<id>.<device>_<param>`)
+# The faults of `library_faults` run once, on the library's views.
 # Each fault damages a COPY of one view (the build outputs and the committed files are only
 # read) and runs the named gate on it:
 #   expect: fail  the gate must reject the damaged copy
 #   expect: pass  the gate must accept it (a control, or a value exactly at its limit)
 # A fault that the gate does not catch stays in this list with `expected_miss: <reason>`;
 # it is never removed or replaced by one that passes. A fault that cannot run (a missing
-# input, tool or gate) is a test failure, never a pass.
-# Runs: at most three at once, each in its own folder.
-cell: idom_ao32_1
+# input, tool, gate or description entry) is a test failure, never a pass.
+# Runs: as many at once as the cores read at run time (extract.faults.workers), each in its
+# own folder.
 libname: idom
 # the committed-vs-regenerated Liberty comparison of the characterisation area (the one
 # tests/test_char_build.py uses): differences(parse_file(committed), parse_file(regenerated))
@@ -15,14 +23,12 @@ libname: idom
 liberty_compare: char.libcompare:differences
 liberty_reader: char.liberty_parse:parse_file
 
-faults:
+cell_faults:
   # -- controls: the unchanged views pass every gate used below --------------------------------
   - {id: control_drc, gate: drc, expect: pass}
   - {id: control_lvs, gate: lvs, expect: pass}
   - {id: control_lvs_array, gate: lvs_array, expect: pass}
   - {id: control_lef, gate: lef, expect: pass}
-  - {id: control_liberty_typ, gate: liberty_compare, corner: typ_1p20V_25C, expect: pass}
-  - {id: control_liberty_slow, gate: liberty_compare, corner: slow_1p08V_125C, expect: pass}
 
   # -- spacing: 5 nm below the rule fails, exactly at the rule passes ---------------------------
   - id: m1_space_5nm_below_rule
@@ -45,74 +51,75 @@ faults:
     gate: drc
     expect: pass
 
-  # -- the only contact of a node removed: LVS fails, DRC does not see it -----------------------
-  - id: contact_removed_a1_lvs
-    damage: {kind: remove_only_contact, pin: A1}
+  # -- the only contact of an input's gate removed (faults.contact_removed): LVS fails, DRC
+  #    does not see it ---------------------------------------------------------------------------
+  - id: contact_removed_lvs
+    damage: {kind: remove_only_contact}
     gate: lvs
     expect: fail
-  - id: contact_removed_a1_drc
-    damage: {kind: remove_only_contact, pin: A1}
+  - id: contact_removed_drc
+    damage: {kind: remove_only_contact}
     gate: drc
     expect: fail
     expected_miss: >-
       the kit's DRC deck has no rule for a missing contact (kit-facts); LVS catches this
-      fault (contact_removed_a1_lvs)
+      fault (<cell>.contact_removed_lvs)
 
   # -- connectivity faults: LVS fails ----------------------------------------------------------
-  - id: a1_b1_swapped
-    damage: {kind: swap_labels, a: A1, b: B1}
+  # two input labels exchanged (faults.label_swap)
+  - id: label_swap
+    damage: {kind: swap_labels}
     gate: lvs
     expect: fail
+  # the named inner stack node cut (faults.inner_cut)
   - id: inner_node_cut
     damage: {kind: cut_inner_activ}
     gate: lvs
     expect: fail
 
-  # -- schematic device sizes 5 nm off: LVS alone fails (both sides of the value) ---------------
-  - id: schematic_mna2_w_plus_5nm
-    damage: {kind: schematic_param, device: MNa2, param: w, delta_nm: 5}
+  # -- schematic device sizes 5 nm off (faults.size_faults): LVS alone fails, both sides ------
+  - id: schematic_size_plus_5nm
+    damage: {kind: schematic_param, delta_nm: 5}
     gate: lvs
     expect: fail
-  - id: schematic_mna2_w_minus_5nm
-    damage: {kind: schematic_param, device: MNa2, param: w, delta_nm: -5}
-    gate: lvs
-    expect: fail
-  - id: schematic_mpkeep_l_plus_5nm
-    damage: {kind: schematic_param, device: MPkeep, param: l, delta_nm: 5}
-    gate: lvs
-    expect: fail
-  - id: schematic_mpkeep_l_minus_5nm
-    damage: {kind: schematic_param, device: MPkeep, param: l, delta_nm: -5}
+  - id: schematic_size_minus_5nm
+    damage: {kind: schematic_param, delta_nm: -5}
     gate: lvs
     expect: fail
 
-  # -- two ports swapped on the .SUBCKT line: the cell's own LVS matches ports by name ---------
-  - id: subckt_a1_a2_swapped_cell_lvs
-    damage: {kind: subckt_port_swap, a: A1, b: A2}
+  # -- two ports swapped on the .SUBCKT line (faults.port_swap): the cell's own LVS matches
+  #    ports by name ----------------------------------------------------------------------------
+  - id: port_swap_cell_lvs
+    damage: {kind: subckt_port_swap}
     gate: lvs
     expect: fail
     expected_miss: >-
       run_lvs.py matches the top cell's ports by name, so a port order change on the top
       .SUBCKT line is invisible (kit-facts); the parent LVS catches it
-      (subckt_a1_a2_swapped_parent_lvs)
-  - id: subckt_a1_a2_swapped_parent_lvs
-    damage: {kind: subckt_port_swap, a: A1, b: A2}
+      (<cell>.port_swap_parent_lvs)
+  - id: port_swap_parent_lvs
+    damage: {kind: subckt_port_swap}
     gate: lvs_array
     expect: fail
 
-  # -- LEF pin moved off its shape (and just past the edge, both sides) ------------------------
-  - id: lef_pin_a1_moved_off
-    damage: {kind: lef_pin_shift, pin: A1, dx_nm: 1000}
+  # -- LEF pin (faults.lef_pin) moved off its shape, and just past the edge on both sides -----
+  - id: lef_pin_moved_off
+    damage: {kind: lef_pin_shift, dx_nm: 1000}
     gate: lef
     expect: fail
-  - id: lef_pin_a1_5nm_right
-    damage: {kind: lef_pin_shift, pin: A1, dx_nm: 5}
+  - id: lef_pin_5nm_right
+    damage: {kind: lef_pin_shift, dx_nm: 5}
     gate: lef
     expect: fail
-  - id: lef_pin_a1_5nm_left
-    damage: {kind: lef_pin_shift, pin: A1, dx_nm: -5}
+  - id: lef_pin_5nm_left
+    damage: {kind: lef_pin_shift, dx_nm: -5}
     gate: lef
     expect: fail
+
+library_faults:
+  # -- controls ----------------------------------------------------------------------------------
+  - {id: control_liberty_typ, gate: liberty_compare, corner: typ_1p20V_25C, expect: pass}
+  - {id: control_liberty_slow, gate: liberty_compare, corner: slow_1p08V_125C, expect: pass}
 
   # -- a Liberty delay halved in one corner's committed file: the comparison fails -------------
   - id: liberty_delay_halved_typ

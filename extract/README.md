@@ -1,15 +1,19 @@
 # extract/: parasitic extraction, domino-structure check, deliberate bugs, fault list
 
-`make extract` (part of `make`) writes, for each cell of `$(CELLS)`:
+`make extract` (part of `make`) writes the files below for each cell of `$(CELLS)` (the lines
+of cells/list.txt). Every module here reads the cell from its description, `cells/<cell>/cell.yaml`, through
+`cells/describe.py` (ports, dynamic/foot/inner nets, stacks, function, schematic, fault
+entries); no module of this folder names a cell, a pin, a net or a device
+(`tests/test_descriptions.py` scans for it).
 
 | file | made by | content |
 |---|---|---|
 | `build/extract/<cell>.spice` | `python -m extract.magic_extract` | Magic C extraction (`ext2spice format ngspice`, `cthresh 0`), ports in the schematic's order, `pre_layout=0` on every device |
 | `build/extract/<cell>.rc.spice` | same run, `--rc-out` | the same plus Magic `extresist` wire resistances |
-| `build/extract/<cell>.caps.json` | same run | total parasitic capacitance (fF) of each port and of X, F, n1, n2, n3, split by neighbour |
+| `build/extract/<cell>.caps.json` | same run | total parasitic capacitance (fF) of each port and of the description's dynamic, foot and inner nets (each inner net found from the two stack devices around it), split by neighbour |
 | `build/extract/<cell>.structure.txt` | `python -m extract.structure` | structure check of the extracted netlist, one verdict line per term |
 | `build/extract/<cell>.sch_structure.txt` | same | structure check of the schematic |
-| `build/extract/<cell>.smoke.txt`, `.rc_smoke.txt` | `python -m extract.smoke` | one typ transient of each extracted netlist in ngspice |
+| `build/extract/<cell>.smoke.txt`, `.rc_smoke.txt` | `python -m extract.smoke` | one typ transient of each extracted netlist in ngspice: one cycle per clock-arc state of the description (output high) and one false pattern with the most inputs high (output low), expected values from the function |
 
 The extraction stops (no netlist written, `make` fails) when the extracted ports, devices
 (type, gate net, W, L against `cells/<cell>/<cell>.cdl`) or domino structure differ from the
@@ -26,17 +30,25 @@ schematic. The reports are written whether they pass or fail; the tests assert t
 
 ## Structure check
 
-`python -m extract.structure NETLIST --cell cells/<cell>/cell.yaml --subckt <cell>` prints one
-line per term (parse, ports, bulk, precharge, foot, evaluation, keeper, inverter, devices) and
-`RESULT PASS|FAIL`; exit 0 only when all pass. Only port names are used: the dynamic node is
-the node the CLK-gated PMOS pulls to VDD. The pull-down function is found by enumerating every
-path from X to F and compared with cell.yaml's `function` (CLK = 1) on all input patterns.
-Resistors of an RC netlist are treated as wires.
+`python -m extract.structure NETLIST --cell <cell> --subckt <cell>` (or `--cell
+cells/<cell>/cell.yaml`) prints one line per term (parse, ports, bulk, precharge, foot,
+evaluation, keeper, inverter, devices) and `RESULT PASS|FAIL`; exit 0 only when all pass. Only
+port names are used: the dynamic node is the node the clock-gated PMOS pulls to the power
+supply. The pull-down function is found by enumerating every path from the dynamic node to the
+foot node and compared with the description's `function` (clock = 1) on all input patterns,
+compiled by the loader's `compile_function`. Resistors of an RC netlist are treated as wires.
+The extraction also requires the schematic's dynamic and foot nets to be the description's.
 
 ## Deliberate bugs and faults
 
-- `tests/bugs/<bug>.schematic.patch` and `<bug>.layout.patch` (bugs: `keeper_gate_clk`,
-  `foot_swap_a1`, `dyn_cut_inverter`), applied to copies by `tests/test_structure_bugs.py`
-  through `extract/repo_copy.py` (never to the working tree).
-- `tests/cases/faults.yaml`, run by `tests/test_faults.py` through `extract/faults.py`
-  (three runs at a time, each in its own folder).
+- `tests/bugs/<bug>.schematic.patch` and `<bug>.layout.patch`, applied to copies by
+  `tests/test_structure_bugs.py` through `extract/repo_copy.py` (never to the working tree).
+- `tests/cases/faults.yaml`, run by `tests/test_faults.py` through `extract/faults.py`: a list
+  of fault kinds. Every cell fault runs on every cell of cells/list.txt (id `<cell>.<id>`),
+  the pins, ports, nets and devices it damages read from the cell's description (section
+  `faults`: label_swap, port_swap, contact_removed, inner_cut, lef_pin, size_faults, the size
+  faults both +5 nm and -5 nm); the Liberty faults run once on the library. The inner node cut
+  is the one the description names: its uncontacted Activ region is found between the gates of
+  the two stack inputs around it, traced from their pin labels. As many runs at once as the
+  cores read at run time (`IDOM_JOBS` may lower it), each in its own folder. A description
+  that lacks an entry gives a fault that cannot run (a failure, never a skip).
