@@ -1,7 +1,13 @@
 # OpenROAD-flow-scripts configuration of idom_block (platform ihp-sg13g2).
-# Used by block/area.mk as DESIGN_CONFIG; the paths of our cell's views come from there
-# (IDOM_LEF, IDOM_LIB_TYP, IDOM_LIB_SLOW, IDOM_GDS), normally the files in build/.
+# Used by block/area.mk as DESIGN_CONFIG; the library's views and cells come from there
+# (IDOM_LEF, IDOM_LIB_TYP, IDOM_LIB_SLOW: the library files in build/; IDOM_GDS: the GDS of
+# every cell; IDOM_CELLS: every cell of cells/list.txt).
 BLOCK_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+ifeq ($(strip $(IDOM_CELLS)),)
+$(error IDOM_CELLS is empty: block/area.mk passes the cells of cells/list.txt)
+endif
+# the dont_touch hooks (block/idom_cells.tcl) read the cell list from the environment
+export IDOM_CELLS
 
 export DESIGN_NAME     = idom_block
 export DESIGN_NICKNAME = idom_block
@@ -10,7 +16,7 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES = $(BLOCK_DIR)/src/idom_block.v
 export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
 
-# our cell beside the kit's standard cells
+# our cells beside the kit's standard cells
 export ADDITIONAL_LEFS      = $(IDOM_LEF)
 export ADDITIONAL_TYP_LIBS  = $(IDOM_LIB_TYP)
 export ADDITIONAL_SLOW_LIBS = $(IDOM_LIB_SLOW)
@@ -20,8 +26,9 @@ export ADDITIONAL_GDS       = $(IDOM_GDS)
 export CORNERS = typ slow
 export LAYER_PARASITICS_FILE = $(BLOCK_DIR)/setRC.tcl
 
-# the domino cell is explicitly instantiated only; the resizer must neither insert nor resize it
-export DONT_USE_CELLS += idom_ao32_1
+# the domino cells are explicitly instantiated only; the resizer must neither insert nor resize
+# them: every cell of the library is dont_use
+export DONT_USE_CELLS += $(IDOM_CELLS)
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/pre_floorplan.tcl
 
 # floorplan: core of 100 um with the power ring 20 um inside the die (block/spec.yaml)

@@ -21,7 +21,7 @@ set_max_transition 1.0 [current_design]
 set_max_capacitance 0.2 [current_design]
 set_max_fanout 8 [current_design]
 
-# Domino rule at each idom_ao32_1 (its CLK is dclk = ~clk). Our Liberty gives each data pin a
+# Domino rule at each domino cell (its clock pin is on dclk = ~clk). Our Liberty gives each data pin a
 # setup_falling and a hold_falling check for a rising input (it may rise until setup before CLK
 # falls, and not rise again until hold after CLK falls). Inputs from flops can also fall, and a
 # domino input must not fall while the cell evaluates, so the block adds, for every data pin:
@@ -34,11 +34,14 @@ set_max_fanout 8 [current_design]
 # after the launch and the hold edge to the CLK fall of the launching edge. -fall_to clk (the
 # only check captured by a falling clk edge is the data check's setup) and -fall_to <pin> (the
 # Liberty checks constrain rising data only) keep the moves off every other check and path.
+# The pins of each domino instance come from the Liberty: its clock pin is the one marked
+# `clock : true` (is_clock), its data pins are its other inputs.
 foreach inst {u_ao0 u_ao1 u_ao2} {
-  foreach pin {A1 A2 A3 B1 B2} {
-    set_data_check -rise_from [get_pins $inst/CLK] -to [get_pins $inst/$pin] -setup 0.05
-    set_data_check -fall_from [get_pins $inst/CLK] -fall_to [get_pins $inst/$pin] -hold 0.05
-    set_multicycle_path -setup 1 -through [get_pins $inst/$pin] -fall_to [get_clocks clk]
-    set_multicycle_path -hold -1 -fall_to [get_pins $inst/$pin]
+  set ck [get_pins -of_objects [get_cells $inst] -filter "is_clock == 1"]
+  foreach pin [get_pins -of_objects [get_cells $inst] -filter "direction == input && is_clock == 0"] {
+    set_data_check -rise_from $ck -to $pin -setup 0.05
+    set_data_check -fall_from $ck -fall_to $pin -hold 0.05
+    set_multicycle_path -setup 1 -through $pin -fall_to [get_clocks clk]
+    set_multicycle_path -hold -1 -fall_to $pin
   }
 }

@@ -3,24 +3,28 @@ signoff.lvs, run by block/area.mk with their --verdict files build/block/drc.jso
 
 Run (block/area.mk does this)::
 
-    python -m block.signoff cdl --odb 6_final.odb --idom-cdl cells/idom_ao32_1/idom_ao32_1.cdl \
+    python -m block.signoff cdl --odb 6_final.odb --idom-cdl build/cdl/idom.cdl \
         --out build/block/lvs/idom_block.cdl
 
 The netlist: OpenROAD's ``write_cdl -include_fillers`` of 6_final.odb (the decap cells hold
-devices, so they must be in the schematic), followed by the kit's stdcell CDL and our cell's
-hand-written CDL. The old output is deleted first: a failed step leaves no netlist for LVS.
+devices, so they must be in the schematic), followed by the kit's stdcell CDL and the library
+CDL (build/cdl/idom.cdl: the hand-written schematic of every cell of cells/list.txt). The old
+output is deleted first: a failed step leaves no netlist for LVS.
 """
 from __future__ import annotations
 
 import argparse
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+from cells.describe import cell_names
 from signoff import kit
 
 TOP = "idom_block"
+_INSTANCE = re.compile(r"^X")          # a subcircuit instance line of a CDL
 
 
 def cdl_instances(text: str) -> list[list[str]]:
@@ -29,7 +33,7 @@ def cdl_instances(text: str) -> list[list[str]]:
     for ln in text.splitlines():
         if ln.startswith("+") and out and out[-1] is not None:
             out[-1].extend(ln[1:].split())
-        elif ln.startswith("X"):
+        elif _INSTANCE.match(ln):
             out.append(ln.split())
         else:
             out.append(None)
@@ -44,7 +48,7 @@ def write_block_cdl(odb, idom_cdl, out) -> tuple[bool, str]:
         kit_cdl = kit.stdcell_cdl()
     except kit.KitError as e:
         return False, str(e)
-    for p, what in ((odb, "routed database"), (idom_cdl, "our cell's CDL")):
+    for p, what in ((odb, "routed database"), (idom_cdl, "the library CDL")):
         if not p.is_file():
             return False, f"{what} missing: {p}"
     exe = shutil.which("openroad")
@@ -71,10 +75,16 @@ def write_block_cdl(odb, idom_cdl, out) -> tuple[bool, str]:
     text = top_cdl.read_text()
     if f".SUBCKT {TOP} " not in text:
         return False, f"CDL from openroad has no .SUBCKT {TOP}"
-    n_ao = sum(1 for inst in cdl_instances(text) if inst[-1] == "idom_ao32_1")
+    cells = set(cell_names())
+    lib_text = idom_cdl.read_text()
+    defined = {ln.split()[1] for ln in lib_text.splitlines()
+               if len(ln.split()) > 1 and ln.split()[0].upper() == ".SUBCKT"}
+    if not cells <= defined:
+        return False, f"the library CDL {idom_cdl.name} lacks {sorted(cells - defined)}"
+    used = [inst[-1] for inst in cdl_instances(text) if inst[-1] in cells]
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text + "\n" + kit_cdl.read_text() + "\n" + idom_cdl.read_text())
-    return True, f"wrote {out.name} ({n_ao} idom_ao32_1 instance(s))"
+    out.write_text(text + "\n" + kit_cdl.read_text() + "\n" + lib_text)
+    return True, f"wrote {out.name} ({len(used)} instance(s) of the library's cells)"
 
 
 def main(argv=None) -> int:

@@ -9,7 +9,10 @@ Readers (each raises SpecError on a line it cannot read; nothing is skipped sile
   * ``parse_config_mk(text)``: ``export NAME = value`` lines of block/config.mk;
   * ``flow_liberty_and_rc(log_texts)``: the read_liberty / source lines the flow logged.
 Comparisons (each returns a list of mismatches, empty when equal; floats compare exactly):
-  ``compare_sdc``, ``compare_rc``, ``compare_config``, ``compare_flow_logs``.
+  ``compare_sdc``, ``compare_rc``, ``compare_config``, ``compare_flow_logs``,
+  ``compare_flow_vars`` (what the flow was given for the library's cells).
+The domino instances are given as {instance: cell}; each one's data pins and clock pin come
+from its cell's description (cells.describe.load(cell): inputs, clock).
 """
 from __future__ import annotations
 
@@ -20,7 +23,7 @@ from pathlib import Path
 
 import yaml
 
-DATA_PINS = ("A1", "A2", "A3", "B1", "B2")
+from cells.describe import load
 
 
 class SpecError(ValueError):
@@ -169,8 +172,11 @@ def _base(port: str) -> str:
     return port.split("[")[0]
 
 
-def compare_sdc(sdc: dict, spec: dict, ports: dict[str, list[str]], instances: list[str]) -> list[str]:
-    """Mismatches between a parsed SDC and spec.yaml (exact equality of every value)."""
+def compare_sdc(sdc: dict, spec: dict, ports: dict[str, list[str]],
+                instances: dict[str, str]) -> list[str]:
+    """Mismatches between a parsed SDC and spec.yaml (exact equality of every value);
+    ``instances``: {instance: cell} of the domino instances."""
+    descs = {c: load(c) for c in sorted(set(instances.values()))}
     bad: list[str] = []
     ck = spec["clock"]
     c = sdc["clocks"].get(ck["name"])
@@ -221,13 +227,14 @@ def compare_sdc(sdc: dict, spec: dict, ports: dict[str, list[str]], instances: l
             bad.append(f"{k}: {sdc['limits'].get(k)} != spec {spec['limits'][k]}")
     # domino data checks and their multicycle paths, one per data pin of each instance
     want_dc = {}
-    for inst in instances:
-        for pin in DATA_PINS:
+    for inst, cell in instances.items():
+        clk = f"{inst}/{descs[cell].clock}"
+        for pin in descs[cell].inputs:
             for to_edge in ("rise", "fall"):
-                want_dc[(f"{inst}/CLK", "rise", f"{inst}/{pin}", to_edge, "setup")] = \
+                want_dc[(clk, "rise", f"{inst}/{pin}", to_edge, "setup")] = \
                     spec["domino_check"]["setup"]
             # the hold of a rising data pin is the Liberty's hold_falling check
-            want_dc[(f"{inst}/CLK", "fall", f"{inst}/{pin}", "fall", "hold")] = \
+            want_dc[(clk, "fall", f"{inst}/{pin}", "fall", "hold")] = \
                 spec["domino_check"]["hold"]
     for k, v in want_dc.items():
         if sdc["data_checks"].get(k) != v:
@@ -235,8 +242,8 @@ def compare_sdc(sdc: dict, spec: dict, ports: dict[str, list[str]], instances: l
     for k in set(sdc["data_checks"]) - set(want_dc):
         bad.append(f"data check not in the spec: {k}")
     want_mc = {}
-    for inst in instances:
-        for pin in DATA_PINS:
+    for inst, cell in instances.items():
+        for pin in descs[cell].inputs:
             want_mc[(f"{inst}/{pin}", "setup", f"through fall_to {spec['clock']['name']}")] = 1
             want_mc[(f"{inst}/{pin}", "hold", "fall_to")] = -1
     for k, v in want_mc.items():
@@ -412,3 +419,49 @@ def def_die_area(def_text: str) -> list[float]:
     if not u or not d:
         raise SpecError("DEF without UNITS or a two-point DIEAREA")
     return [int(x) / int(u.group(1)) for x in d.groups()]
+
+
+# ---------------------------------------------------------------- what the flow was given
+
+def parse_flow_vars(text: str) -> dict[str, list[str]]:
+    """``NAME: value ...`` lines (the flow Makefile's print-NAME, recorded by block/area.mk in
+    build/block/flow_vars.txt) -> {NAME: [words]}. Any other non-blank line is an error."""
+    out: dict[str, list[str]] = {}
+    for raw in text.splitlines():
+        if not raw.strip():
+            continue
+        m = re.match(r"^([A-Z][A-Z0-9_]*): ?(.*)$", raw)
+        if not m:
+            raise SpecError(f"flow variable line not understood: {raw!r}")
+        if m.group(1) in out:
+            raise SpecError(f"flow variable given twice: {m.group(1)}")
+        out[m.group(1)] = m.group(2).split()
+    return out
+
+
+def compare_flow_vars(fv: dict[str, list[str]], cells: list[str], gds: dict[str, Path],
+                      lef: Path, libs: dict[str, Path]) -> list[str]:
+    """Mismatches between what the flow was given and the library: every cell of the library
+    (``cells``) is in DONT_USE_CELLS, ADDITIONAL_GDS holds every cell's GDS (``gds``: cell ->
+    path), ADDITIONAL_LEFS the library LEF, ADDITIONAL_<CORNER>_LIBS the library Liberty of that
+    corner (``libs``: flow corner variable stem, e.g. TYP -> path)."""
+    bad = []
+
+    def paths(name):
+        return {str(Path(p).resolve()) for p in fv.get(name, [])}
+    for name in ["DONT_USE_CELLS", "ADDITIONAL_GDS", "ADDITIONAL_LEFS"] + \
+            [f"ADDITIONAL_{k}_LIBS" for k in libs]:
+        if name not in fv:
+            bad.append(f"flow variable {name} not recorded")
+    missing = [c for c in cells if c not in fv.get("DONT_USE_CELLS", [])]
+    if missing:
+        bad.append(f"DONT_USE_CELLS lacks the library cell(s) {missing}")
+    for c in cells:
+        if str(Path(gds[c]).resolve()) not in paths("ADDITIONAL_GDS"):
+            bad.append(f"ADDITIONAL_GDS lacks the GDS of {c}: {gds[c]}")
+    if str(Path(lef).resolve()) not in paths("ADDITIONAL_LEFS"):
+        bad.append(f"ADDITIONAL_LEFS lacks the library LEF {lef}")
+    for k, lib in libs.items():
+        if str(Path(lib).resolve()) not in paths(f"ADDITIONAL_{k}_LIBS"):
+            bad.append(f"ADDITIONAL_{k}_LIBS lacks the library Liberty {lib}")
+    return bad

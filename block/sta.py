@@ -11,18 +11,23 @@ its Liberty files from block/spec.yaml, the routed netlist, the block's SDC (clo
 and the SPEF that the flow's OpenRCX wrote after routing, read for both corners (the flow
 extracts one RC corner only; the block has no per-corner SPEF).
 
+The domino instances are the instances of the library's cells (cells/list.txt) in the routed
+netlist; each one's data pins, clock pin and output come from its cell's description
+(cells.describe.load(cell): inputs, clock, output).
+
 Gate (``ok`` in the JSON is True only when all hold):
   * sta ran, exited 0, and every marker of the script is in its output (a crash fails);
-  * the routed netlist holds exactly the idom_ao32_1 instances of spec ``domino_instances``;
+  * the instances of the library's cells in the routed netlist are exactly spec
+    ``domino_instances``;
   * no warning and no error line at all in OpenSTA's output (Liberty, netlist, SDC, SPEF);
   * for each corner: setup and hold WNS >= 0 (WNS = the least endpoint slack, TNS = the sum of
     the negative ones), every path group of spec ``sta.path_groups`` is reported for setup and
     for hold, and no max slew / max capacitance / max fanout violation;
-  * for each corner and each idom_ao32_1 instance: a setup and a hold path runs through each
-    data pin and on through Y, and one through CLK and on through Y (so an arc that vanished
-    from the Liberty fails), and each data pin has its domino data checks (setup and hold,
-    from the SDC) and the setup and hold checks of our Liberty (a check that OpenSTA dropped
-    fails);
+  * for each corner and each domino instance: a setup and a hold path runs through each data
+    pin and on through the output, and one through the clock pin and on through the output (so
+    an arc that vanished from the Liberty fails), and each data pin has its domino data checks
+    (setup and hold, from the SDC) and the setup and hold checks of our Liberty (a check that
+    OpenSTA dropped fails);
   * every driver pin without parasitics in the SPEF drives nothing (CTS dummy loads).
 """
 from __future__ import annotations
@@ -37,7 +42,8 @@ from pathlib import Path
 
 import yaml
 
-DATA_PINS = ("A1", "A2", "A3", "B1", "B2")
+from cells.describe import Cell, cell_names, load
+
 ROW = re.compile(r"^(\S+) \(([^)]*)\)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((MET|VIOLATED)\)$")
 GROUP_HDR = re.compile(r"^(max_delay/setup|min_delay/hold) group (\S+)$")
 CHECK_ROW = re.compile(r"^(\S+)\s+(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?) \((MET|VIOLATED)\)$")
@@ -60,13 +66,27 @@ def liberty_files(spec: dict, kit_lib_dir, idom_lib_dir) -> dict[str, list[Path]
     return out
 
 
-def domino_instances(netlist_text: str) -> list[str]:
-    """Instance names of idom_ao32_1 in a flat Verilog netlist."""
-    return sorted(set(re.findall(r"^\s*idom_ao32_1\s+(\S+)\s*\(", netlist_text, re.M)))
+def domino_instances(netlist_text: str, cells: list[str] | None = None) -> dict[str, str]:
+    """{instance: cell} of the instances of the library's cells (default: cells/list.txt) in a
+    flat Verilog netlist (one instance statement starts a line: ``<cell> <instance> (``)."""
+    out: dict[str, str] = {}
+    for cell in (cells if cells is not None else cell_names()):
+        for inst in re.findall(r"^\s*" + re.escape(cell) + r"\s+(\S+)\s*\(", netlist_text, re.M):
+            if inst in out:
+                raise StaError(f"instance {inst} found twice in the netlist")
+            out[inst] = cell
+    return dict(sorted(out.items()))
+
+
+def descriptions(instances: dict[str, str]) -> dict[str, Cell]:
+    """{cell: description} of the cells that the instances use."""
+    return {c: load(c) for c in sorted(set(instances.values()))}
 
 
 def build_script(netlist: Path, spef: Path, sdc: Path, libs: dict[str, list[Path]],
-                 top: str, instances: list[str]) -> str:
+                 top: str, instances: dict[str, str]) -> str:
+    """The OpenSTA script; ``instances``: {instance: cell} of the domino instances."""
+    descs = descriptions(instances)
     corners = list(libs)
     lines = [f"define_corners {' '.join(corners)}"]
     for c, files in libs.items():
@@ -98,14 +118,15 @@ def build_script(netlist: Path, spef: Path, sdc: Path, libs: dict[str, list[Path
         lines.append(f'puts "@@CHECKTYPES {c}"')
         lines.append(f"report_check_types -max_slew -max_capacitance -max_fanout -corner {c} "
                      "-digits 4")
-        for inst in instances:
-            for pin in DATA_PINS + ("CLK",):
+        for inst, cell in instances.items():
+            d = descs[cell]
+            for pin in d.inputs + [d.clock]:
                 for kind in ("max", "min"):
                     lines.append(f'puts "@@THRU {c} {inst} {pin} {kind}"')
                     lines.append(f"report_checks -corner {c} -path_delay {kind} -format end "
                                  f"-through [get_pins {{{inst}/{pin}}}] "
-                                 f"-through [get_pins {{{inst}/Y}}] -digits 4")
-            for pin in DATA_PINS:
+                                 f"-through [get_pins {{{inst}/{d.output}}}] -digits 4")
+            for pin in d.inputs:
                 lines.append(f'puts "@@KINDS {c} {inst} {pin}"')
                 lines.append(f"report_checks -corner {c} -path_delay min_max -format short "
                              f"-to [get_pins {{{inst}/{pin}}}] -endpoint_path_count 8 "
@@ -221,8 +242,10 @@ def split_sections(out: str) -> tuple[str, list[tuple[str, str]]]:
     return head, secs
 
 
-def judge(output: str, returncode: int, spec: dict, instances: list[str]) -> dict:
-    """Verdict and numbers from the OpenSTA output (see module docstring)."""
+def judge(output: str, returncode: int, spec: dict, instances: dict[str, str]) -> dict:
+    """Verdict and numbers from the OpenSTA output (see module docstring); ``instances``:
+    {instance: cell} of the domino instances of the netlist."""
+    descs = descriptions(instances)
     problems: list[str] = []
     res: dict = {"corners": {}, "domino": {}, "warnings": {}, "unannotated": []}
     if returncode != 0:
@@ -236,8 +259,9 @@ def judge(output: str, returncode: int, spec: dict, instances: list[str]) -> dic
     if unexpected:
         problems.append(f"{len(unexpected)} unexpected warning/error line(s): {unexpected[0]}")
     res["warnings"] = {"unexpected": unexpected}
-    if instances != sorted(spec["domino_instances"]):
-        problems.append(f"idom_ao32_1 instances {instances} != spec {sorted(spec['domino_instances'])}")
+    if sorted(instances) != sorted(spec["domino_instances"]):
+        problems.append(f"domino instances {sorted(instances)} != spec "
+                        f"{sorted(spec['domino_instances'])}")
 
     _, secs = split_sections(output)
     groups_want = set(spec["sta"]["path_groups"])
@@ -287,13 +311,14 @@ def judge(output: str, returncode: int, spec: dict, instances: list[str]) -> dic
                 rows = [r for (k, g), rs in tables.items() if k == kind for r in rs]
                 d = res["domino"].setdefault(corner, {}).setdefault(inst, {}).setdefault(pin, {})
                 arc = "setup" if kind == "max" else "hold"
+                out = descs[instances[inst]].output if inst in instances else "?"
                 if not rows:
                     d[arc] = None
-                    problems.append(f"{corner}: no {arc} path through {inst}/{pin} -> {inst}/Y")
+                    problems.append(f"{corner}: no {arc} path through {inst}/{pin} -> {inst}/{out}")
                 else:
                     d[arc] = min(s for _, s in rows)
                     if d[arc] < 0:
-                        problems.append(f"{corner}: {arc} path {inst}/{pin}->Y slack {d[arc]}")
+                        problems.append(f"{corner}: {arc} path {inst}/{pin}->{out} slack {d[arc]}")
             elif w[0] == "@@KINDS":
                 corner, inst, pin = w[1], w[2], w[3]
                 kinds = parse_check_kinds(body, inst)
@@ -311,12 +336,14 @@ def judge(output: str, returncode: int, spec: dict, instances: list[str]) -> dic
         for key in ("setup", "hold", "limits"):
             if key not in cr:
                 problems.append(f"corner {c}: {key} section missing from the sta output")
-        for inst in instances:
-            for pin in DATA_PINS + ("CLK",):
+        for inst, cell in instances.items():
+            dc = descs[cell]
+            for pin in dc.inputs + [dc.clock]:
                 d = res["domino"].get(c, {}).get(inst, {}).get(pin, {})
                 for arc in ("setup", "hold"):
                     if arc not in d:
-                        problems.append(f"corner {c}: {inst}/{pin}->Y {arc} probe missing")
+                        problems.append(f"corner {c}: {inst}/{pin}->{dc.output} {arc} probe "
+                                        f"missing")
     if res["unannotated"] and not any(m.startswith("@@PINNET") for m, _ in secs):
         problems.append("unannotated drivers listed but not examined")
     res["ok"] = not problems
@@ -340,7 +367,11 @@ def run(netlist, spef, sdc, spec_path, kit_lib_dir, idom_lib_dir, run_dir, top="
         missing.append("OpenSTA executable 'sta' (not on PATH)")
     if missing:
         return {**base, "ok": False, "problems": [f"missing: {m}" for m in missing]}
-    instances = domino_instances(Path(netlist).read_text())
+    try:
+        instances = domino_instances(Path(netlist).read_text())
+        descriptions(instances)
+    except (StaError, ValueError) as e:       # DescriptionError is a ValueError
+        return {**base, "ok": False, "problems": [f"domino instances: {e}"]}
     script = build_script(Path(netlist), Path(spef), Path(sdc), libs, top, instances)
     (run_dir / "sta.tcl").write_text(script)
     proc = subprocess.run([exe, "-no_init", "-exit", str(run_dir / "sta.tcl")], cwd=run_dir,

@@ -1,7 +1,8 @@
 """Pin access: every signal pin of a cell reached from the routing layers of the slice template.
 
-The slice template puts the bit lines on Metal2 and the clock spine on Metal3. This gate
-builds, from a cell's layout, a copy in which
+The slice template puts the bit lines on Metal2 and the clock spine on Metal3. The pins come
+from the cell's description (cells.describe.load(cell)): its signal ports, its clock, its
+supplies. This gate builds, from a cell's layout, a copy in which
   * every data input and the output is reached by a Metal2 line (width Mn.a, vertical, over
     the full cell height) through a Via1 on its pin;
   * the clock pin is reached by a Metal3 spine (width Mn.a, horizontal, over the full cell
@@ -27,6 +28,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from cells.describe import Cell, DescriptionError, load
 from pdk.rules import Rules, default_rules
 from signoff import kit, lef
 
@@ -57,18 +59,29 @@ def landing_problem(m1: db.Region, cx: int, cy: int, r: Rules) -> str | None:
     return f"no two opposite sides with the Metal1 endcap enclosure V1.c1 ({c1} nm)"
 
 
-def build_access(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir, clock: str = "CLK",
-                 supplies: tuple[str, ...] = ("VDD", "VSS"), r: Rules | None = None) -> tuple[Path, Path]:
+def build_access(cell_gds, cell: str, cell_cdl, out_dir, desc: Cell | None = None,
+                 r: Rules | None = None) -> tuple[Path, Path]:
+    """Write the access copy of ``cell`` and its schematic; returns (gds, cdl). ``desc``: the
+    cell's description (default: cells.describe.load(cell)); its signal ports get the lines,
+    its clock the Metal3 spine, its supplies keep their own pins."""
     r = r or default_rules()
     out = Path(out_dir)
     for stale in (out / f"{cell}_access.gds", out / f"{cell}_access.cdl"):
         stale.unlink(missing_ok=True)       # a failed build leaves nothing for DRC/LVS to pass on
+    if desc is None:
+        try:
+            desc = load(cell)
+        except DescriptionError as e:
+            raise AccessError(f"{cell}: {e}") from None
+    if desc.name != cell:
+        raise AccessError(f"description of {desc.name} given for cell {cell}")
+    clock = desc.clock
     if not Path(cell_gds).is_file():
         raise AccessError(f"layout missing: {cell_gds}")
     if not Path(cell_cdl).is_file():
         raise AccessError(f"schematic missing: {cell_cdl}")
     lay = lef.read_layout(cell_gds, cell)
-    signals = [p for p in port_order if p not in supplies]
+    signals = list(desc.signals)
     if clock not in signals:
         raise AccessError(f"{cell}: clock pin {clock} is not a port")
     for p in signals:
@@ -152,18 +165,17 @@ def build_access(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir, 
 
 
 def main(argv=None) -> int:
-    from signoff.array import read_port_order  # noqa: PLC0415
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cell_gds")
     ap.add_argument("cell")
     ap.add_argument("out_dir")
     ap.add_argument("--verdict", help="write the verdict of the landing check as JSON to this file")
     a = ap.parse_args(argv)
-    cdl = kit.repo_root() / "cells" / a.cell / f"{a.cell}.cdl"
     try:
-        gds, net = build_access(a.cell_gds, a.cell, read_port_order(a.cell), cdl, a.out_dir)
+        desc = load(a.cell)
+        gds, net = build_access(a.cell_gds, a.cell, desc.schematic, a.out_dir, desc)
         ok, reason = True, f"every signal pin has a Via1 landing; wrote {Path(gds).name}"
-    except (AccessError, lef.LefError) as e:
+    except (AccessError, lef.LefError, DescriptionError) as e:
         gds = net = None
         ok, reason = False, str(e)
     print(f"ACCESS {'PASS' if ok else 'FAIL'} {a.cell}: {reason}")

@@ -13,7 +13,9 @@
 # A verdict file is written whether the gate passes or fails: `make` builds the reports and
 # `make check` (tests/test_signoff_*.py) asserts them. Each recipe first deletes its old
 # verdict (and the array its old layout), so a crash leaves no file and the tests fail on it.
-SIGNOFF_SRC := $(wildcard signoff/*.py) signoff/drc_expected_categories.txt
+# what a gate knows of a cell comes from its description (cells/<cell>/cell.yaml read through
+# cells/describe.py), so a change of the loader reruns the gates too
+SIGNOFF_SRC := $(wildcard signoff/*.py) signoff/drc_expected_categories.txt cells/describe.py
 SIGNOFF_OUT :=
 
 define SIGNOFF_CELL
@@ -69,7 +71,8 @@ SIGNOFF_OUT += $(addprefix $(BUILD)/signoff/$(1)/,drc.ok lvs.ok xor.ok template.
 endef
 $(foreach c,$(CELLS),$(eval $(call SIGNOFF_CELL,$(c))))
 
-$(BUILD)/lef/$(LIBNAME).lef: $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS)) $(patsubst %,cells/%/cell.yaml,$(CELLS)) $(SIGNOFF_SRC) | $(VENV)/.stamp
+# the library LEF: every cell of cells/list.txt (signoff.lef refuses any other set)
+$(BUILD)/lef/$(LIBNAME).lef: $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS)) $(patsubst %,cells/%/cell.yaml,$(CELLS)) cells/list.txt $(SIGNOFF_SRC) | $(VENV)/.stamp
 	@mkdir -p $(@D)
 	$(PY) -m signoff.lef $@.tmp $(foreach c,$(CELLS),$(c)=$(BUILD)/gds/$(c).gds)
 	mv $@.tmp $@

@@ -15,12 +15,14 @@ below on both rails. Kit cells are read from the kit's GDS at build time (never 
 Parent-level LVS: each instance pin gets a parent label ``<inst>_<pin>`` on Metal1 text
 (8/25) at the child's own label position, and each rail gets a label. The two VSS rails (y=0
 and y=7.56) are one net in the extracted layout (the taps join them through the common
-p-substrate), so both carry the label VSS; the two VDD rails sit in separate NWells and are
-separate nets: VDD (y=3.78, rows 0 and 1) and VDD_M1 (y=-3.78, row -1). The parent schematic
-instantiates each cell by position: our cell with the port order of cells/<cell>/cell.yaml,
-kit cells with the order of their .SUBCKT line in the kit CDL. A cell schematic whose .SUBCKT
-line lists two ports in the wrong order therefore fails this LVS (it passes when the cell is
-the top).
+p-substrate), so both carry the ground rail's label; the two power rails sit in separate
+NWells and are separate nets: <power> (y=3.78, rows 0 and 1) and <power>_M1 (y=-3.78, row -1).
+The rail names are the slice template's (pdk.template POWER / GROUND), which are the supply
+ports of our cells (the description loader checks it) and of the kit's. The parent schematic
+instantiates each cell by position: our cell with the port order of its description
+(cells.describe.load(cell).port_order), kit cells with the order of their .SUBCKT line in the
+kit CDL. A cell schematic whose .SUBCKT line lists two ports in the wrong order therefore
+fails this LVS (it passes when the cell is the top).
 """
 from __future__ import annotations
 
@@ -30,9 +32,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
-import yaml
 
-from pdk.template import template
+from cells.describe import load
+from pdk.template import GROUND, POWER, template
 from signoff import kit
 
 _T = template()
@@ -41,6 +43,10 @@ SITE_W = _T.site         # nm
 RAIL_HALF = _T.rail_w // 2
 KIT_LEFT = "sg13g2_inv_1"
 KIT_RIGHT = "sg13g2_a221oi_1"
+# the parent net of the power rail of the row mirrored about the ground rail (its own NWell)
+POWER_LOW = f"{POWER}_M1"
+# a subcircuit instance line of the parent schematic (CDL: instance names start with X)
+INSTANCE_LINE = "X{inst} {nets} {cell}"
 LABEL_LAYER = (8, 25)
 PIN_LAYER = (8, 2)
 
@@ -50,7 +56,7 @@ class Placed:
     inst: str
     cell: str
     trans: db.Trans
-    row_power: tuple[str, str]  # (VDD net, VSS net) of this row
+    row_power: tuple[str, str]  # (power net, ground net) of this row
 
 
 def subckt_ports(cdl_text: str, name: str) -> list[str]:
@@ -69,11 +75,8 @@ def subckt_ports(cdl_text: str, name: str) -> list[str]:
 
 
 def read_port_order(cell: str) -> list[str]:
-    y = yaml.safe_load((kit.repo_root() / "cells" / cell / "cell.yaml").read_text())
-    order = y.get("port_order")
-    if not order:
-        raise KeyError(f"cells/{cell}/cell.yaml has no port_order")
-    return list(order)
+    """The .SUBCKT port order of one of our cells, from its description."""
+    return list(load(cell).port_order)
 
 
 def _labels(layout: db.Layout, cell: db.Cell) -> dict[str, db.Point]:
@@ -144,20 +147,20 @@ def build_array(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir) -
             placed.append(Placed(f"{prefix}{k}", n, t, power))
             x += w
 
-    row([KIT_LEFT, cell, cell, KIT_RIGHT], None, ("VDD", "VSS"), "R0_", flip_x=(2,))
-    row([KIT_RIGHT, cell, cell, KIT_LEFT], 2 * ROW_H, ("VDD", "VSS"), "R1_")
-    row([KIT_LEFT, cell, KIT_RIGHT], 0, ("VDD_M1", "VSS"), "RM1_")
+    row([KIT_LEFT, cell, cell, KIT_RIGHT], None, (POWER, GROUND), "R0_", flip_x=(2,))
+    row([KIT_RIGHT, cell, cell, KIT_LEFT], 2 * ROW_H, (POWER, GROUND), "R1_")
+    row([KIT_LEFT, cell, KIT_RIGHT], 0, (POWER_LOW, GROUND), "RM1_")
 
     text_li = layout.layer(*LABEL_LAYER)
     for p in placed:
         top.insert(db.CellInstArray(cells[p.cell].cell_index(), p.trans))
         for pin in ports[p.cell]:
-            if pin in ("VDD", "VSS"):
+            if pin in (POWER, GROUND):
                 continue
             pt = p.trans * labels[p.cell][pin]
             top.shapes(text_li).insert(db.Text(f"{p.inst}_{pin}", db.Trans(pt)))
     # rail labels, half a site from x = 0 on each rail (all rows start at x = 0)
-    rails = [("VSS", 0), ("VDD", ROW_H), ("VSS", 2 * ROW_H), ("VDD_M1", -ROW_H)]
+    rails = [(GROUND, 0), (POWER, ROW_H), (GROUND, 2 * ROW_H), (POWER_LOW, -ROW_H)]
     for net, y in rails:
         top.shapes(text_li).insert(db.Text(net, db.Trans(db.Point(SITE_W // 2, y))))
     # keep only the array's tree
@@ -173,16 +176,16 @@ def build_array(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir) -
     for p in placed:
         conn = []
         for pin in ports[p.cell]:
-            if pin == "VDD":
+            if pin == POWER:
                 net = p.row_power[0]
-            elif pin == "VSS":
+            elif pin == GROUND:
                 net = p.row_power[1]
             else:
                 net = f"{p.inst}_{pin}"
             conn.append(net)
             if net not in nets:
                 nets.append(net)
-        inst_lines.append(f"X{p.inst} {' '.join(conn)} {p.cell}")
+        inst_lines.append(INSTANCE_LINE.format(inst=p.inst, nets=" ".join(conn), cell=p.cell))
     cdl = out_dir / f"{top_name}.cdl"
     body = [f"* {top_name}: parent schematic of the abutment array (written by signoff/array.py)",
             f".INCLUDE '{kit_cdl}'",
@@ -280,11 +283,11 @@ def main(argv=None) -> int:
     ap.add_argument("cell_gds")
     ap.add_argument("cell")
     ap.add_argument("out_dir")
-    ap.add_argument("--cdl", help="cell schematic (default cells/<cell>/<cell>.cdl)")
-    ap.add_argument("--port-order", help="comma list (default: port_order of cells/<cell>/cell.yaml)")
+    ap.add_argument("--cdl", help="cell schematic (default: the description's schematic)")
+    ap.add_argument("--port-order", help="comma list (default: port_order of the cell's description)")
     ap.add_argument("--verdict", help="write the abutment check's verdict as JSON to this file")
     a = ap.parse_args(argv)
-    cdl = Path(a.cdl) if a.cdl else kit.repo_root() / "cells" / a.cell / f"{a.cell}.cdl"
+    cdl = Path(a.cdl) if a.cdl else load(a.cell).schematic
     order = a.port_order.split(",") if a.port_order else read_port_order(a.cell)
     gds, net = build_array(a.cell_gds, a.cell, order, cdl, a.out_dir)
     print(f"wrote {gds} and {net}")

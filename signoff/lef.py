@@ -3,11 +3,13 @@
 ``make_macro(gds, cell, desc)`` -> LEF text of one MACRO, from the GDS:
   * SIZE from the prBoundary (189/4), which must start at (0,0); CLASS CORE, SITE CoreSite,
     SYMMETRY X Y, ORIGIN 0 0, FOREIGN <cell> 0 0 (the format of the kit's sg13g2_stdcell.lef);
-  * one PIN per port of cells/<cell>/cell.yaml (port_order), its PORT rectangles the Metal1
-    drawing (8/0) joined, by Metal1 alone, to the pin shapes (8/2) on which its label (8/25)
-    lies (as the kit's LEF does: the whole connected Metal1 is the pin); DIRECTION INPUT for inputs and the clock,
-    OUTPUT for the output, INOUT for the supplies; USE SIGNAL, or POWER / GROUND with
-    SHAPE ABUTMENT for VDD / VSS (as the kit's LEF does);
+  * one PIN per port of the cell's description (cells.describe.load(cell).port_order), its
+    PORT rectangles the Metal1 drawing (8/0) joined, by Metal1 alone, to the pin shapes (8/2)
+    on which its label (8/25) lies (as the kit's LEF does: the whole connected Metal1 is the
+    pin); direction and use from the description's port roles: DIRECTION INPUT for the data
+    inputs and the clock, OUTPUT for the output, INOUT for the supplies; USE SIGNAL (the kit's
+    LEF gives its flops' clock pins USE SIGNAL too), or POWER / GROUND with SHAPE ABUTMENT for
+    the power and ground ports (as the kit's LEF does);
   * ANTENNAGATEAREA (inputs, with ANTENNAMODEL OXIDE1) and ANTENNADIFFAREA (output) on Metal1,
     from the gates and source/drain Activ joined to the pin (see antenna_areas);
   * OBS: Metal1 drawing (8/0) that belongs to no pin, and every other metal layer drawn.
@@ -15,7 +17,8 @@ A pin shape without a label, a label off every pin shape, a pin shape off Metal1
 one piece of Metal1, a port without a pin or a pin that is not a port is an error.
 
 ``write_lef(cells, out)`` writes the library file (header as the kit's LEF, no SITE: CoreSite
-comes from the kit's LEF). ``check_lef(lef_text, gds_by_cell)`` parses a LEF strictly (a line
+comes from the kit's LEF); ``make lef`` gives it every cell of cells/list.txt (``main``
+refuses any other set). ``check_lef(lef_text, gds_by_cell)`` parses a LEF strictly (a line
 it cannot read is an error) and checks each macro against the layout: SIZE equals the
 prBoundary, every PIN rectangle lies on the Metal1 joined to the layout's pin shapes (8/2)
 that carry that pin's label and together they cover it, every port is present with its
@@ -30,9 +33,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
-import yaml
 
-from signoff import kit
+from cells.describe import Cell, DescriptionError, cell_names, load
 
 PIN = (8, 2)
 LABEL = (8, 25)
@@ -54,29 +56,43 @@ def um(v: int) -> str:
     return "0" if s in ("-0", "") else s
 
 
-def describe(cell: str) -> dict:
-    p = kit.repo_root() / "cells" / cell / "cell.yaml"
-    if not p.is_file():
-        raise LefError(f"cell description missing: cells/{cell}/cell.yaml")
-    return yaml.safe_load(p.read_text())
+def describe(cell: str) -> Cell:
+    """The cell's description (cells/<cell>/cell.yaml through cells.describe)."""
+    try:
+        return load(cell)
+    except DescriptionError as e:
+        raise LefError(f"cell description of {cell}: {e}") from None
 
 
-def pin_roles(desc: dict) -> dict[str, tuple[str, str]]:
-    """port -> (DIRECTION, USE) from a cell description."""
+def port_fields(desc) -> dict:
+    """inputs, clock, output, power, ground, port_order of a description: a cells.describe.Cell,
+    or a mapping with the same keys (supplies as {power, ground}), used for kit cells, which
+    have no description of ours."""
+    if isinstance(desc, Cell):
+        return {"inputs": list(desc.inputs), "clock": desc.clock, "output": desc.output,
+                "power": desc.power, "ground": desc.ground, "port_order": list(desc.port_order)}
     sup = desc.get("supplies") or {}
+    return {"inputs": list(desc.get("inputs") or []), "clock": desc.get("clock"),
+            "output": desc.get("output"), "power": sup.get("power"), "ground": sup.get("ground"),
+            "port_order": list(desc.get("port_order") or [])}
+
+
+def pin_roles(desc) -> dict[str, tuple[str, str]]:
+    """port -> (DIRECTION, USE) from a cell description (see port_fields)."""
+    f = port_fields(desc)
     roles: dict[str, tuple[str, str]] = {}
-    for p in desc.get("inputs") or []:
+    for p in f["inputs"]:
         roles[p] = ("INPUT", "SIGNAL")
-    if desc.get("clock"):
-        roles[desc["clock"]] = ("INPUT", "SIGNAL")
-    if desc.get("output"):
-        roles[desc["output"]] = ("OUTPUT", "SIGNAL")
-    if sup.get("power"):
-        roles[sup["power"]] = ("INOUT", "POWER")
-    if sup.get("ground"):
-        roles[sup["ground"]] = ("INOUT", "GROUND")
-    order = desc.get("port_order") or []
-    if set(order) != set(roles):
+    if f["clock"]:
+        roles[f["clock"]] = ("INPUT", "SIGNAL")
+    if f["output"]:
+        roles[f["output"]] = ("OUTPUT", "SIGNAL")
+    if f["power"]:
+        roles[f["power"]] = ("INOUT", "POWER")
+    if f["ground"]:
+        roles[f["ground"]] = ("INOUT", "GROUND")
+    order = f["port_order"]
+    if set(order) != set(roles) or len(order) != len(roles):
         raise LefError(f"port_order {order} and the roles {sorted(roles)} do not name the same ports")
     return roles
 
@@ -213,19 +229,21 @@ def area_um2(nm2: int) -> str:
     return s or "0"
 
 
-def make_macro(gds, cell: str, desc: dict | None = None) -> str:
+def make_macro(gds, cell: str, desc=None) -> str:
+    """LEF text of one MACRO. ``desc``: the cell's description (default: describe(cell)); a
+    mapping (see port_fields) for a kit cell."""
     desc = desc if desc is not None else describe(cell)
     roles = pin_roles(desc)
     lay = read_layout(gds, cell)
     extra = sorted(set(lay.pins) - set(roles))
     if extra:
-        raise LefError(f"{cell}: labelled pin(s) {extra} are not ports of cell.yaml")
+        raise LefError(f"{cell}: labelled pin(s) {extra} are not ports of its description")
     L = [f"MACRO {cell}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;",
          f"  SIZE {um(lay.boundary.width())} BY {um(lay.boundary.height())} ;",
          "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
     all_pins = db.Region()
     ant = antenna_areas(gds, cell)
-    for port in desc["port_order"]:
+    for port in port_fields(desc)["port_order"]:
         if port not in lay.pins:
             raise LefError(f"{cell}: port {port} has no labelled pin shape")
         direction, use = roles[port]
@@ -255,7 +273,7 @@ def make_macro(gds, cell: str, desc: dict | None = None) -> str:
     return "\n".join(L)
 
 
-def write_lef(cells: dict[str, Path], out: Path, descs: dict[str, dict] | None = None) -> str:
+def write_lef(cells: dict[str, Path], out: Path, descs: dict | None = None) -> str:
     """cells: name -> GDS. Writes the library LEF and returns its text."""
     parts = ["# LEF abstract of the Inlet-Domino cells, generated from the layout by signoff/lef.py",
              *HEADER]
@@ -391,10 +409,11 @@ def parse_lef(text: str) -> dict[str, Macro]:
     return macros
 
 
-def check_lef(text: str, gds_by_cell: dict[str, Path], descs: dict[str, dict] | None = None) -> list[str]:
+def check_lef(text: str, gds_by_cell: dict[str, Path], descs: dict | None = None) -> list[str]:
     """Problems of a LEF against the layouts (empty list = consistent). Raises LefError if unreadable.
 
-    ``descs`` (cell -> description dict) overrides cells/<cell>/cell.yaml (tests on kit cells)."""
+    ``descs`` (cell -> description, see port_fields) overrides the cell's own description
+    (tests on kit cells)."""
     macros = parse_lef(text)
     problems = []
     if set(macros) != set(gds_by_cell):
@@ -457,12 +476,23 @@ def check_lef(text: str, gds_by_cell: dict[str, Path], descs: dict[str, dict] | 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("out", help="LEF file to write")
-    ap.add_argument("cells", nargs="+", help="CELL=GDS pairs")
+    ap.add_argument("cells", nargs="+", help="CELL=GDS pairs, one for every cell of cells/list.txt")
     a = ap.parse_args(argv)
     cells = {}
     for c in a.cells:
         name, _, gds = c.partition("=")
+        if not name or not gds or name in cells:
+            ap.error(f"not a CELL=GDS pair, or a cell given twice: {c!r}")
         cells[name] = Path(gds)
+    try:
+        listed = cell_names()
+    except DescriptionError as e:
+        print(f"LEF not written: {e}", file=sys.stderr)
+        return 1
+    if sorted(cells) != sorted(listed):
+        print(f"LEF not written: cells {sorted(cells)} are not the library's {sorted(listed)} "
+              f"(cells/list.txt)", file=sys.stderr)
+        return 1
     text = write_lef(cells, Path(a.out))
     problems = check_lef(text, cells)
     if problems:

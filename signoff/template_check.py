@@ -16,7 +16,8 @@ kit-shared (the kit's own cells pass them too; a test runs them on kit cells):
              outside NWell, the VDD tap in NWell and outside pSD; every site has a contact in
              both taps
   pins       every port has one label on Metal1 text (8/25) lying on a Metal1 pin shape (8/2);
-             no other labels; pin shapes lie on Metal1 drawing; VDD/VSS pin shapes cover the rails
+             no other labels; pin shapes lie on Metal1 drawing; the pin shapes of the supply
+             ports (the template's rail names, pdk.template POWER / GROUND) cover the rails
 project-only (our own cells):
   bands      NMOS gates (GatPoly over Activ outside NWell) inside nmos_band, PMOS gates inside
              pmos_band
@@ -33,8 +34,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
-import yaml
 
+from cells.describe import DescriptionError, load
+from pdk.template import GROUND, POWER
 from signoff import kit
 
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "M1pin": (8, 2),
@@ -136,7 +138,7 @@ def check_cell(gds, cell: str, ports: list[str], project: bool = True, tpl=None)
     need("taps", (ntap - act).is_empty(), f"VDD tap Activ does not cover 0..{W} x {H - th}..{H + th}")
     need("taps", (ptap - psd).is_empty() and (ptap & nw).is_empty(), "VSS tap is not in pSD outside NWell")
     need("taps", (ntap - nw).is_empty() and (ntap & psd).is_empty(), "VDD tap is not in NWell outside pSD")
-    for name, tap in (("VSS", ptap), ("VDD", ntap)):
+    for name, tap in ((GROUND, ptap), (POWER, ntap)):
         for k in range(W // t.tap_cont_pitch if W else 0):
             site = _box(k * t.tap_cont_pitch, -BIG, (k + 1) * t.tap_cont_pitch, BIG)
             inside = [p for p in cont.each() if (db.Region(p) - tap).is_empty()
@@ -158,7 +160,7 @@ def check_cell(gds, cell: str, ports: list[str], project: bool = True, tpl=None)
     for n, pt in texts:
         need("pins", any(poly.inside(pt) for poly in pin.each()), f"label {n!r} at {pt} is on no pin shape (8/2)")
     need("pins", (pin - m1).is_empty(), "pin shapes (8/2) reach off Metal1 drawing")
-    for rail_name, rail in (("VSS", vss_rail), ("VDD", vdd_rail)):
+    for rail_name, rail in ((GROUND, vss_rail), (POWER, vdd_rail)):
         lab = [pt for n, pt in texts if n == rail_name]
         shapes = db.Region([p for p in pin.each() if lab and p.inside(lab[0])])
         need("pins", (rail - shapes).is_empty(), f"the {rail_name} pin shape does not cover the {rail_name} rail")
@@ -211,8 +213,14 @@ def main(argv=None) -> int:
     ap.add_argument("report")
     ap.add_argument("--verdict", help="write the verdict as JSON to this file")
     a = ap.parse_args(argv)
-    desc = yaml.safe_load((kit.repo_root() / "cells" / a.cell / "cell.yaml").read_text())
-    res = check_cell(a.gds, a.cell, list(desc["port_order"]))
+    try:
+        ports = list(load(a.cell).port_order)
+    except DescriptionError as e:
+        print(f"TEMPLATE FAIL {a.cell}: {e}")
+        if a.verdict:
+            kit.write_verdict(a.verdict, "template", a.cell, False, str(e))
+        return 1
+    res = check_cell(a.gds, a.cell, ports)
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     Path(a.report).write_text(report(res, a.cell))
     print(f"TEMPLATE {'PASS' if res.ok else 'FAIL'} {a.cell}: {res.reason}")

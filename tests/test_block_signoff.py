@@ -1,7 +1,9 @@
-"""Block physical gate: the flow's 6_final.gds exists and holds our real cell, kit DRC is clean,
-kit LVS matches (deep mode, strict ports) against the block CDL, and the verdicts fail on a
-missing GDS, an LVS log without the match line, a DRC report with an item, and a schematic with
-two domino inputs swapped."""
+"""Block physical gate: the flow's 6_final.gds exists and holds our real cells, kit DRC is clean,
+kit LVS matches (deep mode, strict ports) against the block CDL (which holds the library CDL),
+every instance of a library cell is dont_touch in the final database, and the verdicts fail on
+a missing GDS, an LVS log without the match line, a DRC report with an item, and a schematic
+with two domino inputs swapped. The domino instances are the instances of the cells of
+cells/list.txt in the block's source; their pins come from the cells' descriptions."""
 from __future__ import annotations
 
 import shutil
@@ -10,8 +12,11 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import BUILD, CELL, ROOT, need
+from conftest import BUILD, CELLS, ROOT, need
 from block import signoff as bso
+from block import sta
+from block.spec_check import load_spec
+from cells.describe import load
 from signoff import drc as sdrc
 from signoff import kit
 from signoff import lvs as slvs
@@ -21,7 +26,15 @@ GDS = RES / "6_final.gds"
 LVS_DIR = BUILD / "block" / "lvs"
 DRC_DIR = BUILD / "block" / "drc"
 NETLIST = LVS_DIR / "idom_block.cdl"
-INSTANCES = ["u_ao0", "u_ao1", "u_ao2"]
+# {instance: cell} of the library's cells in the block's source; the spec lists the instances
+DOMINO = sta.domino_instances((ROOT / "block" / "src" / "idom_block.v").read_text())
+INSTANCES = sorted(DOMINO)
+USED = sorted(set(DOMINO.values()))
+
+
+def test_source_instances_are_the_spec():
+    assert INSTANCES == sorted(load_spec(ROOT / "block" / "spec.yaml")["domino_instances"])
+    assert USED and set(USED) <= set(CELLS)
 
 
 def verdict(name: str) -> dict:
@@ -48,12 +61,13 @@ def test_lvs_match():
     assert slvs.judge_lvs(LVS_DIR, GDS.stem, v["returncode"]).ok
 
 
-def test_block_uses_our_cell_layout():
-    """The idom_ao32_1 inside 6_final.gds is, shape for shape, build/gds/idom_ao32_1.gds."""
+@pytest.mark.parametrize("cell", USED)
+def test_block_uses_our_cell_layout(cell):
+    """Each library cell inside 6_final.gds is, shape for shape, build/gds/<cell>.gds."""
     a, b = kdb.Layout(), kdb.Layout()
     a.read(str(need(GDS)))
-    b.read(str(need(BUILD / "gds" / f"{CELL}.gds")))
-    ca, cb = a.cell(CELL), b.cell(CELL)
+    b.read(str(need(BUILD / "gds" / f"{cell}.gds")))
+    ca, cb = a.cell(cell), b.cell(cell)
     assert ca is not None and cb is not None
     assert a.dbu == b.dbu
     layers = set()
@@ -67,19 +81,19 @@ def test_block_uses_our_cell_layout():
         assert (ra ^ rb).is_empty(), f"layer {ld} differs"
 
 
-def test_netlist_holds_our_schematic():
+def test_netlist_holds_the_library_cdl():
+    """The block's LVS netlist holds the library CDL (every cell's hand-written schematic) and
+    the domino instances, each of its own cell."""
     text = need(NETLIST).read_text()
-    ours = (ROOT / "cells" / CELL / f"{CELL}.cdl").read_text()
-    assert ours in text
-    inst = [t for t in bso.cdl_instances(text) if t[-1] == CELL]
-    assert sorted(t[0] for t in inst) == [f"X{i}" for i in INSTANCES]
+    assert need(BUILD / "cdl" / "idom.cdl").read_text() in text
+    for c in CELLS:
+        assert load(c).schematic.read_text() in text, c
+    inst = {t[0]: t[-1] for t in bso.cdl_instances(text) if t[-1] in CELLS}
+    assert inst == {f"X{i}": c for i, c in DOMINO.items()}
 
 
 def test_domino_instances_survive_in_netlist():
-    text = need(RES / "6_final.v").read_text()
-    import re
-    got = sorted(re.findall(r"^\s*idom_ao32_1\s+(\S+)\s*\(", text, re.M))
-    assert got == INSTANCES
+    assert sta.domino_instances(need(RES / "6_final.v").read_text()) == DOMINO
 
 
 # ------------------------------------------------------------------ verdicts fail when they must
@@ -123,14 +137,22 @@ def test_drc_report_with_an_item_fails(tmp_path):
 
 
 def test_lvs_swapped_domino_inputs_fail(tmp_path):
-    """The block schematic with A1 and B2 of u_ao1 swapped must not match the layout."""
+    """The block schematic with the nets of the first and the last data input of the second
+    domino instance swapped must not match the layout."""
+    inst = INSTANCES[1]
+    d = load(DOMINO[inst])
+    ia, ib = (d.port_order.index(p) + 1 for p in (d.inputs[0], d.inputs[-1]))
     text = need(NETLIST).read_text()
     lines = text.splitlines()
-    i = next(k for k, ln in enumerate(lines) if ln.startswith("Xu_ao1 "))
-    joined = lines[i].split()
-    assert len(joined) >= 6
-    joined[1], joined[5] = joined[5], joined[1]
-    lines[i] = " ".join(joined)
+    i = next(k for k, ln in enumerate(lines) if ln.startswith(f"X{inst} "))
+    j = i + 1                                   # the instance's continuation lines (+ ...)
+    while j < len(lines) and lines[j].startswith("+"):
+        j += 1
+    joined = " ".join([lines[i]] + [ln[1:] for ln in lines[i + 1:j]]).split()
+    assert len(joined) == len(d.port_order) + 2 and joined[-1] == d.name, joined
+    assert joined[ia] != joined[ib]
+    joined[ia], joined[ib] = joined[ib], joined[ia]
+    lines[i:j] = [" ".join(joined)]
     bad = tmp_path / "idom_block.cdl"
     bad.write_text("\n".join(lines) + "\n")
     r = slvs.run_lvs(need(GDS), "idom_block", bad, tmp_path / "lvs")
@@ -140,26 +162,31 @@ def test_lvs_swapped_domino_inputs_fail(tmp_path):
 
 
 def dont_touch_state(odb: Path, tmp_path: Path) -> dict[str, str]:
-    """{instance: '1' | '0' | 'NONE'} for the domino instances of a database, read by openroad."""
+    """{instance: '1' | '0'} for every instance of a cell of the library (cells/list.txt) in a
+    database, read by openroad."""
     import subprocess
     exe = shutil.which("openroad")
     if not exe:
         pytest.fail("openroad not on PATH")
     tcl = tmp_path / "dt.tcl"
     tcl.write_text(f"read_db {{{need(odb)}}}\n"
-                   "foreach i {" + " ".join(INSTANCES) + "} {\n"
-                   "  set inst [[ord::get_db_block] findInst $i]\n"
-                   '  if {$inst eq "NULL"} { puts "DT $i NONE" } else { puts "DT $i [$inst isDoNotTouch]" }\n'
-                   "}\n")
+                   "set cells {" + " ".join(CELLS) + "}\n"
+                   "foreach inst [[ord::get_db_block] getInsts] {\n"
+                   "  if {[lsearch -exact $cells [[$inst getMaster] getName]] >= 0} {\n"
+                   '    puts "DT [$inst getName] [$inst isDoNotTouch]"\n'
+                   "  }\n"
+                   "}\n"
+                   'puts "DT_DONE"\n')
     p = subprocess.run([exe, "-no_init", "-exit", str(tcl)], stdout=subprocess.PIPE,
                        stderr=subprocess.STDOUT, text=True, cwd=tmp_path)
-    assert p.returncode == 0, p.stdout[-500:]
+    assert p.returncode == 0 and "DT_DONE" in p.stdout, p.stdout[-500:]
     got = dict(ln.split()[1:3] for ln in p.stdout.splitlines() if ln.startswith("DT "))
-    assert set(got) == set(INSTANCES), p.stdout[-500:]
     return got
 
 
 def test_domino_cells_dont_touch_in_final_db(tmp_path):
+    """Every instance of a library cell in 6_final.odb is dont_touch, and the resizer added
+    none: they are the domino instances of the source."""
     assert dont_touch_state(RES / "6_final.odb", tmp_path) == {i: "1" for i in INSTANCES}
 
 

@@ -1,6 +1,8 @@
 """Block specification gate: block/spec.yaml against the SDC, the flow configuration, the per-corner
-RC file, and what the flow and the sign-off STA report they used. Exact equality; each kind of
-value also gets a planted mismatch that must be caught."""
+RC file, and what the flow and the sign-off STA report they used; what the flow was given for
+the library (every cell of cells/list.txt dont_use, its GDS, the library LEF and Liberty).
+Exact equality; each kind of value also gets a planted mismatch that must be caught. The
+domino instances and their pins come from the block's source and the cells' descriptions."""
 from __future__ import annotations
 
 import copy
@@ -10,15 +12,21 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT, need
+from conftest import BUILD, CELLS, ROOT, need
 from block import spec_check as sc
+from block import sta
+from cells.describe import load
 
 BLOCK = ROOT / "block"
 SPEC = BLOCK / "spec.yaml"
 SDC = BLOCK / "constraint.sdc"
 RES = BUILD / "block" / "flow" / "results" / "ihp-sg13g2" / "idom_block" / "base"
 LOGS = BUILD / "block" / "flow" / "logs" / "ihp-sg13g2" / "idom_block" / "base"
-INSTANCES = ["u_ao0", "u_ao1", "u_ao2"]
+FLOW_VARS = BUILD / "block" / "flow_vars.txt"
+# {instance: cell} of the library's cells in the block's source
+INSTANCES = sta.domino_instances((BLOCK / "src" / "idom_block.v").read_text())
+I0, I1, I2 = sorted(INSTANCES)[:3]
+D0, D1, D2 = (load(INSTANCES[i]) for i in (I0, I1, I2))
 
 
 def flow_home() -> Path:
@@ -117,7 +125,7 @@ SDC_PLANTS = {
     "period": ("replace", "-period 4.0 ", "-period 4.1 "),
     "period_just_above": ("replace", "-period 4.0 ", "-period 4.000001 "),
     "period_just_below": ("replace", "-period 4.0 ", "-period 3.999999 "),
-    "data_check_setup_just_above": ("append", "set_data_check -rise_from [get_pins u_ao0/CLK] -to [get_pins u_ao0/A1] -setup 0.050001"),
+    "data_check_setup_just_above": ("append", f"set_data_check -rise_from [get_pins {I0}/{D0.clock}] -to [get_pins {I0}/{D0.inputs[0]}] -setup 0.050001"),
     "uncertainty_setup": ("append", "set_clock_uncertainty -setup 0.06 [get_clocks clk]"),
     "uncertainty_hold": ("append", "set_clock_uncertainty -hold 0.03 [get_clocks clk]"),
     "input_delay_max_one_port": ("append", "set_input_delay -max 0.81 -clock clk [get_ports {d[3]}]"),
@@ -131,11 +139,13 @@ SDC_PLANTS = {
     "max_transition": ("append", "set_max_transition 1.1 [current_design]"),
     "max_capacitance": ("append", "set_max_capacitance 0.19 [current_design]"),
     "max_fanout": ("append", "set_max_fanout 9 [current_design]"),
-    "data_check_setup_one_pin": ("append", "set_data_check -rise_from [get_pins u_ao1/CLK] -to [get_pins u_ao1/B2] -setup 0.06"),
-    "data_check_hold_one_pin": ("append", "set_data_check -fall_from [get_pins u_ao2/CLK] -to [get_pins u_ao2/A1] -hold 0.04"),
-    "multicycle_one_pin": ("append", "set_multicycle_path -hold 0 -to [get_pins u_ao0/A3]"),
+    "data_check_setup_one_pin": ("append", f"set_data_check -rise_from [get_pins {I1}/{D1.clock}] -to [get_pins {I1}/{D1.inputs[-1]}] -setup 0.06"),
+    "data_check_hold_one_pin": ("append", f"set_data_check -fall_from [get_pins {I2}/{D2.clock}] -to [get_pins {I2}/{D2.inputs[0]}] -hold 0.04"),
+    "multicycle_one_pin": ("append", f"set_multicycle_path -hold 0 -to [get_pins {I0}/{D0.inputs[2]}]"),
     "extra_clock": ("append", "create_clock -name vclk -period 4.0"),
-    "data_check_missing": ("replace", "-fall_from [get_pins $inst/CLK]", "-rise_from [get_pins $inst/CLK]"),
+    "data_check_missing": ("replace", "-fall_from $ck", "-rise_from $ck"),
+    "data_pin_left_out": ("replace", '"direction == input && is_clock == 0"',
+                          f'"direction == input && is_clock == 0 && lib_pin_name != {D0.inputs[-1]}"'),
 }
 
 
@@ -252,6 +262,65 @@ def test_planted_corner_liberty_swap_fails(spec):
 
 
 def test_source_instantiates_spec_domino_cells(spec):
-    text = (BLOCK / "src" / "idom_block.v").read_text()
-    got = sorted(re.findall(r"^\s*idom_ao32_1\s+(\w+)\s*\(", text, re.M))
-    assert got == sorted(spec["domino_instances"]) == INSTANCES
+    assert sorted(INSTANCES) == sorted(spec["domino_instances"])
+    assert set(INSTANCES.values()) <= set(CELLS)
+
+
+def test_domino_instances_of_every_listed_cell_found():
+    """The instance finder looks for every cell of the list, and only for those."""
+    text = "\n".join(f"  {c} u_planted_{k} (.x(y));" for k, c in enumerate(CELLS))
+    text += "\n  nokit_cell u_other (.x(y));\n"
+    assert sta.domino_instances(text) == {f"u_planted_{k}": c for k, c in enumerate(CELLS)}
+
+
+# ------------------------------------------------------------------ what the flow was given
+
+def _flow_var_args():
+    gds = {c: BUILD / "gds" / f"{c}.gds" for c in CELLS}
+    libs = {"TYP": BUILD / "lib" / "idom_typ_1p20V_25C.lib",
+            "SLOW": BUILD / "lib" / "idom_slow_1p08V_125C.lib"}
+    return gds, BUILD / "lef" / "idom.lef", libs
+
+
+def test_flow_given_every_cell():
+    """DONT_USE_CELLS holds every cell of cells/list.txt; ADDITIONAL_GDS every cell's GDS;
+    ADDITIONAL_LEFS / _TYP_LIBS / _SLOW_LIBS the library's LEF and Liberty files."""
+    fv = sc.parse_flow_vars(need(FLOW_VARS).read_text())
+    gds, lef, libs = _flow_var_args()
+    assert sc.compare_flow_vars(fv, CELLS, gds, lef, libs) == []
+
+
+@pytest.mark.parametrize("drop", ["DONT_USE_CELLS", "ADDITIONAL_GDS", "ADDITIONAL_LEFS",
+                                  "ADDITIONAL_TYP_LIBS", "ADDITIONAL_SLOW_LIBS"])
+def test_flow_vars_missing_a_cell_fail(drop):
+    """One library entry taken out of one variable (a cell, its GDS, the LEF, a Liberty), or a
+    variable not recorded at all: caught."""
+    fv = sc.parse_flow_vars(need(FLOW_VARS).read_text())
+    gds, lef, libs = _flow_var_args()
+    want = {"DONT_USE_CELLS": CELLS[-1], "ADDITIONAL_GDS": str(gds[CELLS[-1]]),
+            "ADDITIONAL_LEFS": str(lef), "ADDITIONAL_TYP_LIBS": str(libs["TYP"]),
+            "ADDITIONAL_SLOW_LIBS": str(libs["SLOW"])}[drop]
+    cut = dict(fv)
+    cut[drop] = [w for w in fv[drop] if w != want and Path(w).resolve() != Path(want).resolve()]
+    assert cut[drop] != fv[drop], drop
+    assert sc.compare_flow_vars(cut, CELLS, gds, lef, libs), drop
+    gone = {k: v for k, v in fv.items() if k != drop}
+    assert sc.compare_flow_vars(gone, CELLS, gds, lef, libs), drop
+
+
+def test_flow_vars_garbled_fail():
+    text = need(FLOW_VARS).read_text()
+    with pytest.raises(sc.SpecError):
+        sc.parse_flow_vars(text + "not a variable line\n")
+    with pytest.raises(sc.SpecError):
+        sc.parse_flow_vars(text + text.splitlines()[0] + "\n")
+
+
+def test_a_cell_not_in_the_flow_is_seen():
+    """A library of one more cell than the flow was given fails (list grown, flow not rerun)."""
+    fv = sc.parse_flow_vars(need(FLOW_VARS).read_text())
+    gds, lef, libs = _flow_var_args()
+    more = CELLS + ["nokit_cell"]
+    gds = {**gds, "nokit_cell": BUILD / "gds" / "nokit_cell.gds"}
+    bad = sc.compare_flow_vars(fv, more, gds, lef, libs)
+    assert any("nokit_cell" in b for b in bad) and len(bad) == 2, bad

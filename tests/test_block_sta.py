@@ -1,7 +1,9 @@
 """Block STA gate: build/block/sta.json from block/sta.py (OpenSTA, both corners, routed netlist,
 the flow's SPEF), and the planted misses it must catch: a violating path (setup, hold, one corner
-only), an AO32 arc removed from our Liberty (data arcs in one corner, the CLK arc), an unexpected
-warning, and a missing or damaged input."""
+only), an AO32 arc removed from our Liberty (data arcs in one corner, the clock arc), an
+unexpected warning, and a missing or damaged input. The domino instances are the instances of
+the cells of cells/list.txt in the block's source; their pins come from the cells'
+descriptions (the planted Liberty damages are on the first cell's pins)."""
 from __future__ import annotations
 
 import json
@@ -11,14 +13,20 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT, need
+from conftest import BUILD, CELL, ROOT, need
 from block import sta
+from cells.describe import load
 
 BLOCK = ROOT / "block"
 SDC = BLOCK / "constraint.sdc"
 SPEC = BLOCK / "spec.yaml"
 RES = BUILD / "block" / "flow" / "results" / "ihp-sg13g2" / "idom_block" / "base"
-INSTANCES = ["u_ao0", "u_ao1", "u_ao2"]
+# {instance: cell} of the library's cells in the block's source
+DOMINO = sta.domino_instances((BLOCK / "src" / "idom_block.v").read_text())
+INSTANCES = sorted(DOMINO)
+# the planted Liberty damages act on the first cell; its instances in the block
+D = load(CELL)
+ON_CELL = [i for i in INSTANCES if DOMINO[i] == CELL]
 CORNERS = ["typ", "slow"]
 LIBS = {"typ": "idom_typ_1p20V_25C.lib", "slow": "idom_slow_1p08V_125C.lib"}
 
@@ -53,14 +61,20 @@ def test_no_violation_and_groups(result, corner):
         assert c["limits"][name] >= 0
 
 
+def test_planted_cell_is_in_the_block():
+    assert ON_CELL, f"the block has no instance of {CELL}"
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-def test_every_ao32_arc_and_check_timed(result, corner):
-    assert result["instances"] == INSTANCES
-    for inst in INSTANCES:
+def test_every_domino_arc_and_check_timed(result, corner):
+    assert result["instances"] == DOMINO
+    for inst, cell in DOMINO.items():
+        dc = load(cell)
         d = result["domino"][corner][inst]
-        for pin in ("A1", "A2", "A3", "B1", "B2", "CLK"):
+        assert set(d) == set(dc.inputs + [dc.clock]), (inst, sorted(d))
+        for pin in dc.inputs + [dc.clock]:
             assert d[pin]["setup"] is not None and d[pin]["hold"] is not None, (inst, pin)
-        for pin in ("A1", "A2", "A3", "B1", "B2"):
+        for pin in dc.inputs:
             assert set(d[pin]["check_kinds"]) == {"max data check", "min data check",
                                                   "max liberty check", "min liberty check"}
 
@@ -96,7 +110,7 @@ def test_truncated_output_fails():
     out = (BUILD / "block" / "sta" / "sta.out")
     text = need(out).read_text()
     cut = text[: text.index("@@ENDS slow max")]
-    res = sta.judge(cut, 0, sta.load_spec(SPEC), INSTANCES)
+    res = sta.judge(cut, 0, sta.load_spec(SPEC), DOMINO)
     assert not res["ok"]
     assert any("@@ALL_DONE" in p for p in res["problems"])
     assert any("corner slow" in p for p in res["problems"])
@@ -104,7 +118,7 @@ def test_truncated_output_fails():
 
 def test_nonzero_exit_fails():
     text = need(BUILD / "block" / "sta" / "sta.out").read_text()
-    res = sta.judge(text, 1, sta.load_spec(SPEC), INSTANCES)
+    res = sta.judge(text, 1, sta.load_spec(SPEC), DOMINO)
     assert not res["ok"] and any("exit code 1" in p for p in res["problems"])
 
 
@@ -202,49 +216,53 @@ def test_unchanged_copy_passes(tmp_path):
 
 def test_data_arcs_removed_fail(tmp_path):
     """Our typ Liberty (the corner OpenSTA links the netlist with) without the data arcs."""
-    text, n = drop_arcs(need(BUILD / "lib" / LIBS["typ"]).read_text(), "idom_ao32_1",
-                        {"A1", "A2", "A3", "B1", "B2"})
-    assert n >= 5
+    text, n = drop_arcs(need(BUILD / "lib" / LIBS["typ"]).read_text(), CELL, set(D.inputs))
+    assert n >= len(D.inputs)
     res = run_planted(tmp_path, typ_lib=text)
     assert not res["ok"]
-    assert "typ: no setup path through u_ao0/A1 -> u_ao0/Y" in res["problems"], res["problems"]
+    i = ON_CELL[0]
+    assert f"typ: no setup path through {i}/{D.inputs[0]} -> {i}/{D.output}" in res["problems"], \
+        res["problems"]
 
 
 def test_one_data_arc_removed_fails_alone(tmp_path):
-    """Only B2 -> Y removed (both corners): B2 fails at every instance, the other pins pass."""
-    typ, n1 = drop_arcs(need(BUILD / "lib" / LIBS["typ"]).read_text(), "idom_ao32_1", {"B2"})
-    slow, n2 = drop_arcs(need(BUILD / "lib" / LIBS["slow"]).read_text(), "idom_ao32_1", {"B2"})
+    """Only the last input's arc removed (both corners): that pin fails at every instance of
+    the cell, the other pins pass."""
+    pin = D.inputs[-1]
+    typ, n1 = drop_arcs(need(BUILD / "lib" / LIBS["typ"]).read_text(), CELL, {pin})
+    slow, n2 = drop_arcs(need(BUILD / "lib" / LIBS["slow"]).read_text(), CELL, {pin})
     assert n1 >= 1 and n2 >= 1
     res = run_planted(tmp_path, typ_lib=typ, slow_lib=slow)
     assert not res["ok"]
     arc = [p for p in res["problems"] if "path through" in p]
     for c in CORNERS:
-        for inst in INSTANCES:
-            assert f"{c}: no setup path through {inst}/B2 -> {inst}/Y" in arc, arc
-    assert all("/B2 -> " in p for p in arc), arc
+        for inst in ON_CELL:
+            assert f"{c}: no setup path through {inst}/{pin} -> {inst}/{D.output}" in arc, arc
+    assert all(f"/{pin} -> " in p for p in arc), arc
     for c in CORNERS:
-        for inst in INSTANCES:
-            for pin in ("A1", "A2", "A3", "B1", "CLK"):
-                assert res["domino"][c][inst][pin]["setup"] is not None
+        for inst in ON_CELL:
+            for other in [p for p in D.inputs if p != pin] + [D.clock]:
+                assert res["domino"][c][inst][other]["setup"] is not None
 
 
 def test_data_arcs_removed_in_slow_only_fail(tmp_path):
     """Arcs missing in the slow Liberty only: OpenSTA warns (1111) and the gate fails on it."""
-    text, n = drop_arcs(need(BUILD / "lib" / LIBS["slow"]).read_text(), "idom_ao32_1",
-                        {"A1", "A2", "A3", "B1", "B2"})
-    assert n >= 5
+    text, n = drop_arcs(need(BUILD / "lib" / LIBS["slow"]).read_text(), CELL, set(D.inputs))
+    assert n >= len(D.inputs)
     res = run_planted(tmp_path, slow_lib=text)
     assert not res["ok"]
     assert any("Warning 1111" in w for w in res["warnings"]["unexpected"]), res["problems"]
 
 
-def test_clk_arc_removed_fails(tmp_path):
-    typ, n1 = drop_arcs(need(BUILD / "lib" / LIBS["typ"]).read_text(), "idom_ao32_1", {"CLK"})
-    slow, n2 = drop_arcs(need(BUILD / "lib" / LIBS["slow"]).read_text(), "idom_ao32_1", {"CLK"})
+def test_clock_arc_removed_fails(tmp_path):
+    typ, n1 = drop_arcs(need(BUILD / "lib" / LIBS["typ"]).read_text(), CELL, {D.clock})
+    slow, n2 = drop_arcs(need(BUILD / "lib" / LIBS["slow"]).read_text(), CELL, {D.clock})
     assert n1 >= 1 and n2 >= 1
     res = run_planted(tmp_path, typ_lib=typ, slow_lib=slow)
     assert not res["ok"]
-    assert any("through u_ao1/CLK -> u_ao1/Y" in p for p in res["problems"]), res["problems"]
+    i = ON_CELL[-1]
+    assert any(f"through {i}/{D.clock} -> {i}/{D.output}" in p for p in res["problems"]), \
+        res["problems"]
 
 
 def test_setup_violation_on_one_output_fails(tmp_path):
@@ -264,7 +282,7 @@ def test_hold_violation_on_one_output_fails(tmp_path):
 
 
 def test_slow_corner_only_violation_fails(tmp_path):
-    slow = scale_delays(need(BUILD / "lib" / LIBS["slow"]).read_text(), "idom_ao32_1", 20.0)
+    slow = scale_delays(need(BUILD / "lib" / LIBS["slow"]).read_text(), CELL, 20.0)
     res = run_planted(tmp_path, slow_lib=slow)
     assert not res["ok"]
     assert res["corners"]["typ"]["setup"]["wns"] >= 0
@@ -315,23 +333,25 @@ def test_unannotated_driver_with_load_fails():
     text = need(BUILD / "block" / "sta" / "sta.out").read_text()
     assert "@@ANNOT_END\n" in text
     bad = text.replace("@@ANNOT_END\n", "@@ANNOT_END\n@@PINNET u_planted/Y 3\n", 1)
-    res = sta.judge(bad, 0, sta.load_spec(SPEC), INSTANCES)
+    res = sta.judge(bad, 0, sta.load_spec(SPEC), DOMINO)
     assert not res["ok"] and any("u_planted/Y has no parasitics but drives 2" in p for p in res["problems"])
 
 
 def test_liberty_checks_of_one_pin_removed_fail(tmp_path):
-    """B1 without its setup_falling/hold_falling (both corners): B1 fails, the other pins pass."""
-    typ, n1 = drop_pin_checks(need(BUILD / "lib" / LIBS["typ"]).read_text(), "idom_ao32_1", "B1")
-    slow, n2 = drop_pin_checks(need(BUILD / "lib" / LIBS["slow"]).read_text(), "idom_ao32_1", "B1")
+    """One input (the second to last) without its setup_falling/hold_falling (both corners):
+    that pin fails, the other pins pass."""
+    pin = D.inputs[-2]
+    typ, n1 = drop_pin_checks(need(BUILD / "lib" / LIBS["typ"]).read_text(), CELL, pin)
+    slow, n2 = drop_pin_checks(need(BUILD / "lib" / LIBS["slow"]).read_text(), CELL, pin)
     assert n1 >= 2 and n2 >= 2
     res = run_planted(tmp_path, typ_lib=typ, slow_lib=slow)
     assert not res["ok"]
     kinds = [p for p in res["problems"] if "liberty check" in p]
     for c in CORNERS:
-        for inst in INSTANCES:
-            assert f"{c}: {inst}/B1 has no min liberty check" in kinds, res["problems"]
-    assert all("/B1 " in p for p in kinds), kinds
-    assert all("/B1" in p for p in res["problems"]), res["problems"]
+        for inst in ON_CELL:
+            assert f"{c}: {inst}/{pin} has no min liberty check" in kinds, res["problems"]
+    assert all(f"/{pin} " in p for p in kinds), kinds
+    assert all(f"/{pin}" in p for p in res["problems"]), res["problems"]
 
 
 def _with_slack(text: str, section: str, value: str) -> str:
@@ -347,8 +367,8 @@ def _with_slack(text: str, section: str, value: str) -> str:
 def test_slack_limit_both_sides(section):
     text = need(BUILD / "block" / "sta" / "sta.out").read_text()
     spec = sta.load_spec(SPEC)
-    assert sta.judge(_with_slack(text, section, "0.0000"), 0, spec, INSTANCES)["ok"]
-    res = sta.judge(_with_slack(text, section, "-0.0001"), 0, spec, INSTANCES)
+    assert sta.judge(_with_slack(text, section, "0.0000"), 0, spec, DOMINO)["ok"]
+    res = sta.judge(_with_slack(text, section, "-0.0001"), 0, spec, DOMINO)
     assert not res["ok"]
     corner, kind = section.split()[1], {"max": "setup", "min": "hold"}[section.split()[2]]
     assert res["problems"] == [f"{corner} {kind}: WNS -0.0001 < 0 (TNS -0.0001)"]
@@ -362,13 +382,15 @@ def test_limit_slack_both_sides():
     spec = sta.load_spec(SPEC)
     for value, ok in (("0.0000", True), ("-0.0001", False)):
         t = text[:m.start(2)] + value + " (MET)" + text[m.end(3) + 1:]
-        res = sta.judge(t, 0, spec, INSTANCES)
+        res = sta.judge(t, 0, spec, DOMINO)
         assert res["ok"] is ok, res["problems"]
 
 
 def test_lost_domino_instance_fails():
-    """A netlist without u_ao2: the probes of the two others pass, the instance list does not."""
+    """A netlist without its last domino instance: the probes of the others pass, the
+    instance list does not."""
     text = need(BUILD / "block" / "sta" / "sta.out").read_text()
-    res = sta.judge(text, 0, sta.load_spec(SPEC), ["u_ao0", "u_ao1"])
+    fewer = {i: c for i, c in DOMINO.items() if i != INSTANCES[-1]}
+    res = sta.judge(text, 0, sta.load_spec(SPEC), fewer)
     assert not res["ok"]
-    assert res["problems"] == ["idom_ao32_1 instances ['u_ao0', 'u_ao1'] != spec ['u_ao0', 'u_ao1', 'u_ao2']"]
+    assert res["problems"] == [f"domino instances {sorted(fewer)} != spec {INSTANCES}"]

@@ -1,8 +1,9 @@
 """DRC gate (signoff/drc.py): the build's verdicts, and every way the verdict must say FAIL.
 
-The build ran the kit's DRC on the cell and on the abutment array (build/signoff/...). Here the
-reports are read back, then damaged copies are judged, and planted faults are run through the
-kit's DRC again (a Metal1 spacing 5 nm below M1.b fails, the same spacing at the rule passes).
+The build ran the kit's DRC on every cell of cells/list.txt and on its abutment array
+(build/signoff/...). Here the reports are read back (every cell), then damaged copies of the
+first cell's clean run are judged, and planted faults on its layout are run through the kit's
+DRC again (a Metal1 spacing 5 nm below M1.b fails, the same spacing at the rule passes).
 """
 from __future__ import annotations
 
@@ -16,12 +17,13 @@ import pytest
 
 from signoff import drc, kit
 from signoff.drc import judge_drc, parse_lyrdb, read_expected_categories, run_drc
-from tests.conftest import BUILD, CELL, need
+from tests.conftest import BUILD, CELL, CELLS, need
+from char.scheduler import cores
 
-RUNS = {  # verdict file -> (top cell)
-    BUILD / "signoff" / CELL / "drc.ok": CELL,
-    BUILD / "signoff" / "array" / f"{CELL}.drc.ok": f"{CELL}_array",
-}
+RUNS = {}  # verdict file -> top cell, for every cell and its array
+for _c in CELLS:
+    RUNS[BUILD / "signoff" / _c / "drc.ok"] = _c
+    RUNS[BUILD / "signoff" / "array" / f"{_c}.drc.ok"] = f"{_c}_array"
 KEY_RULES = ["Act.a", "Act.b", "Gat.a", "Gat.b", "Cnt.a", "Cnt.b", "M1.a", "M1.b", "M2.a",
              "NW.a", "NW.b", "pSD.a", "CntB.a1"]
 
@@ -30,7 +32,7 @@ def _verdict(path):
     return kit.read_verdict(need(path))
 
 
-@pytest.mark.parametrize("vpath", list(RUNS), ids=["cell", "array"])
+@pytest.mark.parametrize("vpath", list(RUNS), ids=list(RUNS.values()))
 def test_build_drc_clean(vpath):
     v = _verdict(vpath)
     assert v["gate"] == "drc" and v["target"] == RUNS[vpath]
@@ -232,7 +234,7 @@ def test_planted_m1_spacing(tmp_path):
     assert m1b == 180
     cases = {m1b - 5: False, m1b: True}
     gds = {s: _planted(tmp_path, s) for s in cases}
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=cores()) as ex:  # the cores read at run time, one run folder each
         futs = {s: ex.submit(run_drc, gds[s], CELL, gds[s].parent / "run") for s in cases}
         res = {s: f.result() for s, f in futs.items()}
     bad = res[m1b - 5]

@@ -1,5 +1,7 @@
-"""LEF view (signoff/lef.py): made from the layout, equal to the committed views/idom.lef, its
-pins the Metal1 joined to the layout's pin shapes; a moved pin, a wrong size and a garbled file are caught."""
+"""LEF view (signoff/lef.py): made from the layout of every cell of cells/list.txt, equal to the
+committed views/idom.lef, its pins the Metal1 joined to the layout's pin shapes, their
+directions and uses from the descriptions; a moved pin, a wrong size and a garbled file are
+caught (planted on the first cell, pins from its description)."""
 from __future__ import annotations
 
 import os
@@ -8,15 +10,19 @@ import re
 import klayout.db as db
 import pytest
 
+from cells.describe import load
 from signoff import kit, lef
-from tests.conftest import BUILD, CELL, ROOT, need
+from tests.conftest import BUILD, CELL, CELLS, ROOT, need
 
 LEF = BUILD / "lef" / "idom.lef"
 VIEW = ROOT / "views" / "idom.lef"
+D = load(CELL)
+IN0, IN1, INL = D.inputs[0], D.inputs[1], D.inputs[-1]      # first, second, last data input
+SWAP = tuple(D.faults.get("label_swap") or (D.inputs[0], D.inputs[-1]))
 
 
 def _gds():
-    return {CELL: need(BUILD / "gds" / f"{CELL}.gds")}
+    return {c: need(BUILD / "gds" / f"{c}.gds") for c in CELLS}
 
 
 def test_lef_equals_committed_view():
@@ -28,23 +34,42 @@ def test_lef_matches_layout():
     assert lef.check_lef(need(LEF).read_text(), _gds()) == []
 
 
-def test_lef_macro_header():
-    m = lef.parse_lef(need(LEF).read_text())[CELL]
+def test_lef_holds_every_cell():
+    assert sorted(lef.parse_lef(need(LEF).read_text())) == sorted(CELLS)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_macro_header(cell):
+    d = load(cell)
+    m = lef.parse_lef(need(LEF).read_text())[cell]
     assert m.props["CLASS"] == "CORE" and m.props["SITE"] == "CoreSite" and m.props["SYMMETRY"] == "X Y"
     w, h = (float(x) for x in m.props["SIZE"].split(" BY "))
     assert h == pytest.approx(3.78) and round(w * 1000) % 480 == 0
-    assert m.pins["VDD"]["USE"] == "POWER" and m.pins["VSS"]["USE"] == "GROUND"
-    assert m.pins["VDD"]["SHAPE"] == m.pins["VSS"]["SHAPE"] == "ABUTMENT"
-    assert m.pins["Y"]["DIRECTION"] == "OUTPUT" and m.pins["CLK"]["DIRECTION"] == "INPUT"
+    assert list(m.pins) == d.port_order
+    assert m.pins[d.power]["USE"] == "POWER" and m.pins[d.ground]["USE"] == "GROUND"
+    assert m.pins[d.power]["SHAPE"] == m.pins[d.ground]["SHAPE"] == "ABUTMENT"
+    assert m.pins[d.output]["DIRECTION"] == "OUTPUT" and m.pins[d.clock]["DIRECTION"] == "INPUT"
+    for p in d.inputs:
+        assert (m.pins[p]["DIRECTION"], m.pins[p]["USE"]) == ("INPUT", "SIGNAL"), p
     assert "Metal1" in m.obs
+
+
+def test_lef_main_refuses_a_partial_library(tmp_path):
+    """`python -m signoff.lef` writes the library LEF only for the cells of cells/list.txt."""
+    gds = need(BUILD / "gds" / f"{CELL}.gds")
+    out = tmp_path / "x.lef"
+    assert lef.main([str(out), f"{CELL}={gds}", f"nokit_cell={gds}"]) == 1
+    assert not out.exists()
 
 
 def _text():
     return need(LEF).read_text()
 
 
-def _first_rect_of(text: str, pin: str) -> str:
-    block = text[text.index(f"  PIN {pin}\n"): text.index(f"  END {pin}\n")]
+def _first_rect_of(text: str, pin: str, cell: str = CELL) -> str:
+    """The first RECT of ``pin`` in the macro of ``cell`` (default: the first cell)."""
+    s = text.index(f"MACRO {cell}\n")
+    block = text[text.index(f"  PIN {pin}\n", s): text.index(f"  END {pin}\n", s)]
     return re.search(r"RECT [-\d. ]+ ;", block).group(0)
 
 
@@ -55,53 +80,69 @@ def _shift(rect: str, dx_nm: int, dy_nm: int) -> str:
             f"{f(x2 + dx_nm / 1000)} {f(y2 + dy_nm / 1000)} ;")
 
 
-@pytest.mark.parametrize("pin,dx,dy", [("A1", 5, 0), ("A1", 0, -5), ("CLK", 500, 0), ("Y", 0, 5),
-                                       ("VDD", 0, 5), ("VSS", -5, 0)])
+def _replace_in_macro(text: str, old: str, new: str, cell: str = CELL) -> str:
+    """``text`` with the first ``old`` inside the macro of ``cell`` replaced by ``new``."""
+    s = text.index(f"MACRO {cell}\n")
+    e = text.index(f"END {cell}\n", s)
+    i = text.index(old, s)
+    assert i < e, f"{old!r} not in macro {cell}"
+    return text[:i] + new + text[i + len(old):]
+
+
+@pytest.mark.parametrize("pin,dx,dy", [(IN0, 5, 0), (IN0, 0, -5), (D.clock, 500, 0), (D.output, 0, 5),
+                                       (D.power, 0, 5), (D.ground, -5, 0)])
 def test_moved_pin_caught(pin, dx, dy):
     text = _text()
     r = _first_rect_of(text, pin)
-    bad = text.replace(r, _shift(r, dx, dy), 1)
+    bad = _replace_in_macro(text, r, _shift(r, dx, dy))
     assert bad != text
     probs = lef.check_lef(bad, _gds())
-    assert any(f".{pin}:" in p for p in probs), probs
+    assert any(f"{CELL}.{pin}:" in p for p in probs), probs
 
 
 def test_pin_rects_swapped_between_pins_caught():
     text = _text()
-    a, b = _first_rect_of(text, "A1"), _first_rect_of(text, "B1")
-    bad = text.replace(a, "@@", 1).replace(b, a, 1).replace("@@", b, 1)
+    pa, pb = SWAP
+    a, b = _first_rect_of(text, pa), _first_rect_of(text, pb)
+    bad = _replace_in_macro(text, a, "@@")
+    bad = _replace_in_macro(bad, b, a)
+    bad = _replace_in_macro(bad, "@@", b)
     probs = lef.check_lef(bad, _gds())
-    assert any(".A1:" in p for p in probs) and any(".B1:" in p for p in probs)
+    assert any(f".{pa}:" in p for p in probs) and any(f".{pb}:" in p for p in probs)
 
 
 def test_only_one_pin_off_caught():
     """One pin moved while all others stay: exactly that pin is reported."""
     text = _text()
-    r = _first_rect_of(text, "B2")
-    probs = lef.check_lef(text.replace(r, _shift(r, 0, 5), 1), _gds())
-    assert probs and all(".B2:" in p for p in probs)
+    r = _first_rect_of(text, INL)
+    probs = lef.check_lef(_replace_in_macro(text, r, _shift(r, 0, 5)), _gds())
+    assert probs and all(f"{CELL}.{INL}:" in p for p in probs)
 
 
 @pytest.mark.parametrize("edit", ["size_w", "size_h", "direction", "use", "shape", "drop_pin", "obs",
                                   "gate_area", "gate_area_gone", "diff_area"])
 def test_header_or_pin_fields_wrong_caught(edit):
-    text = _text()
+    full = _text()
+    # the edits land in the first cell's macro: it is cut out, edited and put back
+    s = full.index(f"MACRO {CELL}\n")
+    e = full.index(f"END {CELL}\n", s) + len(f"END {CELL}\n")
+    text = full[s:e]
     m = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text)
     if edit == "size_w":
         bad = text.replace(m.group(0), f"SIZE {float(m.group(1)) + 0.48:g} BY {m.group(2)} ;")
     elif edit == "size_h":
         bad = text.replace(m.group(0), f"SIZE {m.group(1)} BY 3.785 ;")
     elif edit == "direction":
-        blk = text.index("  PIN Y\n")
+        blk = text.index(f"  PIN {D.output}\n")
         bad = text[:blk] + text[blk:].replace("DIRECTION OUTPUT", "DIRECTION INPUT", 1)
     elif edit == "use":
         bad = text.replace("USE GROUND", "USE SIGNAL", 1)
     elif edit == "shape":
-        blk = text.index("  PIN VDD\n")
+        blk = text.index(f"  PIN {D.power}\n")
         bad = text[:blk] + text[blk:].replace("    SHAPE ABUTMENT ;\n", "", 1)
     elif edit == "drop_pin":
-        s, e = text.index("  PIN A3\n"), text.index("  END A3\n") + len("  END A3\n")
-        bad = text[:s] + text[e:]
+        a, b = text.index(f"  PIN {INL}\n"), text.index(f"  END {INL}\n") + len(f"  END {INL}\n")
+        bad = text[:a] + text[b:]
     elif edit == "gate_area":
         m2 = re.search(r"ANTENNAGATEAREA ([\d.]+) LAYER", text)
         bad = text.replace(m2.group(0), f"ANTENNAGATEAREA {float(m2.group(1)) + 0.0005:.4f} LAYER", 1)
@@ -114,7 +155,8 @@ def test_header_or_pin_fields_wrong_caught(edit):
         r = re.search(r"  OBS\n    LAYER Metal1 ;\n      (RECT [^\n]+)\n", text).group(1)
         bad = text.replace("      " + r + "\n", "", 1)
     assert bad != text
-    assert lef.check_lef(bad, _gds()), edit
+    probs = lef.check_lef(full[:s] + bad + full[e:], _gds())
+    assert probs and all(p.startswith(f"{CELL}") for p in probs), (edit, probs)
 
 
 @pytest.mark.parametrize("garble", ["typo", "truncate", "no_end_library", "dup_pin", "bad_number",
@@ -128,13 +170,13 @@ def test_garbled_lef_fails(garble):
     elif garble == "no_end_library":
         bad = text.replace("END LIBRARY", "")
     elif garble == "dup_pin":
-        s, e = text.index("  PIN A1\n"), text.index("  END A1\n") + len("  END A1\n")
+        s, e = text.index(f"  PIN {IN0}\n"), text.index(f"  END {IN0}\n") + len(f"  END {IN0}\n")
         bad = text[:e] + text[s:e] + text[e:]
     elif garble == "bad_number":
-        r = _first_rect_of(text, "A2")
+        r = _first_rect_of(text, IN1)
         bad = text.replace(r, r.replace("RECT ", "RECT 1.2.3 ", 1), 1)
     elif garble == "inverted_rect":
-        r = _first_rect_of(text, "A2")
+        r = _first_rect_of(text, IN1)
         x1, y1, x2, y2 = r.split()[1:5]
         bad = text.replace(r, f"RECT {x2} {y1} {x1} {y2} ;", 1)
     elif garble == "rect_outside_port":
@@ -200,18 +242,21 @@ def test_lef_readable_by_openroad(tmp_path):
     tech = kit.pdk_dir() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_lef {tech}\nread_lef {kit.stdcell_lef()}\nread_lef {need(LEF)}\n"
-                   f"set m [[ord::get_db] findMaster {CELL}]\n"
-                   "if {$m == \"NULL\"} { puts \"NO MASTER\"; exit 1 }\n"
-                   "puts \"MASTER [$m getName] [$m getWidth] [$m getHeight]\"\nexit 0\n")
+                   f"foreach c {{{' '.join(CELLS)}}} {{\n"
+                   "  set m [[ord::get_db] findMaster $c]\n"
+                   "  if {$m == \"NULL\"} { puts \"NO MASTER $c\"; exit 1 }\n"
+                   "  puts \"MASTER [$m getName] [$m getWidth] [$m getHeight]\"\n}\nexit 0\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     p = subprocess.run([exe, "-no_init", "-exit", str(tcl)], capture_output=True, text=True, env=env,
                        cwd=tmp_path)
     out = p.stdout + p.stderr
     assert p.returncode == 0, out
-    assert "idom.lef, created 1 library cells" in out, out
+    assert f"idom.lef, created {len(CELLS)} library cells" in out, out
     assert not [ln for ln in out.splitlines() if re.search(r"\[(WARNING|ERROR)", ln)], out
-    w = lef.parse_lef(need(LEF).read_text())[CELL].props["SIZE"].split(" BY ")[0]
-    assert f"MASTER {CELL} {round(float(w) * 1000)} 3780" in out, out
+    macros = lef.parse_lef(need(LEF).read_text())
+    for c in CELLS:
+        w = macros[c].props["SIZE"].split(" BY ")[0]
+        assert f"MASTER {c} {round(float(w) * 1000)} 3780" in out, out
 
 
 def _planted(tmp_path, tag, ld, box):
@@ -224,11 +269,18 @@ def _planted(tmp_path, tag, ld, box):
 
 
 def test_two_pins_on_one_metal1_piece_fail(tmp_path):
-    """A Metal1 bridge from the A1 pad to the A2 pad: one piece of Metal1 for two pins."""
+    """A Metal1 bridge (an L: along x at the first input's pin, then along y at the second's)
+    from the first input's pin to the second's: one piece of Metal1 for two pins."""
     m = lef.parse_lef(need(VIEW).read_text())[CELL]
-    a1, a2 = m.pins["A1"]["rects"]["Metal1"][0], m.pins["A2"]["rects"]["Metal1"][0]
-    y = (a1.bottom + a1.top) // 2
-    gds = _planted(tmp_path, "bridge", lef.M1, (a2.right - 10, y - 80, a1.left + 10, y + 80))
+    a, b = m.pins[IN0]["rects"]["Metal1"][0], m.pins[IN1]["rects"]["Metal1"][0]
+    ya, xb = a.center().y, b.center().x
+    ly = db.Layout()
+    ly.read(str(need(BUILD / "gds" / f"{CELL}.gds")))
+    sh = ly.cell(CELL).shapes(ly.layer(*lef.M1))
+    sh.insert(db.Box(min(a.center().x, xb) - 80, ya - 80, max(a.center().x, xb) + 80, ya + 80))
+    sh.insert(db.Box(xb - 80, min(ya, b.center().y) - 80, xb + 80, max(ya, b.center().y) + 80))
+    gds = tmp_path / "bridge.gds"
+    ly.write(str(gds))
     with pytest.raises(lef.LefError, match="share one piece of Metal1"):
         lef.read_layout(gds, CELL)
 
@@ -236,7 +288,7 @@ def test_two_pins_on_one_metal1_piece_fail(tmp_path):
 def test_pin_shape_off_metal1_fails(tmp_path):
     """A labelled pin shape (8/2) that reaches past its Metal1."""
     m = lef.parse_lef(need(VIEW).read_text())[CELL]
-    a1 = m.pins["A1"]["rects"]["Metal1"][0]
+    a1 = m.pins[IN0]["rects"]["Metal1"][0]
     gds = _planted(tmp_path, "off", lef.PIN, (a1.left, a1.bottom, a1.right, a1.top + 5))
     with pytest.raises(lef.LefError, match="not on Metal1"):
         lef.read_layout(gds, CELL)

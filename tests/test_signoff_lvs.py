@@ -1,8 +1,9 @@
 """LVS gate (signoff/lvs.py): the build's verdicts, and every way the verdict must say FAIL.
 
 run_lvs.py exits 0 on every mismatch, so the verdict needs exit 0 AND the match line in the
-log. Here: the build's cell and array LVS are read back; a log without the match line fails
-even with exit code 0; missing and truncated inputs fail. Two ports swapped in the cell's
+log. Here: the build's cell and array LVS of every cell of cells/list.txt are read back; a log
+without the match line fails even with exit code 0; missing and truncated inputs fail (on the
+first cell). Two ports swapped in the cell's
 .SUBCKT line (they pass the cell's own LVS and fail the array's) are in the fault list
 (tests/cases/faults.yaml, subckt_a1_a2_swapped_*).
 """
@@ -15,16 +16,17 @@ import pytest
 
 from signoff import kit, lvs
 from signoff.lvs import judge_lvs, run_lvs
-from tests.conftest import BUILD, CELL, ROOT, need
+from cells.describe import load
+from tests.conftest import BUILD, CELL, CELLS, ROOT, need
 
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
-RUNS = {
-    BUILD / "signoff" / CELL / "lvs.ok": CELL,
-    BUILD / "signoff" / "array" / f"{CELL}.lvs.ok": f"{CELL}_array",
-}
+RUNS = {}  # verdict file -> top cell, for every cell and its array
+for _c in CELLS:
+    RUNS[BUILD / "signoff" / _c / "lvs.ok"] = _c
+    RUNS[BUILD / "signoff" / "array" / f"{_c}.lvs.ok"] = f"{_c}_array"
 
 
-@pytest.mark.parametrize("vpath", list(RUNS), ids=["cell", "array"])
+@pytest.mark.parametrize("vpath", list(RUNS), ids=list(RUNS.values()))
 def test_build_lvs_match(vpath):
     v = kit.read_verdict(need(vpath))
     assert v["gate"] == "lvs" and v["target"] == RUNS[vpath]
@@ -33,9 +35,10 @@ def test_build_lvs_match(vpath):
     assert res.ok, res.reason
 
 
-def test_cell_lvs_uses_handwritten_cdl():
-    v = kit.read_verdict(need(BUILD / "signoff" / CELL / "lvs.ok"))
-    assert Path(v["netlist"]).resolve() == CDL.resolve()
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_lvs_uses_handwritten_cdl(cell):
+    v = kit.read_verdict(need(BUILD / "signoff" / cell / "lvs.ok"))
+    assert Path(v["netlist"]).resolve() == load(cell).schematic.resolve()
 
 
 @pytest.fixture
@@ -94,7 +97,7 @@ def test_lvs_runs_take_only_the_fixed_options():
     """Every LVS run of the build (cell, array, pin access) was given exactly lvs.OPTIONS, so the
     strict top-port check was on; a command line with one more option fails this check."""
     runs = [Path(kit.read_verdict(need(v))["run_dir"]) for v in
-            (*RUNS, BUILD / "signoff" / "access" / f"{CELL}.lvs.ok")]
+            (*RUNS, *(BUILD / "signoff" / "access" / f"{c}.lvs.ok" for c in CELLS))]
     for r in runs:
         assert _options(r) == list(lvs.OPTIONS), r
 
@@ -131,5 +134,6 @@ def test_committed_library_cdl_matches_rebuilt():
     text = view.read_text()
     assert text == need(BUILD / "cdl" / "idom.cdl").read_text(), \
         "views/idom.cdl differs from the rebuilt build/cdl/idom.cdl"
-    assert CDL.read_text() in text
-    assert text.count(".SUBCKT ") == len(list((ROOT / "cells").glob("*/*.cdl")))
+    for c in CELLS:
+        assert load(c).schematic.read_text() in text, c
+    assert text.count(".SUBCKT ") == len(list((ROOT / "cells").glob("*/*.cdl"))) == len(CELLS)

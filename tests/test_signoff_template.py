@@ -1,7 +1,8 @@
 """Template check (signoff/template_check.py) against pdk/template.py.
 
-Our cell passes; kit cells pass the kit-shared checks (so the template's numbers are the kit's);
-planted deviations of 5 nm on each side of a limit fail exactly the check they break.
+Every cell of cells/list.txt passes; kit cells pass the kit-shared checks (so the template's
+numbers are the kit's); planted deviations of 5 nm on each side of a limit, on the first cell's
+layout, fail exactly the check they break.
 """
 from __future__ import annotations
 
@@ -9,25 +10,29 @@ import re
 
 import klayout.db as db
 import pytest
-import yaml
 
+from cells.describe import load
+from pdk.template import GROUND, POWER
 from signoff import kit
 from signoff.template_check import check_cell, load_template
-from tests.conftest import BUILD, CELL, ROOT, need
+from tests.conftest import BUILD, CELL, CELLS, need
 
-PORTS = yaml.safe_load((ROOT / "cells" / CELL / "cell.yaml").read_text())["port_order"]
+D = load(CELL)
+PORTS = D.port_order
 
 
-def test_build_template_verdict():
-    v = kit.read_verdict(need(BUILD / "signoff" / CELL / "template.ok"))
+@pytest.mark.parametrize("cell", CELLS)
+def test_build_template_verdict(cell):
+    v = kit.read_verdict(need(BUILD / "signoff" / cell / "template.ok"))
     assert v["ok"] is True, v["reason"]
-    text = need(BUILD / "signoff" / CELL / "template.txt").read_text()
+    text = need(BUILD / "signoff" / cell / "template.txt").read_text()
     for name in ("boundary", "rails", "nwell", "psd", "taps", "pins", "layers", "bands", "margins"):
         assert f"{name}: PASS" in text, name
 
 
-def test_template_recheck():
-    res = check_cell(need(BUILD / "gds" / f"{CELL}.gds"), CELL, PORTS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_template_recheck(cell):
+    res = check_cell(need(BUILD / "gds" / f"{cell}.gds"), cell, load(cell).port_order)
     assert res.ok, res.reason
 
 
@@ -134,7 +139,7 @@ def m1_past_rail(dy):
 def drop_tap_contact(which):
     def e(ly, c, b):
         li = ly.layer(6, 0)
-        y = 0 if which == "VSS" else 3780
+        y = 0 if which == GROUND else 3780
         for s in list(c.shapes(li).each()):
             bb = s.bbox()
             if bb.bottom < y < bb.top and bb.left < 480:
@@ -193,9 +198,9 @@ PLANTS = {
     "tap_psd_up_5": (tap_psd_top(5), "psd"),
     "tap_psd_down_5": (tap_psd_top(-5), "psd"),
     "m1_past_vdd_rail_5": (m1_past_rail(5), "rails"),
-    "vss_tap_contact_gone": (drop_tap_contact("VSS"), "taps"),
-    "vdd_tap_contact_gone": (drop_tap_contact("VDD"), "taps"),
-    "label_A2_gone": (drop_label("A2"), "pins"),
+    "vss_tap_contact_gone": (drop_tap_contact(GROUND), "taps"),
+    "vdd_tap_contact_gone": (drop_tap_contact(POWER), "taps"),
+    "label_second_input_gone": (drop_label(D.inputs[1]), "pins"),
     "label_extra": (extra_label, "pins"),
     "m1_margin_left_85": (m1_near_edge(85, "left"), "margins"),
     "m1_margin_right_85": (m1_near_edge(85, "right"), "margins"),

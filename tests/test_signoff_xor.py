@@ -1,4 +1,5 @@
-"""XOR against the kit (signoff/xor.py): our cell equals no kit cell; the check can say "equal"."""
+"""XOR against the kit (signoff/xor.py): no cell of cells/list.txt equals a kit cell; the check
+can say "equal"."""
 from __future__ import annotations
 
 import klayout.db as db
@@ -6,20 +7,22 @@ import pytest
 
 from signoff import kit
 from signoff.xor import report, xor_against_kit
-from tests.conftest import BUILD, CELL, need
+from tests.conftest import BUILD, CELL, CELLS, need
 
 
-def test_build_xor_verdict():
-    v = kit.read_verdict(need(BUILD / "signoff" / CELL / "xor.ok"))
+@pytest.mark.parametrize("cell", CELLS)
+def test_build_xor_verdict(cell):
+    v = kit.read_verdict(need(BUILD / "signoff" / cell / "xor.ok"))
     assert v["ok"] is True, v["reason"]
-    text = need(BUILD / "signoff" / CELL / "xor.txt").read_text()
+    text = need(BUILD / "signoff" / cell / "xor.txt").read_text()
     assert text.splitlines()[1].startswith("verdict: PASS")
     rows = [ln for ln in text.splitlines()[3:] if ln.strip()]
     assert len(rows) >= 80 and not any(ln.endswith("EQUAL") for ln in rows)
 
 
-def test_xor_recheck_cell():
-    res = xor_against_kit(need(BUILD / "gds" / f"{CELL}.gds"), CELL)
+@pytest.mark.parametrize("cell", CELLS)
+def test_xor_recheck_cell(cell):
+    res = xor_against_kit(need(BUILD / "gds" / f"{cell}.gds"), cell)
     assert res.ok, res.reason
     assert res.compared >= 80 and res.equal_to == []
 

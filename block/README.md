@@ -1,14 +1,22 @@
-# block/ — a routed block that uses idom_ao32_1
+# block/ — a routed block that uses the library's domino cells
 
 `idom_block` (src/idom_block.v) puts three explicitly instantiated domino AO32 cells (`u_ao0..2`,
-our `idom_ao32_1`) between kit flip-flops, and runs it through OpenROAD-flow-scripts (platform
-ihp-sg13g2) to GDS, then through the kit's DRC and LVS decks and OpenSTA in both CI corners.
+a cell of our library) between kit flip-flops, and runs it through OpenROAD-flow-scripts
+(platform ihp-sg13g2) to GDS, then through the kit's DRC and LVS decks and OpenSTA in both CI
+corners.
+
+The block's design inputs (src/idom_block.v, spec.yaml, constraint.sdc) are a user design: they
+name the cells and instances they use. Everything else here reads the library from
+`cells/list.txt` and the cell descriptions (`cells.describe`): which instances are domino cells
+(the instances of a cell of the list), their data pins, clock pin and output (the description's
+inputs, clock, output), the cells kept from the resizer (every cell of the list).
 
     make block            # flow + DRC + LVS + STA, outputs in build/block/
     make check            # tests/test_block_*.py assert the verdicts (and the planted misses)
 
 Inputs from other areas: build/lef/idom.lef, build/lib/idom_typ_1p20V_25C.lib,
-build/lib/idom_slow_1p08V_125C.lib, build/gds/idom_ao32_1.gds, cells/idom_ao32_1/idom_ao32_1.cdl.
+build/lib/idom_slow_1p08V_125C.lib, build/gds/<cell>.gds of every cell of cells/list.txt,
+build/cdl/idom.cdl (the library CDL: every cell's hand-written schematic).
 
 ## Circuit and clocking
 
@@ -58,18 +66,21 @@ launch flop's clock-to-Q is shorter than the domino hold check needs.
 
 ## Flow set-up (config.mk)
 
-* `ADDITIONAL_LEFS`, `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`, `ADDITIONAL_GDS`, `CDL_FILE`
-  name our views; `CORNERS = typ slow` makes every flow step read both corners
-  (`TYP_LIB_FILES`, `SLOW_LIB_FILES`).
+* `ADDITIONAL_LEFS`, `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS` name the library's views,
+  `ADDITIONAL_GDS` the GDS of every cell; `CORNERS = typ slow` makes every flow step read both
+  corners (`TYP_LIB_FILES`, `SLOW_LIB_FILES`). area.mk passes the cell list as `IDOM_CELLS`
+  and records what the flow was given (its `print-<VAR>`) in build/block/flow_vars.txt;
+  tests/test_block_spec.py checks that every cell is there.
 * `LAYER_PARASITICS_FILE = block/setRC.tcl`: per-corner `set_layer_rc` / `set_wire_rc`, the
   values of the platform's setRC.tcl (the platform has one set for all corners; spec.yaml says
   so). The flow's detail_place.tcl sources the platform's setRC.tcl itself as well; the values
   are the same.
-* The domino cells are kept from the resizer: `DONT_USE_CELLS += idom_ao32_1` (it is never
-  inserted or swapped in), a Liberty footprint of its own, and `set_dont_touch` in
-  pre_floorplan.tcl after `global_connect`. CTS must reconnect each domino CLK pin to a leaf of
-  the clock tree, which it refuses on a dont_touch instance; pre_cts.tcl lifts dont_touch for the
-  CTS step and post_cts.tcl sets it again for routing. The clock inverter u_dclk is not
+* The domino cells are kept from the resizer: `DONT_USE_CELLS += $(IDOM_CELLS)` (no cell of
+  the library is ever inserted or swapped in), a Liberty footprint of each cell's own, and
+  dont_touch on every instance of a cell of the library (idom_cells.tcl) in pre_floorplan.tcl
+  after `global_connect`. CTS must reconnect each domino clock pin to a leaf of the clock tree,
+  which it refuses on a dont_touch instance; pre_cts.tcl lifts dont_touch for the CTS step and
+  post_cts.tcl sets it again for routing. The clock inverter u_dclk is not
   dont_touch (CTS clones it next to its sinks).
 * Floorplan: die 150 x 150 um, core 100 x 100 um inside it (the power ring needs a core of 100
   um or more, 20 um inside the die).
@@ -79,7 +90,7 @@ launch flop's clock-to-Q is shorter than the domino hold check needs.
 * DRC: signoff.drc.run_drc (kit run_drc.py, full rule set, `--no_density`) on 6_final.gds.
 * LVS: signoff.lvs.run_lvs (kit run_lvs.py, `--run_mode=deep`, strict top ports) on 6_final.gds
   against build/block/lvs/idom_block.cdl = OpenROAD `write_cdl -include_fillers` of
-  6_final.odb (the decap cells hold devices) + the kit's stdcell CDL + our hand-written CDL.
+  6_final.odb (the decap cells hold devices) + the kit's stdcell CDL + the library CDL.
   The flow's GDS carries pins on datatype 2 and labels on 25, which the deck reads as they are.
 * STA: block/sta.py, one OpenSTA run with both corners, the routed netlist, constraint.sdc with
   propagated clocks, and the SPEF that the flow's OpenRCX extraction wrote (one extraction
