@@ -1,55 +1,69 @@
 # char/area.mk: simulation and characterisation of the cells (ngspice 45, kit models).
-#   build/char/<corner>/results.json   every measured figure of a corner (SI units)
-#   build/lib/idom_<corner>.lib        Liberty, checked by OpenSTA (no warning allowed)
-#   build/verilog/idom.v               Verilog model with a specify block from the typ Liberty
-#   build/char/summary.json            function, charge sharing, keeper, leakage summary
-# `make corners` adds the fast corner (not in CI).  `make char-reports` rewrites the
-# committed reports (reports/idom_ao32_1_char.md, reports/idom_ao32_1_leakage.md);
-# `make compare-a221oi` rewrites reports/compare_a221oi.md.
-# Every figure comes from the extracted netlist build/extract/idom_ao32_1.spice.
+#   build/char/<corner>/<cell>/results.json  every measured figure of a cell at a corner (SI)
+#   build/char/tt_1p20V_125C/<cell>/leakage.json  standby leakage at tt 1.20 V 125 C
+#   build/char/tasks.tsv                     wall time of every task of the last run
+#   build/lib/idom_<corner>.lib              Liberty of every cell, checked by OpenSTA
+#   build/verilog/idom.v                     Verilog models with specify blocks (typ Liberty)
+#   build/char/summary.json                  function, charge sharing, keeper, leakage
+# One process (char.characterize) runs every cell of cells/list.txt at every CI corner, with
+# as many ngspice runs in flight as the machine has cores (read at run time; IDOM_JOBS may
+# lower it).  `make corners` does the fast corner the same way (not in CI).
+# `make char-reports` rewrites the committed reports (reports/<cell>_char.md,
+# reports/<cell>_leakage.md); `make compare` rewrites reports/<cell>_compare.md.
+# Every figure comes from the extracted netlists build/extract/<cell>.spice.
 
-CHAR_CELL := idom_ao32_1
-CHAR_NETLIST := $(BUILD)/extract/$(CHAR_CELL).spice
-CHAR_GDS := $(BUILD)/gds/$(CHAR_CELL).gds
+CHAR_NETLISTS := $(foreach c,$(CELLS),$(BUILD)/extract/$(c).spice)
+CHAR_GDS := $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
+CHAR_DESC := $(foreach c,$(CELLS),$(TOP)/cells/$(c)/cell.yaml $(TOP)/cells/$(c)/$(c).v)
 # the simulation code (a change of a writer or of a report does not rerun the benches)
-CHAR_SRC := $(addprefix $(TOP)/char/,spice.py netlist.py benches.py corners.py characterize.py \
-              function.py liberty_parse.py) $(TOP)/cells/$(CHAR_CELL)/$(CHAR_CELL).v
-CHAR_CI_RESULTS := $(foreach c,$(CI_CORNERS),$(BUILD)/char/$(c)/results.json)
-CHAR_CI_LIBS := $(foreach c,$(CI_CORNERS),$(BUILD)/lib/$(LIBNAME)_$(c).lib)
+CHAR_SRC := $(addprefix $(TOP)/char/,spice.py scheduler.py search.py netlist.py benches.py \
+              corners.py characterize.py function.py liberty_parse.py) \
+            $(TOP)/cells/describe.py $(TOP)/cells/list.txt $(CHAR_DESC)
+CHAR_LEAK := tt_1p20V_125C
 CHAR_FAST := fast_1p32V_m40C
+CHAR_CI_RESULTS := $(foreach k,$(CI_CORNERS),$(foreach c,$(CELLS),$(BUILD)/char/$(k)/$(c)/results.json)) \
+                   $(foreach c,$(CELLS),$(BUILD)/char/$(CHAR_LEAK)/$(c)/leakage.json)
+CHAR_FAST_RESULTS := $(foreach c,$(CELLS),$(BUILD)/char/$(CHAR_FAST)/$(c)/results.json)
+CHAR_CI_LIBS := $(foreach k,$(CI_CORNERS),$(BUILD)/lib/$(LIBNAME)_$(k).lib)
 
-# one process runs all CI corners so that no more than 3 ngspice runs are ever in flight
-$(CHAR_CI_RESULTS) &: $(CHAR_NETLIST) $(CHAR_GDS) $(CHAR_SRC)
-	$(PY) -m char.characterize $(foreach c,$(CI_CORNERS),--corner $(c)) \
-	  --netlist $(CHAR_NETLIST) --gds $(CHAR_GDS) --out $(BUILD)/char
+# one grouped recipe: every cell at every CI corner in one scheduler run
+$(CHAR_CI_RESULTS) &: $(CHAR_NETLISTS) $(CHAR_GDS) $(CHAR_SRC)
+	$(PY) -m char.characterize $(foreach k,$(CI_CORNERS),--corner $(k)) \
+	  --leakage-corner $(CHAR_LEAK) --build $(BUILD) --out $(BUILD)/char
 
-$(BUILD)/char/$(CHAR_FAST)/results.json: $(CHAR_NETLIST) $(CHAR_GDS) $(CHAR_SRC)
-	$(PY) -m char.characterize --corner $(CHAR_FAST) \
-	  --netlist $(CHAR_NETLIST) --gds $(CHAR_GDS) --out $(BUILD)/char
+$(CHAR_FAST_RESULTS) &: $(CHAR_NETLISTS) $(CHAR_GDS) $(CHAR_SRC)
+	$(PY) -m char.characterize --corner $(CHAR_FAST) --build $(BUILD) --out $(BUILD)/char
 
-$(BUILD)/lib/$(LIBNAME)_%.lib: $(BUILD)/char/%/results.json $(TOP)/char/liberty.py $(TOP)/char/sta_check.py \
-                               $(TOP)/cells/$(CHAR_CELL)/cell.yaml
-	$(PY) -m char.liberty --corner $* --char $(BUILD)/char --out $(BUILD)/lib.tmp
-	$(PY) -m char.sta_check $(BUILD)/lib.tmp/$(LIBNAME)_$*.lib
-	mkdir -p $(BUILD)/lib && mv $(BUILD)/lib.tmp/$(LIBNAME)_$*.lib $@
+# the Liberty of a corner: every cell's results of that corner
+define CHAR_LIB
+$(BUILD)/lib/$(LIBNAME)_$(1).lib: $(foreach c,$(CELLS),$(BUILD)/char/$(1)/$(c)/results.json) \
+                               $(TOP)/char/liberty.py $(TOP)/char/sta_check.py $(CHAR_DESC)
+	$(PY) -m char.liberty --corner $(1) --char $(BUILD)/char --out $(BUILD)/lib.tmp
+	$(PY) -m char.sta_check $(BUILD)/lib.tmp/$(LIBNAME)_$(1).lib
+	mkdir -p $(BUILD)/lib && mv $(BUILD)/lib.tmp/$(LIBNAME)_$(1).lib $$@
+endef
+$(foreach k,$(CI_CORNERS) $(CHAR_FAST),$(eval $(call CHAR_LIB,$(k))))
 
-$(BUILD)/verilog/$(LIBNAME).v: $(BUILD)/lib/$(LIBNAME)_typ_1p20V_25C.lib $(TOP)/char/verilog.py \
-                                $(TOP)/cells/$(CHAR_CELL)/$(CHAR_CELL).v
+$(BUILD)/verilog/$(LIBNAME).v: $(BUILD)/lib/$(LIBNAME)_typ_1p20V_25C.lib $(TOP)/char/verilog.py $(CHAR_DESC)
+	mkdir -p $(BUILD)/verilog
 	$(PY) -m char.verilog --lib $< --out $@.tmp
 	iverilog -g2005 -gspecify -o /dev/null $@.tmp
 	mv $@.tmp $@
 
 $(BUILD)/char/summary.json: $(CHAR_CI_RESULTS) $(TOP)/char/summary.py
-	$(PY) -m char.summary --char $(BUILD)/char --netlist $(CHAR_NETLIST) \
-	  $(foreach c,$(CI_CORNERS),--corner $(c)) --out $@
+	$(PY) -m char.summary --char $(BUILD)/char $(foreach k,$(CI_CORNERS),--corner $(k)) \
+	  --leakage-corner $(CHAR_LEAK) --netlist-dir $(BUILD)/extract --out $@
 
-ALL_TARGETS += $(CHAR_CI_LIBS) $(BUILD)/verilog/$(LIBNAME).v $(BUILD)/char/summary.json
+CHAR_OUT := $(CHAR_CI_LIBS) $(BUILD)/verilog/$(LIBNAME).v $(BUILD)/char/summary.json
+ALL_TARGETS += $(CHAR_OUT)
 
-.PHONY: corners char-reports compare-a221oi
+.PHONY: char corners char-reports compare
+char: $(CHAR_OUT)
+
 corners: $(BUILD)/lib/$(LIBNAME)_$(CHAR_FAST).lib
 
 char-reports: $(BUILD)/char/summary.json
 	$(PY) -m char.report --summary $< --out-dir $(TOP)/reports
 
-compare-a221oi: $(CHAR_CI_RESULTS)
-	$(PY) -m char.compare_a221oi --char $(BUILD)/char --out $(TOP)/reports/compare_a221oi.md
+compare: $(CHAR_CI_RESULTS)
+	$(PY) -m char.compare --char $(BUILD)/char --out-dir $(TOP)/reports

@@ -1,4 +1,5 @@
-"""Expected values of the 32 input patterns from the functional Verilog model (Icarus)."""
+"""Expected output of each function pattern of a cell from its functional Verilog model
+(Icarus), with the testbench written from the cell's description."""
 from __future__ import annotations
 
 import re
@@ -6,43 +7,43 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from char.benches import INPUTS, pattern_name
-
 
 class VerilogError(RuntimeError):
     pass
 
 
-TB = """`timescale 1ns/1ps
-module tb;
-  reg A1, A2, A3, B1, B2, CLK;
-  wire Y;
-  integer k;
-  idom_ao32_1 dut (.A1(A1), .A2(A2), .A3(A3), .B1(B1), .B2(B2), .CLK(CLK), .Y(Y));
-  initial begin
-    for (k = 0; k < 32; k = k + 1) begin
-      {A1, A2, A3, B1, B2} = k[4:0];
-      CLK = 0; #1;
-      $display("VEC %0d CLK0 %b", k, Y);
-      CLK = 1; #1;
-      $display("VEC %0d CLK1 %b", k, Y);
-    end
-    $finish;
-  end
-endmodule
-"""
+def testbench(c) -> str:
+    """A testbench that applies every function pattern of the cell with the clock low and
+    then high and prints the output: `VEC <pattern> AT0|AT1 <value>` (the clock level)."""
+    ins = c.inputs
+    pats = c.function_patterns()
+    L = ["`timescale 1ns/1ps", "module tb;",
+         f"  reg {', '.join(ins + [c.clock])};", f"  wire {c.output};",
+         f"  {c.name} dut ({', '.join(f'.{p}({p})' for p in ins + [c.clock, c.output])});",
+         "  initial begin"]
+    for k in pats:
+        b = c.pattern_bits(k)
+        L.append(f"    {{{', '.join(ins)}}} = {len(ins)}'b{''.join(str(b[p]) for p in ins)};")
+        L.append(f"    {c.clock} = 0; #1;")
+        L.append(f'    $display("VEC {k} AT0 %b", {c.output});')
+        L.append(f"    {c.clock} = 1; #1;")
+        L.append(f'    $display("VEC {k} AT1 %b", {c.output});')
+    L += ["    $finish;", "  end", "endmodule", ""]
+    return "\n".join(L)
 
 
-def expected(model: Path, workdir: Path) -> dict[int, dict[str, int]]:
-    """{pattern k: {"pre": Y with CLK=0, "eval": Y with CLK=1}} from the Verilog model.
-    Pattern k: A1 is bit 4 ... B2 bit 0 (as benches.pattern_bits)."""
-    if not Path(model).is_file():
+def expected(c, workdir: Path, model: Path | None = None) -> dict[int, dict[str, int]]:
+    """{pattern k: {"pre": output with the clock low, "eval": with the clock high}} from
+    the cell's Verilog model (c.verilog unless `model` is given), for c.function_patterns()."""
+    model = Path(model) if model else c.verilog
+    if not model.is_file():
         raise VerilogError(f"Verilog model missing: {model}")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise VerilogError(f"{tool} not found")
+    workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "tb.v").write_text(TB)
+    (workdir / "tb.v").write_text(testbench(c))
     comp = subprocess.run(["iverilog", "-g2005", "-o", str(workdir / "tb.vvp"), str(workdir / "tb.v"),
                            str(model)], capture_output=True, text=True)
     if comp.returncode != 0 or comp.stderr.strip():
@@ -52,34 +53,41 @@ def expected(model: Path, workdir: Path) -> dict[int, dict[str, int]]:
         raise VerilogError(f"vvp failed: {sim.stderr.strip()}")
     out: dict[int, dict[str, int]] = {}
     for line in sim.stdout.splitlines():
-        m = re.fullmatch(r"VEC (\d+) CLK([01]) ([01xzXZ])", line.strip())
+        m = re.fullmatch(r"VEC (\d+) AT([01]) ([01xzXZ])", line.strip())
         if not m:
             if line.strip() and not re.fullmatch(r"\S*tb\.v:\d+: \$finish called at \d+ \(\S+\)", line.strip()):
                 raise VerilogError(f"unparsed vvp line: {line!r}")
             continue
         k, clk, y = int(m.group(1)), m.group(2), m.group(3)
         if y not in "01":
-            raise VerilogError(f"model gives Y={y} for pattern {pattern_name(k)} CLK={clk}")
+            raise VerilogError(f"model gives {c.output}={y} for pattern {c.pattern_name(k)} "
+                               f"{c.clock}={clk}")
         out.setdefault(k, {})["eval" if clk == "1" else "pre"] = int(y)
-    if sorted(out) != list(range(32)) or any(len(v) != 2 for v in out.values()):
-        raise VerilogError("model run did not report all 32 patterns with both CLK values")
+    pats = c.function_patterns()
+    if sorted(out) != sorted(pats) or any(len(v) != 2 for v in out.values()):
+        raise VerilogError(f"model run did not report all {len(pats)} patterns with both "
+                           f"clock values")
     return out
 
 
-def compare(sim: dict[int, dict[str, float]], exp: dict[int, dict[str, int]], vdd: float) -> list[str]:
+def compare(c, sim: dict[int, dict[str, float]], exp: dict[int, dict[str, int]],
+            vdd: float) -> list[str]:
     """Mismatches (empty when none).  A simulated level counts as 1 above 0.8 VDD, 0 below
-    0.2 VDD; anything between is a mismatch."""
+    0.2 VDD; anything between is a mismatch.  A pattern missing from either side is one."""
     bad = []
-    for k in range(32):
+    for k in c.function_patterns():
+        if k not in sim or k not in exp:
+            bad.append(f"{c.pattern_name(k)}: missing from the {'simulation' if k not in sim else 'model'}")
+            continue
         for phase in ("pre", "eval"):
             v = sim[k][phase]
             lvl = 1 if v > 0.8 * vdd else 0 if v < 0.2 * vdd else None
             want = exp[k][phase]
             if phase == "pre" and want != 0:
-                bad.append(f"{pattern_name(k)}: model gives Y={want} during precharge")
+                bad.append(f"{c.pattern_name(k)}: model gives {c.output}={want} during precharge")
             if lvl != want:
-                bad.append(f"{pattern_name(k)} {phase}: V(Y)={v:.3f} V, model {want}")
+                bad.append(f"{c.pattern_name(k)} {phase}: V({c.output})={v:.3f} V, model {want}")
     return bad
 
 
-__all__ = ["expected", "compare", "VerilogError", "INPUTS"]
+__all__ = ["expected", "compare", "testbench", "VerilogError"]

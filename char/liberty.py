@@ -1,8 +1,10 @@
-"""Write the Liberty file of one corner from build/char/<corner>/results.json.
+"""Write the Liberty file of one corner: every cell of cells/list.txt, from
+build/char/<corner>/<cell>/results.json.
 
     python -m char.liberty --corner typ_1p20V_25C [--char build/char] [--out build/lib]
 
-Units as the kit's Liberty: ns, pF, V, uA, pW (leakage), kohm.
+Units as the kit's Liberty: ns, pF, V, uA, pW (leakage), kohm.  Pins, arcs, states and the
+function come from each cell's description (cells/<cell>/cell.yaml).
 """
 from __future__ import annotations
 
@@ -12,11 +14,9 @@ import os
 import sys
 from pathlib import Path
 
-import yaml
+from cells.describe import cell_names, load as load_cell
+from pdk.template import GROUND, POWER
 
-from char.benches import INPUTS, pattern_bits, pattern_name
-
-CELL = "idom_ao32_1"
 LIBNAME = "idom"
 NS, PF, PW = 1e9, 1e12, 1e12
 
@@ -40,9 +40,10 @@ def table(kind: str, template: str, i1, i2, values, scale, ind: str) -> list[str
     return out
 
 
-def when_of(clk: int, k: int) -> str:
-    b = pattern_bits(k)
-    return "&".join((p if b[p] else "!" + p) for p in INPUTS) + ("&CLK" if clk else "&!CLK")
+def when_of(c, clk: int, k: int) -> str:
+    b = c.pattern_bits(k)
+    return "&".join((p if b[p] else "!" + p) for p in c.inputs) + \
+        (f"&{c.clock}" if clk else f"&!{c.clock}")
 
 
 def mean(xs):
@@ -50,32 +51,56 @@ def mean(xs):
     return sum(xs) / len(xs)
 
 
-def write(res: dict, cell_yaml: dict) -> str:
-    c = res["corner"]
-    name = f"{LIBNAME}_{c['name']}"
-    ax = res["axes"]
+def assign(state: dict) -> str:
+    return ",".join(f"{p}={b}" for p, b in state.items())
+
+
+def header(corner: dict, cells: list, results: dict) -> list[str]:
+    name = f"{LIBNAME}_{corner['name']}"
+    L = ["/*",
+         f" Library {name}: the Inlet-Domino cells {', '.join(c.name for c in cells)} at "
+         f"{corner['name']}",
+         f" ({corner['section']} of cornerMOSlv.lib, {corner['supply_v']} V, {corner['temp']:g} C), ngspice 45.",
+         f" Written by char/liberty.py from build/char/{corner['name']}/<cell>/results.json "
+         "(char/characterize.py).",
+         " Delays 50-50 %, transitions 20-80 % of VDD; input ramps are linear over slew/0.6."]
+    for c in cells:
+        r = results[c.name]
+        nl = r["netlist"]
+        L.append(f" {c.name}: netlist under test {nl['kind']} {nl['file']} (sha256 {nl['sha256'][:16]}...).")
+        L.append(f"   {c.clock} -> {c.output}: inputs static; entry-wise the slower of the states "
+                 + "; ".join(assign(s) for s in c.clock_arc_states())
+                 + " (cell_rise, transitions and cell_fall each the larger value).")
+        for pin in c.data_arc_pins:
+            L.append(f"   {pin} -> {c.output} (rise only): {c.clock} high, "
+                     f"{assign(c.data_arc_state(pin))}.")
+    L += [" setup_falling: least (clock 50 % fall) - (data 50 % rise) with which the output still",
+          "   reaches 0.9 VDD; hold_falling: least (data 50 % rise) - (clock 50 % fall) with which",
+          "   the output stays below 0.1 VDD (1 fF on the output, data-arc state, search to 1 ps).",
+          f" Pin capacitance: charge from the pin's source over a "
+          f"{results[cells[0].name]['cap_slew_ns']} ns ramp / VDD;",
+          "   data pins rise during evaluation (output switching), fall during precharge.",
+          " Leakage: VDD x current from VDD and from the high inputs, DC, per state.",
+          "*/"]
+    return L
+
+
+def write(results: dict, cells: list) -> str:
+    """results: {cell name: results.json of one corner}; cells: the Cells in library order."""
+    first = results[cells[0].name]
+    c0 = first["corner"]
+    for c in cells:
+        r = results[c.name]
+        if r["corner"] != c0 or r["axes"] != first["axes"]:
+            raise ValueError(f"{c.name}: results.json of another corner or other axes")
+        if r.get("cell") != c.name:
+            raise ValueError(f"results.json of {r.get('cell')} given for {c.name}")
+    name = f"{LIBNAME}_{c0['name']}"
+    ax = first["axes"]
     slew, load = ax["slew_ns"], ax["load_pf"]
     cd, cc = ax["constraint_data_ns"], ax["constraint_clk_ns"]
-    nl = res["netlist"]
-    L = []
+    L = header(c0, cells, results)
     L += [
-        "/*",
-        f" Library {name}: the Inlet-Domino cell {CELL} at {c['name']}",
-        f" ({c['section']} of cornerMOSlv.lib, {c['vdd']} V, {c['temp']:g} C), ngspice 45.",
-        f" Written by char/liberty.py from build/char/{c['name']}/results.json (char/characterize.py);",
-        f" netlist under test: {nl['kind']} {nl['file']} (sha256 {nl['sha256'][:16]}...).",
-        " Delays 50-50 %, transitions 20-80 % of VDD; input ramps are linear over slew/0.6.",
-        " CLK -> Y: inputs static; entry-wise the slower of A1=A2=A3=1,B1=B2=0 and",
-        "   A1=A2=A3=0,B1=B2=1 (cell_rise, transitions and cell_fall each the larger value).",
-        " A* / B* -> Y (rise only): CLK high, the other inputs of the pin's stack high, the",
-        "   other stack low.",
-        " setup_falling: least (CLK 50 % fall) - (data 50 % rise) with which Y still reaches",
-        "   0.9 VDD; hold_falling: least (data 50 % rise) - (CLK 50 % fall) with which Y stays",
-        "   below 0.1 VDD (1 fF on Y, search to 1 ps).",
-        f" Pin capacitance: charge from the pin's source over a {res['cap_slew_ns']} ns ramp / VDD;",
-        "   data pins rise during evaluation (Y switching), fall during precharge.",
-        " Leakage: VDD x current from VDD and from the high inputs, DC, per state.",
-        "*/",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
         "  capacitive_load_unit (1,pf);",
@@ -84,8 +109,8 @@ def write(res: dict, cell_yaml: dict) -> str:
         '  pulling_resistance_unit : "1kohm";',
         '  time_unit : "1ns";',
         '  voltage_unit : "1V";',
-        f"  voltage_map (VDD, {c['vdd']});",
-        "  voltage_map (VSS, 0);",
+        f"  voltage_map ({POWER}, {c0['supply_v']});",
+        f"  voltage_map ({GROUND}, 0);",
         "  default_cell_leakage_power : 0;",
         "  default_fanout_load : 1;",
         "  default_inout_pin_cap : 0.006;",
@@ -97,8 +122,8 @@ def write(res: dict, cell_yaml: dict) -> str:
         "  input_threshold_pct_fall : 50;",
         "  input_threshold_pct_rise : 50;",
         "  nom_process : 1;",
-        f"  nom_temperature : {c['temp']:g};",
-        f"  nom_voltage : {c['vdd']};",
+        f"  nom_temperature : {c0['temp']:g};",
+        f"  nom_voltage : {c0['supply_v']};",
         "  output_threshold_pct_fall : 50;",
         "  output_threshold_pct_rise : 50;",
         "  slew_derate_from_library : 1;",
@@ -108,8 +133,8 @@ def write(res: dict, cell_yaml: dict) -> str:
         "  slew_upper_threshold_pct_rise : 80;",
         f"  operating_conditions ({name}) {{",
         "    process : 1;",
-        f"    temperature : {c['temp']:g};",
-        f"    voltage : {c['vdd']};",
+        f"    temperature : {c0['temp']:g};",
+        f"    voltage : {c0['supply_v']};",
         "  }",
         f"  default_operating_conditions : {name};",
         "  lu_table_template (CONSTRAINT_4x4) {",
@@ -125,68 +150,81 @@ def write(res: dict, cell_yaml: dict) -> str:
         f'    index_2 ("{", ".join(fmt(x) for x in load)}");',
         "  }",
     ]
+    for c in cells:
+        L += cell_group(c, results[c.name], slew, load, cd, cc)
+    L += ["}", ""]
+    return "\n".join(L)
+
+
+def cell_group(c, res: dict, slew, load, cd, cc) -> list[str]:
     leak = res["leakage"]
-    states = [(clk, k) for clk in (0, 1) for k in range(32)]
-    L += [
-        f"  cell ({CELL}) {{",
+    states = [(clk, k) for clk in (0, 1) for k in c.leakage_patterns()]
+    key = lambda clk, k: f"{clk}_{c.pattern_name(k)}"
+    missing = [key(*s) for s in states if key(*s) not in leak]
+    if missing:
+        raise ValueError(f"{c.name}: leakage states missing from results.json: {missing[:4]}")
+    L = [
+        f"  cell ({c.name}) {{",
         f"    area : {fmt(res['area']['area_um2'])};",
-        '    cell_footprint : "idom_ao32";',
-        f"    cell_leakage_power : {fmt(mean(leak[f'{clk}_{pattern_name(k)}']['power_w'] for clk, k in states) * PW)};",
+        f'    cell_footprint : "{c.footprint}";',
+        f"    cell_leakage_power : {fmt(mean(leak[key(clk, k)]['power_w'] for clk, k in states) * PW)};",
     ]
     for clk, k in states:
         L += ["    leakage_power () {",
-              f"      value : {fmt(leak[f'{clk}_{pattern_name(k)}']['power_w'] * PW)};",
-              f'      when : "{when_of(clk, k)}";',
+              f"      value : {fmt(leak[key(clk, k)]['power_w'] * PW)};",
+              f'      when : "{when_of(c, clk, k)}";',
               "    }"]
-    L += ["    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
-          "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }"]
+    L += [f"    pg_pin ({c.power}) {{", "      pg_type : primary_power;",
+          f'      voltage_name : "{c.power}";', "    }",
+          f"    pg_pin ({c.ground}) {{", "      pg_type : primary_ground;",
+          f'      voltage_name : "{c.ground}";', "    }"]
     caps = res["pin_cap"]
-    for pin in INPUTS + ["CLK"]:
+    for pin in c.inputs + [c.clock]:
         cr, cf = caps[pin]["rise"], caps[pin]["fall"]
         L += [f"    pin ({pin}) {{",
               '      direction : "input";',
-              '      related_power_pin : "VDD";',
-              '      related_ground_pin : "VSS";']
-        if pin == "CLK":
+              f'      related_power_pin : "{c.power}";',
+              f'      related_ground_pin : "{c.ground}";']
+        if pin == c.clock:
             L += ["      clock : true;"]
         L += [f"      max_transition : {fmt(max(slew))};",
               f"      capacitance : {fmt((cr + cf) / 2 * PF)};",
               f"      rise_capacitance : {fmt(cr * PF)};",
               f"      fall_capacitance : {fmt(cf * PF)};"]
-        if pin != "CLK":
-            for kind, key in (("setup_falling", "setup_falling"), ("hold_falling", "hold_falling")):
+        if pin != c.clock:
+            for kind in c.constraint_kinds:
                 L += ["      timing () {",
-                      '        related_pin : "CLK";',
+                      f'        related_pin : "{c.clock}";',
                       f"        timing_type : {kind};"]
-                L += table("rise_constraint", "CONSTRAINT_4x4", cd, cc, res[key][pin], NS, "        ")
+                L += table("rise_constraint", "CONSTRAINT_4x4", cd, cc, res[kind][pin], NS, "        ")
                 L += ["      }"]
         L += ["    }"]
-    L += ["    pin (Y) {",
+    L += [f"    pin ({c.output}) {{",
           '      direction : "output";',
-          '      related_power_pin : "VDD";',
-          '      related_ground_pin : "VSS";',
-          f'      function : "{cell_yaml["liberty_function"]}";',
+          f'      related_power_pin : "{c.power}";',
+          f'      related_ground_pin : "{c.ground}";',
+          f'      function : "{c.liberty_function}";',
           f"      min_capacitance : {fmt(min(load))};",
           f"      max_capacitance : {fmt(max(load))};",
           "      timing () {",
-          '        related_pin : "CLK";',
+          f'        related_pin : "{c.clock}";',
           "        timing_sense : positive_unate;",
           "        timing_type : combinational;"]
     ca = res["clk_arc"]
-    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        L += table(key, "TIMING_DELAY_7x7ds1", slew, load, ca[key], NS, "        ")
+    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += table(k, "TIMING_DELAY_7x7ds1", slew, load, ca[k], NS, "        ")
     L += ["      }"]
-    for pin in INPUTS:
+    for pin in c.data_arc_pins:
         d = res["data_arcs"][pin]
         L += ["      timing () {",
               f'        related_pin : "{pin}";',
               "        timing_sense : positive_unate;",
               "        timing_type : combinational_rise;"]
-        for key in ("cell_rise", "rise_transition"):
-            L += table(key, "TIMING_DELAY_7x7ds1", slew, load, d[key], NS, "        ")
+        for k in ("cell_rise", "rise_transition"):
+            L += table(k, "TIMING_DELAY_7x7ds1", slew, load, d[k], NS, "        ")
         L += ["      }"]
-    L += ["    }", "  }", "}", ""]
-    return "\n".join(L)
+    L += ["    }", "  }"]
+    return L
 
 
 def main(argv=None) -> int:
@@ -197,11 +235,16 @@ def main(argv=None) -> int:
     ap.add_argument("--char", default=str(build / "char"))
     ap.add_argument("--out", default=str(build / "lib"))
     a = ap.parse_args(argv)
-    res = json.loads((Path(a.char) / a.corner / "results.json").read_text())
-    cy = yaml.safe_load((root / "cells" / CELL / "cell.yaml").read_text())
-    if res["corner"]["name"] != a.corner:
-        raise SystemExit(f"results.json is for {res['corner']['name']}, not {a.corner}")
-    text = write(res, cy)
+    cells = [load_cell(n) for n in cell_names()]
+    results = {}
+    for c in cells:
+        p = Path(a.char) / a.corner / c.name / "results.json"
+        if not p.is_file():
+            raise SystemExit(f"results missing: {p}")
+        results[c.name] = json.loads(p.read_text())
+        if results[c.name]["corner"]["name"] != a.corner:
+            raise SystemExit(f"{p} is for {results[c.name]['corner']['name']}, not {a.corner}")
+    text = write(results, cells)
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{LIBNAME}_{a.corner}.lib").write_text(text)

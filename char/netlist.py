@@ -1,25 +1,24 @@
 """Netlist under test for the characterisation benches.
 
-load_extracted(): the extracted netlist build/extract/<cell>.spice.  The port order is
-read from its .subckt line (never assumed); device lines of the kit MOS subcircuits get
+load_extracted(path, cell): the extracted netlist build/extract/<cell>.spice of a cell
+description (cells.describe.Cell).  The port order is read from its .subckt line (never
+assumed) and must hold the description's ports; device lines of the kit MOS subcircuits get
 pre_layout=0 (the extracted netlist already holds the overlap capacitance); M-lines are
 turned into X-lines (the kit devices are subcircuits).
 
-load_schematic(): the hand-written CDL turned into an ngspice subcircuit (M -> X lines,
-pre_layout left at the model default 1).  Used only as a reference in tests.
+load_schematic(path, cell): the hand-written CDL turned into an ngspice subcircuit (M -> X
+lines, pre_layout left at the model default 1).  Used only as a reference in tests.
 
 Both return a Dut whose internal nets are renamed to plain names that ngspice can probe:
-the dynamic node (found from the circuit: the gate net of the devices that drive the output
-pin) becomes `dynx`, the other internal nets `i1`, `i2`, ...  Any line that is not
-understood raises NetlistError.
+the dynamic node (found from the circuit: the gate net of the devices that drive the
+description's output pin) becomes `dynx`, the other internal nets `i1`, `i2`, ...  Any line
+that is not understood raises NetlistError.
 """
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-PORTS = ["A1", "A2", "A3", "B1", "B2", "CLK", "Y", "VDD", "VSS"]
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
@@ -50,11 +49,18 @@ class Dut:
     netmap: dict = field(default_factory=dict)  # original net -> renamed net
 
     def instance(self, inst: str, conn: dict[str, str]) -> str:
-        """An X-line instantiating the DUT with nets given by port name."""
+        """An X-line (inst: its name, starting with x) instantiating the DUT with nets
+        given by port name."""
+        if inst[:1] not in "xX" or not inst:
+            raise NetlistError(f"instance name {inst!r} does not start with x")
         missing = [p for p in self.ports if p not in conn]
         if missing:
             raise NetlistError(f"no connection for ports {missing}")
-        return f"X{inst} " + " ".join(conn[p] for p in self.ports) + f" {self.cell}"
+        return f"{inst} " + " ".join(conn[p] for p in self.ports) + f" {self.cell}"
+
+    def node(self, inst: str, net: str | None = None) -> str:
+        """ngspice name of an internal net (default: the dynamic node) of instance inst."""
+        return f"{inst}.{net or self.dyn}".lower()
 
 
 def _logical_lines(text: str) -> list[str]:
@@ -75,7 +81,11 @@ def _logical_lines(text: str) -> list[str]:
     return out
 
 
-def parse(text: str, cell: str, source: str, kind: str) -> Dut:
+def parse(text: str, cell, source: str, kind: str) -> Dut:
+    """cell: the Cell description (its name, ports and output pin are used)."""
+    out_pin = cell.output
+    PORTS = list(cell.port_order)
+    cell = cell.name
     lines = _logical_lines(text)
     ports = None
     body: list[list[str]] = []
@@ -112,7 +122,8 @@ def parse(text: str, cell: str, source: str, kind: str) -> Dut:
         raise NetlistError(f"no .subckt {cell} in {source}")
     if inside:
         raise NetlistError(f"no .ends for {cell} in {source} (truncated?)")
-    if sorted(p.upper() for p in ports) != sorted(PORTS) or len(ports) != len(PORTS):
+    if sorted(p.upper() for p in ports) != sorted(p.upper() for p in PORTS) \
+            or len(ports) != len(PORTS):
         raise NetlistError(f"ports of {cell} are {ports}, expected the set {PORTS}")
     # normalise port case to the names of PORTS
     canon = {p.upper(): p for p in PORTS}
@@ -131,7 +142,7 @@ def parse(text: str, cell: str, source: str, kind: str) -> Dut:
             model = pos[4]
             if model not in MODELS:
                 raise NetlistError(f"device model {model} is not one of {MODELS}")
-            name = tok[0] if c == "X" else "X" + tok[0]
+            name = tok[0] if c in "Xx" else "xq" + tok[0]
             devices.append(Device(name, model, *pos[:4], params))
         elif c in "CR":
             if len(tok) < 4:
@@ -148,11 +159,12 @@ def parse(text: str, cell: str, source: str, kind: str) -> Dut:
         d.d, d.g, d.s, d.b = pn(d.d), pn(d.g), pn(d.s), pn(d.b)
     others = [(n, [pn(x) for x in nets], rest) for n, nets, rest in others]
 
-    # the dynamic node: gate net of every device with a source/drain on Y
-    drv = [d for d in devices if "Y" in (d.d, d.s)]
+    # the dynamic node: gate net of every device with a source/drain on the output pin
+    drv = [d for d in devices if out_pin in (d.d, d.s)]
     gates = {d.g for d in drv}
     if len(gates) != 1:
-        raise NetlistError(f"cannot identify the dynamic node: devices on Y have gates {gates}")
+        raise NetlistError(f"cannot identify the dynamic node: devices on {out_pin} have gates "
+                           f"{gates}")
     dyn = gates.pop()
     if dyn in PORTS:
         raise NetlistError(f"the output is driven by a port ({dyn}), not by a dynamic node")
@@ -189,14 +201,14 @@ def parse(text: str, cell: str, source: str, kind: str) -> Dut:
                kind=kind, devices=devices, netmap=netmap)
 
 
-def load_extracted(path: str | Path, cell: str = "idom_ao32_1") -> Dut:
+def load_extracted(path: str | Path, cell) -> Dut:
     p = Path(path)
     if not p.is_file():
         raise NetlistError(f"extracted netlist missing: {p}")
     return parse(p.read_text(), cell, str(p), "extracted")
 
 
-def load_schematic(path: str | Path, cell: str = "idom_ao32_1") -> Dut:
+def load_schematic(path: str | Path, cell) -> Dut:
     p = Path(path)
     if not p.is_file():
         raise NetlistError(f"schematic missing: {p}")

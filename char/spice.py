@@ -1,24 +1,32 @@
-"""Small ngspice bench runner.
+"""ngspice runner: batch decks and driven sessions, one thread per ngspice process.
 
-Each bench is one deck written into its own run folder build/char/<name>/ (or under the
-folder given by IDOM_CHAR_RUN), with the kit's .spiceinit copied beside it, run as
-`ngspice -b` with one thread, PDK=ihp-sg13g2 and PDK_ROOT from the environment.
+Each run has its own folder under build/char/runs/ (or the folder given by IDOM_CHAR_RUN)
+with the kit's .spiceinit copied beside the deck; ngspice runs with one thread
+(`set num_threads=1`, OMP_NUM_THREADS=1), PDK=ihp-sg13g2 and PDK_ROOT from the environment.
 
-Decks report their results with lines `echo "RESULT <name> $&<vector>"` in the .control
-section.  run_deck() returns a dict {name: float} of exactly the names asked for and raises
-SpiceError on a non-zero exit, on any ngspice line containing "Error" or "failed", on a
-missing or non-numeric RESULT: it never returns a default value.
+run_deck(name, deck, names): `ngspice -b`; the deck reports its results with lines
+`echo "RESULT <name> $&<vector>"` in its .control section.
+
+Session(name, deck): `ngspice -p` (pipe mode) loads the circuit once and then runs the
+commands it is sent, so a bench that runs one circuit many times (other loads, other edge
+times: `alter`) pays the start-up (model load, about 0.2 s) once.  Session.run(commands,
+names) sends the commands and an end marker and returns the RESULT values printed before
+the marker.
+
+Both raise SpiceError on a non-zero exit or an ended process, on any ngspice line containing
+"error", "failed", "timestep too small", "singular matrix", "no convergence" or
+"non-increasing pwl", and on a missing, repeated or non-numeric RESULT: they never return a
+default value.
 """
 from __future__ import annotations
 
-import concurrent.futures
 import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
-MAX_JOBS = 3  # project rule: at most 3 parallel processes
+from char.scheduler import cores, run_all
 
 
 class SpiceError(RuntimeError):
@@ -34,7 +42,7 @@ def build_dir() -> Path:
 
 
 def run_root() -> Path:
-    return Path(os.environ.get("IDOM_CHAR_RUN", build_dir() / "char"))
+    return Path(os.environ.get("IDOM_CHAR_RUN", build_dir() / "char" / "runs"))
 
 
 def pdk_root() -> Path:
@@ -56,10 +64,12 @@ def spiceinit() -> Path:
 
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s*(.*)$")
 _FLOAT = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+_BAD = ("error", "failed", "timestep too small", "singular matrix", "no convergence",
+        "non-increasing pwl")
 
 
 def parse_results(text: str, names: list[str]) -> dict[str, float]:
-    """Parse RESULT lines; raise on any requested name missing or not a number."""
+    """Parse RESULT lines; raise on any requested name missing, repeated or not a number."""
     found: dict[str, str] = {}
     for line in text.splitlines():
         m = _RESULT.match(line.strip())
@@ -81,27 +91,38 @@ def parse_results(text: str, names: list[str]) -> dict[str, float]:
 def check_log(text: str) -> None:
     for line in text.splitlines():
         low = line.lower()
-        if "error" in low or "failed" in low or "timestep too small" in low \
-                or "singular matrix" in low or "no convergence" in low \
-                or "non-increasing pwl" in low:
+        if any(b in low for b in _BAD):
             raise SpiceError(f"ngspice reported: {line.strip()}")
 
 
-def run_deck(name: str, deck: str, names: list[str]) -> dict[str, float]:
-    """Write deck into run_root()/name, run ngspice -b, return the named results."""
+def _folder(name: str) -> Path:
     folder = run_root() / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(spiceinit(), folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
+    return folder
+
+
+def _env() -> dict:
     env = dict(os.environ)
     env["PDK"] = "ihp-sg13g2"
     env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def _exe() -> str:
     exe = shutil.which("ngspice")
     if exe is None:
         raise SpiceError("ngspice not found on PATH")
-    proc = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, env=env,
+    return exe
+
+
+def run_deck(name: str, deck: str, names: list[str]) -> dict[str, float]:
+    """Write deck into run_root()/name, run ngspice -b, return the named results."""
+    folder = _folder(name)
+    (folder / "deck.sp").write_text(deck)
+    proc = subprocess.run([_exe(), "-b", "deck.sp"], cwd=folder, env=_env(),
                           capture_output=True, text=True)
     (folder / "ngspice.stdout").write_text(proc.stdout)
     (folder / "ngspice.stderr").write_text(proc.stderr)
@@ -116,30 +137,100 @@ def run_deck(name: str, deck: str, names: list[str]) -> dict[str, float]:
     return res
 
 
+class Session:
+    """One ngspice process in pipe mode driven run by run (use as a context manager).
+
+    The deck holds the circuit and a .control section with `set num_threads=1` only; each
+    run() sends commands (typically `alter`, `tran`, `meas`, `echo "RESULT ..."`) followed
+    by an end marker, reads the output up to the marker, checks it and returns the RESULT
+    values asked for.  Every line read is kept in the run folder's ngspice.log."""
+
+    def __init__(self, name: str, deck: str):
+        self.name = name
+        self.folder = _folder(name)
+        (self.folder / "deck.sp").write_text(deck)
+        self._log = open(self.folder / "ngspice.log", "w")
+        self._n = 0
+        self.runs = 0
+        self.proc = subprocess.Popen([_exe(), "-p", "deck.sp"], cwd=self.folder, env=_env(),
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        # the load itself (models, circuit, .control) is checked like a run
+        try:
+            self.run([], [])
+        except BaseException:
+            self.close()
+            raise
+
+    def run(self, commands: list[str], names: list[str]) -> dict[str, float]:
+        self._n += 1
+        mark = f"SESSION_END_{self._n}"
+        try:
+            self.proc.stdin.write("\n".join(list(commands) + [f"echo {mark}"]) + "\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError) as e:
+            raise SpiceError(f"{self.name}: ngspice session ended ({e}); run folder "
+                             f"{self.folder}") from None
+        lines = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self._log.write("".join(lines))
+                self._log.flush()
+                raise SpiceError(f"{self.name}: ngspice session ended before the end of "
+                                 f"run {self._n}: {''.join(lines[-5:])[-400:]} (run folder "
+                                 f"{self.folder})")
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self._log.write(text)
+        self._log.flush()
+        try:
+            check_log(text)
+            res = parse_results(text, names)
+        except SpiceError as e:
+            raise SpiceError(f"{self.name}: {e} (run folder {self.folder})") from None
+        if commands:
+            self.runs += 1
+        return res
+
+    def close(self) -> None:
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            rest = self.proc.stdout.read()
+            self._log.write(rest)
+            self.proc.wait()
+        self._log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
+
+
 def jobs() -> int:
-    n = int(os.environ.get("IDOM_JOBS", MAX_JOBS))
-    return max(1, min(n, MAX_JOBS))
+    """ngspice runs in flight: the cores of this process, read at run time (IDOM_JOBS may
+    lower it)."""
+    return cores()
 
 
 def run_many(tasks, fn=None):
-    """Run callables (or (name, deck, names) tuples) on at most 3 workers; keep order.
-
-    Each worker drives one ngspice process at a time, so no more than jobs() ngspice
-    processes run at once.  The first exception is re-raised.
-    """
+    """Run callables (or (name, deck, names) tuples, or items for fn) on jobs() workers;
+    results in the order given.  A failing item fails the whole call."""
     tasks = list(tasks)
+
     def call(t):
         if fn is not None:
             return fn(t)
         if callable(t):
             return t()
         return run_deck(*t)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as ex:
-        futs = [ex.submit(call, t) for t in tasks]
-        done, _ = concurrent.futures.wait(futs, return_when=concurrent.futures.FIRST_EXCEPTION)
-        for f in done:
-            if f.exception() is not None:
-                for g in futs:
-                    g.cancel()
-                raise f.exception()
-        return [f.result() for f in futs]
+    res = run_all({i: (lambda _d, t=t: call(t)) for i, t in enumerate(tasks)})
+    return [res[i] for i in range(len(tasks))]

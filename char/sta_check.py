@@ -3,10 +3,12 @@
     python -m char.sta_check FILE.lib [FILE.lib ...]
 
 For each file it runs `sta -no_init -no_splash -exit` on a script that reads the file and
-runs report_lib_cell on the cell.  Then lint() reads the file itself: OpenSTA says nothing
-on a non-numeric default_max_capacitance or on an unknown attribute.  It fails on a non-zero
-exit, on any output line that is not one it expects (so a warning or error line of any
-wording fails), and when the cell, its pins or its arcs are missing from what OpenSTA read.
+runs report_lib_cell on every cell of the library (cells/list.txt).  Then lint() reads the
+file itself: OpenSTA says nothing on a non-numeric default_max_capacitance or on an unknown
+attribute.  It fails on a non-zero exit, on any output line that is not one it expects (so a
+warning or error line of any wording fails), and when a cell, its pins or its arcs (from the
+cell's description: clock and data arcs to the output, the constraint kinds of each data
+pin) differ from what OpenSTA read.
 """
 from __future__ import annotations
 
@@ -19,24 +21,30 @@ import sys
 import tempfile
 from pathlib import Path
 
-CELL = "idom_ao32_1"
-
-SCRIPT = """read_liberty {lib}
+SCRIPT_HEAD = """read_liberty {lib}
+"""
+SCRIPT_CELL = """puts "STA_CHECK cell {cell}"
 report_lib_cell {libname}/{cell}
-puts "STA_CHECK done"
+"""
+SCRIPT_TAIL = """puts "STA_CHECK done"
 """
 
-EXPECTED_PINS = {"A1": "input", "A2": "input", "A3": "input", "B1": "input", "B2": "input",
-                 "CLK": "input", "Y": "output"}
+ROLE = {"setup_falling": "setup", "hold_falling": "hold"}
 
 
-DATA = ["A1", "A2", "A3", "B1", "B2"]
-# arcs OpenSTA must report (from, to, role, edges): an arc whose timing_type OpenSTA does not
-# know is dropped with a warning only, so the arcs are compared as a whole
-EXPECTED_ARCS = sorted(
-    [("CLK", "Y", "combinational", ("^ -> ^", "v -> v"))]
-    + [(p, "Y", "combinational", ("^ -> ^",)) for p in DATA]
-    + [("CLK", p, r, ("v -> ^",)) for p in DATA for r in ("setup", "hold")])
+def expected_pins(c) -> dict:
+    out = {p: "input" for p in c.inputs + [c.clock]}
+    out[c.output] = "output"
+    return out
+
+
+def expected_arcs(c) -> list:
+    """Arcs OpenSTA must report (from, to, role, edges): an arc whose timing_type OpenSTA
+    does not know is dropped with a warning only, so the arcs are compared as a whole."""
+    return sorted(
+        [(c.clock, c.output, "combinational", ("^ -> ^", "v -> v"))]
+        + [(p, c.output, "combinational", ("^ -> ^",)) for p in c.data_arc_pins]
+        + [(c.clock, p, ROLE[k], ("v -> ^",)) for p in c.data_arc_pins for k in c.constraint_kinds])
 
 
 class StaError(RuntimeError):
@@ -102,22 +110,32 @@ def lint(lib: Path) -> None:
     walk(top)
 
 
-def check(lib: Path) -> dict:
-    """Returns {"pins": {...}, "arcs": [(from, to, role), ...]}; raises StaError."""
+def check(lib: Path, cells=None) -> dict:
+    """Returns {cell: {"pins": {...}, "arcs": [(from, to, role, edges), ...]}} for every
+    cell (default: the descriptions of cells/list.txt); raises StaError."""
+    from cells.describe import cell_names, load
+    cells = cells if cells is not None else [load(n) for n in cell_names()]
     lib = Path(lib)
     if not lib.is_file():
         raise StaError(f"Liberty file missing: {lib}")
     exe = shutil.which("sta")
     if exe is None:
         raise StaError("sta (OpenSTA) not found")
+    ln = libname(lib)
+    script = SCRIPT_HEAD.format(lib=str(lib.resolve()))
+    for c in cells:
+        script += SCRIPT_CELL.format(libname=ln, cell=c.name)
+    script += SCRIPT_TAIL
     with tempfile.TemporaryDirectory() as td:
         tcl = Path(td) / "check.tcl"
-        tcl.write_text(SCRIPT.format(lib=str(lib.resolve()), cell=CELL, libname=libname(lib)))
+        tcl.write_text(script)
         p = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(tcl)],
                            capture_output=True, text=True, cwd=td)
     out = (p.stdout + "\n" + p.stderr).splitlines()
-    pins, arcs, done = {}, [], False
+    seen: dict = {}
+    done = False
     bad = []
+    name = None
     section = None
     cur = None
     for line in out:
@@ -125,11 +143,21 @@ def check(lib: Path) -> dict:
         if not s.strip():
             continue
         t = s.strip()
-        if t == "STA_CHECK done":
+        m = re.fullmatch(r"STA_CHECK cell (\S+)", t)
+        if m and not done:
+            name = m.group(1)
+            if name in seen:
+                bad.append(t)
+            seen[name] = {"pins": {}, "arcs": []}
+            section, cur = None, None
+        elif t == "STA_CHECK done":
             done = True
+            name = None
+        elif name is None:
+            bad.append(t)
         elif t.startswith("Cell ") and section is None:
             section = "head"
-            if t != f"Cell {CELL}":
+            if t != f"Cell {name}":
                 bad.append(t)
         elif t.startswith("Library ") and section == "head":
             pass
@@ -140,11 +168,11 @@ def check(lib: Path) -> dict:
         elif section in ("head", "pins") and re.fullmatch(r" (\S+) (input|output|inout|internal|power|ground)( .*)?", s):
             section = "pins"
             m = re.fullmatch(r" (\S+) (input|output|inout|internal|power|ground)( .*)?", s)
-            pins[m.group(1)] = m.group(2)
+            seen[name]["pins"][m.group(1)] = m.group(2)
         elif section == "arcs" and re.fullmatch(r" (\S+) -> (\S+)", s):
             m = re.fullmatch(r" (\S+) -> (\S+)", s)
             cur = [m.group(1), m.group(2), None, []]
-            arcs.append(cur)
+            seen[name]["arcs"].append(cur)
         elif section == "arcs" and cur is not None and re.fullmatch(r"  [\^v] -> [\^v]", s):
             cur[3].append(t)
         elif section == "arcs" and cur is not None and cur[2] is None and re.fullmatch(r"  [A-Za-z][A-Za-z /]*", s):
@@ -157,16 +185,32 @@ def check(lib: Path) -> dict:
         raise StaError(f"sta printed unexpected lines for {lib}: {' | '.join(bad)[:800]}")
     if not done:
         raise StaError(f"sta did not finish the check script for {lib}")
-    for n, d in EXPECTED_PINS.items():
-        if pins.get(n) != d:
-            raise StaError(f"{lib}: pin {n} read as {pins.get(n)}, expected {d}")
     lint(lib)
-    got = sorted((a, b, r, tuple(e)) for a, b, r, e in arcs)
-    if CELL == "idom_ao32_1" and got != EXPECTED_ARCS:
-        missing = [x for x in EXPECTED_ARCS if x not in got]
-        extra = [x for x in got if x not in EXPECTED_ARCS]
-        raise StaError(f"{lib}: arcs differ from the expected set; missing {missing}, extra {extra}")
-    return {"pins": pins, "arcs": got}
+    names = [g.args[0] for g in parse_cells(lib)]
+    if sorted(names) != sorted(c.name for c in cells) or len(set(names)) != len(names):
+        raise StaError(f"{lib}: cells {names} differ from the library's {[c.name for c in cells]}")
+    result = {}
+    for c in cells:
+        got_c = seen.get(c.name)
+        if got_c is None:
+            raise StaError(f"{lib}: OpenSTA reported nothing for {c.name}")
+        for n, d in expected_pins(c).items():
+            if got_c["pins"].get(n) != d:
+                raise StaError(f"{lib}: {c.name} pin {n} read as {got_c['pins'].get(n)}, expected {d}")
+        got = sorted((a, b, r, tuple(e)) for a, b, r, e in got_c["arcs"])
+        want = expected_arcs(c)
+        if got != want:
+            missing = [x for x in want if x not in got]
+            extra = [x for x in got if x not in want]
+            raise StaError(f"{lib}: {c.name} arcs differ from the expected set; missing {missing}, "
+                           f"extra {extra}")
+        result[c.name] = {"pins": got_c["pins"], "arcs": got}
+    return result
+
+
+def parse_cells(lib: Path):
+    from char.liberty_parse import parse_file
+    return parse_file(lib).find("cell")
 
 
 def main(argv=None) -> int:
@@ -176,7 +220,8 @@ def main(argv=None) -> int:
         return 2
     for f in argv:
         r = check(Path(f))
-        print(f"{f}: OpenSTA read it with no warning; {len(r['arcs'])} arc sets")
+        print(f"{f}: OpenSTA read it with no warning; "
+              + ", ".join(f"{n}: {len(v['arcs'])} arc sets" for n, v in r.items()))
     return 0
 
 

@@ -1,12 +1,14 @@
-"""Collect the figures of the CI corners into build/char/summary.json.
+"""Collect the figures of every cell at the CI corners into build/char/summary.json.
 
-    python -m char.summary --char build/char --netlist build/extract/idom_ao32_1.spice
-        --corner typ_1p20V_25C --corner slow_1p08V_125C --out build/char/summary.json
+    python -m char.summary --char build/char --corner typ_1p20V_25C --corner slow_1p08V_125C
+        [--leakage-corner tt_1p20V_125C] --out build/char/summary.json
 
-Adds the standby leakage at tt 1.20 V 125 C (one more ngspice run on the same netlist), so
-the leakage table has typ 25 C, tt 125 C and the slow corner.  Function mismatches, a
-negative charge-sharing margin or a keeper that does not lose are recorded here and
-judged by tests/test_char_*.py.
+Per cell (cells/list.txt): function mismatches, charge sharing, keeper contention and the
+standby leakage table of each corner, with the leakage-only corners (tt 1.20 V 125 C, made
+by char.characterize --leakage-corner).  Every file must come from the cell's current
+extracted netlist (the same sha256 in each).  Function mismatches, a negative
+charge-sharing margin or a keeper that does not lose are recorded here and judged by
+char/gates.py in tests/test_char_build.py.
 """
 from __future__ import annotations
 
@@ -16,63 +18,64 @@ import os
 import sys
 from pathlib import Path
 
-from char import benches as B
+from cells.describe import cell_names, load as load_cell
 from char.characterize import sha256
-from char.corners import get as get_corner
-from char.netlist import load_extracted
-
-STANDBY_ZERO = "00000"
 
 
 def worst_state(states: dict[str, dict], clk: int) -> str:
-    """Key of the state with the largest leakage among those with CLK = clk."""
-    keys = [k for k, v in states.items() if v["clk"] == clk]
+    """Key of the state with the largest leakage among those with the clock at clk."""
+    keys = [k for k, v in states.items() if v["clock"] == clk]
     if not keys:
-        raise ValueError(f"no leakage state with CLK={clk}")
+        raise ValueError(f"no leakage state with the clock at {clk}")
     return max(keys, key=lambda k: states[k]["power_w"])
 
 
 def least_state(states: dict[str, dict], clk: int) -> str:
-    keys = [k for k, v in states.items() if v["clk"] == clk]
+    keys = [k for k, v in states.items() if v["clock"] == clk]
     if not keys:
-        raise ValueError(f"no leakage state with CLK={clk}")
+        raise ValueError(f"no leakage state with the clock at {clk}")
     return min(keys, key=lambda k: states[k]["power_w"])
 
 
-def leak_table(states: dict[str, dict]) -> dict:
+def leak_table(c, states: dict[str, dict]) -> dict:
+    low, high = "0" * len(c.inputs), "1" * len(c.inputs)
     out = {}
     for clk, label in ((0, "clk_low"), (1, "clk_high")):
         w, l = worst_state(states, clk), least_state(states, clk)
-        vals = [v["power_w"] for v in states.values() if v["clk"] == clk]
+        vals = [v["power_w"] for v in states.values() if v["clock"] == clk]
         out[label] = {
-            "inputs_00000_w": states[f"{clk}_{STANDBY_ZERO}"]["power_w"],
-            "inputs_11111_w": states[f"{clk}_11111"]["power_w"],
+            "inputs_low_w": states.get(f"{clk}_{low}", {}).get("power_w"),
+            "inputs_high_w": states.get(f"{clk}_{high}", {}).get("power_w"),
             "max_w": states[w]["power_w"], "max_state": states[w]["pattern"],
             "min_w": states[l]["power_w"], "min_state": states[l]["pattern"],
-            "mean_w": sum(vals) / len(vals),
+            "mean_w": sum(vals) / len(vals), "states": len(vals),
         }
     return out
 
 
-def summarize(results: dict[str, dict], extra_leak: dict[str, dict]) -> dict:
+def summarize_cell(c, results: dict[str, dict], extra_leak: dict[str, dict]) -> dict:
     s = {"corners": {}, "leakage": {}}
     for cn, r in results.items():
         fm = {m: r["function"][m]["mismatches"] for m in r["function"]}
-        d = r["droop"]
-        s["corners"][cn] = {
+        entry = {
             "netlist": r["netlist"],
-            "vdd": r["corner"]["vdd"], "temp": r["corner"]["temp"],
-            "function": {"mismatches": fm},
+            "supply_v": r["corner"]["supply_v"], "temp": r["corner"]["temp"],
+            "function": {"mismatches": fm, "patterns": len(c.function_patterns())},
             "vm": r["vm"],
-            "droop": {"worst_pattern": d["worst_pattern"], "worst_droop": d["worst_droop"],
-                      "worst_xmin": d["worst_xmin"], "margin_vs_vm": d["margin_vs_vm"],
-                      "worst_ymax": d["patterns"][d["worst_pattern"]]["ymax"]},
             "keeper": r["keeper"],
             "area": r["area"],
+            "cost": r.get("cost"),
         }
-        s["leakage"][cn] = leak_table(r["leakage"])
+        d = r.get("droop")
+        if d is not None:
+            entry["droop"] = {"worst_pattern": d["worst_pattern"], "worst_droop": d["worst_droop"],
+                              "worst_xmin": d["worst_xmin"], "margin_vs_vm": d["margin_vs_vm"],
+                              "worst_ymax": d["patterns"][d["worst_pattern"]]["ymax"],
+                              "patterns": len(d["patterns"])}
+        s["corners"][cn] = entry
+        s["leakage"][cn] = leak_table(c, r["leakage"])
     for cn, states in extra_leak.items():
-        s["leakage"][cn] = leak_table(states)
+        s["leakage"][cn] = leak_table(c, states)
     return s
 
 
@@ -81,22 +84,34 @@ def main(argv=None) -> int:
     build = Path(os.environ.get("IDOM_BUILD", root / "build"))
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--char", default=str(build / "char"))
-    ap.add_argument("--netlist", default=str(build / "extract" / "idom_ao32_1.spice"))
     ap.add_argument("--corner", action="append", required=True)
+    ap.add_argument("--leakage-corner", action="append", default=[])
     ap.add_argument("--out", default=str(build / "char" / "summary.json"))
+    ap.add_argument("--netlist-dir", default=str(build / "extract"),
+                    help="the current netlists <cell>.spice the results must come from")
     a = ap.parse_args(argv)
-    results = {cn: json.loads((Path(a.char) / cn / "results.json").read_text()) for cn in a.corner}
-    dut = load_extracted(a.netlist)
-    digest = sha256(Path(a.netlist))
-    for cn, r in results.items():
-        if r["netlist"]["sha256"] != digest:
-            raise SystemExit(f"{cn}: results.json was made from another netlist than {a.netlist}")
-    os.environ.setdefault("IDOM_CHAR_RUN", str(Path(a.char) / "runs"))
-    extra = {"tt_1p20V_125C": B.leakage(dut, get_corner("tt_1p20V_125C"))}
-    s = summarize(results, extra)
-    s["netlist"] = {"file": results[a.corner[0]]["netlist"]["file"], "sha256": digest,
-                    "kind": dut.kind}
-    Path(a.out).write_text(json.dumps(s, indent=1))
+    char = Path(a.char)
+    out = {"corners": list(a.corner), "leakage_corners": list(a.leakage_corner), "cells": {}}
+    for n in cell_names():
+        c = load_cell(n)
+        results = {cn: json.loads((char / cn / n / "results.json").read_text()) for cn in a.corner}
+        extra_files = {cn: json.loads((char / cn / n / "leakage.json").read_text())
+                       for cn in a.leakage_corner}
+        digests = {r["netlist"]["sha256"] for r in results.values()}
+        digests |= {r["netlist"]["sha256"] for r in extra_files.values()}
+        if len(digests) != 1:
+            raise SystemExit(f"{n}: the results were made from different netlists")
+        current = sha256(Path(a.netlist_dir) / f"{n}.spice")
+        if digests != {current}:
+            raise SystemExit(f"{n}: the results were made from another netlist than "
+                             f"{Path(a.netlist_dir) / f'{n}.spice'}")
+        for cn, r in list(results.items()) + list(extra_files.items()):
+            if r.get("cell") != n or r["corner"]["name"] != cn:
+                raise SystemExit(f"{n} {cn}: the results file is of {r.get('cell')} {r['corner']['name']}")
+        s = summarize_cell(c, results, {cn: r["leakage"] for cn, r in extra_files.items()})
+        s["netlist"] = {k: results[a.corner[0]]["netlist"][k] for k in ("file", "sha256", "kind")}
+        out["cells"][n] = s
+    Path(a.out).write_text(json.dumps(out, indent=1))
     print(f"wrote {a.out}")
     return 0
 

@@ -1,11 +1,12 @@
-"""Write build/verilog/idom.v: the functional model of each cell with a specify block whose
-delays come from the typ Liberty file.
+"""Write build/verilog/idom.v: the functional model of every cell of cells/list.txt with a
+specify block whose delays come from the typ Liberty file.
 
-    python -m char.verilog [--lib build/lib/idom_typ_1p20V_25C.lib] [--out build/verilog/idom.v]
+    python -m char.verilog [--lib build/lib/<library>_<typ corner>.lib] [--out build/verilog/idom.v]
 
 Delays: the table value at the middle slew index and the middle load index (index 3 of 0..6)
 of each arc; setup/hold: the entry at index 1 of 0..3 for both slews of each constraint
-table.  Values are in ns (`timescale 1ns/1ps).
+table.  Values are in ns (`timescale 1ns/1ps).  Pins and arcs come from each cell's
+description; its model is cells/<cell>/<cell>.v.
 """
 from __future__ import annotations
 
@@ -14,16 +15,16 @@ import os
 import sys
 from pathlib import Path
 
+from cells.describe import cell_names, load as load_cell
+from char.liberty import LIBNAME
 from char.liberty_parse import parse_file, table
 
-CELL = "idom_ao32_1"
-DATA = ["A1", "A2", "A3", "B1", "B2"]
+TYP = "typ_1p20V_25C"      # the corner whose delays go into the specify blocks
 
 
-def arc_tables(lib_path: Path) -> dict:
-    lib = parse_file(lib_path)
-    cell = lib.one("cell", CELL)
-    y = cell.one("pin", "Y")
+def arc_tables(lib, c) -> dict:
+    cell = lib.one("cell", c.name)
+    y = cell.one("pin", c.output)
     out = {"slew": None, "load": None, "arcs": {}, "con": {}}
     for t in y.find("timing"):
         rp = t.attrs["related_pin"]
@@ -33,7 +34,7 @@ def arc_tables(lib_path: Path) -> dict:
                 i1, i2, rows = table(g[0])
                 out["slew"], out["load"] = i1, i2
                 out["arcs"].setdefault(rp, {})[kind] = rows
-    for pin in DATA:
+    for pin in c.data_arc_pins:
         p = cell.one("pin", pin)
         for t in p.find("timing"):
             i1, i2, rows = table(t.one("rise_constraint"))
@@ -41,51 +42,65 @@ def arc_tables(lib_path: Path) -> dict:
     return out
 
 
-def specify(lib_path: Path, lib_label: str) -> str:
-    a = arc_tables(lib_path)
+def specify(lib, c, lib_label: str) -> str:
+    a = arc_tables(lib, c)
     si, li = 3, 3
     s, l = a["slew"][si], a["load"][li]
-    c1 = a["con"][DATA[0]]["setup_falling"]
     L = [f"  // delays (ns) from {lib_label}: table value at input slew {s:g} ns and load {l:g} pF",
-         f"  // (index_1[{si}], index_2[{li}], counting from 0); setup/hold: constraint table value",
-         f"  // at data slew {c1[0][1]:g} ns and CLK slew {c1[1][1]:g} ns (index 1 of both, from 0).",
-         "  // Data inputs have rise-only arcs: Y falls only through CLK (precharge).",
-         "  // Icarus Verilog ignores $setuphold (it warns that timing checks are not supported).",
-         "  specify"]
-    clk = a["arcs"]["CLK"]
-    L.append(f"    (CLK => Y) = ({clk['cell_rise'][si][li]:.4f}, {clk['cell_fall'][si][li]:.4f});")
-    for pin in DATA:
+         f"  // (index_1[{si}], index_2[{li}], counting from 0)."]
+    if c.constraint_kinds:
+        c1 = a["con"][c.data_arc_pins[0]][c.constraint_kinds[0]]
+        L += [f"  // setup/hold: constraint table value at data slew {c1[0][1]:g} ns and "
+              f"{c.clock} slew {c1[1][1]:g} ns",
+              "  // (index 1 of both, from 0)."]
+    L += [f"  // Data inputs have rise-only arcs: {c.output} falls only through {c.clock} (precharge).",
+          "  // Icarus Verilog ignores $setuphold (it warns that timing checks are not supported).",
+          "  specify"]
+    clk = a["arcs"][c.clock]
+    L.append(f"    ({c.clock} => {c.output}) = ({clk['cell_rise'][si][li]:.4f}, "
+             f"{clk['cell_fall'][si][li]:.4f});")
+    for pin in c.data_arc_pins:
         r = a["arcs"][pin]["cell_rise"][si][li]
-        L.append(f"    (posedge {pin} => (Y +: {pin})) = ({r:.4f}, 0);")
-    for pin in DATA:
-        c = a["con"][pin]
-        su = c["setup_falling"][2][1][1]
-        ho = c["hold_falling"][2][1][1]
-        L.append(f"    $setuphold(negedge CLK, posedge {pin}, {su:.4f}, {ho:.4f});")
+        L.append(f"    (posedge {pin} => ({c.output} +: {pin})) = ({r:.4f}, 0);")
+    kinds = c.constraint_kinds
+    for pin in c.data_arc_pins:
+        con = a["con"][pin]
+        v = {k: con[k][2][1][1] for k in kinds}
+        if "setup_falling" in v and "hold_falling" in v:
+            L.append(f"    $setuphold(negedge {c.clock}, posedge {pin}, {v['setup_falling']:.4f}, "
+                     f"{v['hold_falling']:.4f});")
+        elif "setup_falling" in v:
+            L.append(f"    $setup(posedge {pin}, negedge {c.clock}, {v['setup_falling']:.4f});")
+        elif "hold_falling" in v:
+            L.append(f"    $hold(negedge {c.clock}, posedge {pin}, {v['hold_falling']:.4f});")
     L.append("  endspecify")
     return "\n".join(L)
 
 
-def write(model_v: Path, lib_path: Path, lib_label: str) -> str:
-    src = model_v.read_text()
-    if src.count("endmodule") != 1 or f"module {CELL}" not in src:
-        raise ValueError(f"{model_v}: expected one module {CELL}")
-    spec = specify(lib_path, lib_label)
-    body = src.replace("endmodule", spec + "\nendmodule", 1)
+def model(c, lib, lib_label: str) -> str:
+    src = c.verilog.read_text()
+    if src.count("endmodule") != 1 or f"module {c.name}" not in src:
+        raise ValueError(f"{c.verilog}: expected one module {c.name}")
+    return src.replace("endmodule", specify(lib, c, lib_label) + "\nendmodule", 1)
+
+
+def write(cells: list, lib_path: Path, lib_label: str) -> str:
+    lib = parse_file(lib_path)
     head = ("// idom library: Verilog models with timing (written by char/verilog.py).\n"
-            f"// Functional part: cells/{CELL}/{CELL}.v; delays: {lib_label}.\n")
-    return head + body
+            f"// Functional parts: cells/<cell>/<cell>.v of "
+            f"{', '.join(c.name for c in cells)}; delays: {lib_label}.\n")
+    return head + "\n".join(model(c, lib, lib_label) for c in cells)
 
 
 def main(argv=None) -> int:
     root = Path(__file__).resolve().parent.parent
     build = Path(os.environ.get("IDOM_BUILD", root / "build"))
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--lib", default=str(build / "lib" / "idom_typ_1p20V_25C.lib"))
-    ap.add_argument("--model", default=str(root / "cells" / CELL / f"{CELL}.v"))
+    ap.add_argument("--lib", default=str(build / "lib" / f"{LIBNAME}_{TYP}.lib"))
     ap.add_argument("--out", default=str(build / "verilog" / "idom.v"))
     a = ap.parse_args(argv)
-    text = write(Path(a.model), Path(a.lib), "idom_typ_1p20V_25C.lib")
+    cells = [load_cell(n) for n in cell_names()]
+    text = write(cells, Path(a.lib), Path(a.lib).name)
     out = Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

@@ -1,5 +1,6 @@
 """Characterisation area: checks of the build outputs (build/lib, build/verilog,
-build/char) and of the committed views.  A missing build output is a failure."""
+build/char) and of the committed views, for every cell of cells/list.txt.  A missing build
+output is a failure."""
 from __future__ import annotations
 
 import copy
@@ -12,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+from cells.describe import cell_names, load
 from char import gates
 from char.libcompare import differences
 from char.liberty_parse import kit_liberty, parse, parse_file, table, template_axes
@@ -20,8 +22,9 @@ from char.sta_check import StaError, check
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("IDOM_BUILD", ROOT / "build"))
 CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
-CELL = "idom_ao32_1"
-DATA = ["A1", "A2", "A3", "B1", "B2"]
+LEAK_CORNER = "tt_1p20V_125C"
+CELLS = cell_names()
+DESC = {n: load(n) for n in CELLS}
 
 
 def need(p: Path) -> Path:
@@ -33,8 +36,8 @@ def lib_path(c):
     return need(BUILD / "lib" / f"idom_{c}.lib")
 
 
-def results(c):
-    return json.loads(need(BUILD / "char" / c / "results.json").read_text())
+def results(corner, cell):
+    return json.loads(need(BUILD / "char" / corner / cell / "results.json").read_text())
 
 
 def summary():
@@ -45,9 +48,12 @@ def summary():
 @pytest.mark.parametrize("corner", CORNERS)
 def test_liberty_read_by_opensta_without_warning(corner):
     r = check(lib_path(corner))
-    assert r["pins"]["CLK"] == "input" and r["pins"]["Y"] == "output"
+    assert sorted(r) == sorted(CELLS)
+    for n, c in DESC.items():
+        assert r[n]["pins"][c.clock] == "input" and r[n]["pins"][c.output] == "output"
 
 
+FIRST = DESC[CELLS[0]]
 GARBLES = {
     "unknown_timing_type": lambda t: t.replace("timing_type : combinational_rise;",
                                                "timing_type : combinational_rize;", 1),
@@ -60,9 +66,10 @@ GARBLES = {
     "truncated": lambda t: t[: len(t) // 2],
     "bad_table_number": lambda t: re.sub(r'values \( \\\n(\s*)"([-0-9.e]+),',
                                          r'values ( \\\n\1"\2x,', t, count=1),
-    "unknown_attribute": lambda t: t.replace('cell_footprint : "idom_ao32";',
-                                             'cell_footprint : "idom_ao32";\n    foo_bar : 1;', 1),
+    "unknown_attribute": lambda t: t.replace(f'cell_footprint : "{FIRST.footprint}";',
+                                             f'cell_footprint : "{FIRST.footprint}";\n    foo_bar : 1;', 1),
     "arc_removed": lambda t: re.sub(r"timing_type : hold_falling;", "timing_type : hold_rising;", t, count=1),
+    "cell_renamed": lambda t: t.replace(f"cell ({FIRST.name})", f"cell ({FIRST.name}_x)", 1),
     "empty": lambda t: "",
 }
 
@@ -114,80 +121,110 @@ def test_liberty_axes_and_units_are_the_kits(corner):
     assert ours.complex["capacitive_load_unit"] == kit.complex["capacitive_load_unit"]
     for t in ("TIMING_DELAY_7x7ds1", "CONSTRAINT_4x4"):
         assert template_axes(ours, t) == template_axes(kit, t), t
-    # every table of the cell carries the kit's axes
+    # every table of every cell carries the kit's axes
     kd = template_axes(kit, "TIMING_DELAY_7x7ds1")
     kc = template_axes(kit, "CONSTRAINT_4x4")
-    cell = ours.one("cell", CELL)
-    n = 0
-    for pin in cell.find("pin"):
-        for t in pin.find("timing"):
-            for g in t.children:
-                i1, i2, rows = table(g)
-                assert (i1, i2) == (kc if g.kind == "rise_constraint" else kd), (pin.args, g.kind)
-                n += 1
-    assert n == 4 + 2 * 5 + 2 * 5
+    assert sorted(g.args[0] for g in ours.find("cell")) == sorted(CELLS)
+    for name, c in DESC.items():
+        cell = ours.one("cell", name)
+        n = 0
+        for pin in cell.find("pin"):
+            for t in pin.find("timing"):
+                for g in t.children:
+                    i1, i2, rows = table(g)
+                    assert (i1, i2) == (kc if g.kind == "rise_constraint" else kd), (pin.args, g.kind)
+                    n += 1
+        pins = c.data_arc_pins
+        assert n == 4 + 2 * len(pins) + len(c.constraint_kinds) * len(pins), name
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_liberty_cell_structure(corner):
     lib = parse_file(lib_path(corner))
-    cell = lib.one("cell", CELL)
-    assert {g.args[0]: g.attrs["pg_type"] for g in cell.find("pg_pin")} == \
-        {"VDD": "primary_power", "VSS": "primary_ground"}
-    clk = cell.one("pin", "CLK")
-    assert clk.attrs.get("clock") == "true"
-    for p in DATA + ["CLK"]:
-        g = cell.one("pin", p)
-        for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            assert float(g.attrs[k]) > 0
-    y = cell.one("pin", "Y")
-    arcs = {t.attrs["related_pin"]: t for t in y.find("timing")}
-    assert sorted(arcs) == sorted(DATA + ["CLK"])
-    assert arcs["CLK"].attrs["timing_type"] == "combinational"
-    assert arcs["CLK"].attrs["timing_sense"] == "positive_unate"
-    assert sorted(c.kind for c in arcs["CLK"].children) == \
-        ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
-    for p in DATA:
-        assert arcs[p].attrs["timing_type"] == "combinational_rise"
-        assert arcs[p].attrs["timing_sense"] == "positive_unate"
-        assert sorted(c.kind for c in arcs[p].children) == ["cell_rise", "rise_transition"]
-        checks = {t.attrs["timing_type"]: t for t in cell.one("pin", p).find("timing")}
-        assert sorted(checks) == ["hold_falling", "setup_falling"]
-        for t in checks.values():
-            assert t.attrs["related_pin"] == "CLK"
-            assert [c.kind for c in t.children] == ["rise_constraint"]
-    # leakage: one entry per state, 32 patterns x CLK low/high, and their mean
-    whens = [g.attrs["when"] for g in cell.find("leakage_power")]
-    assert len(whens) == 64 and len(set(whens)) == 64
-    assert sum("&!CLK" in w for w in whens) == 32
-    vals = [float(g.attrs["value"]) for g in cell.find("leakage_power")]
-    assert float(cell.attrs["cell_leakage_power"]) == pytest.approx(sum(vals) / 64, rel=1e-4)
+    for name, c in DESC.items():
+        cell = lib.one("cell", name)
+        assert cell.attrs["cell_footprint"] == c.footprint
+        assert {g.args[0]: g.attrs["pg_type"] for g in cell.find("pg_pin")} == \
+            {c.power: "primary_power", c.ground: "primary_ground"}
+        clk = cell.one("pin", c.clock)
+        assert clk.attrs.get("clock") == "true"
+        for p in c.inputs + [c.clock]:
+            g = cell.one("pin", p)
+            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                assert float(g.attrs[k]) > 0
+        y = cell.one("pin", c.output)
+        assert y.attrs["function"] == c.liberty_function
+        arcs = {t.attrs["related_pin"]: t for t in y.find("timing")}
+        assert sorted(arcs) == sorted(c.data_arc_pins + [c.clock])
+        assert arcs[c.clock].attrs["timing_type"] == "combinational"
+        assert arcs[c.clock].attrs["timing_sense"] == "positive_unate"
+        assert sorted(g.kind for g in arcs[c.clock].children) == \
+            ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+        for p in c.data_arc_pins:
+            assert arcs[p].attrs["timing_type"] == "combinational_rise"
+            assert arcs[p].attrs["timing_sense"] == "positive_unate"
+            assert sorted(g.kind for g in arcs[p].children) == ["cell_rise", "rise_transition"]
+            checks = {t.attrs["timing_type"]: t for t in cell.one("pin", p).find("timing")}
+            assert sorted(checks) == sorted(c.constraint_kinds)
+            for t in checks.values():
+                assert t.attrs["related_pin"] == c.clock
+                assert [g.kind for g in t.children] == ["rise_constraint"]
+        # leakage: one entry per state, the leakage patterns x clock low/high, and their mean
+        n = len(c.leakage_patterns())
+        whens = [g.attrs["when"] for g in cell.find("leakage_power")]
+        assert len(whens) == 2 * n and len(set(whens)) == 2 * n
+        assert sum(f"&!{c.clock}" in w for w in whens) == n
+        vals = [float(g.attrs["value"]) for g in cell.find("leakage_power")]
+        assert float(cell.attrs["cell_leakage_power"]) == pytest.approx(sum(vals) / (2 * n), rel=1e-4)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_liberty_area_is_width_times_row_from_gds(corner):
     import klayout.db as db
-    gds = need(BUILD / "gds" / f"{CELL}.gds")
-    ly = db.Layout()
-    ly.read(str(gds))
-    top = ly.cell(CELL)
-    box = db.Region(top.begin_shapes_rec(ly.find_layer(189, 4))).bbox()
-    assert not box.empty() and box.height() * ly.dbu == pytest.approx(3.78)
-    width = box.width() * ly.dbu
-    area = float(parse_file(lib_path(corner)).one("cell", CELL).attrs["area"])
-    assert area == pytest.approx(width * 3.78, rel=1e-6)
+    for name in CELLS:
+        gds = need(BUILD / "gds" / f"{name}.gds")
+        ly = db.Layout()
+        ly.read(str(gds))
+        top = ly.cell(name)
+        box = db.Region(top.begin_shapes_rec(ly.find_layer(189, 4))).bbox()
+        assert not box.empty() and box.height() * ly.dbu == pytest.approx(3.78)
+        width = box.width() * ly.dbu
+        area = float(parse_file(lib_path(corner)).one("cell", name).attrs["area"])
+        assert area == pytest.approx(width * 3.78, rel=1e-6)
 
 
 # ------------------------------------------------------------------ figures come from the extracted netlist
 def test_results_come_from_the_current_extracted_netlist():
-    net = need(BUILD / "extract" / f"{CELL}.spice")
-    digest = hashlib.sha256(net.read_bytes()).hexdigest()
-    for c in CORNERS:
-        r = results(c)
-        assert r["netlist"]["kind"] == "extracted", c
-        assert r["netlist"]["sha256"] == digest, f"{c}: results.json is older than the netlist"
     s = summary()
-    assert s["netlist"]["sha256"] == digest and s["netlist"]["kind"] == "extracted"
+    for name in CELLS:
+        net = need(BUILD / "extract" / f"{name}.spice")
+        digest = hashlib.sha256(net.read_bytes()).hexdigest()
+        for c in CORNERS:
+            r = results(c, name)
+            assert r["cell"] == name and r["corner"]["name"] == c
+            assert r["netlist"]["kind"] == "extracted", c
+            assert r["netlist"]["sha256"] == digest, f"{name} {c}: results.json is older than the netlist"
+        leak = json.loads(need(BUILD / "char" / LEAK_CORNER / name / "leakage.json").read_text())
+        assert leak["netlist"]["sha256"] == digest
+        assert s["cells"][name]["netlist"]["sha256"] == digest
+        assert s["cells"][name]["netlist"]["kind"] == "extracted"
+
+
+def test_task_log_covers_every_cell_and_corner():
+    """build/char/tasks.tsv: one line per task of the last characterisation run, every
+    cell and CI corner among them, with non-negative wall times."""
+    lines = need(BUILD / "char" / "tasks.tsv").read_text().splitlines()
+    assert lines[0].split("\t") == ["start_s", "end_s", "wall_s", "task"]
+    seen = set()
+    for ln in lines[1:]:
+        s, e, w, k = ln.split("\t")
+        assert float(e) >= float(s) >= 0 and float(w) >= 0
+        parts = k.split("/")
+        if len(parts) > 2:
+            seen.add((parts[0], parts[1]))
+    for name in CELLS:
+        for c in CORNERS + [LEAK_CORNER]:
+            assert (name, c) in seen, (name, c)
 
 
 # ------------------------------------------------------------------ summary gates
@@ -198,31 +235,40 @@ def test_function_charge_sharing_and_keeper_gates_pass():
 
 def test_gate_planted_single_corner_failures():
     s = summary()
+    name = CELLS[0]
     for bad, good in ((CORNERS[0], CORNERS[1]), (CORNERS[1], CORNERS[0])):
         for plant in ("droop", "keeper", "function", "missing"):
             t = copy.deepcopy(s)
-            c = t["corners"][bad]
+            c = t["cells"][name]["corners"][bad]
             if plant == "droop":
                 c["droop"]["margin_vs_vm"] = -1e-3
             elif plant == "keeper":
                 c["keeper"]["static_margin"] = -1e-3
             elif plant == "function":
-                c["function"]["mismatches"]["eval"] = ["00011 eval: V(Y)=0.000 V, model 1"]
+                c["function"]["mismatches"]["eval"] = ["00011 eval: planted"]
             else:
-                del t["corners"][bad]
+                del t["cells"][name]["corners"][bad]
             fails = gates.judge(t, CORNERS)
-            assert fails and all(f.startswith(bad + ":") for f in fails), (plant, fails)
-            assert not any(f.startswith(good + ":") for f in fails)
+            assert fails and all(f.startswith(f"{name}/{bad}:") for f in fails), (plant, fails)
+            assert not any(f.startswith(f"{name}/{good}:") for f in fails)
+    t = copy.deepcopy(s)
+    del t["cells"][name]
+    assert gates.judge(t, CORNERS) == [f"{name}: cell missing from the summary"]
 
 
 def test_gate_limits_each_side():
     s = summary()
-    c = copy.deepcopy(s["corners"][CORNERS[0]])
+    name = CELLS[0]
+    c = copy.deepcopy(s["cells"][name]["corners"][CORNERS[0]])
     for key, sub in (("droop", "margin_vs_vm"), ("keeper", "static_margin")):
         for v, ok in ((1e-6, True), (0.0, False), (-1e-6, False)):
             t = copy.deepcopy(c)
             t[key][sub] = v
-            assert (gates.judge_corner(t) == []) == ok, (key, v)
+            assert (gates.judge_corner(t, DESC[name]) == []) == ok, (key, v)
+    # a cell with charge-sharing patterns must have its droop figures
+    t = copy.deepcopy(c)
+    del t["droop"]
+    assert gates.judge_corner(t, DESC[name]) != []
 
 
 # ------------------------------------------------------------------ committed views
@@ -273,24 +319,33 @@ def test_committed_verilog_matches_regenerated():
 
 
 # ------------------------------------------------------------------ Verilog model
-TB = """`timescale 1ns/1ps
+def tb_text(c) -> str:
+    """Every input pattern with the clock low (output 0) and high (output = the function of
+    the description, written here as a Verilog expression), then the delay of the first
+    data arc and of the clock fall."""
+    ins = c.inputs
+    fn = c.function.replace("!", "~")
+    pin = c.data_arc_pins[0]
+    st = c.data_arc_state(pin)
+    n = len(ins)
+    return f"""`timescale 1ns/1ps
 module tb;
-  reg A1, A2, A3, B1, B2, CLK;
-  wire Y;
+  reg {', '.join(ins + [c.clock])};
+  wire {c.output};
   real t0;
   integer k, bad;
-  idom_ao32_1 dut (.A1(A1), .A2(A2), .A3(A3), .B1(B1), .B2(B2), .CLK(CLK), .Y(Y));
+  {c.name} dut ({', '.join(f'.{p}({p})' for p in ins + [c.clock, c.output])});
   initial begin
     bad = 0;
-    for (k = 0; k < 32; k = k + 1) begin
-      CLK = 0; {A1, A2, A3, B1, B2} = k[4:0]; #5;
-      if (Y !== 1'b0) bad = bad + 1;
-      CLK = 1; #5;
-      if (Y !== ((A1 & A2 & A3) | (B1 & B2))) bad = bad + 1;
+    for (k = 0; k < {1 << n}; k = k + 1) begin
+      {c.clock} = 0; {{{', '.join(ins)}}} = k[{n - 1}:0]; #5;
+      if ({c.output} !== 1'b0) bad = bad + 1;
+      {c.clock} = 1; #5;
+      if ({c.output} !== ({fn})) bad = bad + 1;
     end
-    CLK = 0; {A1, A2, A3, B1, B2} = 5'b01100; #5; CLK = 1; #5;
-    t0 = $realtime; A1 = 1; @(posedge Y); $display("DELAY_A1 %0.4f", $realtime - t0);
-    CLK = 0; t0 = $realtime; @(negedge Y); $display("DELAY_CLKFALL %0.4f", $realtime - t0);
+    {c.clock} = 0; {' '.join(f'{p} = {st.get(p, 0)};' for p in ins)} #5; {c.clock} = 1; #5;
+    t0 = $realtime; {pin} = 1; @(posedge {c.output}); $display("DELAY_DATA %0.4f", $realtime - t0);
+    {c.clock} = 0; t0 = $realtime; @(negedge {c.output}); $display("DELAY_CLKFALL %0.4f", $realtime - t0);
     $display("BAD %0d", bad);
     $finish;
   end
@@ -298,34 +353,41 @@ endmodule
 """
 
 
-def test_verilog_model_compiles_and_runs(tmp_path):
+@pytest.mark.parametrize("name", CELLS)
+def test_verilog_model_compiles_and_runs(name, tmp_path):
+    c = DESC[name]
     v = need(BUILD / "verilog" / "idom.v")
-    (tmp_path / "tb.v").write_text(TB)
-    c = subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", str(tmp_path / "a.out"),
+    (tmp_path / "tb.v").write_text(tb_text(c))
+    r = subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", str(tmp_path / "a.out"),
                         str(tmp_path / "tb.v"), str(v)], capture_output=True, text=True)
-    assert c.returncode == 0, c.stderr
+    assert r.returncode == 0, r.stderr
     # the only warnings allowed are Icarus's notes that it ignores timing checks
-    for line in c.stderr.splitlines():
+    for line in r.stderr.splitlines():
         assert "Timing checks are not supported" in line, line
     r = subprocess.run(["vvp", "-n", str(tmp_path / "a.out")], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     out = dict(re.findall(r"^(\w+) (\S+)$", r.stdout, re.M))
     assert out["BAD"] == "0"
     text = v.read_text()
-    a1 = float(re.search(r"\(posedge A1 => \(Y \+: A1\)\) = \(([\d.]+)", text).group(1))
-    clk = re.search(r"\(CLK => Y\) = \(([\d.]+), ([\d.]+)\)", text)
-    assert float(out["DELAY_A1"]) == pytest.approx(a1, abs=0.002)
+    pin = c.data_arc_pins[0]
+    o, ck = re.escape(c.output), re.escape(c.clock)
+    d = float(re.search(rf"\(posedge {re.escape(pin)} => \({o} \+: {re.escape(pin)}\)\) = \(([\d.]+)", text).group(1))
+    clk = re.search(rf"\({ck} => {o}\) = \(([\d.]+), ([\d.]+)\)", text)
+    assert float(out["DELAY_DATA"]) == pytest.approx(d, abs=0.002)
     assert float(out["DELAY_CLKFALL"]) == pytest.approx(float(clk.group(2)), abs=0.002)
     # and the specify values are the typ Liberty table entries at the middle slew and load
-    lib = parse_file(lib_path("typ_1p20V_25C")).one("cell", CELL).one("pin", "Y")
+    lib = parse_file(lib_path("typ_1p20V_25C")).one("cell", name).one("pin", c.output)
     arcs = {t.attrs["related_pin"]: t for t in lib.find("timing")}
-    assert a1 == pytest.approx(table(arcs["A1"].one("cell_rise"))[2][3][3], abs=1e-4)
-    assert float(clk.group(1)) == pytest.approx(table(arcs["CLK"].one("cell_rise"))[2][3][3], abs=1e-4)
-    assert float(clk.group(2)) == pytest.approx(table(arcs["CLK"].one("cell_fall"))[2][3][3], abs=1e-4)
+    assert d == pytest.approx(table(arcs[pin].one("cell_rise"))[2][3][3], abs=1e-4)
+    assert float(clk.group(1)) == pytest.approx(table(arcs[c.clock].one("cell_rise"))[2][3][3], abs=1e-4)
+    assert float(clk.group(2)) == pytest.approx(table(arcs[c.clock].one("cell_fall"))[2][3][3], abs=1e-4)
 
 
 # ------------------------------------------------------------------ committed reports
-@pytest.mark.parametrize("report", ["idom_ao32_1_char.md", "idom_ao32_1_leakage.md"])
+REPORTS = [f"{n}_{k}.md" for n in CELLS for k in ("char", "leakage")]
+
+
+@pytest.mark.parametrize("report", REPORTS)
 def test_committed_reports_match_regenerated(report, tmp_path):
     """The committed report is the one `make char-reports` writes from this build's summary,
     line for line except its Commit line (it names the commit of the sources)."""
@@ -336,13 +398,14 @@ def test_committed_reports_match_regenerated(report, tmp_path):
     strip = lambda t: [ln for ln in t.splitlines() if not ln.startswith("Commit: ")]
     assert strip(p.read_text()) == strip((tmp_path / report).read_text()), \
         f"{report} differs from the regenerated one: run make char-reports"
-    assert summary()["netlist"]["sha256"][:16] in p.read_text()
+    name = report.rsplit("_", 1)[0]
+    assert summary()["cells"][name]["netlist"]["sha256"][:16] in p.read_text()
 
 
 def test_report_comparison_sees_one_changed_figure(tmp_path):
     from char import report as R
     assert R.main(["--summary", str(need(BUILD / "char" / "summary.json")), "--out-dir", str(tmp_path)]) == 0
-    text = (tmp_path / "idom_ao32_1_leakage.md").read_text()
+    text = (tmp_path / f"{CELLS[0]}_leakage.md").read_text()
     m = re.search(r"\| (\d+\.\d) \|", text)
     bad = text[:m.start(1)] + f"{float(m.group(1)) + 0.1:.1f}" + text[m.end(1):]
     strip = lambda t: [ln for ln in t.splitlines() if not ln.startswith("Commit: ")]

@@ -1,21 +1,28 @@
-"""Characterisation area: the runner, the netlist reader, the Liberty reader and the
-worst/least selections, each on small planted inputs (no build output needed)."""
+"""Characterisation area: the runner, the scheduler, the setup/hold search, the netlist
+reader, the Liberty reader and the worst/least selections, each on small planted inputs (no
+build output needed)."""
 from __future__ import annotations
 
+import math
 import os
+import threading
+import time
 from pathlib import Path
 
 import pytest
 
-from char import spice
-from char.characterize import worst_table, worst_droop
+from cells.describe import load
+from char import scheduler, search, spice
+from char.characterize import interp, interp_points, label, worst_droop, worst_table
 from char.liberty_parse import LibertyError, floats, parse
 from char.netlist import NetlistError, load_extracted, load_schematic, parse as parse_netlist
 from char.summary import least_state, worst_state
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("IDOM_BUILD", ROOT / "build"))
-CDL = ROOT / "cells" / "idom_ao32_1" / "idom_ao32_1.cdl"
+CELL = "idom_ao32_1"          # the planted netlists below are edits of this cell's schematic
+DESC = load(CELL)
+CDL = DESC.schematic
 
 
 @pytest.fixture
@@ -34,6 +41,16 @@ tran 1p 5n
 meas tran tau when v(out)=0.632120559 rise=1
 {extra}
 echo "RESULT tau $&tau"
+.endc
+.end
+"""
+
+RC_CIRCUIT = """* RC session
+R1 in out 1k
+C1 out 0 1p
+V1 in 0 PWL(0 0 1p 1)
+.control
+set num_threads=1
 .endc
 .end
 """
@@ -63,6 +80,39 @@ def test_runner_raises_on_ngspice_error(run_root):
         spice.run_deck("bad", deck, ["x"])
 
 
+def test_session_runs_altered_circuit_and_matches_batch(run_root):
+    """A session run after `alter` gives what a batch deck of the altered circuit gives."""
+    with spice.Session("rc_session", RC_CIRCUIT) as s:
+        a = s.run(["tran 1p 5n", "meas tran tau when v(out)=0.632120559 rise=1",
+                   'echo "RESULT tau $&tau"'], ["tau"])
+        b = s.run(["destroy all", "alter @c1[capacitance] = 2p", "tran 1p 10n",
+                   "meas tran tau when v(out)=0.632120559 rise=1", 'echo "RESULT tau $&tau"'], ["tau"])
+        assert s.runs == 2
+    assert a["tau"] == pytest.approx(1e-9, rel=0.01)
+    assert b["tau"] == pytest.approx(2e-9, rel=0.01)
+    batch = spice.run_deck("rc_batch", RC_DECK.format(extra="").replace("C1 out 0 1p", "C1 out 0 2p")
+                           .replace("tran 1p 5n", "tran 1p 10n"), ["tau"])
+    assert b["tau"] == pytest.approx(batch["tau"], rel=1e-6)
+
+
+def test_session_raises_on_failed_measurement_and_on_error(run_root):
+    with spice.Session("rc_session_fail", RC_CIRCUIT) as s:
+        with pytest.raises(spice.SpiceError):
+            s.run(["tran 1p 5n", "meas tran never when v(out)=2 rise=1",
+                   'echo "RESULT never $&never"'], ["never"])
+    with spice.Session("rc_session_missing", RC_CIRCUIT) as s:
+        with pytest.raises(spice.SpiceError, match="missing"):
+            s.run(["tran 1p 5n", 'echo "RESULT other 1"'], ["tau"])
+    with pytest.raises(spice.SpiceError):
+        spice.Session("bad_session", "* bad\nX1 a b nosuchsubckt\n.end\n")
+
+
+def test_session_raises_when_ngspice_ends(run_root):
+    with spice.Session("rc_session_quit", RC_CIRCUIT) as s:
+        with pytest.raises(spice.SpiceError, match="ended"):
+            s.run(["quit"], [])
+
+
 def test_parse_results_rejects_garbage():
     with pytest.raises(spice.SpiceError):
         spice.parse_results("RESULT a \n", ["a"])
@@ -82,11 +132,108 @@ def test_check_log_flags_errors():
     spice.check_log("Note: Simulation executed from .control section")
 
 
-def test_pool_never_exceeds_three(monkeypatch):
-    monkeypatch.setenv("IDOM_JOBS", "8")
-    assert spice.jobs() == 3
-    monkeypatch.setenv("IDOM_JOBS", "1")
-    assert spice.jobs() == 1
+# ------------------------------------------------------------------ scheduler
+def test_core_count_is_read_at_run_time(monkeypatch):
+    monkeypatch.delenv("IDOM_JOBS", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1, 2, 3, 4})
+    assert scheduler.cores() == 5
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(13)))
+    assert scheduler.cores() == 13
+    assert spice.jobs() == 13
+    # IDOM_JOBS may lower the count, never raise it
+    monkeypatch.setenv("IDOM_JOBS", "40")
+    assert scheduler.cores() == 13
+    monkeypatch.setenv("IDOM_JOBS", "2")
+    assert scheduler.cores() == 2
+    for bad in ("0", "-3", "many"):
+        monkeypatch.setenv("IDOM_JOBS", bad)
+        with pytest.raises(scheduler.SchedulerError):
+            scheduler.cores()
+
+
+def test_core_count_without_affinity_uses_cpu_count(monkeypatch):
+    monkeypatch.delenv("IDOM_JOBS", raising=False)
+    monkeypatch.delattr(os, "sched_getaffinity")
+    monkeypatch.setattr(os, "cpu_count", lambda: 6)
+    assert scheduler.cores() == 6
+
+
+def test_scheduler_keeps_all_workers_busy_and_no_more():
+    lock = threading.Lock()
+    state = {"now": 0, "peak": 0}
+
+    def task(_):
+        with lock:
+            state["now"] += 1
+            state["peak"] = max(state["peak"], state["now"])
+        time.sleep(0.05)
+        with lock:
+            state["now"] -= 1
+        return 1
+    run = scheduler.run_detail({i: task for i in range(24)}, workers=6)
+    assert state["peak"] == 6
+    assert sum(run.results.values()) == 24 and run.workers == 6
+
+
+def test_scheduler_follows_dependencies_and_passes_results():
+    deps = {"c": ("a", "b"), "d": ("c",)}
+    tasks = {"a": lambda d: 1, "b": lambda d: 2, "c": lambda d: d["a"] + d["b"],
+             "d": lambda d: d["c"] * 10}
+    res = scheduler.run_all(tasks, deps, workers=3)
+    assert res == {"a": 1, "b": 2, "c": 3, "d": 30}
+    run = scheduler.run_detail(tasks, deps, workers=3)
+    assert run.start["c"] >= max(run.end["a"], run.end["b"])
+    assert run.start["d"] >= run.end["c"]
+    length, chain = run.critical_path()
+    assert chain[-1] == "d" and chain[-2] == "c"
+
+
+def test_scheduler_starts_the_longest_chain_first():
+    started = []
+    tasks = {k: (lambda d, k=k: started.append(k)) for k in ("short", "long1", "long2")}
+    deps = {"long2": ("long1",)}
+    weight = {"short": 5.0, "long1": 1.0, "long2": 10.0}.get
+    scheduler.run_all(tasks, deps, weight, workers=1)
+    assert started == ["long1", "long2", "short"]
+
+
+def test_a_failing_task_fails_the_whole_run():
+    ran = []
+
+    def ok(k):
+        return lambda d: ran.append(k) or k
+
+    def boom(d):
+        raise spice.SpiceError("planted")
+    tasks = {"a": ok("a"), "bad": boom, "after": ok("after")}
+    for workers in (1, 4):
+        ran.clear()
+        with pytest.raises(scheduler.SchedulerError, match="bad.*planted") as e:
+            scheduler.run_all(tasks, {"after": ("bad",)}, workers=workers)
+        assert isinstance(e.value.__cause__, spice.SpiceError)
+        assert "after" not in ran
+    # one failure among many: no task starts after it, the run still fails
+    started = []
+
+    def slow(k):
+        def f(d):
+            started.append(k)
+            time.sleep(0.01)
+            return k
+        return f
+    many = {i: slow(i) for i in range(50)}
+    many["x"] = boom
+    weight = lambda k: 100.0 if k == "x" else 1.0
+    with pytest.raises(scheduler.SchedulerError):
+        scheduler.run_all(many, weight=weight, workers=2)
+    assert len(started) < 50
+
+
+def test_scheduler_rejects_cycles_and_unknown_dependencies():
+    with pytest.raises(scheduler.SchedulerError, match="cycle"):
+        scheduler.run_all({"a": lambda d: 1, "b": lambda d: 2}, {"a": ("b",), "b": ("a",)})
+    with pytest.raises(scheduler.SchedulerError, match="unknown"):
+        scheduler.run_all({"a": lambda d: 1}, {"a": ("zz",)})
 
 
 def test_run_many_reraises_first_error():
@@ -94,18 +241,91 @@ def test_run_many_reraises_first_error():
         if x == 2:
             raise spice.SpiceError("planted")
         return x
-    with pytest.raises(spice.SpiceError, match="planted"):
+    with pytest.raises(scheduler.SchedulerError, match="planted"):
         spice.run_many([1, 2, 3], boom)
     assert spice.run_many([1, 3, 5], lambda x: x * 2) == [2, 6, 10]
 
 
+# ------------------------------------------------------------------ setup/hold search
+def _counted(f):
+    calls = []
+
+    def probe(x):
+        calls.append(x)
+        return f(x)
+    return probe, calls
+
+
+SHAPES = {
+    "linear": lambda r: (lambda x: 0.02 * (x - r)),
+    "sigmoid": lambda r: (lambda x: math.tanh((x - r) / 12 + 0.4) - math.tanh(0.4)),
+    "saturating": lambda r: (lambda x: min(0.12, max(-1.0, 0.05 * (x - r)))),
+    "step": lambda r: (lambda x: 1.0 if x >= r else -1.0),
+}
+
+
+@pytest.mark.parametrize("shape", sorted(SHAPES))
+@pytest.mark.parametrize("miss", [0.0, 3.0, -40.0, 300.0, -900.0])
+def test_search_finds_the_threshold_to_the_tolerance(shape, miss):
+    """The guess may be off by far more than its expected error: the bracket widens until a
+    failing and a passing run hold the answer; the result is a tested pair within tol."""
+    answer = 537.3
+    f = SHAPES[shape](answer)
+    probe, calls = _counted(f)
+    r = search.threshold(probe, answer + miss, 0.02, 10.0, 1.0, max_runs=40)
+    assert f(r.passing) >= 0 > f(r.failing)
+    assert r.failing < answer <= r.passing + 1e-9
+    assert 0 < r.passing - r.failing <= 1.0
+    assert r.passing in calls and r.failing in calls and r.runs == len(calls)
+
+
+def test_search_with_a_good_guess_needs_few_runs():
+    f = SHAPES["linear"](200.0)
+    r = search.threshold(f, 200.3, 0.02, 5.0, 1.0)
+    assert r.runs <= 4
+
+
+def test_search_never_passes_silently():
+    # a margin that never passes: the search fails after max_runs, it does not return a guess
+    with pytest.raises(search.SearchError, match="runs"):
+        search.threshold(lambda x: -1.0, 0.0, 0.1, 5.0, 1.0, max_runs=12)
+    with pytest.raises(search.SearchError, match="runs"):
+        search.threshold(lambda x: 1.0, 0.0, 0.1, 5.0, 1.0, max_runs=12)
+    # a margin that is not a number
+    with pytest.raises(search.SearchError, match="finite"):
+        search.threshold(lambda x: float("nan"), 0.0, 0.1, 5.0, 1.0)
+    # a margin that falls with x (a wrong bench): the pair comes out in the wrong order
+    with pytest.raises(search.SearchError):
+        search.threshold(lambda x: -(x - 10.0), 0.0, 0.1, 5.0, 1.0)
+    # a bad start
+    with pytest.raises(search.SearchError):
+        search.threshold(lambda x: x, 0.0, -1.0, 5.0, 1.0)
+
+
+def test_refine_needs_a_tested_bracket():
+    with pytest.raises(search.SearchError):
+        search.refine(lambda x: x, 1.0, 1.0, 2.0, 2.0, 0.1)      # both ends pass
+    with pytest.raises(search.SearchError):
+        search.refine(lambda x: x, 1.0, -1.0, 2.0, -0.5, 0.1)    # both ends fail
+
+
+def test_search_final_bracket_limit_each_side():
+    """The tolerance is the final bracket: with tol 1 the pair is at most 1 apart, with tol
+    0.25 at most 0.25; the passing end is never below the answer."""
+    f = SHAPES["sigmoid"](100.0)
+    for tol in (1.0, 0.25):
+        r = search.threshold(f, 90.0, 0.05, 5.0, tol)
+        assert r.passing - r.failing <= tol
+        assert r.passing >= 100.0 - 1e-9 and r.failing < 100.0
+
+
 # ------------------------------------------------------------------ netlist reader
 def test_schematic_reference_loads_with_x_lines():
-    d = load_schematic(CDL)
-    assert d.ports == ["A1", "A2", "A3", "B1", "B2", "CLK", "Y", "VDD", "VSS"]
-    assert all(l.startswith("X") for l in d.text.splitlines()[1:-1])
+    d = load_schematic(CDL, DESC)
+    assert d.ports == DESC.port_order
+    assert all(l.lower().startswith("x") for l in d.text.splitlines()[1:-1])
     assert "pre_layout" not in d.text
-    assert d.netmap["X"] == "dynx"
+    assert d.netmap[DESC.dynamic] == "dynx"
 
 
 def _cdl_text():
@@ -113,49 +333,63 @@ def _cdl_text():
 
 
 def test_extracted_port_order_is_read_not_assumed(tmp_path):
-    text = _cdl_text().replace(".SUBCKT idom_ao32_1 A1 A2 A3 B1 B2 CLK Y VDD VSS",
-                               ".SUBCKT idom_ao32_1 VSS Y CLK B2 B1 A3 A2 A1 VDD")
+    order = list(reversed(DESC.port_order))
+    text = _cdl_text().replace(f".SUBCKT {CELL} " + " ".join(DESC.port_order),
+                               f".SUBCKT {CELL} " + " ".join(order))
     p = tmp_path / "x.spice"
     p.write_text(text)
-    d = load_extracted(p)
-    assert d.ports == ["VSS", "Y", "CLK", "B2", "B1", "A3", "A2", "A1", "VDD"]
-    line = d.instance("D", {n: n.lower() for n in d.ports})
-    assert line == "XD vss y clk b2 b1 a3 a2 a1 vdd idom_ao32_1"
+    d = load_extracted(p, DESC)
+    assert d.ports == order
+    line = d.instance("xd", {n: n.lower() for n in d.ports})
+    assert line == "xd " + " ".join(n.lower() for n in order) + f" {CELL}"
     assert all("pre_layout=0" in l for l in d.text.splitlines()[1:-1])
+    with pytest.raises(NetlistError):
+        d.instance("d1", {n: n.lower() for n in d.ports})      # not an x-line name
 
 
 def test_extracted_missing_fails(tmp_path):
     with pytest.raises(NetlistError, match="missing"):
-        load_extracted(tmp_path / "nope.spice")
+        load_extracted(tmp_path / "nope.spice", DESC)
 
 
 def test_extracted_truncated_fails(tmp_path):
     text = _cdl_text()
     p = tmp_path / "t.spice"
-    p.write_text(text[: text.index("MNfoot")])
+    foot = DESC.roles["foot"][0]
+    p.write_text(text[: text.index(foot)])
     with pytest.raises(NetlistError):
-        load_extracted(p)
+        load_extracted(p, DESC)
 
 
 def test_extracted_garbled_fails(tmp_path):
+    out = DESC.output
+    dev = DESC.network[-1].devices[-1]
     bad = {
-        "port": _cdl_text().replace("B2 CLK Y VDD VSS", "B2 CLK Z VDD VSS", 1),
-        "model": _cdl_text().replace("MNb2 n3 B2 F VSS sg13_lv_nmos", "MNb2 n3 B2 F VSS sg13_hv_nmos"),
+        "port": _cdl_text().replace(f" {out} VDD VSS", " Z VDD VSS", 1),
+        "model": "\n".join(l.replace("sg13_lv_nmos", "sg13_hv_nmos") if l.startswith(dev + " ") else l
+                           for l in _cdl_text().splitlines()),
         "element": _cdl_text().replace("* clocked NMOS foot", "Q1 a b c npn"),
         "empty": "",
     }
     for k, t in bad.items():
+        assert k == "empty" or t != _cdl_text(), k
         p = tmp_path / f"{k}.spice"
         p.write_text(t)
         with pytest.raises(NetlistError):
-            load_extracted(p)
+            load_extracted(p, DESC)
 
 
 def test_dynamic_node_found_from_circuit_not_name():
-    text = _cdl_text().replace(" X ", " net7 ").replace("MPpre X ", "MPpre net7 ") \
-        .replace("MPkeep X ", "MPkeep net7 ").replace("MNa1 X ", "MNa1 net7 ").replace("MNb1 X ", "MNb1 net7 ")
-    d = parse_netlist(text, "idom_ao32_1", "t", "extracted")
-    assert d.netmap["net7"] == "dynx"
+    dyn = DESC.dynamic
+    lines = []
+    for l in _cdl_text().splitlines():
+        tok = l.split()
+        if tok and not l.startswith(("*", ".")):
+            tok = [("net7" if t == dyn else t) for t in tok]
+            l = " ".join(tok)
+        lines.append(l)
+    d = parse_netlist("\n".join(lines), DESC, "t", "extracted")
+    assert d.netmap["net7"] == "dynx" and dyn not in d.netmap
 
 
 # ------------------------------------------------------------------ worst / least selections
@@ -165,6 +399,8 @@ def test_worst_table_both_orders():
     want = [[2.0, 5.0], [3.5, 2.0]]
     assert worst_table([a, b]) == want
     assert worst_table([b, a]) == want
+    with pytest.raises(ValueError):
+        worst_table([a, [[1.0, 2.0]]])
 
 
 def test_worst_droop_both_orders():
@@ -177,22 +413,34 @@ def test_worst_droop_both_orders():
 
 
 def test_worst_and_least_leakage_state_both_orders():
-    s1 = {"1_00000": {"clk": 1, "power_w": 2e-10, "pattern": "00000"},
-          "1_11111": {"clk": 1, "power_w": 5e-10, "pattern": "11111"},
-          "0_11111": {"clk": 0, "power_w": 9e-10, "pattern": "11111"}}
+    s1 = {"1_00000": {"clock": 1, "power_w": 2e-10, "pattern": "00000"},
+          "1_11111": {"clock": 1, "power_w": 5e-10, "pattern": "11111"},
+          "0_11111": {"clock": 0, "power_w": 9e-10, "pattern": "11111"}}
     s2 = dict(reversed(list(s1.items())))
     for s in (s1, s2):
         assert worst_state(s, 1) == "1_11111"
         assert least_state(s, 1) == "1_00000"
         assert worst_state(s, 0) == "0_11111"
-    s3 = {"1_00000": {"clk": 1, "power_w": 5e-10, "pattern": "00000"},
-          "1_11111": {"clk": 1, "power_w": 2e-10, "pattern": "11111"}}
+    s3 = {"1_00000": {"clock": 1, "power_w": 5e-10, "pattern": "00000"},
+          "1_11111": {"clock": 1, "power_w": 2e-10, "pattern": "11111"}}
     assert worst_state(s3, 1) == "1_00000"
     assert least_state(s3, 1) == "1_11111"
 
 
+def test_interpolation_reads_only_its_two_rows():
+    xs = [1.0, 2.0, 4.0, 8.0]
+    rows = [None, 10.0, 30.0, None]
+    assert interp_points(3.0, xs) == (1, 2)
+    assert interp(3.0, xs, rows, lambda r: r) == pytest.approx(20.0)
+    assert interp_points(0.5, xs) == (0, 1) and interp_points(9.0, xs) == (2, 3)
+    # on a grid point the lower interval is used
+    assert interp_points(2.0, xs) == (0, 1)
+    assert interp(2.0, xs, [5.0, 10.0, None, None], lambda r: r) == pytest.approx(10.0)
+    with pytest.raises(TypeError):
+        interp(3.0, xs, [5.0, 10.0, None, None], lambda r: r)   # a row it needs is missing
+
+
 def test_netlist_label_is_never_a_machine_path(tmp_path):
-    from char.characterize import label
     build = tmp_path / "b"
     assert label(build / "extract" / "x.spice", ROOT, build) == "build/extract/x.spice"
     assert label(ROOT / "cells" / "c.cdl", ROOT, build) == "cells/c.cdl"

@@ -1,18 +1,20 @@
 /*
- Library idom_slow_1p08V_125C: the Inlet-Domino cell idom_ao32_1 at slow_1p08V_125C
+ Library idom_slow_1p08V_125C: the Inlet-Domino cells idom_ao32_1 at slow_1p08V_125C
  (mos_ss of cornerMOSlv.lib, 1.08 V, 125 C), ngspice 45.
- Written by char/liberty.py from build/char/slow_1p08V_125C/results.json (char/characterize.py);
- netlist under test: extracted build/extract/idom_ao32_1.spice (sha256 5e019339256a49a6...).
+ Written by char/liberty.py from build/char/slow_1p08V_125C/<cell>/results.json (char/characterize.py).
  Delays 50-50 %, transitions 20-80 % of VDD; input ramps are linear over slew/0.6.
- CLK -> Y: inputs static; entry-wise the slower of A1=A2=A3=1,B1=B2=0 and
-   A1=A2=A3=0,B1=B2=1 (cell_rise, transitions and cell_fall each the larger value).
- A* / B* -> Y (rise only): CLK high, the other inputs of the pin's stack high, the
-   other stack low.
- setup_falling: least (CLK 50 % fall) - (data 50 % rise) with which Y still reaches
-   0.9 VDD; hold_falling: least (data 50 % rise) - (CLK 50 % fall) with which Y stays
-   below 0.1 VDD (1 fF on Y, search to 1 ps).
+ idom_ao32_1: netlist under test extracted build/extract/idom_ao32_1.spice (sha256 5e019339256a49a6...).
+   CLK -> Y: inputs static; entry-wise the slower of the states A1=1,A2=1,A3=1,B1=0,B2=0; A1=0,A2=0,A3=0,B1=1,B2=1 (cell_rise, transitions and cell_fall each the larger value).
+   A1 -> Y (rise only): CLK high, A2=1,A3=1,B1=0,B2=0.
+   A2 -> Y (rise only): CLK high, A1=1,A3=1,B1=0,B2=0.
+   A3 -> Y (rise only): CLK high, A1=1,A2=1,B1=0,B2=0.
+   B1 -> Y (rise only): CLK high, A1=0,A2=0,A3=0,B2=1.
+   B2 -> Y (rise only): CLK high, A1=0,A2=0,A3=0,B1=1.
+ setup_falling: least (clock 50 % fall) - (data 50 % rise) with which the output still
+   reaches 0.9 VDD; hold_falling: least (data 50 % rise) - (clock 50 % fall) with which
+   the output stays below 0.1 VDD (1 fF on the output, data-arc state, search to 1 ps).
  Pin capacitance: charge from the pin's source over a 0.0966 ns ramp / VDD;
-   data pins rise during evaluation (Y switching), fall during precharge.
+   data pins rise during evaluation (output switching), fall during precharge.
  Leakage: VDD x current from VDD and from the high inputs, DC, per state.
 */
 library (idom_slow_1p08V_125C) {
@@ -346,10 +348,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.231942, 0.332359, 0.519964, 0.789132", \
-            "0.433346, 0.515763, 0.687368, 0.938536", \
-            "0.693813, 0.76123, 0.943835, 1.214", \
-            "1.04428, 1.1017, 1.30331, 1.61498" \
+            "0.231319, 0.33228, 0.51983, 0.78835", \
+            "0.433178, 0.515483, 0.687596, 0.93852", \
+            "0.693756, 0.761742, 0.94359, 1.21326", \
+            "1.0437, 1.10132, 1.30311, 1.615" \
           );
         }
       }
@@ -360,10 +362,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.133425, -0.275492, -0.469121, -0.748062", \
-            "-0.322847, -0.442914, -0.623543, -0.889484", \
-            "-0.540394, -0.674961, -0.88159, -1.16803", \
-            "-0.841378, -0.990947, -1.23458, -1.57302" \
+            "-0.133664, -0.275307, -0.469118, -0.748289", \
+            "-0.323329, -0.443253, -0.624083, -0.889591", \
+            "-0.540342, -0.675057, -0.881502, -1.16812", \
+            "-0.841468, -0.991132, -1.2349, -1.57337" \
           );
         }
       }
@@ -383,10 +385,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.24788, 0.351422, 0.547777, 0.82757", \
-            "0.439284, 0.530076, 0.712681, 0.977474", \
-            "0.687876, 0.763668, 0.954273, 1.23131", \
-            "1.02897, 1.09401, 1.30137, 1.61691" \
+            "0.24741, 0.350945, 0.547394, 0.827428", \
+            "0.439365, 0.530533, 0.71238, 0.977429", \
+            "0.688248, 0.764022, 0.953603, 1.23144", \
+            "1.02929, 1.09446, 1.30087, 1.61625" \
           );
         }
       }
@@ -397,10 +399,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.149363, -0.297055, -0.500684, -0.79025", \
-            "-0.33191, -0.463602, -0.656481, -0.934547", \
-            "-0.545707, -0.682899, -0.893528, -1.18759", \
-            "-0.843566, -0.99276, -1.23664, -1.57595" \
+            "-0.149755, -0.296557, -0.500824, -0.79032", \
+            "-0.332137, -0.464196, -0.656933, -0.934671", \
+            "-0.545742, -0.683455, -0.894259, -1.18831", \
+            "-0.843822, -0.992905, -1.23724, -1.57657" \
           );
         }
       }
@@ -420,10 +422,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.25913, 0.364547, 0.569652, 0.859445", \
-            "0.433659, 0.530076, 0.722181, 0.998474", \
-            "0.653501, 0.735668, 0.932773, 1.21831", \
-            "0.957095, 1.02777, 1.24013, 1.55892" \
+            "0.25878, 0.363945, 0.569786, 0.85902", \
+            "0.433906, 0.529941, 0.722226, 0.99841", \
+            "0.653688, 0.735032, 0.933102, 1.21846", \
+            "0.957584, 1.02728, 1.24006, 1.55886" \
           );
         }
       }
@@ -434,10 +436,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.160612, -0.312054, -0.525058, -0.823999", \
-            "-0.328159, -0.468851, -0.671105, -0.958546", \
-            "-0.516956, -0.658648, -0.874902, -1.17684", \
-            "-0.78044, -0.931134, -1.17839, -1.51958" \
+            "-0.160614, -0.312454, -0.52528, -0.823945", \
+            "-0.328178, -0.46911, -0.671492, -0.959055", \
+            "-0.517154, -0.659141, -0.875562, -1.17744", \
+            "-0.780826, -0.931518, -1.17838, -1.51962" \
           );
         }
       }
@@ -457,10 +459,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.179314, 0.305975, 0.500136, 0.769297", \
-            "0.382429, 0.48309, 0.659251, 0.911412", \
-            "0.617419, 0.70108, 0.889241, 1.1614", \
-            "0.922722, 0.99538, 1.20354, 1.5157" \
+            "0.179362, 0.305912, 0.499445, 0.768587", \
+            "0.38271, 0.483372, 0.659191, 0.911511", \
+            "0.616668, 0.700817, 0.889051, 1.16095", \
+            "0.922498, 0.995281, 1.20313, 1.5156" \
           );
         }
       }
@@ -471,10 +473,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.102292, -0.259764, -0.454736, -0.731271", \
-            "-0.286009, -0.420481, -0.602453, -0.865988", \
-            "-0.475351, -0.621823, -0.830795, -1.11983", \
-            "-0.732193, -0.892665, -1.13814, -1.47518" \
+            "-0.102027, -0.259879, -0.45526, -0.731271", \
+            "-0.285578, -0.420665, -0.602705, -0.866055", \
+            "-0.47524, -0.621898, -0.831536, -1.11986", \
+            "-0.731938, -0.893054, -1.13846, -1.47558" \
           );
         }
       }
@@ -494,10 +496,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.190564, 0.32035, 0.524511, 0.804297", \
-            "0.381804, 0.49309, 0.680751, 0.947287", \
-            "0.606169, 0.701205, 0.897866, 1.17765", \
-            "0.904597, 0.98638, 1.20079, 1.51758" \
+            "0.189711, 0.321002, 0.524856, 0.804455", \
+            "0.382175, 0.493743, 0.680745, 0.947021", \
+            "0.60661, 0.701233, 0.897217, 1.17781", \
+            "0.904904, 0.986673, 1.20063, 1.51748" \
           );
         }
       }
@@ -508,10 +510,10 @@ library (idom_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.112605, -0.277577, -0.483174, -0.769709", \
-            "-0.290072, -0.436544, -0.631391, -0.907176", \
-            "-0.478164, -0.629136, -0.842733, -1.13802", \
-            "-0.733131, -0.894353, -1.1407, -1.47949" \
+            "-0.113113, -0.277143, -0.483431, -0.769845", \
+            "-0.290457, -0.436728, -0.631687, -0.90762", \
+            "-0.478359, -0.62919, -0.843257, -1.13859", \
+            "-0.733514, -0.894448, -1.14093, -1.47965" \
           );
         }
       }

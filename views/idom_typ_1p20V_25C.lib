@@ -1,18 +1,20 @@
 /*
- Library idom_typ_1p20V_25C: the Inlet-Domino cell idom_ao32_1 at typ_1p20V_25C
+ Library idom_typ_1p20V_25C: the Inlet-Domino cells idom_ao32_1 at typ_1p20V_25C
  (mos_tt of cornerMOSlv.lib, 1.2 V, 25 C), ngspice 45.
- Written by char/liberty.py from build/char/typ_1p20V_25C/results.json (char/characterize.py);
- netlist under test: extracted build/extract/idom_ao32_1.spice (sha256 5e019339256a49a6...).
+ Written by char/liberty.py from build/char/typ_1p20V_25C/<cell>/results.json (char/characterize.py).
  Delays 50-50 %, transitions 20-80 % of VDD; input ramps are linear over slew/0.6.
- CLK -> Y: inputs static; entry-wise the slower of A1=A2=A3=1,B1=B2=0 and
-   A1=A2=A3=0,B1=B2=1 (cell_rise, transitions and cell_fall each the larger value).
- A* / B* -> Y (rise only): CLK high, the other inputs of the pin's stack high, the
-   other stack low.
- setup_falling: least (CLK 50 % fall) - (data 50 % rise) with which Y still reaches
-   0.9 VDD; hold_falling: least (data 50 % rise) - (CLK 50 % fall) with which Y stays
-   below 0.1 VDD (1 fF on Y, search to 1 ps).
+ idom_ao32_1: netlist under test extracted build/extract/idom_ao32_1.spice (sha256 5e019339256a49a6...).
+   CLK -> Y: inputs static; entry-wise the slower of the states A1=1,A2=1,A3=1,B1=0,B2=0; A1=0,A2=0,A3=0,B1=1,B2=1 (cell_rise, transitions and cell_fall each the larger value).
+   A1 -> Y (rise only): CLK high, A2=1,A3=1,B1=0,B2=0.
+   A2 -> Y (rise only): CLK high, A1=1,A3=1,B1=0,B2=0.
+   A3 -> Y (rise only): CLK high, A1=1,A2=1,B1=0,B2=0.
+   B1 -> Y (rise only): CLK high, A1=0,A2=0,A3=0,B2=1.
+   B2 -> Y (rise only): CLK high, A1=0,A2=0,A3=0,B1=1.
+ setup_falling: least (clock 50 % fall) - (data 50 % rise) with which the output still
+   reaches 0.9 VDD; hold_falling: least (data 50 % rise) - (clock 50 % fall) with which
+   the output stays below 0.1 VDD (1 fF on the output, data-arc state, search to 1 ps).
  Pin capacitance: charge from the pin's source over a 0.0966 ns ramp / VDD;
-   data pins rise during evaluation (Y switching), fall during precharge.
+   data pins rise during evaluation (output switching), fall during precharge.
  Leakage: VDD x current from VDD and from the high inputs, DC, per state.
 */
 library (idom_typ_1p20V_25C) {
@@ -346,10 +348,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.138545, 0.240102, 0.388534, 0.599779", \
-            "0.322831, 0.406388, 0.54782, 0.751065", \
-            "0.525867, 0.607424, 0.772856, 1.0101", \
-            "0.798278, 0.877835, 1.07527, 1.36201" \
+            "0.138274, 0.240084, 0.387829, 0.599489", \
+            "0.32292, 0.406761, 0.547509, 0.750989", \
+            "0.525813, 0.607804, 0.772872, 1.00933", \
+            "0.797905, 0.877517, 1.07531, 1.3617" \
           );
         }
       }
@@ -360,10 +362,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0785725, -0.204093, -0.355863, -0.575133", \
-            "-0.242319, -0.36134, -0.51011, -0.72138", \
-            "-0.410753, -0.552774, -0.737544, -0.987812", \
-            "-0.648562, -0.811583, -1.03985, -1.34312" \
+            "-0.0786021, -0.204298, -0.356715, -0.57575", \
+            "-0.242503, -0.361561, -0.510006, -0.721607", \
+            "-0.410712, -0.552966, -0.738301, -0.988165", \
+            "-0.64869, -0.811563, -1.03987, -1.34357" \
           );
         }
       }
@@ -383,10 +385,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.148858, 0.255415, 0.410722, 0.630092", \
-            "0.318769, 0.410326, 0.558633, 0.770753", \
-            "0.509305, 0.596612, 0.765169, 1.00454", \
-            "0.766716, 0.850523, 1.05033, 1.33545" \
+            "0.148843, 0.254891, 0.410366, 0.629853", \
+            "0.319046, 0.410034, 0.558125, 0.770453", \
+            "0.509484, 0.596399, 0.765038, 1.00419", \
+            "0.766833, 0.850452, 1.04988, 1.33542" \
           );
         }
       }
@@ -397,10 +399,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.088885, -0.22128, -0.381175, -0.607945", \
-            "-0.242631, -0.367027, -0.523172, -0.745692", \
-            "-0.40294, -0.545836, -0.731231, -0.982999", \
-            "-0.628249, -0.789895, -1.01579, -1.31681" \
+            "-0.0896715, -0.221733, -0.381555, -0.608375", \
+            "-0.243155, -0.367463, -0.52358, -0.745968", \
+            "-0.402988, -0.545813, -0.731636, -0.983025", \
+            "-0.628757, -0.789883, -1.01615, -1.3173" \
           );
         }
       }
@@ -420,10 +422,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.15542, 0.265727, 0.427284, 0.652904", \
-            "0.305331, 0.403638, 0.558195, 0.778065", \
-            "0.470242, 0.562799, 0.734606, 0.976475", \
-            "0.692653, 0.78171, 0.98327, 1.26789" \
+            "0.155368, 0.265871, 0.427173, 0.653004", \
+            "0.305488, 0.403213, 0.557915, 0.777988", \
+            "0.47026, 0.563573, 0.73456, 0.976739", \
+            "0.692861, 0.781425, 0.982811, 1.26748" \
           );
         }
       }
@@ -434,10 +436,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0954473, -0.233468, -0.399613, -0.632008", \
-            "-0.232319, -0.36234, -0.525485, -0.75588", \
-            "-0.368878, -0.514399, -0.701544, -0.955187", \
-            "-0.561062, -0.723083, -0.949225, -1.24912" \
+            "-0.0961963, -0.233747, -0.399936, -0.632417", \
+            "-0.232363, -0.362747, -0.525921, -0.75601", \
+            "-0.369234, -0.514367, -0.701724, -0.955574", \
+            "-0.560987, -0.723429, -0.949541, -1.24935" \
           );
         }
       }
@@ -457,10 +459,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.108895, 0.227569, 0.378118, 0.58773", \
-            "0.285194, 0.380868, 0.524417, 0.729029", \
-            "0.460556, 0.55423, 0.721779, 0.957391", \
-            "0.690293, 0.779967, 0.979517, 1.26313" \
+            "0.108638, 0.227334, 0.377668, 0.587489", \
+            "0.285379, 0.380415, 0.524239, 0.728768", \
+            "0.46063, 0.553562, 0.721516, 0.957909", \
+            "0.68967, 0.77946, 0.979684, 1.26281" \
           );
         }
       }
@@ -471,10 +473,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.062265, -0.196345, -0.348238, -0.564819", \
-            "-0.212319, -0.339399, -0.490292, -0.702373", \
-            "-0.352998, -0.502078, -0.687971, -0.937052", \
-            "-0.548052, -0.718132, -0.944025, -1.24411" \
+            "-0.0620705, -0.196839, -0.348912, -0.56484", \
+            "-0.212665, -0.339973, -0.490694, -0.701859", \
+            "-0.353513, -0.502621, -0.687932, -0.937447", \
+            "-0.54807, -0.718068, -0.944883, -1.24479" \
           );
         }
       }
@@ -494,10 +496,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.115458, 0.239757, 0.397806, 0.614918", \
-            "0.278007, 0.382306, 0.533355, 0.746217", \
-            "0.442119, 0.542168, 0.713467, 0.952829", \
-            "0.656856, 0.752905, 0.954705, 1.23757" \
+            "0.115296, 0.239205, 0.397359, 0.614455", \
+            "0.27772, 0.382486, 0.533273, 0.746188", \
+            "0.442087, 0.541902, 0.713139, 0.952526", \
+            "0.657113, 0.752753, 0.954402, 1.23804" \
           );
         }
       }
@@ -508,10 +510,10 @@ library (idom_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0688275, -0.211033, -0.370426, -0.593257", \
-            "-0.210757, -0.343712, -0.502105, -0.723436", \
-            "-0.344561, -0.495016, -0.680909, -0.93249", \
-            "-0.52774, -0.696195, -0.921338, -1.21942" \
+            "-0.0687282, -0.211408, -0.370978, -0.593705", \
+            "-0.211087, -0.344283, -0.502177, -0.723927", \
+            "-0.344916, -0.495204, -0.681465, -0.932798", \
+            "-0.527892, -0.696621, -0.921977, -1.22002" \
           );
         }
       }

@@ -1,33 +1,50 @@
 # char/: simulation and characterisation
 
-`make` (targets in `char/area.mk`) builds, from the extracted netlist
-`build/extract/idom_ao32_1.spice` and the layout `build/gds/idom_ao32_1.gds`:
+`make` (targets in `char/area.mk`) builds, for every cell of `cells/list.txt`, from its
+description (`cells/<cell>/cell.yaml`), its extracted netlist `build/extract/<cell>.spice` and
+its layout `build/gds/<cell>.gds`:
 
 | output | made by | content |
 |---|---|---|
-| `build/char/<corner>/results.json` | `python -m char.characterize --corner typ_1p20V_25C --corner slow_1p08V_125C` | every measured figure of the corner, SI units |
-| `build/lib/idom_<corner>.lib` | `python -m char.liberty`, then `python -m char.sta_check` | Liberty; the build stops if OpenSTA prints any line other than its report, if the arcs it reads differ from the expected set, or if our own read of the file finds an unknown attribute or a non-number |
-| `build/verilog/idom.v` | `python -m char.verilog`, then `iverilog -g2005 -gspecify` | functional model of `cells/idom_ao32_1/idom_ao32_1.v` with a specify block from the typ Liberty |
-| `build/char/summary.json` | `python -m char.summary` | function, charge sharing, keeper, standby leakage (adds tt 1.20 V 125 C) |
+| `build/char/<corner>/<cell>/results.json` | `python -m char.characterize --corner typ_1p20V_25C --corner slow_1p08V_125C --leakage-corner tt_1p20V_125C` | every measured figure of a cell at a corner, SI units |
+| `build/char/tt_1p20V_125C/<cell>/leakage.json` | the same run | standby leakage at tt 1.20 V 125 C (not a Liberty corner) |
+| `build/char/tasks.tsv` | the same run | start, end and wall time of every task of the run |
+| `build/lib/idom_<corner>.lib` | `python -m char.liberty`, then `python -m char.sta_check` | Liberty of every cell; the build stops if OpenSTA prints any line other than its report, if the pins or arcs it reads for a cell differ from those of the cell's description, or if our own read of the file finds an unknown attribute or a non-number |
+| `build/verilog/idom.v` | `python -m char.verilog`, then `iverilog -g2005 -gspecify` | every cell's functional model `cells/<cell>/<cell>.v` with a specify block from the typ Liberty |
+| `build/char/summary.json` | `python -m char.summary` | per cell: function, charge sharing, keeper, standby leakage |
 
-Other targets (not in CI): `make corners` (fast_1p32V_m40C Liberty), `make char-reports`
-(rewrites `reports/idom_ao32_1_char.md` and `reports/idom_ao32_1_leakage.md`),
-`make compare-a221oi` (rewrites `reports/compare_a221oi.md`).  After a change of the layout or
-of char/, copy `build/lib/idom_typ_1p20V_25C.lib`, `build/lib/idom_slow_1p08V_125C.lib` and
+`make char` builds these; `make corners` the fast_1p32V_m40C Liberty the same way (not in
+CI).  `make char-reports` rewrites `reports/<cell>_char.md` and `reports/<cell>_leakage.md`,
+`make compare` rewrites `reports/<cell>_compare.md` (each cell beside the kit cell its
+description names as `counterpart`).  After a change of a layout or of char/, copy
+`build/lib/idom_typ_1p20V_25C.lib`, `build/lib/idom_slow_1p08V_125C.lib` and
 `build/verilog/idom.v` to `views/` and rerun `make char-reports`: the tests compare them.
 
-## Runner and netlist
+No module here names a cell, a pin, a net, a device or a stack: pins, states and patterns come
+from the description (`cells/describe.py`), the dynamic node from the circuit.
 
-- `char/spice.py`: one deck per run folder `build/char/runs/<corner>/<bench>/` with the kit's
-  `.spiceinit` copied beside it, `ngspice -b`, `set num_threads=1`, `PDK=ihp-sg13g2`.  Results
-  are `RESULT name value` lines; a non-zero exit, any line with `Error`/`failed`/`Timestep too
-  small`, a missing or non-numeric result raises.  At most 3 ngspice processes at a time
-  (`IDOM_JOBS` may lower it).
-- `char/netlist.py`: reads the port order from the `.subckt` line, turns M-lines into X-lines,
-  sets `pre_layout=0` on every kit device of an extracted netlist, refuses other device
-  models, unknown element lines, a missing `.ends`.  The dynamic node is found as the gate net
-  of the devices on Y.  The schematic (`cells/idom_ao32_1/idom_ao32_1.cdl`) is loaded only by
-  tests as a reference (with the model default `pre_layout=1`).
+## Scheduler, runner and netlist
+
+- `char/scheduler.py`: one process runs every (cell, corner, bench) task of a build.  The
+  number of workers is the number of cores this process may use, read at run time
+  (`os.sched_getaffinity`, else `os.cpu_count`); `IDOM_JOBS` (a positive count) may lower it,
+  never raise it.  Each worker drives one ngspice process at a time with one thread, so the
+  runs in flight equal the workers.  A task starts when the tasks it reads are done; of the
+  ready tasks the one heading the longest chain of expected cost starts first.  The first
+  failing task fails the run (no new task starts; its key and error are reported).
+- `char/spice.py`: one run folder per task under `build/char/runs/<cell>/<corner>/` with the
+  kit's `.spiceinit` beside the deck, `set num_threads=1`, `PDK=ihp-sg13g2`.  `run_deck`:
+  `ngspice -b`.  `Session`: `ngspice -p` (pipe mode) loads the circuit once and runs what it is
+  sent (`alter` of a load or of the edge times, `tran`, `meas`), so a bench that runs one
+  circuit many times pays the start-up once.  Results are `RESULT name value` lines; a
+  non-zero exit, an ended session, any line with `Error`/`failed`/`Timestep too small`, a
+  missing or non-numeric result raises.
+- `char/netlist.py`: reads the port order from the `.subckt` line (it must hold the
+  description's ports), turns M-lines into X-lines, sets `pre_layout=0` on every kit device of
+  an extracted netlist, refuses other device models, unknown element lines, a missing
+  `.ends`.  The dynamic node is found as the gate net of the devices on the output pin.  The
+  schematic (`cells/<cell>/<cell>.cdl`) is loaded only by tests as a reference (with the
+  model default `pre_layout=1`).
 
 ## Definitions
 
@@ -36,28 +53,58 @@ of char/, copy `build/lib/idom_typ_1p20V_25C.lib`, `build/lib/idom_slow_1p08V_12
 - Slews 20-80 %, linear ramps of slew/0.6; delays 50-50 %.  Table axes are read from the kit's
   typ Liberty: `TIMING_DELAY_7x7ds1` (7 slews x 7 loads, used in full) and `CONSTRAINT_4x4`
   (4 x 4, used in full).
-- CLK -> Y (`combinational`, `positive_unate`): inputs static, both stacks simulated
-  (A1=A2=A3=1 and B1=B2=1), each table entry the larger of the two.
-- A*/B* -> Y (`combinational_rise`): CLK high, the rest of the pin's stack high, the other
-  stack low.
-- `setup_falling` / `hold_falling` (rise_constraint, data slew x CLK slew): bisection to 1 ps
-  inside one ngspice process (alterparam + reset per run, max transient step 5 ps, at most 24
-  runs per entry), starting from a guess extrapolated from the entries already found (for
-  A2, A3 and B2 from the A1 or B1 table); a rerun gives the same tables.  Setup: least (CLK 50 % fall) - (data
-  50 % rise) with which Y still reaches 0.9 VDD.  Hold: least (data rise) - (CLK fall) with
-  which Y stays below 0.1 VDD.  1 fF on Y.
+- Clock -> output (`combinational`, `positive_unate`): inputs static at each of the
+  description's `clock_arc_states`, each table entry the largest over them.  One session per
+  state and slew runs the 7 loads.
+- Data pin -> output (`combinational_rise`): clock high, the other inputs at the pin's
+  `data_arcs` state.  One session per pin and slew runs the 7 loads.
+- `setup_falling` / `hold_falling` (rise_constraint, data slew x clock slew; the description's
+  `constraints`): one bench gives both.  With s = (clock 50 % fall) - (data 50 % rise) and
+  M(s) the largest output voltage of the run (1 fF load, max transient step 5 ps), setup is
+  the least s with M(s) >= 0.9 VDD and hold the least -s with M(s) <= 0.1 VDD.  Each is found
+  to a final bracket of 1 ps, the passing end written (`char/search.py`): the first run is at
+  a predicted offset, Newton and secant steps find a failing and a passing run (a bracket is
+  tested, never assumed), Brent's method closes it; the margin is taken on
+  z = ln(M / (1.07 VDD - M)), on which both tails of M(s) are close to straight lines.  The
+  predictions come from measurements already made: for the first pin of each
+  `constraint_groups` group, from the data-arc delay and transition and the clock-fall delay
+  at the least load (then from the entries already found in the row); for the other pins of
+  the group, from the first pin's entries at the same data slew.  One session per pin and
+  data slew runs its four clock slews; the hold search starts from the setup search's runs.
+  A rerun gives the same tables (the predictions depend only on earlier results).
 - Pin capacitance: charge from the pin's source over a 0.0966 ns ramp (plus settling) / VDD;
-  data pins rise during evaluation (Y switches) and fall during precharge; `capacitance` is
-  the mean of rise and fall.
-- Leakage: VDD x (current from VDD + current from the high inputs), DC, 64 states (32 patterns
-  x CLK low/high); `cell_leakage_power` is their mean; units pW as the kit.
-- Function: 32 clocked cycles per run, inputs set in precharge and (second run) rising in
-  evaluation; expected values from Icarus running the Verilog model.
-- Charge sharing: see `reports/idom_ao32_1_char.md` (the exact sequence is written there).
+  data pins rise during evaluation (output switches) and fall during precharge; the clock pin
+  at the description's `clock_cap_state`; `capacitance` is the mean of rise and fall.
+- Leakage: VDD x (current from VDD + current from the high inputs), DC, every
+  `leakage_states` pattern with the clock low and high; `cell_leakage_power` is their mean;
+  units pW as the kit.
+- Function: one clocked cycle per `function_patterns` pattern, inputs set in precharge and
+  (second run) rising in evaluation; expected values from Icarus running the Verilog model on
+  a testbench written from the description (`char/function.py`).
+- Charge sharing: every `charge_sharing_patterns` pattern (see `reports/<cell>_char.md`);
+  keeper contention at the `keeper_state`.
 
 ## Run time
 
-In the clean-clone run of `.ci/run` at commit 47cecfd (2026-12-17, `make all` without `-j`),
-`char.characterize` reported 165 s for typ_1p20V_25C and 161 s for slow_1p08V_125C (379 tasks
-each, 3 ngspice processes at a time); the whole `.ci/run` (build and tests) took 12 min 27 s.
-`make corners` (fast corner) took 2 min 29 s at commit b165482.
+Measured on this kind of machine (8 cores, `nproc` 8 without OMP_NUM_THREADS) at commit
+106d949 with this change uncommitted, extracted netlist of the base build (sha256
+5e019339256a49a6...), `make char` with BUILD in a private folder, no other process above
+20 % CPU during the run:
+
+- one ngspice start-up (kit models, circuit, one operating point): 0.15 s; one data-arc
+  bench in its own process 0.44 s; the 7 loads of one slew in one session 1.16 s (0.17 s a
+  load); one setup/hold run inside a session 0.1-0.3 s;
+- both CI corners and the tt 125 C leakage of `idom_ao32_1`: 172 tasks, 55 s wall, 439 s of
+  task time on 8 workers (212 s typ, 223 s slow); 636 + 642 setup/hold runs (8 a table
+  entry, both figures); the longest chain of dependent tasks 23 s (a data-arc row, the first
+  pin's constraint row, the second pin's).  Share of the task time: setup/hold 51 %, data
+  arcs 25 %, clock arcs 13 %, charge sharing 5 %, function 4 %, leakage 2 %;
+- `make corners` (fast corner): 32 s wall;
+- before this change (clean-clone `.ci/run` at commit 78bd4ca, 3 ngspice processes at a
+  time): 157 s for typ_1p20V_25C and 161 s for slow_1p08V_125C, 1151 and 1199 setup/hold
+  runs.
+
+The run is bound by the task time, not by the chain: the wall time of N cells at two
+corners is about N x 440 s / 8 workers for cells like this one (5 data inputs, 2 stacks),
+20 such cells about 18 minutes; task times of repeated runs while other work ran on the
+machine were up to 25 % longer.  Per-task times of a run: `build/char/tasks.tsv`.
