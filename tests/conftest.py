@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("IDOM_BUILD", ROOT / "build"))
 # every cell of the library (cells/list.txt); tests that judge a gate's verdict on the build
 # run over all of them, tests of a planted case name the cell whose description holds it
-from cells.describe import cell_names, load  # noqa: E402
+from cells.describe import cell_names  # noqa: E402
 
 CELLS = cell_names()
 CELL = "idom_ao32_1"

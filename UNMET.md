@@ -8,8 +8,8 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| the other central cells of the first release (domino AND/OR variants, the sequential cells with their Liberty arcs) | the spine (issue 2) builds one cell, `idom_ao32_1`, through every sign-off step first; the rest follow on this spine |
-| drives other than 1 | as above |
+| the other central cells of the first release (the one-hot 4:1 mux, the dual-rail XOR2, the end-cap slice, the retiming DFF with its sequential Liberty arcs) | not drawn yet (issues 6 to 9). The flow now reads each cell from its folder `cells/<cell>/` and draws every footed single-rail domino cell with `pcells/domino.py`, but the library holds one cell, `idom_ao32_1` |
+| drives other than 1 | not built: the domino generator (`pcells/domino.py`) draws one finger per device, so a stronger output stage or foot needs fingers it does not draw yet |
 | the slices (bit-slice rows with Metal2 bit lines and the Metal3 clock spine) | not started: the template numbers exist in `pdk/template.py`, and the pin-access gate (`signoff/access.py`) reaches every signal pin of the cell from a Metal2 line or the Metal3 clock spine (kit DRC and LVS clean), but no slice is drawn |
 | the 8:1 serialiser + PRBS macro | not started |
 | the next release | not started |
@@ -27,8 +27,8 @@ release is cut while it holds a row.
 | item | reason |
 |---|---|
 | ntap1 / ptap1 devices at both ends of the cell | `idom_ao32_1` has plain kit-style taps under both rails (Activ + Cont + pSD / NWell), as the kit's own cells have, not ntap1/ptap1 devices. The kit's LVS deck (rule_decks/general_derivations.lvs, tap_derivations.lvs, as read) makes an ntap1 from a `well` text label: the whole NWell shape that the label touches becomes the ntap1 marker, and every n-tap inside it an ntap1 device; ptap1 needs the Substrate layer and a `sub!` label. In a block row the NWell of our cell merges with the kit cells' NWell, so their taps would turn into ntap1 devices that the kit's CDL does not hold, and the block LVS would fail. The template asks for them; not met. |
-| DRC sees a removed contact (fault `contact_removed_a1_drc`) | listed miss: the kit's DRC deck has no rule that a missing contact breaks; LVS catches the same fault (`contact_removed_a1_lvs`). The fault stays in `tests/cases/faults.yaml` as an expected miss. |
-| the cell's own LVS sees two ports swapped on the `.SUBCKT` line (fault `subckt_a1_a2_swapped_cell_lvs`) | listed miss: run_lvs.py matches the top cell's ports by name, so the order on the top `.SUBCKT` line is never compared; the LVS of the abutment array (a parent that instantiates the cell by position) catches it (`subckt_a1_a2_swapped_parent_lvs`). Stays in the fault list as an expected miss. |
+| DRC sees a removed contact (fault `<cell>.contact_removed_drc`, on the pin named by the cell's `faults.contact_removed`) | listed miss: the kit's DRC deck has no rule that a missing contact breaks; LVS catches the same fault (`<cell>.contact_removed_lvs`). The fault stays in `tests/cases/faults.yaml` as an expected miss. |
+| the cell's own LVS sees two ports swapped on the `.SUBCKT` line (fault `<cell>.port_swap_cell_lvs`, the pair of the cell's `faults.port_swap`) | listed miss: run_lvs.py matches the top cell's ports by name, so the order on the top `.SUBCKT` line is never compared; the LVS of the abutment array (a parent that instantiates the cell by position) catches it (`<cell>.port_swap_parent_lvs`). Stays in the fault list as an expected miss. |
 | a random draw of faults (score, run at review with a new seed) | not built; only the fixed list runs. |
 | block: parasitics per corner | the flow's OpenRCX extraction writes one SPEF, read for both STA corners; the platform has one RC set for all corners, so `block/setRC.tcl` gives both corners the same values. |
 | block: fast corner | the block is timed at typ and slow only. |
