@@ -17,7 +17,7 @@
 BLOCK_FLOW  := $(BUILD)/block/flow
 BLOCK_RES   := $(BLOCK_FLOW)/results/ihp-sg13g2/idom_block/base
 # nproc without the OMP_NUM_THREADS=1 that the top Makefile exports (nproc obeys it)
-BLOCK_CORES := $(shell n=$$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+BLOCK_CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 BLOCK_IDOM_LEF  := $(BUILD)/lef/$(LIBNAME).lef
 BLOCK_IDOM_LIB_DIR := $(BUILD)/lib
 BLOCK_IDOM_TYP  := $(BLOCK_IDOM_LIB_DIR)/$(LIBNAME)_typ_1p20V_25C.lib

@@ -14,7 +14,6 @@ output is deleted first: a failed step leaves no netlist for LVS.
 from __future__ import annotations
 
 import argparse
-import re
 import shutil
 import subprocess
 import sys
@@ -24,7 +23,6 @@ from cells.describe import cell_names
 from signoff import kit
 
 TOP = "idom_block"
-_INSTANCE = re.compile(r"^X")          # a subcircuit instance line of a CDL
 
 
 def cdl_instances(text: str) -> list[list[str]]:
@@ -33,7 +31,7 @@ def cdl_instances(text: str) -> list[list[str]]:
     for ln in text.splitlines():
         if ln.startswith("+") and out and out[-1] is not None:
             out[-1].extend(ln[1:].split())
-        elif _INSTANCE.match(ln):
+        elif ln.startswith("X"):   # a subcircuit instance line of a CDL
             out.append(ln.split())
         else:
             out.append(None)

@@ -381,6 +381,26 @@ def _check(c: Cell, where: str) -> None:
         if kind not in ("setup_falling", "hold_falling"):
             raise DescriptionError(f"{where}: constraint {kind!r} is not setup_falling or "
                                    f"hold_falling")
+    # the least that a footed domino cell is characterised with: a rising arc from every
+    # data input, setup and hold of every data input, the standby state (every input low)
+    # in the leakage table, a function check that sees the output both high and low, and at
+    # least one charge-sharing pattern
+    if sorted(ch["data_arcs"]) != sorted(c.inputs):
+        raise DescriptionError(f"{where}: char.data_arcs must hold every data input "
+                               f"{c.inputs}, it holds {list(ch['data_arcs'])}")
+    if sorted(c.constraint_kinds) != ["hold_falling", "setup_falling"]:
+        raise DescriptionError(f"{where}: char.constraints must be setup_falling and "
+                               f"hold_falling, not {c.constraint_kinds}")
+    if 0 not in c._patterns("leakage_states"):
+        raise DescriptionError(f"{where}: char.leakage_states must hold the standby pattern "
+                               f"{'0' * len(c.inputs)} (every input low)")
+    fp = c._patterns("function_patterns")
+    if not any(c.evaluate(c.pattern_bits(k)) for k in fp) or all(
+            c.evaluate(c.pattern_bits(k)) for k in fp):
+        raise DescriptionError(f"{where}: char.function_patterns must make the output both "
+                               f"high and low in evaluation")
+    if not c._patterns("charge_sharing_patterns"):
+        raise DescriptionError(f"{where}: char.charge_sharing_patterns is empty")
     if not c.evaluate(c.keeper_state()):
         raise DescriptionError(f"{where}: keeper_state does not discharge the dynamic node")
     if not c.evaluate(c.clock_cap_state()):

@@ -592,7 +592,10 @@ MAX_RUNS = 40                # runs of one search (bracket and refinement)
 ZTOP = 1.07                  # z(V) = ln(V / (ZTOP*VDD - V)): the largest output voltage of a
                              # setup/hold run sits near 1.06 VDD (the clock fall couples the
                              # output above VDD), so the upper tail straightens below it
-# judged window after the later edge ends: on the extracted netlist of the first cell the
-# largest output voltage came at most 12 ps (typ) and 22 ps (slow) after the later edge ended
-# (1278 runs); windows of 0.8 ns (typ) and 1.5 ns (slow) gave the same tables
+# judged window after the later edge ends. In the development runs of issue 5 (`make char`
+# on commit 106d949 with this code uncommitted, extracted netlist of the library's one cell,
+# 1278 setup/hold runs) the largest output voltage came at most 12 ps (typ) and 22 ps (slow)
+# after the later edge ended, and windows of 0.8 ns (typ) and 1.5 ns (slow) gave the same
+# tables. A run whose peak comes later than half this window after that edge raises (the
+# check after each run of the setup/hold bench), so a short window is an error, never a value.
 SETTLE = 0.2e-9

@@ -266,11 +266,11 @@ def check_extracted(ext: Subckt, sch: Subckt, c: Cell, what: str) -> dict[str, s
         probs.append("structure check of the schematic failed:\n" + sch_res.text())
     if probs:
         raise ExtractError("\n".join(probs))
-    sch_dyn, sch_foot = sch_res.nets[structure.DYNAMIC], sch_res.nets[structure.FOOT]
+    sch_dyn, sch_foot = sch_res.nets[structure.DYNAMIC_NODE], sch_res.nets[structure.FOOT_NODE]
     if (sch_dyn, sch_foot) != (c.dynamic, c.foot_net):
         raise ExtractError(f"the schematic's dynamic and foot nets are {sch_dyn}/{sch_foot}, the "
                            f"description names {c.dynamic}/{c.foot_net}")
-    dyn, foot = sres.nets[structure.DYNAMIC], sres.nets[structure.FOOT]
+    dyn, foot = sres.nets[structure.DYNAMIC_NODE], sres.nets[structure.FOOT_NODE]
     xmap = {dyn: sch_dyn, foot: sch_foot}
     probs = compare_devices(ext, sch, xmap)
     if probs:

@@ -42,8 +42,8 @@ from pathlib import Path
 from cells.describe import Cell, DescriptionError, FunctionError, compile_function, load
 from extract.netlist import Mos, NetlistError, Subckt, collapse_resistors, read_subckt
 
-__all__ = ["TERMS", "DYNAMIC", "FOOT", "Verdict", "Result", "CellSpec", "load_spec", "check",
-           "run", "FunctionError", "DescriptionError", "compile_function"]
+__all__ = ["TERMS", "DYNAMIC_NODE", "FOOT_NODE", "Verdict", "Result", "load_spec", "check", "run",
+           "FunctionError", "DescriptionError", "compile_function"]
 
 TERMS = ("parse", "ports", "bulk", "precharge", "foot", "evaluation", "keeper", "inverter",
          "devices")
@@ -51,8 +51,8 @@ TERMS = ("parse", "ports", "bulk", "precharge", "foot", "evaluation", "keeper", 
 # a limit on the number of dynamic-to-foot paths enumerated (a count, not a time)
 MAX_PATHS = 10000
 # role names of the nets in Result.nets
-DYNAMIC = "dynamic"
-FOOT = "foot"
+DYNAMIC_NODE = "dynamic"
+FOOT_NODE = "foot"
 
 
 # -- results ----------------------------------------------------------------------------------
@@ -69,7 +69,7 @@ class Verdict:
 @dataclass
 class Result:
     verdicts: list[Verdict] = field(default_factory=list)
-    nets: dict[str, str] = field(default_factory=dict)   # role (DYNAMIC, FOOT, inner:<i>) -> net
+    nets: dict[str, str] = field(default_factory=dict)   # role (DYNAMIC_NODE, FOOT_NODE, inner:<i>) -> net
     roles: dict[str, list[str]] = field(default_factory=dict)   # role -> device names
     pulldown_paths: list[list[str]] = field(default_factory=list)
 
@@ -100,12 +100,6 @@ def load_spec(cell: "Cell | str | Path") -> Cell:
             raise DescriptionError(f"{p}: a description file is named cell.yaml")
         return load(p.parent.name, p.parent.parent)
     return load(str(cell))
-
-
-class CellSpec:
-    """The cell spec of the structure check is the loader's Cell; ``CellSpec.load(path)`` is
-    ``load_spec`` (kept for the callers that load a description by its file)."""
-    load = staticmethod(load_spec)
 
 
 # -- the check ----------------------------------------------------------------------------------
@@ -156,7 +150,7 @@ def check(sub: Subckt, spec: Cell) -> Result:
         add("precharge", False, f"the {clk}-gated PMOS from {pwr} ends on {xs[0]}, "
                                 f"a port or supply, not an internal dynamic node")
     if dyn is not None:
-        res.nets[DYNAMIC] = dyn
+        res.nets[DYNAMIC_NODE] = dyn
 
     # foot: NMOS, gate clk, channel gnd <-> fnode
     foot = [d for d in nmos if d.g == clk and d.other(gnd) is not None]
@@ -178,7 +172,7 @@ def check(sub: Subckt, spec: Cell) -> Result:
         add("foot", False, f"the {clk}-gated NMOS from {gnd} ends on {fs[0]}, a port or "
                            f"supply, not an internal foot node")
     if fnode is not None:
-        res.nets[FOOT] = fnode
+        res.nets[FOOT_NODE] = fnode
 
     # evaluation tree between dyn and fnode
     if dyn is None or fnode is None:

@@ -7,9 +7,13 @@ $(BUILD)/gds/%.gds: cells/%/cell.yaml $(LAYOUT_SRC) | $(VENV)/.stamp
 	@mkdir -p $(@D)
 	$(PY) -m pcells.domino $* $@
 
-$(BUILD)/cdl/%.cdl: cells/%/cell.yaml $(wildcard cells/*/*.cdl)
-	@mkdir -p $(@D)
-	cp cells/$*/$*.cdl $@
+# each cell's schematic, as written (cells/<cell>/<cell>.cdl)
+define CDL_CELL
+$(BUILD)/cdl/$(1).cdl: cells/$(1)/$(1).cdl
+	@mkdir -p $$(@D)
+	cp $$< $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call CDL_CELL,$(c))))
 
 # the library CDL (committed as views/idom.cdl): every cell's hand-written schematic
 $(BUILD)/cdl/$(LIBNAME).cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)

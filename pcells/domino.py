@@ -37,7 +37,7 @@ rule table whose values leave the floor plan without room (each check names the 
 Floor plan (left to right; every distance from the rule table):
 
   NMOS eval strip:  GND(c) foot F s1 X s2 F s3 X s4 F ...          | GND(c) Nout OUT(c)
-  PMOS:             DYN(c) pre SUP(c)           keeper strip:  DYN(c) keep SUP(c) Pout OUT(c)
+  PMOS:             X(c) pre SUP(c)             keeper strip:  X(c) keep SUP(c) Pout OUT(c)
 
 Stack k is drawn between the node on its left and the node on its right; the nodes between
 stacks alternate dynamic (X) and foot (F), so that neighbouring stacks share one contacted
@@ -194,8 +194,9 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     yN1 = yN0 + Wn
     need = 2 * enc + 2 * c_ + m1s           # low contact row (F wire) + high row (X stub)
     if Wn < need:
-        raise ParamError(f"size Wn={Wn / 1000} um is below {need / 1000} um: the F wire and "
-                         f"the X contact need two contact rows M1_b apart (rules Cnt.a, Cnt.c, M1.b)")
+        raise ParamError(f"size Wn={Wn / 1000} um is below {need / 1000} um: the foot-node wire "
+                         f"and the dynamic-node contact need two contact rows M1_b apart (rules "
+                         f"Cnt.a, Cnt.c, M1.b)")
     if yN1 > t.nmos_band[1]:
         raise ParamError(f"size Wn={Wn / 1000} um does not fit the template's NMOS band")
     yL = yN1 + max(ce, gd + d)              # contact bottom at level L (Cnt.e, Gat.d + Cnt.d)
@@ -218,14 +219,14 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     pitch_in = pad + gb                     # input gates: one pad each, pads Gat.b apart
     gap_u = max(pitch_in - L, gb)           # uncontacted node between two input gates
     gap_x = max(2 * cf + c_, 2 * m1s + m1w + (pad - L) + 2 * m1e)
-    gap_x += (-gap_x) % 10                  # centred contact stays on the 5 nm grid
+    gap_x += (-gap_x) % (2 * GRID_NM)       # centred contact stays on the grid
     gap_f = max(2 * cf + c_, gap_u)         # inner foot node: contact, pads Gat.b apart
-    gap_f += (-gap_f) % 10
+    gap_f += (-gap_f) % (2 * GRID_NM)
     # a dynamic node at the strip's end: its contact's Metal1 rises past the last input pad,
     # M1.b clear of it
     end_x = max(enc + c_ + cf, snap_up(-(-(pad - L) // 2)) + m1s + m1e + c_ + enc)
     x0 = t.edge_margin["Activ"]
-    x0 += (-x0) % 5
+    x0 += (-x0) % GRID_NM
 
     # eval strip: GND | foot | F | stack 1 | X | stack 2 | F | ...
     order = _eval_order(c)
@@ -270,7 +271,7 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     # Gat.b right of the last input pad
     stem = min(pad, Lk)
     k0 = gx[-1] + max(L // 2 + pad // 2, L) + gb + pad - Lk
-    k0 += (-k0) % 5
+    k0 += (-k0) % GRID_NM
     # Y node at its least length; the inverter's level-U contact sits left of the gate so that
     # the X wire's end clears the Y column by M1.b
     y_node = enc + c_ + cf
@@ -280,13 +281,13 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
 
     def keeper_contact_x(k):
         x = k + Lk - pad // 2 - c_ // 2
-        return x - x % 5
+        return x - x % GRID_NM
 
     # the output wire at level L starts at the keeper contact: M1.b clear of the eval strip's
     # last Metal1 (an end dynamic node rises through level L)
     if dyn_nodes and dyn_nodes[-1] == len(nodes) - 1:
         while keeper_contact_x(k0) - m1e < last_m1_right + m1s:
-            k0 += 5
+            k0 += GRID_NM
     # VDD node between keeper and Pout: the Activ step (Gat.d, Cnt.c, Cnt.f), and room for the
     # inverter's pad Gat.b right of the keeper gate; wider when the inverter NMOS strip must
     # move right to clear the eval strip (Act.b) and its last Metal1 (M1.b)
@@ -318,7 +319,7 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     def pin(name, x1, y1, x2, y2):
         s.add(M1, x1, y1, x2, y2)
         s.add(M1_PIN, x1, y1, x2, y2)
-        s.label(M1_TXT, name, (x1 + x2) // 2 // 5 * 5, (y1 + y2) // 2 // 5 * 5)
+        s.label(M1_TXT, name, (x1 + x2) // 2 // GRID_NM * GRID_NM, (y1 + y2) // 2 // GRID_NM * GRID_NM)
 
     def centre(xg):
         return xg + L // 2
@@ -382,13 +383,13 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     # line reaches Y on its pin (signoff/access.py)
     y_x2 = max(yp[0][2], yp[0][0] + r.dbu("V1_a") + 2 * r.dbu("V1_c"))
     if y_x2 > width - t.edge_margin["Metal1"]:
-        raise ParamError("Y column with its Via1 landing (rules V1.a, V1.c) passes the cell's "
-                         "Metal1 edge margin")
+        raise ParamError("output column with its Via1 landing (rules V1.a, V1.c) passes the "
+                         "cell's Metal1 edge margin")
     pin(c.output, yp[0][0], ylo, y_x2, yhi)
     s.add(M1, kcont[0] - m1e, kcont[1], yp[0][2], kcont[3])                 # Y wire to keeper
 
     if inv_cont[2] + m1e + m1s > yp[0][0]:
-        raise ParamError("X wire end and Y column closer than M1_b")
+        raise ParamError("dynamic-node wire end and output column closer than M1_b")
     return s, width
 
 

@@ -45,8 +45,6 @@ KIT_LEFT = "sg13g2_inv_1"
 KIT_RIGHT = "sg13g2_a221oi_1"
 # the parent net of the power rail of the row mirrored about the ground rail (its own NWell)
 POWER_LOW = f"{POWER}_M1"
-# a subcircuit instance line of the parent schematic (CDL: instance names start with X)
-INSTANCE_LINE = "X{inst} {nets} {cell}"
 LABEL_LAYER = (8, 25)
 PIN_LAYER = (8, 2)
 
@@ -185,7 +183,7 @@ def build_array(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir) -
             conn.append(net)
             if net not in nets:
                 nets.append(net)
-        inst_lines.append(INSTANCE_LINE.format(inst=p.inst, nets=" ".join(conn), cell=p.cell))
+        inst_lines.append(f"X{p.inst} {' '.join(conn)} {p.cell}")
     cdl = out_dir / f"{top_name}.cdl"
     body = [f"* {top_name}: parent schematic of the abutment array (written by signoff/array.py)",
             f".INCLUDE '{kit_cdl}'",

@@ -368,7 +368,8 @@ def test_verilog_model_compiles_and_runs(name, tmp_path):
     assert r.returncode == 0, r.stderr
     out = dict(re.findall(r"^(\w+) (\S+)$", r.stdout, re.M))
     assert out["BAD"] == "0"
-    text = v.read_text()
+    # this cell's module only (the view holds every cell; the pins repeat from cell to cell)
+    text = re.search(rf"^module {re.escape(name)} \(.*?^endmodule", v.read_text(), re.M | re.S).group(0)
     pin = c.data_arc_pins[0]
     o, ck = re.escape(c.output), re.escape(c.clock)
     d = float(re.search(rf"\(posedge {re.escape(pin)} => \({o} \+: {re.escape(pin)}\)\) = \(([\d.]+)", text).group(1))
@@ -410,3 +411,34 @@ def test_report_comparison_sees_one_changed_figure(tmp_path):
     bad = text[:m.start(1)] + f"{float(m.group(1)) + 0.1:.1f}" + text[m.end(1):]
     strip = lambda t: [ln for ln in t.splitlines() if not ln.startswith("Commit: ")]
     assert strip(bad) != strip(text)
+
+
+# ------------------------------------------------------------------ kit counterpart
+@pytest.mark.parametrize("name", CELLS)
+def test_counterpart_names_a_kit_arc_and_has_its_report(name):
+    """The description's counterpart names an arc of the kit's typ Liberty (kit_pin with the
+    `when` kit_when), kit_static sets every other input of the kit cell, ours_pin is a data
+    pin with an arc, and the committed comparison report of the cell exists (`make compare`
+    writes it; the comparison is reported, not gated, but it must be there)."""
+    from char.compare import kit_arc, kit_cell
+    c = load(name)
+    cp = c.counterpart
+    kit_arc("typ_1p20V_25C", cp)
+    _, _, ins = kit_cell("typ_1p20V_25C", cp["cell"])
+    assert sorted(cp["kit_static"]) == sorted(p for p in ins if p != cp["kit_pin"])
+    assert cp["ours_pin"] in c.data_arc_pins
+    rep = ROOT / "reports" / f"{name}_compare.md"
+    assert rep.is_file(), f"committed comparison missing: {rep} (make compare)"
+    assert cp["cell"] in rep.read_text()
+
+
+def test_counterpart_with_a_wrong_when_is_refused():
+    from char.compare import kit_arc
+    cp = dict(FIRST.counterpart)
+    kit_arc("typ_1p20V_25C", cp)
+    # the same `when` on an input that it holds: no such arc in the kit's Liberty
+    other = next(p for p in cp["kit_static"] if p in cp["kit_when"])
+    with pytest.raises(RuntimeError):
+        kit_arc("typ_1p20V_25C", {**cp, "kit_pin": other})
+    with pytest.raises(RuntimeError):
+        kit_arc("typ_1p20V_25C", {**cp, "kit_when": cp["kit_when"] + " * " + other})

@@ -182,10 +182,18 @@ def test_clk_arc_resimulated(name, c):
             assert not close(tabs["cell_rise"][2][i][j], f, 0.05, 0.002)
             assert not close(tabs["cell_fall"][2][i][j], r, 0.05, 0.002)
             sense["edge"] += 1
-    # the min-for-max and the swapped-edge checks must have run somewhere, or they test nothing
+    # the min-for-max and the swapped-edge checks must have run somewhere, or they test nothing;
+    # the min-for-max check needs states that differ: states whose shortest conducting stacks
+    # (description) are equally deep give equal delays within the tolerance (e.g. two stacks
+    # of two), and there the check above already holds every state to the entry
     assert sense["edge"] > 0, sense
-    if len(states) > 1:
+    if len({_conducting_depth(cd, s) for s in states}) > 1:
         assert sense["state"] > 0, sense
+
+
+def _conducting_depth(cd, state) -> int:
+    """Devices in series on the shortest stack that a state turns fully on."""
+    return min(len(s.inputs) for s in cd.network if all(state[p] for p in s.inputs))
 
 
 @pytest.mark.parametrize("name,c", CASES)
@@ -415,10 +423,15 @@ def test_vm_droop_and_keeper_resimulated(name, c):
     cd = DESC[name]
     s = summary(name)["corners"][c]
     worst = s["droop"]["worst_pattern"]
-    # a pattern with one input high (the least shared charge): it must droop no more than
-    # the reported worst
-    single = next(cd.pattern_name(k) for k in cd.charge_sharing_patterns()
-                  if sum(cd.pattern_bits(k).values()) == 1)
+    # a pattern with one input high, on the top device of a stack of two or more (it joins
+    # the dynamic node to that stack's first inner node, so the dynamic node shares charge;
+    # one input high lower in a stack shares none with it): it must droop no more than the
+    # reported worst
+    cs = cd.charge_sharing_patterns()
+    tops = [cd.pattern_index(cd.state([st.inputs[0]])) for st in cd.network if len(st.inputs) > 1]
+    singles = [k for k in tops if k in cs] or \
+        [k for k in cs if sum(cd.pattern_bits(k).values()) == 1]
+    single = cd.pattern_name(singles[0])
     jobs = [("vm", None), ("droop", worst), ("droop", single), ("keeper", None)]
 
     def run(t):

@@ -9,29 +9,32 @@ a) Every cell of cells/list.txt loads. Each consistency check of the loader is s
    field; and the loader's other checks (kind, stack sizes, a device in two roles, sizes,
    liberty_function, keeper and clock-cap states, constraint groups and kinds, data arcs of a
    non-input, pattern widths, fault entries naming nothing). Each must raise DescriptionError
-   (with the reason of its check); the undamaged copy loads from the same tmp folder.
+   (with the reason of its check); the undamaged copy loads from the same tmp folder. The
+   library cell's characterisation coverage (arcs, constraints, patterns) is pinned, since the
+   char tests take their expectations from the description.
 
 b) The naming scan: no module outside cells/ and tests/ names a cell, a pin, a net, a device
    or a stack. The names are those of every description of cells/list.txt: the cell name, the
    footprint, the signal ports (the supplies are not: they are the slice template's rails,
    pdk/template.py), the dynamic, foot and inner nets, and the device names (a stack is named
    only by its inputs, devices and inner nets). Scanned: every git-tracked or new (untracked,
-   not ignored) file ending in .py .mk .tcl .sdc .v .sh .rb, and every Makefile, outside
-   cells/ and tests/.
+   not ignored) file ending in .py .mk .tcl .sdc .v .sh .rb .lym, every Makefile and the CI
+   script .ci/run, outside cells/ and tests/ (YAML and Markdown are data and prose, not
+   scanned).
      Python: the file is tokenized; a STRING token (docstrings and f-strings included) fails
        when its text equals a name, or holds a name of two or more characters as a whole
        word, or holds a cell name anywhere; an identifier (NAME token) fails when it equals a
        cell name. Comments are not scanned.
      Other files: a name as a whole word outside comments fails (``#`` comments in make,
-       shell, Ruby, Tcl and SDC files; ``//`` and ``/* */`` in Verilog). A name of one
+       shell, Ruby, Tcl, SDC and macro files; ``//`` and ``/* */`` in Verilog). A name of one
        character counts only as a token of its own: between quotes, or after a ``/`` (a pin
        of a hierarchical path), or alone between blanks.
-   Exempt: the block's design inputs block/src/*.v, block/spec.yaml and block/constraint.sdc.
-   They are a user design that instantiates the cells, not a flow stage (a design names the
-   cells it uses; the flow stages must not). Also exempt: the committed library views
-   views/*.v: they are the flow's products, written from the descriptions (the Verilog view
-   holds every cell's module by construction) and compared with the regenerated ones by the
-   tests; they are not a module of the flow.
+   Exempt: the block's netlist block/src/*.v, a user design that instantiates the cells, not a
+   flow stage (a design names the cells it uses; the flow stages must not); and the committed
+   library views views/*.v: they are the flow's products, written from the descriptions (the
+   Verilog view holds every cell's module by construction) and compared with the regenerated
+   ones by the tests; they are not a module of the flow. The block's constraints
+   (block/constraint.sdc) are scanned.
    A file that cannot be read or tokenized fails the scan (it is never skipped).
 """
 from __future__ import annotations
@@ -182,7 +185,39 @@ def _pattern_of_wrong_width(d, c):
     d["char"]["leakage_states"] = ["1" * (len(c.inputs) + 1)]
 
 
+def _data_arc_dropped(d, c):
+    d["char"]["data_arcs"].pop(next(iter(d["char"]["data_arcs"])))
+    for g in d["char"]["constraint_groups"]:
+        g[:] = [p for p in g if p in d["char"]["data_arcs"]]
+
+
+def _constraints_one_kind(d, c):
+    d["char"]["constraints"] = ["setup_falling"]
+
+
+def _leakage_without_standby(d, c):
+    d["char"]["leakage_states"] = [c.pattern_name(k) for k in range(1, c.n_patterns)]
+
+
+def _function_patterns_all_low(d, c):
+    d["char"]["function_patterns"] = [c.pattern_name(k) for k in c.false_patterns()]
+
+
+def _function_patterns_all_high(d, c):
+    d["char"]["function_patterns"] = [c.pattern_name(k) for k in c.true_patterns()]
+
+
+def _charge_sharing_empty(d, c):
+    d["char"]["charge_sharing_patterns"] = []
+
+
 DAMAGES = [
+    ("data_arc_dropped", _data_arc_dropped, "must hold every data input"),
+    ("constraints_one_kind", _constraints_one_kind, "must be setup_falling and hold_falling"),
+    ("leakage_without_standby_pattern", _leakage_without_standby, "standby pattern"),
+    ("function_patterns_output_low_only", _function_patterns_all_low, "both high and low"),
+    ("function_patterns_output_high_only", _function_patterns_all_high, "both high and low"),
+    ("charge_sharing_patterns_empty", _charge_sharing_empty, "is empty"),
     ("kind_unknown", _kind_unknown, "kind"),
     ("stack_devices_fewer_than_inputs", _stack_device_count, "devices and"),
     ("device_with_two_roles", _device_two_roles, "two roles"),
@@ -281,12 +316,29 @@ def test_fault_entry_naming_nothing_is_refused(key, value, tmp_path):
     assert f"faults.{key}" in str(e.value)
 
 
+def test_library_cell_characterisation_coverage():
+    """The char tests (test_char_build, test_char_independent) take the arcs, constraint kinds
+    and patterns they expect from the description, and the loader sets no floor on them; so the
+    library cell's description is pinned here to the coverage those tests asserted before the
+    descriptions: a rising data arc and setup_falling/hold_falling on every input, every input
+    pattern in the function check and the leakage table, every false pattern in the
+    charge-sharing runs."""
+    c = load(CELL)
+    assert c.data_arc_pins == c.inputs and len(c.inputs) == 5
+    assert sorted(c.constraint_kinds) == ["hold_falling", "setup_falling"]
+    assert c.function_patterns() == c.leakage_patterns() == list(range(c.n_patterns))
+    assert c.n_patterns == 32
+    assert c.charge_sharing_patterns() == c.false_patterns() and len(c.false_patterns()) == 21
+
+
 # -- b) the naming scan -------------------------------------------------------------------------
-SUFFIXES = (".py", ".mk", ".tcl", ".sdc", ".v", ".sh", ".rb")
+SUFFIXES = (".py", ".mk", ".tcl", ".sdc", ".v", ".sh", ".rb", ".lym")
+# files scanned by name (no ending): the Makefile of every folder and the CI script
+NAMED = ("Makefile", "run")
 OWN_DIRS = ("cells/", "tests/")
-# the block's design inputs: a user design that instantiates the cells, not a flow stage;
-# the committed library views: products of the flow written from the descriptions
-EXEMPT = ("block/src/*.v", "block/spec.yaml", "block/constraint.sdc", "views/*.v")
+# the block's netlist: a user design that instantiates the cells, not a flow stage; the
+# committed library views: products of the flow written from the descriptions
+EXEMPT = ("block/src/*.v", "views/*.v")
 WORD = r"(?<![A-Za-z0-9_]){}(?![A-Za-z0-9_])"
 
 
@@ -312,7 +364,7 @@ def scanned_files(root: Path = ROOT) -> list[str]:
     for f in sorted(files):
         if f.startswith(OWN_DIRS) or any(fnmatch.fnmatch(f, e) for e in EXEMPT):
             continue
-        if not (f.endswith(SUFFIXES) or Path(f).name == "Makefile"):
+        if not (f.endswith(SUFFIXES) or Path(f).name in NAMED):
             continue
         if (root / f).is_file():
             out.append(f)
@@ -453,7 +505,9 @@ def test_scan_covers_the_flow():
         assert any(f.startswith(d) for f in files), d
     assert any(f.endswith(".mk") for f in files) and any(f.endswith(".tcl") for f in files)
     assert not any(f.startswith(OWN_DIRS) for f in files)
-    assert not any(f.startswith("block/src/") or f == "block/constraint.sdc" for f in files)
+    assert ".ci/run" in files and "block/constraint.sdc" in files
+    assert any(f.endswith(".lym") for f in files)
+    assert not any(f.startswith("block/src/") for f in files)
     assert not any(f.startswith("views/") for f in files)
 
 

@@ -1,6 +1,7 @@
 """Extraction gate: the Magic netlists of the build (C and RC), their devices against the
 schematic, their ports, pre_layout=0, the per-net capacitance file, and a smoke transient in
-ngspice. Each check is also shown to fail on a damaged copy of its input."""
+ngspice. Each check is also shown to fail on a damaged copy of its input. The checks of the
+build's outputs run on every cell of cells/list.txt; the damaged copies are made of CELL's."""
 from __future__ import annotations
 
 import json
@@ -10,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from cells.describe import load
-from conftest import BUILD, CELL, need
+from conftest import BUILD, CELL, CELLS, need
 from extract import magic_extract as mx
 from extract import smoke, structure
 from extract.netlist import NetlistError, collapse_resistors, parse, read_subckt
@@ -19,44 +20,52 @@ C = load(CELL)
 CDL = C.schematic
 YAML = C.yaml_path
 NETLISTS = ["spice", "rc.spice"]
+DESC = {n: load(n) for n in CELLS}
 
 
-def ext_path(stem: str) -> Path:
-    return need(BUILD / "extract" / f"{CELL}.{stem}")
+def ext_path(stem: str, cell: str = CELL) -> Path:
+    return need(BUILD / "extract" / f"{cell}.{stem}")
 
 
-def judge(path: Path) -> dict:
+def judge(path: Path, cell: str = CELL) -> dict:
     """The extraction's own checks on a written netlist (raises ExtractError)."""
-    sub = read_subckt(path, CELL)
+    c = DESC.get(cell) or load(cell)
+    sub = read_subckt(path, cell)
     if sub.res:
         sub = collapse_resistors(sub)
-    return mx.check_extracted(sub, read_subckt(CDL, CELL), C, path.name)
+    return mx.check_extracted(sub, read_subckt(c.schematic, cell), c, path.name)
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("stem", NETLISTS)
-def test_ports_in_schematic_order(stem):
-    sub = read_subckt(ext_path(stem), CELL)
-    assert sub.ports == read_subckt(CDL, CELL).ports
+def test_ports_in_schematic_order(stem, cell):
+    sub = read_subckt(ext_path(stem, cell), cell)
+    assert sub.ports == read_subckt(DESC[cell].schematic, cell).ports
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("stem", NETLISTS)
-def test_devices_match_schematic(stem):
-    names = judge(ext_path(stem))
-    assert set(names) == {*C.port_order, C.dynamic, C.foot_net, *C.inner_nets}
-    assert set(names) >= {"X", "F", "n1", "n2", "n3", "Y"}
+def test_devices_match_schematic(stem, cell):
+    c = DESC[cell]
+    names = judge(ext_path(stem, cell), cell)
+    assert set(names) == {*c.port_order, c.dynamic, c.foot_net, *c.inner_nets}
+    if cell == CELL:
+        assert set(names) >= {"DYN", "FOOT", "n1", "n2", "n3", "Y"}
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("stem", NETLISTS)
-def test_pre_layout_zero_on_every_device(stem):
-    p = ext_path(stem)
+def test_pre_layout_zero_on_every_device(stem, cell):
+    p = ext_path(stem, cell)
     assert mx.missing_pre_layout(p) == []
-    assert len(read_subckt(p, CELL).mos) == len(read_subckt(CDL, CELL).mos)
+    assert len(read_subckt(p, cell).mos) == len(read_subckt(DESC[cell].schematic, cell).mos)
 
 
-def test_rc_netlist_has_resistors_and_c_netlist_none():
-    assert read_subckt(ext_path("rc.spice"), CELL).res
-    assert not read_subckt(ext_path("spice"), CELL).res
-    assert read_subckt(ext_path("spice"), CELL).caps
+@pytest.mark.parametrize("cell", CELLS)
+def test_rc_netlist_has_resistors_and_c_netlist_none(cell):
+    assert read_subckt(ext_path("rc.spice", cell), cell).res
+    assert not read_subckt(ext_path("spice", cell), cell).res
+    assert read_subckt(ext_path("spice", cell), cell).caps
 
 
 def test_pre_layout_check_sees_one_missing(tmp_path):
@@ -121,12 +130,14 @@ def test_garbled_netlist_is_refused(tmp_path):
         read_subckt(p, CELL)
 
 
-def test_caps_json_names_every_net_and_matches_netlist():
-    data = json.loads(ext_path("caps.json").read_text())
-    sub = read_subckt(ext_path("spice"), CELL)
+@pytest.mark.parametrize("cell", CELLS)
+def test_caps_json_names_every_net_and_matches_netlist(cell):
+    c = DESC[cell]
+    data = json.loads(ext_path("caps.json", cell).read_text())
+    sub = read_subckt(ext_path("spice", cell), cell)
     nets = data["nets"]
-    assert set(nets) == {*C.port_order, C.dynamic, C.foot_net, *C.inner_nets}
-    for n in ["X", "Y", "F", "n1", "n2", "n3"]:
+    assert set(nets) == {*c.port_order, c.dynamic, c.foot_net, *c.inner_nets}
+    for n in [c.dynamic, c.output, c.foot_net, *c.inner_nets]:
         assert n in nets, n
         e = nets[n]["extracted_net"]
         assert e in sub.nets()
@@ -136,10 +147,9 @@ def test_caps_json_names_every_net_and_matches_netlist():
                                                     abs=1e-4)
         assert nets[n]["total_fF"] > 0
     # the dynamic node is the net of the structure check
-    assert nets["X"]["extracted_net"] == \
-        structure.run(ext_path("spice"), YAML, CELL).nets[structure.DYNAMIC]
-    assert nets["F"]["extracted_net"] == \
-        structure.run(ext_path("spice"), YAML, CELL).nets[structure.FOOT]
+    r = structure.run(ext_path("spice", cell), c.yaml_path, cell)
+    assert nets[c.dynamic]["extracted_net"] == r.nets[structure.DYNAMIC_NODE]
+    assert nets[c.foot_net]["extracted_net"] == r.nets[structure.FOOT_NODE]
     assert data["units"] == "fF"
 
 
@@ -152,11 +162,12 @@ def test_net_caps_sums_both_sides():
     assert caps["A"]["by_neighbour_fF"] == {"B": pytest.approx(3.0), "C": pytest.approx(4.0)}
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("stem", NETLISTS)
-def test_smoke_transient_typ(stem, tmp_path):
-    ok, lines = smoke.run(ext_path(stem), C, tmp_path / "smoke")
+def test_smoke_transient_typ(stem, cell, tmp_path):
+    ok, lines = smoke.run(ext_path(stem, cell), DESC[cell], tmp_path / "smoke")
     assert ok, "\n".join(lines)
-    assert len(lines) == 2 * len(smoke.cycles(C))
+    assert len(lines) == 2 * len(smoke.cycles(DESC[cell]))
     deck = (tmp_path / "smoke" / "smoke.sp").read_text()
     assert "mos_tt" in deck and "set num_threads=1" in deck
 
@@ -164,7 +175,7 @@ def test_smoke_transient_typ(stem, tmp_path):
 def test_smoke_fails_without_the_inverter_nmos(tmp_path):
     """Damaged copy: the output inverter's NMOS removed, Y can no longer fall."""
     sub = read_subckt(ext_path("spice"), CELL)
-    X = structure.run(ext_path("spice"), YAML, CELL).nets[structure.DYNAMIC]
+    X = structure.run(ext_path("spice"), YAML, CELL).nets[structure.DYNAMIC_NODE]
     dev = next(d for d in sub.mos if d.kind == "n" and d.g == X)
     text = ext_path("spice").read_text()
     new = "\n".join(l for l in text.splitlines() if not l.startswith(dev.name + " ")) + "\n"
@@ -202,11 +213,12 @@ def test_smoke_ngspice_error_fails(tmp_path, monkeypatch):
         smoke.run(ext_path("spice"), C, tmp_path / "smoke")
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("name", ["smoke.txt", "rc_smoke.txt"])
-def test_build_smoke_reports(name):
-    text = need(BUILD / "extract" / f"{CELL}.{name}").read_text().splitlines()
+def test_build_smoke_reports(name, cell):
+    text = need(BUILD / "extract" / f"{cell}.{name}").read_text().splitlines()
     assert text[-1] == "RESULT PASS"
-    assert len(text) == 2 * len(smoke.cycles(C)) + 1
+    assert len(text) == 2 * len(smoke.cycles(DESC[cell])) + 1
     assert all(l.startswith("PASS ") for l in text[:-1])
 
 
@@ -228,14 +240,15 @@ def test_extraction_refuses_wrong_top_cell(tmp_path):
         mx.extract(C, g, tmp_path / "o.spice", tmp_path / "o.json", tmp_path / "r")
 
 
-def test_extraction_end_to_end_in_tmp(tmp_path):
+@pytest.mark.parametrize("cell", CELLS)
+def test_extraction_end_to_end_in_tmp(cell, tmp_path):
     """The extraction run again into a tmp folder gives the same netlist as the build."""
-    gds = need(BUILD / "gds" / f"{CELL}.gds")
-    mx.extract(C, gds, tmp_path / "o.spice", tmp_path / "o.json", tmp_path / "run",
+    gds = need(BUILD / "gds" / f"{cell}.gds")
+    mx.extract(DESC[cell], gds, tmp_path / "o.spice", tmp_path / "o.json", tmp_path / "run",
                tmp_path / "o.rc.spice")
-    assert (tmp_path / "o.spice").read_text() == ext_path("spice").read_text()
+    assert (tmp_path / "o.spice").read_text() == ext_path("spice", cell).read_text()
     assert json.loads((tmp_path / "o.json").read_text()) == \
-        json.loads(ext_path("caps.json").read_text())
+        json.loads(ext_path("caps.json", cell).read_text())
 
 
 # -- the strict netlist reader ---------------------------------------------------------------

@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from tests.conftest import BUILD, CELL, ROOT, need
+from tests.conftest import BUILD, CELLS, ROOT, need
 
 BAD = [
     ("IDOM_Stack", ["W=abc"], "W"),
@@ -55,14 +55,15 @@ def test_good_parameters_build(tmp_path, name, params):
     assert out.stat().st_size > 0
 
 
-def test_cell_gds_is_byte_identical_when_rebuilt(tmp_path):
-    # the cell is drawn by the domino cell generator from its description
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_gds_is_byte_identical_when_rebuilt(cell, tmp_path):
+    # each cell is drawn by the domino cell generator from its description
     a, b = tmp_path / "a.gds", tmp_path / "b.gds"
     for out in (a, b):
-        p = subprocess.run([sys.executable, "-m", "pcells.domino", CELL, str(out)], cwd=ROOT,
+        p = subprocess.run([sys.executable, "-m", "pcells.domino", cell, str(out)], cwd=ROOT,
                            capture_output=True, text=True)
         assert p.returncode == 0, p.stderr
-    built = need(BUILD / "gds" / f"{CELL}.gds")
+    built = need(BUILD / "gds" / f"{cell}.gds")
     digests = {hashlib.sha256(p.read_bytes()).hexdigest() for p in (a, b, built)}
     assert len(digests) == 1
 

@@ -3,9 +3,9 @@
 run_lvs.py exits 0 on every mismatch, so the verdict needs exit 0 AND the match line in the
 log. Here: the build's cell and array LVS of every cell of cells/list.txt are read back; a log
 without the match line fails even with exit code 0; missing and truncated inputs fail (on the
-first cell). Two ports swapped in the cell's
-.SUBCKT line (they pass the cell's own LVS and fail the array's) are in the fault list
-(tests/cases/faults.yaml, subckt_a1_a2_swapped_*).
+first cell). Two ports swapped in the cell's .SUBCKT line (they pass the cell's own LVS and
+fail the array's) are in the fault list (tests/cases/faults.yaml, port_swap_cell_lvs and
+port_swap_parent_lvs, run on every cell as <cell>.port_swap_*).
 """
 from __future__ import annotations
 

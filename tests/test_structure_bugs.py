@@ -63,7 +63,7 @@ def _run_case(name: str, base: Path) -> dict:
     out["lvs_both"] = run_lvs(gds, CELL, cdl, work / "lvs_both")
     out["structure_schematic"] = structure.run(cdl, YAML, CELL)
     ext = extract_unchecked(gds, CELL, work / "magic")
-    out["structure_extracted"] = structure.check(ext, structure.CellSpec.load(YAML))
+    out["structure_extracted"] = structure.check(ext, structure.load_spec(YAML))
     return out
 
 

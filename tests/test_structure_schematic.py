@@ -1,5 +1,6 @@
 """Domino-structure check (extract/structure.py) on the schematic, on planted single faults of
-it, and on the extracted netlist of the build.
+it, and on the extracted netlist of the build (every cell of cells/list.txt; the planted faults
+are made in CELL's schematic).
 
 Every planted case changes one thing in a copy of the schematic text and names the one term
 that must fail; the other terms must still pass, so a case proves that its term is judged on
@@ -14,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from cells.describe import compile_function, load
-from conftest import BUILD, CELL, ROOT, need
+from conftest import BUILD, CELL, CELLS, ROOT, need
 from extract import structure
 
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
@@ -41,9 +42,9 @@ def test_schematic_passes_every_term():
     r = structure.run(CDL, YAML, CELL)
     assert [v.term for v in r.verdicts] == list(structure.TERMS)
     assert r.ok, r.text()
-    assert r.nets[structure.DYNAMIC] == "X" and r.nets[structure.FOOT] == "F"
+    assert r.nets[structure.DYNAMIC_NODE] == "DYN" and r.nets[structure.FOOT_NODE] == "FOOT"
     c = load(CELL)
-    assert (r.nets[structure.DYNAMIC], r.nets[structure.FOOT]) == (c.dynamic, c.foot_net)
+    assert (r.nets[structure.DYNAMIC_NODE], r.nets[structure.FOOT_NODE]) == (c.dynamic, c.foot_net)
     assert sorted(map(tuple, r.pulldown_paths)) == sorted(s.inputs for s in c.network)
     assert sorted(map(tuple, r.pulldown_paths)) == [("A1", "A2", "A3"), ("B1", "B2")]
 
@@ -134,10 +135,10 @@ def test_function_extra_path_single_pattern(tmp_path):
 
 def test_names_are_not_used(tmp_path):
     """Internal nets and devices renamed at random (fixed seed), lines shuffled: still PASS,
-    and X / F found by topology."""
+    and the dynamic and foot nodes found by topology."""
     rng = random.Random(1234)
     text = CDL.read_text()
-    ren = {n: f"net{rng.randrange(10**6)}_{i}" for i, n in enumerate(["X", "F", "n1", "n2", "n3"])}
+    ren = {n: f"net{rng.randrange(10**6)}_{i}" for i, n in enumerate(["DYN", "FOOT", "n1", "n2", "n3"])}
     lines = text.splitlines()
     dev, head, tail = [], [], []
     for l in lines:
@@ -153,7 +154,7 @@ def test_names_are_not_used(tmp_path):
     rng.shuffle(dev)
     r = check_text("\n".join(head + dev + tail) + "\n", tmp_path)
     assert r.ok, r.text()
-    assert r.nets[structure.DYNAMIC] == ren["X"] and r.nets[structure.FOOT] == ren["F"]
+    assert r.nets[structure.DYNAMIC_NODE] == ren["DYN"] and r.nets[structure.FOOT_NODE] == ren["FOOT"]
 
 
 def test_ambiguous_dynamic_node_fails(tmp_path):
@@ -228,18 +229,22 @@ def test_function_differing_from_network_in_one_pattern_fails_evaluation():
     assert f"on 1 of {c.n_patterns} patterns" in msg and c.pattern_name(k) in msg, msg
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("stem", ["spice", "rc.spice"])
-def test_extracted_netlist_passes(stem):
-    net = need(BUILD / "extract" / f"{CELL}.{stem}")
-    r = structure.run(net, YAML, CELL)
+def test_extracted_netlist_passes(stem, cell):
+    c = load(cell)
+    net = need(BUILD / "extract" / f"{cell}.{stem}")
+    r = structure.run(net, c.yaml_path, cell)
     assert r.ok, r.text()
-    sch = structure.run(CDL, YAML, CELL)
+    sch = structure.run(c.schematic, c.yaml_path, cell)
     assert sorted(map(sorted, r.pulldown_paths)) == sorted(map(sorted, sch.pulldown_paths))
+    assert sorted(map(tuple, sch.pulldown_paths)) == sorted(s.inputs for s in c.network)
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("name", ["structure.txt", "sch_structure.txt"])
-def test_build_structure_reports(name):
-    text = need(BUILD / "extract" / f"{CELL}.{name}").read_text().splitlines()
+def test_build_structure_reports(name, cell):
+    text = need(BUILD / "extract" / f"{cell}.{name}").read_text().splitlines()
     assert text[-1] == "RESULT PASS"
     assert [l.split()[1].rstrip(":") for l in text[:-1]] == list(structure.TERMS)
     assert all(l.startswith("PASS ") for l in text[:-1])

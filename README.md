@@ -2,9 +2,11 @@
 
 Domino-CMOS cells for IHP SG13G2 (the kit at `$PDK_ROOT/ihp-sg13g2`), drawn by our own KLayout
 Python PCells from a rule table read out of the kit's own DRC deck, for a SerDes serialiser
-datapath. This first step is the spine: one cell, `idom_ao32_1` (footed domino AO32,
+datapath. The library holds one cell so far, `idom_ao32_1` (footed domino AO32,
 `Y = CLK & (A1&A2&A3 | B1&B2)`, drive 1), taken through layout and every sign-off step, two
-corners, and one small routed block. What is not built yet is listed in `UNMET.md`.
+corners, and one small routed block. Every stage reads each cell from its description (see
+"Cells and their descriptions"), so the next cells are folders, not code. What is not built
+yet is listed in `UNMET.md`.
 
 ## Set-up (a fresh machine of the `chip` kind)
 
@@ -16,7 +18,10 @@ make check    # run the tests: every gate with its planted misses (pytest)
 Both need `PDK_ROOT`, `PYTHON_EXE` (the kit's Python for `run_drc.py` / `run_lvs.py`) and
 `FLOW_HOME` (OpenROAD-flow-scripts), which this kind of machine sets. `make` creates `.venv`
 (Python 3.11 with the packages of `requirements.txt`). `.ci/run` installs what it uses, runs
-both commands and prints `UNMET.md`.
+both commands and prints `UNMET.md`; it runs the build stage by stage (layout, sign-off,
+extraction, characterisation, block, then `make all` for anything left) and prints the wall
+time of each stage and of the tests. The per-cell stages run with `make -j<cores>`; the
+characterisation keeps one ngspice run per core in flight (`char/scheduler.py`).
 
 ## Loading the PCell library in KLayout
 
@@ -74,21 +79,59 @@ the repository, with `HOME` an empty folder and no `PYTHONPATH`.
 |---|---|
 | `pdk/rules.py` | SG13G2 rule values keyed by the deck's rule names, read from the files the kit's DRC deck loads (tech JSON merged under the default JSON, as the deck merges them), and layer numbers from the deck and the kit's layer properties. A missing rule is an error that names it. |
 | `pdk/template.py` | the slice template in numbers: height 3.78 um (9 x 0.42), width a multiple of 0.48 um, Metal1 rails 0.44 um on the row edges, NWell and pSD edges (equal to the kit's cells), tap strips under both rails, NMOS and PMOS bands. |
-| `pcells/` | our KLayout PCell library `IDOM` (`klayout -zz -r pcells/library.py`): series stack, precharge/keeper pair, foot, inverter, tap strip; `geometry.py` draws them from `rules.py` only; `writer.py` writes byte-identical GDS. |
-| `cells/<cell>/` | one folder per cell: hand-written schematic (`<cell>.cdl`, written from the circuit), description (`cell.yaml`: function, device roles, sizes), functional Verilog, layout composition (`layout.py`). |
+| `pcells/` | our KLayout PCell library `IDOM` (see "Loading the PCell library in KLayout"): series stack, precharge/keeper pair, foot, inverter, tap strip, and `IDOM_DominoCell`, a whole cell of the list; `geometry.py` draws the primitives from `rules.py` only; `domino.py` is the domino cell generator (every cell's GDS); `writer.py` writes byte-identical GDS. |
+| `cells/` | `list.txt` (the cells of the library, one a line), `describe.py` (loads and checks a description), and one folder per cell `cells/<cell>/`: description `cell.yaml`, hand-written schematic `<cell>.cdl` (written from the circuit), functional Verilog `<cell>.v`. |
 | `signoff/` | DRC, LVS, abutment array, pin access from Metal2 lines and a Metal3 clock spine, LEF, XOR against the kit's cells, template check. |
 | `extract/` | extraction (Magic) and the domino-structure check. |
-| `char/` | ngspice benches, function and droop checks, Liberty writer, Verilog with specify blocks. |
+| `char/` | ngspice benches and their scheduler (one run per core, all cells and corners in one pool), function, charge-sharing and keeper checks, Liberty writer, Verilog with specify blocks, comparison with each cell's kit counterpart. |
 | `views/` | committed LEF, Liberty, Verilog and CDL; tests compare them with the regenerated ones. |
-| `block/` | OpenROAD-flow-scripts block using the AO32 beside kit cells. |
+| `block/` | OpenROAD-flow-scripts block using our cells beside kit cells (its netlist `block/src/idom_block.v` names the cells it uses, as any design does). |
 | `tests/` | pytest; `cases/` (inputs we write), `fixtures/` (files from elsewhere), `bugs/` (deliberate-bug patches applied to copies). |
 | `reports/` | short committed reports; each figure names the command and commit that made it. |
 
+## Cells and their descriptions
+
+All that the flow knows of a cell lives in its folder `cells/<cell>/`:
+
+- `cell.yaml`, the description: function, ports and their order, the evaluation network
+  (parallel series stacks between the dynamic node and the foot, each listed from the dynamic
+  node down, with its schematic devices and inner nets), the roles of the other devices,
+  sizes, which arcs and input states are characterised (clock-arc states, each data pin's side
+  inputs, setup/hold groups, leakage, function and charge-sharing patterns, the keeper's
+  contention state), the kit cell it is compared with, and its entries of the fixed fault list
+  (`tests/cases/faults.yaml`: the two labels whose swap LVS must catch, the two ports swapped
+  on the `.SUBCKT` line, the pin whose contact is removed, the inner node to cut, the LEF pin
+  to move, the device sizes to put 5 nm off);
+- `<cell>.cdl`, the hand-written schematic, written from the circuit (never extracted);
+- `<cell>.v`, the functional Verilog model.
+
+`cells/describe.py` loads a description and checks it against itself (the function equals the
+network's, every characterised state does what its role needs); no module outside `cells/` and
+`tests/` names a cell, a pin, a net, a device or a stack (`tests/test_descriptions.py` scans for
+it; the block's own netlist `block/src/idom_block.v` is a design that uses the cells and may
+name them). The cells of the library are the lines of `cells/list.txt`.
+
+Adding a footed single-rail domino cell is adding its folder and one line in `cells/list.txt`:
+`pcells/domino.py` draws it (its docstring says which networks and sizes it accepts and what it
+refuses), and every stage runs on it. The folder holds a complete `cell.yaml` (every field of
+`cells/idom_ao32_1/cell.yaml`, the counterpart's `kit_when` copied from a `when` of the kit's
+Liberty and `kit_static` naming every other input of the kit cell; a missing fault entry fails
+the fault tests, it is never skipped), the schematic with the description's device and net
+names, and the Verilog model with its ports in `port_order`. The committed views and reports
+are build products that the tests compare with the regenerated ones, so after `make` copy
+`build/lef/idom.lef`, `build/cdl/idom.cdl`, `build/lib/idom_typ_1p20V_25C.lib`,
+`build/lib/idom_slow_1p08V_125C.lib` and `build/verilog/idom.v` into `views/`, run
+`make char-reports compare` and commit `reports/<cell>_{char,leakage,compare}.md` with them.
+This was tried in a fresh clone with a second cell (a domino AO22, not kept in the library):
+every stage ran on it without a change of code, and five tests that looked at the first cell
+only were made to run over every cell.
+
 ## Circuit of `idom_ao32_1`
 
-Clocked precharge PMOS (CLK) from VDD to the dynamic node X; NMOS evaluation tree from X to the
-foot node F (stack A1-A2-A3 and stack B1-B2); clocked NMOS foot (CLK) from F to VSS; static
-output inverter X -> Y; weak PMOS keeper (W 0.30 um, L 0.50 um) from VDD to X gated by Y.
+Clocked precharge PMOS (CLK) from VDD to the dynamic node DYN; NMOS evaluation tree from DYN to
+the foot node FOOT (stack A1-A2-A3 and stack B1-B2); clocked NMOS foot (CLK) from FOOT to VSS;
+static output inverter DYN -> Y; weak PMOS keeper (W 0.30 um, L 0.50 um) from VDD to DYN gated
+by Y.
 CLK low: precharge, Y low. CLK high: evaluate; inputs may only rise while CLK is high.
 Sizes are in `cells/idom_ao32_1/cell.yaml`.
 
