@@ -124,7 +124,6 @@ class Cell:
     char: dict = field(default_factory=dict)
     counterpart: dict = field(default_factory=dict)
     faults: dict = field(default_factory=dict)
-    raw: dict = field(default_factory=dict)
 
     # -- files beside the description --------------------------------------------------------
     @property
@@ -152,16 +151,6 @@ class Cell:
     @property
     def evaluation_devices(self) -> list[str]:
         return [d for s in self.network for d in s.devices]
-
-    def stack_of(self, pin: str) -> Stack:
-        for s in self.network:
-            if pin in s.inputs:
-                return s
-        raise DescriptionError(f"{self.name}: {pin} is in no stack")
-
-    def device_of(self, pin: str) -> str:
-        s = self.stack_of(pin)
-        return s.devices[s.inputs.index(pin)]
 
     # -- patterns ----------------------------------------------------------------------------
     @property
@@ -336,7 +325,7 @@ def from_dict(d: dict, folder: Path) -> Cell:
              port_order=order, dynamic=dyn, foot_net=foot, network=stacks,
              roles={k: list(v) for k, v in roles.items()}, sizes=dict(sizes),
              char=dict(_need(d, "char", where)), counterpart=dict(d.get("counterpart") or {}),
-             faults=dict(d.get("faults") or {}), raw=d)
+             faults=dict(d.get("faults") or {}))
     _check(c, where)
     return c
 

@@ -56,7 +56,7 @@ def test_cli_prints_one_verdict_line_per_term_and_exit_status(capsys, tmp_path):
         assert sum(1 for l in out if l.startswith(f"PASS {t}:")) == 1, t
     assert out[-1] == "RESULT PASS"
     bad = tmp_path / "bad.cdl"
-    bad.write_text(sub_line(CDL.read_text(), r"^MPkeep X Y ", "MPkeep X CLK "))
+    bad.write_text(sub_line(CDL.read_text(), r"^MPkeep DYN Y ", "MPkeep DYN CLK "))
     assert structure.main([str(bad), "--cell", str(YAML), "--subckt", CELL]) == 1
     out = capsys.readouterr().out.splitlines()
     assert "FAIL keeper:" in "\n".join(out) and out[-1] == "RESULT FAIL"
@@ -65,30 +65,30 @@ def test_cli_prints_one_verdict_line_per_term_and_exit_status(capsys, tmp_path):
 # (id, change of the schematic text, the one term that must fail)
 def _mut_cases():
     return [
-        ("keeper_gate_clk", [(r"^MPkeep X Y ", "MPkeep X CLK ")], {"keeper"}),
-        ("keeper_to_vss", [(r"^MPkeep X Y VDD VDD", "MPkeep X Y VSS VDD")], {"keeper", "devices"}),
+        ("keeper_gate_clk", [(r"^MPkeep DYN Y ", "MPkeep DYN CLK ")], {"keeper"}),
+        ("keeper_to_vss", [(r"^MPkeep DYN Y VDD VDD", "MPkeep DYN Y VSS VDD")], {"keeper", "devices"}),
         ("precharge_removed", [(r"^MPpre .*\n", "")], {"precharge", "evaluation", "keeper",
                                                           "inverter", "devices"}),
-        ("precharge_gate_a1", [(r"^MPpre X CLK ", "MPpre X A1 ")], {"precharge", "evaluation",
+        ("precharge_gate_a1", [(r"^MPpre DYN CLK ", "MPpre DYN A1 ")], {"precharge", "evaluation",
                                                                      "keeper", "inverter",
                                                                      "devices"}),
-        ("foot_gate_vdd", [(r"^MNfoot F CLK ", "MNfoot F VDD ")], {"foot", "evaluation",
+        ("foot_gate_vdd", [(r"^MNfoot FOOT CLK ", "MNfoot FOOT VDD ")], {"foot", "evaluation",
                                                                     "devices"}),
-        ("foot_removed_tree_to_vss", [(r"^MNfoot .*\n", ""), (r"^MNa3 n2 A3 F ", "MNa3 n2 A3 VSS "),
-                                      (r"^MNb2 n3 B2 F ", "MNb2 n3 B2 VSS ")],
+        ("foot_removed_tree_to_vss", [(r"^MNfoot .*\n", ""), (r"^MNa3 n2 A3 FOOT ", "MNa3 n2 A3 VSS "),
+                                      (r"^MNb2 n3 B2 FOOT ", "MNb2 n3 B2 VSS ")],
          {"foot", "evaluation", "devices"}),
         ("eval_gate_b2_to_a2", [(r"^MNb2 n3 B2 ", "MNb2 n3 A2 ")], {"evaluation"}),
         ("eval_gate_clk", [(r"^MNa2 n1 A2 ", "MNa2 n1 CLK ")], {"evaluation"}),
         ("eval_inner_node_to_y", [(r"^MNa2 n1 A2 n2", "MNa2 n1 A2 Y")],
          {"evaluation", "inverter", "devices"}),
-        ("inverter_nmos_gate_vss", [(r"^MNout Y X ", "MNout Y VSS ")], {"inverter", "devices"}),
+        ("inverter_nmos_gate_vss", [(r"^MNout Y DYN ", "MNout Y VSS ")], {"inverter", "devices"}),
         ("inverter_pmos_removed", [(r"^MPout .*\n", "")], {"inverter"}),
-        ("x_drives_extra_gate", [(r"^\.ENDS", "MNx VSS X VSS VSS sg13_lv_nmos m=1 w=640.00n "
+        ("x_drives_extra_gate", [(r"^\.ENDS", "MNx VSS DYN VSS VSS sg13_lv_nmos m=1 w=640.00n "
                                              "l=130.00n ng=1\n.ENDS")], {"inverter", "devices"}),
         ("extra_decap_device", [(r"^\.ENDS", "MNd VSS VDD VSS VSS sg13_lv_nmos m=1 w=640.00n "
                                             "l=130.00n ng=1\n.ENDS")], {"devices"}),
-        ("nmos_bulk_on_f", [(r"^MNa1 X A1 n1 VSS", "MNa1 X A1 n1 F")], {"bulk"}),
-        ("pmos_bulk_on_vss", [(r"^MPout Y X VDD VDD", "MPout Y X VDD VSS")], {"bulk"}),
+        ("nmos_bulk_on_f", [(r"^MNa1 DYN A1 n1 VSS", "MNa1 DYN A1 n1 FOOT")], {"bulk"}),
+        ("pmos_bulk_on_vss", [(r"^MPout Y DYN VDD VDD", "MPout Y DYN VDD VSS")], {"bulk"}),
         ("port_renamed", [(r"^\.SUBCKT idom_ao32_1 A1 A2 A3 B1 B2 CLK Y VDD VSS",
                            ".SUBCKT idom_ao32_1 A1 A2 A3 B1 B2 CLK Y VDD VSS2")], {"ports"}),
     ]
@@ -106,12 +106,12 @@ def test_planted_fault_fails_its_terms_only(case, tmp_path):
 
 
 def test_function_mismatch_on_a_single_input_pattern(tmp_path):
-    """A stack A1-A2-A3 that ends in B1 || B2 before F: the pull-down is
+    """A stack A1-A2-A3 that ends in B1 || B2 before FOOT: the pull-down is
     A1&A2&A3&(B1|B2) | B1&B2, wrong on exactly one of the 32 patterns (A1A2A3B1B2 = 11100)."""
     text = CDL.read_text()
-    text = sub_line(text, r"^MNa3 n2 A3 F ", "MNa3 n2 A3 n4 ")
-    text = sub_line(text, r"^\.ENDS", "MNe1 n4 B1 F VSS sg13_lv_nmos m=1 w=640.00n l=130.00n "
-                    "ng=1\nMNe2 n4 B2 F VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1\n.ENDS")
+    text = sub_line(text, r"^MNa3 n2 A3 FOOT ", "MNa3 n2 A3 n4 ")
+    text = sub_line(text, r"^\.ENDS", "MNe1 n4 B1 FOOT VSS sg13_lv_nmos m=1 w=640.00n l=130.00n "
+                    "ng=1\nMNe2 n4 B2 FOOT VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1\n.ENDS")
     r = check_text(text, tmp_path)
     assert failing(r) == {"evaluation"}, r.text()
     msg = r.verdict("evaluation").message
@@ -119,13 +119,13 @@ def test_function_mismatch_on_a_single_input_pattern(tmp_path):
 
 
 def test_function_extra_path_single_pattern(tmp_path):
-    """An extra series path A1-B1-... that adds one minterm: X to F through A1, A2, B1, ~ only
+    """An extra series path A1-B1-... that adds one minterm: DYN to FOOT through A1, A2, B1, ~ only
     the pattern 11010 (A1 A2 B1 high, A3 B2 low) is new."""
     text = CDL.read_text()
     text = sub_line(text, r"^\.ENDS",
-                    "MNe1 X A1 m1 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1\n"
+                    "MNe1 DYN A1 m1 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1\n"
                     "MNe2 m1 A2 m2 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1\n"
-                    "MNe3 m2 B1 F VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1\n.ENDS")
+                    "MNe3 m2 B1 FOOT VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1\n.ENDS")
     r = check_text(text, tmp_path)
     assert failing(r) == {"evaluation"}, r.text()
     msg = r.verdict("evaluation").message

@@ -35,8 +35,9 @@ char:
   data_arcs:
     D0: [D1]
     D1: [D0]
-  constraints: []
-  constraint_groups: []
+  constraints: [setup_falling, hold_falling]
+  constraint_groups:
+    - [D0, D1]
   leakage_states: all
   function_patterns: all
   charge_sharing_patterns: false

@@ -44,8 +44,12 @@ char:
     R1: [R0]
     S0: [S1]
     S1: [S0]
-  constraints: []
-  constraint_groups: []
+  constraints: [setup_falling, hold_falling]
+  constraint_groups:
+    - [P0, P1]
+    - [Q0, Q1]
+    - [R0, R1]
+    - [S0, S1]
   leakage_states: all
   function_patterns: all
   charge_sharing_patterns: false

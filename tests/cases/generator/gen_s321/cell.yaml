@@ -41,8 +41,11 @@ char:
     G0: [G1]
     G1: [G0]
     H0: []
-  constraints: []
-  constraint_groups: []
+  constraints: [setup_falling, hold_falling]
+  constraint_groups:
+    - [E0, E1, E2]
+    - [G0, G1]
+    - [H0]
   leakage_states: all
   function_patterns: all
   charge_sharing_patterns: false

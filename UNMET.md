@@ -36,4 +36,5 @@ release is cut while it holds a row.
 | block: dont_touch on the domino cells during CTS | lifted for the CTS step (CTS must reconnect each CLK pin to a clock-tree leaf) and set again after it; a CTS change of a domino cell in that window would not be refused. |
 | block: hold of rising data | the hold of a rising domino input comes from our Liberty `hold_falling` only; no check of the block's own. The block's SDC domino setup check is stricter than the Liberty `setup_falling` (it also covers falling inputs), by design. |
 | kit cells against the kit-shared template checks | `signoff.template_check.check_cell(..., project=False)` run over the 84 top cells of the kit's stdcell GDS (ports from the kit's CDL) on 2026-12-17 at commit ca419ec: 31 fail (pSD 16, NWell 15, taps 2, pins 2, rails 1), e.g. the kit's own flops and sg13g2_a21oi_1. The template's abutment numbers hold for the six kit cells the tests run; a kit neighbour whose NWell or pSD edge differs is not judged by any check of ours, only by DRC of the array and the block. |
+| IDOM in KLayout's library browser (GUI) | not exercised: `tests/test_klayout_load.py` runs the README's commands in batch mode (`-zz`) and checks that the autorun macro registers IDOM for the kit's technology (`Library.library_by_name("IDOM", "sg13g2")`, the lookup the browser makes) and that every PCell draws; no test opens the GUI (CI has no display). The PCells need PyYAML in KLayout's own Python (present on this kind of machine). |
 | extraction with klayout-pex | the issue names klayout-pex (RC) or Magic; Magic 8.3.629 is used (`extract/`). klayout-pex installs only on Python 3.12 on this kind of machine, the project is Python 3.11. |

@@ -99,12 +99,18 @@ Measured on this kind of machine (8 cores, `nproc` 8 without OMP_NUM_THREADS) at
   entry, both figures); the longest chain of dependent tasks 23 s (a data-arc row, the first
   pin's constraint row, the second pin's).  Share of the task time: setup/hold 51 %, data
   arcs 25 %, clock arcs 13 %, charge sharing 5 %, function 4 %, leakage 2 %;
+- in the clean-clone `.ci/run` at commit 700b412 (HOME empty, no other work on the machine
+  during its char stage): stage `make char` 54 s; `build/char/tasks.tsv` of that run: 172
+  tasks, 52.8 s from the first start to the last end, 421 s of task time (205 s typ, 213 s
+  slow, 3 s the tt 125 C leakage);
 - `make corners` (fast corner): 32 s wall;
 - before this change (clean-clone `.ci/run` at commit 78bd4ca, 3 ngspice processes at a
   time): 157 s for typ_1p20V_25C and 161 s for slow_1p08V_125C, 1151 and 1199 setup/hold
   runs.
 
 The run is bound by the task time, not by the chain: the wall time of N cells at two
-corners is about N x 440 s / 8 workers for cells like this one (5 data inputs, 2 stacks),
+corners is about N x 430 s / 8 workers for cells like this one (5 data inputs, 2 stacks),
 20 such cells about 18 minutes; task times of repeated runs while other work ran on the
-machine were up to 25 % longer.  Per-task times of a run: `build/char/tasks.tsv`.
+machine were up to 40 % longer (the clean-clone `.ci/run` at commit 18e76a4, with a pytest
+run beside it: 589 s of task time, 74 s wall). A second cell with 4 inputs (a domino AO22,
+tried in a clone and not kept) took 143 s of task time per corner.  Per-task times of a run: `build/char/tasks.tsv`.

@@ -1,7 +1,7 @@
 # idom_ao32_1: function, charge sharing, keeper contention
 
 Made by `make char-reports` from char/summary.json of the build folder (build/ unless BUILD is given to make), which `make` writes (char/characterize.py, char/summary.py).
-Commit: 106d949 with uncommitted changes in char/, cells/, pcells/, pdk/ or extract/.
+Commit: 18e76a4.
 Netlist under test: extracted `build/extract/idom_ao32_1.spice` (sha256 5e019339256a49a6...), kit devices with `pre_layout=0` (the extracted netlist carries its own overlap capacitance).
 Simulator: ngspice 45 with the kit's PSP models (cornerMOSlv.lib), one thread per run.
 
@@ -14,20 +14,20 @@ Expected values: cells/idom_ao32_1/idom_ao32_1.v run in Icarus Verilog on the sa
 | typ_1p20V_25C | 32/32 match | 32/32 match |
 | slow_1p08V_125C | 32/32 match | 32/32 match |
 
-## Charge sharing (dynamic node X)
+## Charge sharing (dynamic node DYN)
 
-Run for every one of the 21 patterns that must not discharge X: cycle 1 precharges with all inputs low, then all 5 inputs rise 0.1 ns into the evaluation (X, the inner nodes n1 n2 n3 and the foot node discharge) and fall 0.3 ns before CLK falls; cycle 2 precharges X with the inputs low (the inner nodes stay discharged), CLK rises and the pattern's inputs rise 0.1 ns later with an 18.6 ps slew.  Min V(X) is taken over the 2 ns evaluation of cycle 2 (1 fF on Y).  VM: DC sweep of X (made a port of a copy of the netlist), V(X) where V(Y) = VDD/2.
+Run for every one of the 21 patterns that must not discharge DYN: cycle 1 precharges with all inputs low, then all 5 inputs rise 0.1 ns into the evaluation (DYN, the inner nodes n1 n2 n3 and the foot node discharge) and fall 0.3 ns before CLK falls; cycle 2 precharges DYN with the inputs low (the inner nodes stay discharged), CLK rises and the pattern's inputs rise 0.1 ns later with an 18.6 ps slew.  Min V(DYN) is taken over the 2 ns evaluation of cycle 2 (1 fF on Y).  VM: DC sweep of DYN (made a port of a copy of the netlist), V(DYN) where V(Y) = VDD/2.
 
-| corner | VM | worst pattern (A1A2A3B1B2) | min V(X) | droop | margin min V(X) - VM | max V(Y) |
+| corner | VM | worst pattern (A1A2A3B1B2) | min V(DYN) | droop | margin min V(DYN) - VM | max V(Y) |
 |---|---|---|---|---|---|---|
 | typ_1p20V_25C | 0.6084 V | 11010 | 1.1918 V | 8.2 mV | 583.4 mV | 8.8 mV |
 | slow_1p08V_125C | 0.5481 V | 11010 | 1.0719 V | 8.1 mV | 523.8 mV | 10.8 mV |
 
 ## Keeper contention
 
-Static: CLK high, A1=A2=A3=1, B1=B2=0 (the keeper state of the description: the weakest pull-down), Y forced to 0 V so the keeper is fully on; settled V(X) from a DC operating point.  Transient: same inputs set during precharge, CLK rises with an 18.6 ps slew, 1 fF on Y; time from CLK at 50 % to X falling through VM.
+Static: CLK high, A1=A2=A3=1, B1=B2=0 (the keeper state of the description: the weakest pull-down), Y forced to 0 V so the keeper is fully on; settled V(DYN) from a DC operating point.  Transient: same inputs set during precharge, CLK rises with an 18.6 ps slew, 1 fF on Y; time from CLK at 50 % to DYN falling through VM.
 
-| corner | settled V(X), keeper on | VM - V(X) | CLK 50 % to X = VM |
+| corner | settled V(DYN), keeper on | VM - V(DYN) | CLK 50 % to DYN = VM |
 |---|---|---|---|
 | typ_1p20V_25C | 0.0949 V | 513.5 mV | 101.9 ps |
 | slow_1p08V_125C | 0.0826 V | 465.5 mV | 164.9 ps |

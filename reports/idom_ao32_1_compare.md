@@ -1,7 +1,7 @@
 # idom_ao32_1 beside the kit's sg13g2_a221oi_1
 
 Reported, not gated.  Made by `make compare` (`python -m char.compare --char build/char --out-dir reports`).
-Commit: 106d949 with uncommitted changes in char/, cells/, pcells/, pdk/ or extract/.
+Commit: 18e76a4.
 
 The two cells differ in kind: sg13g2_a221oi_1 is a static cell (Y = !((A1*A2)+(B1*B2)+C1)); idom_ao32_1 is a footed domino cell (Y = CLK & ((A1 & A2 & A3) | (B1 & B2))) whose Y rises in evaluation (data or CLK) and falls only on the CLK fall (precharge).  The closest arcs are set side by side; they are not the same function.
 
