@@ -19,7 +19,12 @@ A ``Cell`` of kind ``domino_footed`` (a footed single-rail domino stage) holds:
                the dynamic node down: Stack(inputs, devices, inner)
   nets         dynamic, foot (inner nets are those of the stacks)
   roles        precharge, keeper, foot, inverter device names (evaluation: the stacks')
-  sizes        L, Wn, Wp, Wk, Lk (um)
+  sizes        L, Wn, Wp, Wk, Lk (um); optionally Wf, Wno, Wpo (um) and nfo (a count): the
+               foot, the output inverter's NMOS and PMOS (nfo fingers of Wpo); see
+               pcells/domino.py for what each draws
+  input_rules  optional: {at_most_one_high: [pins]}: at most one of these inputs is high in
+               evaluation (a one-hot select); the other patterns are illegal: the Verilog model
+               gives X for them, and no characterised state or pattern may use one
   char         what is characterised (states as dicts input -> 0/1)
   counterpart  the kit cell it is compared with
   faults       its entries of the fixed fault list
@@ -124,6 +129,7 @@ class Cell:
     char: dict = field(default_factory=dict)
     counterpart: dict = field(default_factory=dict)
     faults: dict = field(default_factory=dict)
+    at_most_one_high: list = field(default_factory=list)   # groups of inputs (input_rules)
 
     # -- files beside the description --------------------------------------------------------
     @property
@@ -168,6 +174,19 @@ class Cell:
         b = self.pattern_bits(k)
         return "".join(str(b[p]) for p in self.inputs)
 
+    def legal(self, bits) -> bool:
+        """True when the input state (a dict, or a pattern number) keeps the input rules: at
+        most one input of each at_most_one_high group high."""
+        if isinstance(bits, int):
+            bits = self.pattern_bits(bits)
+        return all(sum(bits[p] for p in g) <= 1 for g in self.at_most_one_high)
+
+    def legal_patterns(self) -> list[int]:
+        return [k for k in range(self.n_patterns) if self.legal(k)]
+
+    def illegal_patterns(self) -> list[int]:
+        return [k for k in range(self.n_patterns) if not self.legal(k)]
+
     def pattern_index(self, bits: dict[str, int]) -> int:
         k = 0
         for p in self.inputs:
@@ -188,10 +207,12 @@ class Cell:
         return int(f({**{p: bits[p] for p in self.inputs}, self.clock: clk}))
 
     def true_patterns(self) -> list[int]:
-        return [k for k in range(self.n_patterns) if self.evaluate(self.pattern_bits(k))]
+        """Legal patterns whose output is 1 in evaluation."""
+        return [k for k in self.legal_patterns() if self.evaluate(self.pattern_bits(k))]
 
     def false_patterns(self) -> list[int]:
-        return [k for k in range(self.n_patterns) if not self.evaluate(self.pattern_bits(k))]
+        """Legal patterns whose output is 0 in evaluation."""
+        return [k for k in self.legal_patterns() if not self.evaluate(self.pattern_bits(k))]
 
     # -- what is characterised (states as dicts) ---------------------------------------------
     def clock_arc_states(self) -> list[dict[str, int]]:
@@ -233,7 +254,7 @@ class Cell:
     def _patterns(self, key: str) -> list[int]:
         v = self.char[key]
         if v == "all":
-            return list(range(self.n_patterns))
+            return self.legal_patterns()
         if v is False or v == "false":
             return self.false_patterns()
         if isinstance(v, list):
@@ -242,6 +263,10 @@ class Cell:
                 if not (isinstance(s, str) and len(s) == len(self.inputs) and set(s) <= {"0", "1"}):
                     raise DescriptionError(f"{self.name}: char.{key} entry {s!r} is not a "
                                            f"pattern of {len(self.inputs)} bits")
+                if not self.legal(int(s, 2)):
+                    raise DescriptionError(f"{self.name}: char.{key} entry {s} breaks the "
+                                           f"input rules (at most one of "
+                                           f"{self.at_most_one_high} high)")
                 out.append(int(s, 2))
             return out
         raise DescriptionError(f"{self.name}: char.{key} must be 'all', false or a list of "
@@ -318,6 +343,23 @@ def from_dict(d: dict, folder: Path) -> Cell:
         v = _need(sizes, k, where + " sizes")
         if not isinstance(v, (int, float)) or v <= 0:
             raise DescriptionError(f"{where}: size {k}={v!r} is not a positive number (um)")
+    for k, v in sizes.items():
+        if k not in ("L", "Wn", "Wp", "Wk", "Lk", "Wf", "Wno", "Wpo", "nfo"):
+            raise DescriptionError(f"{where}: size {k} is not a size of a domino cell")
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
+            raise DescriptionError(f"{where}: size {k}={v!r} is not a positive number")
+    rules = d.get("input_rules") or {}
+    if not isinstance(rules, dict) or set(rules) - {"at_most_one_high"}:
+        raise DescriptionError(f"{where}: input_rules may hold at_most_one_high only, not "
+                               f"{rules!r}")
+    groups = rules.get("at_most_one_high") or []
+    if groups and isinstance(groups[0], str):
+        groups = [groups]
+    for g in groups:
+        g = _names(g, where + " input_rules.at_most_one_high")
+        if len(g) < 2 or not set(g) <= set(inputs):
+            raise DescriptionError(f"{where}: input_rules.at_most_one_high {g} must name two or "
+                                   f"more data inputs")
     c = Cell(name=name, kind=kind, folder=folder, function=_need(d, "function", where),
              liberty_function=_need(d, "liberty_function", where),
              footprint=_need(d, "footprint", where), drive=int(_need(d, "drive", where)),
@@ -325,7 +367,8 @@ def from_dict(d: dict, folder: Path) -> Cell:
              port_order=order, dynamic=dyn, foot_net=foot, network=stacks,
              roles={k: list(v) for k, v in roles.items()}, sizes=dict(sizes),
              char=dict(_need(d, "char", where)), counterpart=dict(d.get("counterpart") or {}),
-             faults=dict(d.get("faults") or {}))
+             faults=dict(d.get("faults") or {}),
+             at_most_one_high=[list(g) for g in groups])
     _check(c, where)
     return c
 
@@ -351,6 +394,14 @@ def _check(c: Cell, where: str) -> None:
                 "leakage_states", "function_patterns", "charge_sharing_patterns"):
         if key not in ch:
             raise DescriptionError(f"{where}: char.{key} missing")
+    states = [("clock-arc state", s) for s in c.clock_arc_states()]
+    states += [(f"data-arc state of {p}", {**c.data_arc_state(p), p: 1})
+               for p in ch["data_arcs"] if p in c.inputs]
+    states += [("keeper_state", c.keeper_state()), ("clock_cap_state", c.clock_cap_state())]
+    for what, s in states:
+        if not c.legal(s):
+            raise DescriptionError(f"{where}: {what} {s} breaks the input rules (at most one "
+                                   f"of {c.at_most_one_high} high)")
     for s in c.clock_arc_states():
         if not c.evaluate(s):
             raise DescriptionError(f"{where}: clock-arc state {s} does not make "

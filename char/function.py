@@ -14,27 +14,32 @@ class VerilogError(RuntimeError):
 
 def testbench(c) -> str:
     """A testbench that applies every function pattern of the cell with the clock low and
-    then high and prints the output: `VEC <pattern> AT0|AT1 <value>` (the clock level)."""
+    then high and prints the output: `VEC <pattern> AT0|AT1 <value>` (the clock level); then
+    every pattern that breaks the cell's input rules (c.illegal_patterns()), printed as
+    `BAD <pattern> AT0|AT1 <value>`."""
     ins = c.inputs
-    pats = c.function_patterns()
+    pats = [("VEC", k) for k in c.function_patterns()]
+    pats += [("BAD", k) for k in c.illegal_patterns()]
     L = ["`timescale 1ns/1ps", "module tb;",
          f"  reg {', '.join(ins + [c.clock])};", f"  wire {c.output};",
          f"  {c.name} dut ({', '.join(f'.{p}({p})' for p in ins + [c.clock, c.output])});",
          "  initial begin"]
-    for k in pats:
+    for tag, k in pats:
         b = c.pattern_bits(k)
         L.append(f"    {{{', '.join(ins)}}} = {len(ins)}'b{''.join(str(b[p]) for p in ins)};")
         L.append(f"    {c.clock} = 0; #1;")
-        L.append(f'    $display("VEC {k} AT0 %b", {c.output});')
+        L.append(f'    $display("{tag} {k} AT0 %b", {c.output});')
         L.append(f"    {c.clock} = 1; #1;")
-        L.append(f'    $display("VEC {k} AT1 %b", {c.output});')
+        L.append(f'    $display("{tag} {k} AT1 %b", {c.output});')
     L += ["    $finish;", "  end", "endmodule", ""]
     return "\n".join(L)
 
 
 def expected(c, workdir: Path, model: Path | None = None) -> dict[int, dict[str, int]]:
     """{pattern k: {"pre": output with the clock low, "eval": with the clock high}} from
-    the cell's Verilog model (c.verilog unless `model` is given), for c.function_patterns()."""
+    the cell's Verilog model (c.verilog unless `model` is given), for c.function_patterns().
+    The model must also give X in evaluation and 0 in precharge on every pattern that breaks
+    the input rules (at most one input of a group high); VerilogError when it does not."""
     model = Path(model) if model else c.verilog
     if not model.is_file():
         raise VerilogError(f"Verilog model missing: {model}")
@@ -52,13 +57,17 @@ def expected(c, workdir: Path, model: Path | None = None) -> dict[int, dict[str,
     if sim.returncode != 0:
         raise VerilogError(f"vvp failed: {sim.stderr.strip()}")
     out: dict[int, dict[str, int]] = {}
+    bad: dict[int, dict[str, str]] = {}
     for line in sim.stdout.splitlines():
-        m = re.fullmatch(r"VEC (\d+) AT([01]) ([01xzXZ])", line.strip())
+        m = re.fullmatch(r"(VEC|BAD) (\d+) AT([01]) ([01xzXZ])", line.strip())
         if not m:
             if line.strip() and not re.fullmatch(r"\S*tb\.v:\d+: \$finish called at \d+ \(\S+\)", line.strip()):
                 raise VerilogError(f"unparsed vvp line: {line!r}")
             continue
-        k, clk, y = int(m.group(1)), m.group(2), m.group(3)
+        tag, k, clk, y = m.group(1), int(m.group(2)), m.group(3), m.group(4)
+        if tag == "BAD":
+            bad.setdefault(k, {})["eval" if clk == "1" else "pre"] = y.lower()
+            continue
         if y not in "01":
             raise VerilogError(f"model gives {c.output}={y} for pattern {c.pattern_name(k)} "
                                f"{c.clock}={clk}")
@@ -67,6 +76,16 @@ def expected(c, workdir: Path, model: Path | None = None) -> dict[int, dict[str,
     if sorted(out) != sorted(pats) or any(len(v) != 2 for v in out.values()):
         raise VerilogError(f"model run did not report all {len(pats)} patterns with both "
                            f"clock values")
+    ill = c.illegal_patterns()
+    if sorted(bad) != sorted(ill) or any(len(v) != 2 for v in bad.values()):
+        raise VerilogError(f"model run did not report all {len(ill)} patterns that break the "
+                           f"input rules with both clock values")
+    for k in ill:
+        if bad[k]["eval"] != "x" or bad[k]["pre"] != "0":
+            raise VerilogError(f"model gives {c.output}={bad[k]['pre']} in precharge and "
+                               f"{bad[k]['eval']} in evaluation for {c.pattern_name(k)}, which "
+                               f"breaks the input rules (at most one of "
+                               f"{c.at_most_one_high} high): it must give 0 and x")
     return out
 
 

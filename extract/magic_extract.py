@@ -34,6 +34,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import dataclasses
 import os
 import re
 import shutil
@@ -116,15 +117,37 @@ def run_magic(gds: Path, cell: str, run_dir: Path, rc: bool = False) -> Path:
     return raw
 
 
+def merge_fingers(devs: list) -> list:
+    """Parallel fingers as one device, as a schematic line with ng > 1 writes them: devices of
+    one type with the same gate, the same two channel nets, the same bulk and the same L are
+    merged into one whose W is the sum of W x m and whose ng is the sum of ng x m (named after
+    the first)."""
+    groups: dict = {}
+    for d in devs:
+        k = (d.kind, d.g, frozenset((d.d, d.s)), d.b, round(d.l * 1e12))
+        groups.setdefault(k, []).append(d)
+    out = []
+    for g in groups.values():
+        if len(g) == 1:
+            out.append(g[0])
+            continue
+        d0 = g[0]
+        out.append(dataclasses.replace(d0, w=sum(d.w * d.m for d in g), m=1,
+                                       ng=sum(d.ng * d.m for d in g)))
+    return out
+
+
 def compare_devices(ext: Subckt, sch: Subckt, xmap: dict[str, str]) -> list[str]:
     """Problems when the extracted devices do not match the schematic one to one by
-    (type, gate net, W, L). ``xmap`` renames extracted nets to schematic names."""
+    (type, gate net, W, L, ng). ``xmap`` renames extracted nets to schematic names. Parallel
+    extracted fingers are merged first (merge_fingers), so a schematic line with ng=2 and the
+    total W matches two drawn fingers."""
     def key(d, rename):
         return (d.kind, rename.get(d.g, d.g))
 
     probs = []
     pool = list(sch.mos)
-    for d in ext.mos:
+    for d in merge_fingers(ext.mos):
         k = key(d, xmap)
         cands = [s for s in pool if key(s, {}) == k]
         if not cands:

@@ -17,14 +17,18 @@ What it accepts
   * an evaluation network of parallel series stacks: any number of stacks (at least 1), each
     of any depth (at least 1), one input per device, every data input in exactly one stack and
     once only, inner nets distinct and no port or dynamic/foot net;
-  * sizes L, Wn, Wp, Wk, Lk (um) on the kit's 5 nm grid: L and Lk at least Gat.a; Wn, Wp, Wk at
-    least Act.a and wide enough for a contact (Cnt.a + 2 Cnt.c); Wn wide enough for the two
-    Metal1 contact rows of the floor plan (2 Cnt.c + 2 Cnt.a + M1.b) and inside the template's
-    NMOS band; Wp and Wk inside the template's PMOS band above the two Metal1 levels, with
-    their gates pSD.i inside the PMOS pSD;
+  * sizes L, Wn, Wp, Wk, Lk (um) and, optionally, Wf, Wno, Wpo, nfo, on the kit's 5 nm grid:
+    L and Lk at least Gat.a; every width at least Act.a and wide enough for a contact (Cnt.a +
+    2 Cnt.c); Wn wide enough for the two Metal1 contact rows of the floor plan (2 Cnt.c +
+    2 Cnt.a + M1.b); Wn, Wf, Wno inside the template's NMOS band; Wp, Wk, Wpo inside the
+    template's PMOS band above the two Metal1 levels, with their gates pSD.i inside the PMOS
+    pSD; nfo 1 or 2;
   * supplies named as the template's rails (pdk/template.py POWER / GROUND).
-Every device but the keeper has length L; the evaluation devices, the foot and the inverter
-NMOS have width Wn; the precharge and the inverter PMOS Wp; the keeper Wk x Lk.
+Every device but the keeper has length L. The evaluation devices have width Wn; the foot Wf
+(default Wn; a foot wider or narrower than Wn needs a contacted node beside it, so at least
+two stacks); the precharge PMOS Wp; the output inverter's PMOS nfo fingers of Wpo each
+(default Wp, one finger) and its NMOS Wno (default Wn): a high-skew inverter is a large Wpo
+(two fingers) and a small Wno; the keeper Wk x Lk.
 
 What it refuses (ParamError naming the reason and the rule or the description field): another
 kind; a network that is not parallel series stacks (no stack, an empty stack, devices or inner
@@ -73,6 +77,9 @@ from pdk.template import GROUND, POWER, Template, template
 
 KIND = "domino_footed"
 SIZE_KEYS = ("L", "Wn", "Wp", "Wk", "Lk")
+# optional sizes and the size each defaults to; nfo (fingers of the output PMOS) is a count
+OPTIONAL_SIZES = {"Wf": "Wn", "Wno": "Wn", "Wpo": "Wp"}
+MAX_OUT_FINGERS = 2
 # number of devices each role of the description must hold (the generator draws one each,
 # two for the inverter)
 ROLE_COUNTS = {"precharge": 1, "keeper": 1, "foot": 1, "inverter": 2}
@@ -153,7 +160,19 @@ def check_cell(c) -> dict:
     missing = [k for k in SIZE_KEYS if k not in sizes]
     if missing:
         raise ParamError(f"sizes {missing} missing (the generator needs {list(SIZE_KEYS)})")
-    return {k: _nm(k, sizes[k]) for k in SIZE_KEYS}
+    unknown = [k for k in sizes if k not in SIZE_KEYS and k not in OPTIONAL_SIZES and k != "nfo"]
+    if unknown:
+        raise ParamError(f"sizes {unknown} unknown (the generator draws {list(SIZE_KEYS)}, "
+                         f"optionally {list(OPTIONAL_SIZES)} and nfo)")
+    out = {k: _nm(k, sizes[k]) for k in SIZE_KEYS}
+    for k, dflt in OPTIONAL_SIZES.items():
+        out[k] = _nm(k, sizes[k]) if k in sizes else out[dflt]
+    nfo = sizes.get("nfo", 1)
+    if isinstance(nfo, bool) or not isinstance(nfo, int) or not 1 <= nfo <= MAX_OUT_FINGERS:
+        raise ParamError(f"size nfo={nfo!r} is not a finger count from 1 to "
+                         f"{MAX_OUT_FINGERS} (fingers of the output PMOS)")
+    out["nfo"] = nfo
+    return out
 
 
 def _eval_order(c) -> list:
@@ -173,10 +192,12 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     t = t or template(r)
     sz = check_cell(c)
     L, Wn, Wp, Wk, Lk = (sz[k] for k in SIZE_KEYS)
+    Wf, Wno, Wpo, nfo = sz["Wf"], sz["Wno"], sz["Wpo"], sz["nfo"]
     for name, v, rule in (("L", L, "Gat_a"), ("Lk", Lk, "Gat_a")):
         if v < r.dbu(rule):
             raise ParamError(f"size {name}={v / 1000} um is below rule {rule}")
-    for name, v in (("Wn", Wn), ("Wp", Wp), ("Wk", Wk)):
+    widths = (("Wn", Wn), ("Wp", Wp), ("Wk", Wk), ("Wf", Wf), ("Wno", Wno), ("Wpo", Wpo))
+    for name, v in widths:
         if v < r.dbu("Act_a"):
             raise ParamError(f"size {name}={v / 1000} um is below rule Act_a")
 
@@ -185,20 +206,25 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     endcap, act_b = r.dbu("Gat_c"), r.dbu("Act_b")
     m1w, m1s, m1e = r.dbu("M1_a"), r.dbu("M1_b"), r.dbu("M1_c1")
     pad = c_ + 2 * d                        # poly contact pad (and its Metal1 pin) side
-    for name, v in (("Wp", Wp), ("Wk", Wk)):
-        if v < c_ + 2 * enc:
+    for name, v in widths:
+        if name != "Wn" and v < c_ + 2 * enc:
             raise ParamError(f"size {name}={v / 1000} um holds no contact (rules Cnt.a, Cnt.c)")
+    if Wf != Wn and len(c.network) < 2:
+        raise ParamError(f"size Wf={Wf / 1000} um differs from Wn: with one stack the node "
+                         f"beside the foot carries no contact, and an uncontacted node cannot "
+                         f"join gates of different width (rules Gat.d, Cnt.c)")
 
     # ---- vertical plan ------------------------------------------------------------------
     yN0 = t.nmos_band[0]
-    yN1 = yN0 + Wn
+    yN1 = yN0 + max(Wn, Wf, Wno)            # top of the highest NMOS Activ
     need = 2 * enc + 2 * c_ + m1s           # low contact row (F wire) + high row (X stub)
     if Wn < need:
         raise ParamError(f"size Wn={Wn / 1000} um is below {need / 1000} um: the foot-node wire "
                          f"and the dynamic-node contact need two contact rows M1_b apart (rules "
                          f"Cnt.a, Cnt.c, M1.b)")
-    if yN1 > t.nmos_band[1]:
-        raise ParamError(f"size Wn={Wn / 1000} um does not fit the template's NMOS band")
+    for name, v in (("Wn", Wn), ("Wf", Wf), ("Wno", Wno)):
+        if yN0 + v > t.nmos_band[1]:
+            raise ParamError(f"size {name}={v / 1000} um does not fit the template's NMOS band")
     yL = yN1 + max(ce, gd + d)              # contact bottom at level L (Cnt.e, Gat.d + Cnt.d)
     yLpad = (yL - d, yL + c_ + d)           # poly pad and Metal1 pin, level L
     if yLpad[0] - yN1 < gd:
@@ -209,7 +235,7 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     yP0 = max(t.pmos_band[0], yU + c_ + ce, yU + c_ + d + gd, yU + c_ + m1s + m1e - enc)
     # PMOS gates end inside the template's PMOS band (which keeps them pSD.i inside its pSD)
     p_top = t.pmos_band[1]
-    for name, v in (("Wp", Wp), ("Wk", Wk)):
+    for name, v in (("Wp", Wp), ("Wk", Wk), ("Wpo", Wpo)):
         if yP0 + v > p_top:
             raise ParamError(f"size {name}={v / 1000} um does not fit the template's PMOS band "
                              f"above the Metal1 levels (at most {(p_top - yP0) / 1000} um; "
@@ -231,9 +257,13 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     # eval strip: GND | foot | F | stack 1 | X | stack 2 | F | ...
     order = _eval_order(c)
     n_foot_nodes = 1 + len(order) // 2
-    gates = [(L, Wn)]
+    gates = [(L, Wf)]
+    # the foot node beside a foot of another width than Wn: the Activ steps inside it (Gat.d
+    # from the narrower gate, the contact Cnt.c inside the narrower Activ, Cnt.f from the gate)
+    gap_f0 = gap_f if Wf == Wn else snap_up(max(gap_f, gd + enc + c_ + cf))
+    gap_f0 += (-gap_f0) % (2 * GRID_NM)
     nodes = [Node(True, rows="low"),
-             Node(True, gap_f, rows="low") if n_foot_nodes > 1 else Node(False, gap_u)]
+             Node(True, gap_f0, rows="low") if n_foot_nodes > 1 else Node(False, gap_u)]
     pins = [c.clock]                        # gate label, per gate of the strip
     dyn_nodes, foot_nodes = [], [1] if n_foot_nodes > 1 else []
     for k, (ins, dyn_right) in enumerate(order):
@@ -275,7 +305,7 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     # Y node at its least length; the inverter's level-U contact sits left of the gate so that
     # the X wire's end clears the Y column by M1.b
     y_node = enc + c_ + cf
-    kp0 = strip(r, yP0, [(Lk, Wk), (L, Wp)], [Node(True), Node(True), Node(True)])
+    kp0 = strip(r, yP0, [(Lk, Wk), (L, Wpo)], [Node(True), Node(True), Node(True)])
     # the keeper strip's Activ Act.b right of the pre strip's
     k0 = max(k0, pre_dx + pre.width + act_b + kp0.gate_x[0])
 
@@ -295,11 +325,20 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     ni_vss = enc + c_ + cf                  # NMOS inverter strip: VSS end node (least length)
     x_inv_least = max(eval_right + act_b, last_m1_right + m1s - enc) + ni_vss
     vdd_node = snap_up(max(vdd_node, x_inv_least - (k0 + Lk)))
-    kp = strip(r, yP0, [(Lk, Wk), (L, Wp)], [Node(True), Node(True, vdd_node), Node(True, y_node, contact_at="outer")])
+    # with two output fingers the strip goes on past the Y node: | Pout | VDD, the Y node then
+    # an inner node of the least length (its centred contact lands where the NMOS strip's
+    # outer Y contact does)
+    kp_gates = [(Lk, Wk)] + [(L, Wpo)] * nfo
+    kp_nodes = [Node(True), Node(True, vdd_node)]
+    if nfo == 1:
+        kp_nodes.append(Node(True, y_node, contact_at="outer"))
+    else:
+        kp_nodes += [Node(True, 2 * cf + c_), Node(True, contact_at="outer")]
+    kp = strip(r, yP0, kp_gates, kp_nodes)
     kp_dx = k0 - kp.gate_x[0]
     x_inv = kp_dx + kp.gate_x[1]
     # NMOS inverter strip: VSS | Nout | Y, Nout aligned with Pout
-    ni = strip(r, yN0, [(L, Wn)], [Node(True, rows="low"), Node(True, y_node, contact_at="outer")])
+    ni = strip(r, yN0, [(L, Wno)], [Node(True, rows="low"), Node(True, y_node, contact_at="outer")])
     ni_dx = x_inv - ni.gate_x[0]
     if ni_dx < eval_right + act_b:
         raise ParamError("inverter NMOS strip closer than Act_b to the evaluation strip")
@@ -326,15 +365,27 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
 
     # ---- gates: poly contacts and pins at level L ---------------------------------------
     # the clock on the foot, each data input on its evaluation device
-    for name, xg in zip(pins, gx):
+    for (_, wg), name, xg in zip(gates, pins, gx):
         pc = poly_contact(r, centre(xg), yL)
         s.merge(pc)
+        if yN0 + wg + endcap < yLpad[0]:
+            # a gate lower than the highest NMOS Activ: its poly rises to its pad (Gat.d from
+            # the higher Activ, which steps down Gat.d before this gate)
+            s.add(POLY, xg, yN0 + wg, xg + L, yLpad[0])
         px = pc.boxes[POLY][0]
         pin(name, px[0], px[1], px[2], px[3])
     # clock: one poly column from the foot to the precharge gate
-    s.add(POLY, x_foot, yN1 + endcap, x_foot + L, yP0 - endcap)
+    s.add(POLY, x_foot, yN0 + Wf + endcap, x_foot + L, yP0 - endcap)
     # inverter gate: one poly column from Nout to Pout, contact at level U
-    s.add(POLY, x_inv, yN1 + endcap, x_inv + L, yP0 - endcap)
+    s.add(POLY, x_inv, yN0 + Wno + endcap, x_inv + L, yP0 - endcap)
+    if nfo > 1:
+        # the output fingers' gates joined by a poly bar Gat.d below the PMOS Activ (Cnt.f
+        # from the Activ contacts above it, same net as the level-U pad it meets)
+        x_last = kp_dx + kp.gate_x[-1]
+        bar_top = yP0 - gd
+        if yP0 + enc - bar_top < cf:
+            raise ParamError("output finger poly bar closer than Cnt.f to the PMOS contacts")
+        s.add(POLY, x_inv, bar_top - r.dbu("Gat_a"), x_last + L, bar_top)
     inv_c_right = x_inv + L + cf - m1s - m1e
     pcu = poly_contact(r, inv_c_right - c_ // 2, yU)
     s.merge(pcu)
@@ -355,7 +406,8 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     for res, dx, node in ((ev, x0, 0), (ni, ni_dx, 0)):
         b = cbox(res, dx, node)
         s.add(M1, b[0], rail_lo - m1w, b[2], b[3] + m1e)
-    for res, dx, node in ((pre, pre_dx, 1), (kp, kp_dx, 1)):
+    vdd_straps = [(pre, pre_dx, 1), (kp, kp_dx, 1)] + ([(kp, kp_dx, 3)] if nfo > 1 else [])
+    for res, dx, node in vdd_straps:
         bs = [cbox(res, dx, node, k) for k in range(len(res.contacts[node]))]
         s.add(M1, bs[0][0], min(b[1] for b in bs) - m1e, bs[0][2], rail_hi + m1w)
 

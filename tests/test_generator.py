@@ -1,7 +1,9 @@
 """The domino cell generator (pcells/domino.py).
 
-a) The library cell: the generator's idom_ao32_1 is no wider than the hand-composed layout it
-   replaced (5.28 um, 11 sites), both as drawn and in the build's GDS.
+a) The library cell: drawn at the sizes of the hand-composed layout it replaced (BASE_SIZES:
+   one output finger, every NMOS Wn, every PMOS Wp), the generator's idom_ao32_1 is no wider
+   than that layout (5.28 um, 11 sites); the build's GDS is the width the generator gives at
+   the description's own sizes.
 b) Generality: the test descriptions of tests/cases/generator/ (one stack of 2 with sizes at the
    generator's limits, four stacks of 2, three stacks of depths 3/2/1) are drawn; each is clean
    in the kit's DRC and matches its hand-written schematic in the kit's LVS, and passes the
@@ -11,7 +13,8 @@ b) Generality: the test descriptions of tests/cases/generator/ (one stack of 2 w
 c) Refusals: each thing the generator does not draw raises ParamError with its reason (kind,
    network not parallel series stacks, input used twice or in no stack, function, roles,
    supplies, sizes); each size limit is shown on both sides (the limit drawn, 5 nm past it
-   refused). The command line refuses a bad description and writes nothing.
+   refused), on the fixed sizes BASE_SIZES (so that a resized library cell moves no limit).
+   The command line refuses a bad description and writes nothing.
 d) The generator's modules name none of the test descriptions' cells, pins, nets or devices.
 """
 from __future__ import annotations
@@ -42,6 +45,8 @@ from char.scheduler import cores
 CASES_DIR = ROOT / "tests" / "cases" / "generator"
 CASES = ["gen_s2", "gen_s2x4", "gen_s321"]
 HAND_WIDTH_NM = 5280          # the hand-composed idom_ao32_1 layout that the generator replaced
+# the sizes of that hand-composed layout: the base of the size-limit cases below
+BASE_SIZES = {"L": 0.13, "Wn": 0.64, "Wp": 1.00, "Wk": 0.30, "Lk": 0.50}
 R = default_rules()
 T = template(R)
 
@@ -52,13 +57,15 @@ def case(name):
 
 # -- a) the library cell -----------------------------------------------------------------------
 def test_ao32_no_wider_than_the_hand_layout():
-    s, w = domino_shapes(load(CELL))
-    assert w <= HAND_WIDTH_NM, f"generator's {CELL} is {w / 1000} um wide"
+    c = load(CELL)
+    s, w = domino_shapes(dataclasses.replace(c, sizes=dict(BASE_SIZES)))
+    assert w <= HAND_WIDTH_NM, f"generator's {CELL} at the hand layout's sizes is {w / 1000} um wide"
+    _, w_own = domino_shapes(c)
     ly = db.Layout()
     ly.read(str(need(BUILD / "gds" / f"{CELL}.gds")))
     bnd = db.Region(ly.cell(CELL).shapes(ly.layer(*R.kit_layer("prBoundary", "boundary"))))
     assert bnd.count() == 1
-    assert bnd.bbox().width() == w <= HAND_WIDTH_NM
+    assert bnd.bbox().width() == w_own
 
 
 # -- b) generality: kit DRC and LVS of every test description ----------------------------------
@@ -209,7 +216,7 @@ def _with(**kw):
 
 def _sizes(**kw):
     c = _ao32()
-    return dataclasses.replace(c, sizes={**c.sizes, **kw})
+    return dataclasses.replace(c, sizes={**BASE_SIZES, **kw})
 
 
 def _net(*stacks):
@@ -248,7 +255,7 @@ def _refusals():
          "role keeper has 2 device(s)"),
         ("foot role", lambda: _with(roles={**c.roles, "foot": []}), "role foot has 0 device(s)"),
         ("supplies", lambda: _with(power="VCC"), "are not the slice template's rails"),
-        ("size missing", lambda: _with(sizes={k: v for k, v in c.sizes.items() if k != "Wk"}),
+        ("size missing", lambda: _with(sizes={k: v for k, v in BASE_SIZES.items() if k != "Wk"}),
          "sizes ['Wk'] missing"),
         ("size not a number", lambda: _sizes(Wp="1.0"), "size Wp='1.0' is not a positive number"),
         ("size negative", lambda: _sizes(L=-0.13), "size L=-0.13 is not a positive number"),
@@ -264,6 +271,21 @@ def _refusals():
         ("Wk band", lambda: _sizes(Wk=1.245), "size Wk=1.245 um does not fit the template's PMOS band"),
         ("Wp band at Wn max", lambda: _sizes(Wn=0.96, Wp=0.995),
          "size Wp=0.995 um does not fit the template's PMOS band"),
+        ("size unknown", lambda: _sizes(Wq=0.5), "sizes ['Wq'] unknown"),
+        ("Wf band", lambda: _sizes(Wf=0.965), "size Wf=0.965 um does not fit the template's NMOS band"),
+        ("Wno band", lambda: _sizes(Wno=0.965), "size Wno=0.965 um does not fit the template's NMOS band"),
+        ("Wpo band", lambda: _sizes(Wpo=1.245), "size Wpo=1.245 um does not fit the template's PMOS band"),
+        ("Wpo band at Wno max", lambda: _sizes(Wno=0.96, Wp=0.99, Wpo=0.995),
+         "size Wpo=0.995 um does not fit the template's PMOS band"),
+        ("Wf holds no contact", lambda: _sizes(Wf=0.295), "size Wf=0.295 um holds no contact"),
+        ("Wno holds no contact", lambda: _sizes(Wno=0.295), "size Wno=0.295 um holds no contact"),
+        ("Wpo holds no contact", lambda: _sizes(Wpo=0.295), "size Wpo=0.295 um holds no contact"),
+        ("Wno off grid", lambda: _sizes(Wno=0.402), "size Wno=0.402 um is off the kit's 5 nm"),
+        ("nfo 0", lambda: _sizes(nfo=0), "size nfo=0 is not a finger count from 1 to 2"),
+        ("nfo 3", lambda: _sizes(nfo=3), "size nfo=3 is not a finger count from 1 to 2"),
+        ("nfo not a count", lambda: _sizes(nfo=1.5), "size nfo=1.5 is not a finger count"),
+        ("Wf with one stack", lambda: dataclasses.replace(case("gen_s2"), sizes={
+            **case("gen_s2").sizes, "Wf": 0.90}), "size Wf=0.9 um differs from Wn: with one stack"),
     ]
 
 
@@ -280,6 +302,8 @@ def test_refusal_names_its_reason(what, make, msg):
 @pytest.mark.parametrize("sizes", [
     {"Wn": 0.64}, {"Wp": 1.24}, {"Wk": 1.24}, {"Wk": 0.30}, {"Wp": 0.30},
     {"L": 0.13, "Lk": 0.13}, {"Wn": 0.96, "Wp": 0.99},
+    {"Wf": 0.96, "Wp": 0.99}, {"Wno": 0.96, "Wp": 0.99, "Wpo": 0.99}, {"Wpo": 1.24}, {"Wf": 0.30},
+    {"Wno": 0.30}, {"Wpo": 0.30}, {"nfo": 1}, {"nfo": 2}, {"nfo": 2, "Wpo": 1.24},
 ])
 def test_size_at_its_limit_is_drawn(sizes):
     """The other side of each size limit above: exactly at the limit the cell is drawn."""

@@ -26,7 +26,11 @@ roles:
 sizes:
   L: 0.13
   Wn: 0.64
-  Wp: 1.00
+  Wp: 0.99
+  Wf: 0.96         # foot: the NMOS band full, the Activ steps down to Wn beside it
+  Wpo: 0.99        # output PMOS, two fingers, the PMOS band full at that NMOS height
+  nfo: 2
+  Wno: 0.30        # output NMOS: the least contacted Activ
   Wk: 0.30
   Lk: 0.50
 char:

@@ -29,6 +29,10 @@ sizes:
   Wp: 1.10
   Wk: 0.35
   Lk: 0.60
+  Wf: 0.64         # foot narrower than the stacks: the Activ steps up beside it
+  Wpo: 0.90        # output PMOS other than the precharge, one finger
+  nfo: 1
+  Wno: 0.50
 char:
   clock_arc_states:
     - [E0, E1, E2]
