@@ -36,7 +36,7 @@ set_max_fanout 8 [current_design]
 # Liberty checks constrain rising data only) keep the moves off every other check and path.
 # The pins of each domino instance come from the Liberty: its clock pin is the one marked
 # `clock : true` (is_clock), its data pins are its other inputs.
-foreach inst {u_ao0 u_ao1 u_ao2} {
+foreach inst {u_ao0 u_ao1 u_ao2 u_mux0} {
   set ck [get_pins -of_objects [get_cells $inst] -filter "is_clock == 1"]
   foreach pin [get_pins -of_objects [get_cells $inst] -filter "direction == input && is_clock == 0"] {
     set_data_check -rise_from $ck -to $pin -setup 0.05

@@ -366,21 +366,31 @@ class Bench:
         instance per state, each with its own supply and its own source for high inputs.
         Power = VDD x (current from the supply + current from the high-input source).  Clock
         high with a false pattern: the dynamic node is held high by the keeper (.nodeset of
-        it and the output to the expected levels picks that state of the latch)."""
+        it and the output to the expected levels picks that state of the latch).  The states
+        run in one deck per (clock, expected output) group: in a deck that mixes clock-high
+        states whose output is 1 with ones whose output is 0, ngspice's first Newton run from
+        the nodesets fails on this kind of cell, and the gmin stepping that follows drops the
+        nodesets and may settle a keeper-held state in the other state of the latch (seen at
+        tt 125 C); every state's levels are checked below in any case."""
         c, v = self.c, self.v
-        lines = [f"* standby leakage, {2 * len(c.leakage_patterns())} states",
-                 f"* netlist under test: {self.dut.kind} ({self.dut.source.split('/')[-1]})",
-                 f".lib cornerMOSlv.lib {self.k.section}", f".temp {self.k.temp:g}",
-                 ".option gmin=1e-15 itl1=500", self.dut.text.rstrip(),
-                 f"{self.src(c.ground)} {self.net[c.ground]} 0 0"]
         gnd = self.net[c.ground]
-        names, nodeset, states, extra = [], [], [], []
         pats = c.leakage_patterns()
+        groups: dict = {}
         for clk in (0, 1):
             for k in pats:
+                groups.setdefault((clk, c.evaluate(c.pattern_bits(k), clk)), []).append((clk, k))
+        states = [st for g in sorted(groups) for st in groups[g]]
+        r: dict = {}
+        for gi, g in enumerate(sorted(groups)):
+            lines = [f"* standby leakage, {len(groups[g])} states: {c.clock}={g[0]}, output {g[1]}",
+                     f"* netlist under test: {self.dut.kind} ({self.dut.source.split('/')[-1]})",
+                     f".lib cornerMOSlv.lib {self.k.section}", f".temp {self.k.temp:g}",
+                     ".option gmin=1e-15 itl1=500", self.dut.text.rstrip(),
+                     f"{self.src(c.ground)} {self.net[c.ground]} 0 0"]
+            names, nodeset, extra = [], [], []
+            for clk, k in groups[g]:
                 b = c.pattern_bits(k)
-                i = len(states)
-                states.append((clk, k))
+                i = states.index((clk, k))
                 lines.append(f"vp{i} pw{i} 0 {v}")
                 lines.append(f"vhi{i} hi{i} 0 {v}")
                 conn = {p: (f"hi{i}" if b[p] else gnd) for p in c.inputs}
@@ -394,9 +404,9 @@ class Bench:
                 extra += [f"let p{i} = -{v}*(i(vp{i}) + i(vhi{i}))",
                           f"let vo{i} = v(out{i})",
                           f"let vx{i} = v({self.dut.node(f'xl{i}')})"]
-        lines.append(".nodeset " + " ".join(nodeset))
-        lines += [".control", "set num_threads=1", "op"] + extra + echo(names) + [".endc", ".end"]
-        r = self.run("leak", lines, names)
+            lines.append(".nodeset " + " ".join(nodeset))
+            lines += [".control", "set num_threads=1", "op"] + extra + echo(names) + [".endc", ".end"]
+            r.update(self.run(f"leak{gi}", lines, names))
         out = {}
         for i, (clk, k) in enumerate(states):
             b = c.pattern_bits(k)
@@ -410,7 +420,7 @@ class Bench:
             if r[f"p{i}"] <= 0:
                 raise spice.SpiceError(f"leakage state {i}: non-positive power {r[f'p{i}']}")
             out[f"{clk}_{pn}"] = {"clock": clk, "pattern": pn, "output": yexp, "power_w": r[f"p{i}"]}
-        return out
+        return dict(sorted(out.items(), key=lambda kv: (kv[1]["clock"], int(kv[1]["pattern"], 2))))
 
     # ------------------------------------------------------------- inverter switching point
     def switching_point(self) -> float:

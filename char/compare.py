@@ -1,9 +1,14 @@
-"""Each cell beside the kit cell its description names (cell.yaml `counterpart`), at the
-same slew and load (reported, not gated).
+"""Each cell beside the kit cell its description names (cell.yaml `counterpart`): the speed
+aim with its verdict, then the closest arcs at the same slew and load (reported, not gated).
 
     python -m char.compare --char build/char [--cell CELL] [--out-dir reports]
 
-writes reports/<cell>_compare.md for every cell of cells/list.txt that names a counterpart.
+writes reports/<cell>_compare.md for every cell of cells/list.txt that names a counterpart,
+and (when no --cell is given) the library summary reports/speed.md, one row per cell and
+corner.  The speed aim (speed_aim()): at table entry 1,1 of both 7x7 axes (the kit's table
+point), our worst data->output rise delay at most half the counterpart's worst arc of its
+kit Liberty, and our largest data-pin Liberty capacitance at most the counterpart's least
+input-pin capacitance.  The verdict is written, `make compare` does not stop on it.
 Kit figures come from two places, named in the report: the kit's Liberty tables (read
 here: the arc of the counterpart's kit_pin with its `when` condition kit_when) and ngspice
 runs of the kit's spice netlist libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -144,13 +149,336 @@ def ours(char_dir: Path, corner: str, c) -> dict:
             "slew": res["axes"]["slew_ns"][SLEW_I], "load": res["axes"]["load_pf"][LOAD_I]}
 
 
+# -- the speed aim (issue 6): the kit's table point, index 1,1 ------------------------------------
+SPEED_I = 1                 # 0-based entry of both 7x7 axes: the kit's table point
+SPEED_RATIO = 0.5           # aim: our worst data arc at most this times the counterpart's worst arc
+_ROUND = 1e-9               # relative allowance for the unit conversions only (ns->s, pF->F)
+SPEED_CMD = "python -m char.compare --char build/char --out-dir reports"
+
+
+def _unit(lib, name: str, allowed: dict) -> float:
+    """Scale to SI of a Liberty unit attribute (simple `time_unit : 1ns` or complex
+    `capacitive_load_unit (1, pf)`); an unknown unit raises."""
+    if name in lib.attrs:
+        m = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([A-Za-z]+)\s*", lib.attrs[name])
+        if not m:
+            raise RuntimeError(f"kit Liberty: cannot read {name} {lib.attrs[name]!r}")
+        k, u = float(m.group(1)), m.group(2)
+    elif name in lib.complex:
+        k, u = float(lib.complex[name][0][0]), lib.complex[name][0][1]
+    else:
+        raise RuntimeError(f"kit Liberty: no {name}")
+    if u.lower() not in allowed:
+        raise RuntimeError(f"kit Liberty: {name} in {u!r}, not one of {sorted(allowed)}")
+    return k * allowed[u.lower()]
+
+
+def kit_speed(lib, kit: str, slew_ns: float, load_pf: float) -> dict:
+    """The kit cell's side of the speed aim from its Liberty group tree `lib`: its worst arc at
+    table entry SPEED_I,SPEED_I (largest cell_rise or cell_fall over every timing group of its
+    output pin), the least `capacitance` over its input pins (the strict choice), area and
+    cell_leakage_power.  SI units.  The table point must be (slew_ns, load_pf)."""
+    t_unit = _unit(lib, "time_unit", {"ns": 1e-9, "ps": 1e-12})
+    c_unit = _unit(lib, "capacitive_load_unit", {"pf": 1e-12, "ff": 1e-15})
+    p_unit = _unit(lib, "leakage_power_unit", {"pw": 1e-12, "nw": 1e-9, "uw": 1e-6, "mw": 1e-3})
+    cell = lib.one("cell", kit)
+    outs = [p for p in cell.find("pin") if p.attrs.get("direction") == "output"]
+    ins = [p for p in cell.find("pin") if p.attrs.get("direction") == "input"]
+    if len(outs) != 1 or not ins:
+        raise RuntimeError(f"{kit}: {len(outs)} output pins, {len(ins)} input pins")
+    out = outs[0]
+    worst = None
+    for t in out.find("timing"):
+        for edge in ("rise", "fall"):
+            for g in t.find(f"cell_{edge}"):
+                i1, i2, rows = table(g)
+                if i2 is None or abs(i1[SPEED_I] - slew_ns) > 1e-9 or abs(i2[SPEED_I] - load_pf) > 1e-9:
+                    raise RuntimeError(f"{kit}: a cell_{edge} table of {t.attrs.get('related_pin')} is "
+                                       f"not on the point {slew_ns} ns, {load_pf} pF at {SPEED_I},{SPEED_I}")
+                v = rows[SPEED_I][SPEED_I] * t_unit
+                if worst is None or v > worst["delay"]:
+                    worst = {"delay": v, "related_pin": t.attrs.get("related_pin"), "edge": edge,
+                             "when": t.attrs.get("when"), "sense": t.attrs.get("timing_sense")}
+    if worst is None:
+        raise RuntimeError(f"{kit}: no cell_rise or cell_fall table on its output pin")
+    caps = {}
+    for p in ins:
+        if "capacitance" not in p.attrs:
+            raise RuntimeError(f"{kit}: input pin {p.args[0]} has no capacitance")
+        caps[p.args[0]] = float(p.attrs["capacitance"]) * c_unit
+    least = min(caps, key=lambda p: caps[p])
+    return {"cell": kit, "out_pin": out.args[0], "function": out.attrs.get("function", "?"),
+            "worst": worst, "caps": caps, "cap_pin": least, "cap": caps[least],
+            "area": float(cell.attrs["area"]), "leak": float(cell.attrs["cell_leakage_power"]) * p_unit}
+
+
+def ours_speed(res: dict, c) -> dict:
+    """Our side of the speed aim from a results.json dict at entry SPEED_I,SPEED_I: every data
+    pin's rise delay, the worst, the clock arcs, every data pin's Liberty capacitance (the mean
+    of the rise and fall pin capacitances, as char/liberty.py writes `capacitance`) and the
+    largest, mean leakage over our states, area.  A missing key raises."""
+    pins = c.data_arc_pins
+    if not pins:
+        raise RuntimeError(f"{c.name}: no data arc in its description")
+    missing = [p for p in pins if p not in res["data_arcs"] or p not in res["pin_cap"]]
+    if missing:
+        raise RuntimeError(f"{c.name}: results lack the data pin(s) {missing}")
+    i = SPEED_I
+    delays = {p: float(res["data_arcs"][p]["cell_rise"][i][i]) for p in pins}
+    caps = {p: (res["pin_cap"][p]["rise"] + res["pin_cap"][p]["fall"]) / 2 for p in pins}
+    worst = max(pins, key=lambda p: delays[p])
+    cap_pin = max(pins, key=lambda p: caps[p])
+    lk = [x["power_w"] for x in res["leakage"].values()]
+    if not lk:
+        raise RuntimeError(f"{c.name}: no leakage state in the results")
+    ca = res["clk_arc"]
+    return {"delays": delays, "worst_pin": worst, "worst": delays[worst],
+            "clk_rise": float(ca["cell_rise"][i][i]), "clk_fall": float(ca["cell_fall"][i][i]),
+            "caps": caps, "cap_pin": cap_pin, "cap": caps[cap_pin],
+            "leak": sum(lk) / len(lk), "leak_states": len(lk), "area": float(res["area"]["area_um2"]),
+            "slew_ns": float(res["axes"]["slew_ns"][i]), "load_pf": float(res["axes"]["load_pf"][i])}
+
+
+def speed_verdict(o: dict, k: dict) -> dict:
+    """The aim: our worst data arc <= SPEED_RATIO x the kit's worst arc AND our largest data-pin
+    capacitance <= the kit's least input-pin capacitance."""
+    limit = SPEED_RATIO * k["worst"]["delay"]
+    delay_ok = o["worst"] <= limit * (1 + _ROUND)
+    cap_ok = o["cap"] <= k["cap"] * (1 + _ROUND)
+    failing = ([] if delay_ok else ["delay"]) + ([] if cap_ok else ["capacitance"])
+    return {"ratio": o["worst"] / k["worst"]["delay"], "delay_limit": limit, "delay_ok": delay_ok,
+            "cap_ok": cap_ok, "failing": failing, "verdict": "met" if not failing else "not met"}
+
+
+def speed_aim(c, char_dir, corner: str, kit_lib=None) -> dict:
+    """Figures and verdict of the speed aim of cell description `c` at `corner`: ours from
+    <char_dir>/<corner>/<cell>/results.json, the counterpart's from the kit Liberty of the
+    corner (or from the Liberty file `kit_lib` when given).  A missing file, pin or table
+    raises; nothing is skipped."""
+    if not c.counterpart:
+        raise RuntimeError(f"{c.name}: no counterpart in its description")
+    p = Path(char_dir) / corner / c.name / "results.json"
+    if not p.is_file():
+        raise FileNotFoundError(f"results missing: {p}")
+    o = ours_speed(json.loads(p.read_text()), c)
+    lib = parse_file(kit_lib if kit_lib is not None else kit_liberty(corner))
+    k = kit_speed(lib, c.counterpart["cell"], o["slew_ns"], o["load_pf"])
+    return {"cell": c.name, "corner": corner, "slew_ns": o["slew_ns"], "load_pf": o["load_pf"],
+            "ours": o, "kit": k, **speed_verdict(o, k)}
+
+
+def _ns(x):
+    return f"{x * 1e9:.4f} ns"
+
+
+def _ff(x):
+    return f"{x * 1e15:.3f} fF"
+
+
+def _pw(x):
+    return f"{x * 1e12:.1f} pW"
+
+
+def verdict_text(a: dict, c) -> str:
+    if not a["failing"]:
+        return "met"
+    why = []
+    if "delay" in a["failing"]:
+        why.append(f"data->{c.output} {a['ratio']:.3f} x the kit's worst arc > {SPEED_RATIO:g}")
+    if "capacitance" in a["failing"]:
+        why.append(f"data-pin capacitance {_ff(a['ours']['cap'])} > {_ff(a['kit']['cap'])}")
+    return "not met (" + "; ".join(why) + ")"
+
+
+def _arc_text(w: dict, out_pin: str) -> str:
+    when = f"when {w['when']}" if w["when"] else "no when"
+    return f"{w['related_pin']} -> {out_pin} cell_{w['edge']} ({w['sense']}, {when})"
+
+
+def kit_selects(function: str) -> list[str]:
+    """Inputs that appear in every product term of a sum-of-products Liberty function with two
+    or more terms (the decoded selects of a mux); [] for anything else."""
+    f = function.strip()
+    terms, depth, cur = [], 0, ""
+    for ch in f:
+        depth += ch == "("
+        depth -= ch == ")"
+        if ch in "+|" and depth == 0:
+            terms.append(cur)
+            cur = ""
+        else:
+            cur += ch
+    terms.append(cur)
+    if len(terms) < 2:
+        return []
+    names = [set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", t)) for t in terms]
+    common = set.intersection(*names)
+    return sorted(common)
+
+
+def speed_kind_text(c, k: dict) -> list[str]:
+    """The kind paragraph for the speed aim: select encoding when the cell has a one-hot rule
+    and the kit cell decodes binary selects; the precharge rule of our output."""
+    L = [f"{c.name} is a footed domino cell: {c.output} is precharged low ({c.clock} low) and "
+         f"only rises in evaluation ({c.clock} high); it falls only on the {c.clock} fall.  An "
+         f"input may rise during evaluation (the data arcs measure that), but any change that "
+         f"would lower {c.output} (an input falling"
+         f"{', a select moving from one input to another' if c.at_most_one_high else ''}) "
+         f"must happen in precharge.  {k['cell']} is a static cell ({k['out_pin']} = "
+         f"{k['function']}): its output follows its inputs both ways at any time."]
+    sel = kit_selects(k["function"])
+    for g in c.at_most_one_high:
+        s = (f"Select encoding: {c.name} takes {len(g)} one-hot selects ({', '.join(g)}), at most "
+             f"one high (the description's input rule), each gating its own data stack")
+        if sel:
+            s += (f"; {k['cell']} takes {len(sel)} binary selects ({', '.join(sel)}) and decodes "
+                  f"them inside the cell into {2 ** len(sel)} cases.")
+            w = k["worst"]
+            if w["related_pin"] in sel:
+                s += (f"  The kit cell's worst arc at this point is a select arc through the decode "
+                      f"({_arc_text(w, k['out_pin'])}).")
+            else:
+                s += (f"  The kit cell's worst arc at this point is not a select arc "
+                      f"({_arc_text(w, k['out_pin'])}).")
+        else:
+            s += f"; {k['cell']} has no binary selects that this script can read from its function."
+        L.append(s)
+    return L
+
+
+def speed_section(c, a: dict) -> list[str]:
+    o, k = a["ours"], a["kit"]
+    L = [f"### {a['corner']}", "",
+         f"| data pin | {c.name} data rise -> {c.output} rise | Liberty capacitance |",
+         "|---|---|---|"]
+    for p in o["delays"]:
+        L.append(f"| {p} | {_ns(o['delays'][p])} | {_ff(o['caps'][p])} |")
+    w = k["worst"]
+    L += ["", f"| figure | {c.name} | {k['cell']} (kit Liberty) |", "|---|---|---|",
+          f"| worst arc | data->{c.output} rise, {o['worst_pin']}: {_ns(o['worst'])} | "
+          f"{_arc_text(w, k['out_pin'])}: {_ns(w['delay'])} |",
+          f"| {c.clock} rise -> {c.output} rise (evaluation) | {_ns(o['clk_rise'])} | - |",
+          f"| {c.clock} fall -> {c.output} fall (precharge) | {_ns(o['clk_fall'])} | - |",
+          f"| data-pin capacitance | largest, {o['cap_pin']}: {_ff(o['cap'])} | least over the "
+          f"input pins, {k['cap_pin']}: {_ff(k['cap'])} |",
+          f"| area | {o['area']:.4f} um2 | {k['area']:.4f} um2 |",
+          f"| leakage | {_pw(o['leak'])} (mean of {o['leak_states']} states) | {_pw(k['leak'])} "
+          f"(cell_leakage_power) |", "",
+          f"Aim: data->{c.output} worst <= {SPEED_RATIO:g} x the kit's worst arc "
+          f"({_ns(o['worst'])} vs limit {_ns(a['delay_limit'])}; ratio {a['ratio']:.3f}: "
+          f"{'passes' if a['delay_ok'] else 'fails'}) and largest data-pin capacitance <= the kit's "
+          f"({_ff(o['cap'])} vs {_ff(k['cap'])}: {'passes' if a['cap_ok'] else 'fails'}).  "
+          f"Verdict: **{verdict_text(a, c)}**.", ""]
+    return L
+
+
+def speed_report(c, aims: list[dict]) -> list[str]:
+    """The first section of the comparison report: the speed aim at every corner of `aims`."""
+    a0 = aims[0]
+    L = [f"## Speed aim: input slew {a0['slew_ns']:g} ns, load {a0['load_pf']:g} pF "
+         f"(table entry {SPEED_I},{SPEED_I} of both 7x7 axes, the kit's table point)", "",
+         "The aim of issue 6 with its verdict (written here; `make compare` does not stop on "
+         "it, an aim not met is a row of UNMET.md).  "
+         f"Ours: build/char/<corner>/{c.name}/results.json; the data->{c.output} rise delay of "
+         f"every data pin (every input with a data arc in the description: "
+         f"{', '.join(c.data_arc_pins)}; the worst named, the first in that order on an exact "
+         "tie), the clock arcs, and each data pin's Liberty "
+         "`capacitance`, which char/liberty.py writes as the mean of the measured rise and fall "
+         "pin capacitances.  Kit: its Liberty of the same corner: the worst arc is the largest "
+         "cell_rise or cell_fall value at this entry over every timing group of its output pin; "
+         "its data-pin capacitance is the least `capacitance` over its input pins (the strict "
+         "choice: ours must not exceed any of its pins).  Leakage: ours the mean over our "
+         "leakage states, the kit's its cell_leakage_power.", ""]
+    L += [x + "\n" for x in speed_kind_text(c, a0["kit"])]
+    for a in aims:
+        L += speed_section(c, a)
+    return L
+
+
+SPEED_HEAD = ["cell", "corner", "counterpart", "data->out worst (pin)", "clock rise / fall",
+              "kit worst arc", "ratio", "our largest data-pin cap (pin)",
+              "kit least input-pin cap (pin)", "area ours / kit (um2)", "leakage ours / kit (pW)",
+              "verdict"]
+
+
+def speed_summary(rows: list[tuple]) -> str:
+    """reports/speed.md: one row per cell and corner; rows are (cell description, aim dict)."""
+    L = ["# Speed aim of every cell", "",
+         f"Made by `make compare` (`{SPEED_CMD}`), the same run and code as the "
+         "<cell>_compare.md reports.", f"Commit: {commit_label()}.", "",
+         f"Point: table entry {SPEED_I},{SPEED_I} of the 7x7 axes (the kit's table point).  Aim: "
+         f"our worst data->output rise <= {SPEED_RATIO:g} x the counterpart's worst arc (largest "
+         "cell_rise or cell_fall of its kit Liberty at the same point) and our largest data-pin "
+         "Liberty capacitance <= the counterpart's least input-pin capacitance (the strict "
+         "choice).", "",
+         "| " + " | ".join(SPEED_HEAD) + " |", "|" + "---|" * len(SPEED_HEAD)]
+    for c, a in rows:
+        o, k = a["ours"], a["kit"]
+        w = k["worst"]
+        L.append("| " + " | ".join([
+            f"`{c.name}`", a["corner"], k["cell"], f"{_ns(o['worst'])} ({o['worst_pin']})",
+            f"{_ns(o['clk_rise'])} / {_ns(o['clk_fall'])}",
+            f"{_ns(w['delay'])} ({w['related_pin']} {w['edge']}, "
+            f"{'when ' + w['when'] if w['when'] else 'no when'})",
+            f"{a['ratio']:.3f}", f"{_ff(o['cap'])} ({o['cap_pin']})", f"{_ff(k['cap'])} ({k['cap_pin']})",
+            f"{o['area']:.4f} / {k['area']:.4f}", f"{o['leak'] * 1e12:.1f} / {k['leak'] * 1e12:.1f}",
+            verdict_text(a, c)]) + " |")
+    return "\n".join(L) + "\n"
+
+
+def speed_verdicts(text: str) -> dict:
+    """{(cell, corner): 'met' | 'not met'} read from the table of a reports/speed.md text."""
+    rows = [l for l in text.splitlines() if l.strip().startswith("|")]
+    head = None
+    out = {}
+    for l in rows:
+        cols = [x.strip() for x in l.strip().strip("|").split("|")]
+        if head is None:
+            if "cell" in cols and "corner" in cols and "verdict" in cols:
+                head = cols
+            continue
+        if set("".join(cols)) <= set("-: "):
+            continue
+        r = dict(zip(head, cols))
+        v = r["verdict"]
+        verdict = "not met" if v.startswith("not met") else "met" if v == "met" else None
+        if verdict is None:
+            raise RuntimeError(f"speed table: verdict {v!r} is neither 'met' nor 'not met...'")
+        out[(r["cell"].strip("`"), r["corner"])] = verdict
+    if head is None or not out:
+        raise RuntimeError("speed table: no table with cell, corner and verdict columns")
+    return out
+
+
+def unmet_disagreements(speed_text: str, unmet_text: str) -> list[str]:
+    """Where UNMET.md disagrees with reports/speed.md: a cell not met at some corner needs an
+    UNMET row (a table line) naming the cell and the words 'speed aim'; a cell met at every
+    corner must have no such row.  [] when they agree."""
+    v = speed_verdicts(speed_text)
+    rows = [l for l in unmet_text.splitlines() if l.strip().startswith("|")]
+    problems = []
+    for cell in sorted({c for c, _ in v}):
+        pat = re.compile(rf"(?<![A-Za-z0-9_]){re.escape(cell)}(?![A-Za-z0-9_])")
+        named = [l for l in rows if pat.search(l) and re.search(r"speed\s+aim", l, re.I)]
+        bad = sorted(k for (c, k), x in v.items() if c == cell and x == "not met")
+        if bad and not named:
+            problems.append(f"{cell}: speed aim not met at {', '.join(bad)}, no UNMET row names it")
+        if not bad and named:
+            problems.append(f"{cell}: speed aim met at every corner, but UNMET holds: {named[0].strip()}")
+    return problems
+
+
 def state_text(st: dict) -> str:
     on = [p for p, b in st.items() if b]
     off = [p for p, b in st.items() if not b]
     return " ".join(x for x in ("=".join(on) + "=1" if on else "", "=".join(off) + "=0" if off else "") if x)
 
 
-def report(c, char_dir: Path, corners: list[str]) -> str:
+def report(c, char_dir: Path, corners: list[str], aims: list[dict] | None = None) -> str:
+    """The comparison report: first the speed aim (aims: speed_aim of each corner, computed
+    here when not given), then the closest arcs side by side."""
+    if aims is None:
+        aims = [speed_aim(c, char_dir, cn) for cn in corners]
     cp = c.counterpart
     kit = cp["cell"]
     cell, out, ins = kit_cell("typ_1p20V_25C", kit)
@@ -163,9 +491,10 @@ def report(c, char_dir: Path, corners: list[str]) -> str:
     static = state_text(cp["kit_static"])
     side = state_text(c.data_arc_state(o_pin))
     L = [f"# {c.name} beside the kit's {kit}", "",
-         "Reported, not gated.  Made by `make compare` "
-         "(`python -m char.compare --char build/char --out-dir reports`).",
-         f"Commit: {commit_label()}.", "",
+         f"Made by `make compare` (`{SPEED_CMD}`).",
+         f"Commit: {commit_label()}.", ""]
+    L += speed_report(c, aims)
+    L += ["## The closest arcs side by side (reported, not gated)", "",
          f"The two cells differ in kind: {kit} is a static cell ({ko} = {kit_fn}); {c.name} is a "
          f"footed domino cell ({c.output} = {c.function}) whose {c.output} rises in evaluation "
          f"(data or {c.clock}) and falls only on the {c.clock} fall (precharge).  The closest arcs "
@@ -182,7 +511,7 @@ def report(c, char_dir: Path, corners: list[str]) -> str:
         _, kout, kins = kit_cell(cn, kit)
         kl_sim = kit_sim_leakage(cn, kit, ko, kins)
         kl_lib = float(kit_cell(cn, kit)[0].attrs["cell_leakage_power"])
-        L += [f"## {cn}: input slew {s:g} ns, load {l:g} pF", "",
+        L += [f"### {cn}: input slew {s:g} ns, load {l:g} pF", "",
               f"| figure | {c.name} (our characterisation of the extracted netlist, the numbers of "
               f"our Liberty) | {kit}, kit Liberty | {kit}, our ngspice run of the kit spice netlist |",
               "|---|---|---|---|",
@@ -215,14 +544,24 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     corners = a.corner or CI_CORNERS
     os.environ.setdefault("IDOM_CHAR_RUN", str(Path(a.char) / "runs"))
+    rows = []
     for n in a.cell or cell_names():
         c = load_cell(n)
         if not c.counterpart:
             print(f"{n}: no counterpart in its description, no comparison")
             continue
+        aims = [speed_aim(c, Path(a.char), cn) for cn in corners]
+        rows += [(c, x) for x in aims]
         out = Path(a.out_dir) / f"{n}_compare.md"
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(report(c, Path(a.char), corners))
+        out.write_text(report(c, Path(a.char), corners, aims))
+        print(f"wrote {out}")
+    if a.cell:
+        print("--cell given: the library summary speed.md is not rewritten (it holds every cell)")
+    elif rows:
+        out = Path(a.out_dir) / "speed.md"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(speed_summary(rows))
         print(f"wrote {out}")
     return 0
 

@@ -321,27 +321,31 @@ def test_committed_verilog_matches_regenerated():
 # ------------------------------------------------------------------ Verilog model
 def tb_text(c) -> str:
     """Every input pattern with the clock low (output 0) and high (output = the function of
-    the description, written here as a Verilog expression), then the delay of the first
+    the description, written here as a Verilog expression; x for a pattern that breaks the
+    description's input rules, marked in `legal` from c.legal()), then the delay of the first
     data arc and of the clock fall."""
     ins = c.inputs
     fn = c.function.replace("!", "~")
     pin = c.data_arc_pins[0]
     st = c.data_arc_state(pin)
     n = len(ins)
+    legal = "".join("1" if c.legal(k) else "0" for k in range(1 << n))
     return f"""`timescale 1ns/1ps
 module tb;
   reg {', '.join(ins + [c.clock])};
   wire {c.output};
   real t0;
   integer k, bad;
+  reg [0:{(1 << n) - 1}] legal;
   {c.name} dut ({', '.join(f'.{p}({p})' for p in ins + [c.clock, c.output])});
   initial begin
     bad = 0;
+    legal = {1 << n}'b{legal};
     for (k = 0; k < {1 << n}; k = k + 1) begin
       {c.clock} = 0; {{{', '.join(ins)}}} = k[{n - 1}:0]; #5;
       if ({c.output} !== 1'b0) bad = bad + 1;
       {c.clock} = 1; #5;
-      if ({c.output} !== ({fn})) bad = bad + 1;
+      if (legal[k] ? ({c.output} !== ({fn})) : ({c.output} !== 1'bx)) bad = bad + 1;
     end
     {c.clock} = 0; {' '.join(f'{p} = {st.get(p, 0)};' for p in ins)} #5; {c.clock} = 1; #5;
     t0 = $realtime; {pin} = 1; @(posedge {c.output}); $display("DELAY_DATA %0.4f", $realtime - t0);

@@ -335,9 +335,11 @@ def test_leakage_resimulated(name):
     n = len(cd.inputs)
     true = [cd.pattern_name(k) for k in cd.true_patterns()]
     false = [cd.pattern_name(k) for k in cd.false_patterns()]
-    # clock low and all inputs low (the parked domino state), clock high with every input
-    # high, two false patterns (the dynamic node held by the keeper) and a true one
-    states = [(0, "0" * n), (1, "1" * n), (1, false[len(false) // 2]), (1, false[-1]),
+    # clock low and all inputs low (the parked domino state), clock high with the most inputs
+    # high that the input rules allow (every input, without rules), two false patterns (the
+    # dynamic node held by the keeper) and a true one
+    most = cd.pattern_name(max(cd.legal_patterns(), key=lambda k: (bin(k).count("1"), k)))
+    states = [(0, "0" * n), (1, most), (1, false[len(false) // 2]), (1, false[-1]),
               (1, true[0])]
     for c in CORNERS:
         cell = lib_cell(c, name)
@@ -459,7 +461,7 @@ def test_tolerance_limits_each_side():
 
 
 # ------------------------------------------------------------------ missing / garbled inputs and a planted bug
-PLANTED_CELL = "idom_ao32_1"     # tests/bugs/foot_swap_a1.schematic.patch edits this cell
+PLANTED_CELL = "idom_ao32_1"     # tests/bugs/foot_swap_top.idom_ao32_1.schematic.patch edits this cell
 
 
 def _char_cli(tmp_path, netlist):
@@ -487,7 +489,7 @@ def test_characterisation_fails_on_truncated_netlist(tmp_path):
 
 
 def test_function_check_catches_planted_bug(tmp_path):
-    """tests/bugs/foot_swap_a1.schematic.patch applied to a copy of the schematic: the
+    """tests/bugs/foot_swap_top.<cell>.schematic.patch applied to a copy of the schematic: the
     function bench must report mismatches (the second stack no longer evaluates without the
     first stack's top input)."""
     from char.benches import Bench
@@ -496,7 +498,7 @@ def test_function_check_catches_planted_bug(tmp_path):
     work = tmp_path / "cells" / PLANTED_CELL
     work.mkdir(parents=True)
     shutil.copy(cd.schematic, work / cd.schematic.name)
-    patch = ROOT / "tests" / "bugs" / "foot_swap_a1.schematic.patch"
+    patch = ROOT / "tests" / "bugs" / f"foot_swap_top.{PLANTED_CELL}.schematic.patch"
     r = subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     k = corner("typ_1p20V_25C")

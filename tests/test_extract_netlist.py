@@ -58,7 +58,9 @@ def test_devices_match_schematic(stem, cell):
 def test_pre_layout_zero_on_every_device(stem, cell):
     p = ext_path(stem, cell)
     assert mx.missing_pre_layout(p) == []
-    assert len(read_subckt(p, cell).mos) == len(read_subckt(DESC[cell].schematic, cell).mos)
+    # parallel fingers count once, as the schematic's ng line writes them
+    from extract.magic_extract import merge_fingers
+    assert len(merge_fingers(read_subckt(p, cell).mos)) == len(read_subckt(DESC[cell].schematic, cell).mos)
 
 
 @pytest.mark.parametrize("cell", CELLS)

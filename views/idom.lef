@@ -7,77 +7,77 @@ MACRO idom_ao32_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN idom_ao32_1 0 0 ;
-  SIZE 5.28 BY 3.78 ;
+  SIZE 5.76 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0832 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.835 1.19 2.135 1.49 ;
+        RECT 1.835 1.51 2.135 1.81 ;
     END
   END A1
   PIN A2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0832 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.355 1.19 1.655 1.49 ;
+        RECT 1.355 1.51 1.655 1.81 ;
     END
   END A2
   PIN A3
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0832 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.875 1.19 1.175 1.49 ;
+        RECT 0.875 1.51 1.175 1.81 ;
     END
   END A3
   PIN B1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0832 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.755 1.19 3.055 1.49 ;
+        RECT 2.755 1.51 3.055 1.81 ;
     END
   END B1
   PIN B2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0832 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.235 1.19 3.535 1.49 ;
+        RECT 3.235 1.51 3.535 1.81 ;
     END
   END B2
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2132 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1898 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.365 1.19 0.665 1.49 ;
+        RECT 0.365 1.51 0.665 1.81 ;
     END
   END CLK
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5576 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.4782 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.665 0.5 4.875 3.02 ;
-        RECT 3.735 1.26 4.665 1.42 ;
+        RECT 4.665 0.5 4.875 3.27 ;
+        RECT 3.735 1.58 4.665 1.74 ;
     END
   END Y
   PIN VDD
@@ -86,9 +86,10 @@ MACRO idom_ao32_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 2.08 0.85 3.56 ;
-        RECT 4.155 2.08 4.315 3.56 ;
-        RECT 0 3.56 5.28 4 ;
+        RECT 0.69 2.33 0.85 3.56 ;
+        RECT 4.155 2.33 4.315 3.56 ;
+        RECT 5.175 2.33 5.335 3.56 ;
+        RECT 0 3.56 5.76 4 ;
     END
   END VDD
   PIN VSS
@@ -97,7 +98,7 @@ MACRO idom_ao32_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 5.28 0.22 ;
+        RECT 0 -0.22 5.76 0.22 ;
         RECT 0.18 0.22 0.34 0.76 ;
         RECT 4.155 0.22 4.315 0.76 ;
     END
@@ -105,11 +106,152 @@ MACRO idom_ao32_1
   OBS
     LAYER Metal1 ;
       RECT 0.64 0.55 3.77 0.71 ;
-      RECT 2.315 0.89 2.575 1.67 ;
-      RECT 0.18 1.67 4.485 1.83 ;
-      RECT 0.18 1.83 0.34 3.02 ;
-      RECT 3.245 1.83 3.405 2.34 ;
+      RECT 2.315 1.21 2.575 1.99 ;
+      RECT 0.18 1.99 4.485 2.15 ;
+      RECT 0.18 2.15 0.34 2.59 ;
+      RECT 3.245 2.15 3.405 2.59 ;
   END
 END idom_ao32_1
+
+MACRO idom_mux4_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN idom_mux4_1 0 0 ;
+  SIZE 7.68 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN D0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.875 1.51 1.175 1.81 ;
+    END
+  END D0
+  PIN D1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.755 1.51 3.055 1.81 ;
+    END
+  END D1
+  PIN D2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.265 1.51 3.565 1.81 ;
+    END
+  END D2
+  PIN D3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.145 1.51 5.445 1.81 ;
+    END
+  END D3
+  PIN S0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.355 1.51 1.655 1.81 ;
+    END
+  END S0
+  PIN S1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.275 1.51 2.575 1.81 ;
+    END
+  END S1
+  PIN S2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.745 1.51 4.045 1.81 ;
+    END
+  END S2
+  PIN S3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.665 1.51 4.965 1.81 ;
+    END
+  END S3
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1898 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.365 1.51 0.665 1.81 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4782 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.575 0.5 6.785 3.27 ;
+        RECT 5.645 1.58 6.575 1.74 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.69 2.33 0.85 3.56 ;
+        RECT 6.065 2.33 6.225 3.56 ;
+        RECT 7.085 2.33 7.245 3.56 ;
+        RECT 0 3.56 7.68 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 7.68 0.22 ;
+        RECT 0.18 0.22 0.34 0.76 ;
+        RECT 6.065 0.22 6.225 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.64 0.55 5.68 0.71 ;
+      RECT 1.835 1.21 2.095 1.99 ;
+      RECT 4.225 1.21 4.485 1.99 ;
+      RECT 0.18 1.99 6.395 2.15 ;
+      RECT 0.18 2.15 0.34 2.59 ;
+      RECT 5.155 2.15 5.315 2.59 ;
+  END
+END idom_mux4_1
 
 END LIBRARY

@@ -1,5 +1,5 @@
 // idom library: Verilog models with timing (written by char/verilog.py).
-// Functional parts: cells/<cell>/<cell>.v of idom_ao32_1; delays: idom_typ_1p20V_25C.lib.
+// Functional parts: cells/<cell>/<cell>.v of idom_ao32_1, idom_mux4_1; delays: idom_typ_1p20V_25C.lib.
 // idom_ao32_1: footed domino AO32 (functional model).
 // CLK low: precharge, Y = 0. CLK high: evaluate, Y = A1&A2&A3 | B1&B2.
 // Inputs may only rise while CLK is high (domino rule); the model is the ideal function.
@@ -15,16 +15,54 @@ module idom_ao32_1 (A1, A2, A3, B1, B2, CLK, Y);
   // Data inputs have rise-only arcs: Y falls only through CLK (precharge).
   // Icarus Verilog ignores $setuphold (it warns that timing checks are not supported).
   specify
-    (CLK => Y) = (0.4999, 0.3428);
-    (posedge A1 => (Y +: A1)) = (0.4973, 0);
-    (posedge A2 => (Y +: A2)) = (0.4986, 0);
-    (posedge A3 => (Y +: A3)) = (0.4933, 0);
-    (posedge B1 => (Y +: B1)) = (0.4540, 0);
-    (posedge B2 => (Y +: B2)) = (0.4511, 0);
-    $setuphold(negedge CLK, posedge A1, 0.4068, -0.3616);
-    $setuphold(negedge CLK, posedge A2, 0.4100, -0.3675);
-    $setuphold(negedge CLK, posedge A3, 0.4032, -0.3627);
-    $setuphold(negedge CLK, posedge B1, 0.3804, -0.3400);
-    $setuphold(negedge CLK, posedge B2, 0.3825, -0.3443);
+    (CLK => Y) = (0.3232, 0.6544);
+    (posedge A1 => (Y +: A1)) = (0.3158, 0);
+    (posedge A2 => (Y +: A2)) = (0.3211, 0);
+    (posedge A3 => (Y +: A3)) = (0.3187, 0);
+    (posedge B1 => (Y +: B1)) = (0.2889, 0);
+    (posedge B2 => (Y +: B2)) = (0.2905, 0);
+    $setuphold(negedge CLK, posedge A1, 0.2723, -0.2309);
+    $setuphold(negedge CLK, posedge A2, 0.2877, -0.2496);
+    $setuphold(negedge CLK, posedge A3, 0.2927, -0.2570);
+    $setuphold(negedge CLK, posedge B1, 0.2624, -0.2232);
+    $setuphold(negedge CLK, posedge B2, 0.2757, -0.2402);
+  endspecify
+endmodule
+
+// idom_mux4_1: footed domino one-hot 4:1 mux (functional model).
+// CLK low: precharge, Y = 0. CLK high: evaluate, Y = S0&D0 | S1&D1 | S2&D2 | S3&D3.
+// The selects are one-hot: with more than one select high during evaluation the model gives
+// Y = x (the cell's input rule is broken; electrically the selected data would be ORed).
+// Inputs may only rise while CLK is high (domino rule).
+`timescale 1ns/1ps
+module idom_mux4_1 (D0, D1, D2, D3, S0, S1, S2, S3, CLK, Y);
+  input D0, D1, D2, D3, S0, S1, S2, S3, CLK;
+  output Y;
+  wire multi = (S0 & S1) | (S0 & S2) | (S0 & S3) | (S1 & S2) | (S1 & S3) | (S2 & S3);
+  assign Y = CLK ? (multi ? 1'bx : ((S0 & D0) | (S1 & D1) | (S2 & D2) | (S3 & D3))) : 1'b0;
+  // delays (ns) from idom_typ_1p20V_25C.lib: table value at input slew 0.3294 ns and load 0.0648 pF
+  // (index_1[3], index_2[3], counting from 0).
+  // setup/hold: constraint table value at data slew 0.51636 ns and CLK slew 0.51636 ns
+  // (index 1 of both, from 0).
+  // Data inputs have rise-only arcs: Y falls only through CLK (precharge).
+  // Icarus Verilog ignores $setuphold (it warns that timing checks are not supported).
+  specify
+    (CLK => Y) = (0.3220, 0.6802);
+    (posedge D0 => (Y +: D0)) = (0.3135, 0);
+    (posedge D1 => (Y +: D1)) = (0.3135, 0);
+    (posedge D2 => (Y +: D2)) = (0.3135, 0);
+    (posedge D3 => (Y +: D3)) = (0.3135, 0);
+    (posedge S0 => (Y +: S0)) = (0.3139, 0);
+    (posedge S1 => (Y +: S1)) = (0.3139, 0);
+    (posedge S2 => (Y +: S2)) = (0.3139, 0);
+    (posedge S3 => (Y +: S3)) = (0.3139, 0);
+    $setuphold(negedge CLK, posedge D0, 0.2934, -0.2567);
+    $setuphold(negedge CLK, posedge D1, 0.2934, -0.2567);
+    $setuphold(negedge CLK, posedge D2, 0.2934, -0.2567);
+    $setuphold(negedge CLK, posedge D3, 0.2934, -0.2562);
+    $setuphold(negedge CLK, posedge S0, 0.2809, -0.2407);
+    $setuphold(negedge CLK, posedge S1, 0.2809, -0.2407);
+    $setuphold(negedge CLK, posedge S2, 0.2809, -0.2407);
+    $setuphold(negedge CLK, posedge S3, 0.2809, -0.2407);
   endspecify
 endmodule

@@ -1,4 +1,5 @@
-// idom_block: a small routed block that uses the domino cell idom_ao32_1 beside kit cells.
+// idom_block: a small routed block that uses every cell of the library beside kit cells: three
+// domino AO32 gates (idom_ao32_1) and one domino one-hot 4:1 mux (idom_mux4_1).
 //
 // Clocking (see block/README.md):
 //   * every kit flop is clocked on the rising edge of clk;
@@ -7,27 +8,42 @@
 //   * falling clk: dclk rises and the domino cells evaluate during the second half period;
 //   * next rising clk: the capture flops sample Y at the end of evaluation, just before the
 //     falling dclk precharges Y back to 0.
+// The mux's selects are one-hot by construction: a registered decode of a 2-bit counter
+// (sel_r = 1 << cnt of the last cycle; both reset, sel_r to 0001 = the decode of cnt's reset
+// value 00), so exactly one select is high in every cycle, reset included.
 // The domino cells and the clock inverter are instantiated in this source (not by synthesis).
 // The domino cells are kept from the resizer (DONT_USE_CELLS, set_dont_touch in
 // block/pre_floorplan.tcl); the clock inverter is not dont_touch, and CTS clones it.
 module idom_block (
     input  wire        clk,
     input  wire        rst_n,
-    input  wire [14:0] d,
-    output wire [2:0]  q
+    input  wire [18:0] d,
+    output wire [3:0]  q
 );
-  // launch flops: one per domino input
-  reg [14:0] d_r;
+  // launch flops: one per domino data input (d_r[14:0]: the AO32s, d_r[18:15]: the mux data)
+  reg [18:0] d_r;
   always @(posedge clk or negedge rst_n)
-    if (!rst_n) d_r <= 15'b0;
+    if (!rst_n) d_r <= 19'b0;
     else        d_r <= d;
+
+  // one-hot selects of the mux: a 2-bit counter and the registered decode of it. Every value of
+  // cnt decodes to exactly one high bit; the decode is registered, so the selects change only
+  // at the rising clk (precharge), all four at once from kit flops, with no decode glitch.
+  reg [1:0] cnt;
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) cnt <= 2'd0;
+    else        cnt <= cnt + 2'd1;
+  reg [3:0] sel_r;
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) sel_r <= 4'b0001;
+    else        sel_r <= 4'b0001 << cnt;
 
   // domino clock
   wire dclk;
   sg13g2_inv_2 u_dclk (.A(clk), .Y(dclk));
 
   // three domino AO32 gates: y[i] = dclk & (A1&A2&A3 | B1&B2)
-  wire [2:0] y;
+  wire [3:0] y;
   idom_ao32_1 u_ao0 (.A1(d_r[0]), .A2(d_r[1]), .A3(d_r[2]), .B1(d_r[3]), .B2(d_r[4]),
                     .CLK(dclk), .Y(y[0]));
   idom_ao32_1 u_ao1 (.A1(d_r[5]), .A2(d_r[6]), .A3(d_r[7]), .B1(d_r[8]), .B2(d_r[9]),
@@ -35,10 +51,15 @@ module idom_block (
   idom_ao32_1 u_ao2 (.A1(d_r[10]), .A2(d_r[11]), .A3(d_r[12]), .B1(d_r[13]), .B2(d_r[14]),
                     .CLK(dclk), .Y(y[2]));
 
+  // domino one-hot 4:1 mux: y[3] = dclk & (S0&D0 | S1&D1 | S2&D2 | S3&D3)
+  idom_mux4_1 u_mux0 (.D0(d_r[15]), .D1(d_r[16]), .D2(d_r[17]), .D3(d_r[18]),
+                      .S0(sel_r[0]), .S1(sel_r[1]), .S2(sel_r[2]), .S3(sel_r[3]),
+                      .CLK(dclk), .Y(y[3]));
+
   // capture flops: sample y at the rising clk edge (end of the domino evaluation phase)
-  reg [2:0] q_r;
+  reg [3:0] q_r;
   always @(posedge clk or negedge rst_n)
-    if (!rst_n) q_r <= 3'b0;
+    if (!rst_n) q_r <= 4'b0;
     else        q_r <= y;
   assign q = q_r;
 endmodule

@@ -2,9 +2,12 @@
 
 Domino-CMOS cells for IHP SG13G2 (the kit at `$PDK_ROOT/ihp-sg13g2`), drawn by our own KLayout
 Python PCells from a rule table read out of the kit's own DRC deck, for a SerDes serialiser
-datapath. The library holds one cell so far, `idom_ao32_1` (footed domino AO32,
-`Y = CLK & (A1&A2&A3 | B1&B2)`, drive 1), taken through layout and every sign-off step, two
-corners, and one small routed block. Every stage reads each cell from its description (see
+datapath. The library holds two cells so far, `idom_ao32_1` (footed domino AO32,
+`Y = CLK & (A1&A2&A3 | B1&B2)`) and `idom_mux4_1` (footed domino one-hot 4:1 mux,
+`Y = CLK & (S0&D0 | S1&D1 | S2&D2 | S3&D3)`, at most one select high), both drive 1 with a
+high-skew output stage, each taken through layout and every sign-off step, two corners, and
+one small routed block that uses both. How fast they are beside the kit's cells, and the speed
+aim they do not yet meet, is in `reports/speed.md` and `reports/<cell>_compare.md`. Every stage reads each cell from its description (see
 "Cells and their descriptions"), so the next cells are folders, not code. What is not built
 yet is listed in `UNMET.md`.
 
@@ -121,19 +124,27 @@ names, and the Verilog model with its ports in `port_order`. The committed views
 are build products that the tests compare with the regenerated ones, so after `make` copy
 `build/lef/idom.lef`, `build/cdl/idom.cdl`, `build/lib/idom_typ_1p20V_25C.lib`,
 `build/lib/idom_slow_1p08V_125C.lib` and `build/verilog/idom.v` into `views/`, run
-`make char-reports compare` and commit `reports/<cell>_{char,leakage,compare}.md` with them.
+`make char-reports compare` and commit `reports/<cell>_{char,leakage,compare}.md` and
+`reports/speed.md` with them (a cell that misses the speed aim gets its row in `UNMET.md`,
+which a test holds against `reports/speed.md`). The three deliberate bugs need the cell's own
+schematic halves, `tests/bugs/<bug>.<cell>.schematic.patch` (the layout halves patch the
+generator and serve every cell); a listed cell without them fails the bug test. A cell whose
+inputs are one-hot says so in `input_rules` (see `cells/idom_mux4_1/cell.yaml`): no
+characterised state uses a pattern that breaks the rule, and its Verilog model must give X
+for those patterns (the function check runs them in Icarus).
 This was tried in a fresh clone with a second cell (a domino AO22, not kept in the library):
 every stage ran on it without a change of code, and five tests that looked at the first cell
 only were made to run over every cell.
 
-## Circuit of `idom_ao32_1`
+## Circuit of the domino cells
 
 Clocked precharge PMOS (CLK) from VDD to the dynamic node DYN; NMOS evaluation tree from DYN to
-the foot node FOOT (stack A1-A2-A3 and stack B1-B2); clocked NMOS foot (CLK) from FOOT to VSS;
-static output inverter DYN -> Y; weak PMOS keeper (W 0.30 um, L 0.50 um) from VDD to DYN gated
-by Y.
+the foot node FOOT (`idom_ao32_1`: stack A1-A2-A3 and stack B1-B2; `idom_mux4_1`: four stacks
+Si-Di, the select next to DYN); clocked NMOS foot (CLK) from FOOT to VSS; static output
+inverter DYN -> Y, high-skew (two PMOS fingers of 0.99 um, NMOS 0.30 um: only its rising edge
+is in the evaluation path); weak PMOS keeper (W 0.30 um, L 0.50 um) from VDD to DYN gated by Y.
 CLK low: precharge, Y low. CLK high: evaluate; inputs may only rise while CLK is high.
-Sizes are in `cells/idom_ao32_1/cell.yaml`.
+Sizes, and why each was chosen, are in `cells/<cell>/cell.yaml`.
 
 ## Tools
 

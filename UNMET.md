@@ -8,11 +8,18 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| the other central cells of the first release (the one-hot 4:1 mux, the dual-rail XOR2, the end-cap slice, the retiming DFF with its sequential Liberty arcs) | not drawn yet (issues 6 to 9). The flow now reads each cell from its folder `cells/<cell>/` and draws every footed single-rail domino cell with `pcells/domino.py`, but the library holds one cell, `idom_ao32_1` |
-| drives other than 1 | not built: the domino generator (`pcells/domino.py`) draws one finger per device, so a stronger output stage or foot needs fingers it does not draw yet |
+| the other central cells of the first release (the dual-rail XOR2, the end-cap slice, the retiming DFF with its sequential Liberty arcs) | not drawn yet (issues 7 to 9). The library holds two footed domino cells, `idom_ao32_1` and `idom_mux4_1`, both drawn by `pcells/domino.py` from their descriptions |
+| drives other than 1 | not built: the generator draws the output inverter's PMOS in one or two fingers and every other device in one; a drive 2 or 4 cell needs more output fingers (and a wider foot) than it draws yet |
 | the slices (bit-slice rows with Metal2 bit lines and the Metal3 clock spine) | not started: the template numbers exist in `pdk/template.py`, and the pin-access gate (`signoff/access.py`) reaches every signal pin of the cell from a Metal2 line or the Metal3 clock spine (kit DRC and LVS clean), but no slice is drawn |
 | the 8:1 serialiser + PRBS macro | not started |
 | the next release | not started |
+
+## Figures not met
+
+| item | reason |
+|---|---|
+| speed aim of `idom_ao32_1` (issue 6) at typ_1p20V_25C and slow_1p08V_125C | not met: SPEED_AO32 |
+| speed aim of `idom_mux4_1` (issue 6) at typ_1p20V_25C and slow_1p08V_125C | not met: SPEED_MUX |
 
 ## Views and corners not built
 
@@ -34,6 +41,7 @@ release is cut while it holds a row.
 | block: fast corner | the block is timed at typ and slow only. |
 | block: flow-log warnings | the flow's own logs are not read for warnings; the sign-off gates read DRC, LVS and STA evidence only. |
 | block: dont_touch on the domino cells during CTS | lifted for the CTS step (CTS must reconnect each CLK pin to a clock-tree leaf) and set again after it; a CTS change of a domino cell in that window would not be refused. |
+| block: the reset's arcs to the domino inputs | the launch flops' asynchronous reset-to-Q arcs are not timed (OpenSTA leaves them out by default: `report_checks -from rst_n` reaches no domino pin); a reset asserted during evaluation can lower a domino input then. The capture flops are in reset at the same time, so no wrong Y is taken; not checked by any gate. |
 | block: hold of rising data | the hold of a rising domino input comes from our Liberty `hold_falling` only; no check of the block's own. The block's SDC domino setup check is stricter than the Liberty `setup_falling` (it also covers falling inputs), by design. |
 | kit cells against the kit-shared template checks | `signoff.template_check.check_cell(..., project=False)` run over the 84 top cells of the kit's stdcell GDS (ports from the kit's CDL) on 2026-12-17 at commit ca419ec: 31 fail (pSD 16, NWell 15, taps 2, pins 2, rails 1), e.g. the kit's own flops and sg13g2_a21oi_1. The template's abutment numbers hold for the six kit cells the tests run; a kit neighbour whose NWell or pSD edge differs is not judged by any check of ours, only by DRC of the array and the block. |
 | IDOM in KLayout's library browser (GUI) | not exercised: `tests/test_klayout_load.py` runs the README's commands in batch mode (`-zz`) and checks that the autorun macro registers IDOM for the kit's technology (`Library.library_by_name("IDOM", "sg13g2")`, the lookup the browser makes) and that every PCell draws; no test opens the GUI (CI has no display). The PCells need PyYAML in KLayout's own Python (present on this kind of machine). |

@@ -1,9 +1,10 @@
 # block/ — a routed block that uses the library's domino cells
 
-`idom_block` (src/idom_block.v) puts three explicitly instantiated domino AO32 cells (`u_ao0..2`,
-a cell of our library) between kit flip-flops, and runs it through OpenROAD-flow-scripts
-(platform ihp-sg13g2) to GDS, then through the kit's DRC and LVS decks and OpenSTA in both CI
-corners.
+`idom_block` (src/idom_block.v) puts explicitly instantiated domino cells of our library between
+kit flip-flops: three AO32 gates (`u_ao0..2`, idom_ao32_1) and one one-hot 4:1 mux (`u_mux0`,
+idom_mux4_1), so that the routed block holds every cell of `cells/list.txt`. It runs through
+OpenROAD-flow-scripts (platform ihp-sg13g2) to GDS, then through the kit's DRC and LVS decks and
+OpenSTA in both CI corners.
 
 The block's design inputs (src/idom_block.v, spec.yaml, constraint.sdc) are a user design: they
 name the cells and instances they use. Everything else here reads the library from
@@ -14,15 +15,43 @@ inputs, clock, output), the cells kept from the resizer (every cell of the list)
     make block            # flow + DRC + LVS + STA, outputs in build/block/
     make check            # tests/test_block_*.py assert the verdicts (and the planted misses)
 
+tests/test_block_cells.py checks that every cell of cells/list.txt has an instance in the routed
+netlist (6_final.v), and that the mux's selects keep the cell's input rule in the block's logic
+(an iverilog simulation of the source, see below).
+
 Inputs from other areas: build/lef/idom.lef, build/lib/idom_typ_1p20V_25C.lib,
 build/lib/idom_slow_1p08V_125C.lib, build/gds/<cell>.gds of every cell of cells/list.txt,
 build/cdl/idom.cdl (the library CDL: every cell's hand-written schematic).
 
 ## Circuit and clocking
 
-    d[14:0] --> 15 launch flops d_r (kit sg13g2_dfrbpq_1, rising clk) --> A1 A2 A3 B1 B2 of u_ao0..2
-    clk --> u_dclk (kit sg13g2_inv_2) --> dclk --> CLK of u_ao0..2
-    Y of u_ao0..2 --> 3 capture flops q_r (rising clk) --> q[2:0]
+    d[14:0]  --> 15 launch flops d_r[14:0] (kit sg13g2_dfrbpq_1, rising clk) --> A1 A2 A3 B1 B2 of u_ao0..2
+    d[18:15] --> 4 launch flops d_r[18:15] (rising clk) --> D0..D3 of u_mux0
+    cnt (2-bit counter, rising clk) --> decode 1 << cnt --> 4 select flops sel_r (rising clk) --> S0..S3 of u_mux0
+    clk --> u_dclk (kit sg13g2_inv_2) --> dclk --> CLK of u_ao0..2 and u_mux0
+    Y of u_ao0..2, u_mux0 --> 4 capture flops q_r (rising clk) --> q[3:0]
+
+The mux's selects are one-hot by construction: a registered decode of a 2-bit counter. `cnt`
+counts 0, 1, 2, 3, 0, ... and `sel_r <= 4'b0001 << cnt`, so `sel_r` is the decode of the
+counter's previous value. Chosen over a 4-bit ring counter because the decode of any value of
+`cnt` has exactly one bit high: no state of the counter, wrong or not, can give two selects,
+whereas a ring counter stays one-hot only as long as its state was one-hot to begin with. In
+reset both are reset: `cnt` to 00 and `sel_r` to 0001, the decode of 00 (synthesis makes the
+set bit a reset flop between two inverters), so exactly one select is high in every cycle,
+reset included; after the release `sel_r` holds 0001 one more cycle and then rotates
+0010, 0100, 1000, 0001. The decode is registered: the four selects come straight from kit flops
+clocked on the rising clk, so they change only then, during the precharge (timed as every other
+domino input, below), and no glitch of the decode logic reaches the mux. The reset is
+asynchronous: asserting it moves the select flops to 0001 at once, whenever it comes
+(constraint.sdc launches rst_n 0.1..0.8 ns after the rising clk, in precharge, but the sign-off
+STA does not time the flops' reset-to-Q arcs: OpenSTA leaves preset/clear arcs out by default,
+so no path runs from rst_n to a domino pin). A reset asserted during an evaluation can at worst
+give a wrong Y in that evaluation, which the capture flops, in reset, do not take; releasing it
+changes no flop output. tests/test_block_cells.py simulates the source with the cells' Verilog models
+(iverilog, fixed seed, 80 cycles, a reset at the start and one after 40 cycles): at every sample
+while the mux's CLK is high at most one select is high (in fact one is), none is unknown, and
+each select is seen passing its data to Y; planted copies of the source with a reset value or a
+decode that sets two selects fail. That is the logic of the source, not of the routed netlist.
 
 A footed domino gate precharges Y to 0 while its CLK is low and evaluates while CLK is high. Its
 data inputs may only rise while CLK is high: a falling input during evaluation can discharge
@@ -34,7 +63,7 @@ clocked on the rising edge of `clk`, and the domino cells on `dclk = ~clk`:
 |--------------------------|------|------|----------------------------------------------------------|
 | 0 (clk rises)            | 1    | 0    | dclk falls: Y precharges to 0; capture flops sample Y of the last evaluation; launch flops change the domino inputs |
 | 0 .. T/2                 | 1    | 0    | precharge; the inputs settle                             |
-| T/2 (clk falls)          | 0    | 1    | evaluation: Y rises if A1&A2&A3 or B1&B2                 |
+| T/2 (clk falls)          | 0    | 1    | evaluation: Y of an AO32 rises if A1&A2&A3 or B1&B2, Y of the mux if Si&Di for its one high select Si |
 | T (clk rises)            | 1    | 0    | capture flops sample Y (end of evaluation), Y precharges |
 
 So the inputs are launched at the falling edge of the domino clock and Y is captured at the end
@@ -62,7 +91,8 @@ all timed by the sign-off STA (block/sta.py):
 * flop -> data pin -> Y -> capture flop, as an ordinary single-cycle path.
 
 The flow's hold repair puts delay cells (`sg13g2_dlygate4sd3_1`) on the domino inputs when the
-launch flop's clock-to-Q is shorter than the domino hold check needs.
+launch flop's clock-to-Q is shorter than the domino hold check needs (the mux's data and
+select pins are data pins like the AO32's: each gets the same checks).
 
 ## Flow set-up (config.mk)
 
