@@ -260,7 +260,10 @@ def layer_spacing(gds: Path, cell: str, out: Path, layer: str, space_nm: int,
     """Extend a shape A of ``layer`` towards a facing shape B of the same layer so that they
     are ``space_nm`` apart over a 200 nm span: the spacing of an existing pair is cut. The
     extension faces B over 200 nm only, below the 1 um parallel run of the wide-metal spacing
-    rule, so every shape may take part. The pair with the least gap above the rule is taken."""
+    rule, so every shape may take part. The pair with the least gap above the rule is taken;
+    the 200 nm span sits at the middle of the two edges' common span, or else at the first place
+    (from the top of the common span down, 5 nm steps) that keeps clear of the other shapes and
+    layers."""
     if layer not in SPACING_LAYERS:
         raise DamageError(f"spacing damage on layer {layer!r} is not supported")
     ld, clear = SPACING_LAYERS[layer]
@@ -278,16 +281,21 @@ def layer_spacing(gds: Path, cell: str, out: Path, layer: str, space_nm: int,
             for gap, xa, xb, lo, hi in _facing(pa, pb, rule_nm + 5):
                 cands.append((gap, xa, lo, pa, pb, xb, hi))
     cands.sort(key=lambda c: (c[0], c[1], c[2]))
-    for gap, xa, lo, pa, pb, xb, hi in cands:
-        mid = (lo + hi) // 2 // 5 * 5
-        box = kdb.Box(xa, mid - 100, xb - space_nm, mid + 100)
+    def clear_of_all(box, pa, pb):
         br = kdb.Region(box)
         others = reg - kdb.Region(pa) - kdb.Region(pb)
         if not (others.sized(rule_nm + 20) & br).is_empty():
-            continue
+            return False
         if not (kdb.Region(pb).sized(space_nm - 1) & br).is_empty():
-            continue
-        if any(not ((r - kdb.Region(pa)).sized(d) & br).is_empty() for r, d in keep):
+            return False
+        return all(((r - kdb.Region(pa)).sized(d) & br).is_empty() for r, d in keep)
+
+    for gap, xa, lo, pa, pb, xb, hi in cands:
+        mid = (lo + hi) // 2 // 5 * 5
+        los = [mid - 100] + list(range((hi - 200) // 5 * 5, lo - 1, -5))
+        box = next((b for b in (kdb.Box(xa, y, xb - space_nm, y + 200) for y in los
+                                if lo <= y and y + 200 <= hi) if clear_of_all(b, pa, pb)), None)
+        if box is None:
             continue
         top.shapes(li).insert(box)
         ly.write(str(out))

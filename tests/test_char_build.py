@@ -446,3 +446,42 @@ def test_counterpart_with_a_wrong_when_is_refused():
         kit_arc("typ_1p20V_25C", {**cp, "kit_pin": other})
     with pytest.raises(RuntimeError):
         kit_arc("typ_1p20V_25C", {**cp, "kit_when": cp["kit_when"] + " * " + other})
+
+
+# ------------------------------------------------------------------ input rules in the Verilog model
+RULED = [n for n in CELLS if DESC[n].at_most_one_high]
+
+
+def _plain_model(c, body: str) -> str:
+    ports = c.inputs + [c.clock, c.output]
+    return (f"`timescale 1ns/1ps\nmodule {c.name} ({', '.join(ports)});\n"
+            f"  input {', '.join(c.inputs + [c.clock])};\n  output {c.output};\n"
+            f"  assign {c.output} = {body};\nendmodule\n")
+
+
+def test_a_cell_with_input_rules_is_listed():
+    """The checks below run on every cell with an at_most_one_high rule; the library has one."""
+    assert RULED, "no cell of the list has input rules: the X checks below would run on none"
+
+
+@pytest.mark.parametrize("name", RULED)
+def test_model_must_give_x_when_the_input_rule_breaks(name, tmp_path):
+    """The function check's Icarus run (char.function.expected) refuses a model that gives the
+    plain function (no x) on the patterns that break the input rule, and one that gives x in
+    precharge; it takes the cell's own model."""
+    from char.function import VerilogError, expected
+    c = DESC[name]
+    assert c.illegal_patterns()
+    exp = expected(c, tmp_path / "own")
+    assert sorted(exp) == c.function_patterns()
+    fn = c.function.replace("!", "~")
+    plain = tmp_path / "plain.v"
+    plain.write_text(_plain_model(c, fn))
+    with pytest.raises(VerilogError, match="breaks the input rules"):
+        expected(c, tmp_path / "plain", model=plain)
+    groups = c.at_most_one_high
+    multi = " | ".join(f"({a} & {b})" for g in groups for i, a in enumerate(g) for b in g[i + 1:])
+    xpre = tmp_path / "xpre.v"
+    xpre.write_text(_plain_model(c, f"({multi}) ? 1'bx : ({fn})"))
+    with pytest.raises(VerilogError, match="in precharge"):
+        expected(c, tmp_path / "xpre", model=xpre)

@@ -600,3 +600,86 @@ def test_scan_sees_a_planted_file_in_the_tree(tmp_path, planted_names):
     files = scanned_files(work)
     assert files == ["flow/stage.py"]
     assert scan_file(work / files[0], files[0], names, cells)
+
+
+# -- input rules (at most one input of a group high) ------------------------------------------
+RULED = [n for n in cell_names() if load(n).at_most_one_high]
+
+
+def _ruled():
+    assert RULED, "no cell of the list has input rules: the cases below would run on none"
+    name = RULED[0]
+    return name, yaml.safe_load((ROOT / "cells" / name / "cell.yaml").read_text()), load(name)
+
+
+def _rule_names_the_clock(d, c):
+    d["input_rules"]["at_most_one_high"] = [c.at_most_one_high[0][0], c.clock]
+
+
+def _rule_of_one_input(d, c):
+    d["input_rules"]["at_most_one_high"] = c.at_most_one_high[0][:1]
+
+
+def _rule_key_unknown(d, c):
+    d["input_rules"]["exactly_one_high"] = c.at_most_one_high[0]
+
+
+def _keeper_state_breaks_rule(d, c):
+    d["char"]["keeper_state"] = list(d["char"]["keeper_state"]) + [
+        p for p in c.at_most_one_high[0] if p not in d["char"]["keeper_state"]][:1]
+
+
+def _data_arc_state_breaks_rule(d, c):
+    pin = next(p for p in c.data_arc_pins if p not in c.at_most_one_high[0])
+    side = d["char"]["data_arcs"][pin]
+    d["char"]["data_arcs"][pin] = list(side) + [
+        p for p in c.at_most_one_high[0] if p not in side][:1]
+
+
+def _function_pattern_breaks_rule(d, c):
+    d["char"]["function_patterns"] = [c.pattern_name(k) for k in c.legal_patterns()] + [
+        c.pattern_name(c.illegal_patterns()[0])]
+
+
+RULE_DAMAGES = [
+    ("rule_names_the_clock", _rule_names_the_clock, "must name two or more data inputs"),
+    ("rule_of_one_input", _rule_of_one_input, "must name two or more data inputs"),
+    ("rule_key_unknown", _rule_key_unknown, "may hold at_most_one_high only"),
+    ("keeper_state_breaks_rule", _keeper_state_breaks_rule, "breaks the input rules"),
+    ("data_arc_state_breaks_rule", _data_arc_state_breaks_rule, "breaks the input rules"),
+    ("function_pattern_breaks_rule", _function_pattern_breaks_rule, "breaks the input rules"),
+]
+
+
+def test_ruled_copy_loads(tmp_path):
+    name, raw, c = _ruled()
+    assert _load_copy(copy.deepcopy(raw), tmp_path, name).at_most_one_high == c.at_most_one_high
+
+
+@pytest.mark.parametrize("case", RULE_DAMAGES, ids=[d[0] for d in RULE_DAMAGES])
+def test_rule_damage_is_refused(case, tmp_path):
+    label, damage, why = case
+    name, raw, c = _ruled()
+    d = copy.deepcopy(raw)
+    damage(d, c)
+    assert d != raw, label
+    with pytest.raises(DescriptionError) as e:
+        _load_copy(d, tmp_path, name)
+    assert why in str(e.value), str(e.value)
+
+
+def test_patterns_keep_the_rule():
+    """'all' and false mean the legal patterns only; every characterised pattern keeps the
+    rule; a cell without rules keeps every pattern."""
+    name, _, c = _ruled()
+    legal = c.legal_patterns()
+    assert len(legal) + len(c.illegal_patterns()) == c.n_patterns and c.illegal_patterns()
+    for g in c.at_most_one_high:
+        assert all(sum(c.pattern_bits(k)[p] for p in g) <= 1 for k in legal)
+        assert all(sum(c.pattern_bits(k)[p] for p in g) > 1 for k in c.illegal_patterns())
+    for pats in (c.function_patterns(), c.leakage_patterns(), c.charge_sharing_patterns(),
+                 c.true_patterns(), c.false_patterns()):
+        assert set(pats) <= set(legal)
+    assert c.function_patterns() == legal
+    free = load(CELL)
+    assert not free.at_most_one_high and free.legal_patterns() == list(range(free.n_patterns))

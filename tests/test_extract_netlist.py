@@ -59,8 +59,11 @@ def test_pre_layout_zero_on_every_device(stem, cell):
     p = ext_path(stem, cell)
     assert mx.missing_pre_layout(p) == []
     # parallel fingers count once, as the schematic's ng line writes them
+    # (the RC netlist's resistors shorted first, as the device check does)
     from extract.magic_extract import merge_fingers
-    assert len(merge_fingers(read_subckt(p, cell).mos)) == len(read_subckt(DESC[cell].schematic, cell).mos)
+    from extract.netlist import collapse_resistors
+    ext = collapse_resistors(read_subckt(p, cell))
+    assert len(merge_fingers(ext.mos)) == len(read_subckt(DESC[cell].schematic, cell).mos)
 
 
 @pytest.mark.parametrize("cell", CELLS)

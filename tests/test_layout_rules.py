@@ -79,13 +79,18 @@ def test_merge_order_is_the_decks(tmp_path):
 
 
 def _ao32(deck=None):
-    # the library cell drawn by the domino cell generator under the (possibly edited) rules
+    # the library cell's network drawn by the domino cell generator under the (possibly edited)
+    # rules, at the fixed sizes of the hand-composed layout (one output finger, every NMOS
+    # 0.64 um, every PMOS 1.00 um), so that a resized library cell moves none of these cases
+    import dataclasses
     from cells.describe import load
     from pcells.domino import domino_shapes
     from pdk.template import template
     from tests.conftest import CELL
     r = Rules(deck) if deck else Rules()
-    s, w = domino_shapes(load(CELL), r, template(r))
+    c = dataclasses.replace(load(CELL), sizes={"L": 0.13, "Wn": 0.64, "Wp": 1.00, "Wk": 0.30,
+                                               "Lk": 0.50})
+    s, w = domino_shapes(c, r, template(r))
     return s, w
 
 
