@@ -364,14 +364,24 @@ class Bench:
     def leakage(self) -> dict[str, dict]:
         """Static power of each leakage pattern with the clock parked low and high, one
         instance per state, each with its own supply and its own source for high inputs.
-        Power = VDD x (current from the supply + current from the high-input source).  Clock
-        high with a false pattern: the dynamic node is held high by the keeper (.nodeset of
-        it and the output to the expected levels picks that state of the latch).  The states
-        run in one deck per (clock, expected output) group: in a deck that mixes clock-high
-        states whose output is 1 with ones whose output is 0, ngspice's first Newton run from
-        the nodesets fails on this kind of cell, and the gmin stepping that follows drops the
-        nodesets and may settle a keeper-held state in the other state of the latch (seen at
-        tt 125 C); every state's levels are checked below in any case."""
+        Power = VDD x (current from the supply + current from the high-input source), from a
+        DC operating point.
+
+        Clock high with a false pattern, the dynamic node and the output form a latch (the
+        keeper-held state, DYN high and Y low, and the other one); the operating point must be
+        the keeper-held state. A .nodeset of DYN, Y and the nodes joined to them does not pick
+        it reliably: with the resized cells, ngspice's Newton run from those nodesets settled
+        at tt 125 C on the unstable balance between the two states (DYN 0.65 V, Y 1.15 V,
+        17 uW), with and without gmin stepping, in one deck of 21 such states and in a deck of
+        one. So each such state runs on its own, in two steps, the way the cell reaches it in
+        use: a transient that starts in precharge (the clock low, the inputs already at the
+        state), raises the clock at 2 ns with an 18.6 ps slew and runs to 20 ns, so that the
+        keeper holds DYN (a transient cannot settle on an unstable balance); then the
+        operating point with the clock high and every node of the instance set (.nodeset) to
+        its level at the end of the transient. The other states run
+        in one deck per (clock, expected output) group (a deck that mixes clock-high states of
+        both outputs also failed its first Newton run). Every state's levels are checked below
+        in any case."""
         c, v = self.c, self.v
         gnd = self.net[c.ground]
         pats = c.leakage_patterns()
@@ -380,31 +390,60 @@ class Bench:
             for k in pats:
                 groups.setdefault((clk, c.evaluate(c.pattern_bits(k), clk)), []).append((clk, k))
         states = [st for g in sorted(groups) for st in groups[g]]
+        decks = []
+        for g in sorted(groups):
+            if g == (1, 0):
+                decks += [(g, [st]) for st in groups[g]]
+            else:
+                decks.append((g, groups[g]))
+        inner = sorted(set(self.dut.netmap.values()))      # the instance's internal nets
+
+        def head(n, g):
+            return [f"* standby leakage, {n} states: {c.clock}={g[0]}, output {g[1]}",
+                    f"* netlist under test: {self.dut.kind} ({self.dut.source.split('/')[-1]})",
+                    f".lib cornerMOSlv.lib {self.k.section}", f".temp {self.k.temp:g}",
+                    ".option gmin=1e-15 itl1=500", self.dut.text.rstrip(),
+                    f"{self.src(c.ground)} {self.net[c.ground]} 0 0"]
+
+        def instance(i, clk, k, clock_net=None):
+            b = c.pattern_bits(k)
+            conn = {p: (f"hi{i}" if b[p] else gnd) for p in c.inputs}
+            conn.update({c.clock: clock_net or (f"hi{i}" if clk else gnd), c.output: f"out{i}",
+                         c.power: f"pw{i}", c.ground: gnd})
+            return [f"vp{i} pw{i} 0 {v}", f"vhi{i} hi{i} 0 {v}", self.dut.instance(f"xl{i}", conn)]
+
+        def guess(i, clk, k):
+            yexp = c.evaluate(c.pattern_bits(k), clk)
+            out = {f"v({self.dut.node(f'xl{i}')})": 0 if yexp else v, f"v(out{i})": v if yexp else 0}
+            out.update({f"v({self.dut.node(f'xl{i}', n)})": lv
+                        for n, lv in self._on_nodes(c.pattern_bits(k), clk, 0 if yexp else v).items()})
+            return out
+
         r: dict = {}
-        for gi, g in enumerate(sorted(groups)):
-            lines = [f"* standby leakage, {len(groups[g])} states: {c.clock}={g[0]}, output {g[1]}",
-                     f"* netlist under test: {self.dut.kind} ({self.dut.source.split('/')[-1]})",
-                     f".lib cornerMOSlv.lib {self.k.section}", f".temp {self.k.temp:g}",
-                     ".option gmin=1e-15 itl1=500", self.dut.text.rstrip(),
-                     f"{self.src(c.ground)} {self.net[c.ground]} 0 0"]
-            names, nodeset, extra = [], [], []
-            for clk, k in groups[g]:
-                b = c.pattern_bits(k)
+        for gi, (g, members) in enumerate(decks):
+            lines = head(len(members), g)
+            names, nodeset, extra = [], {}, []
+            for clk, k in members:
                 i = states.index((clk, k))
-                lines.append(f"vp{i} pw{i} 0 {v}")
-                lines.append(f"vhi{i} hi{i} 0 {v}")
-                conn = {p: (f"hi{i}" if b[p] else gnd) for p in c.inputs}
-                conn.update({c.clock: f"hi{i}" if clk else gnd, c.output: f"out{i}",
-                             c.power: f"pw{i}", c.ground: gnd})
-                lines.append(self.dut.instance(f"xl{i}", conn))
-                yexp = c.evaluate(b, clk)
-                nodeset.append(f"v({self.dut.node(f'xl{i}')})={0 if yexp else v} "
-                               f"v(out{i})={v if yexp else 0}")
+                lines += instance(i, clk, k)
+                nodeset.update(guess(i, clk, k))
                 names += [f"p{i}", f"vo{i}", f"vx{i}"]
                 extra += [f"let p{i} = -{v}*(i(vp{i}) + i(vhi{i}))",
                           f"let vo{i} = v(out{i})",
                           f"let vx{i} = v({self.dut.node(f'xl{i}')})"]
-            lines.append(".nodeset " + " ".join(nodeset))
+            if g == (1, 0):
+                (clk, k), = members
+                i = states.index((clk, k))
+                nodes = [f"v(out{i})"] + [f"v({self.dut.node(f'xl{i}', n)})" for n in inner]
+                tl = head(1, g) + instance(i, clk, k, clock_net=f"ck{i}")
+                tl.append(pwl(f"vck{i}", f"ck{i}", ramp(2e-9, 0.0186e-9, 0, v), 0))
+                meas = [f"e{m}" for m in range(len(nodes))]
+                tl += [".control", "set num_threads=1", "tran 10p 20n"]
+                tl += [f"meas tran {m} FIND {n} AT=19.9n" for m, n in zip(meas, nodes)]
+                tl += echo(meas) + [".endc", ".end"]
+                settled = self.run(f"leak{gi}_settle", tl, meas)
+                nodeset = {n: settled[m] for m, n in zip(meas, nodes)}
+            lines.append(".nodeset " + " ".join(f"{n}={x}" for n, x in nodeset.items()))
             lines += [".control", "set num_threads=1", "op"] + extra + echo(names) + [".endc", ".end"]
             r.update(self.run(f"leak{gi}", lines, names))
         out = {}
@@ -421,6 +460,43 @@ class Bench:
                 raise spice.SpiceError(f"leakage state {i}: non-positive power {r[f'p{i}']}")
             out[f"{clk}_{pn}"] = {"clock": clk, "pattern": pn, "output": yexp, "power_w": r[f"p{i}"]}
         return dict(sorted(out.items(), key=lambda kv: (kv[1]["clock"], int(kv[1]["pattern"], 2))))
+
+    def _on_nodes(self, bits: dict, clk: int, v_dyn: float) -> dict:
+        """Internal nets joined to the dynamic node or to ground through NMOS devices that are
+        on in this state (gate a port held high: a data input of the state, or the clock when
+        it is high) and through the netlist's resistors: {net: its DC level} (v_dyn for the
+        dynamic node's side, 0 for ground's). The leakage bench sets them as nodesets beside
+        the dynamic node and the output, so that ngspice's first Newton run starts on the
+        state asked for (and, for the keeper-held states, the transient's .ic)."""
+        c, dut = self.c, self.dut
+        high = {p for p, x in bits.items() if x} | ({c.clock} if clk else set())
+        edges: dict = {}
+
+        def join(a, b):
+            edges.setdefault(a, set()).add(b)
+            edges.setdefault(b, set()).add(a)
+        for d in dut.devices:
+            if "nmos" in d.model.lower() and d.g in high:
+                join(d.d, d.s)
+        for line in dut.text.splitlines():
+            tok = line.split()
+            if tok and tok[0][:1] in "rR" and len(tok) >= 3:
+                join(tok[1], tok[2])
+
+        def reach(start):
+            seen, todo = {start}, [start]
+            while todo:
+                for m in edges.get(todo.pop(), ()):
+                    if m not in seen:
+                        seen.add(m)
+                        todo.append(m)
+            return seen
+        gnd = reach(c.ground)
+        out = {n: 0.0 for n in gnd}
+        if dut.dyn not in gnd:
+            out.update({n: v_dyn for n in reach(dut.dyn)})
+        ports = set(dut.ports)
+        return {n: lv for n, lv in out.items() if n not in ports and n != dut.dyn and n != "0"}
 
     # ------------------------------------------------------------- inverter switching point
     def switching_point(self) -> float:

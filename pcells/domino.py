@@ -22,7 +22,7 @@ What it accepts
     2 Cnt.c); Wn wide enough for the two Metal1 contact rows of the floor plan (2 Cnt.c +
     2 Cnt.a + M1.b); Wn, Wf, Wno inside the template's NMOS band; Wp, Wk, Wpo inside the
     template's PMOS band above the two Metal1 levels, with their gates pSD.i inside the PMOS
-    pSD; nfo 1 or 2;
+    pSD; nfo 1 to 4;
   * supplies named as the template's rails (pdk/template.py POWER / GROUND).
 Every device but the keeper has length L. The evaluation devices have width Wn; the foot Wf
 (default Wn; a foot wider or narrower than Wn needs a contacted node beside it, so at least
@@ -79,7 +79,7 @@ KIND = "domino_footed"
 SIZE_KEYS = ("L", "Wn", "Wp", "Wk", "Lk")
 # optional sizes and the size each defaults to; nfo (fingers of the output PMOS) is a count
 OPTIONAL_SIZES = {"Wf": "Wn", "Wno": "Wn", "Wpo": "Wp"}
-MAX_OUT_FINGERS = 2
+MAX_OUT_FINGERS = 4
 # number of devices each role of the description must hold (the generator draws one each,
 # two for the inverter)
 ROLE_COUNTS = {"precharge": 1, "keeper": 1, "foot": 1, "inverter": 2}
@@ -333,8 +333,13 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     if nfo == 1:
         kp_nodes.append(Node(True, y_node, contact_at="outer"))
     else:
-        kp_nodes += [Node(True, 2 * cf + c_), Node(True, contact_at="outer")]
+        # after the first output finger the nodes alternate Y, VDD, Y, ... (Y at the odd
+        # fingers' right, VDD at the even ones'); inner ones at their least length
+        kp_nodes += [Node(True, 2 * cf + c_) for _ in range(nfo - 1)]
+        kp_nodes.append(Node(True, contact_at="outer"))
     kp = strip(r, yP0, kp_gates, kp_nodes)
+    y_nodes = list(range(2, len(kp_nodes), 2))          # node indices of the Y regions
+    vdd_nodes = list(range(1, len(kp_nodes), 2))        # node indices of the VDD regions
     kp_dx = k0 - kp.gate_x[0]
     x_inv = kp_dx + kp.gate_x[1]
     # NMOS inverter strip: VSS | Nout | Y, Nout aligned with Pout
@@ -406,7 +411,7 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     for res, dx, node in ((ev, x0, 0), (ni, ni_dx, 0)):
         b = cbox(res, dx, node)
         s.add(M1, b[0], rail_lo - m1w, b[2], b[3] + m1e)
-    vdd_straps = [(pre, pre_dx, 1), (kp, kp_dx, 1)] + ([(kp, kp_dx, 3)] if nfo > 1 else [])
+    vdd_straps = [(pre, pre_dx, 1)] + [(kp, kp_dx, n) for n in vdd_nodes]
     for res, dx, node in vdd_straps:
         bs = [cbox(res, dx, node, k) for k in range(len(res.contacts[node]))]
         s.add(M1, bs[0][0], min(b[1] for b in bs) - m1e, bs[0][2], rail_hi + m1w)
@@ -438,7 +443,14 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
         raise ParamError("output column with its Via1 landing (rules V1.a, V1.c) passes the "
                          "cell's Metal1 edge margin")
     pin(c.output, yp[0][0], ylo, y_x2, yhi)
-    s.add(M1, kcont[0] - m1e, kcont[1], yp[0][2], kcont[3])                 # Y wire to keeper
+    # Y wire at level L from the keeper's gate contact to the first Y column, on to the last
+    # one; every further Y column drops from its PMOS contacts to that wire
+    y_more = [[cbox(kp, kp_dx, n, k) for k in range(len(kp.contacts[n]))] for n in y_nodes[1:]]
+    s.add(M1, kcont[0] - m1e, kcont[1], max([yp[0][2]] + [b[0][2] for b in y_more]), kcont[3])
+    for col in y_more:
+        s.add(M1, col[0][0], kcont[1], col[0][2], max(b[3] for b in col) + m1e)
+        if col[0][2] > width - t.edge_margin["Metal1"]:
+            raise ParamError("an output column passes the cell's Metal1 edge margin")
 
     if inv_cont[2] + m1e + m1s > yp[0][0]:
         raise ParamError("dynamic-node wire end and output column closer than M1_b")

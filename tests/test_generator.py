@@ -281,8 +281,8 @@ def _refusals():
         ("Wno holds no contact", lambda: _sizes(Wno=0.295), "size Wno=0.295 um holds no contact"),
         ("Wpo holds no contact", lambda: _sizes(Wpo=0.295), "size Wpo=0.295 um holds no contact"),
         ("Wno off grid", lambda: _sizes(Wno=0.402), "size Wno=0.402 um is off the kit's 5 nm"),
-        ("nfo 0", lambda: _sizes(nfo=0), "size nfo=0 is not a finger count from 1 to 2"),
-        ("nfo 3", lambda: _sizes(nfo=3), "size nfo=3 is not a finger count from 1 to 2"),
+        ("nfo 0", lambda: _sizes(nfo=0), "size nfo=0 is not a finger count from 1 to 4"),
+        ("nfo 5", lambda: _sizes(nfo=5), "size nfo=5 is not a finger count from 1 to 4"),
         ("nfo not a count", lambda: _sizes(nfo=1.5), "size nfo=1.5 is not a finger count"),
         ("Wf with one stack", lambda: dataclasses.replace(case("gen_s2"), sizes={
             **case("gen_s2").sizes, "Wf": 0.90}), "size Wf=0.9 um differs from Wn: with one stack"),
@@ -303,7 +303,8 @@ def test_refusal_names_its_reason(what, make, msg):
     {"Wn": 0.64}, {"Wp": 1.24}, {"Wk": 1.24}, {"Wk": 0.30}, {"Wp": 0.30},
     {"L": 0.13, "Lk": 0.13}, {"Wn": 0.96, "Wp": 0.99},
     {"Wf": 0.96, "Wp": 0.99}, {"Wno": 0.96, "Wp": 0.99, "Wpo": 0.99}, {"Wpo": 1.24}, {"Wf": 0.30},
-    {"Wno": 0.30}, {"Wpo": 0.30}, {"nfo": 1}, {"nfo": 2}, {"nfo": 2, "Wpo": 1.24},
+    {"Wno": 0.30}, {"Wpo": 0.30}, {"nfo": 1}, {"nfo": 2}, {"nfo": 2, "Wpo": 1.24}, {"nfo": 3}, {"nfo": 4},
+    {"nfo": 4, "Wpo": 1.24},
 ])
 def test_size_at_its_limit_is_drawn(sizes):
     """The other side of each size limit above: exactly at the limit the cell is drawn."""

@@ -18,8 +18,8 @@ MNb1 DYN B1 n3 VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MNb2 n3 B2 FOOT VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 * clocked NMOS foot
 MNfoot FOOT CLK VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
-* static output inverter, high-skew: two PMOS fingers, the least NMOS
-MPout Y DYN VDD VDD sg13_lv_pmos m=1 w=1.98u l=130.00n ng=2
+* static output inverter, high-skew: three PMOS fingers, the least NMOS
+MPout Y DYN VDD VDD sg13_lv_pmos m=1 w=2.97u l=130.00n ng=3
 MNout Y DYN VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 .ENDS
 
@@ -45,7 +45,7 @@ MNs3 DYN S3 n3 VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MNd3 n3 D3 FOOT VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 * clocked NMOS foot
 MNfoot FOOT CLK VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
-* static output inverter, high-skew: two PMOS fingers, the least NMOS
-MPout Y DYN VDD VDD sg13_lv_pmos m=1 w=1.98u l=130.00n ng=2
+* static output inverter, high-skew: four PMOS fingers, the least NMOS
+MPout Y DYN VDD VDD sg13_lv_pmos m=1 w=3.96u l=130.00n ng=4
 MNout Y DYN VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 .ENDS

@@ -7,7 +7,7 @@ MACRO idom_ao32_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN idom_ao32_1 0 0 ;
-  SIZE 5.76 BY 3.78 ;
+  SIZE 6.24 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A1
@@ -73,11 +73,13 @@ MACRO idom_ao32_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4782 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.8148 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.665 0.5 4.875 3.27 ;
-        RECT 3.735 1.58 4.665 1.74 ;
+        RECT 4.665 0.5 4.875 1.58 ;
+        RECT 3.735 1.58 5.685 1.74 ;
+        RECT 5.685 1.58 5.845 3.27 ;
+        RECT 4.665 1.74 4.875 3.27 ;
     END
   END Y
   PIN VDD
@@ -89,7 +91,7 @@ MACRO idom_ao32_1
         RECT 0.69 2.33 0.85 3.56 ;
         RECT 4.155 2.33 4.315 3.56 ;
         RECT 5.175 2.33 5.335 3.56 ;
-        RECT 0 3.56 5.76 4 ;
+        RECT 0 3.56 6.24 4 ;
     END
   END VDD
   PIN VSS
@@ -98,7 +100,7 @@ MACRO idom_ao32_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 5.76 0.22 ;
+        RECT 0 -0.22 6.24 0.22 ;
         RECT 0.18 0.22 0.34 0.76 ;
         RECT 4.155 0.22 4.315 0.76 ;
     END
@@ -117,7 +119,7 @@ MACRO idom_mux4_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN idom_mux4_1 0 0 ;
-  SIZE 7.68 BY 3.78 ;
+  SIZE 8.64 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D0
@@ -213,11 +215,13 @@ MACRO idom_mux4_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4782 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.8544 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.575 0.5 6.785 3.27 ;
-        RECT 5.645 1.58 6.575 1.74 ;
+        RECT 6.575 0.5 6.785 1.58 ;
+        RECT 5.645 1.58 7.595 1.74 ;
+        RECT 7.595 1.58 7.755 3.27 ;
+        RECT 6.575 1.74 6.785 3.27 ;
     END
   END Y
   PIN VDD
@@ -229,7 +233,8 @@ MACRO idom_mux4_1
         RECT 0.69 2.33 0.85 3.56 ;
         RECT 6.065 2.33 6.225 3.56 ;
         RECT 7.085 2.33 7.245 3.56 ;
-        RECT 0 3.56 7.68 4 ;
+        RECT 8.105 2.33 8.265 3.56 ;
+        RECT 0 3.56 8.64 4 ;
     END
   END VDD
   PIN VSS
@@ -238,7 +243,7 @@ MACRO idom_mux4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 7.68 0.22 ;
+        RECT 0 -0.22 8.64 0.22 ;
         RECT 0.18 0.22 0.34 0.76 ;
         RECT 6.065 0.22 6.225 0.76 ;
     END

@@ -15,17 +15,17 @@ module idom_ao32_1 (A1, A2, A3, B1, B2, CLK, Y);
   // Data inputs have rise-only arcs: Y falls only through CLK (precharge).
   // Icarus Verilog ignores $setuphold (it warns that timing checks are not supported).
   specify
-    (CLK => Y) = (0.3232, 0.6544);
-    (posedge A1 => (Y +: A1)) = (0.3158, 0);
-    (posedge A2 => (Y +: A2)) = (0.3211, 0);
-    (posedge A3 => (Y +: A3)) = (0.3187, 0);
-    (posedge B1 => (Y +: B1)) = (0.2889, 0);
-    (posedge B2 => (Y +: B2)) = (0.2905, 0);
-    $setuphold(negedge CLK, posedge A1, 0.2723, -0.2309);
-    $setuphold(negedge CLK, posedge A2, 0.2877, -0.2496);
-    $setuphold(negedge CLK, posedge A3, 0.2927, -0.2570);
-    $setuphold(negedge CLK, posedge B1, 0.2624, -0.2232);
-    $setuphold(negedge CLK, posedge B2, 0.2757, -0.2402);
+    (CLK => Y) = (0.2968, 0.6772);
+    (posedge A1 => (Y +: A1)) = (0.2914, 0);
+    (posedge A2 => (Y +: A2)) = (0.2958, 0);
+    (posedge A3 => (Y +: A3)) = (0.2927, 0);
+    (posedge B1 => (Y +: B1)) = (0.2638, 0);
+    (posedge B2 => (Y +: B2)) = (0.2644, 0);
+    $setuphold(negedge CLK, posedge A1, 0.2852, -0.2372);
+    $setuphold(negedge CLK, posedge A2, 0.3002, -0.2563);
+    $setuphold(negedge CLK, posedge A3, 0.3044, -0.2634);
+    $setuphold(negedge CLK, posedge B1, 0.2744, -0.2293);
+    $setuphold(negedge CLK, posedge B2, 0.2873, -0.2466);
   endspecify
 endmodule
 
@@ -47,22 +47,22 @@ module idom_mux4_1 (D0, D1, D2, D3, S0, S1, S2, S3, CLK, Y);
   // Data inputs have rise-only arcs: Y falls only through CLK (precharge).
   // Icarus Verilog ignores $setuphold (it warns that timing checks are not supported).
   specify
-    (CLK => Y) = (0.3220, 0.6802);
-    (posedge D0 => (Y +: D0)) = (0.3135, 0);
-    (posedge D1 => (Y +: D1)) = (0.3135, 0);
-    (posedge D2 => (Y +: D2)) = (0.3135, 0);
-    (posedge D3 => (Y +: D3)) = (0.3135, 0);
-    (posedge S0 => (Y +: S0)) = (0.3139, 0);
-    (posedge S1 => (Y +: S1)) = (0.3139, 0);
-    (posedge S2 => (Y +: S2)) = (0.3139, 0);
-    (posedge S3 => (Y +: S3)) = (0.3139, 0);
-    $setuphold(negedge CLK, posedge D0, 0.2934, -0.2567);
-    $setuphold(negedge CLK, posedge D1, 0.2934, -0.2567);
-    $setuphold(negedge CLK, posedge D2, 0.2934, -0.2567);
-    $setuphold(negedge CLK, posedge D3, 0.2934, -0.2562);
-    $setuphold(negedge CLK, posedge S0, 0.2809, -0.2407);
-    $setuphold(negedge CLK, posedge S1, 0.2809, -0.2407);
-    $setuphold(negedge CLK, posedge S2, 0.2809, -0.2407);
-    $setuphold(negedge CLK, posedge S3, 0.2809, -0.2407);
+    (CLK => Y) = (0.2823, 0.7206);
+    (posedge D0 => (Y +: D0)) = (0.2753, 0);
+    (posedge D1 => (Y +: D1)) = (0.2753, 0);
+    (posedge D2 => (Y +: D2)) = (0.2753, 0);
+    (posedge D3 => (Y +: D3)) = (0.2753, 0);
+    (posedge S0 => (Y +: S0)) = (0.2769, 0);
+    (posedge S1 => (Y +: S1)) = (0.2769, 0);
+    (posedge S2 => (Y +: S2)) = (0.2769, 0);
+    (posedge S3 => (Y +: S3)) = (0.2769, 0);
+    $setuphold(negedge CLK, posedge D0, 0.3123, -0.2666);
+    $setuphold(negedge CLK, posedge D1, 0.3123, -0.2666);
+    $setuphold(negedge CLK, posedge D2, 0.3123, -0.2666);
+    $setuphold(negedge CLK, posedge D3, 0.3123, -0.2661);
+    $setuphold(negedge CLK, posedge S0, 0.3009, -0.2502);
+    $setuphold(negedge CLK, posedge S1, 0.3009, -0.2502);
+    $setuphold(negedge CLK, posedge S2, 0.3009, -0.2502);
+    $setuphold(negedge CLK, posedge S3, 0.3009, -0.2502);
   endspecify
 endmodule

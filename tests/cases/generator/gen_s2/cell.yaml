@@ -29,6 +29,7 @@ sizes:
   Wp: 0.99
   Wk: 0.30
   Lk: 0.13
+  nfo: 4           # output PMOS: the most fingers the generator draws (Wpo = Wp)
 char:
   clock_arc_states:
     - [D0, D1]

@@ -9,6 +9,6 @@ Mkp dn Z VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 Md0 dn D0 m0 VSS sg13_lv_nmos m=1 w=960.00n l=200.00n ng=1
 Md1 m0 D1 ft VSS sg13_lv_nmos m=1 w=960.00n l=200.00n ng=1
 Mft ft CK VSS VSS sg13_lv_nmos m=1 w=960.00n l=200.00n ng=1
-Mpo Z dn VDD VDD sg13_lv_pmos m=1 w=990.00n l=200.00n ng=1
+Mpo Z dn VDD VDD sg13_lv_pmos m=1 w=3.96u l=200.00n ng=4
 Mno Z dn VSS VSS sg13_lv_nmos m=1 w=960.00n l=200.00n ng=1
 .ENDS

@@ -31,7 +31,7 @@ sizes:
   Lk: 0.60
   Wf: 0.64         # foot narrower than the stacks: the Activ steps up beside it
   Wpo: 0.90        # output PMOS other than the precharge, one finger
-  nfo: 1
+  nfo: 3           # an odd count: the strip ends at a Y region
   Wno: 0.50
 char:
   clock_arc_states:

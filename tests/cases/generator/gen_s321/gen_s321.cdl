@@ -13,6 +13,6 @@ Mg0 dn G0 mg VSS sg13_lv_nmos m=1 w=800.00n l=150.00n ng=1
 Mg1 mg G1 ft VSS sg13_lv_nmos m=1 w=800.00n l=150.00n ng=1
 Mh0 dn H0 ft VSS sg13_lv_nmos m=1 w=800.00n l=150.00n ng=1
 Mft ft CK VSS VSS sg13_lv_nmos m=1 w=640.00n l=150.00n ng=1
-Mpo Z dn VDD VDD sg13_lv_pmos m=1 w=900.00n l=150.00n ng=1
+Mpo Z dn VDD VDD sg13_lv_pmos m=1 w=2.70u l=150.00n ng=3
 Mno Z dn VSS VSS sg13_lv_nmos m=1 w=500.00n l=150.00n ng=1
 .ENDS

@@ -141,8 +141,8 @@ only were made to run over every cell.
 Clocked precharge PMOS (CLK) from VDD to the dynamic node DYN; NMOS evaluation tree from DYN to
 the foot node FOOT (`idom_ao32_1`: stack A1-A2-A3 and stack B1-B2; `idom_mux4_1`: four stacks
 Si-Di, the select next to DYN); clocked NMOS foot (CLK) from FOOT to VSS; static output
-inverter DYN -> Y, high-skew (two PMOS fingers of 0.99 um, NMOS 0.30 um: only its rising edge
-is in the evaluation path); weak PMOS keeper (W 0.30 um, L 0.50 um) from VDD to DYN gated by Y.
+inverter DYN -> Y, high-skew (PMOS fingers of 0.99 um, three in the AO32 and four in the mux,
+NMOS 0.30 um: only its rising edge is in the evaluation path); weak PMOS keeper (W 0.30 um, L 0.50 um) from VDD to DYN gated by Y.
 CLK low: precharge, Y low. CLK high: evaluate; inputs may only rise while CLK is high.
 Sizes, and why each was chosen, are in `cells/<cell>/cell.yaml`.
 

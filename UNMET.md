@@ -9,7 +9,7 @@ release is cut while it holds a row.
 | item | reason |
 |---|---|
 | the other central cells of the first release (the dual-rail XOR2, the end-cap slice, the retiming DFF with its sequential Liberty arcs) | not drawn yet (issues 7 to 9). The library holds two footed domino cells, `idom_ao32_1` and `idom_mux4_1`, both drawn by `pcells/domino.py` from their descriptions |
-| drives other than 1 | not built: the generator draws the output inverter's PMOS in one or two fingers and every other device in one; a drive 2 or 4 cell needs more output fingers (and a wider foot) than it draws yet |
+| drives other than 1 | not built: the generator draws the output inverter's PMOS in one to four fingers and every other device in one finger; no drive 2 or 4 cell is described, and a stronger foot or output NMOS would need fingers it does not draw yet |
 | the slices (bit-slice rows with Metal2 bit lines and the Metal3 clock spine) | not started: the template numbers exist in `pdk/template.py`, and the pin-access gate (`signoff/access.py`) reaches every signal pin of the cell from a Metal2 line or the Metal3 clock spine (kit DRC and LVS clean), but no slice is drawn |
 | the 8:1 serialiser + PRBS macro | not started |
 | the next release | not started |

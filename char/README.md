@@ -103,7 +103,10 @@ Measured on this kind of machine (8 cores, `nproc` 8 without OMP_NUM_THREADS) at
   during its char stage): stage `make char` 54 s; `build/char/tasks.tsv` of that run: 172
   tasks, 52.8 s from the first start to the last end, 421 s of task time (205 s typ, 213 s
   slow, 3 s the tt 125 C leakage);
-- `make corners` (fast corner): 32 s wall;
+- with two cells (`idom_ao32_1` and `idom_mux4_1`, 8 data inputs, four stacks) in the
+  clean-clone `.ci/run` at commit a5018a5 (HOME empty): stage `make char` 125 s; the
+  scheduler's line: 123.8 s wall, 989.4 s of task time on 8 workers, critical path 19.3 s;
+- `make corners` (fast corner): 32 s wall (one cell, at commit 106d949);
 - before this change (clean-clone `.ci/run` at commit 78bd4ca, 3 ngspice processes at a
   time): 157 s for typ_1p20V_25C and 161 s for slow_1p08V_125C, 1151 and 1199 setup/hold
   runs.
