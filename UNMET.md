@@ -18,8 +18,8 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| speed aim of `idom_ao32_1` (issue 6) at typ_1p20V_25C and slow_1p08V_125C | not met: data->Y worst (A3) 0.1816 ns at typ and 0.2786 ns at slow (input slew 0.0966 ns, load 0.0234 pF) is 0.519 and 0.526 x the worst arc of sg13g2_a221oi_1 (0.3498 / 0.5294 ns; the aim is 0.5 x, 0.1749 / 0.2647 ns). The data-pin capacitance term passes (1.682 fF on A1 beside the kit cell's least 2.856 fF at typ). Before this issue's resize: 0.2749 / 0.4339 ns (0.786 / 0.820 x). The sizes sit at the template's limits (evaluation devices and foot fill the NMOS band, the output PMOS is two fingers at the PMOS band's width); the schematic-level study found the bottom input of the three-device stack the slowest and about 26 ps of keeper contention at slow; a faster cell needs more output fingers or a wider foot than the generator draws. Figures: reports/speed.md (make compare at 2c5c97e) |
-| speed aim of `idom_mux4_1` (issue 6) at typ_1p20V_25C and slow_1p08V_125C | not met: data->Y worst (D0) 0.1691 ns at typ and 0.2571 ns at slow is 0.537 and 0.533 x the worst arc of sg13g2_mux4_1 (S0 fall through its select decode, 0.3152 / 0.4819 ns; the aim is 0.1576 / 0.2410 ns). The data-pin capacitance term passes (1.684 fF on S1 beside the kit cell's least 2.760 fF at typ). Same sizes and limits as `idom_ao32_1`. Figures: reports/speed.md (make compare at 2c5c97e) |
+| speed aim of `idom_ao32_1` (issue 6) at typ_1p20V_25C and slow_1p08V_125C | not met at slow, met at typ: data->Y worst (A3) 0.1749 ns at typ and 0.2690 ns at slow (input slew 0.0966 ns, load 0.0234 pF) is 0.500 and 0.508 x the worst arc of sg13g2_a221oi_1 (0.3498 / 0.5294 ns; the aim is 0.5 x, 0.1749 / 0.2647 ns): 4.3 ps over at slow, at the limit at typ. The data-pin capacitance term passes (1.682 fF on A1 beside the kit cell's least 2.856 fF at typ). Before this issue's resize: 0.2749 / 0.4339 ns (0.786 / 0.820 x). The evaluation devices and the foot fill the NMOS band and the output PMOS fingers the PMOS band; a fourth output finger gave nothing in the schematic-level study (its load on DYN takes back what it gives Y); the slowest input is the bottom one of the three-device stack. Figures: reports/speed.md (make compare at 0f2d47b) |
+| speed aim of `idom_mux4_1` (issue 6) at typ_1p20V_25C and slow_1p08V_125C | not met at typ, met at slow: data->Y worst (D0) 0.1580 ns at typ and 0.2408 ns at slow is 0.501 and 0.500 x the worst arc of sg13g2_mux4_1 (S0 fall through its select decode, 0.3152 / 0.4819 ns; the aim is 0.1576 / 0.2410 ns): 0.4 ps over at typ. The data-pin capacitance term passes (1.684 fF on S1 beside the kit cell's least 2.760 fF at typ). Same sizes and limits as `idom_ao32_1`, four output fingers. Figures: reports/speed.md (make compare at 0f2d47b) |
 
 ## Views and corners not built
 

@@ -1,8 +1,8 @@
 # idom_ao32_1: function, charge sharing, keeper contention
 
 Made by `make char-reports` from char/summary.json of the build folder (build/ unless BUILD is given to make), which `make` writes (char/characterize.py, char/summary.py).
-Commit: 2c5c97e.
-Netlist under test: extracted `build/extract/idom_ao32_1.spice` (sha256 044bdc11e171b089...), kit devices with `pre_layout=0` (the extracted netlist carries its own overlap capacitance).
+Commit: 0f2d47b.
+Netlist under test: extracted `build/extract/idom_ao32_1.spice` (sha256 61ec7e325e7bacaf...), kit devices with `pre_layout=0` (the extracted netlist carries its own overlap capacitance).
 Simulator: ngspice 45 with the kit's PSP models (cornerMOSlv.lib), one thread per run.
 
 ## Function (32 input patterns, both corners)
@@ -20,8 +20,8 @@ Run for every one of the 21 patterns that must not discharge DYN: cycle 1 precha
 
 | corner | VM | worst pattern (A1A2A3B1B2) | min V(DYN) | droop | margin min V(DYN) - VM | max V(Y) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.6803 V | 11010 | 1.1810 V | 19.0 mV | 500.7 mV | 19.4 mV |
-| slow_1p08V_125C | 0.6150 V | 11010 | 1.0607 V | 19.3 mV | 445.6 mV | 23.4 mV |
+| typ_1p20V_25C | 0.6990 V | 11010 | 1.1840 V | 16.0 mV | 485.0 mV | 19.0 mV |
+| slow_1p08V_125C | 0.6315 V | 11010 | 1.0633 V | 16.7 mV | 431.8 mV | 22.8 mV |
 
 ## Keeper contention
 
@@ -29,5 +29,5 @@ Static: CLK high, A1=A2=A3=1, B1=B2=0 (the keeper state of the description: the 
 
 | corner | settled V(DYN), keeper on | VM - V(DYN) | CLK 50 % to DYN = VM |
 |---|---|---|---|
-| typ_1p20V_25C | 0.0592 V | 621.1 mV | 67.8 ps |
-| slow_1p08V_125C | 0.0507 V | 564.4 mV | 105.7 ps |
+| typ_1p20V_25C | 0.0592 V | 639.8 mV | 70.8 ps |
+| slow_1p08V_125C | 0.0507 V | 580.8 mV | 110.4 ps |

@@ -1,8 +1,8 @@
 # idom_mux4_1: function, charge sharing, keeper contention
 
 Made by `make char-reports` from char/summary.json of the build folder (build/ unless BUILD is given to make), which `make` writes (char/characterize.py, char/summary.py).
-Commit: 2c5c97e.
-Netlist under test: extracted `build/extract/idom_mux4_1.spice` (sha256 d0c2f1a12f6924b0...), kit devices with `pre_layout=0` (the extracted netlist carries its own overlap capacitance).
+Commit: 0f2d47b.
+Netlist under test: extracted `build/extract/idom_mux4_1.spice` (sha256 bfa1f4d467f47303...), kit devices with `pre_layout=0` (the extracted netlist carries its own overlap capacitance).
 Simulator: ngspice 45 with the kit's PSP models (cornerMOSlv.lib), one thread per run.
 
 ## Function (80 input patterns, both corners)
@@ -20,8 +20,8 @@ Run for every one of the 48 patterns that must not discharge DYN: cycle 1 precha
 
 | corner | VM | worst pattern (D0D1D2D3S0S1S2S3) | min V(DYN) | droop | margin min V(DYN) - VM | max V(Y) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.6803 V | 00000001 | 1.1972 V | 2.8 mV | 516.9 mV | 6.3 mV |
-| slow_1p08V_125C | 0.6150 V | 00000001 | 1.0765 V | 3.5 mV | 461.4 mV | 7.4 mV |
+| typ_1p20V_25C | 0.7119 V | 00000001 | 1.1978 V | 2.2 mV | 485.9 mV | 6.3 mV |
+| slow_1p08V_125C | 0.6431 V | 00000001 | 1.0770 V | 3.0 mV | 433.9 mV | 7.5 mV |
 
 ## Keeper contention
 
@@ -29,5 +29,5 @@ Static: CLK high, D0=S0=1, D1=D2=D3=S1=S2=S3=0 (the keeper state of the descript
 
 | corner | settled V(DYN), keeper on | VM - V(DYN) | CLK 50 % to DYN = VM |
 |---|---|---|---|
-| typ_1p20V_25C | 0.0439 V | 636.4 mV | 61.9 ps |
-| slow_1p08V_125C | 0.0375 V | 577.5 mV | 97.0 ps |
+| typ_1p20V_25C | 0.0439 V | 668.0 mV | 65.7 ps |
+| slow_1p08V_125C | 0.0375 V | 605.6 mV | 102.9 ps |
