@@ -368,19 +368,20 @@ class Bench:
         DC operating point.
 
         Clock high with a false pattern, the dynamic node and the output form a latch (the
-        keeper-held state, DYN high and Y low, and the other one); the operating point must be
-        the keeper-held state. A .nodeset of DYN, Y and the nodes joined to them does not pick
-        it reliably: with the resized cells, ngspice's Newton run from those nodesets settled
-        at tt 125 C on the unstable balance between the two states (DYN 0.65 V, Y 1.15 V,
-        17 uW), with and without gmin stepping, in one deck of 21 such states and in a deck of
-        one. So each such state runs on its own, in two steps, the way the cell reaches it in
-        use: a transient that starts in precharge (the clock low, the inputs already at the
-        state), raises the clock at 2 ns with an 18.6 ps slew and runs to 20 ns, so that the
-        keeper holds DYN (a transient cannot settle on an unstable balance); then the
-        operating point with the clock high and every node of the instance set (.nodeset) to
-        its level at the end of the transient. The other states run
-        in one deck per (clock, expected output) group (a deck that mixes clock-high states of
-        both outputs also failed its first Newton run). Every state's levels are checked below
+        keeper-held state, the dynamic node high and the output low, and the other one); the
+        operating point must be the keeper-held state. A .nodeset of the dynamic node, the
+        output and the nodes joined to them does not pick it reliably: with the resized cells,
+        ngspice's Newton run from those nodesets settled at tt 125 C on the unstable balance
+        between the two states (dynamic node 0.65 V, output 1.15 V, 17 uW), with and without
+        gmin stepping, in one deck of 21 such states and in a deck of one. So each such state
+        runs on its own, in two steps, the way the cell reaches it in use: a transient that
+        starts in precharge (the clock low, the inputs already at the state), raises the clock
+        at 2 ns with an 18.6 ps slew and runs to 20 ns, so that the keeper holds the dynamic
+        node (a transient cannot settle on an unstable balance); then the operating point with
+        the clock high and every node of the instance set (.nodeset) to its level at the end
+        of the transient. The other states run in one deck per (clock, expected output) group
+        (a deck that mixes clock-high states of both outputs also failed its first Newton
+        run). Every state's levels are checked below
         in any case."""
         c, v = self.c, self.v
         gnd = self.net[c.ground]
