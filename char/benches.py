@@ -468,7 +468,7 @@ class Bench:
         it is high) and through the netlist's resistors: {net: its DC level} (v_dyn for the
         dynamic node's side, 0 for ground's). The leakage bench sets them as nodesets beside
         the dynamic node and the output, so that ngspice's first Newton run starts on the
-        state asked for (and, for the keeper-held states, the transient's .ic)."""
+        state asked for (the keeper-held states take the levels of their transient instead)."""
         c, dut = self.c, self.dut
         high = {p for p, x in bits.items() if x} | ({c.clock} if clk else set())
         edges: dict = {}

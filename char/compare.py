@@ -29,6 +29,7 @@ from cells.describe import cell_names, load as load_cell
 from char import spice
 from char.benches import full, pwl, ramp
 from char.corners import get as get_corner
+from char.liberty import pin_capacitance
 from char.liberty_parse import kit_liberty, parse_file, table
 from char.report import commit_label
 from pdk.template import GROUND, POWER
@@ -214,8 +215,8 @@ def kit_speed(lib, kit: str, slew_ns: float, load_pf: float) -> dict:
 
 def ours_speed(res: dict, c) -> dict:
     """Our side of the speed aim from a results.json dict at entry SPEED_I,SPEED_I: every data
-    pin's rise delay, the worst, the clock arcs, every data pin's Liberty capacitance (the mean
-    of the rise and fall pin capacitances, as char/liberty.py writes `capacitance`) and the
+    pin's rise delay, the worst, the clock arcs, every data pin's Liberty capacitance
+    (char.liberty.pin_capacitance, what char/liberty.py writes as `capacitance`) and the
     largest, mean leakage over our states, area.  A missing key raises."""
     pins = c.data_arc_pins
     if not pins:
@@ -225,7 +226,7 @@ def ours_speed(res: dict, c) -> dict:
         raise RuntimeError(f"{c.name}: results lack the data pin(s) {missing}")
     i = SPEED_I
     delays = {p: float(res["data_arcs"][p]["cell_rise"][i][i]) for p in pins}
-    caps = {p: (res["pin_cap"][p]["rise"] + res["pin_cap"][p]["fall"]) / 2 for p in pins}
+    caps = {p: pin_capacitance(res["pin_cap"][p]) for p in pins}
     worst = max(pins, key=lambda p: delays[p])
     cap_pin = max(pins, key=lambda p: caps[p])
     lk = [x["power_w"] for x in res["leakage"].values()]

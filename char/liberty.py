@@ -46,6 +46,12 @@ def when_of(c, clk: int, k: int) -> str:
         (f"&{c.clock}" if clk else f"&!{c.clock}")
 
 
+def pin_capacitance(pin_cap: dict) -> float:
+    """The Liberty `capacitance` of a pin (farads) from its measured {rise, fall} pin
+    capacitances: their mean (rise_capacitance and fall_capacitance carry each)."""
+    return (pin_cap["rise"] + pin_cap["fall"]) / 2
+
+
 def mean(xs):
     xs = list(xs)
     return sum(xs) / len(xs)
@@ -188,7 +194,7 @@ def cell_group(c, res: dict, slew, load, cd, cc) -> list[str]:
         if pin == c.clock:
             L += ["      clock : true;"]
         L += [f"      max_transition : {fmt(max(slew))};",
-              f"      capacitance : {fmt((cr + cf) / 2 * PF)};",
+              f"      capacitance : {fmt(pin_capacitance(caps[pin]) * PF)};",
               f"      rise_capacitance : {fmt(cr * PF)};",
               f"      fall_capacitance : {fmt(cf * PF)};"]
         if pin != c.clock:

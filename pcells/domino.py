@@ -28,7 +28,7 @@ Every device but the keeper has length L. The evaluation devices have width Wn; 
 (default Wn; a foot wider or narrower than Wn needs a contacted node beside it, so at least
 two stacks); the precharge PMOS Wp; the output inverter's PMOS nfo fingers of Wpo each
 (default Wp, one finger) and its NMOS Wno (default Wn): a high-skew inverter is a large Wpo
-(two fingers) and a small Wno; the keeper Wk x Lk.
+(several fingers) and a small Wno; the keeper Wk x Lk.
 
 What it refuses (ParamError naming the reason and the rule or the description field): another
 kind; a network that is not parallel series stacks (no stack, an empty stack, devices or inner
@@ -42,6 +42,7 @@ Floor plan (left to right; every distance from the rule table):
 
   NMOS eval strip:  GND(c) foot F s1 X s2 F s3 X s4 F ...          | GND(c) Nout OUT(c)
   PMOS:             X(c) pre SUP(c)             keeper strip:  X(c) keep SUP(c) Pout OUT(c)
+                                                 (nfo > 1: ... Pout OUT(c) Pout SUP(c) Pout OUT(c) ...)
 
 Stack k is drawn between the node on its left and the node on its right; the nodes between
 stacks alternate dynamic (X) and foot (F), so that neighbouring stacks share one contacted
@@ -63,7 +64,9 @@ last input gate's pad and poly, its output wire M1.b right of an end dynamic nod
 strip Act.b right of the precharge strip. The inverter strips sit right of the keeper, the
 NMOS one Act.b right of the eval strip and M1.b clear of its last Metal1. The output column is
 widened to a Via1 landing (V1.a + 2 V1.c) so that a Metal2 line reaches it on its pin
-(signoff/access.py). The width is the least multiple of the site that holds all of it with the
+(signoff/access.py). Further output fingers: their gates joined by a poly bar Gat.d below the
+PMOS Activ, every further OUT column dropping to the output wire at level L, every further SUP
+region strapped to the rail. The width is the least multiple of the site that holds all of it with the
 template's Activ edge margin.
 """
 from __future__ import annotations
@@ -325,9 +328,9 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     ni_vss = enc + c_ + cf                  # NMOS inverter strip: VSS end node (least length)
     x_inv_least = max(eval_right + act_b, last_m1_right + m1s - enc) + ni_vss
     vdd_node = snap_up(max(vdd_node, x_inv_least - (k0 + Lk)))
-    # with two output fingers the strip goes on past the Y node: | Pout | VDD, the Y node then
-    # an inner node of the least length (its centred contact lands where the NMOS strip's
-    # outer Y contact does)
+    # with more than one output finger the strip goes on past the first Y node (| Pout | VDD
+    # | Pout | Y ...), that Y node then an inner node of the least length (its centred contact
+    # lands where the NMOS strip's outer Y contact does)
     kp_gates = [(Lk, Wk)] + [(L, Wpo)] * nfo
     kp_nodes = [Node(True), Node(True, vdd_node)]
     if nfo == 1:

@@ -249,15 +249,21 @@ def test_undamaged_copy_loads(tmp_path):
     assert c.name == CELL and c.network == load(CELL).network
 
 
+def _assert_refused(raw: dict, cell: str, case, tmp_path):
+    """The damage of `case` (id, change, text) applied to a copy of `raw` (the description of
+    `cell`) changes it and is refused with that text."""
+    label, damage, why = case
+    d = copy.deepcopy(raw)
+    damage(d, load(cell))
+    assert d != raw, label
+    with pytest.raises(DescriptionError) as e:
+        _load_copy(d, tmp_path, cell)
+    assert why in str(e.value), str(e.value)
+
+
 @pytest.mark.parametrize("case", DAMAGES, ids=[d[0] for d in DAMAGES])
 def test_damaged_description_is_refused(case, tmp_path):
-    name, damage, why = case
-    d = copy.deepcopy(RAW)
-    damage(d, load(CELL))
-    assert d != RAW, name
-    with pytest.raises(DescriptionError) as e:
-        _load_copy(d, tmp_path)
-    assert why in str(e.value), str(e.value)
+    _assert_refused(RAW, CELL, case, tmp_path)
 
 
 def test_function_damage_differs_in_one_pattern_only():
@@ -658,14 +664,8 @@ def test_ruled_copy_loads(tmp_path):
 
 @pytest.mark.parametrize("case", RULE_DAMAGES, ids=[d[0] for d in RULE_DAMAGES])
 def test_rule_damage_is_refused(case, tmp_path):
-    label, damage, why = case
-    name, raw, c = _ruled()
-    d = copy.deepcopy(raw)
-    damage(d, c)
-    assert d != raw, label
-    with pytest.raises(DescriptionError) as e:
-        _load_copy(d, tmp_path, name)
-    assert why in str(e.value), str(e.value)
+    name, raw, _ = _ruled()
+    _assert_refused(raw, name, case, tmp_path)
 
 
 def test_patterns_keep_the_rule():

@@ -106,6 +106,9 @@ Measured on this kind of machine (8 cores, `nproc` 8 without OMP_NUM_THREADS) at
 - with two cells (`idom_ao32_1` and `idom_mux4_1`, 8 data inputs, four stacks) in the
   clean-clone `.ci/run` at commit a5018a5 (HOME empty): stage `make char` 125 s; the
   scheduler's line: 123.8 s wall, 989.4 s of task time on 8 workers, critical path 19.3 s;
+  at commit febcbb8 (each keeper-held leakage state now a transient and an operating point of
+  its own): stage `make char` 154 s; the scheduler's line: 152.7 s wall, 1218.7 s of task
+  time, critical path 34.2 s (the mux's tt 125 C leakage task);
 - `make corners` (fast corner): 32 s wall (one cell, at commit 106d949);
 - before this change (clean-clone `.ci/run` at commit 78bd4ca, 3 ngspice processes at a
   time): 157 s for typ_1p20V_25C and 161 s for slow_1p08V_125C, 1151 and 1199 setup/hold
