@@ -34,9 +34,11 @@ set_max_fanout 8 [current_design]
 # after the launch and the hold edge to the CLK fall of the launching edge. -fall_to clk (the
 # only check captured by a falling clk edge is the data check's setup) and -fall_to <pin> (the
 # Liberty checks constrain rising data only) keep the moves off every other check and path.
+# The dual-rail XOR's four data pins (A, A_N, B, B_N) get the same checks: both pins of a pair
+# are settled before CLK rises and neither falls before CLK has fallen.
 # The pins of each domino instance come from the Liberty: its clock pin is the one marked
 # `clock : true` (is_clock), its data pins are its other inputs.
-foreach inst {u_ao0 u_ao1 u_ao2 u_mux0} {
+foreach inst {u_ao0 u_ao1 u_ao2 u_mux0 u_xor0} {
   set ck [get_pins -of_objects [get_cells $inst] -filter "is_clock == 1"]
   foreach pin [get_pins -of_objects [get_cells $inst] -filter "direction == input && is_clock == 0"] {
     set_data_check -rise_from $ck -to $pin -setup 0.05

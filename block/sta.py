@@ -12,8 +12,10 @@ and the SPEF that the flow's OpenRCX wrote after routing, read for both corners 
 extracts one RC corner only; the block has no per-corner SPEF).
 
 The domino instances are the instances of the library's cells (cells/list.txt) in the routed
-netlist; each one's data pins, clock pin and output come from its cell's description
-(cells.describe.load(cell): inputs, clock, output).
+netlist; each one's data pins, clock pin and outputs come from its cell's description
+(cells.describe.load(cell): inputs, clock, outputs; a single-rail cell has one output, a
+dual-rail cell such as a DCVS XOR two). A data pin reaches an output when the output's function
+depends on it over the legal input states (``reached_outputs``); the clock reaches every output.
 
 Gate (``ok`` in the JSON is True only when all hold):
   * sta ran, exited 0, and every marker of the script is in its output (a crash fails);
@@ -24,10 +26,10 @@ Gate (``ok`` in the JSON is True only when all hold):
     the negative ones), every path group of spec ``sta.path_groups`` is reported for setup and
     for hold, and no max slew / max capacitance / max fanout violation;
   * for each corner and each domino instance: a setup and a hold path runs through each data
-    pin and on through the output, and one through the clock pin and on through the output (so
-    an arc that vanished from the Liberty fails), and each data pin has its domino data checks
-    (setup and hold, from the SDC) and the setup and hold checks of our Liberty (a check that
-    OpenSTA dropped fails);
+    pin and on through each output that the pin reaches, and one through the clock pin and on
+    through each output (so an arc that vanished from the Liberty fails, one output's arc
+    alone included), and each data pin has its domino data checks (setup and hold, from the
+    SDC) and the setup and hold checks of our Liberty (a check that OpenSTA dropped fails);
   * every driver pin without parasitics in the SPEF drives nothing (CTS dummy loads).
 """
 from __future__ import annotations
@@ -83,10 +85,38 @@ def descriptions(instances: dict[str, str]) -> dict[str, Cell]:
     return {c: load(c) for c in sorted(set(instances.values()))}
 
 
+def reached_outputs(d: Cell, pin: str) -> list[str]:
+    """The outputs of cell ``d`` (port order) that data pin ``pin`` reaches: some legal input
+    state gives the output one value with the pin low and the other with it high (both states
+    legal, the other inputs equal), in evaluation. For the clock pin: every output."""
+    if pin == d.clock:
+        return list(d.outputs)
+    if pin not in d.inputs:
+        raise StaError(f"{d.name}: {pin} is neither a data input nor the clock")
+    out = []
+    for o in d.outputs:
+        for k in d.legal_patterns():
+            bits = d.pattern_bits(k)
+            if bits[pin]:
+                continue
+            hi = {**bits, pin: 1}
+            if d.legal(hi) and d.evaluate_all(bits)[o] != d.evaluate_all(hi)[o]:
+                out.append(o)
+                break
+    return out
+
+
+def probes(d: Cell) -> list[tuple[str, str]]:
+    """(pin, output) of every path probe of an instance of cell ``d``: each data pin to each
+    output it reaches, then the clock to each output."""
+    return [(p, o) for p in d.inputs + [d.clock] for o in reached_outputs(d, p)]
+
+
 def build_script(netlist: Path, spef: Path, sdc: Path, libs: dict[str, list[Path]],
                  top: str, instances: dict[str, str]) -> str:
     """The OpenSTA script; ``instances``: {instance: cell} of the domino instances."""
     descs = descriptions(instances)
+    prb = {cell: probes(d) for cell, d in descs.items()}
     corners = list(libs)
     lines = [f"define_corners {' '.join(corners)}"]
     for c, files in libs.items():
@@ -120,12 +150,12 @@ def build_script(netlist: Path, spef: Path, sdc: Path, libs: dict[str, list[Path
                      "-digits 4")
         for inst, cell in instances.items():
             d = descs[cell]
-            for pin in d.inputs + [d.clock]:
+            for pin, out in prb[cell]:
                 for kind in ("max", "min"):
-                    lines.append(f'puts "@@THRU {c} {inst} {pin} {kind}"')
+                    lines.append(f'puts "@@THRU {c} {inst} {pin} {out} {kind}"')
                     lines.append(f"report_checks -corner {c} -path_delay {kind} -format end "
                                  f"-through [get_pins {{{inst}/{pin}}}] "
-                                 f"-through [get_pins {{{inst}/{d.output}}}] -digits 4")
+                                 f"-through [get_pins {{{inst}/{out}}}] -digits 4")
             for pin in d.inputs:
                 lines.append(f'puts "@@KINDS {c} {inst} {pin}"')
                 lines.append(f"report_checks -corner {c} -path_delay min_max -format short "
@@ -246,6 +276,7 @@ def judge(output: str, returncode: int, spec: dict, instances: dict[str, str]) -
     """Verdict and numbers from the OpenSTA output (see module docstring); ``instances``:
     {instance: cell} of the domino instances of the netlist."""
     descs = descriptions(instances)
+    prb = {cell: probes(d) for cell, d in descs.items()}
     problems: list[str] = []
     res: dict = {"corners": {}, "domino": {}, "warnings": {}, "unannotated": []}
     if returncode != 0:
@@ -306,19 +337,19 @@ def judge(output: str, returncode: int, spec: dict, instances: dict[str, str]) -
                     elif ct[name] < 0:
                         problems.append(f"{corner}: {name} violated (slack {ct[name]})")
             elif w[0] == "@@THRU":
-                corner, inst, pin, kind = w[1], w[2], w[3], w[4]
+                corner, inst, pin, out, kind = w[1], w[2], w[3], w[4], w[5]
                 tables = parse_end_tables(body)
                 rows = [r for (k, g), rs in tables.items() if k == kind for r in rs]
                 d = res["domino"].setdefault(corner, {}).setdefault(inst, {}).setdefault(pin, {})
                 arc = "setup" if kind == "max" else "hold"
-                out = descs[instances[inst]].output if inst in instances else "?"
+                to = d.setdefault("to", {}).setdefault(out, {})
                 if not rows:
-                    d[arc] = None
+                    to[arc] = None
                     problems.append(f"{corner}: no {arc} path through {inst}/{pin} -> {inst}/{out}")
                 else:
-                    d[arc] = min(s for _, s in rows)
-                    if d[arc] < 0:
-                        problems.append(f"{corner}: {arc} path {inst}/{pin}->{out} slack {d[arc]}")
+                    to[arc] = min(s for _, s in rows)
+                    if to[arc] < 0:
+                        problems.append(f"{corner}: {arc} path {inst}/{pin}->{out} slack {to[arc]}")
             elif w[0] == "@@KINDS":
                 corner, inst, pin = w[1], w[2], w[3]
                 kinds = parse_check_kinds(body, inst)
@@ -337,13 +368,23 @@ def judge(output: str, returncode: int, spec: dict, instances: dict[str, str]) -
             if key not in cr:
                 problems.append(f"corner {c}: {key} section missing from the sta output")
         for inst, cell in instances.items():
-            dc = descs[cell]
-            for pin in dc.inputs + [dc.clock]:
+            for pin, out in prb[cell]:
                 d = res["domino"].get(c, {}).get(inst, {}).get(pin, {})
                 for arc in ("setup", "hold"):
-                    if arc not in d:
-                        problems.append(f"corner {c}: {inst}/{pin}->{dc.output} {arc} probe "
+                    if arc not in d.get("to", {}).get(out, {}):
+                        problems.append(f"corner {c}: {inst}/{pin}->{out} {arc} probe "
                                         f"missing")
+    # per pin: the least slack over the outputs it reaches (None when a path to one is missing
+    # or the pin was not probed)
+    for c, insts in res["domino"].items():
+        for inst, pins in insts.items():
+            for pin, d in pins.items():
+                want = ([o for p, o in prb[instances[inst]] if p == pin]
+                        if inst in instances else sorted(d.get("to", {})))
+                for arc in ("setup", "hold"):
+                    vals = [d.get("to", {}).get(o, {}).get(arc) for o in want]
+                    d[arc] = (min(vals) if want and all(v is not None for v in vals)
+                              else None)
     if res["unannotated"] and not any(m.startswith("@@PINNET") for m, _ in secs):
         problems.append("unannotated drivers listed but not examined")
     res["ok"] = not problems

@@ -19,15 +19,32 @@ A ``Cell`` of kind ``domino_footed`` (a footed single-rail domino stage) holds:
                the dynamic node down: Stack(inputs, devices, inner)
   nets         dynamic, foot (inner nets are those of the stacks)
   roles        precharge, keeper, foot, inverter device names (evaluation: the stacks')
-  sizes        L, Wn, Wp, Wk, Lk (um); optionally Wf, Wno, Wpo (um) and nfo (a count): the
-               foot, the output inverter's NMOS and PMOS (nfo fingers of Wpo); see
-               pcells/domino.py for what each draws
+  sizes        L, Wn, Wp, Wk, Lk (um); optionally Wf, Wno, Wpo (um), nfo and nff (counts):
+               the foot (nff fingers of Wf), the output inverter's NMOS and PMOS (nfo fingers of
+               Wpo); see pcells/domino.py and pcells/dual_rail.py for what each draws
   input_rules  optional: {at_most_one_high: [pins]}: at most one of these inputs is high in
                evaluation (a one-hot select); the other patterns are illegal: the Verilog model
                gives X for them, and no characterised state or pattern may use one
   char         what is characterised (states as dicts input -> 0/1)
   counterpart  the kit cell it is compared with
   faults       its entries of the fixed fault list
+A ``Cell`` of kind ``domino_dual_rail`` (a footed dual-rail domino stage, e.g. a DCVS gate)
+holds the same, but
+  rails        one entry per output (``Rail``): output, dynamic node, function, liberty
+               function, its precharge, keeper and inverter devices and its own ``char`` keys
+               (clock_arc_states, data_arcs, keeper_state, charge_sharing_patterns)
+  network      the evaluation tree as a list of devices: device, input (gate), top (the net
+               towards the dynamic nodes), bottom, optionally fingers (parallel fingers of Wn
+               each, default 1); a device may lie on paths of both rails
+  roles        foot only (the other roles are the rails')
+  input_rules  dual_rail: [[p, p_n], ...]: each pair low in precharge, at most one of a pair
+               high (both high is illegal), both low the pair not yet arrived; the model gives
+               x on every output in evaluation unless every pair is complementary ("complete")
+The flow's per-output stages take one rail at a time: ``c.rail_cell(output)`` (or
+``c.rail_cells()``) gives a single-rail view of the cell (``output``, ``dynamic``,
+``function``, ``roles`` and ``char`` of that rail, the cell-wide ``char`` keys merged in);
+a ``domino_footed`` cell is its own one rail. ``c.outputs`` lists the outputs in port order.
+
 The loader checks the description against itself: the function equals
 clock & OR(AND(stack)) of the network on every pattern, every input sits in exactly one stack,
 every characterised state does what its role needs (a clock-arc state makes the output 1, a
@@ -44,7 +61,9 @@ import yaml
 
 CELLS_DIR = Path(__file__).resolve().parent
 LIST_FILE = CELLS_DIR / "list.txt"
-KINDS = ("domino_footed",)
+KINDS = ("domino_footed", "domino_dual_rail")
+# char keys that a dual-rail description gives per rail (the others are cell-wide)
+RAIL_CHAR_KEYS = ("clock_arc_states", "data_arcs", "keeper_state", "charge_sharing_patterns")
 
 
 class DescriptionError(ValueError):
@@ -106,6 +125,30 @@ class Stack:
     inner: tuple[str, ...]       # nets between consecutive devices (len(inputs) - 1)
 
 
+@dataclass(frozen=True)
+class EvalDevice:
+    """One device of the evaluation tree: gate input, channel from ``top`` (towards the
+    dynamic nodes) to ``bottom`` (towards the foot node)."""
+    name: str
+    input: str
+    top: str
+    bottom: str
+    fingers: int = 1         # parallel fingers of width Wn each (dual-rail network entries)
+
+
+@dataclass
+class Rail:
+    """One output of a domino cell with its dynamic node and the devices that serve it alone."""
+    output: str
+    dynamic: str
+    function: str
+    liberty_function: str
+    precharge: list[str]
+    keeper: list[str]
+    inverter: list[str]
+    char: dict = field(default_factory=dict)
+
+
 @dataclass
 class Cell:
     name: str
@@ -130,6 +173,76 @@ class Cell:
     counterpart: dict = field(default_factory=dict)
     faults: dict = field(default_factory=dict)
     at_most_one_high: list = field(default_factory=list)   # groups of inputs (input_rules)
+    dual_rail: list = field(default_factory=list)          # input pairs (input_rules)
+    rails: list = field(default_factory=list)              # list[Rail], in port order
+    devices: list = field(default_factory=list)            # list[EvalDevice]
+    all_dynamic_nets: list = field(default_factory=list)   # of the whole cell (a rail view too)
+
+    # -- rails -------------------------------------------------------------------------------
+    @property
+    def outputs(self) -> list[str]:
+        return [r.output for r in self.rails]
+
+    @property
+    def dynamic_nets(self) -> list[str]:
+        return [r.dynamic for r in self.rails]
+
+    def rail_cell(self, output: str) -> "Cell":
+        """The single-rail view of the cell for one output: output, dynamic node, function,
+        roles (foot, and this rail's precharge, keeper, inverter) and char (the cell-wide keys
+        and this rail's) of that rail; the evaluation network stays the whole tree."""
+        import copy
+        r = next((x for x in self.rails if x.output == output), None)
+        if r is None:
+            raise DescriptionError(f"{self.name}: {output} is not an output")
+        if len(self.rails) == 1:
+            return self
+        v = copy.copy(self)
+        v.output, v.dynamic = r.output, r.dynamic
+        v.function, v.liberty_function = r.function, r.liberty_function
+        v.roles = {"precharge": list(r.precharge), "keeper": list(r.keeper),
+                   "foot": list(self.roles["foot"]), "inverter": list(r.inverter)}
+        v.char = {**self.char, **r.char}
+        v.rails = [r]
+        return v
+
+    def rail_cells(self) -> list["Cell"]:
+        return [self.rail_cell(o) for o in self.outputs]
+
+    def evaluate_all(self, bits, clk: int = 1) -> dict[str, int]:
+        """Every output for an input state (dict or pattern number) and a clock level."""
+        if isinstance(bits, int):
+            bits = self.pattern_bits(bits)
+        return {r.output: self.rail_cell(r.output).evaluate(bits, clk) for r in self.rails}
+
+    # -- the evaluation tree -----------------------------------------------------------------
+    @property
+    def eval_devices(self) -> list[EvalDevice]:
+        """The evaluation tree as devices (a footed cell's stacks, from the dynamic node
+        down)."""
+        if self.devices:
+            return list(self.devices)
+        out = []
+        for s in self.network:
+            nets = [self.dynamic] + list(s.inner) + [self.foot_net]
+            out += [EvalDevice(d, p, nets[i], nets[i + 1])
+                    for i, (p, d) in enumerate(zip(s.inputs, s.devices))]
+        return out
+
+    def pulldown(self, bits: dict, dynamic: str | None = None) -> int:
+        """1 when the devices whose input is high join ``dynamic`` (default: this view's
+        dynamic node) to the foot node."""
+        start = dynamic or self.dynamic
+        on = [d for d in self.eval_devices if bits.get(d.input)]
+        seen, todo = {start}, [start]
+        while todo:
+            n = todo.pop()
+            for d in on:
+                for a, b in ((d.top, d.bottom), (d.bottom, d.top)):
+                    if a == n and b not in seen:
+                        seen.add(b)
+                        todo.append(b)
+        return int(self.foot_net in seen)
 
     # -- files beside the description --------------------------------------------------------
     @property
@@ -152,11 +265,26 @@ class Cell:
 
     @property
     def inner_nets(self) -> list[str]:
+        if self.devices:
+            out = []
+            for d in self.devices:
+                for n in (d.top, d.bottom):
+                    if n not in out and n not in self.all_dynamic_nets and n != self.foot_net:
+                        out.append(n)
+            return out
         return [n for s in self.network for n in s.inner]
 
     @property
     def evaluation_devices(self) -> list[str]:
-        return [d for s in self.network for d in s.devices]
+        return [d.name for d in self.eval_devices]
+
+    @property
+    def all_devices(self) -> list[str]:
+        """Every device of the schematic, by role: evaluation, foot, each rail's."""
+        out = self.evaluation_devices + list(self.roles.get("foot", []))
+        for r in self.rails:
+            out += list(r.precharge) + list(r.keeper) + list(r.inverter)
+        return out
 
     # -- patterns ----------------------------------------------------------------------------
     @property
@@ -176,10 +304,25 @@ class Cell:
 
     def legal(self, bits) -> bool:
         """True when the input state (a dict, or a pattern number) keeps the input rules: at
-        most one input of each at_most_one_high group high."""
+        most one input of each at_most_one_high group and of each dual-rail pair high."""
         if isinstance(bits, int):
             bits = self.pattern_bits(bits)
-        return all(sum(bits[p] for p in g) <= 1 for g in self.at_most_one_high)
+        return all(sum(bits[p] for p in g) <= 1 for g in self.at_most_one_high + self.dual_rail)
+
+    def complete(self, bits) -> bool:
+        """True when every dual-rail pair is complementary (a legal state with every pair
+        arrived); always true for a cell without dual-rail pairs."""
+        if isinstance(bits, int):
+            bits = self.pattern_bits(bits)
+        return all(sum(bits[p] for p in g) == 1 for g in self.dual_rail)
+
+    def model_x_patterns(self) -> list[int]:
+        """Patterns for which the Verilog model must give x on every output in evaluation
+        (and 0 in precharge): illegal ones, and for dual-rail inputs the incomplete ones."""
+        return [k for k in range(self.n_patterns) if not (self.legal(k) and self.complete(k))]
+
+    def complete_patterns(self) -> list[int]:
+        return [k for k in self.legal_patterns() if self.complete(k)]
 
     def legal_patterns(self) -> list[int]:
         return [k for k in range(self.n_patterns) if self.legal(k)]
@@ -202,7 +345,11 @@ class Cell:
         return {p: int(p in high) for p in self.inputs}
 
     def evaluate(self, bits: dict[str, int], clk: int = 1) -> int:
-        """The output for an input state and a clock level, from the function."""
+        """The output for an input state and a clock level, from the function (of a
+        single-rail view: see rail_cell)."""
+        if self.function is None:
+            raise DescriptionError(f"{self.name}: {len(self.rails)} outputs: evaluate one rail "
+                                   f"(rail_cell) or every output (evaluate_all)")
         f = compile_function(self.function, self.inputs + [self.clock])
         return int(f({**{p: bits[p] for p in self.inputs}, self.clock: clk}))
 
@@ -255,6 +402,8 @@ class Cell:
         v = self.char[key]
         if v == "all":
             return self.legal_patterns()
+        if v == "complete":
+            return self.complete_patterns()
         if v is False or v == "false":
             return self.false_patterns()
         if isinstance(v, list):
@@ -266,11 +415,11 @@ class Cell:
                 if not self.legal(int(s, 2)):
                     raise DescriptionError(f"{self.name}: char.{key} entry {s} breaks the "
                                            f"input rules (at most one of "
-                                           f"{self.at_most_one_high} high)")
+                                           f"{self.at_most_one_high + self.dual_rail} high)")
                 out.append(int(s, 2))
             return out
-        raise DescriptionError(f"{self.name}: char.{key} must be 'all', false or a list of "
-                               f"patterns, not {v!r}")
+        raise DescriptionError(f"{self.name}: char.{key} must be 'all', 'complete', false or a "
+                               f"list of patterns, not {v!r}")
 
 
 def _need(d: dict, key: str, where: str):
@@ -298,6 +447,7 @@ def from_dict(d: dict, folder: Path) -> Cell:
     kind = _need(d, "kind", where)
     if kind not in KINDS:
         raise DescriptionError(f"{where}: kind {kind!r} is not one of {KINDS}")
+    dual = kind == "domino_dual_rail"
     sup = _need(d, "supplies", where)
     power, ground = _need(sup, "power", where + " supplies"), _need(sup, "ground", where + " supplies")
     from pdk.template import GROUND, POWER
@@ -305,37 +455,120 @@ def from_dict(d: dict, folder: Path) -> Cell:
         raise DescriptionError(f"{where}: supplies {power}/{ground} are not the slice "
                                f"template's rails {POWER}/{GROUND}")
     inputs = _names(_need(d, "inputs", where), where + " inputs")
-    clock, output = _need(d, "clock", where), _need(d, "output", where)
-    order = _names(_need(d, "port_order", where), where + " port_order")
-    want = set(inputs) | {clock, output, power, ground}
-    if set(order) != want or len(order) != len(want):
-        raise DescriptionError(f"{where}: port_order {order} is not the ports {sorted(want)}")
+    clock = _need(d, "clock", where)
     nets = _need(d, "nets", where)
-    dyn, foot = _need(nets, "dynamic", where + " nets"), _need(nets, "foot", where + " nets")
+    foot = _need(nets, "foot", where + " nets")
+    roles = _need(d, "roles", where)
+    if not isinstance(roles, dict):
+        raise DescriptionError(f"{where}: roles must be a mapping")
+    rails: list[Rail] = []
+    if dual:
+        for key in ("output", "function", "liberty_function"):
+            if key in d:
+                raise DescriptionError(f"{where}: a dual-rail cell gives {key} per rail (rails)")
+        if "dynamic" in nets or set(roles) != {"foot"}:
+            raise DescriptionError(f"{where}: a dual-rail cell names its dynamic nodes and its "
+                                   f"precharge, keeper and inverter devices per rail; roles "
+                                   f"holds foot only")
+        rl = _need(d, "rails", where)
+        if not isinstance(rl, list) or len(rl) != 2:
+            raise DescriptionError(f"{where}: a dual-rail cell has two rails, not {rl!r}")
+        for i, r in enumerate(rl):
+            w = f"{where} rails[{i}]"
+            if not isinstance(r, dict):
+                raise DescriptionError(f"{w}: not a mapping")
+            rr = _need(r, "roles", w)
+            devs = {k: _names(_need(rr, k, w + " roles"), f"{w} roles.{k}")
+                    for k in ("precharge", "keeper", "inverter")}
+            if set(rr) - set(devs):
+                raise DescriptionError(f"{w}: roles {sorted(set(rr) - set(devs))} are not "
+                                       f"roles of a rail")
+            ch = r.get("char") or {}
+            if not isinstance(ch, dict) or set(ch) - set(RAIL_CHAR_KEYS):
+                raise DescriptionError(f"{w}: char may hold {RAIL_CHAR_KEYS} only")
+            rails.append(Rail(output=_need(r, "output", w), dynamic=_need(r, "dynamic", w),
+                              function=_need(r, "function", w),
+                              liberty_function=_need(r, "liberty_function", w),
+                              precharge=devs["precharge"], keeper=devs["keeper"],
+                              inverter=devs["inverter"], char=dict(ch)))
+        cell_char = _need(d, "char", where)
+        bad = set(cell_char) & set(RAIL_CHAR_KEYS) if isinstance(cell_char, dict) else None
+        if bad:
+            raise DescriptionError(f"{where}: char.{sorted(bad)} are given per rail")
+    else:
+        if "rails" in d:
+            raise DescriptionError(f"{where}: rails belong to a dual-rail cell")
+        r_roles = {k: _names(_need(roles, k, where + " roles"), f"{where} roles.{k}")
+                   for k in ("precharge", "keeper", "foot", "inverter")}
+        rails.append(Rail(output=_need(d, "output", where), dynamic=_need(nets, "dynamic",
+                                                                           where + " nets"),
+                          function=_need(d, "function", where),
+                          liberty_function=_need(d, "liberty_function", where),
+                          precharge=r_roles["precharge"], keeper=r_roles["keeper"],
+                          inverter=r_roles["inverter"]))
+    outputs = [r.output for r in rails]
+    dyns = [r.dynamic for r in rails]
+    order = _names(_need(d, "port_order", where), where + " port_order")
+    want = set(inputs) | {clock, power, ground} | set(outputs)
+    if (set(order) != want or len(order) != len(want) or len(set(outputs)) != len(outputs)
+            or len(want) != len(inputs) + 3 + len(outputs)):
+        raise DescriptionError(f"{where}: port_order {order} is not the ports {sorted(want)}")
+    rails.sort(key=lambda r: order.index(r.output))
+    if len(set(dyns)) != len(dyns) or set(dyns) & (want | {foot}):
+        raise DescriptionError(f"{where}: dynamic nodes {dyns} repeat or name a port or the "
+                               f"foot node")
     net_list = _need(d, "network", where)
     if not isinstance(net_list, list) or not net_list:
-        raise DescriptionError(f"{where}: network must be a non-empty list of stacks")
-    stacks, seen_in, seen_dev, seen_net = [], [], [], [dyn, foot]
-    for i, s in enumerate(net_list):
-        w = f"{where} network[{i}]"
-        ins = _names(_need(s, "inputs", w), w + " inputs")
-        devs = _names(_need(s, "devices", w), w + " devices")
-        inner = _names(s.get("inner", []) or [], w + " inner")
-        if len(devs) != len(ins) or len(inner) != len(ins) - 1:
-            raise DescriptionError(f"{w}: {len(ins)} inputs need {len(ins)} devices and "
-                                   f"{len(ins) - 1} inner nets")
-        stacks.append(Stack(tuple(ins), tuple(devs), tuple(inner)))
-        seen_in += ins
-        seen_dev += devs
-        seen_net += inner
-    if sorted(seen_in) != sorted(inputs) or len(set(seen_in)) != len(seen_in):
-        raise DescriptionError(f"{where}: every input must sit in exactly one stack "
-                               f"(stacks hold {seen_in}, inputs are {inputs})")
-    if len(set(seen_net)) != len(seen_net) or set(seen_net) & want:
-        raise DescriptionError(f"{where}: inner nets {seen_net} repeat or name a port")
-    roles = _need(d, "roles", where)
-    for r in ("precharge", "keeper", "foot", "inverter"):
-        seen_dev += _names(_need(roles, r, where + " roles"), f"{where} roles.{r}")
+        raise DescriptionError(f"{where}: network must be a non-empty list")
+    stacks, devices, seen_in, seen_dev = [], [], [], []
+    if dual:
+        for i, e in enumerate(net_list):
+            w = f"{where} network[{i}]"
+            if (not isinstance(e, dict) or not {"device", "input", "top", "bottom"} <= set(e)
+                    or set(e) - {"device", "input", "top", "bottom", "fingers"}):
+                raise DescriptionError(f"{w}: a device of the tree is {{device, input, top, "
+                                       f"bottom[, fingers]}}, not {e!r}")
+            nf = e.get("fingers", 1)
+            if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+                raise DescriptionError(f"{w}: fingers={nf!r} is not a count of one or more")
+            dv = EvalDevice(*(str(e[k]) for k in ("device", "input", "top", "bottom")), nf)
+            if dv.input not in inputs:
+                raise DescriptionError(f"{w}: input {dv.input} is not a data input")
+            for n in (dv.top, dv.bottom):
+                if n in want:
+                    raise DescriptionError(f"{w}: net {n} is a port")
+            if dv.top == dv.bottom or dv.top == foot or dv.bottom in dyns:
+                raise DescriptionError(f"{w}: top {dv.top} / bottom {dv.bottom}: the channel "
+                                       f"runs from a dynamic or inner node down to an inner or "
+                                       f"the foot node")
+            devices.append(dv)
+            seen_in.append(dv.input)
+            seen_dev.append(dv.name)
+        if sorted(set(seen_in)) != sorted(inputs):
+            raise DescriptionError(f"{where}: every input must gate a device of the tree "
+                                   f"(the tree's gates are {sorted(set(seen_in))})")
+    else:
+        seen_net = [dyns[0], foot]
+        for i, s in enumerate(net_list):
+            w = f"{where} network[{i}]"
+            ins = _names(_need(s, "inputs", w), w + " inputs")
+            devs = _names(_need(s, "devices", w), w + " devices")
+            inner = _names(s.get("inner", []) or [], w + " inner")
+            if len(devs) != len(ins) or len(inner) != len(ins) - 1:
+                raise DescriptionError(f"{w}: {len(ins)} inputs need {len(ins)} devices and "
+                                       f"{len(ins) - 1} inner nets")
+            stacks.append(Stack(tuple(ins), tuple(devs), tuple(inner)))
+            seen_in += ins
+            seen_dev += devs
+            seen_net += inner
+        if sorted(seen_in) != sorted(inputs) or len(set(seen_in)) != len(seen_in):
+            raise DescriptionError(f"{where}: every input must sit in exactly one stack "
+                                   f"(stacks hold {seen_in}, inputs are {inputs})")
+        if len(set(seen_net)) != len(seen_net) or set(seen_net) & want:
+            raise DescriptionError(f"{where}: inner nets {seen_net} repeat or name a port")
+    seen_dev += _names(_need(roles, "foot", where + " roles"), f"{where} roles.foot")
+    for r in rails:
+        seen_dev += list(r.precharge) + list(r.keeper) + list(r.inverter)
     if len(set(seen_dev)) != len(seen_dev):
         raise DescriptionError(f"{where}: a device has two roles: {seen_dev}")
     sizes = _need(d, "sizes", where)
@@ -344,14 +577,16 @@ def from_dict(d: dict, folder: Path) -> Cell:
         if not isinstance(v, (int, float)) or v <= 0:
             raise DescriptionError(f"{where}: size {k}={v!r} is not a positive number (um)")
     for k, v in sizes.items():
-        if k not in ("L", "Wn", "Wp", "Wk", "Lk", "Wf", "Wno", "Wpo", "nfo"):
+        if k not in ("L", "Wn", "Wp", "Wk", "Lk", "Wf", "Wno", "Wpo", "nfo", "nff"):
             raise DescriptionError(f"{where}: size {k} is not a size of a domino cell")
         if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
             raise DescriptionError(f"{where}: size {k}={v!r} is not a positive number")
+        if k in ("nfo", "nff") and not isinstance(v, int):
+            raise DescriptionError(f"{where}: size {k}={v!r} is not a finger count")
     rules = d.get("input_rules") or {}
-    if not isinstance(rules, dict) or set(rules) - {"at_most_one_high"}:
-        raise DescriptionError(f"{where}: input_rules may hold at_most_one_high only, not "
-                               f"{rules!r}")
+    if not isinstance(rules, dict) or set(rules) - {"at_most_one_high", "dual_rail"}:
+        raise DescriptionError(f"{where}: input_rules may hold at_most_one_high and dual_rail "
+                               f"only, not {rules!r}")
     groups = rules.get("at_most_one_high") or []
     if groups and isinstance(groups[0], str):
         groups = [groups]
@@ -360,35 +595,130 @@ def from_dict(d: dict, folder: Path) -> Cell:
         if len(g) < 2 or not set(g) <= set(inputs):
             raise DescriptionError(f"{where}: input_rules.at_most_one_high {g} must name two or "
                                    f"more data inputs")
-    c = Cell(name=name, kind=kind, folder=folder, function=_need(d, "function", where),
-             liberty_function=_need(d, "liberty_function", where),
+    pairs = rules.get("dual_rail") or []
+    if dual != bool(pairs):
+        raise DescriptionError(f"{where}: input_rules.dual_rail (the input pairs) is given for "
+                               f"a dual-rail cell and only for one")
+    flat = []
+    for g in pairs:
+        g = _names(g, where + " input_rules.dual_rail")
+        if len(g) != 2 or not set(g) <= set(inputs):
+            raise DescriptionError(f"{where}: input_rules.dual_rail {g} must name a pair of "
+                                   f"data inputs")
+        flat += g
+    if pairs and sorted(flat) != sorted(inputs):
+        raise DescriptionError(f"{where}: input_rules.dual_rail must hold every data input "
+                               f"once, not {pairs}")
+    r0 = rails[0]
+    c = Cell(name=name, kind=kind, folder=folder,
+             function=None if dual else r0.function,
+             liberty_function=None if dual else r0.liberty_function,
              footprint=_need(d, "footprint", where), drive=int(_need(d, "drive", where)),
-             inputs=inputs, clock=clock, output=output, power=power, ground=ground,
-             port_order=order, dynamic=dyn, foot_net=foot, network=stacks,
-             roles={k: list(v) for k, v in roles.items()}, sizes=dict(sizes),
+             inputs=inputs, clock=clock, output=None if dual else r0.output, power=power,
+             ground=ground, port_order=order, dynamic=None if dual else r0.dynamic,
+             foot_net=foot, network=stacks,
+             roles=({"foot": list(roles["foot"])} if dual else
+                    {k: list(v) for k, v in roles.items()}),
+             sizes=dict(sizes),
              char=dict(_need(d, "char", where)), counterpart=dict(d.get("counterpart") or {}),
              faults=dict(d.get("faults") or {}),
-             at_most_one_high=[list(g) for g in groups])
+             at_most_one_high=[list(g) for g in groups], dual_rail=[list(g) for g in pairs],
+             rails=rails, devices=devices, all_dynamic_nets=list(dyns))
     _check(c, where)
     return c
 
 
 def _check(c: Cell, where: str) -> None:
     names = c.inputs + [c.clock]
-    f = compile_function(c.function, names)
-    g = compile_function(c.liberty_function, names)
-    for k in range(c.n_patterns):
-        b = c.pattern_bits(k)
-        net = int(any(all(b[p] for p in s.inputs) for s in c.network))
-        for clk in (0, 1):
-            env = {**b, c.clock: clk}
-            if int(f(env)) != net * clk:
-                raise DescriptionError(f"{where}: function gives {int(f(env))} for inputs "
-                                       f"{c.pattern_name(k)} {c.clock}={clk}; the network gives "
-                                       f"{net * clk}")
-            if int(g(env)) != int(f(env)):
-                raise DescriptionError(f"{where}: liberty_function differs from function at "
-                                       f"{c.pattern_name(k)} {c.clock}={clk}")
+    for r in c.rails:
+        wr = where if len(c.rails) == 1 else f"{where} rail {r.output}"
+        f = compile_function(r.function, names)
+        g = compile_function(r.liberty_function, names)
+        for k in range(c.n_patterns):
+            b = c.pattern_bits(k)
+            net = c.pulldown(b, r.dynamic)
+            for clk in (0, 1):
+                env = {**b, c.clock: clk}
+                if int(f(env)) != net * clk:
+                    raise DescriptionError(f"{wr}: function gives {int(f(env))} "
+                                           f"for inputs {c.pattern_name(k)} {c.clock}={clk}; the "
+                                           f"network gives {net * clk}")
+                if int(g(env)) != int(f(env)):
+                    raise DescriptionError(f"{wr}: liberty_function differs from "
+                                           f"function at {c.pattern_name(k)} {c.clock}={clk}")
+    if c.dual_rail:
+        # dual-rail outputs: exactly one high on every complete pattern, none on the others
+        # (a rail that evaluates before both pairs arrived would not be dual-rail)
+        for k in c.legal_patterns():
+            ys = c.evaluate_all(k)
+            n_high = sum(ys.values())
+            if n_high != (1 if c.complete(k) else 0):
+                raise DescriptionError(f"{where}: outputs {ys} at {c.pattern_name(k)}: a dual-rail "
+                                       f"cell raises exactly one output once every pair has "
+                                       f"arrived, and none before")
+        # every evaluation device lies on a simple path from a dynamic node to the foot node
+        on_path: set = set()
+
+        def walk(net, used_nets, path):
+            for dv in c.devices:
+                if dv.name in path:
+                    continue
+                nxt = dv.bottom if dv.top == net else dv.top if dv.bottom == net else None
+                if nxt is None or nxt in used_nets or nxt in c.dynamic_nets:
+                    continue
+                if nxt == c.foot_net:
+                    on_path.update(path + [dv.name])
+                else:
+                    walk(nxt, used_nets | {nxt}, path + [dv.name])
+        for x in c.dynamic_nets:
+            walk(x, {x}, [])
+        for dv in c.devices:
+            if dv.name not in on_path:
+                raise DescriptionError(f"{where}: device {dv.name} lies on no pull-down path")
+    for v in c.rail_cells():
+        _check_rail(v, where if len(c.rails) == 1 else f"{where} rail {v.output}")
+    cp = c.char
+    for key in ("leakage_states", "function_patterns", "constraints"):
+        if key not in cp:
+            raise DescriptionError(f"{where}: char.{key} missing")
+    st = c.clock_cap_state()
+    if not c.legal(st):
+        raise DescriptionError(f"{where}: clock_cap_state {st} breaks the input rules")
+    if not any(c.evaluate_all(st).values()):
+        raise DescriptionError(f"{where}: clock_cap_state does not make an output switch")
+    if 0 not in c._patterns("leakage_states"):
+        raise DescriptionError(f"{where}: char.leakage_states must hold the standby pattern "
+                               f"{'0' * len(c.inputs)} (every input low)")
+    fp = c._patterns("function_patterns")
+    for o in c.outputs:
+        vals = [c.evaluate_all(k)[o] for k in fp]
+        if not any(vals) or all(vals):
+            raise DescriptionError(f"{where}: char.function_patterns must make {o} both high "
+                                   f"and low in evaluation")
+    if c.dual_rail and sorted(fp) != c.complete_patterns():
+        raise DescriptionError(f"{where}: char.function_patterns of a dual-rail cell must be "
+                               f"every complete pattern ('complete')")
+    fl = c.faults
+    for key in ("label_swap", "port_swap"):
+        if key in fl and (len(fl[key]) != 2 or not set(fl[key]) <= set(c.signals)):
+            raise DescriptionError(f"{where}: faults.{key} must name two signal ports")
+    if "inner_cut" in fl and fl["inner_cut"] not in c.inner_nets:
+        raise DescriptionError(f"{where}: faults.inner_cut {fl['inner_cut']!r} is not an inner net")
+    for key in ("contact_removed", "lef_pin"):
+        if key in fl and fl[key] not in c.signals:
+            raise DescriptionError(f"{where}: faults.{key} {fl[key]!r} is not a signal port")
+    if "size_faults" in fl:
+        devs = set(c.all_devices)
+        sf = fl["size_faults"]
+        if not isinstance(sf, list) or not all(
+                isinstance(e, dict) and e.get("device") in devs and e.get("param") in ("w", "l")
+                for e in sf):
+            raise DescriptionError(f"{where}: faults.size_faults must be a list of "
+                                   f"{{device: <a device of the description>, param: w|l}}")
+
+
+def _check_rail(c: Cell, where: str) -> None:
+    """The checks of one rail (a single-rail view, rail_cell)."""
     ch = c.char
     for key in ("clock_arc_states", "data_arcs", "keeper_state", "clock_cap_state",
                 "leakage_states", "function_patterns", "charge_sharing_patterns"):
@@ -397,11 +727,11 @@ def _check(c: Cell, where: str) -> None:
     states = [("clock-arc state", s) for s in c.clock_arc_states()]
     states += [(f"data-arc state of {p}", {**c.data_arc_state(p), p: 1})
                for p in ch["data_arcs"] if p in c.inputs]
-    states += [("keeper_state", c.keeper_state()), ("clock_cap_state", c.clock_cap_state())]
+    states += [("keeper_state", c.keeper_state())]
     for what, s in states:
         if not c.legal(s):
             raise DescriptionError(f"{where}: {what} {s} breaks the input rules (at most one "
-                                   f"of {c.at_most_one_high} high)")
+                                   f"of {c.at_most_one_high + c.dual_rail} high)")
     for s in c.clock_arc_states():
         if not c.evaluate(s):
             raise DescriptionError(f"{where}: clock-arc state {s} does not make "
@@ -431,41 +761,14 @@ def _check(c: Cell, where: str) -> None:
     if sorted(c.constraint_kinds) != ["hold_falling", "setup_falling"]:
         raise DescriptionError(f"{where}: char.constraints must be setup_falling and "
                                f"hold_falling, not {c.constraint_kinds}")
-    if 0 not in c._patterns("leakage_states"):
-        raise DescriptionError(f"{where}: char.leakage_states must hold the standby pattern "
-                               f"{'0' * len(c.inputs)} (every input low)")
-    fp = c._patterns("function_patterns")
-    if not any(c.evaluate(c.pattern_bits(k)) for k in fp) or all(
-            c.evaluate(c.pattern_bits(k)) for k in fp):
-        raise DescriptionError(f"{where}: char.function_patterns must make the output both "
-                               f"high and low in evaluation")
     if not c._patterns("charge_sharing_patterns"):
         raise DescriptionError(f"{where}: char.charge_sharing_patterns is empty")
     if not c.evaluate(c.keeper_state()):
         raise DescriptionError(f"{where}: keeper_state does not discharge the dynamic node")
-    if not c.evaluate(c.clock_cap_state()):
-        raise DescriptionError(f"{where}: clock_cap_state does not make the output switch")
     for key in ("leakage_states", "function_patterns", "charge_sharing_patterns"):
         c._patterns(key)
     if any(c.evaluate(c.pattern_bits(k)) for k in c.charge_sharing_patterns()):
         raise DescriptionError(f"{where}: a charge-sharing pattern discharges the dynamic node")
-    fl = c.faults
-    for key in ("label_swap", "port_swap"):
-        if key in fl and (len(fl[key]) != 2 or not set(fl[key]) <= set(c.signals)):
-            raise DescriptionError(f"{where}: faults.{key} must name two signal ports")
-    if "inner_cut" in fl and fl["inner_cut"] not in c.inner_nets:
-        raise DescriptionError(f"{where}: faults.inner_cut {fl['inner_cut']!r} is not an inner net")
-    for key in ("contact_removed", "lef_pin"):
-        if key in fl and fl[key] not in c.signals:
-            raise DescriptionError(f"{where}: faults.{key} {fl[key]!r} is not a signal port")
-    if "size_faults" in fl:
-        devs = set(c.evaluation_devices) | {d for v in c.roles.values() for d in v}
-        sf = fl["size_faults"]
-        if not isinstance(sf, list) or not all(
-                isinstance(e, dict) and e.get("device") in devs and e.get("param") in ("w", "l")
-                for e in sf):
-            raise DescriptionError(f"{where}: faults.size_faults must be a list of "
-                                   f"{{device: <a device of the description>, param: w|l}}")
 
 
 def cell_names(list_file: Path | None = None) -> list[str]:

@@ -1,10 +1,17 @@
 """ngspice benches of a footed domino cell, written from its description (cells.describe).
 
-Every pin, state and pattern comes from the Cell: its inputs, clock and output, the states
+Every pin, state and pattern comes from the Cell: its inputs, clock and outputs, the states
 of its clock arcs and data arcs, its leakage, function and charge-sharing patterns, its
 keeper and clock-capacitance states.  Deck nets are named after the port they connect
 (`n_<port>`, lower case), the sources after the port they drive (`v_<port>`); the DUT is
 the instance `xdut`, the load `c_load`.
+
+A Bench serves one output (one rail: ``Cell.rail_cell``; a single-rail cell is its own one
+rail): the clock and data arcs, setup/hold, the inverter's VM, the keeper and the charge
+sharing are that output's, with that rail's states and its dynamic node (Dut.dyn_of); the
+other outputs are left unloaded on their own nets.  The cell-wide benches (pin capacitance,
+leakage, function) take the whole cell; the pin capacitance uses the states of the first
+output's rail (the Bench made without an output).
 
 Conventions (Liberty thresholds of the kit): delays 50 % to 50 % of VDD, transitions 20-80 %
 of VDD, an input slew s is a linear ramp of full length s/0.6.  Times in seconds,
@@ -84,14 +91,17 @@ def echo(names: list[str]) -> list[str]:
 class Bench:
     """The benches of one cell (description), its netlist under test and one corner."""
 
-    def __init__(self, cell, dut: Dut, corner: Corner):
-        self.c = cell
+    def __init__(self, cell, dut: Dut, corner: Corner, output: str | None = None):
+        self.cell = cell                   # the whole cell (every output)
+        self.c = cell.rail_cell(output if output is not None else cell.outputs[0])
         self.dut = dut
         self.k = corner
         self.v = corner.vdd
         self.net = {p: f"n_{p.lower()}" for p in cell.port_order}
-        self.out = self.net[cell.output]
-        self.x = dut.node(DUT)             # the dynamic node of the DUT
+        self.out = self.net[self.c.output]
+        self.x = dut.node(DUT, dut.dyn_of[self.c.output])   # this output's dynamic node
+        # run folders of the per-output benches: <output>/<bench> when the cell has several
+        self.sub = f"{self.c.output}/" if len(cell.outputs) > 1 else ""
 
     # -- deck pieces ---------------------------------------------------------------------
     def src(self, port: str) -> str:
@@ -144,7 +154,7 @@ class Bench:
         c, v = self.c, self.v
         if not c.evaluate(state):
             raise ValueError("clk_arc needs a state whose output is 1")
-        name = f"clk_{self.state_name(state)}_{slew * 1e12:.1f}ps"
+        name = f"{self.sub}clk_{self.state_name(state)}_{slew * 1e12:.1f}ps"
         f, t1, t2, tstop = self._clk_timing(slew, loads[0])
         clk = self.src(c.clock)
         lines = self.header(f"clock arc, state {self.state_name(state)}, slew {slew}")
@@ -184,7 +194,7 @@ class Bench:
         tclk = 0.3e-9
         t1 = tclk + 0.4e-9 + f / 2
         side = c.data_arc_state(pin)
-        name = f"data_{pin}_{slew * 1e12:.1f}ps"
+        name = f"{self.sub}data_{pin}_{slew * 1e12:.1f}ps"
         lines = self.header(f"{pin} rise arc, slew {slew}")
         lines += self.static(side)
         lines.append(pwl(self.src(pin), self.net[pin], ramp(t1, slew, 0, v), 0))
@@ -213,8 +223,9 @@ class Bench:
     # ------------------------------------------------------------- pin capacitance
     def pin_cap(self, pin: str, slew: float) -> dict[str, float]:
         """Charge drawn from the pin's source over its rising and its falling ramp, divided
-        by VDD.  Data pins: rise measured during evaluation at the pin's data-arc state (the
-        output switches), fall measured during precharge (clock low).  Clock: inputs at the
+        by VDD.  Data pins: rise measured during evaluation at the pin's data-arc state of
+        this Bench's output (the first output for the cell's figure; that output switches),
+        fall measured during precharge (clock low).  Clock: inputs at the
         clock-capacitance state; the rise starts the evaluation, the fall the precharge."""
         c, v = self.c, self.v
         f = full(slew)
@@ -279,7 +290,7 @@ class Bench:
         t_first = tclk + 0.5e-9
         settle = SETTLE
         side = c.data_arc_state(pin)
-        name = f"constraint_{pin}_{dslew * 1e12:.1f}ps"
+        name = f"{self.sub}constraint_{pin}_{dslew * 1e12:.1f}ps"
         dsrc, csrc = self.src(pin), self.src(c.clock)
         c0, c1 = ramp(tclk, FAST_EDGE, 0, v)
         lines = self.header(f"setup/hold of {pin}, data slew {dslew}")
@@ -367,40 +378,60 @@ class Bench:
         Power = VDD x (current from the supply + current from the high-input source), from a
         DC operating point.
 
-        Clock high with a false pattern, the dynamic node and the output form a latch (the
-        keeper-held state, the dynamic node high and the output low, and the other one); the
-        operating point must be the keeper-held state. A .nodeset of the dynamic node, the
-        output and the nodes joined to them does not pick it reliably: with the resized cells,
-        ngspice's Newton run from those nodesets settled at tt 125 C on the unstable balance
-        between the two states (dynamic node 0.65 V, output 1.15 V, 17 uW), with and without
-        gmin stepping, in one deck of 21 such states and in a deck of one. So each such state
-        runs on its own, in two steps, the way the cell reaches it in use: a transient that
-        starts in precharge (the clock low, the inputs already at the state), raises the clock
-        at 2 ns with an 18.6 ps slew and runs to 20 ns, so that the keeper holds the dynamic
-        node (a transient cannot settle on an unstable balance); then the operating point with
+        Clock high with a pattern that leaves an output 0, that output's dynamic node and the
+        output form a latch (the keeper-held state, the dynamic node high and the output low,
+        and the other one); the operating point must be the keeper-held state. A .nodeset of
+        the dynamic node, the output and the nodes joined to them does not pick it reliably:
+        with the resized cells, ngspice's Newton run from those nodesets settled at tt 125 C
+        on the unstable balance between the two states (dynamic node 0.65 V, output 1.15 V,
+        17 uW), with and without gmin stepping, in one deck of 21 such states and in a deck
+        of one. So each keeper-held state (the clock high and some output 0) runs on its own,
+        in two steps, the way the cell reaches it in use: a transient that starts in
+        precharge (the clock low, the inputs already at the state), raises the clock at 2 ns
+        with an 18.6 ps slew and runs to 20 ns, so that the keepers hold their dynamic nodes
+        (a transient cannot settle on an unstable balance); then the operating point with
         the clock high and every node of the instance set (.nodeset) to its level at the end
-        of the transient. The other states run in one deck per (clock, expected output) group
-        (a deck that mixes clock-high states of both outputs also failed its first Newton
-        run). Every state's levels are checked below
-        in any case."""
-        c, v = self.c, self.v
+        of the transient. The other states run in one deck per (clock, expected outputs)
+        group (a deck that mixes clock-high states of both output levels also failed its
+        first Newton run). Every state's levels, each output and each dynamic node, are
+        checked below in any case."""
+        c, v = self.cell, self.v
+        outs = c.outputs
         gnd = self.net[c.ground]
         pats = c.leakage_patterns()
+
+        def expect(clk, k) -> tuple:
+            ys = c.evaluate_all(c.pattern_bits(k), clk)
+            return tuple(ys[o] for o in outs)
         groups: dict = {}
         for clk in (0, 1):
             for k in pats:
-                groups.setdefault((clk, c.evaluate(c.pattern_bits(k), clk)), []).append((clk, k))
+                groups.setdefault((clk, expect(clk, k)), []).append((clk, k))
         states = [st for g in sorted(groups) for st in groups[g]]
+
+        def held(g) -> bool:
+            return g[0] == 1 and 0 in g[1]
         decks = []
         for g in sorted(groups):
-            if g == (1, 0):
+            if held(g):
                 decks += [(g, [st]) for st in groups[g]]
             else:
                 decks.append((g, groups[g]))
         inner = sorted(set(self.dut.netmap.values()))      # the instance's internal nets
 
+        def onet(i, o):                                    # output o of instance i
+            return f"out{i}" if o == outs[0] else f"out{i}_{o.lower()}"
+
+        def sfx(o):                                        # result-name suffix of output o
+            return "" if o == outs[0] else f"_{o.lower()}"
+
+        def dnode(i, o):                                   # dynamic node of o in instance i
+            return self.dut.node(f"xl{i}", self.dut.dyn_of[o])
+
         def head(n, g):
-            return [f"* standby leakage, {n} states: {c.clock}={g[0]}, output {g[1]}",
+            lv = (f"output {g[1][0]}" if len(outs) == 1 else
+                  "outputs " + " ".join(f"{o}={y}" for o, y in zip(outs, g[1])))
+            return [f"* standby leakage, {n} states: {c.clock}={g[0]}, {lv}",
                     f"* netlist under test: {self.dut.kind} ({self.dut.source.split('/')[-1]})",
                     f".lib cornerMOSlv.lib {self.k.section}", f".temp {self.k.temp:g}",
                     ".option gmin=1e-15 itl1=500", self.dut.text.rstrip(),
@@ -409,15 +440,20 @@ class Bench:
         def instance(i, clk, k, clock_net=None):
             b = c.pattern_bits(k)
             conn = {p: (f"hi{i}" if b[p] else gnd) for p in c.inputs}
-            conn.update({c.clock: clock_net or (f"hi{i}" if clk else gnd), c.output: f"out{i}",
+            conn.update({c.clock: clock_net or (f"hi{i}" if clk else gnd),
                          c.power: f"pw{i}", c.ground: gnd})
+            conn.update({o: onet(i, o) for o in outs})
             return [f"vp{i} pw{i} 0 {v}", f"vhi{i} hi{i} 0 {v}", self.dut.instance(f"xl{i}", conn)]
 
         def guess(i, clk, k):
-            yexp = c.evaluate(c.pattern_bits(k), clk)
-            out = {f"v({self.dut.node(f'xl{i}')})": 0 if yexp else v, f"v(out{i})": v if yexp else 0}
+            ys = dict(zip(outs, expect(clk, k)))
+            out = {}
+            for o in outs:
+                out[f"v({dnode(i, o)})"] = 0 if ys[o] else v
+                out[f"v({onet(i, o)})"] = v if ys[o] else 0
+            levels = {self.dut.dyn_of[o]: (0 if ys[o] else v) for o in outs}
             out.update({f"v({self.dut.node(f'xl{i}', n)})": lv
-                        for n, lv in self._on_nodes(c.pattern_bits(k), clk, 0 if yexp else v).items()})
+                        for n, lv in self._on_nodes(c.pattern_bits(k), clk, levels).items()})
             return out
 
         r: dict = {}
@@ -428,14 +464,17 @@ class Bench:
                 i = states.index((clk, k))
                 lines += instance(i, clk, k)
                 nodeset.update(guess(i, clk, k))
-                names += [f"p{i}", f"vo{i}", f"vx{i}"]
-                extra += [f"let p{i} = -{v}*(i(vp{i}) + i(vhi{i}))",
-                          f"let vo{i} = v(out{i})",
-                          f"let vx{i} = v({self.dut.node(f'xl{i}')})"]
-            if g == (1, 0):
+                names.append(f"p{i}")
+                extra.append(f"let p{i} = -{v}*(i(vp{i}) + i(vhi{i}))")
+                for o in outs:
+                    names += [f"vo{i}{sfx(o)}", f"vx{i}{sfx(o)}"]
+                    extra += [f"let vo{i}{sfx(o)} = v({onet(i, o)})",
+                              f"let vx{i}{sfx(o)} = v({dnode(i, o)})"]
+            if held(g):
                 (clk, k), = members
                 i = states.index((clk, k))
-                nodes = [f"v(out{i})"] + [f"v({self.dut.node(f'xl{i}', n)})" for n in inner]
+                nodes = [f"v({onet(i, o)})" for o in outs]
+                nodes += [f"v({self.dut.node(f'xl{i}', n)})" for n in inner]
                 tl = head(1, g) + instance(i, clk, k, clock_net=f"ck{i}")
                 tl.append(pwl(f"vck{i}", f"ck{i}", ramp(2e-9, 0.0186e-9, 0, v), 0))
                 meas = [f"e{m}" for m in range(len(nodes))]
@@ -449,27 +488,30 @@ class Bench:
             r.update(self.run(f"leak{gi}", lines, names))
         out = {}
         for i, (clk, k) in enumerate(states):
-            b = c.pattern_bits(k)
             pn = c.pattern_name(k)
-            yexp = c.evaluate(b, clk)
-            y, x = r[f"vo{i}"], r[f"vx{i}"]
-            if (yexp and y < 0.9 * v) or (not yexp and y > 0.1 * v):
-                raise spice.SpiceError(f"leakage state {c.clock}={clk} {pn}: output {y:.3g} V, expected {yexp}")
-            if (yexp and x > 0.1 * v) or (not yexp and x < 0.9 * v):
-                raise spice.SpiceError(f"leakage state {c.clock}={clk} {pn}: dynamic node {x:.3g} V")
+            ys = dict(zip(outs, expect(clk, k)))
+            for o in outs:
+                y, x = r[f"vo{i}{sfx(o)}"], r[f"vx{i}{sfx(o)}"]
+                if (ys[o] and y < 0.9 * v) or (not ys[o] and y > 0.1 * v):
+                    raise spice.SpiceError(f"leakage state {c.clock}={clk} {pn}: output {o} "
+                                           f"{y:.3g} V, expected {ys[o]}")
+                if (ys[o] and x > 0.1 * v) or (not ys[o] and x < 0.9 * v):
+                    raise spice.SpiceError(f"leakage state {c.clock}={clk} {pn}: dynamic node "
+                                           f"of {o} {x:.3g} V")
             if r[f"p{i}"] <= 0:
                 raise spice.SpiceError(f"leakage state {i}: non-positive power {r[f'p{i}']}")
-            out[f"{clk}_{pn}"] = {"clock": clk, "pattern": pn, "output": yexp, "power_w": r[f"p{i}"]}
+            out[f"{clk}_{pn}"] = {"clock": clk, "pattern": pn, "outputs": ys, "power_w": r[f"p{i}"]}
         return dict(sorted(out.items(), key=lambda kv: (kv[1]["clock"], int(kv[1]["pattern"], 2))))
 
-    def _on_nodes(self, bits: dict, clk: int, v_dyn: float) -> dict:
-        """Internal nets joined to the dynamic node or to ground through NMOS devices that are
+    def _on_nodes(self, bits: dict, clk: int, levels: dict) -> dict:
+        """Internal nets joined to a dynamic node or to ground through NMOS devices that are
         on in this state (gate a port held high: a data input of the state, or the clock when
-        it is high) and through the netlist's resistors: {net: its DC level} (v_dyn for the
-        dynamic node's side, 0 for ground's). The leakage bench sets them as nodesets beside
-        the dynamic node and the output, so that ngspice's first Newton run starts on the
-        state asked for (the keeper-held states take the levels of their transient instead)."""
-        c, dut = self.c, self.dut
+        it is high) and through the netlist's resistors: {net: its DC level} (0 for ground's
+        side; for a dynamic node's side its level in ``levels``, {renamed dynamic node: V}).
+        The leakage bench sets them as nodesets beside the dynamic nodes and the outputs, so
+        that ngspice's first Newton run starts on the state asked for (the keeper-held states
+        take the levels of their transient instead)."""
+        c, dut = self.cell, self.dut
         high = {p for p, x in bits.items() if x} | ({c.clock} if clk else set())
         edges: dict = {}
 
@@ -494,23 +536,27 @@ class Bench:
             return seen
         gnd = reach(c.ground)
         out = {n: 0.0 for n in gnd}
-        if dut.dyn not in gnd:
-            out.update({n: v_dyn for n in reach(dut.dyn)})
+        for dyn, lv in levels.items():
+            if dyn not in gnd:
+                out.update({n: lv for n in reach(dyn)})
         ports = set(dut.ports)
-        return {n: lv for n, lv in out.items() if n not in ports and n != dut.dyn and n != "0"}
+        return {n: lv for n, lv in out.items() if n not in ports and n not in levels and n != "0"}
 
     # ------------------------------------------------------------- inverter switching point
     def switching_point(self) -> float:
-        """VM of the output inverter: the dynamic node is made a port, forced by a DC source
-        and swept; VM is its voltage where the output is at VDD/2.  Clock high, inputs low."""
+        """VM of this output's inverter: its dynamic node is made a port, forced by a DC
+        source and swept; VM is its voltage where the output is at VDD/2.  Clock high, inputs
+        low (the other outputs on their own nets)."""
         c, v, dut = self.c, self.v, self.dut
         head = f".subckt {dut.cell} " + " ".join(dut.ports)
         copy = f"{dut.cell}_xp"
-        text = dut.text.replace(head, f".subckt {copy} " + " ".join(dut.ports) + f" {dut.dyn}", 1)
+        dyn = dut.dyn_of[c.output]
+        text = dut.text.replace(head, f".subckt {copy} " + " ".join(dut.ports) + f" {dyn}", 1)
         text = text.replace(f".ends {dut.cell}", f".ends {copy}")
         if not text.startswith(f".subckt {copy} "):
             raise spice.SpiceError("could not make the dynamic node a port")
         conn = {p: "0" for p in c.inputs}
+        conn.update({o: self.net[o] for o in self.cell.outputs})
         conn.update({c.clock: self.net[c.clock], c.output: self.out,
                      c.power: self.net[c.power], c.ground: self.net[c.ground]})
         lines = ["* inverter switching point", f".lib cornerMOSlv.lib {self.k.section}",
@@ -522,7 +568,7 @@ class Bench:
         lines += [".control", "set num_threads=1", f"dc v_xp 0 {v} {v / 1200:.6e}",
                   f"meas dc vm find v(n_xp) when v({self.out})={v / 2} cross=1"]
         lines += echo(["vm"]) + [".endc", ".end"]
-        r = self.run("vm", lines, ["vm"])
+        r = self.run(f"{self.sub}vm", lines, ["vm"])
         if not (0.1 * v < r["vm"] < 0.9 * v):
             raise spice.SpiceError(f"VM={r['vm']} outside 10-90 % of VDD")
         return r["vm"]
@@ -531,9 +577,10 @@ class Bench:
     def function_run(self, mode: str) -> dict[int, dict]:
         """One clocked cycle per function pattern, in order.  mode 'pre': inputs set during
         precharge; mode 'eval': inputs low during precharge and rising 0.2 ns into
-        evaluation.  Samples the output 50 ps before the end of each precharge and of each
-        evaluation."""
-        c, v = self.c, self.v
+        evaluation.  Samples every output (10 fF on each) 50 ps before the end of each
+        precharge and of each evaluation: {pattern: {output: {"pre": V, "eval": V}}}."""
+        c, v = self.cell, self.v
+        outs = c.outputs
         half = 2.0e-9
         T = 2 * half
         e = FAST_EDGE * 2.5
@@ -565,17 +612,22 @@ class Bench:
         for p in c.inputs:
             lines.append(pwl(self.src(p), self.net[p], pts[p], 0) if pts[p]
                          else f"{self.src(p)} {self.net[p]} 0 0")
-        lines += [self.instance(), f"{LOAD} {self.out} 0 10e-15"]
+        sfx = {o: ("" if i == 0 else f"_{o.lower()}") for i, o in enumerate(outs)}
+        lines.append(self.instance())
+        lines += [f"{LOAD}{sfx[o]} {self.net[o]} 0 10e-15" for o in outs]
         meas, names = [], []
         for n in range(len(pats)):
             t0 = n * T
-            meas.append(f"meas tran yp{n} find v({self.out}) at={t0 + half - 50e-12:.6e}")
-            meas.append(f"meas tran ye{n} find v({self.out}) at={t0 + T - 50e-12:.6e}")
-            names += [f"yp{n}", f"ye{n}"]
+            for o in outs:
+                y = self.net[o]
+                meas.append(f"meas tran yp{n}{sfx[o]} find v({y}) at={t0 + half - 50e-12:.6e}")
+                meas.append(f"meas tran ye{n}{sfx[o]} find v({y}) at={t0 + T - 50e-12:.6e}")
+                names += [f"yp{n}{sfx[o]}", f"ye{n}{sfx[o]}"]
         lines += [".control", "set num_threads=1", f"tran 4.93e-12 {tstop:.6e}"] + meas
         lines += echo(names) + [".endc", ".end"]
         r = self.run(f"func_{mode}", lines, names)
-        return {k: {"pre": r[f"yp{n}"], "eval": r[f"ye{n}"]} for n, k in enumerate(pats)}
+        return {k: {o: {"pre": r[f"yp{n}{sfx[o]}"], "eval": r[f"ye{n}{sfx[o]}"]} for o in outs}
+                for n, k in enumerate(pats)}
 
     # ------------------------------------------------------------- charge sharing
     def _droop_inputs(self, k: int, c1r, c1f, c2r, e):
@@ -590,8 +642,8 @@ class Bench:
         return out
 
     def droop_runs(self, patterns: list[int]) -> dict[int, dict]:
-        """Per pattern (each must leave the dynamic node high): cycle 1: inputs low in
-        precharge, every input rises in evaluation (the dynamic node, the inner nodes and
+        """Per pattern (each must leave this output's dynamic node high): cycle 1: inputs low
+        in precharge, every input rises in evaluation (the dynamic node, the inner nodes and
         the foot node discharge), inputs fall 0.3 ns before the clock falls.  Cycle 2:
         precharge with inputs low (inner nodes stay discharged), the clock rises, the
         pattern's inputs rise 0.1 ns into evaluation (kit's fastest slew).  Returns the
@@ -614,7 +666,7 @@ class Bench:
         lines += [self.instance(), f"{LOAD} {self.out} 0 1e-15"]
         names = ["y1", "xmin", "ymax", "xend"]
         out = {}
-        with self.session(f"droop_{c.pattern_name(patterns[0])}", lines) as s:
+        with self.session(f"{self.sub}droop_{c.pattern_name(patterns[0])}", lines) as s:
             for k in patterns:
                 src = self._droop_inputs(k, c1r, c1f, c2r, e)
                 cmds = ["destroy all"] + [alter_pwl(self.src(p), src[p], 0) for p in c.inputs]
@@ -639,13 +691,14 @@ class Bench:
         lines = self.header("keeper contention, static")
         lines += [f"vhi hi 0 {v}", f"{self.src(c.output)} {self.out} 0 0"]
         conn = {p: ("hi" if st[p] else self.net[c.ground]) for p in c.inputs}
+        conn.update({o: self.net[o] for o in self.cell.outputs})
         conn.update({c.clock: "hi", c.output: self.out, c.power: self.net[c.power],
                      c.ground: self.net[c.ground]})
         lines.append(self.dut.instance(DUT, conn))
         lines.append(f".nodeset v({self.x})={v}")
         lines += [".control", "set num_threads=1", "op", f"let vx = v({self.x})"]
         lines += echo(["vx"]) + [".endc", ".end"]
-        return self.run("keeper_static", lines, ["vx"])["vx"]
+        return self.run(f"{self.sub}keeper_static", lines, ["vx"])["vx"]
 
     def keeper_transient(self, vm: float) -> float:
         """Inputs at the keeper state, set during precharge; the clock rises (fast edge):
@@ -659,6 +712,7 @@ class Bench:
         lines.append(f"vhi hi 0 {v}")
         lines.append(pwl(self.src(c.clock), self.net[c.clock], ramp(t1, FAST_EDGE, 0, v), 0))
         conn = {p: ("hi" if st[p] else self.net[c.ground]) for p in c.inputs}
+        conn.update({o: self.net[o] for o in self.cell.outputs})
         conn.update({c.clock: self.net[c.clock], c.output: self.out,
                      c.power: self.net[c.power], c.ground: self.net[c.ground]})
         lines.append(self.dut.instance(DUT, conn))
@@ -667,7 +721,7 @@ class Bench:
                   f"meas tran tx trig v({self.net[c.clock]}) val={v / 2} rise=1 "
                   f"targ v({self.x}) val={vm} fall=1"]
         lines += echo(["tx"]) + [".endc", ".end"]
-        return self.run("keeper_tran", lines, ["tx"])["tx"]
+        return self.run(f"{self.sub}keeper_tran", lines, ["tx"])["tx"]
 
 
 # maximum transient step of the setup/hold runs: on the schematic (typ, first pin of the

@@ -7,7 +7,11 @@
 Cells: the lines of cells/list.txt (or the --cell ones), each read from its description
 (cells/<cell>/cell.yaml); netlist under test build/extract/<cell>.spice, area from
 build/gds/<cell>.gds.  Writes <out>/<corner>/<cell>/results.json (SI units: s, F, W, V) for
-every corner and cell, and for a --leakage-corner <out>/<corner>/<cell>/leakage.json (the
+every corner and cell: the cell-wide figures at the top (pin_cap, leakage, function,
+setup_falling / hold_falling of each data pin = the larger over the outputs, area, netlist,
+cost, constraint_search) and each output's under `outputs: {<output>: {clk_arc,
+clk_arc_per_state, data_arcs, vm, keeper, droop, setup_falling, hold_falling}}` (one shape
+for every cell; a single-rail cell has one output there), and for a --leakage-corner <out>/<corner>/<cell>/leakage.json (the
 standby leakage only).  Every (cell, corner, bench) is a task of one scheduler
 (char/scheduler.py) with as many ngspice runs in flight as this process has cores; the
 setup/hold searches start from the delay tables of the same cell and corner.  The wall time
@@ -187,26 +191,23 @@ def predictor(slews, data_rows, clk_rows_by_state, dslew, cslews, ref=None):
     return predict
 
 
+def larger_constraint(tables: list[list[list[float]]]) -> list[list[float]]:
+    """A data pin's setup_falling or hold_falling table for the cell: entry-wise the larger
+    of its tables for each output (each measured with that output's data-arc state).  Both
+    constraints are the least offset that still works, so the cell needs the larger one:
+    a data edge that keeps the larger value works for every output."""
+    return worst_table(tables)
+
+
 # ------------------------------------------------------------------------------------ tasks
-def cell_corner_tasks(c, dut, corner, axes, tasks, deps, weights):
-    """Add the tasks of one cell and corner; return the function that assembles them."""
-    b = Bench(c, dut, corner)
-    ns, pf = 1e-9, 1e-12
-    slews = [s * ns for s in axes["slew_ns"]]
-    loads = [x * pf for x in axes["load_pf"]]
-    cds = [s * ns for s in axes["constraint_data_ns"]]
-    ccs = [s * ns for s in axes["constraint_clk_ns"]]
-    cap_slew = slews[1]
+def rail_tasks(b, K, slews, loads, cds, ccs, add):
+    """Add the tasks of one output (Bench b of that output's rail): VM, clock and data arcs,
+    keeper, charge sharing, setup/hold; return the droop chunks (pattern lists).  Task keys
+    K(<what>, ...) are the output's own (K holds cell, corner and output)."""
+    c = b.c
     states = c.clock_arc_states()
     pins = c.data_arc_pins
     kinds = c.constraint_kinds
-    K = lambda *a: (c.name, corner.name) + a
-
-    def add(key, fn, w, dep=()):
-        tasks[key] = fn
-        deps[key] = tuple(dep)
-        weights[key] = w
-
     add(K("vm"), lambda r: b.switching_point(), 0.4)
     for si, st in enumerate(states):
         for i, s in enumerate(slews):
@@ -215,14 +216,8 @@ def cell_corner_tasks(c, dut, corner, axes, tasks, deps, weights):
         for i, s in enumerate(slews):
             add(K("data", pin, i), lambda r, pin=pin, s=s: b.data_arc_row(pin, s, loads),
                 0.25 * len(loads))
-    for pin in c.inputs + [c.clock]:
-        add(K("cap", pin), lambda r, pin=pin: b.pin_cap(pin, cap_slew), 0.4)
-    add(K("leak"), lambda r: b.leakage(), 0.04 * 2 * len(c.leakage_patterns()))
     add(K("keep_s"), lambda r: b.keeper_static(), 0.3)
     add(K("keep_t"), lambda r: b.keeper_transient(r[K("vm")]), 0.3, [K("vm")])
-    for mode in ("pre", "eval"):
-        add(K("func", mode), lambda r, mode=mode: b.function_run(mode),
-            0.15 * len(c.function_patterns()))
     droop = c.charge_sharing_patterns()
     chunks = [droop[i:i + DROOP_CHUNK] for i in range(0, len(droop), DROOP_CHUNK)]
     for n, ch in enumerate(chunks):
@@ -251,76 +246,132 @@ def cell_corner_tasks(c, dut, corner, axes, tasks, deps, weights):
                     return b.constraint_row(pin, ds, ccs, kinds, pred)
                 extra = rk + [K("con", ref, i)] if ref != pin else []
                 add(K("con", pin, i), con, 1.5 * len(ccs), dk + ck + extra)
+    return chunks
+
+
+def assemble_rail(b, K, R, slews, loads, cds, chunks, corner) -> tuple[dict, dict]:
+    """The figures of one output from the finished tasks: (its results.json entry under
+    `outputs`, its setup/hold search counts)."""
+    c = b.c
+    states = c.clock_arc_states()
+    pins = c.data_arc_pins
+    kinds = c.constraint_kinds
+
+    def grid(fn):
+        return [[fn(i, j) for j in range(len(loads))] for i in range(len(slews))]
+    per_state = {}
+    for si, st in enumerate(states):
+        rows = [R[K("clock", si, i)] for i in range(len(slews))]
+        per_state[b.state_name(st)] = {
+            "state": st,
+            "cell_rise": grid(lambda i, j: rows[i][j]["dr"]),
+            "rise_transition": grid(lambda i, j: rows[i][j]["tr"]),
+            "cell_fall": grid(lambda i, j: rows[i][j]["df"]),
+            "fall_transition": grid(lambda i, j: rows[i][j]["tf"]),
+        }
+    tabs = list(per_state.values())
+    clk_arc = {k: worst_table([t[k] for t in tabs])
+               for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    data = {}
+    for pin in pins:
+        rows = [R[K("data", pin, i)] for i in range(len(slews))]
+        data[pin] = {"side_inputs": c.data_arc_state(pin),
+                     "cell_rise": grid(lambda i, j: rows[i][j]["dr"]),
+                     "rise_transition": grid(lambda i, j: rows[i][j]["tr"])}
+    con = {k: {} for k in kinds}
+    search = {"runs": 0, "entries": 0, "max_runs": 0, "setup_runs": 0, "hold_runs": 0}
+    for pin in pins:
+        rows = [R[K("con", pin, i)] for i in range(len(cds))]
+        for k in kinds:
+            con[k][pin] = [[e[k] for e in row] for row in rows]
+        for row in rows:
+            for e in row:
+                search["runs"] += e["runs"]
+                search["entries"] += 1
+                search["max_runs"] = max(search["max_runs"], e["runs"])
+                search["setup_runs"] += e.get("setup_runs", 0)
+                search["hold_runs"] += e.get("hold_runs", 0)
+    dr = {}
+    for n in range(len(chunks)):
+        for k, r in R[K("droop", n)].items():
+            dr[c.pattern_name(k)] = {"xmin": r["xmin"], "ymax": r["ymax"], "xend": r["xend"],
+                                     "droop": corner.vdd - r["xmin"]}
+    vm = R[K("vm")]
+    out = {
+        "dynamic": c.dynamic,
+        "clk_arc": clk_arc,
+        "clk_arc_per_state": per_state,
+        "data_arcs": data,
+        "vm": vm,
+        "keeper": {"static_vx": R[K("keep_s")], "static_margin": vm - R[K("keep_s")],
+                   "t_x_cross_vm": R[K("keep_t")]},
+    }
+    out.update(con)
+    if dr:
+        wp = worst_droop(dr)
+        out["droop"] = {"patterns": dr, "worst_pattern": wp, "worst_droop": dr[wp]["droop"],
+                        "worst_xmin": dr[wp]["xmin"], "margin_vs_vm": dr[wp]["xmin"] - vm}
+    return out, search
+
+
+def cell_corner_tasks(c, dut, corner, axes, tasks, deps, weights):
+    """Add the tasks of one cell and corner (each output's, then the cell-wide ones); return
+    the function that assembles them."""
+    cb = Bench(c, dut, corner)          # cell-wide benches (pin capacitance: first output's states)
+    rails = {o: Bench(c, dut, corner, o) for o in c.outputs}
+    ns, pf = 1e-9, 1e-12
+    slews = [s * ns for s in axes["slew_ns"]]
+    loads = [x * pf for x in axes["load_pf"]]
+    cds = [s * ns for s in axes["constraint_data_ns"]]
+    ccs = [s * ns for s in axes["constraint_clk_ns"]]
+    cap_slew = slews[1]
+    K = lambda *a: (c.name, corner.name) + a
+
+    def add(key, fn, w, dep=()):
+        tasks[key] = fn
+        deps[key] = tuple(dep)
+        weights[key] = w
+
+    def KO(o):
+        return lambda *a: K(o, *a)
+    chunks = {o: rail_tasks(b, KO(o), slews, loads, cds, ccs, add) for o, b in rails.items()}
+    for pin in c.inputs + [c.clock]:
+        add(K("cap", pin), lambda r, pin=pin: cb.pin_cap(pin, cap_slew), 0.4)
+    add(K("leak"), lambda r: cb.leakage(), 0.04 * 2 * len(c.leakage_patterns()))
+    for mode in ("pre", "eval"):
+        add(K("func", mode), lambda r, mode=mode: cb.function_run(mode),
+            0.15 * len(c.function_patterns()))
 
     def assemble(R, exp) -> dict:
-        def grid(fn):
-            return [[fn(i, j) for j in range(len(loads))] for i in range(len(slews))]
-        per_state = {}
-        for si, st in enumerate(states):
-            rows = [R[K("clock", si, i)] for i in range(len(slews))]
-            per_state[b.state_name(st)] = {
-                "state": st,
-                "cell_rise": grid(lambda i, j: rows[i][j]["dr"]),
-                "rise_transition": grid(lambda i, j: rows[i][j]["tr"]),
-                "cell_fall": grid(lambda i, j: rows[i][j]["df"]),
-                "fall_transition": grid(lambda i, j: rows[i][j]["tf"]),
-            }
-        tabs = list(per_state.values())
-        clk_arc = {k: worst_table([t[k] for t in tabs])
-                   for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-        data = {}
-        for pin in pins:
-            rows = [R[K("data", pin, i)] for i in range(len(slews))]
-            data[pin] = {"side_inputs": c.data_arc_state(pin),
-                         "cell_rise": grid(lambda i, j: rows[i][j]["dr"]),
-                         "rise_transition": grid(lambda i, j: rows[i][j]["tr"])}
-        con = {k: {} for k in kinds}
+        outputs = {}
         search = {"runs": 0, "entries": 0, "max_runs": 0, "setup_runs": 0, "hold_runs": 0}
-        for pin in pins:
-            rows = [R[K("con", pin, i)] for i in range(len(cds))]
-            for k in kinds:
-                con[k][pin] = [[e[k] for e in row] for row in rows]
-            for row in rows:
-                for e in row:
-                    search["runs"] += e["runs"]
-                    search["entries"] += 1
-                    search["max_runs"] = max(search["max_runs"], e["runs"])
-                    search["setup_runs"] += e.get("setup_runs", 0)
-                    search["hold_runs"] += e.get("hold_runs", 0)
+        for o, b in rails.items():
+            outputs[o], s = assemble_rail(b, KO(o), R, slews, loads, cds, chunks[o], corner)
+            for k in search:
+                search[k] = max(search[k], s[k]) if k == "max_runs" else search[k] + s[k]
         caps = {pin: R[K("cap", pin)] for pin in c.inputs + [c.clock]}
         func = {}
         for mode in ("pre", "eval"):
             sim = R[K("func", mode)]
             func[mode] = {"mismatches": compare(c, sim, exp, corner.vdd),
                           "samples": {c.pattern_name(k): sim[k] for k in sim}}
-        dr = {}
-        for n in range(len(chunks)):
-            for k, r in R[K("droop", n)].items():
-                dr[c.pattern_name(k)] = {"xmin": r["xmin"], "ymax": r["ymax"], "xend": r["xend"],
-                                         "droop": corner.vdd - r["xmin"]}
-        vm = R[K("vm")]
         out = {
             "cell": c.name,
             "corner": {"name": corner.name, "section": corner.section, "supply_v": corner.vdd,
                        "temp": corner.temp},
             "axes": axes,
             "cap_slew_ns": axes["slew_ns"][1],
-            "clk_arc": clk_arc,
-            "clk_arc_per_state": per_state,
-            "data_arcs": data,
             "pin_cap": caps,
             "leakage": R[K("leak")],
-            "vm": vm,
             "function": func,
-            "keeper": {"static_vx": R[K("keep_s")], "static_margin": vm - R[K("keep_s")],
-                       "t_x_cross_vm": R[K("keep_t")]},
             "constraint_search": search,
         }
-        out.update(con)
-        if dr:
-            wp = worst_droop(dr)
-            out["droop"] = {"patterns": dr, "worst_pattern": wp, "worst_droop": dr[wp]["droop"],
-                            "worst_xmin": dr[wp]["xmin"], "margin_vs_vm": dr[wp]["xmin"] - vm}
+        # the cell's setup/hold of each data pin: the larger over the outputs
+        for kind in c.constraint_kinds:
+            pins = [p for p in c.inputs if any(p in x.get(kind, {}) for x in outputs.values())]
+            out[kind] = {p: larger_constraint([x[kind][p] for x in outputs.values()
+                                               if p in x.get(kind, {})]) for p in pins}
+        out["outputs"] = outputs
         return out
     return assemble
 

@@ -140,9 +140,12 @@ def kit_sim_leakage(corner_name: str, kit: str, out_pin: str, inputs: list[str])
 
 
 def ours(char_dir: Path, corner: str, c) -> dict:
+    """Our side of the counterpart comparison: the arc ours_pin -> the first output
+    (c.outputs[0]) and that output's clock arcs, the leakage and the area."""
     res = json.loads((char_dir / corner / c.name / "results.json").read_text())
     pin = c.counterpart["ours_pin"]
-    ca, da = res["clk_arc"], res["data_arcs"][pin]
+    ro = res["outputs"][c.outputs[0]]
+    ca, da = ro["clk_arc"], ro["data_arcs"][pin]
     lk = [x["power_w"] for x in res["leakage"].values()]
     return {"clk_rise": ca["cell_rise"][SLEW_I][LOAD_I], "clk_fall": ca["cell_fall"][SLEW_I][LOAD_I],
             "data_rise": da["cell_rise"][SLEW_I][LOAD_I], "leak_mean": sum(lk) / len(lk),
@@ -213,28 +216,58 @@ def kit_speed(lib, kit: str, slew_ns: float, load_pf: float) -> dict:
             "area": float(cell.attrs["area"]), "leak": float(cell.attrs["cell_leakage_power"]) * p_unit}
 
 
+def data_pins(c) -> list[str]:
+    """Every data pin with an arc to some output, in the order of the rails' data_arcs."""
+    out = []
+    for rc in c.rail_cells():
+        out += [p for p in rc.data_arc_pins if p not in out]
+    return out
+
+
+def out_label(c) -> str:
+    """The output in the speed texts: the output pin of a single-output cell, else 'output'."""
+    return c.outputs[0] if len(c.outputs) == 1 else "output"
+
+
 def ours_speed(res: dict, c) -> dict:
     """Our side of the speed aim from a results.json dict at entry SPEED_I,SPEED_I: every data
-    pin's rise delay, the worst, the clock arcs, every data pin's Liberty capacitance
-    (char.liberty.pin_capacitance, what char/liberty.py writes as `capacitance`) and the
-    largest, mean leakage over our states, area.  A missing key raises."""
-    pins = c.data_arc_pins
+    pin's rise delay to every output of its rail (`by_output`), each pin's worst over the
+    outputs (`delays`), the worst arc of all (pin and output; the first pin, then the first
+    output, in description order on an exact tie), the clock arcs (the slower output), every
+    data pin's Liberty capacitance (char.liberty.pin_capacitance, what char/liberty.py writes
+    as `capacitance`) and the largest, mean leakage over our states, area.  A missing key
+    raises."""
+    pins = data_pins(c)
     if not pins:
         raise RuntimeError(f"{c.name}: no data arc in its description")
-    missing = [p for p in pins if p not in res["data_arcs"] or p not in res["pin_cap"]]
+    i = SPEED_I
+    by_out = {}
+    missing = [p for p in pins if p not in res["pin_cap"]]
+    for rc in c.rail_cells():
+        arcs = res["outputs"][rc.output]["data_arcs"]
+        missing += [p for p in rc.data_arc_pins if p not in arcs and p not in missing]
+        by_out[rc.output] = {p: float(arcs[p]["cell_rise"][i][i]) for p in rc.data_arc_pins
+                             if p in arcs}
     if missing:
         raise RuntimeError(f"{c.name}: results lack the data pin(s) {missing}")
-    i = SPEED_I
-    delays = {p: float(res["data_arcs"][p]["cell_rise"][i][i]) for p in pins}
+    delays, worst_out = {}, {}
+    for p in pins:
+        outs = [o for o in c.outputs if p in by_out[o]]
+        worst_out[p] = max(outs, key=lambda o: by_out[o][p])
+        delays[p] = by_out[worst_out[p]][p]
     caps = {p: pin_capacitance(res["pin_cap"][p]) for p in pins}
     worst = max(pins, key=lambda p: delays[p])
     cap_pin = max(pins, key=lambda p: caps[p])
     lk = [x["power_w"] for x in res["leakage"].values()]
     if not lk:
         raise RuntimeError(f"{c.name}: no leakage state in the results")
-    ca = res["clk_arc"]
+    clk = {o: res["outputs"][o]["clk_arc"] for o in c.outputs}
+    clk_rise = {o: float(ca["cell_rise"][i][i]) for o, ca in clk.items()}
+    clk_fall = {o: float(ca["cell_fall"][i][i]) for o, ca in clk.items()}
     return {"delays": delays, "worst_pin": worst, "worst": delays[worst],
-            "clk_rise": float(ca["cell_rise"][i][i]), "clk_fall": float(ca["cell_fall"][i][i]),
+            "worst_out": worst_out[worst], "by_output": by_out,
+            "clk_rise": max(clk_rise.values()), "clk_fall": max(clk_fall.values()),
+            "clk_rise_by_output": clk_rise, "clk_fall_by_output": clk_fall,
             "caps": caps, "cap_pin": cap_pin, "cap": caps[cap_pin],
             "leak": sum(lk) / len(lk), "leak_states": len(lk), "area": float(res["area"]["area_um2"]),
             "slew_ns": float(res["axes"]["slew_ns"][i]), "load_pf": float(res["axes"]["load_pf"][i])}
@@ -285,7 +318,7 @@ def verdict_text(a: dict, c) -> str:
         return "met"
     why = []
     if "delay" in a["failing"]:
-        why.append(f"data->{c.output} {a['ratio']:.3f} x the kit's worst arc > {SPEED_RATIO:g}")
+        why.append(f"data->{out_label(c)} {a['ratio']:.3f} x the kit's worst arc > {SPEED_RATIO:g}")
     if "capacitance" in a["failing"]:
         why.append(f"data-pin capacitance {_ff(a['ours']['cap'])} > {_ff(a['kit']['cap'])}")
     return "not met (" + "; ".join(why) + ")"
@@ -320,13 +353,28 @@ def kit_selects(function: str) -> list[str]:
 def speed_kind_text(c, k: dict) -> list[str]:
     """The kind paragraph for the speed aim: select encoding when the cell has a one-hot rule
     and the kit cell decodes binary selects; the precharge rule of our output."""
-    L = [f"{c.name} is a footed domino cell: {c.output} is precharged low ({c.clock} low) and "
-         f"only rises in evaluation ({c.clock} high); it falls only on the {c.clock} fall.  An "
-         f"input may rise during evaluation (the data arcs measure that), but any change that "
-         f"would lower {c.output} (an input falling"
-         f"{', a select moving from one input to another' if c.at_most_one_high else ''}) "
-         f"must happen in precharge.  {k['cell']} is a static cell ({k['out_pin']} = "
-         f"{k['function']}): its output follows its inputs both ways at any time."]
+    if len(c.outputs) == 1:
+        y = c.outputs[0]
+        L = [f"{c.name} is a footed domino cell: {y} is precharged low ({c.clock} low) and "
+             f"only rises in evaluation ({c.clock} high); it falls only on the {c.clock} fall.  An "
+             f"input may rise during evaluation (the data arcs measure that), but any change that "
+             f"would lower {y} (an input falling"
+             f"{', a select moving from one input to another' if c.at_most_one_high else ''}) "
+             f"must happen in precharge.  {k['cell']} is a static cell ({k['out_pin']} = "
+             f"{k['function']}): its output follows its inputs both ways at any time."]
+    else:
+        ys = " and ".join(c.outputs)
+        rails = "; ".join(f"{rc.output} = {rc.function}" for rc in c.rail_cells())
+        pairs = ", ".join("/".join(g) for g in c.dual_rail)
+        L = [f"{c.name} is a footed dual-rail domino cell ({rails}): {ys} are precharged low "
+             f"({c.clock} low) and only rise in evaluation ({c.clock} high), "
+             + (f"exactly one of them once every input pair ({pairs}) has arrived; " if pairs else "")
+             + f"they fall only on the {c.clock} fall.  An input may rise during evaluation (the "
+             f"data arcs measure that), but any change that would lower an output (an input "
+             f"falling) must happen in precharge.  {k['cell']} is a static cell ({k['out_pin']} = "
+             f"{k['function']}): its output follows its inputs both ways at any time"
+             + (f", and it takes single-rail inputs (one pin per signal) where {c.name} takes "
+                f"a pair per signal." if pairs else ".")]
     sel = kit_selects(k["function"])
     for g in c.at_most_one_high:
         s = (f"Select encoding: {c.name} takes {len(g)} one-hot selects ({', '.join(g)}), at most "
@@ -349,23 +397,42 @@ def speed_kind_text(c, k: dict) -> list[str]:
 
 def speed_section(c, a: dict) -> list[str]:
     o, k = a["ours"], a["kit"]
-    L = [f"### {a['corner']}", "",
-         f"| data pin | {c.name} data rise -> {c.output} rise | Liberty capacitance |",
-         "|---|---|---|"]
-    for p in o["delays"]:
-        L.append(f"| {p} | {_ns(o['delays'][p])} | {_ff(o['caps'][p])} |")
+    outs = c.outputs
+    if len(outs) == 1:
+        y = outs[0]
+        L = [f"### {a['corner']}", "",
+             f"| data pin | {c.name} data rise -> {y} rise | Liberty capacitance |",
+             "|---|---|---|"]
+        for p in o["delays"]:
+            L.append(f"| {p} | {_ns(o['delays'][p])} | {_ff(o['caps'][p])} |")
+        worst = f"data->{y} rise, {o['worst_pin']}"
+        clock = [f"| {c.clock} rise -> {y} rise (evaluation) | {_ns(o['clk_rise'])} | - |",
+                 f"| {c.clock} fall -> {y} fall (precharge) | {_ns(o['clk_fall'])} | - |"]
+    else:
+        L = [f"### {a['corner']}", "",
+             "| data pin | " + " | ".join(f"{c.name} data rise -> {y} rise" for y in outs)
+             + " | Liberty capacitance |", "|---|" + "---|" * (len(outs) + 1)]
+        for p in o["delays"]:
+            L.append(f"| {p} | " + " | ".join(_ns(o["by_output"][y][p]) if p in o["by_output"][y]
+                                               else "-" for y in outs)
+                     + f" | {_ff(o['caps'][p])} |")
+        worst = f"data->{o['worst_out']} rise, {o['worst_pin']}"
+        clock = []
+        for y in outs:
+            clock += [f"| {c.clock} rise -> {y} rise (evaluation) | "
+                      f"{_ns(o['clk_rise_by_output'][y])} | - |",
+                      f"| {c.clock} fall -> {y} fall (precharge) | "
+                      f"{_ns(o['clk_fall_by_output'][y])} | - |"]
     w = k["worst"]
     L += ["", f"| figure | {c.name} | {k['cell']} (kit Liberty) |", "|---|---|---|",
-          f"| worst arc | data->{c.output} rise, {o['worst_pin']}: {_ns(o['worst'])} | "
-          f"{_arc_text(w, k['out_pin'])}: {_ns(w['delay'])} |",
-          f"| {c.clock} rise -> {c.output} rise (evaluation) | {_ns(o['clk_rise'])} | - |",
-          f"| {c.clock} fall -> {c.output} fall (precharge) | {_ns(o['clk_fall'])} | - |",
+          f"| worst arc | {worst}: {_ns(o['worst'])} | "
+          f"{_arc_text(w, k['out_pin'])}: {_ns(w['delay'])} |"] + clock + [
           f"| data-pin capacitance | largest, {o['cap_pin']}: {_ff(o['cap'])} | least over the "
           f"input pins, {k['cap_pin']}: {_ff(k['cap'])} |",
           f"| area | {o['area']:.4f} um2 | {k['area']:.4f} um2 |",
           f"| leakage | {_pw(o['leak'])} (mean of {o['leak_states']} states) | {_pw(k['leak'])} "
           f"(cell_leakage_power) |", "",
-          f"Aim: data->{c.output} worst <= {SPEED_RATIO:g} x the kit's worst arc "
+          f"Aim: data->{out_label(c)} worst <= {SPEED_RATIO:g} x the kit's worst arc "
           f"({_ns(o['worst'])} vs limit {_ns(a['delay_limit'])}; ratio {a['ratio']:.3f}: "
           f"{'passes' if a['delay_ok'] else 'fails'}) and largest data-pin capacitance <= the kit's "
           f"({_ff(o['cap'])} vs {_ff(k['cap'])}: {'passes' if a['cap_ok'] else 'fails'}).  "
@@ -380,9 +447,12 @@ def speed_report(c, aims: list[dict]) -> list[str]:
          f"(table entry {SPEED_I},{SPEED_I} of both 7x7 axes, the kit's table point)", "",
          "The aim of issue 6 with its verdict (written here; `make compare` does not stop on "
          "it, an aim not met is a row of UNMET.md).  "
-         f"Ours: build/char/<corner>/{c.name}/results.json; the data->{c.output} rise delay of "
-         f"every data pin (every input with a data arc in the description: "
-         f"{', '.join(c.data_arc_pins)}; the worst named, the first in that order on an exact "
+         f"Ours: build/char/<corner>/{c.name}/results.json; the data->{out_label(c)} rise delay of "
+         + ("" if len(c.outputs) == 1 else
+            f"every data pin to every output ({', '.join(c.outputs)}; each pin's worst over the "
+            f"outputs is the one judged) and so of ")
+         + f"every data pin (every input with a data arc in the description: "
+         f"{', '.join(data_pins(c))}; the worst named, the first in that order on an exact "
          "tie), the clock arcs, and each data pin's Liberty "
          "`capacitance`, which char/liberty.py writes as the mean of the measured rise and fall "
          "pin capacitances.  Kit: its Liberty of the same corner: the worst arc is the largest "
@@ -417,7 +487,9 @@ def speed_summary(rows: list[tuple]) -> str:
         o, k = a["ours"], a["kit"]
         w = k["worst"]
         L.append("| " + " | ".join([
-            f"`{c.name}`", a["corner"], k["cell"], f"{_ns(o['worst'])} ({o['worst_pin']})",
+            f"`{c.name}`", a["corner"], k["cell"],
+            f"{_ns(o['worst'])} ({o['worst_pin']}"
+            + (")" if len(c.outputs) == 1 else f" -> {o['worst_out']})"),
             f"{_ns(o['clk_rise'])} / {_ns(o['clk_fall'])}",
             f"{_ns(w['delay'])} ({w['related_pin']} {w['edge']}, "
             f"{'when ' + w['when'] if w['when'] else 'no when'})",
@@ -490,15 +562,24 @@ def report(c, char_dir: Path, corners: list[str], aims: list[dict] | None = None
     _, _, inverting = kit_arc("typ_1p20V_25C", cp)
     e_in, e_other = ("fall", "rise") if inverting else ("rise", "fall")
     static = state_text(cp["kit_static"])
-    side = state_text(c.data_arc_state(o_pin))
+    y0 = c.outputs[0]                    # ours_pin -> the first output is the compared arc
+    rc0 = c.rail_cell(y0)
+    side = state_text(rc0.data_arc_state(o_pin))
+    if len(c.outputs) == 1:
+        kind = (f"footed domino cell ({y0} = {rc0.function}) whose {y0} rises in evaluation "
+                f"(data or {c.clock}) and falls only on the {c.clock} fall (precharge)")
+    else:
+        kind = (f"footed dual-rail domino cell ("
+                + "; ".join(f"{rc.output} = {rc.function}" for rc in c.rail_cells())
+                + f") whose outputs rise in evaluation (data or {c.clock}) and fall only on the "
+                f"{c.clock} fall (precharge); its arcs below are those to {y0}, the first output")
     L = [f"# {c.name} beside the kit's {kit}", "",
          f"Made by `make compare` (`{SPEED_CMD}`).",
          f"Commit: {commit_label()}.", ""]
     L += speed_report(c, aims)
     L += ["## The closest arcs side by side (reported, not gated)", "",
          f"The two cells differ in kind: {kit} is a static cell ({ko} = {kit_fn}); {c.name} is a "
-         f"footed domino cell ({c.output} = {c.function}) whose {c.output} rises in evaluation "
-         f"(data or {c.clock}) and falls only on the {c.clock} fall (precharge).  The closest arcs "
+         f"{kind}.  The closest arcs "
          "are set side by side; they are not the same function.", ""]
     for cn in corners:
         o = ours(char_dir, cn, c)
@@ -516,13 +597,13 @@ def report(c, char_dir: Path, corners: list[str], aims: list[dict] | None = None
               f"| figure | {c.name} (our characterisation of the extracted netlist, the numbers of "
               f"our Liberty) | {kit}, kit Liberty | {kit}, our ngspice run of the kit spice netlist |",
               "|---|---|---|---|",
-              f"| data in rises -> output (ours: {o_pin} rise, {c.output} rise, {side}; kit: "
+              f"| data in rises -> output (ours: {o_pin} rise, {y0} rise, {side}; kit: "
               f"{k_pin} rise, {ko} {e_in}, {static}) | {o['data_rise'] * 1e9:.4f} ns | "
               f"{rows_first[SLEW_I][LOAD_I]:.4f} ns | {ks['rise_in'] * 1e9:.4f} ns |",
               f"| kit: {k_pin} fall -> {ko} {e_other} ({static}) | - | "
               f"{rows_other[SLEW_I][LOAD_I]:.4f} ns | {ks['fall_in'] * 1e9:.4f} ns |",
-              f"| {c.clock} rise -> {c.output} rise (evaluation) | {o['clk_rise'] * 1e9:.4f} ns | - | - |",
-              f"| {c.clock} fall -> {c.output} fall (precharge) | {o['clk_fall'] * 1e9:.4f} ns | - | - |",
+              f"| {c.clock} rise -> {y0} rise (evaluation) | {o['clk_rise'] * 1e9:.4f} ns | - | - |",
+              f"| {c.clock} fall -> {y0} fall (precharge) | {o['clk_fall'] * 1e9:.4f} ns | - | - |",
               f"| leakage, mean of states | {o['leak_mean'] * 1e12:.1f} pW ({o['leak_states']} "
               f"states: {o['leak_states'] // 2} patterns x {c.clock} low/high) | {kl_lib:.1f} pW "
               f"(cell_leakage_power) | {kl_sim * 1e12:.1f} pW (mean of {1 << len(kins)} states) |",

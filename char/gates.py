@@ -11,22 +11,28 @@ from cells.describe import cell_names, load
 
 
 def judge_corner(c: dict, cell=None) -> list[str]:
-    """Failures of one cell at one corner.  cell: its description (when given, a cell with
-    charge-sharing patterns must have its droop figures)."""
+    """Failures of one cell at one corner (c: the summary entry of that corner).  Each
+    output (c["outputs"]) is judged on its own rail's figures: charge sharing and keeper
+    contention against its VM.  cell: its description (when given, every output of it must be
+    there, and one whose rail has charge-sharing patterns must have its droop figures)."""
     bad = []
     try:
         fm = c["function"]["mismatches"]
         for mode in ("pre", "eval"):
             if fm[mode]:
                 bad.append(f"function ({mode}): {len(fm[mode])} mismatches, first {fm[mode][0]}")
-        need_droop = cell is None or bool(cell.charge_sharing_patterns())
-        if need_droop or "droop" in c:
-            if c["droop"]["margin_vs_vm"] <= 0:
-                bad.append(f"charge sharing: min V of the dynamic node {c['droop']['worst_xmin']:.4f} V "
-                           f"is not above VM {c['vm']:.4f} V (pattern {c['droop']['worst_pattern']})")
-        if c["keeper"]["static_margin"] <= 0:
-            bad.append(f"keeper contention: settled V of the dynamic node {c['keeper']['static_vx']:.4f} V "
-                       f"is not below VM {c['vm']:.4f} V")
+        outs = cell.outputs if cell is not None else list(c["outputs"])
+        for o in outs:
+            x = c["outputs"][o]
+            need_droop = cell is None or bool(cell.rail_cell(o).charge_sharing_patterns())
+            if need_droop or "droop" in x:
+                if x["droop"]["margin_vs_vm"] <= 0:
+                    bad.append(f"{o}: charge sharing: min V of the dynamic node "
+                               f"{x['droop']['worst_xmin']:.4f} V is not above VM {x['vm']:.4f} V "
+                               f"(pattern {x['droop']['worst_pattern']})")
+            if x["keeper"]["static_margin"] <= 0:
+                bad.append(f"{o}: keeper contention: settled V of the dynamic node "
+                           f"{x['keeper']['static_vx']:.4f} V is not below VM {x['vm']:.4f} V")
     except (KeyError, TypeError) as e:
         bad.append(f"summary figure missing: {e!r}")
     return bad

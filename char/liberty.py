@@ -4,7 +4,10 @@ build/char/<corner>/<cell>/results.json.
     python -m char.liberty --corner typ_1p20V_25C [--char build/char] [--out build/lib]
 
 Units as the kit's Liberty: ns, pF, V, uA, pW (leakage), kohm.  Pins, arcs, states and the
-function come from each cell's description (cells/<cell>/cell.yaml).
+functions come from each cell's description (cells/<cell>/cell.yaml): one output pin group
+per output (its rail's liberty_function, the clock arc and a rise-only arc from every data
+pin of that rail); each data pin's setup/hold tables are the larger of the outputs' values
+entry by entry (input_constraint).
 """
 from __future__ import annotations
 
@@ -15,6 +18,7 @@ import sys
 from pathlib import Path
 
 from cells.describe import cell_names, load as load_cell
+from char.characterize import larger_constraint
 from pdk.template import GROUND, POWER
 
 LIBNAME = "idom"
@@ -52,6 +56,21 @@ def pin_capacitance(pin_cap: dict) -> float:
     return (pin_cap["rise"] + pin_cap["fall"]) / 2
 
 
+def input_constraint(res: dict, kind: str, pin: str) -> list[list[float]]:
+    """The `kind` (setup_falling / hold_falling) table of data pin `pin` written into its
+    Liberty pin group: entry-wise the larger of the outputs' tables in results.json
+    (res["outputs"][<output>][kind][pin]), char.characterize.larger_constraint; the cell-wide
+    table of results.json (res[kind][pin]) must equal it."""
+    tabs = [x[kind][pin] for x in res["outputs"].values() if pin in x.get(kind, {})]
+    if not tabs:
+        raise ValueError(f"{res.get('cell')}: no {kind} table of {pin} in any output")
+    t = larger_constraint(tabs)
+    if res.get(kind, {}).get(pin) != t:
+        raise ValueError(f"{res.get('cell')}: the cell-wide {kind} table of {pin} is not the "
+                         f"larger of its outputs' tables")
+    return t
+
+
 def mean(xs):
     xs = list(xs)
     return sum(xs) / len(xs)
@@ -74,12 +93,16 @@ def header(corner: dict, cells: list, results: dict) -> list[str]:
         r = results[c.name]
         nl = r["netlist"]
         L.append(f" {c.name}: netlist under test {nl['kind']} {nl['file']} (sha256 {nl['sha256'][:16]}...).")
-        L.append(f"   {c.clock} -> {c.output}: inputs static; entry-wise the slower of the states "
-                 + "; ".join(assign(s) for s in c.clock_arc_states())
-                 + " (cell_rise, transitions and cell_fall each the larger value).")
-        for pin in c.data_arc_pins:
-            L.append(f"   {pin} -> {c.output} (rise only): {c.clock} high, "
-                     f"{assign(c.data_arc_state(pin))}.")
+        for rc in c.rail_cells():
+            L.append(f"   {c.clock} -> {rc.output}: inputs static; entry-wise the slower of the states "
+                     + "; ".join(assign(s) for s in rc.clock_arc_states())
+                     + " (cell_rise, transitions and cell_fall each the larger value).")
+            for pin in rc.data_arc_pins:
+                L.append(f"   {pin} -> {rc.output} (rise only): {c.clock} high, "
+                         f"{assign(rc.data_arc_state(pin))}.")
+        if len(c.outputs) > 1:
+            L.append(f"   setup/hold of each data pin: entry-wise the larger over the outputs "
+                     f"{', '.join(c.outputs)} (each with its own data-arc state).")
     L += [" setup_falling: least (clock 50 % fall) - (data 50 % rise) with which the output still",
           "   reaches 0.9 VDD; hold_falling: least (data 50 % rise) - (clock 50 % fall) with which",
           "   the output stays below 0.1 VDD (1 fF on the output, data-arc state, search to 1 ps).",
@@ -202,26 +225,36 @@ def cell_group(c, res: dict, slew, load, cd, cc) -> list[str]:
                 L += ["      timing () {",
                       f'        related_pin : "{c.clock}";',
                       f"        timing_type : {kind};"]
-                L += table("rise_constraint", "CONSTRAINT_4x4", cd, cc, res[kind][pin], NS, "        ")
+                L += table("rise_constraint", "CONSTRAINT_4x4", cd, cc,
+                           input_constraint(res, kind, pin), NS, "        ")
                 L += ["      }"]
         L += ["    }"]
-    L += [f"    pin ({c.output}) {{",
-          '      direction : "output";',
-          f'      related_power_pin : "{c.power}";',
-          f'      related_ground_pin : "{c.ground}";',
-          f'      function : "{c.liberty_function}";',
-          f"      min_capacitance : {fmt(min(load))};",
-          f"      max_capacitance : {fmt(max(load))};",
-          "      timing () {",
-          f'        related_pin : "{c.clock}";',
-          "        timing_sense : positive_unate;",
-          "        timing_type : combinational;"]
-    ca = res["clk_arc"]
+    for rc in c.rail_cells():
+        L += output_pin(rc, res["outputs"][rc.output], slew, load)
+    L += ["  }"]
+    return L
+
+
+def output_pin(rc, ro: dict, slew, load) -> list[str]:
+    """The pin group of one output: rc its rail (Cell.rail_cell), ro its entry of
+    results.json `outputs`."""
+    L = [f"    pin ({rc.output}) {{",
+         '      direction : "output";',
+         f'      related_power_pin : "{rc.power}";',
+         f'      related_ground_pin : "{rc.ground}";',
+         f'      function : "{rc.liberty_function}";',
+         f"      min_capacitance : {fmt(min(load))};",
+         f"      max_capacitance : {fmt(max(load))};",
+         "      timing () {",
+         f'        related_pin : "{rc.clock}";',
+         "        timing_sense : positive_unate;",
+         "        timing_type : combinational;"]
+    ca = ro["clk_arc"]
     for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         L += table(k, "TIMING_DELAY_7x7ds1", slew, load, ca[k], NS, "        ")
     L += ["      }"]
-    for pin in c.data_arc_pins:
-        d = res["data_arcs"][pin]
+    for pin in rc.data_arc_pins:
+        d = ro["data_arcs"][pin]
         L += ["      timing () {",
               f'        related_pin : "{pin}";',
               "        timing_sense : positive_unate;",
@@ -229,7 +262,7 @@ def cell_group(c, res: dict, slew, load, cd, cc) -> list[str]:
         for k in ("cell_rise", "rise_transition"):
             L += table(k, "TIMING_DELAY_7x7ds1", slew, load, d[k], NS, "        ")
         L += ["      }"]
-    L += ["    }", "  }"]
+    L += ["    }"]
     return L
 
 

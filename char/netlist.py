@@ -10,9 +10,10 @@ load_schematic(path, cell): the hand-written CDL turned into an ngspice subcircu
 lines, pre_layout left at the model default 1).  Used only as a reference in tests.
 
 Both return a Dut whose internal nets are renamed to plain names that ngspice can probe:
-the dynamic node (found from the circuit: the gate net of the devices that drive the
-description's output pin) becomes `dynx`, the other internal nets `i1`, `i2`, ...  Any line
-that is not understood raises NetlistError.
+each output's dynamic node (found from the circuit: the gate net of the devices that drive
+that output pin) becomes `dynx` for the first output of the description (c.outputs[0]) and
+`dynx_<output, lower case>` for the others (Dut.dyn_of maps each output to its name), the
+other internal nets `i1`, `i2`, ...  Any line that is not understood raises NetlistError.
 """
 from __future__ import annotations
 
@@ -45,8 +46,9 @@ class Dut:
     source: str                 # path it came from
     kind: str                   # "extracted" or "schematic"
     devices: list[Device] = field(default_factory=list)
-    dyn: str = "dynx"           # name of the dynamic node inside the subcircuit
+    dyn: str = "dynx"           # the first output's dynamic node inside the subcircuit
     netmap: dict = field(default_factory=dict)  # original net -> renamed net
+    dyn_of: dict = field(default_factory=dict)  # output pin -> its dynamic node (renamed)
 
     def instance(self, inst: str, conn: dict[str, str]) -> str:
         """An X-line (inst: its name, starting with x) instantiating the DUT with nets
@@ -59,7 +61,8 @@ class Dut:
         return f"{inst} " + " ".join(conn[p] for p in self.ports) + f" {self.cell}"
 
     def node(self, inst: str, net: str | None = None) -> str:
-        """ngspice name of an internal net (default: the dynamic node) of instance inst."""
+        """ngspice name of an internal net (default: the first output's dynamic node) of
+        instance inst; the dynamic node of output o is dyn_of[o]."""
         return f"{inst}.{net or self.dyn}".lower()
 
 
@@ -82,8 +85,8 @@ def _logical_lines(text: str) -> list[str]:
 
 
 def parse(text: str, cell, source: str, kind: str) -> Dut:
-    """cell: the Cell description (its name, ports and output pin are used)."""
-    out_pin = cell.output
+    """cell: the Cell description (its name, ports and output pins are used)."""
+    out_pins = list(cell.outputs)
     PORTS = list(cell.port_order)
     cell = cell.name
     lines = _logical_lines(text)
@@ -159,15 +162,23 @@ def parse(text: str, cell, source: str, kind: str) -> Dut:
         d.d, d.g, d.s, d.b = pn(d.d), pn(d.g), pn(d.s), pn(d.b)
     others = [(n, [pn(x) for x in nets], rest) for n, nets, rest in others]
 
-    # the dynamic node: gate net of every device with a source/drain on the output pin
-    drv = [d for d in devices if out_pin in (d.d, d.s)]
-    gates = {d.g for d in drv}
-    if len(gates) != 1:
-        raise NetlistError(f"cannot identify the dynamic node: devices on {out_pin} have gates "
-                           f"{gates}")
-    dyn = gates.pop()
-    if dyn in PORTS:
-        raise NetlistError(f"the output is driven by a port ({dyn}), not by a dynamic node")
+    # each output's dynamic node: the gate net of every device with a source/drain on it
+    dyns = {}
+    for out_pin in out_pins:
+        drv = [d for d in devices if out_pin in (d.d, d.s)]
+        gates = {d.g for d in drv}
+        if len(gates) != 1:
+            raise NetlistError(f"cannot identify the dynamic node of {out_pin}: devices on "
+                               f"{out_pin} have gates {gates}")
+        dyn = gates.pop()
+        if dyn in PORTS:
+            raise NetlistError(f"the output {out_pin} is driven by a port ({dyn}), not by a "
+                               f"dynamic node")
+        if dyn in dyns.values():
+            raise NetlistError(f"outputs {[o for o, x in dyns.items() if x == dyn]} and "
+                               f"{out_pin} are driven from the same net {dyn}")
+        dyns[out_pin] = dyn
+    names = {o: ("dynx" if i == 0 else f"dynx_{o.lower()}") for i, o in enumerate(out_pins)}
 
     nets = set()
     for d in devices:
@@ -175,14 +186,13 @@ def parse(text: str, cell, source: str, kind: str) -> Dut:
     for _, ns, _ in others:
         nets.update(ns)
     internal = sorted(n for n in nets if n not in PORTS and n != "0")
-    netmap = {dyn: "dynx"}
+    netmap = {dyns[o]: names[o] for o in out_pins}
     k = 1
     for n in internal:
-        if n == dyn:
+        if n in netmap:
             continue
         netmap[n] = f"i{k}"
         k += 1
-
     def rn(n):
         return netmap.get(n, n)
     out = [f".subckt {cell} " + " ".join(ports)]
@@ -198,7 +208,8 @@ def parse(text: str, cell, source: str, kind: str) -> Dut:
         out.append(f"{n} " + " ".join(rn(x) for x in ns) + " " + " ".join(rest))
     out.append(f".ends {cell}")
     return Dut(cell=cell, ports=ports, text="\n".join(out) + "\n", source=source,
-               kind=kind, devices=devices, netmap=netmap)
+               kind=kind, devices=devices, netmap=netmap, dyn=names[out_pins[0]],
+               dyn_of=dict(names))
 
 
 def load_extracted(path: str | Path, cell) -> Dut:

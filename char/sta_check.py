@@ -7,8 +7,8 @@ runs report_lib_cell on every cell of the library (cells/list.txt).  Then lint()
 file itself: OpenSTA says nothing on a non-numeric default_max_capacitance or on an unknown
 attribute.  It fails on a non-zero exit, on any output line that is not one it expects (so a
 warning or error line of any wording fails), and when a cell, its pins or its arcs (from the
-cell's description: clock and data arcs to the output, the constraint kinds of each data
-pin) differ from what OpenSTA read.
+cell's description: for each output the clock arc and the data arcs of its rail, the
+constraint kinds of each data pin) differ from what OpenSTA read.
 """
 from __future__ import annotations
 
@@ -34,17 +34,22 @@ ROLE = {"setup_falling": "setup", "hold_falling": "hold"}
 
 def expected_pins(c) -> dict:
     out = {p: "input" for p in c.inputs + [c.clock]}
-    out[c.output] = "output"
+    out.update({o: "output" for o in c.outputs})
     return out
 
 
 def expected_arcs(c) -> list:
-    """Arcs OpenSTA must report (from, to, role, edges): an arc whose timing_type OpenSTA
-    does not know is dropped with a warning only, so the arcs are compared as a whole."""
-    return sorted(
-        [(c.clock, c.output, "combinational", ("^ -> ^", "v -> v"))]
-        + [(p, c.output, "combinational", ("^ -> ^",)) for p in c.data_arc_pins]
-        + [(c.clock, p, ROLE[k], ("v -> ^",)) for p in c.data_arc_pins for k in c.constraint_kinds])
+    """Arcs OpenSTA must report (from, to, role, edges), per output (each rail's clock arc
+    and data arcs), and the constraint checks of every data pin: an arc whose timing_type
+    OpenSTA does not know is dropped with a warning only, so the arcs are compared as a
+    whole."""
+    arcs, pins = [], []
+    for rc in c.rail_cells():
+        arcs.append((c.clock, rc.output, "combinational", ("^ -> ^", "v -> v")))
+        arcs += [(p, rc.output, "combinational", ("^ -> ^",)) for p in rc.data_arc_pins]
+        pins += [p for p in rc.data_arc_pins if p not in pins]
+    arcs += [(c.clock, p, ROLE[k], ("v -> ^",)) for p in pins for k in c.constraint_kinds]
+    return sorted(arcs)
 
 
 class StaError(RuntimeError):

@@ -3,7 +3,8 @@
     python -m char.summary --char build/char --corner typ_1p20V_25C --corner slow_1p08V_125C
         [--leakage-corner tt_1p20V_125C] --out build/char/summary.json
 
-Per cell (cells/list.txt): function mismatches, charge sharing, keeper contention and the
+Per cell (cells/list.txt): function mismatches and, per output (`outputs`: VM, charge
+sharing, keeper contention of each output's rail), the figures of each corner, and the
 standby leakage table of each corner, with the leakage-only corners (tt 1.20 V 125 C, made
 by char.characterize --leakage-corner).  Every file must come from the cell's current
 extracted netlist (the same sha256 in each).  Function mismatches, a negative
@@ -61,17 +62,20 @@ def summarize_cell(c, results: dict[str, dict], extra_leak: dict[str, dict]) -> 
             "netlist": r["netlist"],
             "supply_v": r["corner"]["supply_v"], "temp": r["corner"]["temp"],
             "function": {"mismatches": fm, "patterns": len(c.function_patterns())},
-            "vm": r["vm"],
-            "keeper": r["keeper"],
             "area": r["area"],
             "cost": r.get("cost"),
+            "outputs": {},
         }
-        d = r.get("droop")
-        if d is not None:
-            entry["droop"] = {"worst_pattern": d["worst_pattern"], "worst_droop": d["worst_droop"],
+        for o in c.outputs:
+            ro = r["outputs"][o]
+            e = {"dynamic": ro.get("dynamic"), "vm": ro["vm"], "keeper": ro["keeper"]}
+            d = ro.get("droop")
+            if d is not None:
+                e["droop"] = {"worst_pattern": d["worst_pattern"], "worst_droop": d["worst_droop"],
                               "worst_xmin": d["worst_xmin"], "margin_vs_vm": d["margin_vs_vm"],
                               "worst_ymax": d["patterns"][d["worst_pattern"]]["ymax"],
                               "patterns": len(d["patterns"])}
+            entry["outputs"][o] = e
         s["corners"][cn] = entry
         s["leakage"][cn] = leak_table(c, r["leakage"])
     for cn, states in extra_leak.items():

@@ -4,7 +4,8 @@ specify block whose delays come from the typ Liberty file.
     python -m char.verilog [--lib build/lib/<library>_<typ corner>.lib] [--out build/verilog/idom.v]
 
 Delays: the table value at the middle slew index and the middle load index (index 3 of 0..6)
-of each arc; setup/hold: the entry at index 1 of 0..3 for both slews of each constraint
+of each arc, for every output (clock => each output, posedge pin => (output +: pin) for every
+data arc of that output's rail); setup/hold: the entry at index 1 of 0..3 for both slews of each constraint
 table.  Values are in ns (`timescale 1ns/1ps).  Pins and arcs come from each cell's
 description; its model is cells/<cell>/<cell>.v.
 """
@@ -22,19 +23,31 @@ from char.liberty_parse import parse_file, table
 TYP = "typ_1p20V_25C"      # the corner whose delays go into the specify blocks
 
 
+def data_pins(c) -> list[str]:
+    """Data pins with an arc to some output, in the order of the rails' data_arcs."""
+    out = []
+    for rc in c.rail_cells():
+        out += [p for p in rc.data_arc_pins if p not in out]
+    return out
+
+
 def arc_tables(lib, c) -> dict:
+    """From the Liberty group tree: {"slew", "load", "arcs": {output: {related pin: {kind:
+    rows}}}, "con": {pin: {timing_type: (i1, i2, rows)}}} of cell c."""
     cell = lib.one("cell", c.name)
-    y = cell.one("pin", c.output)
     out = {"slew": None, "load": None, "arcs": {}, "con": {}}
-    for t in y.find("timing"):
-        rp = t.attrs["related_pin"]
-        for kind in ("cell_rise", "cell_fall"):
-            g = t.find(kind)
-            if g:
-                i1, i2, rows = table(g[0])
-                out["slew"], out["load"] = i1, i2
-                out["arcs"].setdefault(rp, {})[kind] = rows
-    for pin in c.data_arc_pins:
+    for o in c.outputs:
+        y = cell.one("pin", o)
+        arcs = out["arcs"].setdefault(o, {})
+        for t in y.find("timing"):
+            rp = t.attrs["related_pin"]
+            for kind in ("cell_rise", "cell_fall"):
+                g = t.find(kind)
+                if g:
+                    i1, i2, rows = table(g[0])
+                    out["slew"], out["load"] = i1, i2
+                    arcs.setdefault(rp, {})[kind] = rows
+    for pin in data_pins(c):
         p = cell.one("pin", pin)
         for t in p.find("timing"):
             i1, i2, rows = table(t.one("rise_constraint"))
@@ -46,24 +59,32 @@ def specify(lib, c, lib_label: str) -> str:
     a = arc_tables(lib, c)
     si, li = 3, 3
     s, l = a["slew"][si], a["load"][li]
+    pins = data_pins(c)
     L = [f"  // delays (ns) from {lib_label}: table value at input slew {s:g} ns and load {l:g} pF",
          f"  // (index_1[{si}], index_2[{li}], counting from 0)."]
     if c.constraint_kinds:
-        c1 = a["con"][c.data_arc_pins[0]][c.constraint_kinds[0]]
+        c1 = a["con"][pins[0]][c.constraint_kinds[0]]
         L += [f"  // setup/hold: constraint table value at data slew {c1[0][1]:g} ns and "
               f"{c.clock} slew {c1[1][1]:g} ns",
               "  // (index 1 of both, from 0)."]
-    L += [f"  // Data inputs have rise-only arcs: {c.output} falls only through {c.clock} (precharge).",
-          "  // Icarus Verilog ignores $setuphold (it warns that timing checks are not supported).",
+    if len(c.outputs) == 1:
+        L.append(f"  // Data inputs have rise-only arcs: {c.outputs[0]} falls only through "
+                 f"{c.clock} (precharge).")
+    else:
+        L.append(f"  // Data inputs have rise-only arcs: {', '.join(c.outputs)} fall only through "
+                 f"{c.clock} (precharge).")
+    L += ["  // Icarus Verilog ignores $setuphold (it warns that timing checks are not supported).",
           "  specify"]
-    clk = a["arcs"][c.clock]
-    L.append(f"    ({c.clock} => {c.output}) = ({clk['cell_rise'][si][li]:.4f}, "
-             f"{clk['cell_fall'][si][li]:.4f});")
-    for pin in c.data_arc_pins:
-        r = a["arcs"][pin]["cell_rise"][si][li]
-        L.append(f"    (posedge {pin} => ({c.output} +: {pin})) = ({r:.4f}, 0);")
+    for rc in c.rail_cells():
+        o = rc.output
+        clk = a["arcs"][o][c.clock]
+        L.append(f"    ({c.clock} => {o}) = ({clk['cell_rise'][si][li]:.4f}, "
+                 f"{clk['cell_fall'][si][li]:.4f});")
+        for pin in rc.data_arc_pins:
+            r = a["arcs"][o][pin]["cell_rise"][si][li]
+            L.append(f"    (posedge {pin} => ({o} +: {pin})) = ({r:.4f}, 0);")
     kinds = c.constraint_kinds
-    for pin in c.data_arc_pins:
+    for pin in pins:
         con = a["con"][pin]
         v = {k: con[k][2][1][1] for k in kinds}
         if "setup_falling" in v and "hold_falling" in v:

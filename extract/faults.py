@@ -34,10 +34,13 @@ Damages (all on copies; the build outputs are only read):
   remove_only_contact  the one Cont under the Metal1 pin of ``pin`` removed (an error if the
                        pin has not exactly one contact)
   swap_labels          the texts of pins ``a`` and ``b`` exchanged (8/25)
-  cut_inner_activ      the inner stack node ``net`` cut: the gates of the two stack devices
-                       around it are found in the layout from their gate pins (the inputs of
-                       the description's stack: pin label, Metal1, Cont, GatPoly); the one
-                       uncontacted Activ region that touches both gates is the node, and a
+  cut_inner_activ      the inner node ``net`` of the evaluation tree cut: the gates of the
+                       devices around it are found in the layout from their gate pins (the
+                       inputs of the description's devices on it: pin label, Metal1, Cont,
+                       GatPoly); the one uncontacted Activ region that touches the gates of
+                       both inputs of a pair of those devices is the node (a node contacted
+                       wherever it lies between two of its gates: the one contacted region,
+                       cut between the first gate and its nearest contact), and a
                        100 nm slice across it (at its middle, between the gates) is removed,
                        splitting it into two parts, one on each gate
   schematic_param      ``param`` (w or l) of schematic device ``device`` changed by ``delta_nm``
@@ -381,29 +384,53 @@ def pin_gates(ly, top, pin: str) -> kdb.Region:
 
 
 def cut_inner_activ(gds: Path, cell: str, out: Path, c: Cell, net: str) -> dict:
-    """Cut the inner stack node ``net`` of the description ``c`` (see the module text)."""
-    st = next((s for s in c.network if net in s.inner), None)
-    if st is None:
-        raise DamageError(f"{net} is not an inner net of a stack of {c.name}")
-    k = st.inner.index(net)
-    pa, pb = st.inputs[k], st.inputs[k + 1]
+    """Cut the inner node ``net`` of the description ``c`` (see the module text): the
+    evaluation devices on either side of it (c.eval_devices: one whose channel ends on it from
+    above, one from below, or two that share it) give the pairs of inputs whose gates may
+    bound it; exactly one uncontacted Activ region must touch the gates of both inputs of a
+    pair."""
+    if net not in c.inner_nets:
+        raise DamageError(f"{net} is not an inner net of the evaluation tree of {c.name}")
+    on = [d for d in c.eval_devices if net in (d.top, d.bottom)]
+
+    def shares_other_net(pa, pb):
+        """Devices gated by pa and pb also meet on another net: a region between such gates
+        in the layout could be that net (an input that gates two devices)."""
+        nets = {n for d in c.eval_devices for n in (d.top, d.bottom)} - {net}
+        return any(any(pa == d.input and m in (d.top, d.bottom) for d in c.eval_devices)
+                   and any(pb == d.input and m in (d.top, d.bottom) for d in c.eval_devices)
+                   for m in nets)
+    pairs = []
+    for i, a in enumerate(on):
+        for b in on[i + 1:]:
+            if (a.input != b.input and (a.input, b.input) not in pairs
+                    and not shares_other_net(a.input, b.input)):
+                pairs.append((a.input, b.input))
     ly, top = _load(gds, cell)
     la = _layer(ly, ACTIV)
     act = kdb.Region(top.begin_shapes_rec(la)).merged()
     poly = _region(ly, top, POLY)
     cont = _region(ly, top, CONT)
-    ga, gb = pin_gates(ly, top, pa), pin_gates(ly, top, pb)
     sd = (act - poly).merged()
-    hits = [p for p in sd.each()
-            if kdb.Region(p).sized(1).interacting(ga).count()
-            and kdb.Region(p).sized(1).interacting(gb).count()]
-    if len(hits) != 1:
-        raise DamageError(f"{net}: {len(hits)} Activ regions touch the gates of both {pa} and "
-                          f"{pb} (want 1)")
-    p = hits[0]
-    if not (kdb.Region(p) & cont).is_empty():
-        raise DamageError(f"{net}: the Activ region between the gates of {pa} and {pb} has a "
-                          f"contact: not an inner node")
+    found, contacted = [], []
+    for pa, pb in pairs:
+        ga, gb = pin_gates(ly, top, pa), pin_gates(ly, top, pb)
+        for p in sd.each():
+            if (kdb.Region(p).sized(1).interacting(ga).count()
+                    and kdb.Region(p).sized(1).interacting(gb).count()):
+                (found if (kdb.Region(p) & cont).is_empty() else contacted).append(
+                    (pa, pb, ga, gb, p))
+    if not found and len(contacted) == 1:
+        # the node is contacted wherever it lies between two of its gates: the cut goes
+        # between the first gate and the region's nearest contact, leaving that gate's side
+        # apart from every contact (the node is open there)
+        return _cut_contacted(ly, top, la, act, cont, out, net, *contacted[0])
+    if len(found) != 1:
+        raise DamageError(f"{net}: {len(found)} uncontacted Activ regions (and "
+                          f"{len(contacted)} contacted ones) touch the gates of both inputs of "
+                          f"a pair of its devices {pairs} (want 1 uncontacted, or else 1 "
+                          f"contacted)")
+    pa, pb, ga, gb, p = found[0]
     bb = p.bbox()
     ca, cb = ga.interacting(kdb.Region(p).sized(1)).bbox(), gb.interacting(
         kdb.Region(p).sized(1)).bbox()
@@ -429,6 +456,53 @@ def cut_inner_activ(gds: Path, cell: str, out: Path, c: Cell, net: str) -> dict:
     top.shapes(la).insert(new)
     ly.write(str(out))
     return {"net": net, "between": [pa, pb],
+            "inner_region_nm": [bb.left, bb.bottom, bb.right, bb.top],
+            "cut_nm": [cut.left, cut.bottom, cut.right, cut.top]}
+
+
+def _cut_contacted(ly, top, la, act, cont, out, net, pa, pb, ga, gb, p) -> dict:
+    """Cut a contacted node region between the gate of ``pa`` and the region's nearest
+    contact: a slice across the region (SLICE_NM wide, or narrower to fit the gap less 10 nm
+    on each side), so that the part on that gate holds no contact."""
+    reg = kdb.Region(p)
+    bb = p.bbox()
+    ca = ga.interacting(reg.sized(1)).bbox()
+    cb = gb.interacting(reg.sized(1)).bbox()
+    across_x = abs(ca.center().x - cb.center().x) >= abs(ca.center().y - cb.center().y)
+    cs = (reg & cont).merged()
+    if across_x:
+        left = ca.center().x < bb.center().x
+        edge = bb.left if left else bb.right
+        near = min((b.bbox().left for b in cs.each()) if left else
+                   (b.bbox().right for b in cs.each()), key=lambda x: abs(x - edge))
+        gap = abs(near - edge)
+    else:
+        low = ca.center().y < bb.center().y
+        edge = bb.bottom if low else bb.top
+        near = min((b.bbox().bottom for b in cs.each()) if low else
+                   (b.bbox().top for b in cs.each()), key=lambda y: abs(y - edge))
+        gap = abs(near - edge)
+    w = min(SLICE_NM, gap - 20) // 10 * 10
+    if w < 20:
+        raise DamageError(f"{net}: {gap} nm between the gate of {pa} and the nearest contact: "
+                          f"no room for a cut")
+    mid = (edge + near) // 2 // 5 * 5
+    if across_x:
+        cut = kdb.Box(mid - w // 2, bb.bottom - 50, mid + w // 2, bb.top + 50)
+    else:
+        cut = kdb.Box(bb.left - 50, mid - w // 2, bb.right + 50, mid + w // 2)
+    removed = reg & kdb.Region(cut)
+    parts = (reg - removed).merged()
+    sides = sorted(((kdb.Region(q).sized(1).interacting(ga).count() > 0),
+                    not (kdb.Region(q) & cont).is_empty()) for q in parts.each())
+    if sides != [(False, True), (True, False)]:
+        raise DamageError(f"{net}: the cut does not leave the gate of {pa} on a part without "
+                          f"contact ({sides})")
+    new = act - removed
+    top.shapes(la).clear()
+    top.shapes(la).insert(new)
+    ly.write(str(out))
+    return {"net": net, "between": [pa, pb], "contacted": True,
             "inner_region_nm": [bb.left, bb.bottom, bb.right, bb.top],
             "cut_nm": [cut.left, cut.bottom, cut.right, cut.top]}
 

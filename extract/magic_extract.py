@@ -166,34 +166,51 @@ def compare_devices(ext: Subckt, sch: Subckt, xmap: dict[str, str]) -> list[str]
 
 
 def inner_net_map(ext: Subckt, sch: Subckt, c: Cell, xmap: dict[str, str]) -> dict:
-    """Description name -> extracted net for the inner nets of the stacks: the net between two
-    consecutive stack devices. The schematic devices must share exactly that net; the extracted
-    devices are matched by (type, gate net) as in compare_devices."""
+    """Description name -> extracted net for the inner nets of the evaluation tree. Each
+    evaluation device of the description must be the schematic device of that name with that
+    gate and channel; its extracted device is the one of the same type and gate net whose
+    channel holds the extracted nets already known (the dynamic nodes, the foot node, inner
+    nets found before), and the other end of that channel names the inner net. Repeated until
+    every inner net is named; a device with no single match is an error."""
     sdev = {d.name: d for d in sch.mos}
-    out = {}
-
-    def find(s):
-        m = [d for d in ext.mos if d.kind == s.kind and xmap.get(d.g, d.g) == s.g]
-        if len(m) != 1:
-            raise ExtractError(f"{len(m)} extracted devices match schematic {s.name}")
-        return m[0]
-
-    for st in c.network:
-        for k, net in enumerate(st.inner):
-            a, b = st.devices[k], st.devices[k + 1]
-            if a not in sdev or b not in sdev:
-                raise ExtractError(f"description stack names {a}/{b}, not schematic devices")
-            sa, sb = sdev[a], sdev[b]
-            shared = {sa.d, sa.s} & {sb.d, sb.s}
-            if shared != {net}:
-                raise ExtractError(f"schematic devices {a} and {b} share {sorted(shared)}, the "
-                                   f"description names {net} between them")
-            ea, eb = find(sa), find(sb)
-            ename = {ea.d, ea.s} & {eb.d, eb.s}
-            if len(ename) != 1:
-                raise ExtractError(f"extracted devices for {a} and {b} share {sorted(ename)}")
-            out[net] = ename.pop()
-    return out
+    back = {v: k for k, v in xmap.items()}        # schematic net -> extracted net (known)
+    for dv in c.eval_devices:
+        sd = sdev.get(dv.name)
+        if sd is None:
+            raise ExtractError(f"description device {dv.name} is not a schematic device")
+        if sd.g != dv.input or {sd.d, sd.s} != {dv.top, dv.bottom}:
+            raise ExtractError(f"schematic device {dv.name} has gate {sd.g} and channel "
+                               f"{sorted({sd.d, sd.s})}; the description names {dv.input} and "
+                               f"{sorted({dv.top, dv.bottom})}")
+    used: set = set()
+    merged = merge_fingers(ext.mos)       # a device drawn in fingers is one device here
+    todo = list(c.eval_devices)
+    while todo:
+        progress = False
+        for dv in list(todo):
+            sd = sdev[dv.name]
+            known = [n for n in (dv.top, dv.bottom) if n in back]
+            if not known:
+                continue
+            m = [d for d in merged if id(d) not in used and d.kind == sd.kind
+                 and xmap.get(d.g, d.g) == sd.g and all(back[n] in (d.d, d.s) for n in known)]
+            if len(m) != 1:
+                raise ExtractError(f"{len(m)} extracted devices match schematic {dv.name} "
+                                   f"(gate {sd.g}, channel on {known})")
+            e = m[0]
+            used.add(id(e))
+            for n in (dv.top, dv.bottom):
+                if n not in back:
+                    other = e.other(back[known[0]])
+                    if other is None or other in back.values():
+                        raise ExtractError(f"extracted device for {dv.name} ends on {other}, "
+                                           f"already named")
+                    back[n] = other
+            todo.remove(dv)
+            progress = True
+        if not progress:
+            raise ExtractError(f"devices {[d.name for d in todo]} reach no named net")
+    return {n: back[n] for n in c.inner_nets}
 
 
 def net_caps(sub: Subckt, names: dict[str, str], ground: str) -> dict:
@@ -281,7 +298,7 @@ def check_extracted(ext: Subckt, sch: Subckt, c: Cell, what: str) -> dict[str, s
     if miss or extra:
         probs.append(f"ports: schematic ports missing from the extracted .subckt line {miss}, "
                      f"extra extracted ports {extra}")
-    sres = structure.check(ext, c)
+    sres = structure.check(ext, c, port_order=False)   # Magic's own port order (step 4)
     if not sres.ok:
         probs.append(f"structure check of the {what} netlist failed:\n" + sres.text())
     sch_res = structure.check(sch, c)
@@ -289,20 +306,22 @@ def check_extracted(ext: Subckt, sch: Subckt, c: Cell, what: str) -> dict[str, s
         probs.append("structure check of the schematic failed:\n" + sch_res.text())
     if probs:
         raise ExtractError("\n".join(probs))
-    sch_dyn, sch_foot = sch_res.nets[structure.DYNAMIC_NODE], sch_res.nets[structure.FOOT_NODE]
-    if (sch_dyn, sch_foot) != (c.dynamic, c.foot_net):
-        raise ExtractError(f"the schematic's dynamic and foot nets are {sch_dyn}/{sch_foot}, the "
-                           f"description names {c.dynamic}/{c.foot_net}")
-    dyn, foot = sres.nets[structure.DYNAMIC_NODE], sres.nets[structure.FOOT_NODE]
-    xmap = {dyn: sch_dyn, foot: sch_foot}
+    dkey = [f"{structure.DYNAMIC_NODE}:{o}" for o in c.outputs]
+    sch_dyns = [sch_res.nets[k] for k in dkey]
+    sch_foot = sch_res.nets[structure.FOOT_NODE]
+    if (sch_dyns, sch_foot) != (c.dynamic_nets, c.foot_net):
+        raise ExtractError(f"the schematic's dynamic and foot nets are {sch_dyns}/{sch_foot}, "
+                           f"the description names {c.dynamic_nets}/{c.foot_net}")
+    dyns, foot = [sres.nets[k] for k in dkey], sres.nets[structure.FOOT_NODE]
+    xmap = {**dict(zip(dyns, sch_dyns)), foot: sch_foot}
     probs = compare_devices(ext, sch, xmap)
     if probs:
         raise ExtractError(f"device check of the {what} netlist failed:\n" + "\n".join(probs))
     names = {p: p for p in sch.ports}
-    names[c.dynamic] = dyn
+    names.update(dict(zip(sch_dyns, dyns)))
     names[c.foot_net] = foot
-    names.update(inner_net_map(ext, sch, c, xmap))
-    want = [*c.port_order, c.dynamic, c.foot_net, *c.inner_nets]
+    names.update(inner_net_map(ext, sch, c, {**xmap, **{p: p for p in sch.ports}}))
+    want = [*c.port_order, *c.dynamic_nets, c.foot_net, *c.inner_nets]
     lack = [n for n in want if n not in names]
     if lack:
         raise ExtractError(f"nets {lack} of the description not found in the {what} netlist")

@@ -7,11 +7,12 @@ Usage:
 The deck instantiates the subcircuit by the port names of its ``.subckt`` line (the order of
 the line is read, not assumed) and drives one precharge/evaluate cycle per input state of
 ``cycles(cell)``, all derived from the cell's description (cells/<cell>/cell.yaml):
-  - each clock-arc state (the inputs of one stack high): the output high in evaluation;
-  - one false pattern with the most inputs high (the highest-numbered such pattern): the
-    output stays low in evaluation (no pull-down path; the keeper holds the dynamic node);
-    it runs second, between the first two clock-arc states;
-and the output low at the end of each precharge phase. The expected values come from the
+  - each clock-arc state of each output (the inputs of one pull-down path high): that output
+    high in evaluation;
+  - one pattern that keeps every output low, with the most inputs high (the highest-numbered
+    such legal pattern): no pull-down path; the keepers hold the dynamic nodes; it runs
+    second, between the first two clock-arc states;
+and every output low at the end of each precharge phase; every output is sampled. The expected values come from the
 description's function. Inputs change only while the clock is low (domino rule).
 Corner: ``.lib cornerMOSlv.lib mos_tt``, 1.20 V, 25 C; one thread.
 A sample must be above 0.9 VDD (high) or below 0.1 VDD (low). A missing measurement, an
@@ -50,10 +51,13 @@ def pwl(values: list[int]) -> str:
 
 
 def cycles(c: Cell) -> list[dict[str, int]]:
-    """The input state of each cycle: the clock-arc states, with the false pattern that has the
-    most inputs high (the highest-numbered one among them) as the second cycle."""
-    arcs = c.clock_arc_states()
-    false = c.false_patterns()
+    """The input state of each cycle: the clock-arc states of every output, with the legal
+    pattern that keeps every output low and has the most inputs high (the highest-numbered one
+    among them) as the second cycle."""
+    arcs = []
+    for v in c.rail_cells():
+        arcs += [s for s in v.clock_arc_states() if s not in arcs]
+    false = [k for k in c.legal_patterns() if not any(c.evaluate_all(k).values())]
     if not arcs or not false:
         raise SmokeError(f"{c.name}: the description gives {len(arcs)} clock-arc states and "
                          f"{len(false)} false patterns; the smoke needs both")
@@ -66,7 +70,8 @@ def build_deck(netlist: Path, c: Cell) -> tuple[str, list]:
     sub = read_subckt(netlist, c.name)
     cyc = cycles(c)
     # deck nodes: vdd, 0, out, ck and in<i> for the data inputs (never the pin names)
-    conn = {c.power: "vdd", c.ground: "0", c.output: "out", c.clock: "ck"}
+    outs = {o: "out" if j == 0 else f"out{j}" for j, o in enumerate(c.outputs)}
+    conn = {c.power: "vdd", c.ground: "0", c.clock: "ck", **outs}
     for i, p in enumerate(c.inputs):
         conn[p] = f"in{i}"
     missing = [p for p in sub.ports if p not in conn]
@@ -85,16 +90,19 @@ def build_deck(netlist: Path, c: Cell) -> tuple[str, list]:
     for p in c.inputs:
         lines.append(f"V{conn[p]} {conn[p]} 0 PWL({pwl([st[p] for st in cyc])})")
     lines.append(f"Xdut {' '.join(conn[p] for p in sub.ports)} {c.name}")
-    lines.append("Cload out 0 2f")
+    for j, node in enumerate(outs.values()):
+        lines.append(f"Cload{'' if j == 0 else j} {node} 0 2f")
     samples = []
     for i, st in enumerate(cyc):
         t_eval = i * PERIOD + PERIOD - 0.2e-9
         t_pre = i * PERIOD + T_LOW - 0.1e-9
-        samples.append((f"pr{i}", t_pre, c.evaluate(st, 0)))
-        samples.append((f"ev{i}", t_eval, c.evaluate(st, 1)))
+        for j, o in enumerate(c.outputs):
+            sfx = "" if j == 0 else f"_{j}"
+            samples.append((f"pr{i}{sfx}", t_pre, c.evaluate_all(st, 0)[o], o, outs[o]))
+            samples.append((f"ev{i}{sfx}", t_eval, c.evaluate_all(st, 1)[o], o, outs[o]))
     lines += [".control", "set num_threads=1", f"tran 5p {n * PERIOD * 1e9}n"]
-    for name, t, _ in samples:
-        lines.append(f"meas tran {name} find v(out) at={t * 1e9:.4f}n")
+    for name, t, _, _, node in samples:
+        lines.append(f"meas tran {name} find v({node}) at={t * 1e9:.4f}n")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", samples
 
@@ -125,14 +133,14 @@ def run(netlist: Path, c: Cell, run_dir: Path) -> tuple[bool, list[str]]:
     if errs:
         raise SmokeError(f"ngspice reported errors: {errs[:3]}")
     ok = True
-    for name, t, want in samples:
+    for name, t, want, o, _ in samples:
         m = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", out, re.M)
         if not m:
             raise SmokeError(f"measurement {name} missing from the ngspice output")
         v = float(m.group(1))
         good = v > 0.9 * VDD if want else v < 0.1 * VDD
         ok &= good
-        lines.append(f"{'PASS' if good else 'FAIL'} {c.output} at {t * 1e9:.2f} ns = {v:.3f} V, "
+        lines.append(f"{'PASS' if good else 'FAIL'} {o} at {t * 1e9:.2f} ns = {v:.3f} V, "
                      f"expected {'high' if want else 'low'}")
     return ok, lines
 

@@ -5,15 +5,20 @@ Usage:
     python -m extract.structure NETLIST --cell cells/<cell>/cell.yaml [--subckt NAME]
 
 The cell is read from its description through cells/describe.py (``--cell`` names the cell or
-its cell.yaml). The check uses only the port names of the netlist (clock, output, data inputs
+its cell.yaml). A cell has one rail (single-rail) or more (dual-rail: c.outputs), each with its
+own dynamic node, precharge, keeper and inverter; the evaluation tree and the foot are shared. The check uses only the port names of the netlist (clock, output, data inputs
 and supplies of the description). Internal nets and device names are never used: the dynamic
-node is the node that the clock-gated PMOS pulls to the power supply, the foot node the node
-that the clock-gated NMOS pulls to the ground supply, and the evaluation tree is what lies
-between them. ``Result.nets`` names them by role: ``dynamic``, ``foot`` and ``inner:<i>``.
+node is the node that the clock-gated PMOS pulls to the power supply (one per rail, matched to its rail by the
+output whose inverter it drives), the foot node the node that the clock-gated NMOS pulls to
+the ground supply, and the evaluation tree is what lies between them. ``Result.nets`` names
+them by role: ``dynamic:<output>`` (and ``dynamic`` for a single-rail cell), ``foot`` and
+``inner:<i>``.
 
 Terms, each printed as its own verdict line (``PASS <term>: ...`` / ``FAIL <term>: ...``):
   parse        the netlist and the description read completely (every line understood)
-  ports        every port of the description is a port of the subcircuit, and no other port
+  ports        every port of the description is a port of the subcircuit, and no other port,
+               in the description's port_order (the .SUBCKT line's order; not for Magic's
+               raw output, see check())
   bulk         every NMOS bulk on the ground supply, every PMOS bulk on the power supply
   precharge    a PMOS gated by the clock between the power supply and one internal node
   foot         an NMOS gated by the clock between the ground supply and one internal node
@@ -107,21 +112,30 @@ def _names(devs: list[Mos]) -> str:
     return ", ".join(d.name for d in devs) if devs else "none"
 
 
-def check(sub: Subckt, spec: Cell) -> Result:
+def check(sub: Subckt, spec: Cell, port_order: bool = True) -> Result:
+    """Judge every term on a read subcircuit. ``port_order``: the 'ports' term also compares
+    the .SUBCKT line's order with the description's port_order (False only for Magic's raw
+    output, which lists ports in its own order before extract/magic_extract.py writes them in
+    the schematic's order; the written netlist is judged with the order)."""
     res = Result()
     add = lambda term, ok, msg: res.verdicts.append(Verdict(term, ok, msg))  # noqa: E731
     add("parse", True, f"subcircuit {sub.name}: {len(sub.mos)} MOS devices, "
                        f"{len(sub.caps)} capacitors, {len(sub.res)} resistors")
-    pwr, gnd, clk, out = spec.power, spec.ground, spec.clock, spec.output
+    pwr, gnd, clk = spec.power, spec.ground, spec.clock
+    outs = list(spec.outputs)
     ports = set(sub.ports)
-    want = [spec.clock, spec.output, spec.power, spec.ground] + spec.inputs
+    want = [spec.clock, *outs, spec.power, spec.ground] + spec.inputs
     missing = [p for p in spec.port_order if p not in ports]
     extra = sorted(ports - set(spec.port_order))
     need_missing = [p for p in want if p not in ports]
     ok = not missing and not extra and not need_missing
-    add("ports", ok, "all ports of the description present" if ok else
-        f"missing ports {missing + [p for p in need_missing if p not in missing]}, "
-        f"unexpected ports {extra}")
+    if ok and port_order and list(sub.ports) != list(spec.port_order):
+        add("ports", False, f"ports in the order {list(sub.ports)}, the description's "
+                            f"port_order is {list(spec.port_order)}")
+    else:
+        add("ports", ok, "all ports of the description present, in its order" if ok else
+            f"missing ports {missing + [p for p in need_missing if p not in missing]}, "
+            f"unexpected ports {extra}")
 
     nmos = [d for d in sub.mos if d.kind == "n"]
     pmos = [d for d in sub.mos if d.kind == "p"]
@@ -132,31 +146,66 @@ def check(sub: Subckt, spec: Cell) -> Result:
          "wrong bulk: " + ", ".join(f"{d.name} ({d.kind}MOS) on {d.b}" for d in badb)))
 
     roles: dict[str, list[Mos]] = {}
+    n_rails = len(outs)
 
-    # precharge: PMOS, gate clk, channel pwr <-> dyn
+    # precharge: PMOS, gate clk, channel pwr <-> one dynamic node per rail
     pre = [d for d in pmos if d.g == clk and d.other(pwr) is not None]
     xs = sorted({d.other(pwr) for d in pre} - {pwr})
-    dyn = None
-    if len(xs) == 1 and xs[0] not in (gnd,) and xs[0] not in ports:
-        dyn = xs[0]
-        roles["precharge"] = [d for d in pre if d.other(pwr) == dyn]
-        add("precharge", True, f"{_names(roles['precharge'])} pulls node {dyn} to {pwr} "
-                               f"while {clk} is low")
-    elif not xs:
+    dyns: dict[str, str] = {}          # output -> its dynamic node
+    bad_x = [x for x in xs if x == gnd or x in ports]
+
+    def driven(x):
+        """The output whose inverter the node x drives (PMOS pwr->o and NMOS gnd->o gated
+        by x), or None."""
+        for o in outs:
+            if (any(d.g == x and d.other(pwr) == o for d in pmos)
+                    and any(d.g == x and d.other(gnd) == o for d in nmos)):
+                return o
+        return None
+    if not xs:
         add("precharge", False, f"no PMOS gated by {clk} with its channel on {pwr}")
-    elif len(xs) > 1:
-        add("precharge", False, f"PMOS gated by {clk} pull several nodes to {pwr}: {xs}")
-    else:
-        add("precharge", False, f"the {clk}-gated PMOS from {pwr} ends on {xs[0]}, "
+    elif bad_x:
+        add("precharge", False, f"the {clk}-gated PMOS from {pwr} ends on {bad_x[0]}, "
                                 f"a port or supply, not an internal dynamic node")
-    if dyn is not None:
-        res.nets[DYNAMIC_NODE] = dyn
+    elif len(xs) != n_rails:
+        add("precharge", False, f"PMOS gated by {clk} pull several nodes to {pwr}: {xs}"
+            if len(xs) > n_rails else
+            f"PMOS gated by {clk} pull {len(xs)} node(s) {xs} to {pwr}; the cell has "
+            f"{n_rails} dynamic nodes")
+    elif n_rails == 1:
+        dyns[outs[0]] = xs[0]
+    else:
+        for x in xs:
+            o = driven(x)
+            if o is not None and o not in dyns:
+                dyns[o] = x
+        left_o = [o for o in outs if o not in dyns]
+        left_x = [x for x in xs if x not in dyns.values()]
+        if len(left_o) == 1 and len(left_x) == 1:
+            # one node drives no inverter of its own: it is the rail left over (the
+            # inverter term judges it)
+            dyns[left_o[0]] = left_x[0]
+        if len(dyns) != n_rails:
+            add("precharge", False, f"PMOS gated by {clk} pull {xs} to {pwr}, but those nodes "
+                                    f"do not drive one output inverter each "
+                                    f"(found {dyns or 'none'})")
+            dyns = {}
+    if dyns:
+        roles["precharge"] = [d for d in pre if d.other(pwr) in dyns.values()]
+        add("precharge", True, "; ".join(
+            f"{_names([d for d in pre if d.other(pwr) == x])} pulls node {x} to {pwr} while "
+            f"{clk} is low" for x in dyns.values()))
+    for o, x in dyns.items():
+        res.nets[f"{DYNAMIC_NODE}:{o}"] = x
+    if n_rails == 1 and dyns:
+        res.nets[DYNAMIC_NODE] = dyns[outs[0]]
+    dyn_set = set(dyns.values())
 
     # foot: NMOS, gate clk, channel gnd <-> fnode
     foot = [d for d in nmos if d.g == clk and d.other(gnd) is not None]
     fs = sorted({d.other(gnd) for d in foot} - {gnd})
     fnode = None
-    if len(fs) == 1 and fs[0] != dyn and fs[0] not in ports:
+    if len(fs) == 1 and fs[0] not in dyn_set and fs[0] not in ports:
         fnode = fs[0]
         roles["foot"] = [d for d in foot if d.other(gnd) == fnode]
         add("foot", True, f"{_names(roles['foot'])} connects foot node {fnode} to {gnd} "
@@ -165,8 +214,8 @@ def check(sub: Subckt, spec: Cell) -> Result:
         add("foot", False, f"no NMOS gated by {clk} with its channel on {gnd}")
     elif len(fs) > 1:
         add("foot", False, f"NMOS gated by {clk} connect several nodes to {gnd}: {fs}")
-    elif fs[0] == dyn:
-        add("foot", False, f"the {clk}-gated NMOS connects the dynamic node {dyn} straight "
+    elif fs[0] in dyn_set:
+        add("foot", False, f"the {clk}-gated NMOS connects the dynamic node {fs[0]} straight "
                            f"to {gnd} (no evaluation tree above the foot)")
     else:
         add("foot", False, f"the {clk}-gated NMOS from {gnd} ends on {fs[0]}, a port or "
@@ -174,44 +223,55 @@ def check(sub: Subckt, spec: Cell) -> Result:
     if fnode is not None:
         res.nets[FOOT_NODE] = fnode
 
-    # evaluation tree between dyn and fnode
-    if dyn is None or fnode is None:
+    # evaluation tree between the dynamic nodes and fnode
+    if not dyns or fnode is None:
         add("evaluation", False, "cannot be judged: "
-            + ("dynamic node not found" if dyn is None else "foot node not found"))
+            + ("dynamic node not found" if not dyns else "foot node not found"))
     else:
-        _evaluation(sub, spec, dyn, fnode, roles, res, add)
+        _evaluation(sub, spec, dyns, fnode, roles, res, add)
 
-    # keeper: PMOS, gate out, channel pwr <-> dyn
-    if dyn is None:
+    # keeper: PMOS, gate its output, channel pwr <-> its dynamic node
+    if not dyns:
         add("keeper", False, "cannot be judged: dynamic node not found")
     else:
-        keep = [d for d in pmos if d.g == out and d.other(pwr) == dyn]
-        roles["keeper"] = keep
-        add("keeper", bool(keep),
-            f"{_names(keep)} holds {dyn} at {pwr} while {out} is low" if keep else
-            f"no PMOS gated by {out} between {pwr} and {dyn}")
+        probs, msgs = [], []
+        roles["keeper"] = []
+        for o, x in dyns.items():
+            keep = [d for d in pmos if d.g == o and d.other(pwr) == x]
+            roles["keeper"] += keep
+            if keep:
+                msgs.append(f"{_names(keep)} holds {x} at {pwr} while {o} is low")
+            else:
+                probs.append(f"no PMOS gated by {o} between {pwr} and {x}")
+        add("keeper", not probs, "; ".join(probs or msgs))
 
-    # inverter: dyn -> out
-    if dyn is None:
+    # inverter: each dynamic node -> its output
+    if not dyns:
         add("inverter", False, "cannot be judged: dynamic node not found")
     else:
-        ip = [d for d in pmos if d.g == dyn and d.other(pwr) == out]
-        inn = [d for d in nmos if d.g == dyn and d.other(gnd) == out]
-        other_loads = [d for d in sub.mos if d.g == dyn and d not in ip and d not in inn]
-        y_drivers = [d for d in sub.mos if out in (d.d, d.s) and d not in ip and d not in inn]
-        roles["inverter"] = ip + inn
-        probs = []
-        if not ip:
-            probs.append(f"no PMOS gated by {dyn} from {pwr} to {out}")
-        if not inn:
-            probs.append(f"no NMOS gated by {dyn} from {gnd} to {out}")
-        if other_loads:
-            probs.append(f"{dyn} also gates {_names(other_loads)}")
-        if y_drivers:
-            probs.append(f"{out} also driven by the channels of {_names(y_drivers)}")
-        add("inverter", not probs,
-            f"{dyn} drives {_names(ip + inn)} whose output is {out}" if not probs
-            else "; ".join(probs))
+        probs, msgs = [], []
+        roles["inverter"] = []
+        all_inv = []
+        for o, x in dyns.items():
+            ip = [d for d in pmos if d.g == x and d.other(pwr) == o]
+            inn = [d for d in nmos if d.g == x and d.other(gnd) == o]
+            all_inv += ip + inn
+        for o, x in dyns.items():
+            ip = [d for d in pmos if d.g == x and d.other(pwr) == o]
+            inn = [d for d in nmos if d.g == x and d.other(gnd) == o]
+            other_loads = [d for d in sub.mos if d.g == x and d not in ip and d not in inn]
+            y_drivers = [d for d in sub.mos if o in (d.d, d.s) and d not in ip and d not in inn]
+            roles["inverter"] += ip + inn
+            if not ip:
+                probs.append(f"no PMOS gated by {x} from {pwr} to {o}")
+            if not inn:
+                probs.append(f"no NMOS gated by {x} from {gnd} to {o}")
+            if other_loads:
+                probs.append(f"{x} also gates {_names(other_loads)}")
+            if y_drivers:
+                probs.append(f"{o} also driven by the channels of {_names(y_drivers)}")
+            msgs.append(f"{x} drives {_names(ip + inn)} whose output is {o}")
+        add("inverter", not probs, "; ".join(probs or msgs))
 
     # devices: each exactly one role
     seen: dict[str, list[str]] = {}
@@ -220,7 +280,7 @@ def check(sub: Subckt, spec: Cell) -> Result:
             seen.setdefault(d.name, []).append(role)
     unassigned = [d.name for d in sub.mos if d.name not in seen]
     multi = {n: r for n, r in seen.items() if len(r) > 1}
-    judged = dyn is not None and fnode is not None
+    judged = bool(dyns) and fnode is not None
     ok = judged and not unassigned and not multi
     if not judged:
         msg = "cannot be judged: dynamic or foot node not found"
@@ -235,15 +295,19 @@ def check(sub: Subckt, spec: Cell) -> Result:
     return res
 
 
-def _evaluation(sub, spec, dyn, fnode, roles, res, add):
+def _evaluation(sub, spec, dyns, fnode, roles, res, add):
+    """The tree between the dynamic nodes ({output: net}) and the foot node; each rail's
+    pull-down function (every simple path from its dynamic node to the foot node) must equal
+    its function with the clock high."""
     pwr, gnd = spec.power, spec.ground
     nmos = [d for d in sub.mos if d.kind == "n"]
     foot = set(id(d) for d in roles.get("foot", []))
+    dyn_nets = set(dyns.values())
     probs = []
-    # walk NMOS channels from dyn, stopping at fnode
+    # walk NMOS channels from every dynamic node, stopping at fnode
     tree: list[Mos] = []
-    seen_nets = {dyn}
-    stack = [dyn]
+    seen_nets = set(dyn_nets)
+    stack = list(dyns.values())
     while stack:
         net = stack.pop()
         for d in nmos:
@@ -258,14 +322,19 @@ def _evaluation(sub, spec, dyn, fnode, roles, res, add):
             if o in (pwr, gnd) or o in sub.ports:
                 probs.append(f"{d.name} connects the tree to {o}")
                 continue
+            if o in dyn_nets:
+                if net in dyn_nets:
+                    probs.append(f"{d.name} joins two dynamic nodes")
+                continue
             if o not in seen_nets:
                 seen_nets.add(o)
                 stack.append(o)
-    inner = sorted(seen_nets - {dyn})
+    inner = sorted(seen_nets - dyn_nets)
     roles["evaluation"] = tree
     res.nets.update({f"inner:{i}": n for i, n in enumerate(inner)})
+    where = "/".join(dyns.values())
     if not tree:
-        add("evaluation", False, f"no NMOS channel from {dyn} towards {fnode}")
+        add("evaluation", False, f"no NMOS channel from {where} towards {fnode}")
         return
     inputs = set(spec.inputs)
     bad_gate = [d for d in tree if d.g not in inputs]
@@ -282,62 +351,69 @@ def _evaluation(sub, spec, dyn, fnode, roles, res, add):
                 probs.append(f"node {n} of the tree also on the channel of {d.name}")
     if not any(fnode in d.channel for d in tree):
         probs.append(f"no tree device reaches the foot node {fnode}")
-    # enumerate simple paths dyn -> fnode
-    paths: list[list[Mos]] = []
-    overflow = False
+    on_path: set = set()
+    all_terms = []
+    n_pat = 2 ** len(spec.inputs)
+    for out, dyn in dyns.items():
+        # enumerate simple paths dyn -> fnode (not through another dynamic node)
+        paths: list[list[Mos]] = []
+        overflow = False
 
-    def dfs(net, used_nets, path):
-        nonlocal overflow
+        def dfs(net, used_nets, path):
+            nonlocal overflow
+            if overflow:
+                return
+            for d in tree:
+                if d in path:
+                    continue
+                o = d.other(net)
+                if o is None:
+                    continue
+                if o == fnode:
+                    paths.append(path + [d])
+                    if len(paths) > MAX_PATHS:
+                        overflow = True
+                        return
+                elif o not in used_nets and o in seen_nets and o not in dyn_nets:
+                    dfs(o, used_nets | {o}, path + [d])
+
+        dfs(dyn, {dyn}, [])
         if overflow:
+            add("evaluation", False, f"more than {MAX_PATHS} paths from {dyn} to {fnode}: "
+                                     f"not judged")
             return
-        for d in tree:
-            if d in path:
-                continue
-            o = d.other(net)
-            if o is None:
-                continue
-            if o == fnode:
-                paths.append(path + [d])
-                if len(paths) > MAX_PATHS:
-                    overflow = True
-                    return
-            elif o not in used_nets and o in seen_nets:
-                dfs(o, used_nets | {o}, path + [d])
-
-    dfs(dyn, {dyn}, [])
-    if overflow:
-        add("evaluation", False, f"more than {MAX_PATHS} paths from {dyn} to {fnode}: not judged")
-        return
-    on_path = {id(d) for p in paths for d in p}
+        on_path |= {id(d) for p in paths for d in p}
+        if len(dyns) == 1:
+            res.pulldown_paths = [[d.g for d in p] for p in paths]
+        # compare with the rail's function, clock high
+        rail = spec.rail_cell(out)
+        try:
+            fn = compile_function(rail.function, spec.inputs + [spec.clock])
+        except FunctionError as e:
+            add("evaluation", False, str(e))
+            return
+        mism = []
+        for bits in itertools.product((0, 1), repeat=len(spec.inputs)):
+            env = dict(zip(spec.inputs, bits))
+            pd = any(all(env.get(g, None) == 1 for g in [d.g for d in p]) for p in paths)
+            want = fn({**env, spec.clock: 1})
+            if pd != want:
+                mism.append("".join(map(str, bits)))
+        if mism:
+            probs.append(f"pull-down function of {dyn} differs from {rail.function!r} (clock "
+                         f"high) on {len(mism)} of {n_pat} patterns of {''.join(spec.inputs)}: "
+                         f"{', '.join(mism[:8])}{' ...' if len(mism) > 8 else ''}")
+        terms = " | ".join("&".join(d.g for d in p) for p in paths) or "none"
+        all_terms.append((dyn, terms, rail.function))
     dead = [d for d in tree if id(d) not in on_path]
     if dead:
-        probs.append(f"devices on no {dyn}-to-{fnode} path: {_names(dead)}")
-    res.pulldown_paths = [[d.g for d in p] for p in paths]
-    # compare with the function, clock high
-    try:
-        fn = compile_function(spec.function, spec.inputs + [spec.clock])
-    except FunctionError as e:
-        add("evaluation", False, str(e))
-        return
-    mism = []
-    for bits in itertools.product((0, 1), repeat=len(spec.inputs)):
-        env = dict(zip(spec.inputs, bits))
-        pd = any(all(env.get(g, None) == 1 for g in [d.g for d in p]) for p in paths)
-        want = fn({**env, spec.clock: 1})
-        if pd != want:
-            mism.append("".join(map(str, bits)))
-    n_pat = 2 ** len(spec.inputs)
-    if mism:
-        probs.append(f"pull-down function differs from {spec.function!r} (clock high) on "
-                     f"{len(mism)} of {n_pat} patterns of {''.join(spec.inputs)}: "
-                     f"{', '.join(mism[:8])}{' ...' if len(mism) > 8 else ''}")
-    terms = " | ".join("&".join(d.g for d in p) for p in paths) or "none"
+        probs.append(f"devices on no {where}-to-{fnode} path: {_names(dead)}")
     if probs:
         add("evaluation", False, "; ".join(probs))
     else:
-        add("evaluation", True, f"{len(tree)} NMOS between {dyn} and {fnode}; paths {terms}; "
-                                f"equals {spec.function!r} with clock high on all {n_pat} "
-                                f"input patterns")
+        add("evaluation", True, f"{len(tree)} NMOS between {where} and {fnode}; "
+            + "; ".join(f"paths {t}; equals {f!r}" for _, t, f in all_terms)
+            + f" with clock high on all {n_pat} input patterns")
 
 
 def run(netlist: str | Path, cell: "Cell | str | Path", subckt: str | None = None) -> Result:

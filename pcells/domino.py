@@ -460,19 +460,28 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     return s, width
 
 
+def cell_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple[Shapes, int]:
+    """Shapes and width (nm) of any domino cell, by its kind: ``domino_footed`` drawn here,
+    ``domino_dual_rail`` by pcells/dual_rail.py."""
+    if getattr(c, "kind", None) == "domino_dual_rail":
+        from pcells.dual_rail import dual_rail_shapes
+        return dual_rail_shapes(c, r, t)
+    return domino_shapes(c, r, t)
+
+
 def main(argv=None) -> int:
     import argparse
 
     from cells.describe import DescriptionError, load
     from pcells.writer import write_gds
-    ap = argparse.ArgumentParser(description="draw a footed domino cell from its description "
+    ap = argparse.ArgumentParser(description="draw a domino cell from its description "
                                              "(cells/<cell>/cell.yaml) into a GDS")
     ap.add_argument("cell", help="cell name (a folder of cells/)")
     ap.add_argument("out", help="output GDS")
     a = ap.parse_args(argv)
     try:
         c = load(a.cell)
-        s, w = domino_shapes(c)
+        s, w = cell_shapes(c)
     except (DescriptionError, ParamError) as e:
         print(f"error: {a.cell}: {e}", file=sys.stderr)
         return 1

@@ -20,7 +20,7 @@ naming the parameter and the rule, and produces no shapes.
   IDOM_Inverter   static output inverter (NMOS and PMOS on one gate column): Wn, Wp, L
   IDOM_TapStrip   kit-style tap under a rail: kind p|n, pitch (slice pitch), sites
   IDOM_DominoCell a whole domino cell from its description: cell (a name of cells/list.txt),
-                  drawn by pcells.domino.domino_shapes
+                  drawn by pcells.domino.cell_shapes (the generator of its kind)
 
 Every primitive is drawn by pcells.geometry.strip / tap_strip from the rule table only.
 """
@@ -39,7 +39,7 @@ if str(ROOT) not in sys.path:
 import klayout.db as db  # noqa: E402
 
 from cells.describe import DescriptionError, cell_names, load  # noqa: E402
-from pcells.domino import domino_shapes  # noqa: E402
+from pcells.domino import cell_shapes  # noqa: E402
 from pcells.geometry import (POLY, Node, ParamError, Shapes, parse_int,  # noqa: E402
                              parse_um, strip, tap_strip)
 from pcells.writer import TEXT_SIZE_NM  # noqa: E402
@@ -130,13 +130,14 @@ def tapstrip_shapes(kind: str, pitch: str, sites: str) -> Shapes:
 
 
 def dominocell_shapes(cell: str) -> Shapes:
-    """A whole domino cell drawn by pcells.domino from its description cells/<cell>/."""
+    """A whole domino cell drawn from its description cells/<cell>/ (pcells.domino.cell_shapes:
+    the generator of its kind)."""
     names = cell_names()
     if cell not in names:
         raise ParamError(f"parameter cell={cell!r} is not a cell of cells/list.txt "
                          f"({', '.join(names)})")
     try:
-        shapes, _width = domino_shapes(load(cell))
+        shapes, _width = cell_shapes(load(cell))
     except DescriptionError as e:
         raise ParamError(f"parameter cell={cell}: its description is refused: {e}") from None
     return shapes

@@ -3,7 +3,7 @@
 The slice template puts the bit lines on Metal2 and the clock spine on Metal3. The pins come
 from the cell's description (cells.describe.load(cell)): its signal ports, its clock, its
 supplies. This gate builds, from a cell's layout, a copy in which
-  * every data input and the output is reached by a Metal2 line (width Mn.a, vertical, over
+  * every data input and each output is reached by a Metal2 line (width Mn.a, vertical, over
     the full cell height) through a Via1 on its pin;
   * the clock pin is reached by a Metal3 spine (width Mn.a, horizontal, over the full cell
     width) through a stacked Via1 - Metal2 pad - Via2 on its pin;

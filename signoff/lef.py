@@ -7,11 +7,12 @@
     PORT rectangles the Metal1 drawing (8/0) joined, by Metal1 alone, to the pin shapes (8/2)
     on which its label (8/25) lies (as the kit's LEF does: the whole connected Metal1 is the
     pin); direction and use from the description's port roles: DIRECTION INPUT for the data
-    inputs and the clock, OUTPUT for the output, INOUT for the supplies; USE SIGNAL (the kit's
-    LEF gives its flops' clock pins USE SIGNAL too), or POWER / GROUND with SHAPE ABUTMENT for
-    the power and ground ports (as the kit's LEF does);
-  * ANTENNAGATEAREA (inputs, with ANTENNAMODEL OXIDE1) and ANTENNADIFFAREA (output) on Metal1,
-    from the gates and source/drain Activ joined to the pin (see antenna_areas);
+    inputs and the clock, OUTPUT for each output (``outputs``: one, or one per rail of a
+    dual-rail cell), INOUT for the supplies; USE SIGNAL (the kit's LEF gives its flops' clock
+    pins USE SIGNAL too), or POWER / GROUND with SHAPE ABUTMENT for the power and ground ports
+    (as the kit's LEF does);
+  * ANTENNAGATEAREA (inputs, with ANTENNAMODEL OXIDE1) and ANTENNADIFFAREA (each output) on
+    Metal1, from the gates and source/drain Activ joined to the pin (see antenna_areas);
   * OBS: Metal1 drawing (8/0) that belongs to no pin, and every other metal layer drawn.
 A pin shape without a label, a label off every pin shape, a pin shape off Metal1, two pins on
 one piece of Metal1, a port without a pin or a pin that is not a port is an error.
@@ -65,15 +66,17 @@ def describe(cell: str) -> Cell:
 
 
 def port_fields(desc) -> dict:
-    """inputs, clock, output, power, ground, port_order of a description: a cells.describe.Cell,
-    or a mapping with the same keys (supplies as {power, ground}), used for kit cells, which
-    have no description of ours."""
+    """inputs, clock, outputs, power, ground, port_order of a description: a cells.describe.Cell
+    (its outputs in port order: one for a single-rail cell, one per rail for a dual-rail one),
+    or a mapping with the same keys (supplies as {power, ground}; ``output`` for one output or
+    ``outputs`` for several), used for kit cells, which have no description of ours."""
     if isinstance(desc, Cell):
-        return {"inputs": list(desc.inputs), "clock": desc.clock, "output": desc.output,
+        return {"inputs": list(desc.inputs), "clock": desc.clock, "outputs": list(desc.outputs),
                 "power": desc.power, "ground": desc.ground, "port_order": list(desc.port_order)}
     sup = desc.get("supplies") or {}
+    outs = list(desc.get("outputs") or ([desc["output"]] if desc.get("output") else []))
     return {"inputs": list(desc.get("inputs") or []), "clock": desc.get("clock"),
-            "output": desc.get("output"), "power": sup.get("power"), "ground": sup.get("ground"),
+            "outputs": outs, "power": sup.get("power"), "ground": sup.get("ground"),
             "port_order": list(desc.get("port_order") or [])}
 
 
@@ -85,8 +88,8 @@ def pin_roles(desc) -> dict[str, tuple[str, str]]:
         roles[p] = ("INPUT", "SIGNAL")
     if f["clock"]:
         roles[f["clock"]] = ("INPUT", "SIGNAL")
-    if f["output"]:
-        roles[f["output"]] = ("OUTPUT", "SIGNAL")
+    for p in f["outputs"]:
+        roles[p] = ("OUTPUT", "SIGNAL")
     if f["power"]:
         roles[f["power"]] = ("INOUT", "POWER")
     if f["ground"]:

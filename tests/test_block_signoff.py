@@ -1,9 +1,10 @@
 """Block physical gate: the flow's 6_final.gds exists and holds our real cells, kit DRC is clean,
 kit LVS matches (deep mode, strict ports) against the block CDL (which holds the library CDL),
 every instance of a library cell is dont_touch in the final database, and the verdicts fail on
-a missing GDS, an LVS log without the match line, a DRC report with an item, and a schematic
-with two domino inputs swapped. The domino instances are the instances of the cells of
-cells/list.txt in the block's source; their pins come from the cells' descriptions."""
+a missing GDS, an LVS log without the match line, a DRC report with an item, a schematic with
+two domino inputs swapped, and one with the two outputs of the dual-rail XOR swapped. The
+domino instances are the instances of the cells of cells/list.txt in the block's source; their
+pins come from the cells' descriptions."""
 from __future__ import annotations
 
 import shutil
@@ -136,13 +137,10 @@ def test_drc_report_with_an_item_fails(tmp_path):
     assert not res.ok and "violation" in res.reason
 
 
-def test_lvs_swapped_domino_inputs_fail(tmp_path):
-    """The block schematic with the nets of the first and the last data input of the second
-    domino instance swapped must not match the layout."""
-    inst = INSTANCES[1]
-    d = load(DOMINO[inst])
-    ia, ib = (d.port_order.index(p) + 1 for p in (d.inputs[0], d.inputs[-1]))
-    text = need(NETLIST).read_text()
+def swap_instance_nets(text: str, inst: str, d, pa: str, pb: str) -> str:
+    """The block schematic with the nets on pins ``pa`` and ``pb`` of instance ``inst`` (of
+    cell description ``d``) swapped (its continuation lines joined into one)."""
+    ia, ib = (d.port_order.index(p) + 1 for p in (pa, pb))
     lines = text.splitlines()
     i = next(k for k, ln in enumerate(lines) if ln.startswith(f"X{inst} "))
     j = i + 1                                   # the instance's continuation lines (+ ...)
@@ -153,10 +151,34 @@ def test_lvs_swapped_domino_inputs_fail(tmp_path):
     assert joined[ia] != joined[ib]
     joined[ia], joined[ib] = joined[ib], joined[ia]
     lines[i:j] = [" ".join(joined)]
+    return "\n".join(lines) + "\n"
+
+
+def lvs_of_swap(tmp_path, inst: str, pa: str, pb: str):
+    d = load(DOMINO[inst])
     bad = tmp_path / "idom_block.cdl"
-    bad.write_text("\n".join(lines) + "\n")
-    r = slvs.run_lvs(need(GDS), "idom_block", bad, tmp_path / "lvs")
+    bad.write_text(swap_instance_nets(need(NETLIST).read_text(), inst, d, pa, pb))
+    return slvs.run_lvs(need(GDS), "idom_block", bad, tmp_path / "lvs")
+
+
+def test_lvs_swapped_domino_inputs_fail(tmp_path):
+    """The block schematic with the nets of the first and the last data input of the second
+    domino instance swapped must not match the layout."""
+    inst = INSTANCES[1]
+    d = load(DOMINO[inst])
+    r = lvs_of_swap(tmp_path, inst, d.inputs[0], d.inputs[-1])
     # a mismatch of a run that went to its end, not a crash
+    assert not r.ok and r.log is not None and r.returncode == 0, r.reason
+    assert "don't match" in r.reason, r.reason
+
+
+def test_lvs_swapped_outputs_of_a_dual_rail_instance_fail(tmp_path):
+    """Both rails of the XOR are routed to their own capture flops: the block schematic with
+    the nets of its two outputs (Y, Y_N) swapped must not match the layout."""
+    multi = [i for i in INSTANCES if len(load(DOMINO[i]).outputs) > 1]
+    assert multi, "no instance of a cell with several outputs in the block"
+    d = load(DOMINO[multi[0]])
+    r = lvs_of_swap(tmp_path, multi[0], d.outputs[0], d.outputs[1])
     assert not r.ok and r.log is not None and r.returncode == 0, r.reason
     assert "don't match" in r.reason, r.reason
 

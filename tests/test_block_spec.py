@@ -27,6 +27,8 @@ FLOW_VARS = BUILD / "block" / "flow_vars.txt"
 INSTANCES = sta.domino_instances((BLOCK / "src" / "idom_block.v").read_text())
 I0, I1, I2 = sorted(INSTANCES)[:3]
 D0, D1, D2 = (load(INSTANCES[i]) for i in (I0, I1, I2))
+# the first instance of a cell with several outputs (the dual-rail XOR), if any
+IM = next((i for i in sorted(INSTANCES) if len(load(INSTANCES[i]).outputs) > 1), "none")
 
 
 def flow_home() -> Path:
@@ -144,6 +146,7 @@ SDC_PLANTS = {
     "multicycle_one_pin": ("append", f"set_multicycle_path -hold 0 -to [get_pins {I0}/{D0.inputs[2]}]"),
     "extra_clock": ("append", "create_clock -name vclk -period 4.0"),
     "data_check_missing": ("replace", "-fall_from $ck", "-rise_from $ck"),
+    "dual_rail_instance_left_out": ("replace", f" {IM}}} {{", "} {"),
     "data_pin_left_out": ("replace", '"direction == input && is_clock == 0"',
                           f'"direction == input && is_clock == 0 && lib_pin_name != {D0.inputs[-1]}"'),
 }

@@ -1,9 +1,11 @@
 """Block STA gate: build/block/sta.json from block/sta.py (OpenSTA, both corners, routed netlist,
 the flow's SPEF), and the planted misses it must catch: a violating path (setup, hold, one corner
-only), an AO32 arc removed from our Liberty (data arcs in one corner, the clock arc), an
-unexpected warning, and a missing or damaged input. The domino instances are the instances of
-the cells of cells/list.txt in the block's source; their pins come from the cells'
-descriptions (the planted Liberty damages are on the first cell's pins)."""
+only), an AO32 arc removed from our Liberty (data arcs in one corner, the clock arc), the arcs
+of one output of the dual-rail XOR removed (data arcs, clock arc), an unexpected warning, and a
+missing or damaged input. The domino instances are the instances of the cells of
+cells/list.txt in the block's source; their pins and outputs come from the cells'
+descriptions (the planted Liberty damages are on the first cell's pins, and on the second
+output of the first cell with several outputs)."""
 from __future__ import annotations
 
 import json
@@ -13,7 +15,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, CELL, ROOT, need
+from conftest import BUILD, CELL, CELLS, ROOT, need
 from block import sta
 from cells.describe import load
 
@@ -27,6 +29,9 @@ INSTANCES = sorted(DOMINO)
 # the planted Liberty damages act on the first cell; its instances in the block
 D = load(CELL)
 ON_CELL = [i for i in INSTANCES if DOMINO[i] == CELL]
+# the first cell of the list with several outputs (the dual-rail XOR) and its instances
+MULTI = next((c for c in CELLS if len(load(c).outputs) > 1), None)
+ON_MULTI = [i for i in INSTANCES if DOMINO[i] == MULTI]
 CORNERS = ["typ", "slow"]
 LIBS = {"typ": "idom_typ_1p20V_25C.lib", "slow": "idom_slow_1p08V_125C.lib"}
 
@@ -74,6 +79,14 @@ def test_every_domino_arc_and_check_timed(result, corner):
         assert set(d) == set(dc.inputs + [dc.clock]), (inst, sorted(d))
         for pin in dc.inputs + [dc.clock]:
             assert d[pin]["setup"] is not None and d[pin]["hold"] is not None, (inst, pin)
+        # every output each pin reaches has its setup and hold path: both rails of a dual-rail
+        # cell from each data pin and from the clock
+        for pin, out in sta.probes(dc):
+            to = d[pin]["to"][out]
+            assert to["setup"] is not None and to["hold"] is not None, (inst, pin, out)
+            assert to["setup"] >= 0 and to["hold"] >= 0, (inst, pin, out, to)
+        assert {o for _, o in sta.probes(dc)} == set(dc.outputs)
+        assert {p for p, _ in sta.probes(dc)} == set(dc.inputs + [dc.clock])
         for pin in dc.inputs:
             assert set(d[pin]["check_kinds"]) == {"max data check", "min data check",
                                                   "max liberty check", "min liberty check"}
@@ -221,8 +234,9 @@ def test_data_arcs_removed_fail(tmp_path):
     res = run_planted(tmp_path, typ_lib=text)
     assert not res["ok"]
     i = ON_CELL[0]
-    assert f"typ: no setup path through {i}/{D.inputs[0]} -> {i}/{D.output}" in res["problems"], \
-        res["problems"]
+    for o in sta.reached_outputs(D, D.inputs[0]):
+        assert f"typ: no setup path through {i}/{D.inputs[0]} -> {i}/{o}" in res["problems"], \
+            res["problems"]
 
 
 def test_one_data_arc_removed_fails_alone(tmp_path):
@@ -237,7 +251,8 @@ def test_one_data_arc_removed_fails_alone(tmp_path):
     arc = [p for p in res["problems"] if "path through" in p]
     for c in CORNERS:
         for inst in ON_CELL:
-            assert f"{c}: no setup path through {inst}/{pin} -> {inst}/{D.output}" in arc, arc
+            for o in sta.reached_outputs(D, pin):
+                assert f"{c}: no setup path through {inst}/{pin} -> {inst}/{o}" in arc, arc
     assert all(f"/{pin} -> " in p for p in arc), arc
     for c in CORNERS:
         for inst in ON_CELL:
@@ -261,8 +276,9 @@ def test_clock_arc_removed_fails(tmp_path):
     res = run_planted(tmp_path, typ_lib=typ, slow_lib=slow)
     assert not res["ok"]
     i = ON_CELL[-1]
-    assert any(f"through {i}/{D.clock} -> {i}/{D.output}" in p for p in res["problems"]), \
-        res["problems"]
+    for o in D.outputs:
+        assert any(f"through {i}/{D.clock} -> {i}/{o}" in p for p in res["problems"]), \
+            res["problems"]
 
 
 def test_setup_violation_on_one_output_fails(tmp_path):
@@ -394,3 +410,69 @@ def test_lost_domino_instance_fails():
     res = sta.judge(text, 0, sta.load_spec(SPEC), fewer)
     assert not res["ok"]
     assert res["problems"] == [f"domino instances {sorted(fewer)} != spec {INSTANCES}"]
+
+
+# ------------------------------------------------------------------ several outputs (dual-rail)
+
+def drop_output_arcs(text: str, cell: str, output: str, related: set[str]) -> tuple[str, int]:
+    """Remove the timing() groups inside pin(``output``) of ``cell`` whose related_pin is in
+    ``related`` (the arcs to that output alone)."""
+    s, e = liberty_cell_span(text, cell)
+    body = text[s:e]
+    m = re.search(r"\bpin\s*\(\s*\"?" + re.escape(output) + r"\"?\s*\)\s*\{", body)
+    assert m, f"pin {output} not in cell {cell}"
+    ps, pe = m.start(), _close(body, m.end() - 1)
+    pbody = body[ps:pe]
+    out, i, n = [], 0, 0
+    for t in re.finditer(r"\btiming\s*\(\s*\)\s*\{", pbody):
+        if t.start() < i:
+            continue
+        end = _close(pbody, t.end() - 1)
+        rp = re.search(r'related_pin\s*:\s*"?([A-Za-z0-9_]+)"?', pbody[t.start():end])
+        if rp and rp.group(1) in related:
+            out.append(pbody[i:t.start()])
+            i = end
+            n += 1
+    out.append(pbody[i:])
+    body = body[:ps] + "".join(out) + body[pe:]
+    return text[:s] + body + text[e:], n
+
+
+def test_block_has_a_cell_with_several_outputs():
+    assert MULTI is not None, "no cell of the list has several outputs"
+    assert ON_MULTI, f"the block has no instance of {MULTI}"
+
+
+def test_probes_of_a_dual_rail_cell():
+    """Every data pin of the XOR reaches both outputs; the clock too."""
+    m = load(MULTI)
+    assert sta.probes(m) == [(p, o) for p in m.inputs + [m.clock] for o in m.outputs]
+    assert sta.reached_outputs(load(CELL), load(CELL).inputs[0]) == [load(CELL).output]
+
+
+@pytest.mark.parametrize("what", ["data", "clock"])
+def test_arcs_of_one_output_removed_fail(what, tmp_path):
+    """The arcs to the second output of the XOR only (both corners): every probe to that
+    output fails, each probe to the first output still finds its path."""
+    m = load(MULTI)
+    first, second = m.outputs[0], m.outputs[-1]
+    related = set(m.inputs) if what == "data" else {m.clock}
+    typ, n1 = drop_output_arcs(need(BUILD / "lib" / LIBS["typ"]).read_text(), MULTI, second,
+                               related)
+    slow, n2 = drop_output_arcs(need(BUILD / "lib" / LIBS["slow"]).read_text(), MULTI, second,
+                                related)
+    assert n1 >= len(related) and n2 >= len(related)
+    res = run_planted(tmp_path, typ_lib=typ, slow_lib=slow)
+    assert not res["ok"]
+    for c in CORNERS:
+        for inst in ON_MULTI:
+            for pin in sorted(related):
+                for arc in ("setup", "hold"):
+                    assert f"{c}: no {arc} path through {inst}/{pin} -> {inst}/{second}" in \
+                        res["problems"], res["problems"]
+                d = res["domino"][c][inst][pin]
+                assert d["to"][first]["setup"] is not None and d["to"][first]["hold"] is not None
+                assert d["to"][second]["setup"] is None
+                assert d["setup"] is None           # the pin's least slack needs every output
+    assert all(any(f"-> {i}/{second}" in p for i in ON_MULTI) for p in res["problems"]), \
+        res["problems"]

@@ -50,7 +50,8 @@ def test_liberty_read_by_opensta_without_warning(corner):
     r = check(lib_path(corner))
     assert sorted(r) == sorted(CELLS)
     for n, c in DESC.items():
-        assert r[n]["pins"][c.clock] == "input" and r[n]["pins"][c.output] == "output"
+        assert r[n]["pins"][c.clock] == "input"
+        assert all(r[n]["pins"][o] == "output" for o in c.outputs), n
 
 
 FIRST = DESC[CELLS[0]]
@@ -134,8 +135,12 @@ def test_liberty_axes_and_units_are_the_kits(corner):
                     i1, i2, rows = table(g)
                     assert (i1, i2) == (kc if g.kind == "rise_constraint" else kd), (pin.args, g.kind)
                     n += 1
-        pins = c.data_arc_pins
-        assert n == 4 + 2 * len(pins) + len(c.constraint_kinds) * len(pins), name
+        # per output: the clock arc's 4 tables and 2 per data arc of its rail; per data pin one
+        # table per constraint kind
+        rails = c.rail_cells()
+        pins = sorted({p for rc in rails for p in rc.data_arc_pins})
+        assert n == sum(4 + 2 * len(rc.data_arc_pins) for rc in rails) \
+            + len(c.constraint_kinds) * len(pins), name
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -152,23 +157,28 @@ def test_liberty_cell_structure(corner):
             g = cell.one("pin", p)
             for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 assert float(g.attrs[k]) > 0
-        y = cell.one("pin", c.output)
-        assert y.attrs["function"] == c.liberty_function
-        arcs = {t.attrs["related_pin"]: t for t in y.find("timing")}
-        assert sorted(arcs) == sorted(c.data_arc_pins + [c.clock])
-        assert arcs[c.clock].attrs["timing_type"] == "combinational"
-        assert arcs[c.clock].attrs["timing_sense"] == "positive_unate"
-        assert sorted(g.kind for g in arcs[c.clock].children) == \
-            ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
-        for p in c.data_arc_pins:
-            assert arcs[p].attrs["timing_type"] == "combinational_rise"
-            assert arcs[p].attrs["timing_sense"] == "positive_unate"
-            assert sorted(g.kind for g in arcs[p].children) == ["cell_rise", "rise_transition"]
-            checks = {t.attrs["timing_type"]: t for t in cell.one("pin", p).find("timing")}
-            assert sorted(checks) == sorted(c.constraint_kinds)
-            for t in checks.values():
-                assert t.attrs["related_pin"] == c.clock
-                assert [g.kind for g in t.children] == ["rise_constraint"]
+        # one output pin group per output, each with its rail's function and arcs
+        outs = [g.args[0] for g in cell.find("pin") if g.attrs["direction"] == "output"]
+        assert outs == c.outputs, name
+        for rc in c.rail_cells():
+            y = cell.one("pin", rc.output)
+            assert y.attrs["function"] == rc.liberty_function
+            arcs = {t.attrs["related_pin"]: t for t in y.find("timing")}
+            assert len(arcs) == len(y.find("timing"))
+            assert sorted(arcs) == sorted(rc.data_arc_pins + [c.clock])
+            assert arcs[c.clock].attrs["timing_type"] == "combinational"
+            assert arcs[c.clock].attrs["timing_sense"] == "positive_unate"
+            assert sorted(g.kind for g in arcs[c.clock].children) == \
+                ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+            for p in rc.data_arc_pins:
+                assert arcs[p].attrs["timing_type"] == "combinational_rise"
+                assert arcs[p].attrs["timing_sense"] == "positive_unate"
+                assert sorted(g.kind for g in arcs[p].children) == ["cell_rise", "rise_transition"]
+                checks = {t.attrs["timing_type"]: t for t in cell.one("pin", p).find("timing")}
+                assert sorted(checks) == sorted(c.constraint_kinds)
+                for t in checks.values():
+                    assert t.attrs["related_pin"] == c.clock
+                    assert [g.kind for g in t.children] == ["rise_constraint"]
         # leakage: one entry per state, the leakage patterns x clock low/high, and their mean
         n = len(c.leakage_patterns())
         whens = [g.attrs["when"] for g in cell.find("leakage_power")]
@@ -240,10 +250,11 @@ def test_gate_planted_single_corner_failures():
         for plant in ("droop", "keeper", "function", "missing"):
             t = copy.deepcopy(s)
             c = t["cells"][name]["corners"][bad]
+            o = DESC[name].outputs[-1]
             if plant == "droop":
-                c["droop"]["margin_vs_vm"] = -1e-3
+                c["outputs"][o]["droop"]["margin_vs_vm"] = -1e-3
             elif plant == "keeper":
-                c["keeper"]["static_margin"] = -1e-3
+                c["outputs"][o]["keeper"]["static_margin"] = -1e-3
             elif plant == "function":
                 c["function"]["mismatches"]["eval"] = ["00011 eval: planted"]
             else:
@@ -256,19 +267,21 @@ def test_gate_planted_single_corner_failures():
     assert gates.judge(t, CORNERS) == [f"{name}: cell missing from the summary"]
 
 
-def test_gate_limits_each_side():
+@pytest.mark.parametrize("name", CELLS)
+def test_gate_limits_each_side(name):
     s = summary()
-    name = CELLS[0]
     c = copy.deepcopy(s["cells"][name]["corners"][CORNERS[0]])
-    for key, sub in (("droop", "margin_vs_vm"), ("keeper", "static_margin")):
-        for v, ok in ((1e-6, True), (0.0, False), (-1e-6, False)):
-            t = copy.deepcopy(c)
-            t[key][sub] = v
-            assert (gates.judge_corner(t, DESC[name]) == []) == ok, (key, v)
-    # a cell with charge-sharing patterns must have its droop figures
-    t = copy.deepcopy(c)
-    del t["droop"]
-    assert gates.judge_corner(t, DESC[name]) != []
+    assert sorted(c["outputs"]) == sorted(DESC[name].outputs)
+    for o in DESC[name].outputs:
+        for key, sub in (("droop", "margin_vs_vm"), ("keeper", "static_margin")):
+            for v, ok in ((1e-6, True), (0.0, False), (-1e-6, False)):
+                t = copy.deepcopy(c)
+                t["outputs"][o][key][sub] = v
+                assert (gates.judge_corner(t, DESC[name]) == []) == ok, (o, key, v)
+        # an output whose rail has charge-sharing patterns must have its droop figures
+        t = copy.deepcopy(c)
+        del t["outputs"][o]["droop"]
+        assert gates.judge_corner(t, DESC[name]) != []
 
 
 # ------------------------------------------------------------------ committed views
@@ -320,36 +333,42 @@ def test_committed_verilog_matches_regenerated():
 
 # ------------------------------------------------------------------ Verilog model
 def tb_text(c) -> str:
-    """Every input pattern with the clock low (output 0) and high (output = the function of
-    the description, written here as a Verilog expression; x for a pattern that breaks the
-    description's input rules, marked in `legal` from c.legal()), then the delay of the first
-    data arc and of the clock fall."""
-    ins = c.inputs
-    fn = c.function.replace("!", "~")
-    pin = c.data_arc_pins[0]
-    st = c.data_arc_state(pin)
+    """Every input pattern with the clock low (every output 0) and high (each output = its
+    rail's function of the description, written here as a Verilog expression; x for a
+    pattern of c.model_x_patterns(): one that breaks the input rules or leaves a dual-rail
+    pair incomplete), then the delay of the first data arc of the first output and of the
+    clock fall."""
+    ins, outs = c.inputs, c.outputs
+    rc = c.rail_cell(outs[0])
+    pin = rc.data_arc_pins[0]
+    st = rc.data_arc_state(pin)
     n = len(ins)
-    legal = "".join("1" if c.legal(k) else "0" for k in range(1 << n))
+    xs = set(c.model_x_patterns())
+    ok = "".join("0" if k in xs else "1" for k in range(1 << n))
+    y = outs[0]
+    low = " || ".join(f"{o} !== 1'b0" for o in outs)
+    high = " || ".join(f"(ok[k] ? ({o} !== ({r.function.replace('!', '~')})) : ({o} !== 1'bx))"
+                       for o, r in zip(outs, c.rail_cells()))
     return f"""`timescale 1ns/1ps
 module tb;
   reg {', '.join(ins + [c.clock])};
-  wire {c.output};
+  wire {', '.join(outs)};
   real t0;
   integer k, bad;
-  reg [0:{(1 << n) - 1}] legal;
-  {c.name} dut ({', '.join(f'.{p}({p})' for p in ins + [c.clock, c.output])});
+  reg [0:{(1 << n) - 1}] ok;
+  {c.name} dut ({', '.join(f'.{p}({p})' for p in ins + [c.clock] + outs)});
   initial begin
     bad = 0;
-    legal = {1 << n}'b{legal};
+    ok = {1 << n}'b{ok};
     for (k = 0; k < {1 << n}; k = k + 1) begin
       {c.clock} = 0; {{{', '.join(ins)}}} = k[{n - 1}:0]; #5;
-      if ({c.output} !== 1'b0) bad = bad + 1;
+      if ({low}) bad = bad + 1;
       {c.clock} = 1; #5;
-      if (legal[k] ? ({c.output} !== ({fn})) : ({c.output} !== 1'bx)) bad = bad + 1;
+      if ({high}) bad = bad + 1;
     end
     {c.clock} = 0; {' '.join(f'{p} = {st.get(p, 0)};' for p in ins)} #5; {c.clock} = 1; #5;
-    t0 = $realtime; {pin} = 1; @(posedge {c.output}); $display("DELAY_DATA %0.4f", $realtime - t0);
-    {c.clock} = 0; t0 = $realtime; @(negedge {c.output}); $display("DELAY_CLKFALL %0.4f", $realtime - t0);
+    t0 = $realtime; {pin} = 1; @(posedge {y}); $display("DELAY_DATA %0.4f", $realtime - t0);
+    {c.clock} = 0; t0 = $realtime; @(negedge {y}); $display("DELAY_CLKFALL %0.4f", $realtime - t0);
     $display("BAD %0d", bad);
     $finish;
   end
@@ -374,18 +393,26 @@ def test_verilog_model_compiles_and_runs(name, tmp_path):
     assert out["BAD"] == "0"
     # this cell's module only (the view holds every cell; the pins repeat from cell to cell)
     text = re.search(rf"^module {re.escape(name)} \(.*?^endmodule", v.read_text(), re.M | re.S).group(0)
-    pin = c.data_arc_pins[0]
-    o, ck = re.escape(c.output), re.escape(c.clock)
-    d = float(re.search(rf"\(posedge {re.escape(pin)} => \({o} \+: {re.escape(pin)}\)\) = \(([\d.]+)", text).group(1))
-    clk = re.search(rf"\({ck} => {o}\) = \(([\d.]+), ([\d.]+)\)", text)
-    assert float(out["DELAY_DATA"]) == pytest.approx(d, abs=0.002)
-    assert float(out["DELAY_CLKFALL"]) == pytest.approx(float(clk.group(2)), abs=0.002)
-    # and the specify values are the typ Liberty table entries at the middle slew and load
-    lib = parse_file(lib_path("typ_1p20V_25C")).one("cell", name).one("pin", c.output)
-    arcs = {t.attrs["related_pin"]: t for t in lib.find("timing")}
-    assert d == pytest.approx(table(arcs[pin].one("cell_rise"))[2][3][3], abs=1e-4)
-    assert float(clk.group(1)) == pytest.approx(table(arcs[c.clock].one("cell_rise"))[2][3][3], abs=1e-4)
-    assert float(clk.group(2)) == pytest.approx(table(arcs[c.clock].one("cell_fall"))[2][3][3], abs=1e-4)
+    lib = parse_file(lib_path("typ_1p20V_25C")).one("cell", name)
+    ck = re.escape(c.clock)
+    # every output: its clock arc and every data arc of its rail, the typ Liberty entries at
+    # the middle slew and load; the first output's first data arc and clock fall also timed
+    for i, rc in enumerate(c.rail_cells()):
+        o = re.escape(rc.output)
+        arcs = {t.attrs["related_pin"]: t for t in lib.one("pin", rc.output).find("timing")}
+        clk = re.search(rf"\({ck} => {o}\) = \(([\d.]+), ([\d.]+)\)", text)
+        assert float(clk.group(1)) == pytest.approx(table(arcs[c.clock].one("cell_rise"))[2][3][3], abs=1e-4)
+        assert float(clk.group(2)) == pytest.approx(table(arcs[c.clock].one("cell_fall"))[2][3][3], abs=1e-4)
+        for pin in rc.data_arc_pins:
+            d = float(re.search(rf"\(posedge {re.escape(pin)} => \({o} \+: {re.escape(pin)}\)\) = "
+                                rf"\(([\d.]+)", text).group(1))
+            assert d == pytest.approx(table(arcs[pin].one("cell_rise"))[2][3][3], abs=1e-4)
+            if i == 0 and pin == rc.data_arc_pins[0]:
+                assert float(out["DELAY_DATA"]) == pytest.approx(d, abs=0.002)
+        if i == 0:
+            assert float(out["DELAY_CLKFALL"]) == pytest.approx(float(clk.group(2)), abs=0.002)
+    n_paths = len(re.findall(r"^\s*\(.*=>", text, re.M))
+    assert n_paths == sum(1 + len(rc.data_arc_pins) for rc in c.rail_cells())
 
 
 # ------------------------------------------------------------------ committed reports
@@ -422,7 +449,7 @@ def test_report_comparison_sees_one_changed_figure(tmp_path):
 def test_counterpart_names_a_kit_arc_and_has_its_report(name):
     """The description's counterpart names an arc of the kit's typ Liberty (kit_pin with the
     `when` kit_when), kit_static sets every other input of the kit cell, ours_pin is a data
-    pin with an arc, and the committed comparison report of the cell exists (`make compare`
+    pin with an arc to the first output, and the committed comparison report of the cell exists (`make compare`
     writes it; the comparison is reported, not gated, but it must be there)."""
     from char.compare import kit_arc, kit_cell
     c = load(name)
@@ -430,7 +457,8 @@ def test_counterpart_names_a_kit_arc_and_has_its_report(name):
     kit_arc("typ_1p20V_25C", cp)
     _, _, ins = kit_cell("typ_1p20V_25C", cp["cell"])
     assert sorted(cp["kit_static"]) == sorted(p for p in ins if p != cp["kit_pin"])
-    assert cp["ours_pin"] in c.data_arc_pins
+    # the compared arc is ours_pin -> the first output
+    assert cp["ours_pin"] in c.rail_cell(c.outputs[0]).data_arc_pins
     rep = ROOT / "reports" / f"{name}_compare.md"
     assert rep.is_file(), f"committed comparison missing: {rep} (make compare)"
     assert cp["cell"] in rep.read_text()

@@ -48,17 +48,33 @@ def _cell(name: str = CELL):
     return c
 
 
-def _results(c, delays: dict, caps: dict) -> dict:
-    """results.json of `c`: data pin p rises -> out in delays[p] s; pin p's capacitance
-    caps[p] (F, or a (rise, fall) pair)."""
+def _pins(c) -> list[str]:
+    """Every data pin with an arc to some output (every rail's data_arcs)."""
+    out = []
+    for rc in c.rail_cells():
+        out += [p for p in rc.data_arc_pins if p not in out]
+    return out
+
+
+def _results(c, delays: dict, caps: dict, clk: dict | None = None) -> dict:
+    """results.json of `c`: data pin p rises -> output o in delays[(p, o)] s, or delays[p]
+    for every output; pin p's capacitance caps[p] (F, or a (rise, fall) pair); clk[o] the
+    (rise, fall) clock delays of output o (default 0.2 / 0.18 ns)."""
     pc = {}
-    for p in c.data_arc_pins + [c.clock]:
+    for p in _pins(c) + [c.clock]:
         v = caps.get(p, 1e-15)
         r, f = v if isinstance(v, tuple) else (v, v)
         pc[p] = {"rise": r, "fall": f}
+    outs = {}
+    for rc in c.rail_cells():
+        o = rc.output
+        cr, cf = (clk or {}).get(o, (0.2e-9, 0.18e-9))
+        outs[o] = {"data_arcs": {p: {"side_inputs": [],
+                                     "cell_rise": _table(delays.get((p, o), delays.get(p)))}
+                                 for p in rc.data_arc_pins},
+                   "clk_arc": {"cell_rise": _table(cr), "cell_fall": _table(cf)}}
     return {"axes": {"slew_ns": SLEW, "load_pf": LOAD},
-            "data_arcs": {p: {"side_inputs": [], "cell_rise": _table(delays[p])} for p in c.data_arc_pins},
-            "clk_arc": {"cell_rise": _table(0.2e-9), "cell_fall": _table(0.18e-9)},
+            "outputs": outs,
             "pin_cap": pc,
             "leakage": {"0_0": {"power_w": 100e-12}, "1_0": {"power_w": 300e-12}},
             "area": {"area_um2": 20.0}}
@@ -109,7 +125,7 @@ def _aim(tmp_path, c, delays, caps, arcs=KIT_ARCS, kcaps=KIT_CAPS):
 
 
 def _all(c, v):
-    return {p: v for p in c.data_arc_pins}
+    return {p: v for p in _pins(c)}
 
 
 # -- each term on both sides of its limit ---------------------------------------------------
@@ -164,7 +180,7 @@ def test_both_terms_fail(tmp_path):
 def test_one_data_pin_over_fails_alone(tmp_path, name):
     """Every data pin but one passes both terms; the one over fails the verdict and is named."""
     c = _cell(name)
-    pins = c.data_arc_pins
+    pins = _pins(c)
     assert len(pins) >= 2
     for bad in (pins[0], pins[-1]):
         d = _all(c, 0.1e-9)
@@ -182,7 +198,7 @@ def test_one_data_pin_over_fails_alone(tmp_path, name):
 
 def test_worst_data_arc_and_largest_cap_follow_a_swap(tmp_path):
     c = _cell()
-    p, q = c.data_arc_pins[:2]
+    p, q = _pins(c)[:2]
     for hi, lo in ((p, q), (q, p)):
         d = _all(c, 0.1e-9)
         d[hi], d[lo] = 0.14e-9, 0.12e-9
@@ -239,7 +255,10 @@ def test_missing_results_raises(tmp_path):
 def test_missing_pin_raises(tmp_path, where):
     c = _cell()
     res = _results(c, _all(c, 0.1e-9), _all(c, 1e-15))
-    del res[where][c.data_arc_pins[-1]]
+    if where == "pin_cap":
+        del res[where][c.data_arc_pins[-1]]
+    else:
+        del res["outputs"][c.output][where][c.data_arc_pins[-1]]
     with pytest.raises(RuntimeError, match="lack the data pin"):
         speed_aim(c, _write(tmp_path, c, res), CORNER, kit_lib=_liberty(tmp_path, KIT_ARCS, KIT_CAPS))
 
@@ -247,7 +266,7 @@ def test_missing_pin_raises(tmp_path, where):
 def test_missing_clock_arc_raises(tmp_path):
     c = _cell()
     res = _results(c, _all(c, 0.1e-9), _all(c, 1e-15))
-    del res["clk_arc"]
+    del res["outputs"][c.output]["clk_arc"]
     with pytest.raises(KeyError):
         speed_aim(c, _write(tmp_path, c, res), CORNER, kit_lib=_liberty(tmp_path, KIT_ARCS, KIT_CAPS))
 
@@ -320,3 +339,61 @@ def test_unmet_agrees_with_committed_speed_report():
     v = speed_verdicts(sp.read_text())
     assert {c for c, _ in v} == set(CELLS)
     assert unmet_disagreements(sp.read_text(), (ROOT / "UNMET.md").read_text()) == []
+
+
+# -- a cell with several outputs: the worst arc over the outputs ------------------------------
+
+DUAL = next((n for n in CELLS if len(load(n).outputs) > 1), None)
+
+
+def test_a_cell_with_two_outputs_is_listed():
+    assert DUAL, "no cell of the list has two outputs: the checks below would run on none"
+
+
+def test_worst_arc_over_the_outputs_decides(tmp_path):
+    """Every (data pin, output) arc but one passes; the one over the limit, on either output
+    and either end of the pin list, fails the verdict and is named with its output; the
+    clock arcs reported are the slower output's."""
+    c = _cell(DUAL)
+    pins = _pins(c)
+    for bad_out in c.outputs:
+        rails = {rc.output: rc for rc in c.rail_cells()}
+        for bad in (rails[bad_out].data_arc_pins[0], rails[bad_out].data_arc_pins[-1]):
+            d = {(p, o): 0.1e-9 for o in c.outputs for p in pins}
+            d[(bad, bad_out)] = 0.151e-9
+            clk = {o: ((0.25e-9, 0.3e-9) if o == bad_out else (0.2e-9, 0.18e-9)) for o in c.outputs}
+            res = _results(c, d, _all(c, 1e-15), clk)
+            a = speed_aim(c, _write(tmp_path, c, res), CORNER,
+                          kit_lib=_liberty(tmp_path, KIT_ARCS, KIT_CAPS))
+            assert a["failing"] == ["delay"], (bad, bad_out)
+            assert (a["ours"]["worst_pin"], a["ours"]["worst_out"]) == (bad, bad_out)
+            assert a["ours"]["worst"] == pytest.approx(0.151e-9)
+            assert a["ours"]["delays"][bad] == pytest.approx(0.151e-9)
+            assert a["ours"]["clk_rise"] == pytest.approx(0.25e-9)
+            assert a["ours"]["clk_fall"] == pytest.approx(0.3e-9)
+            text = "\n".join(speed_report(c, [a]))
+            assert f"data->{bad_out} rise, {bad}" in text
+            assert speed_verdicts(speed_summary([(c, a)])) == {(c.name, CORNER): "not met"}
+    # every arc at the limit on both outputs: met
+    res = _results(c, _all(c, 0.15e-9), _all(c, 1e-15))
+    a = speed_aim(c, _write(tmp_path, c, res), CORNER, kit_lib=_liberty(tmp_path, KIT_ARCS, KIT_CAPS))
+    assert a["verdict"] == "met"
+
+
+def test_counterpart_arc_is_the_first_outputs(tmp_path):
+    """The side-by-side comparison reads ours_pin -> the first output (c.outputs[0]) and that
+    output's clock arcs, whichever output is the faster (both orders)."""
+    from char.compare import LOAD_I, SLEW_I, ours
+    c = load(DUAL)
+    pin = c.counterpart["ours_pin"]
+    fast, slow = (0.123e-9, 0.21e-9, 0.31e-9), (0.177e-9, 0.29e-9, 0.39e-9)
+    for first, second in ((fast, slow), (slow, fast)):
+        res = _results(c, _all(c, 0.1e-9), _all(c, 1e-15))
+        res["area"] = {"area_um2": 20.0}
+        for o, (dr, cr, cf) in zip(c.outputs, (first, second)):
+            ro = res["outputs"][o]
+            ro["data_arcs"][pin]["cell_rise"][SLEW_I][LOAD_I] = dr
+            ro["clk_arc"]["cell_rise"][SLEW_I][LOAD_I] = cr
+            ro["clk_arc"]["cell_fall"][SLEW_I][LOAD_I] = cf
+        o = ours(_write(tmp_path, c, res), CORNER, c)
+        assert (o["data_rise"], o["clk_rise"], o["clk_fall"]) == pytest.approx(first)

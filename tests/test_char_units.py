@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from cells.describe import load
+from cells.describe import cell_names, load
 from char import scheduler, search, spice
 from char.characterize import interp, interp_points, label, worst_droop, worst_table
 from char.liberty_parse import LibertyError, floats, parse
@@ -463,3 +463,149 @@ def test_liberty_reader_rejects_garbled():
     for bad in ("1, nan", "inf, 2", "1,,2"):
         with pytest.raises(LibertyError):
             floats(bad)
+
+
+# ------------------------------------------------------------------ several outputs (dual-rail cell)
+DUAL = next(n for n in cell_names() if len(load(n).outputs) > 1)
+DUAL_DESC = load(DUAL)
+
+
+def test_larger_constraint_is_the_larger_entry_in_both_orders():
+    """A data pin's setup/hold table of the cell is entry-wise the larger of its outputs'
+    tables (each table larger at some entries and smaller at others); a min written for the
+    max, or one output's table taken whole, fails here."""
+    from char.characterize import larger_constraint
+    a = [[0.10, -0.02], [0.30, 0.05]]
+    b = [[0.12, -0.03], [0.25, 0.07]]
+    want = [[0.12, -0.02], [0.30, 0.07]]
+    assert larger_constraint([a, b]) == want
+    assert larger_constraint([b, a]) == want
+    assert larger_constraint([a, b]) != [[min(x, y) for x, y in zip(r, s)] for r, s in zip(a, b)]
+
+
+def test_liberty_input_constraint_takes_the_larger_output_in_both_orders():
+    """char/liberty.py input_constraint: the table written into the data pin's group, from the
+    outputs' tables of results.json, is the larger entry by entry, whichever output is named
+    first; a cell-wide table that is not that is refused."""
+    from char.liberty import input_constraint
+    lo = [[0.10, 0.20], [-0.05, 0.40]]
+    hi = [[0.11, 0.19], [-0.04, 0.41]]
+    want = [[0.11, 0.20], [-0.04, 0.41]]
+    for first, second in ((lo, hi), (hi, lo)):
+        res = {"cell": "x", "outputs": {"Y": {"hold_falling": {"A": first}},
+                                        "Y_N": {"hold_falling": {"A": second}}},
+               "hold_falling": {"A": want}}
+        assert input_constraint(res, "hold_falling", "A") == want
+    res["hold_falling"] = {"A": [[min(x, y) for x, y in zip(r, s)] for r, s in zip(lo, hi)]}
+    with pytest.raises(ValueError):
+        input_constraint(res, "hold_falling", "A")
+    # a single output: its own table
+    one = {"cell": "x", "outputs": {"Y": {"setup_falling": {"A": lo}}}, "setup_falling": {"A": lo}}
+    assert input_constraint(one, "setup_falling", "A") == lo
+
+
+def test_every_output_gets_its_dynamic_node():
+    """Each output's dynamic node is found from the circuit (the gate net of the devices on
+    that output), renamed dynx for the first output and dynx_<output> for the others."""
+    d = load_schematic(DUAL_DESC.schematic, DUAL_DESC)
+    assert sorted(d.dyn_of) == sorted(DUAL_DESC.outputs)
+    for i, rc in enumerate(DUAL_DESC.rail_cells()):
+        assert d.netmap[rc.dynamic] == d.dyn_of[rc.output]
+        assert d.dyn_of[rc.output] == ("dynx" if i == 0 else f"dynx_{rc.output.lower()}")
+    assert d.dyn == d.dyn_of[DUAL_DESC.outputs[0]]
+    # single-rail: unchanged
+    s = load_schematic(CDL, DESC)
+    assert s.dyn_of == {DESC.output: "dynx"} and s.dyn == "dynx"
+
+
+def test_two_outputs_on_one_dynamic_node_are_refused(tmp_path):
+    """A netlist whose second output's inverter is driven from the first output's dynamic
+    node (a wiring fault) is refused."""
+    r0, r1 = DUAL_DESC.rail_cells()
+    lines = []
+    for l in DUAL_DESC.schematic.read_text().splitlines():
+        tok = l.split()
+        if tok and tok[0] in r1.roles["inverter"]:
+            tok[2] = r0.dynamic
+            l = " ".join(tok)
+        lines.append(l)
+    p = tmp_path / "x.spice"
+    p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(NetlistError, match="same net"):
+        load_extracted(p, DUAL_DESC)
+
+
+def test_sta_arcs_per_output():
+    """The arcs the OpenSTA gate expects: per output the clock arc and that rail's data arcs,
+    and the constraint checks of every data pin once."""
+    from char.sta_check import expected_arcs, expected_pins
+    arcs = expected_arcs(DUAL_DESC)
+    for rc in DUAL_DESC.rail_cells():
+        assert (DUAL_DESC.clock, rc.output, "combinational", ("^ -> ^", "v -> v")) in arcs
+        for p in rc.data_arc_pins:
+            assert (p, rc.output, "combinational", ("^ -> ^",)) in arcs
+    n_data = sum(len(rc.data_arc_pins) for rc in DUAL_DESC.rail_cells())
+    kinds = DUAL_DESC.constraint_kinds
+    assert len(arcs) == len(DUAL_DESC.outputs) + n_data + len(kinds) * len(DUAL_DESC.inputs)
+    assert len(set(arcs)) == len(arcs)
+    assert [p for p, d in expected_pins(DUAL_DESC).items() if d == "output"] == DUAL_DESC.outputs
+
+
+def test_model_check_of_a_dual_rail_cell(tmp_path):
+    """The function check's Icarus run gives every output of every complete pattern from the
+    cell's own model, and refuses a model that gives the plain function on an incomplete
+    pattern (both rails of a pair low) or x in precharge."""
+    from char.function import VerilogError, expected
+    c = DUAL_DESC
+    exp = expected(c, tmp_path / "own")
+    assert sorted(exp) == c.complete_patterns()
+    for k, per in exp.items():
+        assert sorted(per) == sorted(c.outputs)
+        for o, v in per.items():
+            assert v == {"pre": 0, "eval": c.rail_cell(o).evaluate(c.pattern_bits(k))}
+    ports = c.inputs + [c.clock] + c.outputs
+    legal = " & ".join(f"~({a} & {b})" for a, b in c.dual_rail)
+    whole = " & ".join(f"({a} ^ {b})" for a, b in c.dual_rail)
+
+    def model(name, body):
+        assigns = "".join(f"  assign {rc.output} = {body(rc)};\n" for rc in c.rail_cells())
+        p = tmp_path / f"{name}.v"
+        p.write_text(f"`timescale 1ns/1ps\nmodule {c.name} ({', '.join(ports)});\n"
+                     f"  input {', '.join(c.inputs + [c.clock])};\n  output {', '.join(c.outputs)};\n"
+                     f"{assigns}endmodule\n")
+        return p
+    fn = lambda rc: rc.function.replace("!", "~")
+    # x only on the illegal patterns: an incomplete pattern gives the plain function (0)
+    only_illegal = model("only_illegal", lambda rc: f"({legal}) ? ({fn(rc)}) : 1'bx")
+    with pytest.raises(VerilogError, match="incomplete"):
+        expected(c, tmp_path / "m1", model=only_illegal)
+    xpre = model("xpre", lambda rc: f"({whole}) ? ({fn(rc)}) : 1'bx")
+    with pytest.raises(VerilogError, match="in precharge"):
+        expected(c, tmp_path / "m2", model=xpre)
+    good = model("good", lambda rc: f"{c.clock} ? (({whole}) ? ({fn(rc)}) : 1'bx) : 1'b0")
+    assert expected(c, tmp_path / "m3", model=good) == exp
+
+
+def test_gate_judges_every_output():
+    """A failing charge-sharing or keeper margin of any one output fails the cell, named by
+    that output; a missing output fails too."""
+    from char import gates
+    good = {"vm": 0.6, "keeper": {"static_vx": 0.05, "static_margin": 0.55},
+            "droop": {"margin_vs_vm": 0.4, "worst_xmin": 1.0, "worst_pattern": "0000"}}
+    fm = {"mismatches": {"pre": [], "eval": []}}
+    c = {"function": fm, "outputs": {o: json_copy(good) for o in DUAL_DESC.outputs}}
+    assert gates.judge_corner(c, DUAL_DESC) == []
+    for o in DUAL_DESC.outputs:
+        for key, sub in (("droop", "margin_vs_vm"), ("keeper", "static_margin")):
+            t = json_copy(c)
+            t["outputs"][o][key][sub] = -1e-3
+            f = gates.judge_corner(t, DUAL_DESC)
+            assert len(f) == 1 and f[0].startswith(f"{o}:"), f
+        t = json_copy(c)
+        del t["outputs"][o]
+        assert gates.judge_corner(t, DUAL_DESC) != []
+
+
+def json_copy(x):
+    import json
+    return json.loads(json.dumps(x))

@@ -353,8 +353,8 @@ def description_names(cells=None) -> tuple[set[str], set[str]]:
     names, cell_set = set(), set()
     for c in cells if cells is not None else load_all():
         cell_set.add(c.name)
-        names |= {c.name, c.footprint, *c.signals, c.dynamic, c.foot_net, *c.inner_nets,
-                  *c.evaluation_devices, *(d for v in c.roles.values() for d in v)}
+        names |= {c.name, c.footprint, *c.signals, *c.dynamic_nets, c.foot_net, *c.inner_nets,
+                  *c.all_devices}
     return names, cell_set
 
 
@@ -650,7 +650,7 @@ def _function_pattern_breaks_rule(d, c):
 RULE_DAMAGES = [
     ("rule_names_the_clock", _rule_names_the_clock, "must name two or more data inputs"),
     ("rule_of_one_input", _rule_of_one_input, "must name two or more data inputs"),
-    ("rule_key_unknown", _rule_key_unknown, "may hold at_most_one_high only"),
+    ("rule_key_unknown", _rule_key_unknown, "may hold at_most_one_high and dual_rail only"),
     ("keeper_state_breaks_rule", _keeper_state_breaks_rule, "breaks the input rules"),
     ("data_arc_state_breaks_rule", _data_arc_state_breaks_rule, "breaks the input rules"),
     ("function_pattern_breaks_rule", _function_pattern_breaks_rule, "breaks the input rules"),

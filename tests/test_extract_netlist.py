@@ -48,7 +48,7 @@ def test_ports_in_schematic_order(stem, cell):
 def test_devices_match_schematic(stem, cell):
     c = DESC[cell]
     names = judge(ext_path(stem, cell), cell)
-    assert set(names) == {*c.port_order, c.dynamic, c.foot_net, *c.inner_nets}
+    assert set(names) == {*c.port_order, *c.dynamic_nets, c.foot_net, *c.inner_nets}
     if cell == CELL:
         assert set(names) >= {"DYN", "FOOT", "n1", "n2", "n3", "Y"}
 
@@ -141,8 +141,8 @@ def test_caps_json_names_every_net_and_matches_netlist(cell):
     data = json.loads(ext_path("caps.json", cell).read_text())
     sub = read_subckt(ext_path("spice", cell), cell)
     nets = data["nets"]
-    assert set(nets) == {*c.port_order, c.dynamic, c.foot_net, *c.inner_nets}
-    for n in [c.dynamic, c.output, c.foot_net, *c.inner_nets]:
+    assert set(nets) == {*c.port_order, *c.dynamic_nets, c.foot_net, *c.inner_nets}
+    for n in [*c.dynamic_nets, *c.outputs, c.foot_net, *c.inner_nets]:
         assert n in nets, n
         e = nets[n]["extracted_net"]
         assert e in sub.nets()
@@ -151,9 +151,11 @@ def test_caps_json_names_every_net_and_matches_netlist(cell):
         assert nets[n]["total_fF"] == pytest.approx(sum(nets[n]["by_neighbour_fF"].values()),
                                                     abs=1e-4)
         assert nets[n]["total_fF"] > 0
-    # the dynamic node is the net of the structure check
+    # each dynamic node is the net of the structure check
     r = structure.run(ext_path("spice", cell), c.yaml_path, cell)
-    assert nets[c.dynamic]["extracted_net"] == r.nets[structure.DYNAMIC_NODE]
+    for rail in c.rails:
+        assert (nets[rail.dynamic]["extracted_net"]
+                == r.nets[f"{structure.DYNAMIC_NODE}:{rail.output}"])
     assert nets[c.foot_net]["extracted_net"] == r.nets[structure.FOOT_NODE]
     assert data["units"] == "fF"
 
@@ -172,7 +174,7 @@ def test_net_caps_sums_both_sides():
 def test_smoke_transient_typ(stem, cell, tmp_path):
     ok, lines = smoke.run(ext_path(stem, cell), DESC[cell], tmp_path / "smoke")
     assert ok, "\n".join(lines)
-    assert len(lines) == 2 * len(smoke.cycles(DESC[cell]))
+    assert len(lines) == 2 * len(smoke.cycles(DESC[cell])) * len(DESC[cell].outputs)
     deck = (tmp_path / "smoke" / "smoke.sp").read_text()
     assert "mos_tt" in deck and "set num_threads=1" in deck
 
@@ -223,7 +225,7 @@ def test_smoke_ngspice_error_fails(tmp_path, monkeypatch):
 def test_build_smoke_reports(name, cell):
     text = need(BUILD / "extract" / f"{cell}.{name}").read_text().splitlines()
     assert text[-1] == "RESULT PASS"
-    assert len(text) == 2 * len(smoke.cycles(DESC[cell])) + 1
+    assert len(text) == 2 * len(smoke.cycles(DESC[cell])) * len(DESC[cell].outputs) + 1
     assert all(l.startswith("PASS ") for l in text[:-1])
 
 
@@ -332,7 +334,9 @@ def test_inner_net_named_otherwise_in_the_description_is_refused():
 
 def test_dynamic_net_named_otherwise_in_the_description_is_refused():
     import dataclasses
-    bad = dataclasses.replace(C, dynamic=C.dynamic + "_other")
+    x = C.dynamic + "_other"
+    bad = dataclasses.replace(C, dynamic=x, rails=[dataclasses.replace(C.rails[0], dynamic=x)],
+                              all_dynamic_nets=[x])
     with pytest.raises(mx.ExtractError) as e:
         mx.check_extracted(read_subckt(ext_path("spice"), CELL), read_subckt(CDL, CELL), bad,
                            "C-extracted")

@@ -125,24 +125,36 @@ def test_description_without_an_entry_gives_a_fault_that_cannot_run(tmp_path):
 
 def test_inner_cut_finds_the_named_node_between_its_gates(tmp_path):
     """Every inner net of every stack: the region cut is the one between the gates of the two
-    stack inputs around it (their gate pins traced in the layout), and no two nets share one."""
+    stack inputs around it (their gate pins traced in the layout), and no two nets share one.
+    A dual-rail cell's inner net named by its faults entry is cut between the gates of two of
+    the devices on it."""
     import klayout.db as kdb
     for c in DESCS:
         gds = need(BUILD / "gds" / f"{c.name}.gds")
         ly, top = F._load(gds, c.name)
         seen = set()
-        for st in c.network:
-            for k, net in enumerate(st.inner):
-                d = F.cut_inner_activ(gds, c.name, tmp_path / f"{c.name}_{net}.gds", c, net)
-                assert d["between"] == [st.inputs[k], st.inputs[k + 1]]
-                reg = kdb.Box(*d["inner_region_nm"])
-                for p in d["between"]:
-                    g = F.pin_gates(ly, top, p)
-                    assert g.interacting(kdb.Region(reg).sized(1)).count() == 1, (net, p)
-                assert tuple(d["inner_region_nm"]) not in seen
-                seen.add(tuple(d["inner_region_nm"]))
-                cut = kdb.Box(*d["cut_nm"])
-                assert reg.left < cut.left and cut.right < reg.right  # inside, between gates
+        todo = [(net, [st.inputs[k], st.inputs[k + 1]]) for st in c.network
+                for k, net in enumerate(st.inner)]
+        if not c.network:
+            net = c.faults["inner_cut"]
+            on = {d.input for d in c.eval_devices if net in (d.top, d.bottom)}
+            todo = [(net, on)]
+        for net, want in todo:
+            d = F.cut_inner_activ(gds, c.name, tmp_path / f"{c.name}_{net}.gds", c, net)
+            if c.network:
+                assert d["between"] == want
+            else:
+                assert set(d["between"]) <= want and len(set(d["between"])) == 2
+            reg = kdb.Box(*d["inner_region_nm"])
+            for p in d["between"]:
+                g = F.pin_gates(ly, top, p)
+                assert g.interacting(kdb.Region(reg).sized(1)).count() == 1, (net, p)
+            assert tuple(d["inner_region_nm"]) not in seen
+            seen.add(tuple(d["inner_region_nm"]))
+            cut = kdb.Box(*d["cut_nm"])
+            inside = ((reg.left < cut.left and cut.right < reg.right)
+                      or (reg.bottom < cut.bottom and cut.top < reg.top))
+            assert inside  # inside, between gates
     c = BY_NAME[CELL]
     with pytest.raises(F.DamageError):
         F.cut_inner_activ(need(BUILD / "gds" / f"{CELL}.gds"), CELL, tmp_path / "x.gds", c,

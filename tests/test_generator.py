@@ -340,10 +340,8 @@ def test_cli_refuses_and_writes_nothing(tmp_path):
 
 # -- d) the generator names nothing of a cell --------------------------------------------------
 def _names(c):
-    out = {c.name, c.footprint, *c.signals, c.dynamic, c.foot_net, *c.inner_nets,
-           *c.evaluation_devices}
-    for devs in c.roles.values():
-        out.update(devs)
+    out = {c.name, c.footprint, *c.signals, *c.dynamic_nets, c.foot_net, *c.inner_nets,
+           *c.all_devices}
     return out
 
 

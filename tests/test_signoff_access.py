@@ -58,7 +58,7 @@ def test_access_makeup(cell):
         li = ly.find_layer(*ld)
         return sorted(s.text.string for s in top.shapes(li).each() if s.is_text()) if li is not None else []
     assert texts(M3TXT) == [d.clock]
-    assert texts(M2TXT) == sorted(d.inputs + [d.output])
+    assert texts(M2TXT) == sorted(d.inputs + d.outputs)
     assert texts((8, 25)) == sorted([d.power, d.ground])
     assert db.Region(top.shapes(ly.find_layer(*VIA1))).count() == len(d.signals)
 

@@ -48,7 +48,8 @@ def test_lef_macro_header(cell):
     assert list(m.pins) == d.port_order
     assert m.pins[d.power]["USE"] == "POWER" and m.pins[d.ground]["USE"] == "GROUND"
     assert m.pins[d.power]["SHAPE"] == m.pins[d.ground]["SHAPE"] == "ABUTMENT"
-    assert m.pins[d.output]["DIRECTION"] == "OUTPUT" and m.pins[d.clock]["DIRECTION"] == "INPUT"
+    assert all(m.pins[o]["DIRECTION"] == "OUTPUT" for o in d.outputs)
+    assert m.pins[d.clock]["DIRECTION"] == "INPUT"
     for p in d.inputs:
         assert (m.pins[p]["DIRECTION"], m.pins[p]["USE"]) == ("INPUT", "SIGNAL"), p
     assert "Metal1" in m.obs

@@ -259,4 +259,135 @@ MACRO idom_mux4_1
   END
 END idom_mux4_1
 
+MACRO idom_xor2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN idom_xor2_1 0 0 ;
+  SIZE 12 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2496 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.13 1.51 4.43 1.81 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2496 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.565 1.51 7.865 1.81 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2496 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.325 1.55 6.625 1.85 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2496 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.64 1.51 4.94 1.81 ;
+    END
+  END B_N
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3796 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.49 1.51 2.79 1.81 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.8148 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.15 0.5 1.36 1.58 ;
+        RECT 0.18 1.58 2.29 1.74 ;
+        RECT 0.18 1.74 0.34 3.27 ;
+        RECT 1.15 1.74 1.36 3.27 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.8148 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 10.58 0.5 10.79 1.58 ;
+        RECT 9.65 1.58 11.6 1.74 ;
+        RECT 11.6 1.58 11.76 3.27 ;
+        RECT 10.58 1.74 10.79 3.27 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.69 2.33 0.85 3.56 ;
+        RECT 1.71 2.33 1.87 3.56 ;
+        RECT 3.16 2.33 3.32 3.56 ;
+        RECT 8.62 2.33 8.78 3.56 ;
+        RECT 10.07 2.33 10.23 3.56 ;
+        RECT 11.09 2.33 11.25 3.56 ;
+        RECT 0 3.56 12 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 12 0.22 ;
+        RECT 1.71 0.22 1.87 0.76 ;
+        RECT 2.22 0.22 2.38 0.76 ;
+        RECT 9.56 0.22 9.72 0.76 ;
+        RECT 10.07 0.22 10.23 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.68 0.44 9 0.6 ;
+      RECT 9 0.44 9.26 0.71 ;
+      RECT 2.68 0.6 3.065 0.71 ;
+      RECT 2.905 0.71 3.065 1.37 ;
+      RECT 9.05 0.71 9.21 1.37 ;
+      RECT 3.245 0.78 6.35 0.94 ;
+      RECT 6.53 0.78 6.69 1.21 ;
+      RECT 6.69 0.78 8.75 0.94 ;
+      RECT 5.12 1.16 5.28 2.15 ;
+      RECT 6.87 1.16 7.03 2.15 ;
+      RECT 3.065 1.21 4.015 1.37 ;
+      RECT 5.58 1.21 6.69 1.37 ;
+      RECT 7.98 1.21 9.05 1.37 ;
+      RECT 1.54 1.99 5.12 2.15 ;
+      RECT 7.03 1.99 10.4 2.15 ;
+      RECT 2.65 2.15 2.81 2.59 ;
+      RECT 9.13 2.15 9.29 2.59 ;
+  END
+END idom_xor2_1
+
 END LIBRARY

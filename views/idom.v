@@ -1,5 +1,5 @@
 // idom library: Verilog models with timing (written by char/verilog.py).
-// Functional parts: cells/<cell>/<cell>.v of idom_ao32_1, idom_mux4_1; delays: idom_typ_1p20V_25C.lib.
+// Functional parts: cells/<cell>/<cell>.v of idom_ao32_1, idom_mux4_1, idom_xor2_1; delays: idom_typ_1p20V_25C.lib.
 // idom_ao32_1: footed domino AO32 (functional model).
 // CLK low: precharge, Y = 0. CLK high: evaluate, Y = A1&A2&A3 | B1&B2.
 // Inputs may only rise while CLK is high (domino rule); the model is the ideal function.
@@ -64,5 +64,43 @@ module idom_mux4_1 (D0, D1, D2, D3, S0, S1, S2, S3, CLK, Y);
     $setuphold(negedge CLK, posedge S1, 0.3009, -0.2502);
     $setuphold(negedge CLK, posedge S2, 0.3009, -0.2502);
     $setuphold(negedge CLK, posedge S3, 0.3009, -0.2502);
+  endspecify
+endmodule
+
+// idom_xor2_1: footed dual-rail domino XOR2 (functional model).
+// CLK low: precharge, Y = Y_N = 0. CLK high: evaluate, Y = A^B and Y_N = !(A^B), taken from
+// the dual-rail inputs: Y = A&B_N | A_N&B, Y_N = A&B | A_N&B_N.
+// The inputs are dual-rail: while CLK is high each pair (A, A_N) and (B, B_N) must be
+// complementary (exactly one of the two high); when a pair is not (both low: not yet arrived,
+// or both high: broken), the model gives Y = Y_N = x. Inputs may only rise while CLK is high
+// (domino rule).
+`timescale 1ns/1ps
+module idom_xor2_1 (A, A_N, B, B_N, CLK, Y, Y_N);
+  input A, A_N, B, B_N, CLK;
+  output Y, Y_N;
+  wire ok = (A ^ A_N) & (B ^ B_N);
+  assign Y = CLK ? (ok === 1'b1 ? ((A & B_N) | (A_N & B)) : 1'bx) : 1'b0;
+  assign Y_N = CLK ? (ok === 1'b1 ? ((A & B) | (A_N & B_N)) : 1'bx) : 1'b0;
+  // delays (ns) from idom_typ_1p20V_25C.lib: table value at input slew 0.3294 ns and load 0.0648 pF
+  // (index_1[3], index_2[3], counting from 0).
+  // setup/hold: constraint table value at data slew 0.51636 ns and CLK slew 0.51636 ns
+  // (index 1 of both, from 0).
+  // Data inputs have rise-only arcs: Y, Y_N fall only through CLK (precharge).
+  // Icarus Verilog ignores $setuphold (it warns that timing checks are not supported).
+  specify
+    (CLK => Y) = (0.2294, 0.7064);
+    (posedge A => (Y +: A)) = (0.2133, 0);
+    (posedge A_N => (Y +: A_N)) = (0.2135, 0);
+    (posedge B => (Y +: B)) = (0.2295, 0);
+    (posedge B_N => (Y +: B_N)) = (0.2299, 0);
+    (CLK => Y_N) = (0.2280, 0.7037);
+    (posedge A => (Y_N +: A)) = (0.2132, 0);
+    (posedge A_N => (Y_N +: A_N)) = (0.2122, 0);
+    (posedge B => (Y_N +: B)) = (0.2290, 0);
+    (posedge B_N => (Y_N +: B_N)) = (0.2285, 0);
+    $setuphold(negedge CLK, posedge A, 0.1798, -0.1462);
+    $setuphold(negedge CLK, posedge A_N, 0.1793, -0.1446);
+    $setuphold(negedge CLK, posedge B, 0.1831, -0.1411);
+    $setuphold(negedge CLK, posedge B_N, 0.1833, -0.1406);
   endspecify
 endmodule

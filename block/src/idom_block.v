@@ -1,29 +1,35 @@
 // idom_block: a small routed block that uses every cell of the library beside kit cells: three
-// domino AO32 gates (idom_ao32_1) and one domino one-hot 4:1 mux (idom_mux4_1).
+// domino AO32 gates (idom_ao32_1), one domino one-hot 4:1 mux (idom_mux4_1) and one dual-rail
+// domino XOR2 (idom_xor2_1).
 //
 // Clocking (see block/README.md):
 //   * every kit flop is clocked on the rising edge of clk;
 //   * the domino cells are clocked by dclk = ~clk (one kit inverter, u_dclk);
 //   * rising clk: the launch flops change the domino inputs while dclk is low (precharge);
 //   * falling clk: dclk rises and the domino cells evaluate during the second half period;
-//   * next rising clk: the capture flops sample Y at the end of evaluation, just before the
-//     falling dclk precharges Y back to 0.
+//   * next rising clk: the capture flops sample Y (and Y_N) at the end of evaluation, just
+//     before the falling dclk precharges them back to 0.
 // The mux's selects are one-hot by construction: a registered decode of a 2-bit counter
 // (sel_r = 1 << cnt of the last cycle; both reset, sel_r to 0001 = the decode of cnt's reset
 // value 00), so exactly one select is high in every cycle, reset included.
-// The domino cells and the clock inverter are instantiated in this source (not by synthesis).
+// The XOR's dual-rail inputs are complementary static signals: A from a launch flop, A_N from a
+// kit inverter (u_xinv_a) of that flop's output (likewise B, B_N); they change only at the rising
+// clk (precharge) and are settled before dclk rises, so exactly one of each pair is high during
+// every evaluation (a first-stage dual-rail gate).
+// The domino cells and the kit inverters are instantiated in this source (not by synthesis).
 // The domino cells are kept from the resizer (DONT_USE_CELLS, set_dont_touch in
-// block/pre_floorplan.tcl); the clock inverter is not dont_touch, and CTS clones it.
+// block/pre_floorplan.tcl); the kit inverters are not dont_touch, and CTS clones u_dclk.
 module idom_block (
     input  wire        clk,
     input  wire        rst_n,
-    input  wire [18:0] d,
-    output wire [3:0]  q
+    input  wire [20:0] d,
+    output wire [5:0]  q
 );
-  // launch flops: one per domino data input (d_r[14:0]: the AO32s, d_r[18:15]: the mux data)
-  reg [18:0] d_r;
+  // launch flops: one per domino data input (d_r[14:0]: the AO32s, d_r[18:15]: the mux data,
+  // d_r[20:19]: the XOR's A and B, whose complements come from kit inverters below)
+  reg [20:0] d_r;
   always @(posedge clk or negedge rst_n)
-    if (!rst_n) d_r <= 19'b0;
+    if (!rst_n) d_r <= 21'b0;
     else        d_r <= d;
 
   // one-hot selects of the mux: a 2-bit counter and the registered decode of it. Every value of
@@ -43,7 +49,7 @@ module idom_block (
   sg13g2_inv_2 u_dclk (.A(clk), .Y(dclk));
 
   // three domino AO32 gates: y[i] = dclk & (A1&A2&A3 | B1&B2)
-  wire [3:0] y;
+  wire [5:0] y;
   idom_ao32_1 u_ao0 (.A1(d_r[0]), .A2(d_r[1]), .A3(d_r[2]), .B1(d_r[3]), .B2(d_r[4]),
                     .CLK(dclk), .Y(y[0]));
   idom_ao32_1 u_ao1 (.A1(d_r[5]), .A2(d_r[6]), .A3(d_r[7]), .B1(d_r[8]), .B2(d_r[9]),
@@ -56,10 +62,21 @@ module idom_block (
                       .S0(sel_r[0]), .S1(sel_r[1]), .S2(sel_r[2]), .S3(sel_r[3]),
                       .CLK(dclk), .Y(y[3]));
 
-  // capture flops: sample y at the rising clk edge (end of the domino evaluation phase)
-  reg [3:0] q_r;
+  // dual-rail domino XOR2: y[4] = dclk & (A ^ B), y[5] = dclk & !(A ^ B). Each input pair is a
+  // launch flop's output and a kit inverter of it: complementary static signals that change
+  // only at the rising clk (precharge) and are settled when dclk rises, so exactly one of each
+  // pair is high during evaluation.
+  wire xa_n, xb_n;
+  sg13g2_inv_1 u_xinv_a (.A(d_r[19]), .Y(xa_n));
+  sg13g2_inv_1 u_xinv_b (.A(d_r[20]), .Y(xb_n));
+  idom_xor2_1 u_xor0 (.A(d_r[19]), .A_N(xa_n), .B(d_r[20]), .B_N(xb_n),
+                      .CLK(dclk), .Y(y[4]), .Y_N(y[5]));
+
+  // capture flops: sample y at the rising clk edge (end of the domino evaluation phase); both
+  // outputs of the XOR are captured, so both rails are timed and routed
+  reg [5:0] q_r;
   always @(posedge clk or negedge rst_n)
-    if (!rst_n) q_r <= 4'b0;
+    if (!rst_n) q_r <= 6'b0;
     else        q_r <= y;
   assign q = q_r;
 endmodule

@@ -2,14 +2,16 @@
 
 Domino-CMOS cells for IHP SG13G2 (the kit at `$PDK_ROOT/ihp-sg13g2`), drawn by our own KLayout
 Python PCells from a rule table read out of the kit's own DRC deck, for a SerDes serialiser
-datapath. The library holds two cells so far, `idom_ao32_1` (footed domino AO32,
-`Y = CLK & (A1&A2&A3 | B1&B2)`) and `idom_mux4_1` (footed domino one-hot 4:1 mux,
-`Y = CLK & (S0&D0 | S1&D1 | S2&D2 | S3&D3)`, at most one select high), both drive 1 with a
-high-skew output stage, each taken through layout and every sign-off step, two corners, and
-one small routed block that uses both. How fast they are beside the kit's cells, and the speed
-aim they do not yet meet, is in `reports/speed.md` and `reports/<cell>_compare.md`. Every stage reads each cell from its description (see
-"Cells and their descriptions"), so the next cells are folders, not code. What is not built
-yet is listed in `UNMET.md`.
+datapath. The library holds three cells so far, `idom_ao32_1` (footed domino AO32,
+`Y = CLK & (A1&A2&A3 | B1&B2)`), `idom_mux4_1` (footed domino one-hot 4:1 mux,
+`Y = CLK & (S0&D0 | S1&D1 | S2&D2 | S3&D3)`, at most one select high) and `idom_xor2_1`
+(footed dual-rail domino XOR2 with a dynamic cascode (DCVS) tree, `Y = A^B` and `Y_N = !(A^B)`
+from the dual-rail inputs A/A_N, B/B_N), all drive 1 with high-skew output stages, each taken
+through layout and every sign-off step, two corners, and one small routed block that uses them
+all. How fast they are beside the kit's cells, and the speed aim that two of them miss in one corner each, is in
+`reports/speed.md` and `reports/<cell>_compare.md`. Every stage reads each cell from its
+description (see "Cells and their descriptions"), so the next cells are folders, not code.
+What is not built yet is listed in `UNMET.md`.
 
 ## Set-up (a fresh machine of the `chip` kind)
 
@@ -114,9 +116,17 @@ network's, every characterised state does what its role needs); no module outsid
 it; the block's own netlist `block/src/idom_block.v` is a design that uses the cells and may
 name them). The cells of the library are the lines of `cells/list.txt`.
 
-Adding a footed single-rail domino cell is adding its folder and one line in `cells/list.txt`:
-`pcells/domino.py` draws it (its docstring says which networks and sizes it accepts and what it
-refuses), and every stage runs on it. The folder holds a complete `cell.yaml` (every field of
+A cell has a `kind`: `domino_footed` (one output; the network is parallel series stacks;
+drawn by `pcells/domino.py`) or `domino_dual_rail` (two outputs, each a rail with its own
+dynamic node, precharge, keeper and inverter, given under `rails:` with its own function and
+characterised states; the network is a list of devices with their gate input and channel
+nets, a device may serve both rails; the inputs are dual-rail pairs, `input_rules:
+dual_rail`; drawn by `pcells/dual_rail.py`; see `cells/idom_xor2_1/cell.yaml`). Stages that
+work per output take one rail at a time (`Cell.rail_cell(output)`).
+
+Adding a domino cell of either kind is adding its folder and one line in `cells/list.txt`:
+the generator of its kind draws it (its docstring says which networks and sizes it accepts and
+what it refuses), and every stage runs on it. The folder holds a complete `cell.yaml` (every field of
 `cells/idom_ao32_1/cell.yaml`, the counterpart's `kit_when` copied from a `when` of the kit's
 Liberty and `kit_static` naming every other input of the kit cell; a missing fault entry fails
 the fault tests, it is never skipped), the schematic with the description's device and net
@@ -128,7 +138,12 @@ are build products that the tests compare with the regenerated ones, so after `m
 `reports/speed.md` with them (a cell that misses the speed aim gets its row in `UNMET.md`,
 which a test holds against `reports/speed.md`). The three deliberate bugs need the cell's own
 schematic halves, `tests/bugs/<bug>.<cell>.schematic.patch` (the layout halves patch the
-generator and serve every cell); a listed cell without them fails the bug test. A cell whose
+generator of the cell's kind, `tests/bugs/<bug>.layout.patch` for `pcells/domino.py` and
+`tests/bugs/<bug>.dual_rail.layout.patch` for `pcells/dual_rail.py`, and serve every cell of
+that kind); a listed cell without them fails the bug test. A cell with two outputs also needs
+`tests/bugs/outputs_swapped.<cell>.schematic.patch` (its true and complement outputs exchanged
+on the `.SUBCKT` line: the structure check's `ports` term and the abutment array's parent LVS
+must fail). A cell whose
 inputs are one-hot says so in `input_rules` (see `cells/idom_mux4_1/cell.yaml`): no
 characterised state uses a pattern that breaks the rule, and its Verilog model must give X
 for those patterns (the function check runs them in Icarus).
@@ -138,12 +153,20 @@ only were made to run over every cell.
 
 ## Circuit of the domino cells
 
-Clocked precharge PMOS (CLK) from VDD to the dynamic node DYN; NMOS evaluation tree from DYN to
-the foot node FOOT (`idom_ao32_1`: stack A1-A2-A3 and stack B1-B2; `idom_mux4_1`: four stacks
-Si-Di, the select next to DYN); clocked NMOS foot (CLK) from FOOT to VSS; static output
-inverter DYN -> Y, high-skew (PMOS fingers of 0.99 um, three in the AO32 and four in the mux,
-NMOS 0.30 um: only its rising edge is in the evaluation path); weak PMOS keeper (W 0.30 um, L 0.50 um) from VDD to DYN gated by Y.
-CLK low: precharge, Y low. CLK high: evaluate; inputs may only rise while CLK is high.
+Single-rail (`idom_ao32_1`, `idom_mux4_1`): clocked precharge PMOS (CLK) from VDD to the
+dynamic node DYN; NMOS evaluation tree from DYN to the foot node FOOT (`idom_ao32_1`: stack
+A1-A2-A3 and stack B1-B2; `idom_mux4_1`: four stacks Si-Di, the select next to DYN); clocked
+NMOS foot (CLK) from FOOT to VSS; static output inverter DYN -> Y, high-skew (PMOS fingers of
+0.99 um, three in the AO32 and four in the mux, NMOS 0.30 um: only its rising edge is in the
+evaluation path); weak PMOS keeper (W 0.30 um, L 0.50 um) from VDD to DYN gated by Y.
+
+Dual-rail (`idom_xor2_1`): two rails, DYN -> Y and DYN_N -> Y_N, each with its precharge PMOS,
+keeper gated by its own output and high-skew inverter (three 0.99 um PMOS fingers); one DCVS
+tree above one clocked foot (two fingers): the A-level devices (A: FOOT-NA, A_N: FOOT-NAN, two
+fingers each) are shared by both rails, and the B level picks the rail (B_N: NA-DYN, B:
+NAN-DYN, B: NA-DYN_N, B_N: NAN-DYN_N).
+
+CLK low: precharge, outputs low. CLK high: evaluate; inputs may only rise while CLK is high.
 Sizes, and why each was chosen, are in `cells/<cell>/cell.yaml`.
 
 ## Tools

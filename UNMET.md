@@ -8,8 +8,8 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| the other central cells of the first release (the dual-rail XOR2, the end-cap slice, the retiming DFF with its sequential Liberty arcs) | not drawn yet (issues 7 to 9). The library holds two footed domino cells, `idom_ao32_1` and `idom_mux4_1`, both drawn by `pcells/domino.py` from their descriptions |
-| drives other than 1 | not built: the generator draws the output inverter's PMOS in one to four fingers and every other device in one finger; no drive 2 or 4 cell is described, and a stronger foot or output NMOS would need fingers it does not draw yet |
+| the other central cells of the first release (the end-cap slice, the retiming DFF with its sequential Liberty arcs) | not drawn yet (issues 8 and 9). The library holds three domino cells: `idom_ao32_1` and `idom_mux4_1` (footed single-rail, drawn by `pcells/domino.py`) and `idom_xor2_1` (footed dual-rail DCVS XOR2, drawn by `pcells/dual_rail.py`), each from its description |
+| drives other than 1 | not built: the single-rail generator draws the output inverter's PMOS in one to four fingers and every other device in one finger; the dual-rail generator also draws the foot and the bottom (A-level) devices in one or two fingers; no drive 2 or 4 cell is described, and a stronger output NMOS would need fingers neither draws yet |
 | the slices (bit-slice rows with Metal2 bit lines and the Metal3 clock spine) | not started: the template numbers exist in `pdk/template.py`, and the pin-access gate (`signoff/access.py`) reaches every signal pin of the cell from a Metal2 line or the Metal3 clock spine (kit DRC and LVS clean), but no slice is drawn |
 | the 8:1 serialiser + PRBS macro | not started |
 | the next release | not started |
@@ -35,8 +35,10 @@ release is cut while it holds a row.
 |---|---|
 | ntap1 / ptap1 devices at both ends of the cell | `idom_ao32_1` has plain kit-style taps under both rails (Activ + Cont + pSD / NWell), as the kit's own cells have, not ntap1/ptap1 devices. The kit's LVS deck (rule_decks/general_derivations.lvs, tap_derivations.lvs, as read) makes an ntap1 from a `well` text label: the whole NWell shape that the label touches becomes the ntap1 marker, and every n-tap inside it an ntap1 device; ptap1 needs the Substrate layer and a `sub!` label. In a block row the NWell of our cell merges with the kit cells' NWell, so their taps would turn into ntap1 devices that the kit's CDL does not hold, and the block LVS would fail. The template asks for them; not met. |
 | DRC sees a removed contact (fault `<cell>.contact_removed_drc`, on the pin named by the cell's `faults.contact_removed`) | listed miss: the kit's DRC deck has no rule that a missing contact breaks; LVS catches the same fault (`<cell>.contact_removed_lvs`). The fault stays in `tests/cases/faults.yaml` as an expected miss. |
-| the cell's own LVS sees two ports swapped on the `.SUBCKT` line (fault `<cell>.port_swap_cell_lvs`, the pair of the cell's `faults.port_swap`) | listed miss: run_lvs.py matches the top cell's ports by name, so the order on the top `.SUBCKT` line is never compared; the LVS of the abutment array (a parent that instantiates the cell by position) catches it (`<cell>.port_swap_parent_lvs`). Stays in the fault list as an expected miss. |
+| the cell's own LVS sees two ports swapped on the `.SUBCKT` line (fault `<cell>.port_swap_cell_lvs`, the pair of the cell's `faults.port_swap`; and the deliberate bug `tests/bugs/outputs_swapped.idom_xor2_1.schematic.patch`, Y and Y_N exchanged) | listed miss: run_lvs.py matches the top cell's ports by name, so the order on the top `.SUBCKT` line is never compared; the LVS of the abutment array (a parent that instantiates the cell by position) catches it (`<cell>.port_swap_parent_lvs`; for the outputs-swapped bug, `tests/test_structure_bugs.py`, which also has the structure check fail its `ports` term on the damaged schematic and records that the cell's own LVS passes). Stays in the fault list as an expected miss. |
 | a random draw of faults (score, run at review with a new seed) | not built; only the fixed list runs. |
+| charge-sharing bench: its discharge cycle keeps the input rules | not met: before the judged cycle the bench raises every data input at once in one evaluation (every inner node discharged, the worst case for the droop); for `idom_mux4_1` (four selects high) and `idom_xor2_1` (both inputs of each pair high) that state breaks the cell's input rules, which the descriptions say no characterised state uses. Legal cycles reach the same starting state (the mux: every data input high and no select, one cycle; the XOR: A alone, then A_N alone, two cycles, each inner node then held only by its capacitance); the bench does not use them yet. The judged cycle itself uses legal patterns only. Found during issue 7 (noted in `reports/idom_xor2_1_char.md`), not changed. |
+| Liberty: the tables of `idom_xor2_1`'s two outputs exchanged | not caught by a test: the two rails are drawn as mirror images and their arcs differ by less than 1 % (reports/idom_xor2_1_char.md), inside the independent resimulation's tolerance, so Y's tables written under Y_N would pass it. Each output pin's `function` is checked against its rail's (tests/test_char_build.py), and a swap of the outputs' nets is caught by LVS (the block's planted swap, `tests/test_block_signoff.py`). |
 | block: parasitics per corner | the flow's OpenRCX extraction writes one SPEF, read for both STA corners; the platform has one RC set for all corners, so `block/setRC.tcl` gives both corners the same values. |
 | block: fast corner | the block is timed at typ and slow only. |
 | block: flow-log warnings | the flow's own logs are not read for warnings; the sign-off gates read DRC, LVS and STA evidence only. |

@@ -1,23 +1,25 @@
 # block/ — a routed block that uses the library's domino cells
 
 `idom_block` (src/idom_block.v) puts explicitly instantiated domino cells of our library between
-kit flip-flops: three AO32 gates (`u_ao0..2`, idom_ao32_1) and one one-hot 4:1 mux (`u_mux0`,
-idom_mux4_1), so that the routed block holds every cell of `cells/list.txt`. It runs through
+kit flip-flops: three AO32 gates (`u_ao0..2`, idom_ao32_1), one one-hot 4:1 mux (`u_mux0`,
+idom_mux4_1) and one dual-rail XOR2 (`u_xor0`, idom_xor2_1), so that the routed block holds every
+cell of `cells/list.txt`. It runs through
 OpenROAD-flow-scripts (platform ihp-sg13g2) to GDS, then through the kit's DRC and LVS decks and
 OpenSTA in both CI corners.
 
 The block's design inputs (src/idom_block.v, spec.yaml, constraint.sdc) are a user design: they
 name the cells and instances they use. Everything else here reads the library from
 `cells/list.txt` and the cell descriptions (`cells.describe`): which instances are domino cells
-(the instances of a cell of the list), their data pins, clock pin and output (the description's
-inputs, clock, output), the cells kept from the resizer (every cell of the list).
+(the instances of a cell of the list), their data pins, clock pin and outputs (the description's
+inputs, clock, outputs: one for a single-rail cell, two for the dual-rail XOR), the cells kept
+from the resizer (every cell of the list).
 
     make block            # flow + DRC + LVS + STA, outputs in build/block/
     make check            # tests/test_block_*.py assert the verdicts (and the planted misses)
 
 tests/test_block_cells.py checks that every cell of cells/list.txt has an instance in the routed
-netlist (6_final.v), and that the mux's selects keep the cell's input rule in the block's logic
-(an iverilog simulation of the source, see below).
+netlist (6_final.v), and that the mux's selects and the XOR's dual-rail pairs keep the cells'
+input rules in the block's logic (an iverilog simulation of the source, see below).
 
 Inputs from other areas: build/lef/idom.lef, build/lib/idom_typ_1p20V_25C.lib,
 build/lib/idom_slow_1p08V_125C.lib, build/gds/<cell>.gds of every cell of cells/list.txt,
@@ -28,8 +30,11 @@ build/cdl/idom.cdl (the library CDL: every cell's hand-written schematic).
     d[14:0]  --> 15 launch flops d_r[14:0] (kit sg13g2_dfrbpq_1, rising clk) --> A1 A2 A3 B1 B2 of u_ao0..2
     d[18:15] --> 4 launch flops d_r[18:15] (rising clk) --> D0..D3 of u_mux0
     cnt (2-bit counter, rising clk) --> decode 1 << cnt --> 4 select flops sel_r (rising clk) --> S0..S3 of u_mux0
-    clk --> u_dclk (kit sg13g2_inv_2) --> dclk --> CLK of u_ao0..2 and u_mux0
-    Y of u_ao0..2, u_mux0 --> 4 capture flops q_r (rising clk) --> q[3:0]
+    d[20:19] --> 2 launch flops d_r[20:19] (rising clk) --> A, B of u_xor0
+                 d_r[19] --> u_xinv_a (kit sg13g2_inv_1) --> A_N of u_xor0
+                 d_r[20] --> u_xinv_b (kit sg13g2_inv_1) --> B_N of u_xor0
+    clk --> u_dclk (kit sg13g2_inv_2) --> dclk --> CLK of u_ao0..2, u_mux0 and u_xor0
+    Y of u_ao0..2, u_mux0, Y and Y_N of u_xor0 --> 6 capture flops q_r (rising clk) --> q[5:0]
 
 The mux's selects are one-hot by construction: a registered decode of a 2-bit counter. `cnt`
 counts 0, 1, 2, 3, 0, ... and `sel_r <= 4'b0001 << cnt`, so `sel_r` is the decode of the
@@ -52,6 +57,30 @@ changes no flop output. tests/test_block_cells.py simulates the source with the 
 while the mux's CLK is high at most one select is high (in fact one is), none is unknown, and
 each select is seen passing its data to Y; planted copies of the source with a reset value or a
 decode that sets two selects fail. That is the logic of the source, not of the routed netlist.
+
+The XOR's inputs are complementary static signals settled before evaluation: A is a launch
+flop's output d_r[19] and A_N a kit inverter of it (u_xinv_a), likewise B and B_N, so u_xor0 is
+a first-stage dual-rail gate fed from static logic, not from other domino gates. Its
+description's input rule (cells/idom_xor2_1/cell.yaml, `input_rules.dual_rail`) asks that, while
+CLK is high, exactly one of each pair is high (both high is illegal: both rails could discharge;
+both low is a pair not yet arrived, and neither rail evaluates). Inputs from another domino stage
+keep it by being low in precharge and one of each pair rising in evaluation. These inputs keep
+it differently: one of each pair is high in precharge too, which is harmless because the foot
+is off while CLK is low (nothing evaluates; the tree only carries the precharge onto the inner
+nodes), and both change only at the rising clk, during precharge, like every other domino
+input here. The sign-off STA times both pins of each pair with the domino checks below (settled
+`domino_check.setup` before CLK rises, a falling pin not before `domino_check.hold` after CLK
+falls, and our Liberty's setup_falling / hold_falling), so during the whole evaluation A_N is
+the settled inverse of A: exactly one of each pair is high, and exactly one of Y, Y_N rises.
+The inverter's delay shows only in precharge, where a pair may be briefly both high or both
+low while the foot is off. Both outputs go to capture flops, so both rails are timed (a setup
+and a hold path from every data pin and from CLK to Y and to Y_N, block/sta.py) and routed
+(LVS). tests/test_block_cells.py checks it in the same iverilog simulation (the data inverters
+as zero-delay stand-ins): at every sample while the XOR's CLK is high each pair is
+complementary and none unknown, Y and Y_N are complementary and equal to the cell's
+functions, and in precharge both are 0; every one of the four complete input patterns is seen
+evaluated. Planted copies of the source with A_N tied to the flop's Q instead of its inverse,
+or with B_N the inverse of A's flop, fail.
 
 A footed domino gate precharges Y to 0 while its CLK is low and evaluates while CLK is high. Its
 data inputs may only rise while CLK is high: a falling input during evaluation can discharge
@@ -88,7 +117,8 @@ all timed by the sign-off STA (block/sta.py):
   rising clk (a clock-as-data path: OpenSTA reports it from the clock source);
 * precharge race (hold of the capture flop): clk rises -> dclk falls -> CLK->Y (fall) must come
   after the capture flop's hold time;
-* flop -> data pin -> Y -> capture flop, as an ordinary single-cycle path.
+* flop -> data pin -> Y -> capture flop, as an ordinary single-cycle path (for the XOR: each
+  of its four data pins to Y and to Y_N, and A_N / B_N through their kit inverters).
 
 The flow's hold repair puts delay cells (`sg13g2_dlygate4sd3_1`) on the domino inputs when the
 launch flop's clock-to-Q is shorter than the domino hold check needs (the mux's data and

@@ -6,7 +6,7 @@ its layout `build/gds/<cell>.gds`:
 
 | output | made by | content |
 |---|---|---|
-| `build/char/<corner>/<cell>/results.json` | `python -m char.characterize --corner typ_1p20V_25C --corner slow_1p08V_125C --leakage-corner tt_1p20V_125C` | every measured figure of a cell at a corner, SI units |
+| `build/char/<corner>/<cell>/results.json` | `python -m char.characterize --corner typ_1p20V_25C --corner slow_1p08V_125C --leakage-corner tt_1p20V_125C` | every measured figure of a cell at a corner, SI units (shape below) |
 | `build/char/tt_1p20V_125C/<cell>/leakage.json` | the same run | standby leakage at tt 1.20 V 125 C (not a Liberty corner) |
 | `build/char/tasks.tsv` | the same run | start, end and wall time of every task of the run |
 | `build/lib/idom_<corner>.lib` | `python -m char.liberty`, then `python -m char.sta_check` | Liberty of every cell; the build stops if OpenSTA prints any line other than its report, if the pins or arcs it reads for a cell differ from those of the cell's description, or if our own read of the file finds an unknown attribute or a non-number |
@@ -21,7 +21,43 @@ description names as `counterpart`).  After a change of a layout or of char/, co
 `build/verilog/idom.v` to `views/` and rerun `make char-reports`: the tests compare them.
 
 No module here names a cell, a pin, a net, a device or a stack: pins, states and patterns come
-from the description (`cells/describe.py`), the dynamic node from the circuit.
+from the description (`cells/describe.py`), the dynamic nodes from the circuit.
+
+## Cells with several outputs
+
+A cell may have several outputs (the dual-rail XOR2 `idom_xor2_1`: Y and Y_N, each with its
+own dynamic node, keeper and inverter).  Every per-output figure is measured for each output
+on its own rail (`Cell.rail_cell(output)`: that output's function, dynamic node, clock-arc
+states, data-arc states, keeper state and charge-sharing patterns); a single-rail cell is its
+own one rail, so its figures, Liberty text and reports are those of before.
+
+- Per output (results.json `outputs.<output>`): clock arc (that rail's states), data arcs
+  (pin -> that output, rise only, that rail's side inputs), VM of its inverter, keeper
+  static and transient, charge sharing over that rail's patterns (droop of its dynamic
+  node), setup_falling / hold_falling of each (data pin, output).  The other outputs are
+  left unloaded on their own nets.
+- Cell-wide: pin capacitances (a data pin rises at its data-arc state of the first output;
+  the clock at `clock_cap_state`), leakage (every state; each output and its dynamic node
+  checked; a state with the clock high and some output 0 is keeper-held and runs alone as a
+  transient then an operating point), function (every output sampled and compared with the
+  model), the model check (every output x in evaluation and 0 in precharge on
+  `c.model_x_patterns()`).
+- results.json: `cell`, `corner`, `axes`, `cap_slew_ns`, `pin_cap`, `leakage` (per state
+  `{clock, pattern, outputs: {<output>: 0/1}, power_w}`), `function` (samples per pattern
+  and output), `constraint_search`, `setup_falling` / `hold_falling` per data pin (entry-wise
+  the larger over the outputs: `char.characterize.larger_constraint`), `area`, `netlist`,
+  `cost`, and `outputs: {<output>: {dynamic, clk_arc, clk_arc_per_state, data_arcs, vm,
+  keeper, droop, setup_falling, hold_falling}}` (one shape for every cell).
+- Liberty: one output pin group per output (its rail's `liberty_function`, the clock arc, a
+  rise-only arc from every data pin of its rail); each input pin's setup/hold tables are
+  the larger of the outputs' entries (`char.liberty.input_constraint`); `leakage_power`
+  per state with `when` over every input and the clock.  `char/sta_check.py` expects each
+  output's arcs.  The Verilog specify block has `CLK => <output>` and `posedge <pin> =>
+  (<output> +: <pin>)` for every output.
+- summary.json / reports: VM, charge sharing and keeper per output
+  (`corners.<corner>.outputs.<output>`); the gate (`char/gates.py`) judges each output.
+- Speed aim (`char/compare.py`): the worst data -> output arc over the outputs at the table
+  point; the side-by-side comparison with the kit cell uses `ours_pin` -> the first output.
 
 ## Scheduler, runner and netlist
 
@@ -42,7 +78,8 @@ from the description (`cells/describe.py`), the dynamic node from the circuit.
 - `char/netlist.py`: reads the port order from the `.subckt` line (it must hold the
   description's ports), turns M-lines into X-lines, sets `pre_layout=0` on every kit device of
   an extracted netlist, refuses other device models, unknown element lines, a missing
-  `.ends`.  The dynamic node is found as the gate net of the devices on the output pin.  The
+  `.ends`.  Each output's dynamic node is found as the gate net of the devices on that
+  output pin (`Dut.dyn_of`; two outputs on one net are refused).  The
   schematic (`cells/<cell>/<cell>.cdl`) is loaded only by tests as a reference (with the
   model default `pre_layout=1`).
 
@@ -53,11 +90,12 @@ from the description (`cells/describe.py`), the dynamic node from the circuit.
 - Slews 20-80 %, linear ramps of slew/0.6; delays 50-50 %.  Table axes are read from the kit's
   typ Liberty: `TIMING_DELAY_7x7ds1` (7 slews x 7 loads, used in full) and `CONSTRAINT_4x4`
   (4 x 4, used in full).
-- Clock -> output (`combinational`, `positive_unate`): inputs static at each of the
-  description's `clock_arc_states`, each table entry the largest over them.  One session per
+- Clock -> output (`combinational`, `positive_unate`), per output: inputs static at each of
+  its rail's `clock_arc_states`, each table entry the largest over them.  One session per
   state and slew runs the 7 loads.
-- Data pin -> output (`combinational_rise`): clock high, the other inputs at the pin's
-  `data_arcs` state.  One session per pin and slew runs the 7 loads.
+- Data pin -> output (`combinational_rise`), per output: clock high, the other inputs at the
+  pin's `data_arcs` state of that output's rail.  One session per pin and slew runs the 7
+  loads.
 - `setup_falling` / `hold_falling` (rise_constraint, data slew x clock slew; the description's
   `constraints`): one bench gives both.  With s = (clock 50 % fall) - (data 50 % rise) and
   M(s) the largest output voltage of the run (1 fF load, max transient step 5 ps), setup is
@@ -109,6 +147,18 @@ Measured on this kind of machine (8 cores, `nproc` 8 without OMP_NUM_THREADS) at
   at commit febcbb8 (each keeper-held leakage state now a transient and an operating point of
   its own): stage `make char` 154 s; the scheduler's line: 152.7 s wall, 1218.7 s of task
   time, critical path 34.2 s (the mux's tt 125 C leakage task);
+- with the dual-rail XOR2 (`idom_xor2_1`, two outputs, 4 data inputs) added, at commit
+  b937a95 with the change for several outputs uncommitted, in a private build folder, 6
+  workers (`IDOM_JOBS=6`; other work on the machine not checked), both CI corners and the
+  tt 125 C leakage: the two single-rail cells alone (the code before the change) 297.0 s
+  wall, 1780.6 s of task time; the three cells (the XOR's hand-written schematic standing in
+  for its extracted netlist, loaded as one: `pre_layout=0`) 412.6 s wall, 2474.9 s of task
+  time, 722 tasks, the XOR's share 419 s (typ) + 415 s (slow) of task time (134 tasks and
+  about 900 setup/hold runs per corner: two outputs x 4 data pins); the XOR alone from its
+  schematic (`--schematic`, model default `pre_layout=1`): 112.8 s wall, 672.7 s of task
+  time.  The XOR adds about as much task time as the 8-input mux (each output is a rail
+  with its own arcs and setup/hold searches); on 8 workers that is about 100 s more wall
+  time for the char stage;
 - `make corners` (fast corner): 32 s wall (one cell, at commit 106d949);
 - before this change (clean-clone `.ci/run` at commit 78bd4ca, 3 ngspice processes at a
   time): 157 s for typ_1p20V_25C and 161 s for slow_1p08V_125C, 1151 and 1199 setup/hold
