@@ -1,7 +1,7 @@
 # idom_ao32_1: function, charge sharing, keeper contention
 
 Made by `make char-reports` from char/summary.json of the build folder (build/ unless BUILD is given to make), which `make` writes (char/characterize.py, char/summary.py).
-Commit: b937a95 with uncommitted changes in char/, cells/, pcells/, pdk/ or extract/.
+Commit: ef8810b.
 Netlist under test: extracted `build/extract/idom_ao32_1.spice` (sha256 61ec7e325e7bacaf...), kit devices with `pre_layout=0` (the extracted netlist carries its own overlap capacitance).
 Simulator: ngspice 45 with the kit's PSP models (cornerMOSlv.lib), one thread per run.
 

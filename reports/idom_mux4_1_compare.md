@@ -1,7 +1,7 @@
 # idom_mux4_1 beside the kit's sg13g2_mux4_1
 
 Made by `make compare` (`python -m char.compare --char build/char --out-dir reports`).
-Commit: b937a95 with uncommitted changes in char/, cells/, pcells/, pdk/ or extract/.
+Commit: ef8810b.
 
 ## Speed aim: input slew 0.0966 ns, load 0.0234 pF (table entry 1,1 of both 7x7 axes, the kit's table point)
 

@@ -1,7 +1,7 @@
 # idom_mux4_1: standby leakage
 
 Made by `make char-reports` from char/summary.json of the build folder (`make`; char/benches.py `leakage`).
-Commit: b937a95 with uncommitted changes in char/, cells/, pcells/, pdk/ or extract/.
+Commit: ef8810b.
 Netlist: extracted `build/extract/idom_mux4_1.spice` (sha256 bfa1f4d467f47303...), `pre_layout=0`.
 Leakage = VDD x (current from VDD + current from the source of the high inputs), DC operating point, one state per instance.  CLK parked low is the precharge state (DYN high, Y low); in a domino chain every input is then low (00000000).  CLK parked high is the evaluate state: DYN is held high by the keeper for the 48 false patterns and discharged for the 32 true ones.  Values in pW; inputs as D0D1D2D3S0S1S2S3.
 

@@ -1,7 +1,7 @@
 # idom_xor2_1: standby leakage
 
 Made by `make char-reports` from char/summary.json of the build folder (`make`; char/benches.py `leakage`).
-Commit: b937a95 with uncommitted changes in char/, cells/, pcells/, pdk/ or extract/.
+Commit: ef8810b.
 Netlist: extracted `build/extract/idom_xor2_1.spice` (sha256 4a57331d014c662b...), `pre_layout=0`.
 Leakage = VDD x (current from VDD + current from the source of the high inputs), DC operating point, one state per instance.  CLK parked low is the precharge state (DYN and DYN_N high, Y and Y_N low); in a domino chain every input is then low (0000).  CLK parked high is the evaluate state: DYN is held high by its keeper for the 7 patterns with Y 0 and discharged for the 2 with Y 1; DYN_N is held high by its keeper for the 7 patterns with Y_N 0 and discharged for the 2 with Y_N 1 (of the 9 patterns).  Values in pW; inputs as AA_NBB_N.
 

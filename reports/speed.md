@@ -1,7 +1,7 @@
 # Speed aim of every cell
 
 Made by `make compare` (`python -m char.compare --char build/char --out-dir reports`), the same run and code as the <cell>_compare.md reports.
-Commit: b937a95 with uncommitted changes in char/, cells/, pcells/, pdk/ or extract/.
+Commit: ef8810b.
 
 Point: table entry 1,1 of the 7x7 axes (the kit's table point).  Aim: our worst data->output rise <= 0.5 x the counterpart's worst arc (largest cell_rise or cell_fall of its kit Liberty at the same point) and our largest data-pin Liberty capacitance <= the counterpart's least input-pin capacitance (the strict choice).
 
