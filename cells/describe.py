@@ -45,9 +45,13 @@ The flow's per-output stages take one rail at a time: ``c.rail_cell(output)`` (o
 ``function``, ``roles`` and ``char`` of that rail, the cell-wide ``char`` keys merged in);
 a ``domino_footed`` cell is its own one rail. ``c.outputs`` lists the outputs in port order.
 
-The loader checks the description against itself: the function equals
-clock & OR(AND(stack)) of the network on every pattern, every input sits in exactly one stack,
-every characterised state does what its role needs (a clock-arc state makes the output 1, a
+The loader checks the description against itself: for a ``domino_footed`` cell the function
+equals clock & OR(AND(stack)) of the network on every pattern and every input sits in exactly
+one stack; for a ``domino_dual_rail`` cell each rail's function equals clock & its pull-down
+network (``Cell.pulldown``: the devices whose input is high join the rail's dynamic node to
+the foot node) on every pattern, every legal pattern raises exactly one output once every pair
+has arrived and none before, and every device lies on a pull-down path; for both kinds every
+characterised state does what its role needs (a clock-arc state makes the output 1, a
 data-arc state makes the output follow its pin, ...). It does not read the schematic; the
 structure check (extract/structure.py) and LVS compare the schematic with it.
 """
@@ -231,7 +235,15 @@ class Cell:
 
     def pulldown(self, bits: dict, dynamic: str | None = None) -> int:
         """1 when the devices whose input is high join ``dynamic`` (default: this view's
-        dynamic node) to the foot node."""
+        dynamic node) to the foot node.
+
+        Every path of those devices counts, also one through another rail's dynamic node; the
+        structure check (extract/structure.py ``_evaluation``) stops a rail's paths there. The
+        two agree on every pattern the input rules allow: a conducting path through the other
+        rail's dynamic node joins that node to the foot as well, so both outputs would rise,
+        which ``_check`` refuses on every legal pattern of a dual-rail cell (exactly one output
+        once every pair has arrived, none before). Following those paths here lets the loader
+        see such a sneak path in a description."""
         start = dynamic or self.dynamic
         on = [d for d in self.eval_devices if bits.get(d.input)]
         seen, todo = {start}, [start]

@@ -199,6 +199,31 @@ def larger_constraint(tables: list[list[list[float]]]) -> list[list[float]]:
     return worst_table(tables)
 
 
+def constraint_outputs(c, pin: str) -> list[str]:
+    """The outputs of cell ``c`` whose rail lists data pin ``pin`` in its data_arcs: each of
+    them has its own setup/hold table of the pin (measured with its data-arc state)."""
+    return [o for o in c.outputs if pin in c.rail_cell(o).data_arc_pins]
+
+
+def cell_constraint(cell: str, outputs: dict, kind: str, pin: str,
+                    listing: list[str]) -> list[list[float]]:
+    """The cell's ``kind`` (setup_falling / hold_falling) table of data pin ``pin``:
+    larger_constraint over the tables of every output of ``listing`` (constraint_outputs:
+    the outputs whose rail lists the pin), each read from ``outputs[<output>][kind][pin]``.
+    An output of ``listing`` without that table is an error (ValueError naming the cell, the
+    output, the pin and the kind), never left out; so is an empty ``listing``."""
+    if not listing:
+        raise ValueError(f"{cell}: no output lists {pin} in its data_arcs ({kind})")
+    tabs = []
+    for o in listing:
+        t = ((outputs.get(o) or {}).get(kind) or {}).get(pin)
+        if t is None:
+            raise ValueError(f"{cell}: output {o} has no {kind} table of data pin {pin} "
+                             f"(its rail lists {pin} in data_arcs)")
+        tabs.append(t)
+    return larger_constraint(tabs)
+
+
 # ------------------------------------------------------------------------------------ tasks
 def rail_tasks(b, K, slews, loads, cds, ccs, add):
     """Add the tasks of one output (Bench b of that output's rail): VM, clock and data arcs,
@@ -366,11 +391,12 @@ def cell_corner_tasks(c, dut, corner, axes, tasks, deps, weights):
             "function": func,
             "constraint_search": search,
         }
-        # the cell's setup/hold of each data pin: the larger over the outputs
+        # the cell's setup/hold of each data pin: the larger over the outputs whose rail
+        # lists the pin (each of them must have its table: cell_constraint)
         for kind in c.constraint_kinds:
-            pins = [p for p in c.inputs if any(p in x.get(kind, {}) for x in outputs.values())]
-            out[kind] = {p: larger_constraint([x[kind][p] for x in outputs.values()
-                                               if p in x.get(kind, {})]) for p in pins}
+            pins = [p for p in c.inputs if constraint_outputs(c, p)]
+            out[kind] = {p: cell_constraint(c.name, outputs, kind, p, constraint_outputs(c, p))
+                         for p in pins}
         out["outputs"] = outputs
         return out
     return assemble

@@ -18,7 +18,7 @@ import sys
 from pathlib import Path
 
 from cells.describe import cell_names, load as load_cell
-from char.characterize import larger_constraint
+from char.characterize import cell_constraint, constraint_outputs
 from pdk.template import GROUND, POWER
 
 LIBNAME = "idom"
@@ -56,15 +56,15 @@ def pin_capacitance(pin_cap: dict) -> float:
     return (pin_cap["rise"] + pin_cap["fall"]) / 2
 
 
-def input_constraint(res: dict, kind: str, pin: str) -> list[list[float]]:
+def input_constraint(res: dict, kind: str, pin: str, listing: list[str]) -> list[list[float]]:
     """The `kind` (setup_falling / hold_falling) table of data pin `pin` written into its
-    Liberty pin group: entry-wise the larger of the outputs' tables in results.json
-    (res["outputs"][<output>][kind][pin]), char.characterize.larger_constraint; the cell-wide
-    table of results.json (res[kind][pin]) must equal it."""
-    tabs = [x[kind][pin] for x in res["outputs"].values() if pin in x.get(kind, {})]
-    if not tabs:
-        raise ValueError(f"{res.get('cell')}: no {kind} table of {pin} in any output")
-    t = larger_constraint(tabs)
+    Liberty pin group: entry-wise the larger of the tables in results.json
+    (res["outputs"][<output>][kind][pin]) of every output of ``listing`` (the outputs whose
+    rail lists the pin in its data_arcs: char.characterize.constraint_outputs), through
+    char.characterize.cell_constraint, which refuses (ValueError naming the cell, output, pin
+    and kind) an output of ``listing`` without its table; the cell-wide table of results.json
+    (res[kind][pin]) must equal it."""
+    t = cell_constraint(res.get("cell"), res["outputs"], kind, pin, listing)
     if res.get(kind, {}).get(pin) != t:
         raise ValueError(f"{res.get('cell')}: the cell-wide {kind} table of {pin} is not the "
                          f"larger of its outputs' tables")
@@ -226,7 +226,8 @@ def cell_group(c, res: dict, slew, load, cd, cc) -> list[str]:
                       f'        related_pin : "{c.clock}";',
                       f"        timing_type : {kind};"]
                 L += table("rise_constraint", "CONSTRAINT_4x4", cd, cc,
-                           input_constraint(res, kind, pin), NS, "        ")
+                           input_constraint(res, kind, pin, constraint_outputs(c, pin)),
+                           NS, "        ")
                 L += ["      }"]
         L += ["    }"]
     for rc in c.rail_cells():

@@ -38,11 +38,16 @@ Damages (all on copies; the build outputs are only read):
                        devices around it are found in the layout from their gate pins (the
                        inputs of the description's devices on it: pin label, Metal1, Cont,
                        GatPoly); the one uncontacted Activ region that touches the gates of
-                       both inputs of a pair of those devices is the node (a node contacted
-                       wherever it lies between two of its gates: the one contacted region,
-                       cut between the first gate and its nearest contact), and a
-                       100 nm slice across it (at its middle, between the gates) is removed,
-                       splitting it into two parts, one on each gate
+                       both inputs of a pair of those devices is the node, and a 100 nm slice
+                       across it (at its middle, between the gates) is removed, splitting it
+                       into two parts, one on each gate. A node contacted wherever it lies
+                       between two of its gates (the one contacted region that touches the
+                       gates of both inputs of a pair): every Activ region of its net (traced
+                       through Cont, Metal1, Via1, Metal2) that touches a gate of the pair's
+                       first input is cut between each such gate and the region's nearest
+                       contact, so that no finger of that input's devices keeps a channel end
+                       on the net; the net traced again after the cut must reach none of
+                       those gates (else an error)
   schematic_param      ``param`` (w or l) of schematic device ``device`` changed by ``delta_nm``
   subckt_port_swap     ports ``a`` and ``b`` exchanged on the schematic's .SUBCKT line
   lef_pin_shift        every RECT of pin ``pin`` in a copy of the LEF moved by ``dx_nm``
@@ -346,24 +351,20 @@ def _region(ly, top, ld) -> kdb.Region:
     return kdb.Region(top.begin_shapes_rec(li)).merged() if li is not None else kdb.Region()
 
 
-def pin_gates(ly, top, pin: str) -> kdb.Region:
-    """The gate areas (GatPoly over Activ) of the net of pin ``pin``: from its label (8/25) on
-    Metal1 through Cont, GatPoly, Metal1, Via1 and Metal2 (Activ outside the gates counts as
-    a conductor too), until nothing more joins."""
+def _conductors(ly, top):
+    """The conductors (source/drain Activ, GatPoly, Metal1, Metal2) and the cuts that join
+    them (Cont, Via1) of a flattened layout."""
     act, poly = _region(ly, top, ACTIV), _region(ly, top, POLY)
     cond = {"act": (act - poly).merged(), "poly": poly, "m1": _region(ly, top, M1),
             "m2": _region(ly, top, M2)}
     cuts = {"cont": (_region(ly, top, CONT), ("act", "poly", "m1")),
             "via1": (_region(ly, top, VIA1), ("m1", "m2"))}
-    pts = [kdb.Point(s.text.x, s.text.y) for s in top.shapes(_layer(ly, TXT)).each()
-           if s.is_text() and s.text.string == pin]
-    if len(pts) != 1:
-        raise DamageError(f"pin {pin}: {len(pts)} labels (want 1)")
-    probe = kdb.Region(kdb.Box(pts[0], pts[0]).enlarged(1, 1))
-    net = {k: kdb.Region() for k in cond}
-    net["m1"] = cond["m1"].interacting(probe)
-    if net["m1"].is_empty():
-        raise DamageError(f"pin {pin}: no Metal1 under its label")
+    return cond, cuts
+
+
+def _grow(cond, cuts, net):
+    """The net ``net`` (conductor name -> region) grown through the cuts until nothing more
+    joins."""
     while True:
         grown = False
         for cut, layers in cuts.values():
@@ -376,7 +377,36 @@ def pin_gates(ly, top, pin: str) -> kdb.Region:
                     net[k] = (net[k] + cond[k].interacting(on)).merged()
                     grown = True
         if not grown:
-            break
+            return net
+
+
+def net_of_activ(ly, top, seed: kdb.Region) -> dict:
+    """The net of the source/drain Activ region(s) ``seed``: every conductor region (``act``,
+    ``poly``, ``m1``, ``m2``) joined to it through Cont and Via1."""
+    cond, cuts = _conductors(ly, top)
+    net = {k: kdb.Region() for k in cond}
+    net["act"] = cond["act"].interacting(seed)
+    if net["act"].is_empty():
+        raise DamageError("no source/drain Activ under the seed region")
+    return _grow(cond, cuts, net)
+
+
+def pin_gates(ly, top, pin: str) -> kdb.Region:
+    """The gate areas (GatPoly over Activ) of the net of pin ``pin``: from its label (8/25) on
+    Metal1 through Cont, GatPoly, Metal1, Via1 and Metal2 (Activ outside the gates counts as
+    a conductor too), until nothing more joins."""
+    act = _region(ly, top, ACTIV)
+    cond, cuts = _conductors(ly, top)
+    pts = [kdb.Point(s.text.x, s.text.y) for s in top.shapes(_layer(ly, TXT)).each()
+           if s.is_text() and s.text.string == pin]
+    if len(pts) != 1:
+        raise DamageError(f"pin {pin}: {len(pts)} labels (want 1)")
+    probe = kdb.Region(kdb.Box(pts[0], pts[0]).enlarged(1, 1))
+    net = {k: kdb.Region() for k in cond}
+    net["m1"] = cond["m1"].interacting(probe)
+    if net["m1"].is_empty():
+        raise DamageError(f"pin {pin}: no Metal1 under its label")
+    net = _grow(cond, cuts, net)
     gates = (net["poly"] & act).merged()
     if gates.is_empty():
         raise DamageError(f"pin {pin}: its net reaches no gate")
@@ -388,7 +418,9 @@ def cut_inner_activ(gds: Path, cell: str, out: Path, c: Cell, net: str) -> dict:
     evaluation devices on either side of it (c.eval_devices: one whose channel ends on it from
     above, one from below, or two that share it) give the pairs of inputs whose gates may
     bound it; exactly one uncontacted Activ region must touch the gates of both inputs of a
-    pair."""
+    pair (it is cut between them), or else exactly one contacted region (the net is then
+    opened at every Activ region of it beside a gate of the pair's first input:
+    ``_cut_contacted``)."""
     if net not in c.inner_nets:
         raise DamageError(f"{net} is not an inner net of the evaluation tree of {c.name}")
     on = [d for d in c.eval_devices if net in (d.top, d.bottom)]
@@ -421,9 +453,10 @@ def cut_inner_activ(gds: Path, cell: str, out: Path, c: Cell, net: str) -> dict:
                 (found if (kdb.Region(p) & cont).is_empty() else contacted).append(
                     (pa, pb, ga, gb, p))
     if not found and len(contacted) == 1:
-        # the node is contacted wherever it lies between two of its gates: the cut goes
-        # between the first gate and the region's nearest contact, leaving that gate's side
-        # apart from every contact (the node is open there)
+        # the node is contacted wherever it lies between two of its gates: every Activ region
+        # of its net beside a gate of the first input is cut between that gate and the
+        # region's nearest contact, leaving each of those gates apart from every contact (the
+        # node is open between that input's devices, every finger, and the rest of the net)
         return _cut_contacted(ly, top, la, act, cont, out, net, *contacted[0])
     if len(found) != 1:
         raise DamageError(f"{net}: {len(found)} uncontacted Activ regions (and "
@@ -460,51 +493,88 @@ def cut_inner_activ(gds: Path, cell: str, out: Path, c: Cell, net: str) -> dict:
             "cut_nm": [cut.left, cut.bottom, cut.right, cut.top]}
 
 
-def _cut_contacted(ly, top, la, act, cont, out, net, pa, pb, ga, gb, p) -> dict:
-    """Cut a contacted node region between the gate of ``pa`` and the region's nearest
-    contact: a slice across the region (SLICE_NM wide, or narrower to fit the gap less 10 nm
-    on each side), so that the part on that gate holds no contact."""
-    reg = kdb.Region(p)
-    bb = p.bbox()
-    ca = ga.interacting(reg.sized(1)).bbox()
-    cb = gb.interacting(reg.sized(1)).bbox()
-    across_x = abs(ca.center().x - cb.center().x) >= abs(ca.center().y - cb.center().y)
-    cs = (reg & cont).merged()
+def _slice_to_contact(q: kdb.Polygon, gate: kdb.Box, cs: kdb.Region, net: str, pa: str):
+    """The slice that cuts Activ region ``q`` between its gate ``gate`` (of input ``pa``) and
+    the region's contact nearest to that gate (SLICE_NM wide, or narrower to fit the gap less
+    10 nm on each side), across the region, the gate's side left without contact."""
+    bb = q.bbox()
+    across_x = gate.right <= bb.left or gate.left >= bb.right
     if across_x:
-        left = ca.center().x < bb.center().x
+        left = gate.center().x < bb.center().x
         edge = bb.left if left else bb.right
         near = min((b.bbox().left for b in cs.each()) if left else
                    (b.bbox().right for b in cs.each()), key=lambda x: abs(x - edge))
-        gap = abs(near - edge)
     else:
-        low = ca.center().y < bb.center().y
+        low = gate.center().y < bb.center().y
         edge = bb.bottom if low else bb.top
         near = min((b.bbox().bottom for b in cs.each()) if low else
                    (b.bbox().top for b in cs.each()), key=lambda y: abs(y - edge))
-        gap = abs(near - edge)
+    gap = abs(near - edge)
     w = min(SLICE_NM, gap - 20) // 10 * 10
     if w < 20:
-        raise DamageError(f"{net}: {gap} nm between the gate of {pa} and the nearest contact: "
+        raise DamageError(f"{net}: {gap} nm between a gate of {pa} and the nearest contact: "
                           f"no room for a cut")
     mid = (edge + near) // 2 // 5 * 5
     if across_x:
-        cut = kdb.Box(mid - w // 2, bb.bottom - 50, mid + w // 2, bb.top + 50)
-    else:
-        cut = kdb.Box(bb.left - 50, mid - w // 2, bb.right + 50, mid + w // 2)
-    removed = reg & kdb.Region(cut)
-    parts = (reg - removed).merged()
-    sides = sorted(((kdb.Region(q).sized(1).interacting(ga).count() > 0),
-                    not (kdb.Region(q) & cont).is_empty()) for q in parts.each())
-    if sides != [(False, True), (True, False)]:
-        raise DamageError(f"{net}: the cut does not leave the gate of {pa} on a part without "
-                          f"contact ({sides})")
-    new = act - removed
+        return kdb.Box(mid - w // 2, bb.bottom - 50, mid + w // 2, bb.top + 50)
+    return kdb.Box(bb.left - 50, mid - w // 2, bb.right + 50, mid + w // 2)
+
+
+def _cut_contacted(ly, top, la, act, cont, out, net, pa, pb, ga, gb, p) -> dict:
+    """Open a contacted node: every source/drain Activ region of the node's net (traced from
+    region ``p`` through Cont, Metal1, Via1 and Metal2) that touches a gate of ``pa`` is cut
+    between each such gate and the region's nearest contact, so that no device gated by
+    ``pa`` keeps a channel end on the net (every finger of it, not only the one beside ``p``):
+    the net is split into the side of ``pa``'s devices, left without contact, and the rest.
+    The cut on ``p`` comes first in the result (``cut_nm``, ``inner_region_nm``); ``cuts_nm``
+    and ``regions_nm`` list every cut and every region cut. After the cuts the net is traced
+    again from its contacts: a region of it still touching a gate of ``pa`` is a DamageError."""
+    poly = _region(ly, top, POLY)
+    traced = net_of_activ(ly, top, kdb.Region(p))["act"]
+    targets = sorted(traced.interacting(ga.sized(1)).each(),
+                     key=lambda q: (q != p, q.bbox().left, q.bbox().bottom))
+    cuts, regions = [], []
+    for q in targets:
+        reg = kdb.Region(q)
+        cs = (reg & cont).merged()
+        if cs.is_empty():
+            raise DamageError(f"{net}: an Activ region of the net at {q.bbox()} beside a gate "
+                              f"of {pa} holds no contact")
+        for g in ga.interacting(reg.sized(1)).each():
+            cuts.append(_slice_to_contact(q, g.bbox(), cs, net, pa))
+        regions.append(q.bbox())
+    removed = kdb.Region()
+    for cut in cuts:
+        removed += kdb.Region(cut)
+    removed = (kdb.Region(targets) & removed).merged() if targets else removed
+    # every part of a cut region that touches a gate of pa is left without contact
+    for q in targets:
+        for part in (kdb.Region(q) - removed).merged().each():
+            pr = kdb.Region(part)
+            if pr.sized(1).interacting(ga).count() and not (pr & cont).is_empty():
+                raise DamageError(f"{net}: the cut leaves a gate of {pa} on a part with a "
+                                  f"contact ({part.bbox()})")
+    new = (act - removed).merged()
+    # the net traced again from the contacted part of p on the damaged layout: none of its
+    # Activ regions touches a gate of pa any more (the net is open between pa's devices and
+    # the rest)
+    sd_new = (new - poly).merged()
+    seed = sd_new.interacting(kdb.Region(p)).interacting(cont)
+    if seed.is_empty():
+        raise DamageError(f"{net}: the cut leaves no contacted part of the region")
     top.shapes(la).clear()
     top.shapes(la).insert(new)
+    still = net_of_activ(ly, top, seed)["act"].interacting(ga.sized(1))
+    if not still.is_empty():
+        raise DamageError(f"{net}: after the cut the net still reaches a gate of {pa} "
+                          f"through {still.count()} Activ region(s)")
     ly.write(str(out))
-    return {"net": net, "between": [pa, pb], "contacted": True,
+    bb = p.bbox()
+    return {"net": net, "between": [pa, pb], "contacted": True, "isolated": pa,
             "inner_region_nm": [bb.left, bb.bottom, bb.right, bb.top],
-            "cut_nm": [cut.left, cut.bottom, cut.right, cut.top]}
+            "cut_nm": [cuts[0].left, cuts[0].bottom, cuts[0].right, cuts[0].top],
+            "regions_nm": [[b.left, b.bottom, b.right, b.top] for b in regions],
+            "cuts_nm": [[b.left, b.bottom, b.right, b.top] for b in cuts]}
 
 
 # -- netlist / view damages ----------------------------------------------------------------------

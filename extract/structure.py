@@ -24,7 +24,8 @@ Terms, each printed as its own verdict line (``PASS <term>: ...`` / ``FAIL <term
   foot         an NMOS gated by the clock between the ground supply and one internal node
   evaluation   the devices between the dynamic and the foot node are NMOS gated by data
                inputs only; their inner nodes touch nothing else; the pull-down function
-               derived by enumerating every path from the dynamic to the foot node equals the
+               derived by enumerating every path from the dynamic to the foot node (of each
+               rail; not through another rail's dynamic node, see _evaluation) equals the
                description's function (clock = 1) on every input pattern
   keeper       a PMOS gated by the output between the power supply and the dynamic node
   inverter     the dynamic node drives the gates of one PMOS (power supply to output) and one
@@ -251,11 +252,6 @@ def check(sub: Subckt, spec: Cell, port_order: bool = True) -> Result:
     else:
         probs, msgs = [], []
         roles["inverter"] = []
-        all_inv = []
-        for o, x in dyns.items():
-            ip = [d for d in pmos if d.g == x and d.other(pwr) == o]
-            inn = [d for d in nmos if d.g == x and d.other(gnd) == o]
-            all_inv += ip + inn
         for o, x in dyns.items():
             ip = [d for d in pmos if d.g == x and d.other(pwr) == o]
             inn = [d for d in nmos if d.g == x and d.other(gnd) == o]
@@ -298,7 +294,16 @@ def check(sub: Subckt, spec: Cell, port_order: bool = True) -> Result:
 def _evaluation(sub, spec, dyns, fnode, roles, res, add):
     """The tree between the dynamic nodes ({output: net}) and the foot node; each rail's
     pull-down function (every simple path from its dynamic node to the foot node) must equal
-    its function with the clock high."""
+    its function with the clock high.
+
+    A path of one rail stops at another rail's dynamic node: paths through it are not
+    enumerated, while the description loader (cells.describe ``Cell.pulldown``) follows them.
+    The two agree on every pattern the input rules allow: a conducting path through the other
+    rail's dynamic node joins that node to the foot as well, so both outputs would rise, and
+    the loader refuses a description in which any legal pattern raises two outputs (exactly one
+    once every pair has arrived, none before). On the patterns the rules forbid (both inputs of
+    a pair high) only the paths that stay on the rail's own side are compared with its
+    function."""
     pwr, gnd = spec.power, spec.ground
     nmos = [d for d in sub.mos if d.kind == "n"]
     foot = set(id(d) for d in roles.get("foot", []))

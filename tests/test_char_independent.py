@@ -339,15 +339,56 @@ def test_setup_and_hold_resimulated(name, c):
         assert not all(passed), f"{key}: every output passes below the table value"
     # at the resimulated entry setup is positive and hold negative, so a swap of the two
     # tables puts each check's passing offset where the other one fails: the resimulation
-    # above sees it. (Not every entry has these signs: at the slowest clock slew and the
-    # fastest data slew a pin of idom_xor2_1 has a positive hold, 89.5 ps at typ, measured by
-    # `make char` during issue 7; the two single-rail cells have negative holds everywhere.)
+    # above sees it. (Not every entry has these signs: at the fastest data slew and the two
+    # slowest clock slews, B and B_N of idom_xor2_1 have positive holds, B 22.9 / 89.5 ps and
+    # B_N 32.5 / 105.9 ps in views/idom_typ_1p20V_25C.lib, B_N 10.4 ps at the slowest clock
+    # slew in views/idom_slow_1p08V_125C.lib; test_constraint_table_signs checks every entry's
+    # sign against tests/cases/constraint_signs.yaml.)
     if kinds == ["setup", "hold"]:
         for pin in pins:
             t = {x.attrs["timing_type"]: x for x in cell.one("pin", pin).find("timing")}
             s = table(t["setup_falling"].one("rise_constraint"))[2]
             h = table(t["hold_falling"].one("rise_constraint"))[2]
             assert s[1][2] > 0 and h[1][2] < 0, (pin, s[1][2], h[1][2])
+
+
+SIGNS = ROOT / "tests" / "cases" / "constraint_signs.yaml"
+
+
+@pytest.mark.parametrize("name,c", CASES)
+def test_constraint_table_signs(name, c):
+    """Every entry of every setup_falling / hold_falling table (every pin that has them), in
+    the committed Liberty (views/) and the regenerated one: setup positive, hold negative,
+    except the hold entries that tests/cases/constraint_signs.yaml lists, which are positive.
+    A swap of a setup and a hold table, or a sign lost, is seen at every entry, not only at
+    the one resimulated above."""
+    import yaml
+    listed = (yaml.safe_load(SIGNS.read_text())["positive_holds"].get(c) or {}).get(name) or {}
+    for lib in (ROOT / "views" / f"idom_{c}.lib", BUILD / "lib" / f"idom_{c}.lib"):
+        cell = parse_file(need(lib)).one("cell", name)
+        seen = set()
+        for pin in cell.find("pin"):
+            p = pin.args[0]
+            t = {x.attrs["timing_type"]: x for x in pin.find("timing")}
+            kinds = {k for k in t if k in ("setup_falling", "hold_falling")}
+            if not kinds:
+                continue
+            assert kinds == {"setup_falling", "hold_falling"}, (lib.name, p, sorted(kinds))
+            seen.add(p)
+            s = table(t["setup_falling"].one("rise_constraint"))[2]
+            h = table(t["hold_falling"].one("rise_constraint"))[2]
+            pos = {tuple(e) for e in listed.get(p, [])}
+            assert pos <= {(i, j) for i, r in enumerate(h) for j, _ in enumerate(r)}, (p, pos)
+            for i, r in enumerate(s):
+                for j, x in enumerate(r):
+                    assert x > 0, (lib.name, p, "setup_falling", i, j, x)
+            for i, r in enumerate(h):
+                for j, x in enumerate(r):
+                    assert (x > 0) == ((i, j) in pos), (lib.name, p, "hold_falling", i, j, x)
+        # every constrained pin of the description has its tables, and every listed pin is one
+        want = {q for o in DESC[name].outputs for q in rail(name, o).data_arc_pins} \
+            if DESC[name].constraint_kinds else set()
+        assert seen >= want and set(listed) <= seen, (lib.name, sorted(seen), sorted(want))
 
 
 # ------------------------------------------------------------------ leakage

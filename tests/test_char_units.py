@@ -495,13 +495,47 @@ def test_liberty_input_constraint_takes_the_larger_output_in_both_orders():
         res = {"cell": "x", "outputs": {"Y": {"hold_falling": {"A": first}},
                                         "Y_N": {"hold_falling": {"A": second}}},
                "hold_falling": {"A": want}}
-        assert input_constraint(res, "hold_falling", "A") == want
+        assert input_constraint(res, "hold_falling", "A", ["Y", "Y_N"]) == want
     res["hold_falling"] = {"A": [[min(x, y) for x, y in zip(r, s)] for r, s in zip(lo, hi)]}
     with pytest.raises(ValueError):
-        input_constraint(res, "hold_falling", "A")
+        input_constraint(res, "hold_falling", "A", ["Y", "Y_N"])
     # a single output: its own table
     one = {"cell": "x", "outputs": {"Y": {"setup_falling": {"A": lo}}}, "setup_falling": {"A": lo}}
-    assert input_constraint(one, "setup_falling", "A") == lo
+    assert input_constraint(one, "setup_falling", "A", ["Y"]) == lo
+
+
+def test_missing_output_constraint_table_is_an_error():
+    """An output whose rail lists a data pin in its data_arcs but whose results hold no
+    setup/hold table of that pin is refused, naming the cell, the output, the pin and the
+    kind (the cell's table is never taken from the other outputs alone): in the cell-wide
+    table of char/characterize.py (cell_constraint) and in the Liberty writer
+    (input_constraint), for each output of the dual-rail cell in turn."""
+    from char.characterize import cell_constraint, constraint_outputs
+    from char.liberty import input_constraint
+    c = DUAL_DESC
+    kind = c.constraint_kinds[0]
+    pin = next(p for p in c.inputs if len(constraint_outputs(c, p)) > 1)
+    listing = constraint_outputs(c, pin)
+    assert listing == [o for o in c.outputs if pin in c.rail_cell(o).data_arc_pins]
+    tab = [[0.10, 0.20], [0.30, 0.40]]
+    full = {o: {kind: {pin: tab}} for o in c.outputs}
+    assert cell_constraint(c.name, full, kind, pin, listing) == tab
+    for gone in listing:
+        outs = {o: ({kind: {}} if o == gone else {kind: {pin: tab}}) for o in c.outputs}
+        res = {"cell": c.name, "outputs": outs, kind: {pin: tab}}
+        for call in (lambda: cell_constraint(c.name, outs, kind, pin, listing),
+                     lambda: input_constraint(res, kind, pin, listing)):
+            with pytest.raises(ValueError) as e:
+                call()
+            for word in (c.name, gone, pin, kind):
+                assert word in str(e.value), (word, str(e.value))
+        # the output's whole constraint entry missing is refused as well
+        outs = {o: v for o, v in full.items() if o != gone}
+        with pytest.raises(ValueError, match=gone):
+            cell_constraint(c.name, outs, kind, pin, listing)
+    # a pin that no output lists has no table to write
+    with pytest.raises(ValueError):
+        cell_constraint(c.name, full, kind, pin, [])
 
 
 def test_every_output_gets_its_dynamic_node():

@@ -60,6 +60,8 @@ def test_rails_and_patterns():
         assert set(v.roles) == {"precharge", "keeper", "foot", "inverter"}
         # a rail's charge-sharing patterns keep that rail's output 0, and some discharge the other
         assert all(not v.evaluate(v.pattern_bits(k)) for k in v.charge_sharing_patterns())
+        for other in set(c.outputs) - {o}:
+            assert any(c.evaluate_all(k)[other] for k in v.charge_sharing_patterns()), (o, other)
         assert v.clock_arc_states() and all(v.evaluate(s) for s in v.clock_arc_states())
 
 

@@ -161,6 +161,55 @@ def test_inner_cut_finds_the_named_node_between_its_gates(tmp_path):
                           c.dynamic)
 
 
+def _extracted_devices(cir: Path) -> list[tuple[str, set[str]]]:
+    """(gate net, {source/drain nets}) of every MOS device of the netlist the kit's LVS
+    extracted (``<stem>_extracted.cir``), continuation lines joined."""
+    text = cir.read_text().replace("\n+", " ")
+    out = []
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0].upper().startswith("M") and len(t) >= 5:
+            d, g, s = (x.replace("\\", "") for x in t[1:4])
+            out.append((g, {d, s}))
+    return out
+
+
+def test_inner_cut_opens_the_whole_net(tmp_path):
+    """The inner cut opens the named net: in the netlist that the kit's LVS extracts from the
+    damaged layout, no device gated by the input whose devices the cut takes off the net
+    (``isolated``, or the first of ``between`` for a cut between two gates) shares a
+    source/drain net with a device of another input that was on the net (for every finger:
+    the dual-rail cell's inner net is held by a two-finger device, whose fingers each lie on
+    their own Activ region of the net), where the undamaged layout's netlist has them share
+    one. Pairs of inputs whose devices the description also joins on another net are not
+    judged (they share that net after the cut as before)."""
+    from signoff.lvs import run_lvs
+    for c in DESCS:
+        gds = need(BUILD / "gds" / f"{c.name}.gds")
+        net = c.faults["inner_cut"]
+        d = F.cut_inner_activ(gds, c.name, tmp_path / f"{c.name}_cut.gds", c, net)
+        iso = d.get("isolated", d["between"][0])
+        nets_of = {}                        # input -> the description's nets of its devices
+        for e in c.eval_devices:
+            nets_of.setdefault(e.input, set()).update({e.top, e.bottom})
+        others = sorted({e.input for e in c.eval_devices if net in (e.top, e.bottom)} - {iso})
+        others = [q for q in others if not (nets_of[iso] & nets_of[q]) - {net}]
+        assert d["between"][1] in others, (c.name, d)
+        for tag, layout in (("before", gds), ("after", tmp_path / f"{c.name}_cut.gds")):
+            run = tmp_path / f"{c.name}_{tag}"
+            run_lvs(layout, c.name, c.schematic, run)   # its verdict is the fault test's
+            devs = _extracted_devices(need(run / f"{layout.stem}_extracted.cir"))
+            mine = set().union(*[sd for g, sd in devs if g == iso])
+            assert mine, (c.name, tag, iso)
+            for q in others:
+                theirs = set().union(*[sd for g, sd in devs if g == q])
+                shared = mine & theirs - {"VSS", "VDD"}
+                if tag == "before":
+                    assert shared, (c.name, iso, q)     # the net joins them before the cut
+                else:
+                    assert not shared, (c.name, iso, q, shared)
+
+
 def test_workers_read_at_run_time(monkeypatch):
     import os
     monkeypatch.delenv("IDOM_JOBS", raising=False)

@@ -124,9 +124,15 @@ nets, a device may serve both rails; the inputs are dual-rail pairs, `input_rule
 dual_rail`; drawn by `pcells/dual_rail.py`; see `cells/idom_xor2_1/cell.yaml`). Stages that
 work per output take one rail at a time (`Cell.rail_cell(output)`).
 
-Adding a domino cell of either kind is adding its folder and one line in `cells/list.txt`:
-the generator of its kind draws it (its docstring says which networks and sizes it accepts and
-what it refuses), and every stage runs on it. The folder holds a complete `cell.yaml` (every field of
+Adding a domino cell is adding its folder and one line in `cells/list.txt`, as long as the
+generator of its kind draws its network (its docstring says which networks and sizes it
+accepts and what it refuses); every stage then runs on it. `pcells/domino.py` draws any
+network of parallel series stacks. `pcells/dual_rail.py` draws one network only: the
+six-device, two-level cascode of an XOR/XNOR-like pair (two bottom devices from the foot to
+two inner nodes, four top devices from those nodes to the two dynamic nodes, the top level
+cross-shared between the rails), with the finger counts it lists; a dual-rail cell of any
+other network (an AND/NAND pair, a three-input tree, ...) needs that generator extended
+first. The folder holds a complete `cell.yaml` (every field of
 `cells/idom_ao32_1/cell.yaml`, the counterpart's `kit_when` copied from a `when` of the kit's
 Liberty and `kit_static` naming every other input of the kit cell; a missing fault entry fails
 the fault tests, it is never skipped), the schematic with the description's device and net

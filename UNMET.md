@@ -18,27 +18,29 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| speed aim of `idom_ao32_1` (issue 6) at typ_1p20V_25C and slow_1p08V_125C | not met at slow, met at typ: data->Y worst (A3) 0.1749 ns at typ and 0.2690 ns at slow (input slew 0.0966 ns, load 0.0234 pF) is 0.500 and 0.508 x the worst arc of sg13g2_a221oi_1 (0.3498 / 0.5294 ns; the aim is 0.5 x, 0.1749 / 0.2647 ns): 4.3 ps over at slow, at the limit at typ. The data-pin capacitance term passes (1.682 fF on A1 beside the kit cell's least 2.856 fF at typ). Before this issue's resize: 0.2749 / 0.4339 ns (0.786 / 0.820 x). The evaluation devices and the foot fill the NMOS band and the output PMOS fingers the PMOS band; a fourth output finger gave nothing in the schematic-level study (its load on DYN takes back what it gives Y); the slowest input is the bottom one of the three-device stack. Figures: reports/speed.md (make compare at 0f2d47b) |
-| speed aim of `idom_mux4_1` (issue 6) at typ_1p20V_25C and slow_1p08V_125C | not met at typ, met at slow: data->Y worst (D0) 0.1580 ns at typ and 0.2408 ns at slow is 0.501 and 0.500 x the worst arc of sg13g2_mux4_1 (S0 fall through its select decode, 0.3152 / 0.4819 ns; the aim is 0.1576 / 0.2410 ns): 0.4 ps over at typ. The data-pin capacitance term passes (1.684 fF on S1 beside the kit cell's least 2.760 fF at typ). Same sizes and limits as `idom_ao32_1`, four output fingers. Figures: reports/speed.md (make compare at 0f2d47b) |
+| speed aim of `idom_ao32_1` (issue 6) at typ_1p20V_25C and slow_1p08V_125C | not met at slow, met at typ: data->Y worst (A3) 0.1749 ns at typ and 0.2690 ns at slow (input slew 0.0966 ns, load 0.0234 pF) is 0.500 and 0.508 x the worst arc of sg13g2_a221oi_1 (0.3498 / 0.5294 ns; the aim is 0.5 x, 0.1749 / 0.2647 ns): 4.3 ps over at slow, at the limit at typ. The data-pin capacitance term passes (1.682 fF on A1 beside the kit cell's least 2.856 fF at typ). Before this issue's resize: 0.2749 / 0.4339 ns (0.786 / 0.820 x). The evaluation devices and the foot fill the NMOS band and the output PMOS fingers the PMOS band; a fourth output finger gave nothing in the schematic-level study (its load on DYN takes back what it gives Y); the slowest input is the bottom one of the three-device stack. Figures: reports/speed.md (make compare at ef8810b; the same figures as at 0f2d47b) |
+| speed aim of `idom_mux4_1` (issue 6) at typ_1p20V_25C and slow_1p08V_125C | not met at typ, met at slow: data->Y worst (D0) 0.1580 ns at typ and 0.2408 ns at slow is 0.501 and 0.500 x the worst arc of sg13g2_mux4_1 (S0 fall through its select decode, 0.3152 / 0.4819 ns; the aim is 0.1576 / 0.2410 ns): 0.4 ps over at typ. The data-pin capacitance term passes (1.684 fF on S1 beside the kit cell's least 2.760 fF at typ). Same sizes and limits as `idom_ao32_1`, four output fingers. Figures: reports/speed.md (make compare at ef8810b; the same figures as at 0f2d47b) |
 
 ## Views and corners not built
 
 | item | reason |
 |---|---|
 | one-page datasheet per cell | not written yet |
-| choice of the parked clock state for standby (high or low) | the leakage table (`reports/idom_ao32_1_leakage.md`) gives both; for `idom_ao32_1` alone CLK parked low leaks less in each corner there (mean of 32 states), but the choice is for the whole library and macro and waits for the sequential cells |
+| choice of the parked clock state for standby (high or low) | the leakage tables (`reports/idom_ao32_1_leakage.md`, `reports/idom_mux4_1_leakage.md`, `reports/idom_xor2_1_leakage.md`, `make char-reports` at ef8810b) give both, in pW, CLK low / CLK high. With every input low (the state a domino chain parks in) CLK low leaks less for each of the three cells in each corner there (e.g. `idom_xor2_1` 360.8 / 425.2 at typ_1p20V_25C, 2587.4 / 2697.2 at slow_1p08V_125C, 19361.1 / 20448.4 at tt_1p20V_125C). The mean over the legal input states (32, 80 and 9 per clock level) gives no one answer: at typ CLK low leaks less for all three (`idom_ao32_1` 189.1 / 252.3, `idom_mux4_1` 242.9 / 324.3, `idom_xor2_1` 381.6 / 503.4); at slow CLK high leaks less for all three (1344.1 / 1096.2, 1774.5 / 1441.6, 2711.1 / 2667.7); at tt_1p20V_125C CLK high leaks less for `idom_ao32_1` and `idom_mux4_1` (10179.8 / 8543.1, 13400.4 / 11483.3) but CLK low for `idom_xor2_1` (20591.1 / 21296.1). The choice is for the whole library and macro and waits for the sequential cells |
 | corners other than typ_1p20V_25C and slow_1p08V_125C in CI | by design only two corners run in CI; `make corners` builds the fast corner; the 1.50/1.35/1.65 V corners of the kit are not built |
 
 ## Checks and views of the spine not met or not built
 
 | item | reason |
 |---|---|
-| ntap1 / ptap1 devices at both ends of the cell | `idom_ao32_1` has plain kit-style taps under both rails (Activ + Cont + pSD / NWell), as the kit's own cells have, not ntap1/ptap1 devices. The kit's LVS deck (rule_decks/general_derivations.lvs, tap_derivations.lvs, as read) makes an ntap1 from a `well` text label: the whole NWell shape that the label touches becomes the ntap1 marker, and every n-tap inside it an ntap1 device; ptap1 needs the Substrate layer and a `sub!` label. In a block row the NWell of our cell merges with the kit cells' NWell, so their taps would turn into ntap1 devices that the kit's CDL does not hold, and the block LVS would fail. The template asks for them; not met. |
+| ntap1 / ptap1 devices at both ends of the cell | every cell of the library (`idom_ao32_1`, `idom_mux4_1`, `idom_xor2_1`; both generators draw the taps through `pcells/geometry.py` `frame`) has plain kit-style taps under both rails (Activ + Cont + pSD / NWell), as the kit's own cells have, not ntap1/ptap1 devices. The kit's LVS deck (rule_decks/general_derivations.lvs, tap_derivations.lvs, as read) makes an ntap1 from a `well` text label: the whole NWell shape that the label touches becomes the ntap1 marker, and every n-tap inside it an ntap1 device; ptap1 needs the Substrate layer and a `sub!` label. In a block row the NWell of our cell merges with the kit cells' NWell, so their taps would turn into ntap1 devices that the kit's CDL does not hold, and the block LVS would fail. The template asks for them; not met. |
 | DRC sees a removed contact (fault `<cell>.contact_removed_drc`, on the pin named by the cell's `faults.contact_removed`) | listed miss: the kit's DRC deck has no rule that a missing contact breaks; LVS catches the same fault (`<cell>.contact_removed_lvs`). The fault stays in `tests/cases/faults.yaml` as an expected miss. |
 | the cell's own LVS sees two ports swapped on the `.SUBCKT` line (fault `<cell>.port_swap_cell_lvs`, the pair of the cell's `faults.port_swap`; and the deliberate bug `tests/bugs/outputs_swapped.idom_xor2_1.schematic.patch`, Y and Y_N exchanged) | listed miss: run_lvs.py matches the top cell's ports by name, so the order on the top `.SUBCKT` line is never compared; the LVS of the abutment array (a parent that instantiates the cell by position) catches it (`<cell>.port_swap_parent_lvs`; for the outputs-swapped bug, `tests/test_structure_bugs.py`, which also has the structure check fail its `ports` term on the damaged schematic and records that the cell's own LVS passes). Stays in the fault list as an expected miss. |
+| data-pin capacitance of a dual-rail cell in the second output's states | not measured: a data pin's Liberty `capacitance` (the mean of the measured rise and fall, char/liberty.py `pin_capacitance`), and so the speed aim's data-pin term, is measured with the rise during evaluation in the pin's data-arc state of the first output only (char/benches.py `pin_cap`: for `idom_xor2_1` Y switches; the pin's data-arc state of Y_N, where Y_N switches, is not run). The figure depends on the pin and its state: at typ B 2.507 fF and B_N 2.917 fF (reports/idom_xor2_1_compare.md), each in its own first-output state; whether the second output's states give a larger figure is not known (the largest, A 2.958 fF, is 0.58 x the kit cell's least 5.136 fF). |
 | a random draw of faults (score, run at review with a new seed) | not built; only the fixed list runs. |
 | charge-sharing bench: its discharge cycle keeps the input rules | not met: before the judged cycle the bench raises every data input at once in one evaluation (every inner node discharged, the worst case for the droop); for `idom_mux4_1` (four selects high) and `idom_xor2_1` (both inputs of each pair high) that state breaks the cell's input rules, which the descriptions say no characterised state uses. Legal cycles reach the same starting state (the mux: every data input high and no select, one cycle; the XOR: A alone, then A_N alone, two cycles, each inner node then held only by its capacitance); the bench does not use them yet. The judged cycle itself uses legal patterns only. Found during issue 7 (noted in `reports/idom_xor2_1_char.md`), not changed. |
-| Liberty: the tables of `idom_xor2_1`'s two outputs exchanged | not caught by a test: the two rails are drawn as mirror images and their arcs differ by less than 1 % (reports/idom_xor2_1_char.md), inside the independent resimulation's tolerance, so Y's tables written under Y_N would pass it. Each output pin's `function` is checked against its rail's (tests/test_char_build.py), and a swap of the outputs' nets is caught by LVS (the block's planted swap, `tests/test_block_signoff.py`). |
+| Liberty: the tables of `idom_xor2_1`'s two outputs exchanged | not caught by a test: the two rails are drawn as mirror images and their arcs agree within about 1 % at the speed aim's table point (reports/idom_xor2_1_compare.md, `make compare` at ef8810b: every data pin's rise to Y against its rise to Y_N, and the clock arcs, at both corners; the largest difference 1.04 %, B_N at slow, 0.1653 ns to Y against 0.1636 ns to Y_N; the other table entries are not compared in a report), inside the independent resimulation's tolerance, so Y's tables written under Y_N would pass it. Each output pin's `function` is checked against its rail's (tests/test_char_build.py), and a swap of the outputs' nets is caught by LVS (the block's planted swap, `tests/test_block_signoff.py`). |
+| block: a dual-rail cell fed by another domino stage | not built: in the block `idom_xor2_1` (`u_xor0`) is only a first stage, fed by static complementary signals settled in precharge (A and B from kit launch flops, A_N and B_N from kit inverters of them: block/README.md); no domino cell of the block takes another domino stage's output. Its data arcs (reports/idom_xor2_1_compare.md, the Liberty) are characterised for the other use, a pin rising in evaluation with its pair low before (a pair arriving from a domino stage), which no block path and no test exercises; the block's paths use the clock arcs and the setup/hold checks. |
 | block: parasitics per corner | the flow's OpenRCX extraction writes one SPEF, read for both STA corners; the platform has one RC set for all corners, so `block/setRC.tcl` gives both corners the same values. |
 | block: fast corner | the block is timed at typ and slow only. |
 | block: flow-log warnings | the flow's own logs are not read for warnings; the sign-off gates read DRC, LVS and STA evidence only. |

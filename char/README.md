@@ -25,8 +25,8 @@ from the description (`cells/describe.py`), the dynamic nodes from the circuit.
 
 ## Cells with several outputs
 
-A cell may have several outputs (the dual-rail XOR2 `idom_xor2_1`: Y and Y_N, each with its
-own dynamic node, keeper and inverter).  Every per-output figure is measured for each output
+A cell may have several outputs (a dual-rail cell: two outputs, a true and a complement one,
+each with its own dynamic node, keeper and inverter).  Every per-output figure is measured for each output
 on its own rail (`Cell.rail_cell(output)`: that output's function, dynamic node, clock-arc
 states, data-arc states, keeper state and charge-sharing patterns); a single-rail cell is its
 own one rail, so its figures, Liberty text and reports are those of before.
@@ -52,7 +52,7 @@ own one rail, so its figures, Liberty text and reports are those of before.
   rise-only arc from every data pin of its rail); each input pin's setup/hold tables are
   the larger of the outputs' entries (`char.liberty.input_constraint`); `leakage_power`
   per state with `when` over every input and the clock.  `char/sta_check.py` expects each
-  output's arcs.  The Verilog specify block has `CLK => <output>` and `posedge <pin> =>
+  output's arcs.  The Verilog specify block has `<clock> => <output>` and `posedge <pin> =>
   (<output> +: <pin>)` for every output.
 - summary.json / reports: VM, charge sharing and keeper per output
   (`corners.<corner>.outputs.<output>`); the gate (`char/gates.py`) judges each output.
@@ -132,7 +132,7 @@ Measured on this kind of machine (8 cores, `nproc` 8 without OMP_NUM_THREADS) at
 - one ngspice start-up (kit models, circuit, one operating point): 0.15 s; one data-arc
   bench in its own process 0.44 s; the 7 loads of one slew in one session 1.16 s (0.17 s a
   load); one setup/hold run inside a session 0.1-0.3 s;
-- both CI corners and the tt 125 C leakage of `idom_ao32_1`: 172 tasks, 55 s wall, 439 s of
+- both CI corners and the tt 125 C leakage of the first cell (5 data inputs, 2 stacks): 172 tasks, 55 s wall, 439 s of
   task time on 8 workers (212 s typ, 223 s slow); 636 + 642 setup/hold runs (8 a table
   entry, both figures); the longest chain of dependent tasks 23 s (a data-arc row, the first
   pin's constraint row, the second pin's).  Share of the task time: setup/hold 51 %, data
@@ -141,24 +141,19 @@ Measured on this kind of machine (8 cores, `nproc` 8 without OMP_NUM_THREADS) at
   during its char stage): stage `make char` 54 s; `build/char/tasks.tsv` of that run: 172
   tasks, 52.8 s from the first start to the last end, 421 s of task time (205 s typ, 213 s
   slow, 3 s the tt 125 C leakage);
-- with two cells (`idom_ao32_1` and `idom_mux4_1`, 8 data inputs, four stacks) in the
+- with two cells (that one and a 4:1 mux, 8 data inputs, four stacks) in the
   clean-clone `.ci/run` at commit a5018a5 (HOME empty): stage `make char` 125 s; the
   scheduler's line: 123.8 s wall, 989.4 s of task time on 8 workers, critical path 19.3 s;
   at commit febcbb8 (each keeper-held leakage state now a transient and an operating point of
   its own): stage `make char` 154 s; the scheduler's line: 152.7 s wall, 1218.7 s of task
   time, critical path 34.2 s (the mux's tt 125 C leakage task);
-- with the dual-rail XOR2 (`idom_xor2_1`, two outputs, 4 data inputs) added, at commit
-  b937a95 with the change for several outputs uncommitted, in a private build folder, 6
-  workers (`IDOM_JOBS=6`; other work on the machine not checked), both CI corners and the
-  tt 125 C leakage: the two single-rail cells alone (the code before the change) 297.0 s
-  wall, 1780.6 s of task time; the three cells (the XOR's hand-written schematic standing in
-  for its extracted netlist, loaded as one: `pre_layout=0`) 412.6 s wall, 2474.9 s of task
-  time, 722 tasks, the XOR's share 419 s (typ) + 415 s (slow) of task time (134 tasks and
-  about 900 setup/hold runs per corner: two outputs x 4 data pins); the XOR alone from its
-  schematic (`--schematic`, model default `pre_layout=1`): 112.8 s wall, 672.7 s of task
-  time.  The XOR adds about as much task time as the 8-input mux (each output is a rail
-  with its own arcs and setup/hold searches); on 8 workers that is about 100 s more wall
-  time for the char stage;
+- with a dual-rail cell added (an XOR2: two outputs, 4 data inputs; three cells), in the
+  CI run (`.ci/run`, the stage `make char`) of a clean clone at commit 2203fa9, 8 workers,
+  the machine shared with other work during its char stage: stage `make char` 582 s (the
+  run's "wall time per stage"); the scheduler's line: 578.0 s wall, 4609.6 s of task time on
+  8 workers, 722 tasks, critical path 75.9 s (the mux's typ leakage task); task time per
+  corner (typ / slow): the first cell 413 / 408 s, the mux 898 / 972 s, the dual-rail cell
+  844 / 960 s (959 and 951 setup/hold runs: two outputs x 4 data pins);
 - `make corners` (fast corner): 32 s wall (one cell, at commit 106d949);
 - before this change (clean-clone `.ci/run` at commit 78bd4ca, 3 ngspice processes at a
   time): 157 s for typ_1p20V_25C and 161 s for slow_1p08V_125C, 1151 and 1199 setup/hold

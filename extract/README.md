@@ -2,18 +2,18 @@
 
 `make extract` (part of `make`) writes the files below for each cell of `$(CELLS)` (the lines
 of cells/list.txt). Every module here reads the cell from its description, `cells/<cell>/cell.yaml`, through
-`cells/describe.py` (ports, dynamic/foot/inner nets, stacks, function, schematic, fault
-entries); no module of this folder names a cell, a pin, a net or a device
-(`tests/test_descriptions.py` scans for it).
+`cells/describe.py` (ports, outputs and their rails, dynamic/foot/inner nets, stacks or
+evaluation devices, functions, schematic, fault entries); no module of this folder names a
+cell, a pin, a net or a device (`tests/test_descriptions.py` scans for it).
 
 | file | made by | content |
 |---|---|---|
 | `build/extract/<cell>.spice` | `python -m extract.magic_extract` | Magic C extraction (`ext2spice format ngspice`, `cthresh 0`), ports in the schematic's order, `pre_layout=0` on every device |
 | `build/extract/<cell>.rc.spice` | same run, `--rc-out` | the same plus Magic `extresist` wire resistances |
-| `build/extract/<cell>.caps.json` | same run | total parasitic capacitance (fF) of each port and of the description's dynamic, foot and inner nets (each inner net found from the two stack devices around it), split by neighbour |
+| `build/extract/<cell>.caps.json` | same run | total parasitic capacitance (fF) of each port and of the description's dynamic nets (one per output), foot net and inner nets (each inner net found from the evaluation devices on it: the two stack devices around it in a single-rail cell), split by neighbour |
 | `build/extract/<cell>.structure.txt` | `python -m extract.structure` | structure check of the extracted netlist, one verdict line per term |
 | `build/extract/<cell>.sch_structure.txt` | same | structure check of the schematic |
-| `build/extract/<cell>.smoke.txt`, `.rc_smoke.txt` | `python -m extract.smoke` | one typ transient of each extracted netlist in ngspice: one cycle per clock-arc state of the description (output high) and one false pattern with the most inputs high (output low), expected values from the function |
+| `build/extract/<cell>.smoke.txt`, `.rc_smoke.txt` | `python -m extract.smoke` | one typ transient of each extracted netlist in ngspice: one cycle per clock-arc state of each output's rail (that output high in evaluation) and one legal pattern that keeps every output low, with the most inputs high (the keepers hold every dynamic node); every output sampled at the end of each phase (low after every precharge), expected values from each output's function |
 
 The extraction stops (no netlist written, `make` fails) when the extracted ports, devices
 (type, gate net, W, L against `cells/<cell>/<cell>.cdl`) or domino structure differ from the
@@ -33,22 +33,37 @@ schematic. The reports are written whether they pass or fail; the tests assert t
 `python -m extract.structure NETLIST --cell <cell> --subckt <cell>` (or `--cell
 cells/<cell>/cell.yaml`) prints one line per term (parse, ports, bulk, precharge, foot,
 evaluation, keeper, inverter, devices) and `RESULT PASS|FAIL`; exit 0 only when all pass. Only
-port names are used: the dynamic node is the node the clock-gated PMOS pulls to the power
-supply. The pull-down function is found by enumerating every path from the dynamic node to the
-foot node and compared with the description's `function` (clock = 1) on all input patterns,
-compiled by the loader's `compile_function`. Resistors of an RC netlist are treated as wires.
-The extraction also requires the schematic's dynamic and foot nets to be the description's.
+port names are used. A cell has one output (single-rail) or two (dual-rail), each with its own
+rail: a dynamic node is a node that a clock-gated PMOS pulls to the power supply, one per
+output, matched to its output by the inverter it drives; precharge, keeper and inverter are
+judged per rail, the foot and the evaluation tree are shared. The `ports` term asks for every
+port of the description and no other, in the description's `port_order` (the `.SUBCKT`
+line's order; not judged on Magic's raw output, which lists the ports in its own order), so
+two outputs exchanged on that line fail it. The pull-down function of each output is found by
+enumerating every path from its dynamic node to the foot node and compared with that output's
+`function` (clock = 1) on all input patterns, compiled by the loader's `compile_function`.
+Resistors of an RC netlist are treated as wires. The extraction also requires the schematic's
+dynamic nets (one per output) and foot net to be the description's.
 
 ## Deliberate bugs and faults
 
-- `tests/bugs/<bug>.schematic.patch` and `<bug>.layout.patch`, applied to copies by
-  `tests/test_structure_bugs.py` through `extract/repo_copy.py` (never to the working tree).
+- `tests/bugs/<bug>.<cell>.schematic.patch` (the schematic half, one per cell) and a layout
+  half per generator (`<bug>.layout.patch` against the single-rail generator,
+  `<bug>.dual_rail.layout.patch` against the dual-rail one), applied to copies by
+  `tests/test_structure_bugs.py` through `extract/repo_copy.py` (never to the working tree);
+  for a cell with two outputs also `outputs_swapped.<cell>.schematic.patch`, the two outputs
+  exchanged on the `.SUBCKT` line (the structure check fails its `ports` term, the abutment
+  array's parent LVS fails, the cell's own LVS passes: a listed miss in UNMET.md).
 - `tests/cases/faults.yaml`, run by `tests/test_faults.py` through `extract/faults.py`: a list
   of fault kinds. Every cell fault runs on every cell of cells/list.txt (id `<cell>.<id>`),
   the pins, ports, nets and devices it damages read from the cell's description (section
   `faults`: label_swap, port_swap, contact_removed, inner_cut, lef_pin, size_faults, the size
   faults both +5 nm and -5 nm); the Liberty faults run once on the library. The inner node cut
-  is the one the description names: its uncontacted Activ region is found between the gates of
-  the two stack inputs around it, traced from their pin labels. As many runs at once as the
+  is the one the description names, found between the gates of two inputs of the devices on
+  it (traced from their pin labels): an uncontacted Activ region between them is cut across at
+  its middle; a node contacted there (a dual-rail cell's tree contacts every node) is opened
+  at every Activ region of its net beside a gate of the first input, between that gate and the
+  region's nearest contact, so that no finger of that input's devices stays on the net (the
+  net traced again after the cut must reach none of those gates). As many runs at once as the
   cores read at run time (`IDOM_JOBS` may lower it), each in its own folder. A description
   that lacks an entry gives a fault that cannot run (a failure, never a skip).
