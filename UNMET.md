@@ -36,10 +36,10 @@ release is cut while it holds a row.
 | ntap1 / ptap1 devices at both ends of the cell | every cell of the library (`idom_ao32_1`, `idom_mux4_1`, `idom_xor2_1`; both generators draw the taps through `pcells/geometry.py` `frame`) has plain kit-style taps under both rails (Activ + Cont + pSD / NWell), as the kit's own cells have, not ntap1/ptap1 devices. The kit's LVS deck (rule_decks/general_derivations.lvs, tap_derivations.lvs, as read) makes an ntap1 from a `well` text label: the whole NWell shape that the label touches becomes the ntap1 marker, and every n-tap inside it an ntap1 device; ptap1 needs the Substrate layer and a `sub!` label. In a block row the NWell of our cell merges with the kit cells' NWell, so their taps would turn into ntap1 devices that the kit's CDL does not hold, and the block LVS would fail. The template asks for them; not met. |
 | DRC sees a removed contact (fault `<cell>.contact_removed_drc`, on the pin named by the cell's `faults.contact_removed`) | listed miss: the kit's DRC deck has no rule that a missing contact breaks; LVS catches the same fault (`<cell>.contact_removed_lvs`). The fault stays in `tests/cases/faults.yaml` as an expected miss. |
 | the cell's own LVS sees two ports swapped on the `.SUBCKT` line (fault `<cell>.port_swap_cell_lvs`, the pair of the cell's `faults.port_swap`; and the deliberate bug `tests/bugs/outputs_swapped.idom_xor2_1.schematic.patch`, Y and Y_N exchanged) | listed miss: run_lvs.py matches the top cell's ports by name, so the order on the top `.SUBCKT` line is never compared; the LVS of the abutment array (a parent that instantiates the cell by position) catches it (`<cell>.port_swap_parent_lvs`; for the outputs-swapped bug, `tests/test_structure_bugs.py`, which also has the structure check fail its `ports` term on the damaged schematic and records that the cell's own LVS passes). Stays in the fault list as an expected miss. |
-| data-pin capacitance of a dual-rail cell in the second output's states | not measured: a data pin's Liberty `capacitance` (the mean of the measured rise and fall, char/liberty.py `pin_capacitance`), and so the speed aim's data-pin term, is measured with the rise during evaluation in the pin's data-arc state of the first output only (char/benches.py `pin_cap`: for `idom_xor2_1` Y switches; the pin's data-arc state of Y_N, where Y_N switches, is not run). The figure depends on the pin and its state: at typ B 2.507 fF and B_N 2.917 fF (reports/idom_xor2_1_compare.md), each in its own first-output state; whether the second output's states give a larger figure is not known (the largest, A 2.958 fF, is 0.58 x the kit cell's least 5.136 fF). |
+| data-pin capacitance of a dual-rail cell in the second output's states | not measured: a data pin's Liberty `capacitance` (the mean of the measured rise and fall, char/liberty.py `pin_capacitance`), and so the data-pin term beside the kit cell in reports/speed.md, is measured with the rise during evaluation in the pin's data-arc state of the first output only (char/benches.py `pin_cap`: for `idom_xor2_1` Y switches; the pin's data-arc state of Y_N, where Y_N switches, is not run). The figure depends on the pin and its state: at typ B 2.507 fF and B_N 2.917 fF (reports/idom_xor2_1_compare.md), each in its own first-output state; whether the second output's states give a larger figure is not known (the largest, A 2.958 fF, is 0.58 x the kit cell's least 5.136 fF). |
 | a random draw of faults (score, run at review with a new seed) | not built; only the fixed list runs. |
 | charge-sharing bench: its discharge cycle keeps the input rules | not met: before the judged cycle the bench raises every data input at once in one evaluation (every inner node discharged, the worst case for the droop); for `idom_mux4_1` (four selects high) and `idom_xor2_1` (both inputs of each pair high) that state breaks the cell's input rules, which the descriptions say no characterised state uses. Legal cycles reach the same starting state (the mux: every data input high and no select, one cycle; the XOR: A alone, then A_N alone, two cycles, each inner node then held only by its capacitance); the bench does not use them yet. The judged cycle itself uses legal patterns only. Found during issue 7 (noted in `reports/idom_xor2_1_char.md`), not changed. |
-| Liberty: the tables of `idom_xor2_1`'s two outputs exchanged | not caught by a test: the two rails are drawn as mirror images and their arcs agree within about 1 % at the speed aim's table point (reports/idom_xor2_1_compare.md, `make compare` at ef8810b: every data pin's rise to Y against its rise to Y_N, and the clock arcs, at both corners; the largest difference 1.04 %, B_N at slow, 0.1653 ns to Y against 0.1636 ns to Y_N; the other table entries are not compared in a report), inside the independent resimulation's tolerance, so Y's tables written under Y_N would pass it. Each output pin's `function` is checked against its rail's (tests/test_char_build.py), and a swap of the outputs' nets is caught by LVS (the block's planted swap, `tests/test_block_signoff.py`). |
+| Liberty: the tables of `idom_xor2_1`'s two outputs exchanged | not caught by a test: the two rails are drawn as mirror images and their arcs agree within about 1 % at the table point of reports/speed.md (reports/idom_xor2_1_compare.md, `make compare` at ef8810b: every data pin's rise to Y against its rise to Y_N, and the clock arcs, at both corners; the largest difference 1.04 %, B_N at slow, 0.1653 ns to Y against 0.1636 ns to Y_N; the other table entries are not compared in a report), inside the independent resimulation's tolerance, so Y's tables written under Y_N would pass it. Each output pin's `function` is checked against its rail's (tests/test_char_build.py), and a swap of the outputs' nets is caught by LVS (the block's planted swap, `tests/test_block_signoff.py`). |
 | block: a dual-rail cell fed by another domino stage | not built: in the block `idom_xor2_1` (`u_xor0`) is only a first stage, fed by static complementary signals settled in precharge (A and B from kit launch flops, A_N and B_N from kit inverters of them: block/README.md); no domino cell of the block takes another domino stage's output. Its data arcs (reports/idom_xor2_1_compare.md, the Liberty) are characterised for the other use, a pin rising in evaluation with its pair low before (a pair arriving from a domino stage), which no block path and no test exercises; the block's paths use the clock arcs and the setup/hold checks. |
 | block: parasitics per corner | the flow's OpenRCX extraction writes one SPEF, read for both STA corners; the platform has one RC set for all corners, so `block/setRC.tcl` gives both corners the same values. |
 | block: fast corner | the block is timed at typ and slow only. |
