@@ -19,10 +19,15 @@ export IDOM_BUILD := $(BUILD)
 # one thread per tool run; parallelism comes from running several runs at once
 export OMP_NUM_THREADS := 1
 
-# the cells of the library: the lines of cells/list.txt (comments after #)
-CELLS := $(shell sed -e 's/\#.*//' $(TOP)/cells/list.txt)
+# the cells of the library: the lines of cells/list.txt (comments after #). CELLS are the row
+# cells (every per-cell stage runs on them), ENDCAPS the cells of kind endcap (slice rows only);
+# cells/describe.py is the reference for kinds: `make cell-lists` prints both lists and a test
+# compares them with cells.describe.cell_names()
+ALL_CELLS := $(shell sed -e 's/\#.*//' $(TOP)/cells/list.txt)
+ENDCAPS := $(foreach c,$(ALL_CELLS),$(if $(shell grep -qE '^kind:[[:space:]]*endcap([[:space:]]|$$)' $(TOP)/cells/$(c)/cell.yaml 2>/dev/null && echo y),$(c)))
+CELLS := $(filter-out $(ENDCAPS),$(ALL_CELLS))
 ifeq ($(strip $(CELLS)),)
-$(error cells/list.txt lists no cell)
+$(error cells/list.txt lists no row cell)
 endif
 LIBNAME := idom
 # the two corners built in CI; the others come from `make corners`
@@ -37,7 +42,7 @@ venv: $(VENV)/.stamp
 
 include $(wildcard */area.mk)
 
-.PHONY: all check venv clean unmet
+.PHONY: all check venv clean unmet cell-lists
 all: venv $(ALL_TARGETS)
 
 check: all
@@ -46,6 +51,10 @@ check: all
 
 unmet:
 	@cat UNMET.md
+
+cell-lists:
+	@echo "CELLS $(CELLS)"
+	@echo "ENDCAPS $(ENDCAPS)"
 
 clean:
 	rm -rf $(BUILD)

@@ -40,6 +40,12 @@ holds the same, but
   input_rules  dual_rail: [[p, p_n], ...]: each pair low in precharge, at most one of a pair
                high (both high is illegal), both low the pair not yet arrived; the model gives
                x on every output in evaluation unless every pair is complementary ("complete")
+A description of kind ``endcap`` (``EndCap``: an end-cap of a slice row, with the row's
+ntap1 and ptap1 devices) holds supplies, bodies (the NWell and substrate body nets, the slice
+template's NWELL_BODY / SUB_BODY), port_order, width (sites) and the schematic names of its
+two tap devices; it has no function. ``cell_names()`` lists the row cells (ROW_KINDS), the
+ones every per-cell stage of the row flow runs on; ``cell_names(kinds=("endcap",))`` the
+end-caps. A row cell's slice form is named ``slice_name(cell)``.
 The flow's per-output stages take one rail at a time: ``c.rail_cell(output)`` (or
 ``c.rail_cells()``) gives a single-rail view of the cell (``output``, ``dynamic``,
 ``function``, ``roles`` and ``char`` of that rail, the cell-wide ``char`` keys merged in);
@@ -65,7 +71,12 @@ import yaml
 
 CELLS_DIR = Path(__file__).resolve().parent
 LIST_FILE = CELLS_DIR / "list.txt"
-KINDS = ("domino_footed", "domino_dual_rail")
+# kinds of the row cells (drawn in two forms: the row form with kit-style taps, for rows beside
+# kit cells, and the slice form without, for slice rows between end-caps)
+ROW_KINDS = ("domino_footed", "domino_dual_rail")
+KINDS = ROW_KINDS + ("endcap",)
+# the slice form of a row cell is a GDS cell and a schematic subcircuit of this name
+SLICE_SUFFIX = "_slice"
 # char keys that a dual-rail description gives per rail (the others are cell-wide)
 RAIL_CHAR_KEYS = ("clock_arc_states", "data_arcs", "keeper_state", "charge_sharing_patterns")
 
@@ -448,8 +459,78 @@ def _names(v, where: str) -> list[str]:
     return list(v)
 
 
+@dataclass
+class EndCap:
+    """An end-cap of a slice row (kind ``endcap``): rails, an ntap1 under the power rail and a
+    ptap1 under the ground rail, no logic."""
+    name: str
+    kind: str
+    folder: Path
+    power: str
+    ground: str
+    nwell_body: str
+    sub_body: str
+    port_order: list
+    width_sites: int
+    devices: dict        # {"ntap": schematic instance, "ptap": schematic instance}
+    faults: dict = field(default_factory=dict)
+
+    @property
+    def schematic(self) -> Path:
+        return self.folder / f"{self.name}.cdl"
+
+    @property
+    def yaml_path(self) -> Path:
+        return self.folder / "cell.yaml"
+
+
+def slice_name(name: str) -> str:
+    """Name of the slice form (GDS top cell and schematic subcircuit) of a row cell."""
+    return name + SLICE_SUFFIX
+
+
+def _supplies(d: dict, where: str) -> tuple[str, str]:
+    """The description's (power, ground), which must be the slice template's rails."""
+    from pdk.template import GROUND, POWER
+    sup = _need(d, "supplies", where)
+    power, ground = _need(sup, "power", where + " supplies"), _need(sup, "ground", where + " supplies")
+    if (power, ground) != (POWER, GROUND):
+        raise DescriptionError(f"{where}: supplies {power}/{ground} are not the slice "
+                               f"template's rails {POWER}/{GROUND}")
+    return power, ground
+
+
+def _endcap_from_dict(d: dict, folder: Path, where: str) -> EndCap:
+    from pdk.template import NWELL_BODY, SUB_BODY
+    power, ground = _supplies(d, where)
+    bod = _need(d, "bodies", where)
+    nw, sub = _need(bod, "nwell", where + " bodies"), _need(bod, "substrate", where + " bodies")
+    if (nw, sub) != (NWELL_BODY, SUB_BODY):
+        raise DescriptionError(f"{where}: bodies {nw}/{sub} are not the slice template's body "
+                               f"nets {NWELL_BODY}/{SUB_BODY}")
+    order = _names(_need(d, "port_order", where), where + " port_order")
+    if sorted(order) != sorted([power, ground, nw, sub]):
+        raise DescriptionError(f"{where}: port_order {order} must hold {power}, {ground}, {nw} "
+                               f"and {sub}, each once")
+    w = _need(d, "width", where)
+    if not isinstance(w, int) or isinstance(w, bool) or w < 1:
+        raise DescriptionError(f"{where}: width {w!r} is not a positive number of sites")
+    dev = _need(d, "devices", where)
+    for k in ("ntap", "ptap"):
+        v = _need(dev, k, where + " devices")
+        if not isinstance(v, str) or not v:
+            raise DescriptionError(f"{where}: devices.{k} is not a schematic instance name")
+    if dev["ntap"] == dev["ptap"]:
+        raise DescriptionError(f"{where}: devices.ntap and devices.ptap name the same instance")
+    return EndCap(name=d["name"], kind="endcap", folder=folder, power=power, ground=ground,
+                  nwell_body=nw, sub_body=sub, port_order=order, width_sites=w,
+                  devices={"ntap": dev["ntap"], "ptap": dev["ptap"]},
+                  faults=dict(d.get("faults") or {}))
+
+
 def from_dict(d: dict, folder: Path) -> Cell:
-    """Build and check a Cell from the parsed YAML (folder: where its files stand)."""
+    """Build and check a Cell (or an EndCap) from the parsed YAML (folder: where its files
+    stand)."""
     where = f"{folder.name}/cell.yaml"
     if not isinstance(d, dict):
         raise DescriptionError(f"{where}: not a mapping")
@@ -459,13 +540,10 @@ def from_dict(d: dict, folder: Path) -> Cell:
     kind = _need(d, "kind", where)
     if kind not in KINDS:
         raise DescriptionError(f"{where}: kind {kind!r} is not one of {KINDS}")
+    if kind == "endcap":
+        return _endcap_from_dict(d, folder, where)
     dual = kind == "domino_dual_rail"
-    sup = _need(d, "supplies", where)
-    power, ground = _need(sup, "power", where + " supplies"), _need(sup, "ground", where + " supplies")
-    from pdk.template import GROUND, POWER
-    if (power, ground) != (POWER, GROUND):
-        raise DescriptionError(f"{where}: supplies {power}/{ground} are not the slice "
-                               f"template's rails {POWER}/{GROUND}")
+    power, ground = _supplies(d, where)
     inputs = _names(_need(d, "inputs", where), where + " inputs")
     clock = _need(d, "clock", where)
     nets = _need(d, "nets", where)
@@ -783,8 +861,26 @@ def _check_rail(c: Cell, where: str) -> None:
         raise DescriptionError(f"{where}: a charge-sharing pattern discharges the dynamic node")
 
 
-def cell_names(list_file: Path | None = None) -> list[str]:
-    """The library's cells, in the order of cells/list.txt."""
+def _read_yaml(name: str, folder: Path):
+    y = folder / "cell.yaml"
+    if not y.is_file():
+        raise DescriptionError(f"no description {y}")
+    try:
+        return yaml.safe_load(y.read_text())
+    except yaml.YAMLError as e:
+        raise DescriptionError(f"{name}/cell.yaml does not parse: {e}") from None
+
+
+def _kind_of(name: str, cells_dir: Path) -> str:
+    d = _read_yaml(name, cells_dir / name)
+    kind = d.get("kind") if isinstance(d, dict) else None
+    if kind not in KINDS:
+        raise DescriptionError(f"{name}/cell.yaml: kind {kind!r} is not one of {KINDS}")
+    return kind
+
+
+def all_cell_names(list_file: Path | None = None) -> list[str]:
+    """Every cell of cells/list.txt, in its order, whatever its kind."""
     p = Path(list_file) if list_file else LIST_FILE
     if not p.is_file():
         raise DescriptionError(f"cell list missing: {p}")
@@ -800,35 +896,46 @@ def cell_names(list_file: Path | None = None) -> list[str]:
     return out
 
 
+def cell_names(list_file: Path | None = None, kinds: tuple = ROW_KINDS) -> list[str]:
+    """The library's cells of the given kinds (default: the row cells), in the order of
+    cells/list.txt. The kind is read from each cell's description; a listed cell without one
+    fails."""
+    p = Path(list_file) if list_file else LIST_FILE
+    names = all_cell_names(p)
+    bad = [k for k in kinds if k not in KINDS]
+    if bad:
+        raise DescriptionError(f"kinds {bad} are not among {KINDS}")
+    out = [n for n in names if _kind_of(n, p.parent) in kinds]
+    if not out and kinds == ROW_KINDS:
+        raise DescriptionError(f"{p.name} lists no row cell")
+    return out
+
+
 def load(name: str, cells_dir: Path | None = None) -> Cell:
     folder = (Path(cells_dir) if cells_dir else CELLS_DIR) / name
-    y = folder / "cell.yaml"
-    if not y.is_file():
-        raise DescriptionError(f"no description {y}")
-    try:
-        d = yaml.safe_load(y.read_text())
-    except yaml.YAMLError as e:
-        raise DescriptionError(f"{name}/cell.yaml does not parse: {e}") from None
-    return from_dict(d, folder)
+    return from_dict(_read_yaml(name, folder), folder)
 
 
 def load_all(cells_dir: Path | None = None) -> list[Cell]:
+    """The row cells, loaded (end-caps: ``load`` each of ``cell_names(kinds=("endcap",))``)."""
     base = Path(cells_dir) if cells_dir else CELLS_DIR
     return [load(n, base) for n in cell_names(base / "list.txt")]
 
 
 def main(argv=None) -> int:
-    """``python -m cells.describe``: print the cell list (for the Makefile); with --check,
-    load and check every description."""
+    """``python -m cells.describe``: print the row cells (for the Makefile); with --kinds, the
+    cells of those kinds (comma list); with --check, load and check every description."""
     import argparse
     import sys
     ap = argparse.ArgumentParser(description=main.__doc__.splitlines()[0])
     ap.add_argument("--check", action="store_true")
+    ap.add_argument("--kinds", help=f"comma list of kinds among {', '.join(KINDS)}")
     a = ap.parse_args(argv)
     try:
-        names = cell_names()
+        kinds = tuple(a.kinds.split(",")) if a.kinds else ROW_KINDS
+        names = cell_names(kinds=kinds)
         if a.check:
-            for n in names:
+            for n in all_cell_names():
                 load(n)
     except DescriptionError as e:
         print(f"cell description error: {e}", file=sys.stderr)

@@ -15,8 +15,9 @@ $(BUILD)/cdl/$(1).cdl: cells/$(1)/$(1).cdl
 endef
 $(foreach c,$(CELLS),$(eval $(call CDL_CELL,$(c))))
 
-# the library CDL (committed as views/idom.cdl): every cell's hand-written schematic
-$(BUILD)/cdl/$(LIBNAME).cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
+# the library CDL (committed as views/idom.cdl): every cell's hand-written schematic, the
+# end-caps' included
+$(BUILD)/cdl/$(LIBNAME).cdl: $(foreach c,$(ALL_CELLS),cells/$(c)/$(c).cdl)
 	@mkdir -p $(@D)
 	{ echo "* $(LIBNAME): hand-written schematics of every cell (cells/<cell>/<cell>.cdl), in cell order"; \
 	  for f in $^; do echo; cat $$f; done; } > $@

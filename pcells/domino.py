@@ -74,7 +74,7 @@ from __future__ import annotations
 import sys
 
 from pcells.geometry import (CONT, M1, M1_PIN, M1_TXT, POLY, Node, ParamError, Shapes, frame,
-                             poly_contact, round_site, strip)
+                             poly_contact, round_site, strip, without_taps)
 from pdk.rules import GRID_NM, Rules, default_rules, snap_up
 from pdk.template import GROUND, POWER, Template, template
 
@@ -460,33 +460,55 @@ def domino_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple
     return s, width
 
 
-def cell_shapes(c, r: Rules | None = None, t: Template | None = None) -> tuple[Shapes, int]:
-    """Shapes and width (nm) of any domino cell, by its kind: ``domino_footed`` drawn here,
-    ``domino_dual_rail`` by pcells/dual_rail.py."""
-    if getattr(c, "kind", None) == "domino_dual_rail":
+def cell_shapes(c, r: Rules | None = None, t: Template | None = None,
+                form: str = "row") -> tuple[Shapes, int]:
+    """Shapes and width (nm) of any cell, by its kind: ``domino_footed`` drawn here,
+    ``domino_dual_rail`` by pcells/dual_rail.py, ``endcap`` by pcells/endcap.py.
+
+    ``form`` of a domino cell: "row" (kit-style tap strips under both rails, for rows beside
+    kit cells) or "slice" (the same cell without its tap strips, for slice rows between
+    end-caps; pcells.geometry.without_taps). An end-cap has one form."""
+    kind = getattr(c, "kind", None)
+    if kind == "endcap":
+        if form != "row":
+            raise ParamError(f"an end-cap has no {form!r} form")
+        from pcells.endcap import endcap_shapes
+        return endcap_shapes(c, r, t)
+    if form not in ("row", "slice"):
+        raise ParamError(f"form {form!r} is not 'row' or 'slice'")
+    if kind == "domino_dual_rail":
         from pcells.dual_rail import dual_rail_shapes
-        return dual_rail_shapes(c, r, t)
-    return domino_shapes(c, r, t)
+        s, w = dual_rail_shapes(c, r, t)
+    else:
+        s, w = domino_shapes(c, r, t)
+    if form == "slice":
+        r = r or default_rules()
+        s = without_taps(s, r, t or template(r), w)
+    return s, w
 
 
 def main(argv=None) -> int:
     import argparse
 
-    from cells.describe import DescriptionError, load
+    from cells.describe import DescriptionError, load, slice_name
     from pcells.writer import write_gds
-    ap = argparse.ArgumentParser(description="draw a domino cell from its description "
+    ap = argparse.ArgumentParser(description="draw a cell from its description "
                                              "(cells/<cell>/cell.yaml) into a GDS")
     ap.add_argument("cell", help="cell name (a folder of cells/)")
     ap.add_argument("out", help="output GDS")
+    ap.add_argument("--form", choices=("row", "slice"), default="row",
+                    help="row form (with tap strips, the default) or slice form (without; "
+                         "its top cell is named by cells.describe.slice_name)")
     a = ap.parse_args(argv)
     try:
         c = load(a.cell)
-        s, w = cell_shapes(c)
+        s, w = cell_shapes(c, form=a.form)
     except (DescriptionError, ParamError) as e:
         print(f"error: {a.cell}: {e}", file=sys.stderr)
         return 1
-    write_gds(s, c.name, a.out)
-    print(f"{c.name}: width {w / 1000:.2f} um -> {a.out}")
+    name = slice_name(c.name) if a.form == "slice" else c.name
+    write_gds(s, name, a.out)
+    print(f"{name}: width {w / 1000:.2f} um -> {a.out}")
     return 0
 
 

@@ -58,6 +58,8 @@ M1_TXT = ("Metal1", "text")
 NWELL = ("NWell", "drawing")
 PSD = ("pSD", "drawing")
 BOUNDARY = ("prBoundary", "boundary")
+SUBSTRATE = ("Substrate", "drawing")   # the kit's LVS marker of a ptap1 tie (with a TEXT label)
+TEXT = ("TEXT", "drawing")             # the kit's LVS text layer (ntap1 / ptap1 labels)
 
 
 def parse_um(name: str, value, rule_min_um: float | None = None, rule: str | None = None) -> int:
@@ -237,6 +239,23 @@ def frame(r: Rules, t: Template, width: int) -> Shapes:
     return s
 
 
+def without_taps(s: Shapes, r: Rules, t: Template, width: int) -> Shapes:
+    """The slice form of a row-form cell drawn by ``frame``: the same shapes less the two tap
+    strips (Activ, contacts and the VSS tap's pSD) that ``frame`` drew for this width. Every
+    other shape, the NWell and the PMOS pSD included, stays, so a slice has the same NWell and
+    pSD edges as its row form; its bodies reach a supply only through the end-caps' taps.
+    Raises ParamError when a tap shape of ``frame`` is missing (the cell was not drawn on it)."""
+    out = Shapes(boxes={k: list(v) for k, v in s.boxes.items()}, texts=list(s.texts))
+    for kind in ("p", "n"):
+        for key, boxes in tap_strip(r, t, width, kind).boxes.items():
+            for b in boxes:
+                have = out.boxes.get(key, [])
+                if b not in have:
+                    raise ParamError(f"the {kind}-tap shape {b} on {key[0]} is not in the cell")
+                have.remove(b)
+    return out
+
+
 def poly_contact(r: Rules, xc: int, yb: int) -> Shapes:
     """A contact on GatPoly centred at xc with bottom yb, with its poly pad (Cnt.d)."""
     c, d = r.dbu("Cnt_a"), r.dbu("Cnt_d")
@@ -252,7 +271,8 @@ def round_site(t: Template, x: int) -> int:
     return -(-x // t.site) * t.site
 
 
-__all__ = ["ParamError", "Shapes", "Node", "strip", "tap_strip", "frame", "poly_contact",
+__all__ = ["ParamError", "Shapes", "Node", "strip", "tap_strip", "frame", "without_taps",
+           "poly_contact", "SUBSTRATE", "TEXT",
            "parse_um", "parse_int", "contact_rows", "round_site", "snap_up",
            "ACTIV", "POLY", "CONT", "M1", "M1_PIN", "M1_TXT", "NWELL", "PSD", "BOUNDARY",
            "default_rules", "template"]

@@ -38,7 +38,7 @@ if str(ROOT) not in sys.path:
 
 import klayout.db as db  # noqa: E402
 
-from cells.describe import DescriptionError, cell_names, load  # noqa: E402
+from cells.describe import DescriptionError, all_cell_names, cell_names, load  # noqa: E402
 from pcells.domino import cell_shapes  # noqa: E402
 from pcells.geometry import (POLY, Node, ParamError, Shapes, parse_int,  # noqa: E402
                              parse_um, strip, tap_strip)
@@ -129,15 +129,18 @@ def tapstrip_shapes(kind: str, pitch: str, sites: str) -> Shapes:
     return tap_strip(r, t, p * n, kind)
 
 
-def dominocell_shapes(cell: str) -> Shapes:
-    """A whole domino cell drawn from its description cells/<cell>/ (pcells.domino.cell_shapes:
-    the generator of its kind)."""
-    names = cell_names()
+def dominocell_shapes(cell: str, form: str = "row") -> Shapes:
+    """A whole cell drawn from its description cells/<cell>/ (pcells.domino.cell_shapes: the
+    generator of its kind): a row cell in its row form (kit-style taps) or its slice form (no
+    taps), or an end-cap (one form, "row")."""
+    names = all_cell_names()
     if cell not in names:
         raise ParamError(f"parameter cell={cell!r} is not a cell of cells/list.txt "
                          f"({', '.join(names)})")
+    if form not in ("row", "slice"):
+        raise ParamError(f"parameter form={form!r} is not 'row' or 'slice'")
     try:
-        shapes, _width = cell_shapes(load(cell))
+        shapes, _width = cell_shapes(load(cell), form=form)
     except DescriptionError as e:
         raise ParamError(f"parameter cell={cell}: its description is refused: {e}") from None
     return shapes
@@ -204,21 +207,24 @@ class TapStrip(_Base):
 
 
 class DominoCell(_Base):
-    """A whole cell of cells/list.txt (choices read from the list when the library loads)."""
-    PARAMS = (("cell", (cell_names() or [""])[0]),)
+    """A whole cell of cells/list.txt (choices read from the list when the library loads), in
+    its row form or its slice form (an end-cap: row only)."""
+    PARAMS = (("cell", (cell_names() or [""])[0]), ("form", "row"))
 
     def __init__(self):
         db.PCellDeclarationHelper.__init__(self)
         self.param("cell", self.TypeString, "cell (cells/list.txt)", default=self.PARAMS[0][1],
-                   choices=[(n, n) for n in cell_names()])
+                   choices=[(n, n) for n in all_cell_names()])
+        self.param("form", self.TypeString, "form (row: with taps; slice: without)",
+                   default=self.PARAMS[1][1], choices=[("row", "row"), ("slice", "slice")])
 
-    def shapes_for(self, cell):
-        return dominocell_shapes(cell)
+    def shapes_for(self, cell, form="row"):
+        return dominocell_shapes(cell, form)
 
     def produce(self, layout, layers, parameters, cell):
         # the helper keeps the target cell in self.cell, which hides a parameter named 'cell':
-        # take the value from the parameter list (declaration order) instead
-        insert_shapes(layout, cell, self.shapes_for(parameters[0]))
+        # take the values from the parameter list (declaration order) instead
+        insert_shapes(layout, cell, self.shapes_for(parameters[0], parameters[1]))
 
 
 PCELLS = {"IDOM_Stack": (Stack, stack_shapes), "IDOM_PreKeep": (PreKeep, prekeep_shapes),

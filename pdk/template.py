@@ -23,6 +23,11 @@ PSD_X_EXT = 70             # pSD reaches this far past the left and right cell e
 # cell description names these as its supplies
 POWER = "VDD"
 GROUND = "VSS"
+# names of the two body nets of a slice (the slice form of a cell has no taps: its PMOS bodies
+# are the NWell, its NMOS bodies the substrate, reached through the end-caps' ntap1 and ptap1
+# devices); every slice-form schematic and the end-cap's description name these as ports
+NWELL_BODY = "VPB"
+SUB_BODY = "VNB"
 
 
 @dataclass(frozen=True)
@@ -41,6 +46,31 @@ class Template:
     nmos_band: tuple[int, int]  # y range allowed for NMOS Activ (gate regions)
     pmos_band: tuple[int, int]  # y range allowed for PMOS Activ
     edge_margin: dict          # least distance of a shape on a layer from the left/right edges
+    nwell_space_other: int     # least space between NWells of different nets (rule NW.b1)
+
+    def kit_row_gap(self, side: str) -> int:
+        """Least distance (nm, whole rows) between the row edges of a slice row and a kit row
+        that face each other at ``side`` ('power' or 'ground'), so that the slice row's NWell
+        (whose n-taps are ntap1 devices, a net of its own) stays apart from the kit row's by
+        at least NW.b1. Two rows that face at their power edges each reach
+        nwell_y1 - height past it; at their ground edges each NWell ends nwell_y0 above it.
+        0 means the two rows may share that rail."""
+        if side == "power":
+            need = self.nwell_space_other + 2 * (self.nwell_y[1] - self.height)
+        elif side == "ground":
+            need = self.nwell_space_other - 2 * self.nwell_y[0]
+        else:
+            raise ValueError(f"side {side!r} is not 'power' or 'ground'")
+        if need <= 0:
+            return 0
+        return -(-need // self.height) * self.height
+
+    def kit_end_gap(self) -> int:
+        """Least distance (nm, whole sites) between the end of a slice row (its end-cap's
+        edge) and a kit cell in the same row, so that their NWells, each reaching nwell_x_ext
+        past its cell's edge, stay NW.b1 apart."""
+        need = self.nwell_space_other + 2 * self.nwell_x_ext
+        return -(-need // self.site) * self.site
 
     def check_width(self, width: int, what: str = "width") -> None:
         if width <= 0 or width % self.site:
@@ -72,4 +102,5 @@ def template(r: Rules | None = None) -> Template:
         edge_margin={"Activ": max(half("Act_b"), r.dbu("pSD_c") - PSD_X_EXT),
                      "GatPoly": half("Gat_b"),
                      "Metal1": half("M1_b"), "Cont": half("Cnt_b")},
+        nwell_space_other=r.dbu("NW_b1"),
     )

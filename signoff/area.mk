@@ -81,3 +81,44 @@ lef: $(BUILD)/lef/$(LIBNAME).lef
 signoff: $(SIGNOFF_OUT)
 ALL_TARGETS += lef signoff
 .PHONY: lef signoff
+
+# Kit-edge abutment gate (signoff/edges.py, signoff/kit_array.py): each row cell
+# (cells.describe.cell_names(), read at run time) beside one edge of every group of kit cell
+# edges, in an upright row and rows mirrored about the shared power and ground rails.
+#   build/signoff/kitedges/groups.json      kit edge groups (band R from the rule table) and the
+#                                           group of each of our edges; kit_edge_groups.md is its
+#                                           short table (`make kit-edges-report` copies it to
+#                                           reports/kit_edge_groups.md)
+#   build/signoff/kitedges/<cell>_kitedges.gds  the array; <cell>.coverage.json lists per (our
+#                                           edge, group, row) the instance pair that covers it;
+#                                           verdicts <cell>.abut.ok (site grid, gap-free rows,
+#                                           coverage complete) and <cell>.drc.ok (kit DRC, run
+#                                           folder <cell>/drc); <cell>.findings.txt: each DRC
+#                                           item on the junction nearest to it
+KITEDGES := $(BUILD)/signoff/kitedges
+
+$(KITEDGES)/groups.json $(KITEDGES)/kit_edge_groups.md &: $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS)) cells/list.txt $(SIGNOFF_SRC) | $(VENV)/.stamp
+	@mkdir -p $(KITEDGES)
+	@rm -f $(KITEDGES)/groups.json $(KITEDGES)/kit_edge_groups.md
+	$(PY) -m signoff.edges $(KITEDGES)/groups.json $(KITEDGES)/kit_edge_groups.md --gds-dir $(BUILD)/gds
+
+$(KITEDGES)/%.abut.ok: $(BUILD)/gds/%.gds $(KITEDGES)/groups.json $(SIGNOFF_SRC) | $(VENV)/.stamp
+	@rm -f $@ $(KITEDGES)/$*_kitedges.gds $(KITEDGES)/$*.coverage.json
+	-$(PY) -m signoff.kit_array $< $* $(KITEDGES)/groups.json $(KITEDGES) --verdict $@ --coverage $(KITEDGES)/$*.coverage.json
+
+$(KITEDGES)/%.drc.ok: $(KITEDGES)/%.abut.ok
+	@rm -f $@ $(KITEDGES)/$*.findings.txt
+	-$(PY) -m signoff.drc $(KITEDGES)/$*_kitedges.gds $*_kitedges $(KITEDGES)/$*/drc --verdict $@
+	-$(PY) -m signoff.kit_array --findings $(KITEDGES)/$*/drc/$*_kitedges_$*_kitedges_full.lyrdb --coverage $(KITEDGES)/$*.coverage.json --out $(KITEDGES)/$*.findings.txt
+
+# the verdicts of every row cell; part of `signoff`, so that CI's `make -j<cores> signoff`
+# runs the cells' kit-edge DRCs side by side
+KITEDGES_OUT := $(foreach c,$(CELLS),$(KITEDGES)/$(c).abut.ok $(KITEDGES)/$(c).drc.ok)
+kit-edges: $(KITEDGES_OUT)
+signoff: $(KITEDGES_OUT)
+
+kit-edges-report: $(KITEDGES)/kit_edge_groups.md
+	cp $< reports/kit_edge_groups.md
+
+ALL_TARGETS += kit-edges
+.PHONY: kit-edges kit-edges-report

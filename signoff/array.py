@@ -104,11 +104,9 @@ def _width(layout: db.Layout, cell: db.Cell) -> int:
     return b.width()
 
 
-def build_array(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir) -> tuple[Path, Path]:
-    """Write the array GDS and its parent CDL; returns (gds path, cdl path)."""
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    top_name = f"{cell}_array"
+def kit_layout_with(cell_gds, cell: str) -> db.Layout:
+    """The kit's stdcell GDS and our cell's GDS read into one layout (1 nm database unit);
+    refuses a kit cell of our cell's name and a GDS without the cell."""
     layout = db.Layout()
     layout.read(str(kit.stdcell_gds()))
     layout.dbu = 0.001
@@ -117,6 +115,15 @@ def build_array(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir) -
     layout.read(str(cell_gds))
     if not layout.has_cell(cell):
         raise ValueError(f"{cell_gds} has no cell {cell}")
+    return layout
+
+
+def build_array(cell_gds, cell: str, port_order: list[str], cell_cdl, out_dir) -> tuple[Path, Path]:
+    """Write the array GDS and its parent CDL; returns (gds path, cdl path)."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    top_name = f"{cell}_array"
+    layout = kit_layout_with(cell_gds, cell)
     cells = {n: layout.cell(n) for n in (cell, KIT_LEFT, KIT_RIGHT)}
     widths = {n: _width(layout, c) for n, c in cells.items()}
     labels = {n: _labels(layout, c) for n, c in cells.items()}

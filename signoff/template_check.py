@@ -35,7 +35,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from cells.describe import DescriptionError, load
+from cells.describe import DescriptionError, load, slice_name
 from pdk.template import GROUND, POWER
 from signoff import kit
 
@@ -67,7 +67,59 @@ def _box(x1, y1, x2, y2) -> db.Region:
     return db.Region(db.Box(x1, y1, x2, y2))
 
 
-def check_cell(gds, cell: str, ports: list[str], project: bool = True, tpl=None) -> TemplateResult:
+FORMS = ("row", "slice", "endcap")
+# layers an end-cap uses beyond ALLOWED_LAYERS: the kit LVS deck's ptap1 marker (Substrate) and
+# its text layer (the ntap1 / ptap1 marker texts)
+ENDCAP_LAYERS = {(40, 0), (63, 0)}
+MARKER_TEXTS = {"ntap1": "well", "ptap1": "sub!"}   # pcells/endcap.py draws these
+
+
+def _taps(need, t, W, act, cont, psd, nw, ptap, ntap) -> None:
+    """Kit-style taps: Activ across the width under both rails, one contact a site."""
+    th, H = t.tap_h // 2, t.height
+    need("taps", (ptap - act).is_empty(), f"VSS tap Activ does not cover 0..{W} x {-th}..{th}")
+    need("taps", (ntap - act).is_empty(), f"VDD tap Activ does not cover 0..{W} x {H - th}..{H + th}")
+    need("taps", (ptap - psd).is_empty() and (ptap & nw).is_empty(), "VSS tap is not in pSD outside NWell")
+    need("taps", (ntap - nw).is_empty() and (ntap & psd).is_empty(), "VDD tap is not in NWell outside pSD")
+    for name, tap in ((GROUND, ptap), (POWER, ntap)):
+        for k in range(W // t.tap_cont_pitch if W else 0):
+            site = _box(k * t.tap_cont_pitch, -BIG, (k + 1) * t.tap_cont_pitch, BIG)
+            inside = [p for p in cont.each() if (db.Region(p) - tap).is_empty()
+                      and site.bbox().contains(p.bbox().center())]
+            need("taps", bool(inside), f"{name} tap has no contact in site {k}")
+
+
+def _markers(need, ly, c, ptap, ntap, nw) -> None:
+    """The end-cap's ntap1 / ptap1 markers (pcells/endcap.py)."""
+    sub_li = ly.find_layer(40, 0)
+    sub = db.Region() if sub_li is None else db.Region(c.begin_shapes_rec(sub_li)).merged()
+    need("markers", (sub ^ ptap).is_empty(), f"Substrate is not exactly the VSS tap {ptap.bbox()}")
+    texts = []
+    li = ly.find_layer(63, 0)
+    if li is not None:
+        for it in c.begin_shapes_rec(li):
+            if it.shape().is_text():
+                tx = it.shape().text.transformed(it.trans())
+                texts.append((tx.string, db.Point(tx.x, tx.y)))
+    for model, text, where in (("ntap1", MARKER_TEXTS["ntap1"], ntap & nw),
+                               ("ptap1", MARKER_TEXTS["ptap1"], sub)):
+        pts = [pt for n, pt in texts if n == text]
+        need("markers", len(pts) == 1, f"{len(pts)} `{text}` texts on 63/0 (want 1, the {model} marker)")
+        need("markers", all(any(p.inside(pt) for p in where.each()) for pt in pts),
+             f"the `{text}` text is not on the tap it marks")
+    extra = sorted({n for n, _ in texts} - set(MARKER_TEXTS.values()))
+    need("markers", not extra, f"texts {extra} on 63/0 are not tap markers")
+
+
+def check_cell(gds, cell: str, ports: list[str], project: bool = True, tpl=None,
+               form: str = "row") -> TemplateResult:
+    """``form``: "row" (a row cell, kit-style taps), "slice" (its slice form: the same edges,
+    no tap strip: no Activ, contact or tap pSD under either rail) or "endcap" (taps as in the
+    row form, plus the ntap1/ptap1 markers: Substrate exactly over the VSS tap with the text
+    `sub!` on it, the text `well` on the VDD tap; Substrate and TEXT are allowed layers).
+    ``ports`` are the labelled ports (a body net has no label)."""
+    if form not in FORMS:
+        return TemplateResult(False, f"form {form!r} is not one of {FORMS}")
     t = tpl or load_template()
     ly = db.Layout()
     try:
@@ -125,8 +177,11 @@ def check_cell(gds, cell: str, ports: list[str], project: bool = True, tpl=None)
     q0, q1 = t.pmos_psd_y
     need("psd", (psd - _box(-px, p0, W + px, q1)).is_empty(), f"pSD reaches outside {-px}..{W + px} x {p0}..{q1}")
     tap_band = _box(-BIG, p0 - 1, BIG, p1 + (ny0 - p1) // 2)
-    need("psd", ((psd & tap_band) ^ _box(-px, p0, W + px, p1)).is_empty(),
-         f"pSD around the VSS tap is not {-px}..{W + px} x {p0}..{p1}")
+    if form == "slice":
+        need("psd", (psd & tap_band).is_empty(), "a slice has pSD around the VSS rail (a tap's)")
+    else:
+        need("psd", ((psd & tap_band) ^ _box(-px, p0, W + px, p1)).is_empty(),
+             f"pSD around the VSS tap is not {-px}..{W + px} x {p0}..{p1}")
     for z in zones:
         zz = z & _box(-BIG, p1 + 1, BIG, BIG)
         need("psd", ((psd & zz) ^ (_box(-px, q0, W + px, q1) & zz)).is_empty(),
@@ -134,16 +189,15 @@ def check_cell(gds, cell: str, ports: list[str], project: bool = True, tpl=None)
 
     th = t.tap_h // 2
     ptap, ntap = _box(0, -th, W, th), _box(0, H - th, W, H + th)
-    need("taps", (ptap - act).is_empty(), f"VSS tap Activ does not cover 0..{W} x {-th}..{th}")
-    need("taps", (ntap - act).is_empty(), f"VDD tap Activ does not cover 0..{W} x {H - th}..{H + th}")
-    need("taps", (ptap - psd).is_empty() and (ptap & nw).is_empty(), "VSS tap is not in pSD outside NWell")
-    need("taps", (ntap - nw).is_empty() and (ntap & psd).is_empty(), "VDD tap is not in NWell outside pSD")
-    for name, tap in ((GROUND, ptap), (POWER, ntap)):
-        for k in range(W // t.tap_cont_pitch if W else 0):
-            site = _box(k * t.tap_cont_pitch, -BIG, (k + 1) * t.tap_cont_pitch, BIG)
-            inside = [p for p in cont.each() if (db.Region(p) - tap).is_empty()
-                      and site.bbox().contains(p.bbox().center())]
-            need("taps", bool(inside), f"{name} tap has no contact in site {k}")
+    if form == "slice":
+        for name, tap in ((GROUND, ptap), (POWER, ntap)):
+            band = _box(-BIG, tap.bbox().bottom, BIG, tap.bbox().top)
+            need("taps", (act & band).is_empty() and (cont & band).is_empty(),
+                 f"a slice has Activ or contacts under the {name} rail (a tap)")
+    else:
+        _taps(need, t, W, act, cont, psd, nw, ptap, ntap)
+    if form == "endcap":
+        _markers(need, ly, c, ptap, ntap, nw)
 
     texts = []
     li = ly.find_layer(*L["M1text"])
@@ -171,7 +225,8 @@ def check_cell(gds, cell: str, ports: list[str], project: bool = True, tpl=None)
             if not db.RecursiveShapeIterator(ly, c, li).at_end():
                 info = ly.get_info(li)
                 used.add((info.layer, info.datatype))
-        for ld in sorted(used - ALLOWED_LAYERS):
+        allowed = ALLOWED_LAYERS | (ENDCAP_LAYERS if form == "endcap" else set())
+        for ld in sorted(used - allowed):
             need("layers", False, f"shapes on layer {ld[0]}/{ld[1]}, which a cell may not use")
         need("layers", True, "")
         gates = poly & act
@@ -212,15 +267,22 @@ def main(argv=None) -> int:
     ap.add_argument("cell")
     ap.add_argument("report")
     ap.add_argument("--verdict", help="write the verdict as JSON to this file")
+    ap.add_argument("--form", choices=FORMS[:2], default="row",
+                    help="row form (default) or slice form (top cell slice_name(cell)) of a "
+                         "row cell; an end-cap's form comes from its description")
     a = ap.parse_args(argv)
     try:
-        ports = list(load(a.cell).port_order)
+        desc = load(a.cell)
+        from pdk.template import NWELL_BODY, SUB_BODY  # noqa: PLC0415
+        ports = [p for p in desc.port_order if p not in (NWELL_BODY, SUB_BODY)]
+        form = "endcap" if desc.kind == "endcap" else a.form
+        top = slice_name(a.cell) if form == "slice" else a.cell
     except DescriptionError as e:
         print(f"TEMPLATE FAIL {a.cell}: {e}")
         if a.verdict:
             kit.write_verdict(a.verdict, "template", a.cell, False, str(e))
         return 1
-    res = check_cell(a.gds, a.cell, ports)
+    res = check_cell(a.gds, top, ports, form=form)
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     Path(a.report).write_text(report(res, a.cell))
     print(f"TEMPLATE {'PASS' if res.ok else 'FAIL'} {a.cell}: {res.reason}")

@@ -355,6 +355,13 @@ def description_names(cells=None) -> tuple[set[str], set[str]]:
         cell_set.add(c.name)
         names |= {c.name, c.footprint, *c.signals, *c.dynamic_nets, c.foot_net, *c.inner_nets,
                   *c.all_devices}
+    if cells is None:
+        # the end-caps: their names and their devices (their ports are the template's rails
+        # and body nets, named in pdk/template.py like the rails of every cell)
+        for n in cell_names(kinds=("endcap",)):
+            e = load(n)
+            cell_set.add(e.name)
+            names |= {e.name, *e.devices.values()}
     return names, cell_set
 
 
@@ -497,7 +504,10 @@ def scan_repo(root: Path = ROOT) -> dict[str, list[tuple[int, str]]]:
 def test_names_hold_every_kind():
     names, cells = description_names()
     c = load(CELL)
-    assert cells == set(CELLS)
+    endcaps = cell_names(kinds=("endcap",))
+    assert endcaps and cells == set(CELLS) | set(endcaps)
+    for n in endcaps:
+        assert {n, *load(n).devices.values()} <= names
     assert {c.name, c.footprint, c.dynamic, c.foot_net} <= names
     assert set(c.signals) <= names and set(c.inner_nets) <= names
     assert set(c.evaluation_devices) <= names and set(c.roles["keeper"]) <= names

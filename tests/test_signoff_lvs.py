@@ -16,7 +16,7 @@ import pytest
 
 from signoff import kit, lvs
 from signoff.lvs import judge_lvs, run_lvs
-from cells.describe import load
+from cells.describe import all_cell_names, load
 from tests.conftest import BUILD, CELL, CELLS, ROOT, need
 
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
@@ -134,6 +134,8 @@ def test_committed_library_cdl_matches_rebuilt():
     text = view.read_text()
     assert text == need(BUILD / "cdl" / "idom.cdl").read_text(), \
         "views/idom.cdl differs from the rebuilt build/cdl/idom.cdl"
-    for c in CELLS:
+    every = all_cell_names()          # the row cells and the end-caps
+    for c in every:
         assert load(c).schematic.read_text() in text, c
-    assert text.count(".SUBCKT ") == len(list((ROOT / "cells").glob("*/*.cdl"))) == len(CELLS)
+    assert text.count(".SUBCKT ") == len(list((ROOT / "cells").glob("*/*.cdl"))) == len(every)
+    assert set(CELLS) < set(every)

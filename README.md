@@ -2,13 +2,15 @@
 
 Domino-CMOS cells for IHP SG13G2 (the kit at `$PDK_ROOT/ihp-sg13g2`), drawn by our own KLayout
 Python PCells from a rule table read out of the kit's own DRC deck, for a SerDes serialiser
-datapath. The library holds three cells so far, `idom_ao32_1` (footed domino AO32,
+datapath. The library holds three domino cells so far, `idom_ao32_1` (footed domino AO32,
 `Y = CLK & (A1&A2&A3 | B1&B2)`), `idom_mux4_1` (footed domino one-hot 4:1 mux,
 `Y = CLK & (S0&D0 | S1&D1 | S2&D2 | S3&D3)`, at most one select high) and `idom_xor2_1`
 (footed dual-rail domino XOR2 with a dynamic cascode (DCVS) tree, `Y = A^B` and `Y_N = !(A^B)`
 from the dual-rail inputs A/A_N, B/B_N), all drive 1 with high-skew output stages, each taken
 through layout and every sign-off step, two corners, and one small routed block that uses them
-all. How fast they are beside the kit's cells, and the speed aim that two of them miss in one corner each, is in
+all; each also in a tapless slice form for slice rows between end-caps (`idom_endcap`, which
+holds the row's ntap1 and ptap1; see "Slices, end-caps and slice rows"). How fast they are
+beside the kit's cells, and the speed aim that two of them miss in one corner each, is in
 `reports/speed.md` and `reports/<cell>_compare.md`. Every stage reads each cell from its
 description (see "Cells and their descriptions"), so the next cells are folders, not code.
 What is not built yet is listed in `UNMET.md`.
@@ -71,8 +73,8 @@ repository from its own location and imports `pcells.library`, which registers `
 mkdir -p ~/.klayout/pymacros && ln -s "$PWD/pcells/klayout/pymacros/idom_library.lym" ~/.klayout/pymacros/
 ```
 
-`IDOM_DominoCell` draws a whole cell of `cells/list.txt` (parameter `cell`) with
-`pcells/domino.py`; the other PCells are the primitives listed in `pcells/library.py`. The
+`IDOM_DominoCell` draws a whole cell of `cells/list.txt` (parameter `cell`; parameter `form`:
+`row` with taps or `slice` without, an end-cap in its one form) with `pcells/domino.py`; the other PCells are the primitives listed in `pcells/library.py`. The
 PCells run in KLayout's own Python, which needs PyYAML for the cell descriptions.
 KLayout's `-b` switch skips autorun macros (it implies `-rx`); a batch script that needs `IDOM`
 runs with `-zz`. `tests/test_klayout_load.py` runs these commands as written here, in a copy of
@@ -83,11 +85,12 @@ the repository, with `HOME` an empty folder and no `PYTHONPATH`.
 | folder | what |
 |---|---|
 | `pdk/rules.py` | SG13G2 rule values keyed by the deck's rule names, read from the files the kit's DRC deck loads (tech JSON merged under the default JSON, as the deck merges them), and layer numbers from the deck and the kit's layer properties. A missing rule is an error that names it. |
-| `pdk/template.py` | the slice template in numbers: height 3.78 um (9 x 0.42), width a multiple of 0.48 um, Metal1 rails 0.44 um on the row edges, NWell and pSD edges (equal to the kit's cells), tap strips under both rails, NMOS and PMOS bands. |
-| `pcells/` | our KLayout PCell library `IDOM` (see "Loading the PCell library in KLayout"): series stack, precharge/keeper pair, foot, inverter, tap strip, and `IDOM_DominoCell`, a whole cell of the list; `geometry.py` draws the primitives from `rules.py` only; `domino.py` is the domino cell generator (every cell's GDS); `writer.py` writes byte-identical GDS. |
+| `pdk/template.py` | the slice template in numbers: height 3.78 um (9 x 0.42), width a multiple of 0.48 um, Metal1 rails 0.44 um on the row edges, NWell and pSD edges (equal to the kit's cells), tap strips under both rails, NMOS and PMOS bands, the body nets of a slice and the spacing that keeps a slice row's NWell apart from a kit row's. |
+| `pcells/` | our KLayout PCell library `IDOM` (see "Loading the PCell library in KLayout"): series stack, precharge/keeper pair, foot, inverter, tap strip, and `IDOM_DominoCell`, a whole cell of the list; `geometry.py` draws the primitives from `rules.py` only; `domino.py` is the cell generator (every cell's GDS, by kind: `dual_rail.py` for dual-rail cells, `endcap.py` for end-caps; a row cell in its row or slice form); `writer.py` writes byte-identical GDS. |
 | `cells/` | `list.txt` (the cells of the library, one a line), `describe.py` (loads and checks a description), and one folder per cell `cells/<cell>/`: description `cell.yaml`, hand-written schematic `<cell>.cdl` (written from the circuit), functional Verilog `<cell>.v`. |
 | `signoff/` | DRC, LVS, abutment array, pin access from Metal2 lines and a Metal3 clock spine, LEF, XOR against the kit's cells, template check. |
 | `extract/` | extraction (Magic) and the domino-structure check. |
+| `slices/` | slice form schematics, slice rows between end-caps, the longest-row gate, the slice rows' damage list (see "Slices, end-caps and slice rows"). |
 | `char/` | ngspice benches and their scheduler (one run per core, all cells and corners in one pool), function, charge-sharing and keeper checks, Liberty writer, Verilog with specify blocks, comparison with each cell's kit counterpart. |
 | `views/` | committed LEF, Liberty, Verilog and CDL; tests compare them with the regenerated ones. |
 | `block/` | OpenROAD-flow-scripts block using our cells beside kit cells (its netlist `block/src/idom_block.v` names the cells it uses, as any design does). |
@@ -121,7 +124,12 @@ drawn by `pcells/domino.py`) or `domino_dual_rail` (two outputs, each a rail wit
 dynamic node, precharge, keeper and inverter, given under `rails:` with its own function and
 characterised states; the network is a list of devices with their gate input and channel
 nets, a device may serve both rails; the inputs are dual-rail pairs, `input_rules:
-dual_rail`; drawn by `pcells/dual_rail.py`; see `cells/idom_xor2_1/cell.yaml`). Stages that
+dual_rail`; drawn by `pcells/dual_rail.py`; see `cells/idom_xor2_1/cell.yaml`). A third kind,
+`endcap`, is the end-cap of a slice row (`cells/idom_endcap/cell.yaml`: its rails, the body nets
+its taps tie, its width in sites and the schematic names of its ntap1 and ptap1; drawn by
+`pcells/endcap.py`); `cells.describe.cell_names()` lists the row cells, which every per-cell
+stage runs on, and `cell_names(kinds=("endcap",))` the end-caps (the Makefile's `CELLS` and
+`ENDCAPS`). Stages that
 work per output take one rail at a time (`Cell.rail_cell(output)`).
 
 Adding a domino cell is adding its folder and one line in `cells/list.txt`, as long as the
@@ -156,6 +164,50 @@ for those patterns (the function check runs them in Icarus).
 This was tried in a fresh clone with a second cell (a domino AO22, not kept in the library):
 every stage ran on it without a change of code, and five tests that looked at the first cell
 only were made to run over every cell.
+
+## Slices, end-caps and slice rows
+
+Every row cell is drawn in two forms from its one description (`pcells.domino.cell_shapes(...,
+form=...)`): the **row form** (`build/gds/<cell>.gds`) carries kit-style tap strips under both
+rails, as every kit cell does, for OpenROAD rows beside kit cells; the **slice form**
+(`build/slices/<cell>_slice.gds`, cell `<cell>_slice`) is the same cell without its tap strips
+(same NWell and pSD edges), for the macro's slice rows. Its schematic
+(`build/slices/<cell>_slice.cdl`) is derived from the hand-written one by one rule
+(`slices/row.py`): body terminals move from the rails to the body ports `VPB` (NWell) and `VNB`
+(substrate), the slice template's body nets (`pdk/template.py`).
+
+A slice row is [end-cap, slices, end-cap flipped]. The end-cap (`cells/idom_endcap/`, kind
+`endcap`, drawn by `pcells/endcap.py`) holds the row's only taps, drawn as the kit's LVS deck
+extracts ntap1 and ptap1 devices (a `well` text on the n-tap, a Substrate shape with a `sub!`
+text over the p-tap), and a hand-written schematic that holds them. The end-caps are flattened
+into the row (the deck extracts the n-taps' ntap1 in the parent, where the row's merged NWell
+lies), and the deck's simplify step combines each parallel pair into one device of twice the
+area, which the gate compares.
+
+Gates (`make slices`, verdicts under `build/slices/` and `build/signoff/<end-cap>/`): for every
+row cell, the longest slice row that the kit's DRC allows (latch-up rules LU.a/LU.b included)
+is found and must be clean, one slice more must fail on the latch-up rules only, and the row
+must match its parent schematic in the kit's LVS with both end-caps' taps as ntap1/ptap1
+(`slices/longest.py`); the slice form passes the template check of its form; the end-cap passes
+the kit's DRC, the template check (taps and markers) and the XOR against every kit cell. Its
+LVS runs in the slice rows: an end-cap alone has no label that could name its substrate port
+(the kit's deck names no substrate net from a text). The fixed damage list of the slice rows
+(`tests/cases/slice_faults.yaml`) runs on every row cell's longest row. The slice form's
+function after extraction (`slices/function.py`): one slice between two end-caps, extracted by
+Magic as the row form is (Magic does not know ntap1/ptap1: there the taps simply tie the bodies
+to the rails), then the characterisation's function bench over every function pattern at
+typ_1p20V_25C and slow_1p08V_125C (`build/slices/<cell>.slice_function.txt`).
+
+Keeping slice rows and kit rows apart: the slice row's NWell is a net of its own (its n-taps are
+ntap1 devices), and the kit's deck makes every n-tap in a labelled NWell an ntap1, so a slice
+row's NWell must never merge with a kit row's. `Template.kit_row_gap(side)` states the spacing
+from rule NW.b1: a slice row may share its ground rail with a kit row; at the power rail the two
+row edges must be at least one row (3.78 um) apart; `Template.kit_end_gap()` keeps a kit cell
+in the same row 2.40 um (five sites) from a slice row's end. `tests/test_slices.py` builds both and one
+row closer (sharing the power rail: the NWells merge and LVS fails). Where a slice row shares
+its ground rail with a kit row, the end-caps' p-taps merge with the kit row's under that rail
+and the substrate is common, so each ptap1 has both terminals on the ground net and the deck
+drops it; a schematic of such a block leaves it out (`slices/row.py` `beside_kit_row`).
 
 ## Circuit of the domino cells
 

@@ -8,9 +8,10 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| the other central cells of the first release (the end-cap slice, the retiming DFF with its sequential Liberty arcs) | not drawn yet (issues 8 and 9). The library holds three domino cells: `idom_ao32_1` and `idom_mux4_1` (footed single-rail, drawn by `pcells/domino.py`) and `idom_xor2_1` (footed dual-rail DCVS XOR2, drawn by `pcells/dual_rail.py`), each from its description |
+| the last central cell of the first release (the retiming DFF with its sequential Liberty arcs) | not drawn yet (issue 9). The library holds three domino row cells, `idom_ao32_1` and `idom_mux4_1` (footed single-rail, drawn by `pcells/domino.py`) and `idom_xor2_1` (footed dual-rail DCVS XOR2, drawn by `pcells/dual_rail.py`), each in a row form and a slice form from its description, and the end-cap `idom_endcap` (`pcells/endcap.py`) |
 | drives other than 1 | not built: the single-rail generator draws the output inverter's PMOS in one to four fingers and every other device in one finger; the dual-rail generator also draws the foot and the bottom (A-level) devices in one or two fingers; no drive 2 or 4 cell is described, and a stronger output NMOS would need fingers neither draws yet |
-| the slices (bit-slice rows with Metal2 bit lines and the Metal3 clock spine) | not started: the template numbers exist in `pdk/template.py`, and the pin-access gate (`signoff/access.py`) reaches every signal pin of the cell from a Metal2 line or the Metal3 clock spine (kit DRC and LVS clean), but no slice is drawn |
+| the slices: Metal2 bit lines and the Metal3 clock spine across a slice row | not drawn: the slice form of every row cell and slice rows [end-cap, slices, end-cap] are built and gated (`slices/`, README "Slices, end-caps and slice rows"), and the pin-access gate (`signoff/access.py`) reaches every signal pin of a row cell from a Metal2 line or the Metal3 clock spine, but no slice row carries its bit lines and clock spine yet |
+| views of the slice forms and of the end-cap (LEF, Liberty, Verilog) | not built: the macro's placement flow, which would read them, is not started; the slice form's timing is taken to be its row form's (same devices and wiring, no taps), not characterised on its own. The end-cap's schematic is in the library CDL (`views/idom.cdl`); the slice forms' derived schematics are in `build/slices/` only |
 | the 8:1 serialiser + PRBS macro | not started |
 | the next release | not started |
 
@@ -33,7 +34,10 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| ntap1 / ptap1 devices at both ends of the cell | every cell of the library (`idom_ao32_1`, `idom_mux4_1`, `idom_xor2_1`; both generators draw the taps through `pcells/geometry.py` `frame`) has plain kit-style taps under both rails (Activ + Cont + pSD / NWell), as the kit's own cells have, not ntap1/ptap1 devices. The kit's LVS deck (rule_decks/general_derivations.lvs, tap_derivations.lvs, as read) makes an ntap1 from a `well` text label: the whole NWell shape that the label touches becomes the ntap1 marker, and every n-tap inside it an ntap1 device; ptap1 needs the Substrate layer and a `sub!` label. In a block row the NWell of our cell merges with the kit cells' NWell, so their taps would turn into ntap1 devices that the kit's CDL does not hold, and the block LVS would fail. The template asks for them; not met. |
+| the end-cap's own LVS, alone | not run: an end-cap alone has no label that could name its substrate port (the kit's LVS deck names no substrate net from a text; `VNB` has nothing to carry a label), so the kit's strict top-port check fails it. Its LVS runs in the slice rows (`slices/longest.py`, every row cell's longest row), and its damage list there (`tests/cases/slice_faults.yaml`). |
+| slice rows beside kit rows in a block | not built in a block: `slices/row.py` `beside_kit_row` and `tests/test_slices.py` hold the template's spacing (`Template.kit_row_gap`) on a small layout (one slice row beside three kit cells). Where a slice row shares its ground rail with a kit row, its end-caps' p-taps merge with the kit row's p-tap under that rail and the substrate is one net, so each ptap1 has both terminals on the ground net and the kit's LVS drops it: a block schematic must leave those devices out (found during issue 8). |
+| the slice form after RC extraction | not run: the slice form's function check (`slices/function.py`) runs on Magic's C netlist only; the row form has an RC smoke run as well (`build/extract/<cell>.rc_smoke.txt`), the slice form none. |
+| the kit's DRC on NW.b1 between a slice row's NWell and a kit cell's | not a gate: with a slice row's end-cap one site closer to a kit cell than `Template.kit_end_gap` (2.40 um), the two NWells are 1.44 um apart, below NW.b1 (1.80 um, different nets), and the kit's DRC reported no item (`tests/test_slices.py::test_slice_row_end_beside_kit_cells`, run during issue 8). Read, not verified: the deck's NW.b1 compares the nets' properties, which unlabelled nets lack. The template's spacing is held by the test's own geometry check and by LVS at abutment, not by DRC. |
 | DRC sees a removed contact (fault `<cell>.contact_removed_drc`, on the pin named by the cell's `faults.contact_removed`) | listed miss: the kit's DRC deck has no rule that a missing contact breaks; LVS catches the same fault (`<cell>.contact_removed_lvs`). The fault stays in `tests/cases/faults.yaml` as an expected miss. |
 | the cell's own LVS sees two ports swapped on the `.SUBCKT` line (fault `<cell>.port_swap_cell_lvs`, the pair of the cell's `faults.port_swap`; and the deliberate bug `tests/bugs/outputs_swapped.idom_xor2_1.schematic.patch`, Y and Y_N exchanged) | listed miss: run_lvs.py matches the top cell's ports by name, so the order on the top `.SUBCKT` line is never compared; the LVS of the abutment array (a parent that instantiates the cell by position) catches it (`<cell>.port_swap_parent_lvs`; for the outputs-swapped bug, `tests/test_structure_bugs.py`, which also has the structure check fail its `ports` term on the damaged schematic and records that the cell's own LVS passes). Stays in the fault list as an expected miss. |
 | data-pin capacitance of a dual-rail cell in the second output's states | not measured: a data pin's Liberty `capacitance` (the mean of the measured rise and fall, char/liberty.py `pin_capacitance`), and so the data-pin term beside the kit cell in reports/speed.md, is measured with the rise during evaluation in the pin's data-arc state of the first output only (char/benches.py `pin_cap`: for `idom_xor2_1` Y switches; the pin's data-arc state of Y_N, where Y_N switches, is not run). The figure depends on the pin and its state: at typ B 2.507 fF and B_N 2.917 fF (reports/idom_xor2_1_compare.md), each in its own first-output state; whether the second output's states give a larger figure is not known (the largest, A 2.958 fF, is 0.58 x the kit cell's least 5.136 fF). |
@@ -47,6 +51,6 @@ release is cut while it holds a row.
 | block: dont_touch on the domino cells during CTS | lifted for the CTS step (CTS must reconnect each CLK pin to a clock-tree leaf) and set again after it; a CTS change of a domino cell in that window would not be refused. |
 | block: the reset's arcs to the domino inputs | the launch flops' asynchronous reset-to-Q arcs are not timed (OpenSTA leaves them out by default: `report_checks -from rst_n` reaches no domino pin); a reset asserted during evaluation can lower a domino input then. The capture flops are in reset at the same time, so no wrong Y is taken; not checked by any gate. |
 | block: hold of rising data | the hold of a rising domino input comes from our Liberty `hold_falling` only; no check of the block's own. The block's SDC domino setup check is stricter than the Liberty `setup_falling` (it also covers falling inputs), by design. |
-| kit cells against the kit-shared template checks | `signoff.template_check.check_cell(..., project=False)` run over the 84 top cells of the kit's stdcell GDS (ports from the kit's CDL) on 2026-12-17 at commit ca419ec: 31 fail (pSD 16, NWell 15, taps 2, pins 2, rails 1), e.g. the kit's own flops and sg13g2_a21oi_1. The template's abutment numbers hold for the six kit cells the tests run; a kit neighbour whose NWell or pSD edge differs is not judged by any check of ours, only by DRC of the array and the block. |
+| kit cells against the kit-shared template checks | `signoff.template_check.check_cell(..., project=False)` run over the 84 top cells of the kit's stdcell GDS (ports from the kit's CDL) on 2026-12-17 at commit ca419ec: 31 fail (pSD 16, NWell 15, taps 2, pins 2, rails 1), e.g. the kit's own flops and sg13g2_a21oi_1: the template's numbers are not the kit's for those cells. Their abutment with ours is judged by the kit-edge gate (`signoff/kit_array.py`: one edge of every kit edge group beside every row cell, upright and in rows mirrored about both rails, kit DRC), which found no kit edge that cannot abut ours; the template check itself is not a gate on kit cells. |
 | IDOM in KLayout's library browser (GUI) | not exercised: `tests/test_klayout_load.py` runs the README's commands in batch mode (`-zz`) and checks that the autorun macro registers IDOM for the kit's technology (`Library.library_by_name("IDOM", "sg13g2")`, the lookup the browser makes) and that every PCell draws; no test opens the GUI (CI has no display). The PCells need PyYAML in KLayout's own Python (present on this kind of machine). |
 | extraction with klayout-pex | the issue names klayout-pex (RC) or Magic; Magic 8.3.629 is used (`extract/`). klayout-pex installs only on Python 3.12 on this kind of machine, the project is Python 3.11. |

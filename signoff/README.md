@@ -13,7 +13,9 @@ The kit's scripts run with `$PYTHON_EXE`, from `$PDK_ROOT/ihp-sg13g2/libs.tech/k
 | `lef.py` | LEF from the layout (SIZE from prBoundary, pins: the Metal1 joined to the 8/2 shapes that carry the 8/25 labels, as the kit's LEF, ANTENNAGATEAREA / ANTENNADIFFAREA, OBS for other metal; DIRECTION / USE of each pin from the port roles of the cell's description) for every cell of `cells/list.txt`, and a strict reader that checks a LEF against the layout | `build/lef/idom.lef` (committed copy `views/idom.lef`) |
 | `access.py` | pin access from the slice template's routing layers: a copy of the cell (flat) with a Metal2 line (Mn.a wide, full height) through a Via1 on each data input and on each output, and a Metal3 spine (Mn.a, full width) through Via1 - Metal2 pad - Via2 on the clock (pins and roles from the cell's description), each via at the centre of the pin shape; the signal labels only on those lines. Fails when a pin's Metal1 does not enclose its Via1 by V1.c on every side and V1.c1 on two opposite sides; then the kit's DRC and LVS (against the cell's CDL under the name `<cell>_access`) run on the copy | `build/signoff/access/<cell>_access.{gds,cdl}`, `<cell>.ok`, `<cell>.drc.ok`, `<cell>.lvs.ok` |
 | `xor.py` | XOR of Activ, GatPoly, Metal1 against all 84 kit cells (origins aligned) | `build/signoff/<cell>/xor.{txt,ok}` |
-| `template_check.py` | cell against `pdk/template.py` (boundary, rails, NWell, pSD, taps, pins; for our cells also allowed layers, gate bands and edge margins) | `build/signoff/<cell>/template.{txt,ok}` |
+| `template_check.py` | cell against `pdk/template.py` (boundary, rails, NWell, pSD, taps, pins; for our cells also allowed layers, gate bands and edge margins); `--form slice` for a row cell's slice form (no tap under either rail), form `endcap` for an end-cap (taps plus the ntap1/ptap1 markers) | `build/signoff/<cell>/template.{txt,ok}`, `build/slices/<cell>.slice_template.{txt,ok}` |
+| `edges.py` | edge profiles of the 84 kit cells (left and right edge, mirror-normalised) and of our row cells: the shapes of every profile layer within R of the edge, R the largest spacing / enclosure / extension / overlap rule of those layers in the rule table (NW.b1, 1.80 um); exact-geometry groups | `build/signoff/kitedges/groups.json`, `kit_edge_groups.md` |
+| `kit_array.py` | kit-edge abutment array: each row cell meets one edge of every kit edge group, itself unflipped and flipped, in an upright row and rows mirrored about the shared power and ground rails; coverage of every (our edge, group, row) checked, geometric abutment check, kit DRC; DRC items mapped to their junction | `build/signoff/kitedges/<cell>_kitedges.gds`, `<cell>.coverage.json`, `<cell>.abut.ok`, `<cell>.drc.ok`, `<cell>.findings.txt` |
 
 Every gate runs on every cell of `cells/list.txt` (`area.mk`); what a gate knows of a cell (its
 ports, their roles, its clock, its schematic) comes from the cell's description
