@@ -21,11 +21,16 @@ export OMP_NUM_THREADS := 1
 
 # the cells of the library: the lines of cells/list.txt (comments after #). CELLS are the row
 # cells (every per-cell stage runs on them), ENDCAPS the cells of kind endcap (slice rows only);
-# cells/describe.py is the reference for kinds: `make cell-lists` prints both lists and a test
+# cells/describe.py is the reference for kinds: `make cell-lists` prints the lists and a test
 # compares them with cells.describe.cell_names()
 ALL_CELLS := $(shell sed -e 's/\#.*//' $(TOP)/cells/list.txt)
 ENDCAPS := $(foreach c,$(ALL_CELLS),$(if $(shell grep -qE '^kind:[[:space:]]*endcap([[:space:]]|$$)' $(TOP)/cells/$(c)/cell.yaml 2>/dev/null && echo y),$(c)))
-CELLS := $(filter-out $(ENDCAPS),$(ALL_CELLS))
+# SEQS: the sequential row cells (kind static_dff): the physical gates of every row cell run on
+# them too (ROWCELLS), the domino stages (extraction's structure check, the domino
+# characterisation, the block) on CELLS only
+SEQS := $(foreach c,$(ALL_CELLS),$(if $(shell grep -qE '^kind:[[:space:]]*static_dff([[:space:]]|$$)' $(TOP)/cells/$(c)/cell.yaml 2>/dev/null && echo y),$(c)))
+CELLS := $(filter-out $(ENDCAPS) $(SEQS),$(ALL_CELLS))
+ROWCELLS := $(CELLS) $(SEQS)
 ifeq ($(strip $(CELLS)),)
 $(error cells/list.txt lists no row cell)
 endif
@@ -55,6 +60,7 @@ unmet:
 cell-lists:
 	@echo "CELLS $(CELLS)"
 	@echo "ENDCAPS $(ENDCAPS)"
+	@echo "SEQS $(SEQS)"
 
 clean:
 	rm -rf $(BUILD)

@@ -46,6 +46,16 @@ template's NWELL_BODY / SUB_BODY), port_order, width (sites) and the schematic n
 two tap devices; it has no function. ``cell_names()`` lists the row cells (ROW_KINDS), the
 ones every per-cell stage of the row flow runs on; ``cell_names(kinds=("endcap",))`` the
 end-caps. A row cell's slice form is named ``slice_name(cell)``.
+A description of kind ``static_dff`` (``DffCell``: a static D flip-flop, drawn in the row and
+slice forms like a row cell) holds one data input, the clock, the capturing edge, one output,
+supplies, port_order, function (the next state), nets (clock_b, clock_bb, master, slave,
+master_fb, slave_fb), its transistors (``MosDevice``: name, type, drain, gate, source, size
+key), their roles and sizes, char, counterpart and faults. The loader checks every device's
+type and nets against its role in the circuit DFF_ROLES (a transmission-gate master-slave with
+a local two-inverter clock and clocked-inverter feedback), every net against the ports and the
+declared nets, and every size against the kit's least width, the grid and the template's bands.
+Its kinds are SEQ_KINDS, kept out of ROW_KINDS (the per-cell stages of the row flow do not take
+them yet): ``cell_names(kinds=SEQ_KINDS)`` lists them.
 The flow's per-output stages take one rail at a time: ``c.rail_cell(output)`` (or
 ``c.rail_cells()``) gives a single-rail view of the cell (``output``, ``dynamic``,
 ``function``, ``roles`` and ``char`` of that rail, the cell-wide ``char`` keys merged in);
@@ -74,7 +84,14 @@ LIST_FILE = CELLS_DIR / "list.txt"
 # kinds of the row cells (drawn in two forms: the row form with kit-style taps, for rows beside
 # kit cells, and the slice form without, for slice rows between end-caps)
 ROW_KINDS = ("domino_footed", "domino_dual_rail")
-KINDS = ROW_KINDS + ("endcap",)
+# kinds of the sequential cells (static flip-flops, ``DffCell``); drawn in the row and slice
+# forms like the row cells and run through their physical gates, LEF, extraction and
+# characterisation (LIB_ROW_KINDS), but kept out of ROW_KINDS, which the domino stages (the
+# structure check, the domino benches, the block) iterate: ``cell_names(kinds=SEQ_KINDS)``
+SEQ_KINDS = ("static_dff",)
+# every cell drawn in a row form and a slice form (the physical gates of a row cell run on all)
+LIB_ROW_KINDS = ROW_KINDS + SEQ_KINDS
+KINDS = ROW_KINDS + ("endcap",) + SEQ_KINDS
 # the slice form of a row cell is a GDS cell and a schematic subcircuit of this name
 SLICE_SUFFIX = "_slice"
 # char keys that a dual-rail description gives per rail (the others are cell-wide)
@@ -528,9 +545,354 @@ def _endcap_from_dict(d: dict, folder: Path, where: str) -> EndCap:
                   faults=dict(d.get("faults") or {}))
 
 
+# -- static flip-flops (kind static_dff) -------------------------------------------------------
+@dataclass(frozen=True)
+class MosDevice:
+    """One transistor of a transistor-level description: type (nmos|pmos), drain, gate,
+    source, and the key of ``sizes`` that gives its width (its length is ``sizes["L"]``)."""
+    name: str
+    type: str
+    d: str
+    g: str
+    s: str
+    size: str
+
+    @property
+    def channel(self) -> frozenset:
+        return frozenset((self.d, self.s))
+
+
+# The circuit of kind static_dff, per role: its devices as (type, gate, channel) over symbolic
+# nets: D the data input, C the clock, CB / CBB the local clock (nets.clock_b = !C,
+# nets.clock_bb = !CB), M1 / M2 the master's storage node and its inverse (nets.master), S1 / S2
+# the slave's (nets.slave), X1 / Y1 and X2 / Y2 the PMOS and NMOS inner nodes of the master's and
+# the slave's feedback tristate (nets.master_fb, nets.slave_fb), Q the output, P / G the
+# supplies. The master is transparent while C is low (its transmission gate's NMOS is gated by
+# CB, high while C is low) and its feedback drives M1 while C is high; the slave the other way
+# round: Q = !S1 takes D at the rising edge of C.
+DFF_ROLES = {
+    "clock_inverters": (("nmos", "C", ("CB", "G")), ("pmos", "C", ("CB", "P")),
+                        ("nmos", "CB", ("CBB", "G")), ("pmos", "CB", ("CBB", "P"))),
+    "master_tg": (("nmos", "CB", ("D", "M1")), ("pmos", "CBB", ("D", "M1"))),
+    "master_inverter": (("nmos", "M1", ("M2", "G")), ("pmos", "M1", ("M2", "P"))),
+    "master_feedback": (("pmos", "M2", ("P", "X1")), ("pmos", "CB", ("X1", "M1")),
+                        ("nmos", "CBB", ("M1", "Y1")), ("nmos", "M2", ("Y1", "G"))),
+    "slave_tg": (("nmos", "CBB", ("M2", "S1")), ("pmos", "CB", ("M2", "S1"))),
+    "slave_inverter": (("nmos", "S1", ("S2", "G")), ("pmos", "S1", ("S2", "P"))),
+    "slave_feedback": (("pmos", "S2", ("P", "X2")), ("pmos", "CBB", ("X2", "S1")),
+                       ("nmos", "CB", ("S1", "Y2")), ("nmos", "S2", ("Y2", "G"))),
+    "output_inverter": (("nmos", "S1", ("Q", "G")), ("pmos", "S1", ("Q", "P"))),
+}
+DFF_ROLE_TEXT = {
+    "clock_inverters": "the local clock buffer: clock -> clock_b -> clock_bb, two inverters",
+    "master_tg": "the master transmission gate, on while the clock is low: NMOS gated by "
+                 "clock_b (high while the clock is low), PMOS by clock_bb, both between the data "
+                 "input and the first master node",
+    "master_inverter": "the master inverter, first master node in, second out",
+    "master_feedback": "the master's clocked feedback inverter, driving the first master node "
+                       "while the clock is high: supply - PMOS (gate: second master node) - "
+                       "PMOS (gate clock_b) - first master node - NMOS (gate clock_bb) - NMOS "
+                       "(gate: second master node) - ground",
+    "slave_tg": "the slave transmission gate, on while the clock is high: NMOS gated by "
+                "clock_bb, PMOS by clock_b, both between the second master node and the first "
+                "slave node",
+    "slave_inverter": "the slave inverter, first slave node in, second out",
+    "slave_feedback": "the slave's clocked feedback inverter, driving the first slave node "
+                      "while the clock is low: supply - PMOS (gate: second slave node) - PMOS "
+                      "(gate clock_bb) - first slave node - NMOS (gate clock_b) - NMOS (gate: "
+                      "second slave node) - ground",
+    "output_inverter": "the output inverter, first slave node in, the output out",
+}
+DFF_NET_KEYS = {"clock_b": 1, "clock_bb": 1, "master": 2, "slave": 2, "master_fb": 2,
+                "slave_fb": 2}
+DFF_EDGES = ("rising",)
+
+
+@dataclass
+class DffCell:
+    """A static D flip-flop (kind ``static_dff``): one data input, a clock, one output, its
+    transistors by role and their sizes (see DFF_ROLES)."""
+    name: str
+    kind: str
+    folder: Path
+    footprint: str
+    drive: int
+    inputs: list
+    clock: str
+    output: str
+    power: str
+    ground: str
+    port_order: list
+    edge: str
+    function: str            # the next state (Liberty next_state) of the data input
+    nets: dict               # the description's nets mapping (clock_b, clock_bb, master, ...)
+    devices: list            # list[MosDevice], in description (schematic) order
+    roles: dict              # role -> device names
+    sizes: dict              # L and the width keys (um)
+    char: dict = field(default_factory=dict)
+    counterpart: dict = field(default_factory=dict)
+    faults: dict = field(default_factory=dict)
+
+    @property
+    def outputs(self) -> list[str]:
+        return [self.output]
+
+    @property
+    def signals(self) -> list[str]:
+        """Ports that are not supplies, in port order."""
+        return [p for p in self.port_order if p not in (self.power, self.ground)]
+
+    @property
+    def clock_b(self) -> str:
+        return self.nets["clock_b"]
+
+    @property
+    def clock_bb(self) -> str:
+        return self.nets["clock_bb"]
+
+    @property
+    def inner_nets(self) -> list[str]:
+        """Every net that is not a port: clock_b, clock_bb, master, slave, master_fb,
+        slave_fb."""
+        out = []
+        for k in DFF_NET_KEYS:
+            v = self.nets[k]
+            out += [v] if isinstance(v, str) else list(v)
+        return out
+
+    @property
+    def all_devices(self) -> list[str]:
+        return [d.name for d in self.devices]
+
+    def device(self, name: str) -> MosDevice:
+        for d in self.devices:
+            if d.name == name:
+                return d
+        raise DescriptionError(f"{self.name}: no device {name}")
+
+    def body(self, dev: MosDevice) -> str:
+        """The body net of a device in the row form (the slice form's are VPB / VNB)."""
+        return self.ground if dev.type == "nmos" else self.power
+
+    def width(self, dev: MosDevice) -> float:
+        return float(self.sizes[dev.size])
+
+    @property
+    def length(self) -> float:
+        return float(self.sizes["L"])
+
+    def symbols(self) -> dict:
+        """The symbolic nets of DFF_ROLES -> this cell's nets."""
+        n = self.nets
+        return {"D": self.inputs[0], "C": self.clock, "Q": self.output, "P": self.power,
+                "G": self.ground, "CB": n["clock_b"], "CBB": n["clock_bb"],
+                "M1": n["master"][0], "M2": n["master"][1], "S1": n["slave"][0],
+                "S2": n["slave"][1], "X1": n["master_fb"][0], "Y1": n["master_fb"][1],
+                "X2": n["slave_fb"][0], "Y2": n["slave_fb"][1]}
+
+    @property
+    def yaml_path(self) -> Path:
+        return self.folder / "cell.yaml"
+
+    @property
+    def schematic(self) -> Path:
+        return self.folder / f"{self.name}.cdl"
+
+    @property
+    def verilog(self) -> Path:
+        return self.folder / f"{self.name}.v"
+
+
+def _dff_sizes(d: dict, devices: list, where: str) -> dict:
+    """The sizes of a static_dff: L and one width per key that a device names; each on the
+    kit's grid, L at least Gat.a, each width at least the least contacted width (Act.a, and
+    Cnt.a + 2 Cnt.c for a contact) and inside the template's band of its device type."""
+    from pdk.rules import GRID_NM, default_rules
+    from pdk.template import template
+    r = default_rules()
+    t = template(r)
+    sizes = _need(d, "sizes", where)
+    if not isinstance(sizes, dict):
+        raise DescriptionError(f"{where}: sizes must be a mapping")
+    used: dict[str, set] = {}
+    for dv in devices:
+        used.setdefault(dv.size, set()).add(dv.type)
+    missing = sorted(k for k in set(used) | {"L"} if k not in sizes)
+    if missing:
+        raise DescriptionError(f"{where}: size {', '.join(missing)} missing (named by a device "
+                               f"or the length L)")
+    unused = sorted(k for k in sizes if k != "L" and k not in used)
+    if unused:
+        raise DescriptionError(f"{where}: size {', '.join(unused)} sizes no device")
+    for k, types in used.items():
+        if len(types) > 1:
+            raise DescriptionError(f"{where}: size {k} sizes both NMOS and PMOS devices")
+    least_w = max(r.dbu("Act_a"), r.dbu("Cnt_a") + 2 * r.dbu("Cnt_c"))
+    band = {"nmos": t.nmos_band[1] - t.nmos_band[0], "pmos": t.pmos_band[1] - t.pmos_band[0]}
+    out = {}
+    for k, v in sizes.items():
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
+            raise DescriptionError(f"{where}: size {k}={v!r} is not a positive number (um)")
+        nm = round(v * 1000)
+        if abs(v * 1000 - nm) > 1e-6 or nm % GRID_NM:
+            raise DescriptionError(f"{where}: size {k}={v} um is off the kit's {GRID_NM} nm "
+                                   f"manufacturing grid")
+        if k == "L":
+            if nm < r.dbu("Gat_a"):
+                raise DescriptionError(f"{where}: size L={v} um is below rule Gat_a "
+                                       f"({r.um('Gat_a')} um)")
+        else:
+            if nm < least_w:
+                raise DescriptionError(f"{where}: size {k}={v} um is below the least contacted "
+                                       f"width {least_w / 1000} um (rules Act.a, Cnt.a, Cnt.c)")
+            typ = next(iter(used[k]))
+            if nm > band[typ]:
+                raise DescriptionError(f"{where}: size {k}={v} um does not fit the template's "
+                                       f"{typ.upper()} band ({band[typ] / 1000} um, "
+                                       f"pdk/template.py)")
+        out[k] = float(v)
+    return out
+
+
+def _dff_from_dict(d: dict, folder: Path, where: str) -> DffCell:
+    name, kind = d["name"], d["kind"]
+    power, ground = _supplies(d, where)
+    inputs = _names(_need(d, "inputs", where), where + " inputs")
+    if len(inputs) != 1:
+        raise DescriptionError(f"{where}: a static_dff has one data input, not {inputs}")
+    clock, output = _need(d, "clock", where), _need(d, "output", where)
+    for what, v in (("clock", clock), ("output", output)):
+        if not isinstance(v, str) or not v:
+            raise DescriptionError(f"{where}: {what} {v!r} is not a name")
+    order = _names(_need(d, "port_order", where), where + " port_order")
+    want = inputs + [clock, output, power, ground]
+    if len(set(want)) != len(want):
+        raise DescriptionError(f"{where}: ports {want} repeat a name")
+    if sorted(order) != sorted(want):
+        raise DescriptionError(f"{where}: port_order {order} is not the ports {sorted(want)} "
+                               f"(inputs, clock, output, supplies)")
+    edge = _need(d, "edge", where)
+    if edge not in DFF_EDGES:
+        raise DescriptionError(f"{where}: edge {edge!r}: this circuit (master transparent while "
+                               f"the clock is low) captures on the rising edge")
+    function = _need(d, "function", where)
+    try:
+        f = compile_function(function, inputs)
+    except FunctionError as e:
+        raise FunctionError(f"{where}: {e}") from None
+    if any(int(f({inputs[0]: b})) != b for b in (0, 1)):
+        raise DescriptionError(f"{where}: function {function!r} is not the next state of the "
+                               f"circuit, {inputs[0]}")
+    nets = _need(d, "nets", where)
+    if not isinstance(nets, dict) or set(nets) != set(DFF_NET_KEYS):
+        raise DescriptionError(f"{where}: nets must hold {sorted(DFF_NET_KEYS)}, not "
+                               f"{sorted(nets) if isinstance(nets, dict) else nets!r}")
+    flat = []
+    for k, n in DFF_NET_KEYS.items():
+        v = nets[k]
+        if n == 1:
+            if not isinstance(v, str) or not v:
+                raise DescriptionError(f"{where}: nets.{k} {v!r} is not a net name")
+            flat.append(v)
+        else:
+            v = _names(v, f"{where} nets.{k}")
+            if len(v) != n:
+                raise DescriptionError(f"{where}: nets.{k} must name {n} nets, not {v}")
+            flat += v
+    if len(set(flat)) != len(flat) or set(flat) & set(want):
+        raise DescriptionError(f"{where}: nets {flat} repeat or name a port")
+    known = set(flat) | set(want)
+    dl = _need(d, "devices", where)
+    if not isinstance(dl, list) or not dl:
+        raise DescriptionError(f"{where}: devices must be a non-empty list")
+    devices = []
+    for i, e in enumerate(dl):
+        w = f"{where} devices[{i}]"
+        keys = ("name", "type", "d", "g", "s", "size")
+        if not isinstance(e, dict) or set(e) != set(keys):
+            raise DescriptionError(f"{w}: a device is {{name, type, d, g, s, size}}, not {e!r}")
+        if not all(isinstance(e[k], str) and e[k] for k in keys):
+            raise DescriptionError(f"{w}: every field of a device is a name: {e!r}")
+        dv = MosDevice(*(e[k] for k in keys))
+        if dv.type not in ("nmos", "pmos"):
+            raise DescriptionError(f"{w}: device {dv.name} type {dv.type!r} is not nmos or pmos")
+        for term, n in (("drain", dv.d), ("gate", dv.g), ("source", dv.s)):
+            if n not in known:
+                raise DescriptionError(f"{w}: device {dv.name} {term} {n} is neither a port nor "
+                                       f"a net of nets")
+        devices.append(dv)
+    names = [dv.name for dv in devices]
+    if len(set(names)) != len(names):
+        raise DescriptionError(f"{where}: device names repeat: {names}")
+    roles = _need(d, "roles", where)
+    if not isinstance(roles, dict) or set(roles) != set(DFF_ROLES):
+        raise DescriptionError(f"{where}: roles must be {sorted(DFF_ROLES)}, not "
+                               f"{sorted(roles) if isinstance(roles, dict) else roles!r}")
+    seen = []
+    for role in DFF_ROLES:
+        rd = _names(roles[role], f"{where} roles.{role}")
+        bad = [x for x in rd if x not in names]
+        if bad:
+            raise DescriptionError(f"{where}: roles.{role} names {bad}, not devices")
+        seen += rd
+    if len(set(seen)) != len(seen):
+        raise DescriptionError(f"{where}: a device has two roles: {seen}")
+    if sorted(seen) != sorted(names):
+        raise DescriptionError(f"{where}: devices {sorted(set(names) - set(seen))} have no "
+                               f"role")
+    sizes = _dff_sizes(d, devices, where)
+    char = d.get("char") or {}
+    if not isinstance(char, dict):
+        raise DescriptionError(f"{where}: char must be a mapping")
+    cp = d.get("counterpart") or {}
+    if not isinstance(cp, dict) or (cp and not cp.get("cell")):
+        raise DescriptionError(f"{where}: counterpart must be a mapping with the kit cell")
+    faults = d.get("faults") or {}
+    if not isinstance(faults, dict):
+        raise DescriptionError(f"{where}: faults must be a mapping")
+    c = DffCell(name=name, kind=kind, folder=folder, footprint=_need(d, "footprint", where),
+                drive=int(_need(d, "drive", where)), inputs=inputs, clock=clock, output=output,
+                power=power, ground=ground, port_order=order, edge=edge, function=function,
+                nets={k: (nets[k] if DFF_NET_KEYS[k] == 1 else list(nets[k]))
+                      for k in DFF_NET_KEYS},
+                devices=devices, roles={k: list(roles[k]) for k in DFF_ROLES}, sizes=sizes,
+                char=dict(char), counterpart=dict(cp), faults=dict(faults))
+    _check_dff_roles(c, where)
+    _check_faults(c.faults, c.signals, c.inner_nets, c.all_devices, where)
+    return c
+
+
+def _check_dff_roles(c: DffCell, where: str) -> None:
+    """Every role's devices are the devices DFF_ROLES gives it, each device one of them."""
+    sym = c.symbols()
+
+    def show(t):
+        typ, g, ch = t
+        return f"{typ} gate {sym[g]} between {sym[ch[0]]} and {sym[ch[1]]}"
+    for role, temps in DFF_ROLES.items():
+        need = [(typ, sym[g], frozenset(sym[x] for x in ch)) for typ, g, ch in temps]
+        devs = [c.device(n) for n in c.roles[role]]
+        free = list(range(len(need)))
+        for dv in devs:
+            hit = [i for i in free if need[i] == (dv.type, dv.g, dv.channel)]
+            if not hit:
+                fits = [i for i in range(len(need)) if need[i] == (dv.type, dv.g, dv.channel)]
+                what = ("a second device for the same place" if fits else
+                        f"{dv.type} gate {dv.g} between {dv.d} and {dv.s}")
+                raise DescriptionError(
+                    f"{where}: device {dv.name} ({what}) does not fit role {role}, "
+                    f"{DFF_ROLE_TEXT[role]}: it needs "
+                    f"{'; '.join(show(temps[i]) for i in free) or 'no more devices'}")
+            free.remove(hit[0])
+        if free:
+            raise DescriptionError(f"{where}: role {role} lacks "
+                                   f"{'; '.join(show(temps[i]) for i in free)} "
+                                   f"({DFF_ROLE_TEXT[role]})")
+
+
 def from_dict(d: dict, folder: Path) -> Cell:
-    """Build and check a Cell (or an EndCap) from the parsed YAML (folder: where its files
-    stand)."""
+    """Build and check a Cell (or an EndCap, or a DffCell) from the parsed YAML (folder: where
+    its files stand)."""
     where = f"{folder.name}/cell.yaml"
     if not isinstance(d, dict):
         raise DescriptionError(f"{where}: not a mapping")
@@ -542,6 +904,8 @@ def from_dict(d: dict, folder: Path) -> Cell:
         raise DescriptionError(f"{where}: kind {kind!r} is not one of {KINDS}")
     if kind == "endcap":
         return _endcap_from_dict(d, folder, where)
+    if kind in SEQ_KINDS:
+        return _dff_from_dict(d, folder, where)
     dual = kind == "domino_dual_rail"
     power, ground = _supplies(d, where)
     inputs = _names(_need(d, "inputs", where), where + " inputs")
@@ -788,24 +1152,27 @@ def _check(c: Cell, where: str) -> None:
     if c.dual_rail and sorted(fp) != c.complete_patterns():
         raise DescriptionError(f"{where}: char.function_patterns of a dual-rail cell must be "
                                f"every complete pattern ('complete')")
-    fl = c.faults
+    _check_faults(c.faults, c.signals, c.inner_nets, c.all_devices, where)
+
+
+def _check_faults(fl: dict, signals: list, inner_nets: list, devices: list, where: str) -> None:
+    """A description's entries of the fixed fault list name what the cell has."""
     for key in ("label_swap", "port_swap"):
-        if key in fl and (len(fl[key]) != 2 or not set(fl[key]) <= set(c.signals)):
+        if key in fl and (len(fl[key]) != 2 or not set(fl[key]) <= set(signals)):
             raise DescriptionError(f"{where}: faults.{key} must name two signal ports")
-    if "inner_cut" in fl and fl["inner_cut"] not in c.inner_nets:
+    if "inner_cut" in fl and fl["inner_cut"] not in inner_nets:
         raise DescriptionError(f"{where}: faults.inner_cut {fl['inner_cut']!r} is not an inner net")
     for key in ("contact_removed", "lef_pin"):
-        if key in fl and fl[key] not in c.signals:
+        if key in fl and fl[key] not in signals:
             raise DescriptionError(f"{where}: faults.{key} {fl[key]!r} is not a signal port")
     if "size_faults" in fl:
-        devs = set(c.all_devices)
+        devs = set(devices)
         sf = fl["size_faults"]
         if not isinstance(sf, list) or not all(
                 isinstance(e, dict) and e.get("device") in devs and e.get("param") in ("w", "l")
                 for e in sf):
             raise DescriptionError(f"{where}: faults.size_faults must be a list of "
                                    f"{{device: <a device of the description>, param: w|l}}")
-
 
 def _check_rail(c: Cell, where: str) -> None:
     """The checks of one rail (a single-rail view, rail_cell)."""

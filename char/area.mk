@@ -5,25 +5,25 @@
 #   build/lib/idom_<corner>.lib              Liberty of every cell, checked by OpenSTA
 #   build/verilog/idom.v                     Verilog models with specify blocks (typ Liberty)
 #   build/char/summary.json                  function, charge sharing, keeper, leakage
-# One process (char.characterize) runs every cell of cells/list.txt at every CI corner, with
+# One process (char.characterize) runs every row cell (domino and flop) at every CI corner, with
 # as many ngspice runs in flight as the machine has cores (read at run time; IDOM_JOBS may
 # lower it).  `make corners` does the fast corner the same way (not in CI).
 # `make char-reports` rewrites the committed reports (reports/<cell>_char.md,
 # reports/<cell>_leakage.md); `make compare` rewrites reports/<cell>_compare.md.
 # Every figure comes from the extracted netlists build/extract/<cell>.spice.
 
-CHAR_NETLISTS := $(foreach c,$(CELLS),$(BUILD)/extract/$(c).spice)
-CHAR_GDS := $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
-CHAR_DESC := $(foreach c,$(CELLS),$(TOP)/cells/$(c)/cell.yaml $(TOP)/cells/$(c)/$(c).v)
+CHAR_NETLISTS := $(foreach c,$(ROWCELLS),$(BUILD)/extract/$(c).spice)
+CHAR_GDS := $(foreach c,$(ROWCELLS),$(BUILD)/gds/$(c).gds)
+CHAR_DESC := $(foreach c,$(ROWCELLS),$(TOP)/cells/$(c)/cell.yaml $(TOP)/cells/$(c)/$(c).v)
 # the simulation code (a change of a writer or of a report does not rerun the benches)
 CHAR_SRC := $(addprefix $(TOP)/char/,spice.py scheduler.py search.py netlist.py benches.py \
-              corners.py characterize.py function.py liberty_parse.py) \
+              corners.py characterize.py function.py liberty_parse.py seq.py) \
             $(TOP)/cells/describe.py $(TOP)/cells/list.txt $(CHAR_DESC)
 CHAR_LEAK := tt_1p20V_125C
 CHAR_FAST := fast_1p32V_m40C
-CHAR_CI_RESULTS := $(foreach k,$(CI_CORNERS),$(foreach c,$(CELLS),$(BUILD)/char/$(k)/$(c)/results.json)) \
-                   $(foreach c,$(CELLS),$(BUILD)/char/$(CHAR_LEAK)/$(c)/leakage.json)
-CHAR_FAST_RESULTS := $(foreach c,$(CELLS),$(BUILD)/char/$(CHAR_FAST)/$(c)/results.json)
+CHAR_CI_RESULTS := $(foreach k,$(CI_CORNERS),$(foreach c,$(ROWCELLS),$(BUILD)/char/$(k)/$(c)/results.json)) \
+                   $(foreach c,$(ROWCELLS),$(BUILD)/char/$(CHAR_LEAK)/$(c)/leakage.json)
+CHAR_FAST_RESULTS := $(foreach c,$(ROWCELLS),$(BUILD)/char/$(CHAR_FAST)/$(c)/results.json)
 CHAR_CI_LIBS := $(foreach k,$(CI_CORNERS),$(BUILD)/lib/$(LIBNAME)_$(k).lib)
 
 # one grouped recipe: every cell at every CI corner in one scheduler run
@@ -36,7 +36,7 @@ $(CHAR_FAST_RESULTS) &: $(CHAR_NETLISTS) $(CHAR_GDS) $(CHAR_SRC)
 
 # the Liberty of a corner: every cell's results of that corner
 define CHAR_LIB
-$(BUILD)/lib/$(LIBNAME)_$(1).lib: $(foreach c,$(CELLS),$(BUILD)/char/$(1)/$(c)/results.json) \
+$(BUILD)/lib/$(LIBNAME)_$(1).lib: $(foreach c,$(ROWCELLS),$(BUILD)/char/$(1)/$(c)/results.json) \
                                $(TOP)/char/liberty.py $(TOP)/char/sta_check.py $(CHAR_DESC)
 	$(PY) -m char.liberty --corner $(1) --char $(BUILD)/char --out $(BUILD)/lib.tmp
 	$(PY) -m char.sta_check $(BUILD)/lib.tmp/$(LIBNAME)_$(1).lib

@@ -17,6 +17,8 @@ standby leakage only).  Every (cell, corner, bench) is a task of one scheduler
 setup/hold searches start from the delay tables of the same cell and corner.  The wall time
 of each task goes to <out>/tasks.tsv.  A failing or missing measurement stops the run with
 an error and no results file is written; the results files of the run are deleted first.
+A cell of a sequential kind (static_dff) gets the tasks of char/seq.py (seq_corner_tasks) in
+the same scheduler run and its own results.json shape (char/README.md).
 """
 from __future__ import annotations
 
@@ -28,7 +30,7 @@ import sys
 import time
 from pathlib import Path
 
-from cells.describe import cell_names, load as load_cell
+from cells.describe import ROW_KINDS, SEQ_KINDS, cell_names, load as load_cell
 from char import scheduler
 from char.benches import Bench, full
 from char.corners import get as get_corner
@@ -418,7 +420,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     build = Path(a.build)
     out = Path(a.out) if a.out else build / "char"
-    names = a.cell or cell_names()
+    names = a.cell or cell_names(kinds=ROW_KINDS + SEQ_KINDS)
     if (a.netlist or a.gds) and len(names) != 1:
         ap.error("--netlist and --gds need exactly one --cell")
     corners = [get_corner(cn) for cn in a.corner]
@@ -431,6 +433,7 @@ def main(argv=None) -> int:
     os.environ.setdefault("IDOM_CHAR_RUN", str(out / "runs"))
     axes = kit_axes()
     tasks, deps, weights, assemblers, meta = {}, {}, {}, {}, {}
+    mpw_axes = None
     for n in names:
         c = load_cell(n)
         if a.schematic:
@@ -442,6 +445,17 @@ def main(argv=None) -> int:
         area = gds_area(Path(a.gds) if a.gds else build / "gds" / f"{n}.gds", n)
         meta[n] = (c, {"kind": dut.kind, "file": label(src, ROOT, build), "sha256": sha256(src),
                        "ports": dut.ports}, area)
+        if c.kind in SEQ_KINDS:
+            # a flop: the sequential benches (char/seq.py), the same results.json files
+            from char import seq
+            mpw_axes = mpw_axes or seq.seq_axes(axes)
+            for k in corners:
+                assemblers[(n, k.name)] = seq.seq_corner_tasks(c, dut, k, axes, tasks, deps,
+                                                               weights, mpw_axes)
+            for k in leak_corners:
+                tasks[(n, k.name, "leak")] = seq.seq_leak_task(c, dut, k)
+                weights[(n, k.name, "leak")] = seq.LEAK_WEIGHT
+            continue
         tasks[(n, "model")] = lambda r, c=c: expected(c, out / "verilog" / c.name)
         weights[(n, "model")] = 0.2
         for k in corners:
@@ -467,7 +481,7 @@ def main(argv=None) -> int:
           f"workers, critical path {cp:.1f} s: {' -> '.join('/'.join(map(str, k)) for k in chain)}")
     for (n, cn), assemble in assemblers.items():
         c, net, area = meta[n]
-        res = assemble(run.results, run.results[(n, "model")])
+        res = assemble(run.results, run.results.get((n, "model")))
         res["netlist"] = net
         res["area"] = area
         per = [run.duration(k) for k in run.results if k[:2] == (n, cn)]

@@ -7,7 +7,11 @@ Units as the kit's Liberty: ns, pF, V, uA, pW (leakage), kohm.  Pins, arcs, stat
 functions come from each cell's description (cells/<cell>/cell.yaml): one output pin group
 per output (its rail's liberty_function, the clock arc and a rise-only arc from every data
 pin of that rail); each data pin's setup/hold tables are the larger of the outputs' values
-entry by entry (input_constraint).
+entry by entry (input_constraint).  A flop (kind static_dff, results of char/seq.py) gets its
+own cell group (seq_cell_group: an ff group, the output's rising_edge arc, setup_rising and
+hold_rising on the data pin, min_pulse_width on the clock) and, when the library holds one,
+the header lines of its criteria and the kit's pulse-width template; a library without one
+is written as before.
 """
 from __future__ import annotations
 
@@ -17,7 +21,7 @@ import os
 import sys
 from pathlib import Path
 
-from cells.describe import cell_names, load as load_cell
+from cells.describe import ROW_KINDS, SEQ_KINDS, cell_names, load as load_cell
 from char.characterize import cell_constraint, constraint_outputs
 from pdk.template import GROUND, POWER
 
@@ -89,10 +93,15 @@ def header(corner: dict, cells: list, results: dict) -> list[str]:
          f" Written by char/liberty.py from build/char/{corner['name']}/<cell>/results.json "
          "(char/characterize.py).",
          " Delays 50-50 %, transitions 20-80 % of VDD; input ramps are linear over slew/0.6."]
+    dom = [c for c in cells if not is_seq(c)]
+    seq = [c for c in cells if is_seq(c)]
     for c in cells:
         r = results[c.name]
         nl = r["netlist"]
         L.append(f" {c.name}: netlist under test {nl['kind']} {nl['file']} (sha256 {nl['sha256'][:16]}...).")
+        if is_seq(c):
+            L += seq_header_cell(c, r)
+            continue
         for rc in c.rail_cells():
             L.append(f"   {c.clock} -> {rc.output}: inputs static; entry-wise the slower of the states "
                      + "; ".join(assign(s) for s in rc.clock_arc_states())
@@ -103,15 +112,49 @@ def header(corner: dict, cells: list, results: dict) -> list[str]:
         if len(c.outputs) > 1:
             L.append(f"   setup/hold of each data pin: entry-wise the larger over the outputs "
                      f"{', '.join(c.outputs)} (each with its own data-arc state).")
-    L += [" setup_falling: least (clock 50 % fall) - (data 50 % rise) with which the output still",
-          "   reaches 0.9 VDD; hold_falling: least (data 50 % rise) - (clock 50 % fall) with which",
-          "   the output stays below 0.1 VDD (1 fF on the output, data-arc state, search to 1 ps).",
-          f" Pin capacitance: charge from the pin's source over a "
-          f"{results[cells[0].name]['cap_slew_ns']} ns ramp / VDD;",
-          "   data pins rise during evaluation (output switching), fall during precharge.",
-          " Leakage: VDD x current from VDD and from the high inputs, DC, per state.",
-          "*/"]
+    if dom:
+        L += [" setup_falling: least (clock 50 % fall) - (data 50 % rise) with which the output still",
+              "   reaches 0.9 VDD; hold_falling: least (data 50 % rise) - (clock 50 % fall) with which",
+              "   the output stays below 0.1 VDD (1 fF on the output, data-arc state, search to 1 ps).",
+              f" Pin capacitance: charge from the pin's source over a "
+              f"{results[dom[0].name]['cap_slew_ns']} ns ramp / VDD;",
+              "   data pins rise during evaluation (output switching), fall during precharge.",
+              " Leakage: VDD x current from VDD and from the high inputs, DC, per state."]
+    if seq:
+        L += seq_header(results[seq[0].name])
+    L += ["*/"]
     return L
+
+
+def is_seq(c) -> bool:
+    """A sequential cell (kind static_dff: char/seq.py measures it)."""
+    return c.kind in SEQ_KINDS
+
+
+def seq_header_cell(c, r: dict) -> list[str]:
+    """The header lines of one flop."""
+    d = c.inputs[0]
+    return [f"   {c.clock} -> {c.output} (rising_edge): three rising edges a run, {d} moved by fast "
+            f"edges with generous setup and hold; {c.output}'s level checked before and after each.",
+            f"   setup_rising / hold_rising of {d}, min_pulse_width of {c.clock}: see below; "
+            f"{c.output} loaded with {fmt(r['criteria']['constraint_load_pf'])} pF."]
+
+
+def seq_header(r: dict) -> list[str]:
+    """The header lines of the flops' criteria (char/seq.py), from one flop's results."""
+    p = r["criteria"]["pushout"]
+    tol = r["criteria"]["search_tol_s"] * 1e12
+    return [" Flip-flops (char/seq.py): setup_rising: least (clock 50 % rise) - (data 50 %) with which",
+            "   the output ends at the new value with clock -> output (clock 50 % to the output's last",
+            f"   50 % crossing) at most {1 + p:g} x its value with the data edge far from the clock edge;",
+            "   hold_rising: least (data 50 %) - (clock 50 % rise) of the data pin leaving the value",
+            "   stored, by the same criterion; rise_constraint: the data pin rising, fall_constraint:",
+            f"   falling; bisection to {tol:g} ps, the passing end written.  min_pulse_width: least clock",
+            "   pulse (50 % to 50 %, never shorter than its ramps) that still stores a new value, the",
+            "   larger over both values; rise_constraint the high pulse, fall_constraint the low one.",
+            f"   Pin capacitance: charge over a {r['cap_slew_ns']} ns ramp / VDD, the larger over the",
+            "   states of the other input.  Leakage: VDD x current from VDD and from the high inputs,",
+            "   DC, in every (clock, data, output) state."]
 
 
 def write(results: dict, cells: list) -> str:
@@ -129,6 +172,7 @@ def write(results: dict, cells: list) -> str:
     slew, load = ax["slew_ns"], ax["load_pf"]
     cd, cc = ax["constraint_data_ns"], ax["constraint_clk_ns"]
     L = header(c0, cells, results)
+    seq = [c for c in cells if is_seq(c)]
     L += [
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
@@ -179,8 +223,17 @@ def write(results: dict, cells: list) -> str:
         f'    index_2 ("{", ".join(fmt(x) for x in load)}");',
         "  }",
     ]
+    if seq:
+        mpw = first_seq_axes(results, seq)
+        L += [f"  lu_table_template ({MPW_TEMPLATE}) {{",
+              "    variable_1 : constrained_pin_transition;",
+              f'    index_1 ("{", ".join(fmt(x) for x in mpw)}");',
+              "  }"]
     for c in cells:
-        L += cell_group(c, results[c.name], slew, load, cd, cc)
+        if is_seq(c):
+            L += seq_cell_group(c, results[c.name], slew, load, cd, cc)
+        else:
+            L += cell_group(c, results[c.name], slew, load, cd, cc)
     L += ["}", ""]
     return "\n".join(L)
 
@@ -267,6 +320,123 @@ def output_pin(rc, ro: dict, slew, load) -> list[str]:
     return L
 
 
+# -- sequential cells (kind static_dff: results of char/seq.py) ------------------------------
+MPW_TEMPLATE = "mpw_CONSTRAINT_4x4"      # the kit's template name of the pulse-width tables
+STATE_VARS = ("IQ", "IQN")               # the ff group's state variables, as the kit's flops
+
+
+def first_seq_axes(results: dict, seq: list) -> list[float]:
+    """The pulse-width axis of the flops (ns); every flop of the library must have the same."""
+    ax = results[seq[0].name]["mpw_axes"]
+    for c in seq:
+        if results[c.name]["mpw_axes"] != ax:
+            raise ValueError(f"{c.name}: results.json with other pulse-width axes")
+    return ax["mpw_clk_ns"]
+
+
+def table1(kind: str, template: str, i1, values, scale, ind: str) -> list[str]:
+    """A one-axis table (the pulse-width tables)."""
+    return [f"{ind}{kind} ({template}) {{",
+            f'{ind}  index_1 ("{", ".join(fmt(x) for x in i1)}");',
+            f"{ind}  values ( \\",
+            f"{ind}    {row(values, scale)} \\",
+            f"{ind}  );",
+            f"{ind}}}"]
+
+
+def seq_when(c, st: dict) -> str:
+    """The `when` of a flop's leakage state: clock, data pin, output, as the kit's flops."""
+    names = (c.clock, c.inputs[0], c.output)
+    bits = (st["clock"], st["data"], st["output"])
+    return "&".join((p if b else "!" + p) for p, b in zip(names, bits))
+
+
+def seq_cell_group(c, res: dict, slew, load, cd, cc) -> list[str]:
+    """The cell group of a flop (kind static_dff) from its results.json (char/seq.py): an
+    ff group clocked on the clock's rising edge with the description's next state; the
+    output's rising_edge arc (cell_rise, rise_transition, cell_fall, fall_transition); the
+    data pin's setup_rising and hold_rising (rise_constraint, fall_constraint); the clock's
+    min_pulse_width (rise_constraint: the high pulse, fall_constraint: the low one); pin
+    capacitances; leakage_power per (clock, data, output) state."""
+    if res.get("kind") != c.kind:
+        raise ValueError(f"{c.name}: results.json of kind {res.get('kind')!r}, not {c.kind}")
+    if c.edge != "rising":
+        raise ValueError(f"{c.name}: only rising-edge flops are written")
+    d = c.inputs[0]
+    leak = res["leakage"]
+    want = {(ck, dv, q) for ck in (0, 1) for dv in (0, 1) for q in (0, 1)}
+    got = {(e["clock"], e["data"], e["output"]) for e in leak.values()}
+    if got != want or len(leak) != len(want):
+        raise ValueError(f"{c.name}: leakage states {sorted(got)} are not every "
+                         f"(clock, data, output) state")
+    states = sorted(leak.values(), key=lambda e: (e["clock"], e["data"], e["output"]))
+    L = [f"  cell ({c.name}) {{"]
+    if res.get("area") is not None:
+        L.append(f"    area : {fmt(res['area']['area_um2'])};")
+    L += [f'    cell_footprint : "{c.footprint}";',
+          f"    cell_leakage_power : {fmt(mean(e['power_w'] for e in states) * PW)};"]
+    for e in states:
+        L += ["    leakage_power () {",
+              f"      value : {fmt(e['power_w'] * PW)};",
+              f'      when : "{seq_when(c, e)}";',
+              "    }"]
+    L += [f"    pg_pin ({c.power}) {{", "      pg_type : primary_power;",
+          f'      voltage_name : "{c.power}";', "    }",
+          f"    pg_pin ({c.ground}) {{", "      pg_type : primary_ground;",
+          f'      voltage_name : "{c.ground}";', "    }"]
+    caps = res["pin_cap"]
+    mpw_axis = res["mpw_axes"]["mpw_clk_ns"]
+    for pin in (d, c.clock):
+        L += [f"    pin ({pin}) {{",
+              '      direction : "input";',
+              f'      related_power_pin : "{c.power}";',
+              f'      related_ground_pin : "{c.ground}";']
+        if pin == c.clock:
+            L += ["      clock : true;"]
+        L += [f"      max_transition : {fmt(max(slew))};",
+              f"      capacitance : {fmt(pin_capacitance(caps[pin]) * PF)};",
+              f"      rise_capacitance : {fmt(caps[pin]['rise'] * PF)};",
+              f"      fall_capacitance : {fmt(caps[pin]['fall'] * PF)};"]
+        if pin == c.clock:
+            mpw = res["min_pulse_width"]
+            L += ["      timing () {",
+                  f'        related_pin : "{c.clock}";',
+                  "        timing_type : min_pulse_width;"]
+            L += table1("rise_constraint", MPW_TEMPLATE, mpw_axis, mpw["high"], NS, "        ")
+            L += table1("fall_constraint", MPW_TEMPLATE, mpw_axis, mpw["low"], NS, "        ")
+            L += ["      }"]
+        else:
+            for kind in ("setup_rising", "hold_rising"):
+                L += ["      timing () {",
+                      f'        related_pin : "{c.clock}";',
+                      f"        timing_type : {kind};"]
+                for k in ("rise_constraint", "fall_constraint"):
+                    L += table(k, "CONSTRAINT_4x4", cd, cc, res[kind][k], NS, "        ")
+                L += ["      }"]
+        L += ["    }"]
+    ck = res["clk_q"]
+    L += [f"    pin ({c.output}) {{",
+          '      direction : "output";',
+          f'      related_power_pin : "{c.power}";',
+          f'      related_ground_pin : "{c.ground}";',
+          f'      function : "{STATE_VARS[0]}";',
+          f"      min_capacitance : {fmt(min(load))};",
+          f"      max_capacitance : {fmt(max(load))};",
+          "      timing () {",
+          f'        related_pin : "{c.clock}";',
+          "        timing_sense : non_unate;",
+          "        timing_type : rising_edge;"]
+    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += table(k, "TIMING_DELAY_7x7ds1", slew, load, ck[k], NS, "        ")
+    L += ["      }", "    }",
+          f"    ff ({STATE_VARS[0]}, {STATE_VARS[1]}) {{",
+          f'      clocked_on : "{c.clock}";',
+          f'      next_state : "{c.function}";',
+          "    }",
+          "  }"]
+    return L
+
+
 def main(argv=None) -> int:
     root = Path(__file__).resolve().parent.parent
     build = Path(os.environ.get("IDOM_BUILD", root / "build"))
@@ -275,7 +445,7 @@ def main(argv=None) -> int:
     ap.add_argument("--char", default=str(build / "char"))
     ap.add_argument("--out", default=str(build / "lib"))
     a = ap.parse_args(argv)
-    cells = [load_cell(n) for n in cell_names()]
+    cells = [load_cell(n) for n in cell_names(kinds=ROW_KINDS + SEQ_KINDS)]
     results = {}
     for c in cells:
         p = Path(a.char) / a.corner / c.name / "results.json"

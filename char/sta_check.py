@@ -8,7 +8,9 @@ file itself: OpenSTA says nothing on a non-numeric default_max_capacitance or on
 attribute.  It fails on a non-zero exit, on any output line that is not one it expects (so a
 warning or error line of any wording fails), and when a cell, its pins or its arcs (from the
 cell's description: for each output the clock arc and the data arcs of its rail, the
-constraint kinds of each data pin) differ from what OpenSTA read.
+constraint kinds of each data pin; for a flop, kind static_dff, the register's clock -> output
+arc, the clock's pulse widths and the data pin's setup and hold: expected_seq_arcs) differ
+from what OpenSTA read.
 """
 from __future__ import annotations
 
@@ -21,6 +23,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from cells.describe import SEQ_KINDS
+
 SCRIPT_HEAD = """read_liberty {lib}
 """
 SCRIPT_CELL = """puts "STA_CHECK cell {cell}"
@@ -30,19 +34,39 @@ SCRIPT_TAIL = """puts "STA_CHECK done"
 """
 
 ROLE = {"setup_falling": "setup", "hold_falling": "hold"}
+SEQ_STATE = ("IQ", "IQN")       # the ff group's state variables, read by OpenSTA as internal pins
+
+
+def is_seq(c) -> bool:
+    return c.kind in SEQ_KINDS
 
 
 def expected_pins(c) -> dict:
     out = {p: "input" for p in c.inputs + [c.clock]}
     out.update({o: "output" for o in c.outputs})
+    if is_seq(c):
+        out.update({v: "internal" for v in SEQ_STATE})
     return out
+
+
+def expected_seq_arcs(c) -> list:
+    """The arcs OpenSTA must report for a rising-edge flop: clock -> output (a register's clock
+    to output, both output edges), the clock's pulse widths (high and low), setup and hold of
+    the data pin (both data edges) against the rising clock."""
+    d = c.inputs[0]
+    return sorted([(c.clock, c.output, "Reg Clk to Q", ("^ -> ^", "^ -> v")),
+                   (c.clock, c.clock, "width", ("^ -> v", "v -> ^")),
+                   (c.clock, d, "setup", ("^ -> ^", "^ -> v")),
+                   (c.clock, d, "hold", ("^ -> ^", "^ -> v"))])
 
 
 def expected_arcs(c) -> list:
     """Arcs OpenSTA must report (from, to, role, edges), per output (each rail's clock arc
     and data arcs), and the constraint checks of every data pin: an arc whose timing_type
     OpenSTA does not know is dropped with a warning only, so the arcs are compared as a
-    whole."""
+    whole.  A flop: expected_seq_arcs."""
+    if is_seq(c):
+        return expected_seq_arcs(c)
     arcs, pins = [], []
     for rc in c.rail_cells():
         arcs.append((c.clock, rc.output, "combinational", ("^ -> ^", "v -> v")))
@@ -77,7 +101,8 @@ NUMERIC = {"default_cell_leakage_power", "default_fanout_load", "default_inout_p
 WORDS = {"delay_model", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
          "time_unit", "voltage_unit", "default_operating_conditions", "variable_1", "variable_2",
          "cell_footprint", "when", "pg_type", "voltage_name", "direction", "related_power_pin",
-         "related_ground_pin", "clock", "related_pin", "timing_type", "timing_sense", "function"}
+         "related_ground_pin", "clock", "related_pin", "timing_type", "timing_sense", "function",
+         "clocked_on", "next_state"}
 COMPLEX = {"capacitive_load_unit", "voltage_map", "index_1", "index_2", "values"}
 
 
@@ -118,8 +143,8 @@ def lint(lib: Path) -> None:
 def check(lib: Path, cells=None) -> dict:
     """Returns {cell: {"pins": {...}, "arcs": [(from, to, role, edges), ...]}} for every
     cell (default: the descriptions of cells/list.txt); raises StaError."""
-    from cells.describe import cell_names, load
-    cells = cells if cells is not None else [load(n) for n in cell_names()]
+    from cells.describe import ROW_KINDS, cell_names, load
+    cells = cells if cells is not None else [load(n) for n in cell_names(kinds=ROW_KINDS + SEQ_KINDS)]
     lib = Path(lib)
     if not lib.is_file():
         raise StaError(f"Liberty file missing: {lib}")

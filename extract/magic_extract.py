@@ -18,6 +18,11 @@ Steps (each failure is an error with its reason, exit status 1, and no output fi
         net with the same W and L (within 0.5 nm), one to one;
       - the domino-structure check (extract/structure.py) passes, on the extracted netlist and
         on the schematic, and the schematic's dynamic and foot nets are the description's;
+        for a description that lists its devices one by one (kind static_dff) the device-level
+        check (extract/device_check.py) takes its place: every description device once with
+        its type, W and L, one mapping of the description's nets onto the extracted nets that
+        fits every device's drain, gate and source, bodies on the rails; on the schematic the
+        mapping must be the identity (its nets and devices are the description's);
  4. the netlist is written with its ports in the schematic's port order, and every device
     line gets ``pre_layout=0``: the kit's MOS subcircuits default to ``pre_layout=1``, which adds
     gate overlap and fringe capacitance that the extracted netlist already holds as C elements.
@@ -27,8 +32,9 @@ Steps (each failure is an error with its reason, exit status 1, and no output fi
     gets the same checks (its resistors shorted for the structure and device checks);
  6. the total parasitic capacitance of each named net (the ports, the dynamic and foot nets
     and the inner nets of the stacks, named as in the description: the dynamic and foot nets
-    by the domino structure, each inner net by the two stack devices around it) is written to
-    the caps JSON.
+    by the domino structure, each inner net by the two stack devices around it; for kind
+    static_dff the ports and every inner net of the description, named by the device-level
+    check's mapping) is written to the caps JSON.
 """
 from __future__ import annotations
 
@@ -42,8 +48,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from cells.describe import Cell, DescriptionError, load
-from extract import structure
+from cells.describe import Cell, DescriptionError, DffCell, load
+from extract import device_check, structure
 from extract.netlist import NetlistError, Subckt, collapse_resistors, parse, read_subckt
 
 WL_TOL = 0.5e-9  # metres; the layout grid is 5 nm, so any real difference is 5 nm or more
@@ -291,7 +297,10 @@ def _read_raw(raw: Path, cell: str) -> tuple[str, Subckt]:
 def check_extracted(ext: Subckt, sch: Subckt, c: Cell, what: str) -> dict[str, str]:
     """Ports, structure and devices of an extracted circuit (resistors already collapsed).
     Returns description net name -> extracted net name for the ports, the dynamic and foot
-    nets and the inner nets of the stacks."""
+    nets and the inner nets of the stacks (for a description that lists its devices, kind
+    static_dff: the ports and every inner net, see check_extracted_devices)."""
+    if isinstance(c, DffCell):
+        return check_extracted_devices(ext, sch, c, what)
     probs = []
     miss = [p for p in sch.ports if p not in ext.ports]
     extra = [p for p in ext.ports if p not in sch.ports]
@@ -328,6 +337,49 @@ def check_extracted(ext: Subckt, sch: Subckt, c: Cell, what: str) -> dict[str, s
     if len(set(names.values())) != len(names):
         raise ExtractError(f"two schematic nets map to one {what} net: {names}")
     return names
+
+
+def check_extracted_devices(ext: Subckt, sch: Subckt, c: DffCell, what: str) -> dict[str, str]:
+    """The checks of check_extracted for a description that lists every device (DffCell):
+    ports as there; in place of the domino-structure check, the device-level check
+    (extract/device_check.py: every description device once with its type, W and L, one
+    mapping of the description's nets onto the netlist's nets that fits every device's drain,
+    gate and source, bodies on the rails) on the extracted netlist (Magic's port order) and on
+    the schematic, whose nets must be the description's by name; then the extracted devices
+    against the schematic's one to one (compare_devices, with every inner net mapped).
+    Returns description net name -> extracted net name for the ports and the inner nets."""
+    probs = []
+    miss = [p for p in sch.ports if p not in ext.ports]
+    extra = [p for p in ext.ports if p not in sch.ports]
+    if miss or extra:
+        probs.append(f"ports: schematic ports missing from the extracted .subckt line {miss}, "
+                     f"extra extracted ports {extra}")
+    dres = device_check.check(ext, c, port_order=False)   # Magic's own port order (step 4)
+    if not dres.ok:
+        probs.append(f"device check of the {what} netlist failed:\n" + dres.text())
+    sch_res = device_check.check(sch, c)
+    if not sch_res.ok:
+        probs.append("device check of the schematic failed:\n" + sch_res.text())
+    elif any(k != v for k, v in sch_res.nets.items()):
+        probs.append("the schematic's nets are not the description's: " + ", ".join(
+            f"{k} on {v}" for k, v in sch_res.nets.items() if k != v))
+    elif any(k != v for k, v in sch_res.devices.items()):
+        probs.append("the schematic's devices are not the description's: " + ", ".join(
+            f"{k} is {v}" for k, v in sch_res.devices.items() if k != v))
+    if probs:
+        raise ExtractError("\n".join(probs))
+    names = dict(dres.nets)
+    xmap = {v: k for k, v in names.items()}
+    probs = compare_devices(ext, sch, xmap)
+    if probs:
+        raise ExtractError(f"device check of the {what} netlist failed:\n" + "\n".join(probs))
+    want = [*c.port_order, *c.inner_nets]
+    lack = [n for n in want if n not in names]
+    if lack:
+        raise ExtractError(f"nets {lack} of the description not found in the {what} netlist")
+    if len(set(names.values())) != len(names):
+        raise ExtractError(f"two schematic nets map to one {what} net: {names}")
+    return {n: names[n] for n in want}
 
 
 def extract(c: Cell, gds: Path, out: Path, caps: Path, run_dir: Path,

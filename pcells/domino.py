@@ -479,6 +479,9 @@ def cell_shapes(c, r: Rules | None = None, t: Template | None = None,
     if kind == "domino_dual_rail":
         from pcells.dual_rail import dual_rail_shapes
         s, w = dual_rail_shapes(c, r, t)
+    elif kind == "static_dff":
+        from pcells.dff import dff_shapes
+        s, w = dff_shapes(c, r, t)
     else:
         s, w = domino_shapes(c, r, t)
     if form == "slice":

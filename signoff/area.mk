@@ -69,12 +69,12 @@ SIGNOFF_OUT += $(addprefix $(BUILD)/signoff/$(1)/,drc.ok lvs.ok xor.ok template.
   $(addprefix $(BUILD)/signoff/array/$(1).,abut.ok drc.ok lvs.ok) \
   $(addprefix $(BUILD)/signoff/access/$(1).,ok drc.ok lvs.ok)
 endef
-$(foreach c,$(CELLS),$(eval $(call SIGNOFF_CELL,$(c))))
+$(foreach c,$(ROWCELLS),$(eval $(call SIGNOFF_CELL,$(c))))
 
 # the library LEF: every cell of cells/list.txt (signoff.lef refuses any other set)
-$(BUILD)/lef/$(LIBNAME).lef: $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS)) $(patsubst %,cells/%/cell.yaml,$(CELLS)) cells/list.txt $(SIGNOFF_SRC) | $(VENV)/.stamp
+$(BUILD)/lef/$(LIBNAME).lef: $(patsubst %,$(BUILD)/gds/%.gds,$(ROWCELLS)) $(patsubst %,cells/%/cell.yaml,$(ROWCELLS)) cells/list.txt $(SIGNOFF_SRC) | $(VENV)/.stamp
 	@mkdir -p $(@D)
-	$(PY) -m signoff.lef $@.tmp $(foreach c,$(CELLS),$(c)=$(BUILD)/gds/$(c).gds)
+	$(PY) -m signoff.lef $@.tmp $(foreach c,$(ROWCELLS),$(c)=$(BUILD)/gds/$(c).gds)
 	mv $@.tmp $@
 
 lef: $(BUILD)/lef/$(LIBNAME).lef
@@ -97,7 +97,7 @@ ALL_TARGETS += lef signoff
 #                                           item on the junction nearest to it
 KITEDGES := $(BUILD)/signoff/kitedges
 
-$(KITEDGES)/groups.json $(KITEDGES)/kit_edge_groups.md &: $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS)) cells/list.txt $(SIGNOFF_SRC) | $(VENV)/.stamp
+$(KITEDGES)/groups.json $(KITEDGES)/kit_edge_groups.md &: $(patsubst %,$(BUILD)/gds/%.gds,$(ROWCELLS)) cells/list.txt $(SIGNOFF_SRC) | $(VENV)/.stamp
 	@mkdir -p $(KITEDGES)
 	@rm -f $(KITEDGES)/groups.json $(KITEDGES)/kit_edge_groups.md
 	$(PY) -m signoff.edges $(KITEDGES)/groups.json $(KITEDGES)/kit_edge_groups.md --gds-dir $(BUILD)/gds
@@ -113,7 +113,7 @@ $(KITEDGES)/%.drc.ok: $(KITEDGES)/%.abut.ok
 
 # the verdicts of every row cell; part of `signoff`, so that CI's `make -j<cores> signoff`
 # runs the cells' kit-edge DRCs side by side
-KITEDGES_OUT := $(foreach c,$(CELLS),$(KITEDGES)/$(c).abut.ok $(KITEDGES)/$(c).drc.ok)
+KITEDGES_OUT := $(foreach c,$(ROWCELLS),$(KITEDGES)/$(c).abut.ok $(KITEDGES)/$(c).drc.ok)
 kit-edges: $(KITEDGES_OUT)
 signoff: $(KITEDGES_OUT)
 

@@ -40,7 +40,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from cells.describe import cell_names
+from cells.describe import LIB_ROW_KINDS, cell_names
 from pdk.rules import Rules, default_rules
 from signoff import kit
 
@@ -304,11 +304,11 @@ def main(argv=None) -> int:
     ap.add_argument("out_json")
     ap.add_argument("out_md")
     ap.add_argument("cells", nargs="*", help="CELL=GDS of our row cells")
-    ap.add_argument("--gds-dir", help="every row cell (cells.describe.cell_names()) from DIR/<cell>.gds")
+    ap.add_argument("--gds-dir", help="every row cell (cells.describe.cell_names(kinds=LIB_ROW_KINDS)) from DIR/<cell>.gds")
     a = ap.parse_args(argv)
     ours = {}
     if a.gds_dir:
-        ours = {c: Path(a.gds_dir) / f"{c}.gds" for c in cell_names()}
+        ours = {c: Path(a.gds_dir) / f"{c}.gds" for c in cell_names(kinds=LIB_ROW_KINDS)}
     for spec in a.cells:
         cell, _, gds = spec.partition("=")
         if not gds:

@@ -26,7 +26,7 @@ report on the junction nearest to it (kit cell, kit edge, our edge, row, rule).
     python -m signoff.kit_array --findings LYRDB --coverage C --out F
         DRC items per junction (after signoff.drc has run on the array)
     python -m signoff.kit_array --targets DIR
-        the verdict files of every row cell (cells.describe.cell_names()), for make
+        the verdict files of every row cell (cells.describe.cell_names(kinds=LIB_ROW_KINDS)), for make
 """
 from __future__ import annotations
 
@@ -38,7 +38,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from cells.describe import cell_names
+from cells.describe import LIB_ROW_KINDS, cell_names
 from signoff import kit
 from signoff.array import ROW_H, _width, check_abutment, kit_layout_with
 from signoff.edges import SIDES, edge_group_map
@@ -276,7 +276,7 @@ def main(argv=None) -> int:
     ap.add_argument("--targets", metavar="DIR", help="print the verdict files of every row cell")
     a = ap.parse_args(argv)
     if a.targets:
-        print(" ".join(f"{a.targets}/{c}.{g}.ok" for c in cell_names() for g in ("abut", "drc")))
+        print(" ".join(f"{a.targets}/{c}.{g}.ok" for c in cell_names(kinds=LIB_ROW_KINDS) for g in ("abut", "drc")))
         return 0
     if a.findings:
         if not (a.coverage and a.out):

@@ -35,7 +35,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from cells.describe import Cell, DescriptionError, cell_names, load
+from cells.describe import LIB_ROW_KINDS, Cell, DescriptionError, DffCell, cell_names, load
 
 PIN = (8, 2)
 LABEL = (8, 25)
@@ -70,7 +70,7 @@ def port_fields(desc) -> dict:
     (its outputs in port order: one for a single-rail cell, one per rail for a dual-rail one),
     or a mapping with the same keys (supplies as {power, ground}; ``output`` for one output or
     ``outputs`` for several), used for kit cells, which have no description of ours."""
-    if isinstance(desc, Cell):
+    if isinstance(desc, (Cell, DffCell)):
         return {"inputs": list(desc.inputs), "clock": desc.clock, "outputs": list(desc.outputs),
                 "power": desc.power, "ground": desc.ground, "port_order": list(desc.port_order)}
     sup = desc.get("supplies") or {}
@@ -488,7 +488,7 @@ def main(argv=None) -> int:
             ap.error(f"not a CELL=GDS pair, or a cell given twice: {c!r}")
         cells[name] = Path(gds)
     try:
-        listed = cell_names()
+        listed = cell_names(kinds=LIB_ROW_KINDS)
     except DescriptionError as e:
         print(f"LEF not written: {e}", file=sys.stderr)
         return 1

@@ -41,7 +41,7 @@ $(BUILD)/slices/$(1)_slice.cdl: cells/$(1)/$(1).cdl cells/$(1)/cell.yaml $(SLICE
 	@mkdir -p $$(@D)
 	$(PY) -m slices.row cdl $(1) $$@
 endef
-$(foreach c,$(CELLS),$(eval $(call SLICE_CDL,$(c))))
+$(foreach c,$(ROWCELLS),$(eval $(call SLICE_CDL,$(c))))
 
 # the slice form against the template (form slice: the row form's edges, no tap strip)
 $(BUILD)/slices/%.slice_template.ok: $(BUILD)/slices/%_slice.gds cells/%/cell.yaml pdk/template.py $(SIGNOFF_SRC) | $(VENV)/.stamp
@@ -77,9 +77,9 @@ $(foreach c,$(ENDCAPS),$(eval $(call ENDCAP_CELL,$(c))))
 
 slices: $(patsubst %,$(BUILD)/gds/%.gds,$(ENDCAPS)) $(patsubst %,$(BUILD)/cdl/%.cdl,$(ENDCAPS)) \
   $(foreach c,$(ENDCAPS),$(addprefix $(BUILD)/signoff/$(c)/,drc.ok template.ok xor.ok)) \
-  $(patsubst %,$(BUILD)/slices/%.slice_template.ok,$(CELLS)) \
-  $(patsubst %,$(BUILD)/slices/%_slice.gds,$(CELLS)) $(patsubst %,$(BUILD)/slices/%_slice.cdl,$(CELLS)) \
-  $(patsubst %,$(BUILD)/slices/%.row.ok,$(CELLS))
+  $(patsubst %,$(BUILD)/slices/%.slice_template.ok,$(ROWCELLS)) \
+  $(patsubst %,$(BUILD)/slices/%_slice.gds,$(ROWCELLS)) $(patsubst %,$(BUILD)/slices/%_slice.cdl,$(ROWCELLS)) \
+  $(patsubst %,$(BUILD)/slices/%.row.ok,$(ROWCELLS))
 ALL_TARGETS += slices
 .PHONY: slices
 

@@ -13,7 +13,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from cells.describe import cell_names, load
+from cells.describe import LIB_ROW_KINDS, cell_names, load
 from char.report import commit_label
 from pcells.endcap import tap_size
 from pdk.template import template
@@ -34,11 +34,15 @@ def report(build: Path) -> str:
              "| cell | slice width (um) | longest row n | row length (um) | row n + 1: DRC items | "
              "LVS | tap devices (LVS extraction, area um2) | function after extraction |",
              "|---|---|---|---|---|---|---|---|"]
-    for c in cell_names():
+    domino = cell_names()
+    for c in cell_names(kinds=LIB_ROW_KINDS):
         v = kit.read_verdict(build / "slices" / f"{c}.row.ok")
-        fn = (build / "slices" / f"{c}.slice_function.txt").read_text().splitlines()
-        corners = [ln.split()[1] + " " + ln.split()[2] for ln in fn if ln.startswith("CORNER ")]
-        result = fn[-1] if fn else "missing"
+        if c in domino:
+            fn = (build / "slices" / f"{c}.slice_function.txt").read_text().splitlines()
+            corners = [ln.split()[1] + " " + ln.split()[2] for ln in fn if ln.startswith("CORNER ")]
+            result = fn[-1] if fn else "missing"
+        else:
+            corners, result = [], "not run on the slice form (UNMET.md)"
         n = v["n"]
         sw = v["slice_width_um"]
         taps = v.get("taps", {})
@@ -49,7 +53,7 @@ def report(build: Path) -> str:
                      f"{v['lvs']} | {tap_txt} | {', '.join(corners)}; {result} |")
     lines += ["", "Verdict of each cell's slice-row gate: "
               + ", ".join(f"{c} {'PASS' if kit.read_verdict(build / 'slices' / f'{c}.row.ok')['ok'] else 'FAIL'}"
-                          for c in cell_names()) + "."]
+                          for c in cell_names(kinds=LIB_ROW_KINDS)) + "."]
     return "\n".join(lines) + "\n"
 
 

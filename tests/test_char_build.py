@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from cells.describe import cell_names, load
+from cells.describe import SEQ_KINDS, cell_names, load
 from char import gates
 from char.libcompare import differences
 from char.liberty_parse import kit_liberty, parse, parse_file, table, template_axes
@@ -24,6 +24,7 @@ BUILD = Path(os.environ.get("IDOM_BUILD", ROOT / "build"))
 CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
 LEAK_CORNER = "tt_1p20V_125C"
 CELLS = cell_names()
+SEQS = cell_names(kinds=SEQ_KINDS)
 DESC = {n: load(n) for n in CELLS}
 
 
@@ -48,7 +49,8 @@ def summary():
 @pytest.mark.parametrize("corner", CORNERS)
 def test_liberty_read_by_opensta_without_warning(corner):
     r = check(lib_path(corner))
-    assert sorted(r) == sorted(CELLS)
+    # the library holds the domino cells (judged here) and the flops (tests/test_char_seq*.py)
+    assert sorted(r) == sorted(CELLS + SEQS)
     for n, c in DESC.items():
         assert r[n]["pins"][c.clock] == "input"
         assert all(r[n]["pins"][o] == "output" for o in c.outputs), n
@@ -125,7 +127,7 @@ def test_liberty_axes_and_units_are_the_kits(corner):
     # every table of every cell carries the kit's axes
     kd = template_axes(kit, "TIMING_DELAY_7x7ds1")
     kc = template_axes(kit, "CONSTRAINT_4x4")
-    assert sorted(g.args[0] for g in ours.find("cell")) == sorted(CELLS)
+    assert sorted(g.args[0] for g in ours.find("cell")) == sorted(CELLS + SEQS)
     for name, c in DESC.items():
         cell = ours.one("cell", name)
         n = 0

@@ -50,7 +50,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from cells.describe import DescriptionError, cell_names, load, load_all
+from cells.describe import SEQ_KINDS, DescriptionError, cell_names, load, load_all
 from conftest import CELL, CELLS, ROOT
 
 # -- a) descriptions ----------------------------------------------------------------------------
@@ -362,6 +362,12 @@ def description_names(cells=None) -> tuple[set[str], set[str]]:
             e = load(n)
             cell_set.add(e.name)
             names |= {e.name, *e.devices.values()}
+        # the sequential cells: their names, pins, inner nets and devices
+        for n in cell_names(kinds=SEQ_KINDS):
+            q = load(n)
+            cell_set.add(q.name)
+            names |= {q.name, q.footprint, *q.signals, *q.inner_nets,
+                      *(d.name for d in q.devices)}
     return names, cell_set
 
 
@@ -505,7 +511,7 @@ def test_names_hold_every_kind():
     names, cells = description_names()
     c = load(CELL)
     endcaps = cell_names(kinds=("endcap",))
-    assert endcaps and cells == set(CELLS) | set(endcaps)
+    assert endcaps and cells == set(CELLS) | set(endcaps) | set(cell_names(kinds=SEQ_KINDS))
     for n in endcaps:
         assert {n, *load(n).devices.values()} <= names
     assert {c.name, c.footprint, c.dynamic, c.foot_net} <= names

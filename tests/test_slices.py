@@ -32,7 +32,7 @@ import klayout.db as db
 import pytest
 import yaml
 
-from cells.describe import DescriptionError, cell_names, load, slice_name
+from cells.describe import LIB_ROW_KINDS, DescriptionError, cell_names, load, slice_name
 from pcells.endcap import tap_size
 from pdk.rules import default_rules
 from pdk.template import GROUND, NWELL_BODY, POWER, SUB_BODY, template
@@ -580,12 +580,14 @@ def test_committed_slice_report_agrees_with_the_build():
     the build's slice-row verdict and its function result."""
     rep = ROOT / "reports" / "slice_rows.md"
     assert rep.is_file(), "reports/slice_rows.md missing (make slice-report)"
+    every = cell_names(kinds=LIB_ROW_KINDS)
     rows = {ln.split("|")[1].strip(): [x.strip() for x in ln.split("|")[1:-1]]
             for ln in rep.read_text().splitlines()
-            if ln.startswith("| ") and ln.split("|")[1].strip() in CELLS}
-    assert set(rows) == set(CELLS)
-    for c in CELLS:
+            if ln.startswith("| ") and ln.split("|")[1].strip() in every}
+    assert set(rows) == set(every)
+    for c in every:
         v = kit.read_verdict(need(SL / f"{c}.row.ok"))
         assert int(rows[c][2]) == v["n"], (c, rows[c][2], v["n"])
+    for c in CELLS:
         assert "RESULT PASS" in rows[c][-1]
     assert "Commit: " in rep.read_text() and "make slices slice-report" in rep.read_text()

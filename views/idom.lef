@@ -115,6 +115,104 @@ MACRO idom_ao32_1
   END
 END idom_ao32_1
 
+MACRO idom_dff_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN idom_dff_1 0 0 ;
+  SIZE 7.68 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.93 0.485 2.14 1.565 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1664 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.52 1.64 0.73 2.07 ;
+    END
+  END CLK
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.748 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.165 0.5 7.375 3.28 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.68 2.34 6.84 3.56 ;
+        RECT 0.8 3.02 0.96 3.56 ;
+        RECT 3.525 3.02 3.685 3.56 ;
+        RECT 5.51 3.02 5.67 3.56 ;
+        RECT 0 3.56 7.68 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 7.68 0.22 ;
+        RECT 0.8 0.22 0.96 1.1 ;
+        RECT 3.525 0.22 3.685 0.76 ;
+        RECT 5.51 0.22 5.67 0.76 ;
+        RECT 6.68 0.22 6.84 1.1 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.55 0.4 2.79 0.775 ;
+      RECT 4.01 0.4 4.25 0.775 ;
+      RECT 4.535 0.4 4.775 0.775 ;
+      RECT 0.18 0.5 0.34 3.28 ;
+      RECT 1.445 0.5 1.605 1.745 ;
+      RECT 6.17 0.5 6.33 3.28 ;
+      RECT 2.32 0.955 4.845 1.115 ;
+      RECT 4.845 0.955 5.005 1.9 ;
+      RECT 5.19 0.955 6.17 1.115 ;
+      RECT 2.32 1.115 2.48 1.745 ;
+      RECT 4.255 1.115 4.515 1.27 ;
+      RECT 3.57 1.295 4.005 1.585 ;
+      RECT 5.755 1.295 5.965 1.725 ;
+      RECT 0.34 1.3 1.265 1.46 ;
+      RECT 1.445 1.745 1.605 3.28 ;
+      RECT 1.605 1.745 2.53 1.905 ;
+      RECT 2.81 1.765 4.515 1.925 ;
+      RECT 4.795 1.9 5.055 2.06 ;
+      RECT 3.205 2.245 4.235 2.405 ;
+      RECT 4.025 2.405 4.235 3.295 ;
+      RECT 1.955 2.68 2.115 2.865 ;
+      RECT 1.93 2.865 2.14 3.295 ;
+      RECT 2.565 2.865 2.775 3.295 ;
+      RECT 4.55 2.865 4.76 3.295 ;
+    LAYER Metal2 ;
+      RECT 1.935 0.485 2.135 3.295 ;
+      RECT 2.57 0.485 2.77 1.34 ;
+      RECT 4.03 0.485 4.23 3.295 ;
+      RECT 4.555 0.485 4.755 1.34 ;
+      RECT 2.525 1.34 3.82 1.54 ;
+      RECT 4.51 1.34 6.005 1.54 ;
+      RECT 2.57 1.54 2.77 3.295 ;
+      RECT 4.555 1.54 4.755 3.295 ;
+  END
+END idom_dff_1
+
 MACRO idom_mux4_1
   CLASS CORE ;
   ORIGIN 0 0 ;

@@ -127,9 +127,16 @@ nets, a device may serve both rails; the inputs are dual-rail pairs, `input_rule
 dual_rail`; drawn by `pcells/dual_rail.py`; see `cells/idom_xor2_1/cell.yaml`). A third kind,
 `endcap`, is the end-cap of a slice row (`cells/idom_endcap/cell.yaml`: its rails, the body nets
 its taps tie, its width in sites and the schematic names of its ntap1 and ptap1; drawn by
-`pcells/endcap.py`); `cells.describe.cell_names()` lists the row cells, which every per-cell
-stage runs on, and `cell_names(kinds=("endcap",))` the end-caps (the Makefile's `CELLS` and
-`ENDCAPS`). Stages that
+`pcells/endcap.py`); `cells.describe.cell_names()` lists the domino row cells, which every
+per-cell stage runs on, and `cell_names(kinds=("endcap",))` the end-caps (the Makefile's `CELLS`
+and `ENDCAPS`). A fourth kind, `static_dff`, is a static flip-flop (`cells/idom_dff_1/`: its
+devices with their nets and size keys, by role; drawn by `pcells/dff.py`, row and slice form;
+`cell_names(kinds=SEQ_KINDS)`, the Makefile's `SEQS`): the physical gates of every row cell run
+on it (the Makefile's `ROWCELLS`: DRC, LVS, XOR, template, abutment and kit-edge arrays, pin
+access, LEF, slice rows), its extraction is checked device by device against the description
+(`extract/device_check.py`) and its function after extraction on 127 clocked bits against the
+Verilog model in Icarus at typ and slow (`extract/seqcheck.py`); the domino stages (structure
+check, domino characterisation, the block) do not take it. Stages that
 work per output take one rail at a time (`Cell.rail_cell(output)`).
 
 Adding a domino cell is adding its folder and one line in `cells/list.txt`, as long as the
@@ -223,6 +230,11 @@ keeper gated by its own output and high-skew inverter (three 0.99 um PMOS finger
 tree above one clocked foot (two fingers): the A-level devices (A: FOOT-NA, A_N: FOOT-NAN, two
 fingers each) are shared by both rails, and the B level picks the rail (B_N: NA-DYN, B:
 NAN-DYN, B: NA-DYN_N, B_N: NAN-DYN_N).
+
+Flop (`idom_dff_1`): static rising-edge D flip-flop, transmission-gate master-slave with a local
+two-inverter clock buffer (CLKB, CLKBB) and clocked-tristate feedback in both latches, no reset,
+22 devices; the master is transparent while CLK is low, the slave while CLK is high; Q = !SL.
+Why this circuit and its sizes: `cells/idom_dff_1/cell.yaml`.
 
 CLK low: precharge, outputs low. CLK high: evaluate; inputs may only rise while CLK is high.
 Sizes, and why each was chosen, are in `cells/<cell>/cell.yaml`.

@@ -8,7 +8,7 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| the last central cell of the first release (the retiming DFF with its sequential Liberty arcs) | not drawn yet (issue 9). The library holds three domino row cells, `idom_ao32_1` and `idom_mux4_1` (footed single-rail, drawn by `pcells/domino.py`) and `idom_xor2_1` (footed dual-rail DCVS XOR2, drawn by `pcells/dual_rail.py`), each in a row form and a slice form from its description, and the end-cap `idom_endcap` (`pcells/endcap.py`) |
+| the retiming flop `idom_dff_1` in the block | not used yet: the block's launch and capture registers (`block/src/idom_block.v`, `always @(posedge clk or negedge rst_n)`) are mapped by Yosys to the kit's flops with asynchronous reset; `idom_dff_1` has no reset, so the block would need registers without one, and the flop's Liberty is not yet in the library files the block reads (issue 9 asks for it "where our Liberty allows it") |
 | drives other than 1 | not built: the single-rail generator draws the output inverter's PMOS in one to four fingers and every other device in one finger; the dual-rail generator also draws the foot and the bottom (A-level) devices in one or two fingers; no drive 2 or 4 cell is described, and a stronger output NMOS would need fingers neither draws yet |
 | the slices: Metal2 bit lines and the Metal3 clock spine across a slice row | not drawn: the slice form of every row cell and slice rows [end-cap, slices, end-cap] are built and gated (`slices/`, README "Slices, end-caps and slice rows"), and the pin-access gate (`signoff/access.py`) reaches every signal pin of a row cell from a Metal2 line or the Metal3 clock spine, but no slice row carries its bit lines and clock spine yet |
 | views of the slice forms and of the end-cap (LEF, Liberty, Verilog) | not built: the macro's placement flow, which would read them, is not started; the slice form's timing is taken to be its row form's (same devices and wiring, no taps), not characterised on its own. The end-cap's schematic is in the library CDL (`views/idom.cdl`); the slice forms' derived schematics are in `build/slices/` only |
@@ -21,6 +21,7 @@ release is cut while it holds a row.
 |---|---|
 | speed aim of `idom_ao32_1` (issue 6) at typ_1p20V_25C and slow_1p08V_125C | not met at slow, met at typ: data->Y worst (A3) 0.1749 ns at typ and 0.2690 ns at slow (input slew 0.0966 ns, load 0.0234 pF) is 0.500 and 0.508 x the worst arc of sg13g2_a221oi_1 (0.3498 / 0.5294 ns; the aim is 0.5 x, 0.1749 / 0.2647 ns): 4.3 ps over at slow, at the limit at typ. The data-pin capacitance term passes (1.682 fF on A1 beside the kit cell's least 2.856 fF at typ). Before this issue's resize: 0.2749 / 0.4339 ns (0.786 / 0.820 x). The evaluation devices and the foot fill the NMOS band and the output PMOS fingers the PMOS band; a fourth output finger gave nothing in the schematic-level study (its load on DYN takes back what it gives Y); the slowest input is the bottom one of the three-device stack. Figures: reports/speed.md (make compare at ef8810b; the same figures as at 0f2d47b) |
 | speed aim of `idom_mux4_1` (issue 6) at typ_1p20V_25C and slow_1p08V_125C | not met at typ, met at slow: data->Y worst (D0) 0.1580 ns at typ and 0.2408 ns at slow is 0.501 and 0.500 x the worst arc of sg13g2_mux4_1 (S0 fall through its select decode, 0.3152 / 0.4819 ns; the aim is 0.1576 / 0.2410 ns): 0.4 ps over at typ. The data-pin capacitance term passes (1.684 fF on S1 beside the kit cell's least 2.760 fF at typ). Same sizes and limits as `idom_ao32_1`, four output fingers. Figures: reports/speed.md (make compare at ef8810b; the same figures as at 0f2d47b) |
+| `idom_dff_1` hold time and data-pin capacitance beside the kit flop | not met (no limit of the specification, reported for a library user): at typ hold_rising of D is +39.6 / +10.9 ps (D rising / falling, fastest slews) where sg13g2_dfrbpq_1's is -58.7 / -34.2 ps, growing to about 1 ns with a 2.5 ns data slew; the D pin is 6.28 fF against the kit flop's 1.41 fF rise capacitance (about 4.5 x): D drives the master transmission gate directly, with no input inverter, and the gate's devices are as wide as the latches'. CLK->Q (253.3 / 224.5 ps typ, 386.9 / 336.3 ps slow, at the kit's table point), setup, leakage and area (29.03 um2 against 48.99) are at or below the kit flop's; the clock pin is 2.61 fF against the kit flop's 2.97 / 2.54 fF (rise / fall). Figures: build/lib/idom_{typ_1p20V_25C,slow_1p08V_125C}.lib of the build of issue 9's commit (`make char`), views/ holds the same files; the kit's from its Liberty. |
 
 ## Views and corners not built
 
@@ -41,6 +42,10 @@ release is cut while it holds a row.
 | DRC sees a removed contact (fault `<cell>.contact_removed_drc`, on the pin named by the cell's `faults.contact_removed`) | listed miss: the kit's DRC deck has no rule that a missing contact breaks; LVS catches the same fault (`<cell>.contact_removed_lvs`). The fault stays in `tests/cases/faults.yaml` as an expected miss. |
 | the cell's own LVS sees two ports swapped on the `.SUBCKT` line (fault `<cell>.port_swap_cell_lvs`, the pair of the cell's `faults.port_swap`; and the deliberate bug `tests/bugs/outputs_swapped.idom_xor2_1.schematic.patch`, Y and Y_N exchanged) | listed miss: run_lvs.py matches the top cell's ports by name, so the order on the top `.SUBCKT` line is never compared; the LVS of the abutment array (a parent that instantiates the cell by position) catches it (`<cell>.port_swap_parent_lvs`; for the outputs-swapped bug, `tests/test_structure_bugs.py`, which also has the structure check fail its `ports` term on the damaged schematic and records that the cell's own LVS passes). Stays in the fault list as an expected miss. |
 | data-pin capacitance of a dual-rail cell in the second output's states | not measured: a data pin's Liberty `capacitance` (the mean of the measured rise and fall, char/liberty.py `pin_capacitance`), and so the data-pin term beside the kit cell in reports/speed.md, is measured with the rise during evaluation in the pin's data-arc state of the first output only (char/benches.py `pin_cap`: for `idom_xor2_1` Y switches; the pin's data-arc state of Y_N, where Y_N switches, is not run). The figure depends on the pin and its state: at typ B 2.507 fF and B_N 2.917 fF (reports/idom_xor2_1_compare.md), each in its own first-output state; whether the second output's states give a larger figure is not known (the largest, A 2.958 fF, is 0.58 x the kit cell's least 5.136 fF). |
+| the flop's committed reports (char, leakage, comparison with sg13g2_dfrbpq_1) | not written: `make char-reports compare` writes the domino cells' reports only; the flop's figures are in the Liberty views (every table), its method in char/README.md "Flip-flops"; the comparison with the kit's flop is in this file's figures table above and in the central-cell table of issue 10, not built. |
+| the fault list on the flop: Activ spacing and inner-node cut | listed misses, the damage cannot be planted: `activ_space_5nm_below_rule` / `activ_space_at_rule` find no facing Activ pair in the flop's dense strips with room for their extension, and `inner_node_cut` traces a node's gates from pin labels while the flop's inner nets lie between gates driven by inner nets (`tests/test_dff_faults.py`, xfail with these reasons). Every other cell fault of `tests/cases/faults.yaml` runs on the flop and is caught (or is the list's own expected miss). |
+| the flop's slice form after extraction | not run: the slice form of `idom_dff_1` passes the slice-row gate (DRC with latch-up, LVS, template), but the function check after extraction runs on its row form only (`build/extract/idom_dff_1.seq_function.txt`); `slices/function.py` drives the domino cells' function bench. |
+| the flop's own layout bug patch | the deliberate bug of issue 9 (the slave latch's clock phases swapped) is a schematic patch (`tests/bugs/slave_phases_swapped.idom_dff_1.schematic.patch`, caught by LVS, by the schematic-description comparison, and on a damaged extracted netlist by the function check); no layout patch of `pcells/dff.py` draws the same swap |
 | a random draw of faults (score, run at review with a new seed) | not built; only the fixed list runs. |
 | charge-sharing bench: its discharge cycle keeps the input rules | not met: before the judged cycle the bench raises every data input at once in one evaluation (every inner node discharged, the worst case for the droop); for `idom_mux4_1` (four selects high) and `idom_xor2_1` (both inputs of each pair high) that state breaks the cell's input rules, which the descriptions say no characterised state uses. Legal cycles reach the same starting state (the mux: every data input high and no select, one cycle; the XOR: A alone, then A_N alone, two cycles, each inner node then held only by its capacitance); the bench does not use them yet. The judged cycle itself uses legal patterns only. Found during issue 7 (noted in `reports/idom_xor2_1_char.md`), not changed. |
 | Liberty: the tables of `idom_xor2_1`'s two outputs exchanged | not caught by a test: the two rails are drawn as mirror images and their arcs agree within about 1 % at the table point of reports/speed.md (reports/idom_xor2_1_compare.md, `make compare` at ef8810b: every data pin's rise to Y against its rise to Y_N, and the clock arcs, at both corners; the largest difference 1.04 %, B_N at slow, 0.1653 ns to Y against 0.1636 ns to Y_N; the other table entries are not compared in a report), inside the independent resimulation's tolerance, so Y's tables written under Y_N would pass it. Each output pin's `function` is checked against its rail's (tests/test_char_build.py), and a swap of the outputs' nets is caught by LVS (the block's planted swap, `tests/test_block_signoff.py`). |

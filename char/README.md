@@ -59,6 +59,122 @@ own one rail, so its figures, Liberty text and reports are those of before.
 - Speed aim (`char/compare.py`): the worst data -> output arc over the outputs at the table
   point; the side-by-side comparison with the kit cell uses `ours_pin` -> the first output.
 
+## Flip-flops (kind static_dff)
+
+A cell of a sequential kind (`cells.describe.SEQ_KINDS`: `static_dff`, a rising-edge D
+flip-flop, `DffCell`) is characterised by `char/seq.py`: `char/characterize.py` dispatches on
+the kind (`cell_corner_tasks` for the domino kinds, `seq.seq_corner_tasks` for a flop; the
+leakage-only corner `seq.seq_leak_task`) and runs its tasks in the same scheduler run; the
+Liberty writer (`char/liberty.py`: `seq_cell_group`), the OpenSTA check (`char/sta_check.py`:
+`expected_seq_arcs`) and the Verilog writer (`char/verilog.py`: `seq_specify`) each have a
+branch for it.  A library without a flop is written byte for byte as before (no header line,
+template or group of it).  Until the make flow lists the flop, `python -m char.seq CELL
+NETLIST [--schematic] [--gds G] --corner ... [--leakage-corner ...] --out DIR` runs it alone
+and writes DIR/<corner>/<cell>/results.json, DIR/<leakage corner>/<cell>/leakage.json,
+DIR/tasks.tsv and DIR/lib/idom_<corner>.lib (a library of that one cell, checked by
+`char.sta_check`; without --gds it has no `area`).
+
+Benches (all from the description's pins: its data input, clock, output and supplies; deck
+conventions of `char/benches.py`; every deck and every search start depends only on the
+axes, the corner and runs already made in the same task, so a rerun gives the same tables):
+
+- clock -> output (`clk_q_row`; `rising_edge`, `non_unate` as the kit's flops): 7 clock slews
+  x 7 loads of `TIMING_DELAY_7x7ds1`; one session per clock slew runs the loads; each run
+  clocks the flop three times (the first edge stores 0, the second a 1: `cell_rise`,
+  `rise_transition`; the third a 0: `cell_fall`, `fall_transition`), the data pin moved by
+  fast edges with 0.4 ns (slow corner 0.8 ns) of setup; the output level before each judged
+  edge and at the end is checked.
+- `setup_rising` / `hold_rising` of the data pin (`constraint_row`), `rise_constraint` (the
+  data pin rising at the judged edge) and `fall_constraint` (falling), data slew x clock
+  slew of `CONSTRAINT_4x4`, 1 fF (the least load) on the output.  Criterion (the one a
+  characteriser's default push-out gives; it reproduces the kit's `sg13g2_dfrbpq_1` setup and
+  hold tables to about 15 ps when run on the kit's netlist, see below): a run passes when
+  the output ends at the value the edge must store (and is there 1/4 of the judged window
+  before the end) and its clock -> output delay (clock 50 % to the output's last 50 %
+  crossing in its final direction) is at most 1.1 x the delay of the same run with the data
+  edge far away (its ramp `gap` = 0.4 ns, slow 0.8 ns, from the clock ramp: `far_offset`);
+  it fails when the output ends wrong or between 10 and 90 % of VDD, or is pushed out
+  further.  setup: x = (clock 50 %) - (data 50 %), the data pin moves from the stored value
+  to the new one; hold: x = (data 50 %) - (clock 50 %), the data pin came to the value to
+  store by a fast edge (setup `gap`) and leaves it x after the clock edge.  Every run starts
+  with a fast clock pulse storing the old value.  Search (`edge_search`): the bracket is
+  tested, never assumed (the first entry of a row from the far offset, which passes, down
+  to its mirror, where the data edge falls on the wrong side; the later entries from the
+  last entry extrapolated along the clock ramp, +-15 ps, widened and moved until one run
+  passes and one fails, at most 12 moves and never past +-far), then bisection to 1 ps; at
+  most 40 runs a search (counted, not timed); the passing end is written.  One session per
+  (kind, data edge, data slew) runs the 4 clock slews.
+- `min_pulse_width` of the clock (`pulse_width`; a `timing()` group with `related_pin` the
+  clock, `rise_constraint` = the high pulse, `fall_constraint` = the low pulse, over the
+  kit's `mpw_CONSTRAINT_4x4` clock-slew axis, as the kit's flops): the least pulse width
+  (50 % to 50 %) with which the flop still stores a new value, for both values (high pulse:
+  the master holds the new value, the pulse hands it to the slave; low pulse: the clock was
+  high while the data pin moved, the pulse lets the master take it), the larger of the two.
+  A pulse is never shorter than its ramps (slew/0.6: the ramps meet at the top); when that
+  pulse works, the entry is its length (`floored` in results.json) -- the kit's tables have
+  the same form: their entries at slews 0.516 ns and up are 1.65 x the slew.
+- pin capacitance (`pin_cap`): charge from the pin's source over the 0.0966 ns ramp plus
+  1 ns (slow 2 ns) / VDD, rise and fall; the data pin with the clock low (master open: the
+  larger) and high, the clock with the data pin low and high; each of rise and fall the
+  larger over the two states (`pin_figure`); `capacitance` the mean of rise and fall.
+- leakage (`leakage`): every (clock, data, output) state, 8 (each reachable: the output
+  holds the value of the last rising edge, the data pin may have moved since); one
+  transient deck clocks every state into its own instance (own supply and sources), one
+  operating-point deck starts every node at its level at the end of the transient
+  (.nodeset); power = VDD x (current from VDD + from the high inputs); each state's output
+  level is checked.  `leakage_power` per state with `when` over clock, data pin and output
+  (the kit's form), `cell_leakage_power` their mean; also at the leakage-only corner
+  (leakage.json, the shape of the domino cells').
+
+results.json of a flop (SI units): `cell`, `kind`, `corner`, `axes` (those of every cell),
+`mpw_axes` (`mpw_clk_ns`), `cap_slew_ns`, `criteria` (`pushout`, `search_tol_s`,
+`constraint_load_pf`), `pin_cap` (per pin `{rise, fall, states}`), `leakage` (per state
+`{clock, data, output, when, power_w}`), `clk_q` (`cell_rise`, `rise_transition`,
+`cell_fall`, `fall_transition`: 7x7, slew x load), `setup_rising` and `hold_rising`
+(`rise_constraint`, `fall_constraint`: 4x4, data slew x clock slew; `rise_detail`,
+`fall_detail`: per entry the failing end, the runs, the reference and the passing delay),
+`min_pulse_width` (`high`, `low`: per clock slew; `high_detail`, `low_detail`),
+`constraint_search` (runs, entries, largest runs of one entry), `netlist`, `area`, `cost`.
+
+Liberty: the cell group holds `area`, `cell_footprint`, `cell_leakage_power`, the states'
+`leakage_power`, the supplies, the data pin (`setup_rising` and `hold_rising` groups), the
+clock (`clock : true`, the `min_pulse_width` group), the output (`function : "IQ"`, the
+`rising_edge` arc) and `ff (IQ, IQN) { clocked_on : <clock>; next_state : <the
+description's function>; }`.  The library gets the `mpw_CONSTRAINT_4x4` template and the
+criteria in its header.  OpenSTA must report exactly: clock -> output `Reg Clk to Q` (^ -> ^,
+^ -> v), clock -> clock `width`, clock -> data `setup` and `hold` (both data edges).
+
+Verilog: the flop's model has its own specify block (zero values, a notifier); the writer
+replaces it with `(posedge <clock> => (<output> +: <data>)) = (rise, fall)` at index 3,3 (as
+the domino arcs), `$setuphold(posedge <clock>, posedge|negedge <data>, setup, hold,
+notifier)` at index 1,1 of each constraint table and `$width(posedge|negedge <clock>, ...)`
+at index 1 of the pulse-width tables.
+
+Checked by `tests/test_char_seq.py` (search, writers, OpenSTA, Icarus; no build) and
+`tests/test_char_seq_independent.py` (own decks: one entry of each table type, setup, hold
+and pulse width at the table value +-5 ps; reads the Liberty and results of
+`$IDOM_SEQ_LIB` / `$IDOM_SEQ_CHAR`, default the build's).
+
+The criterion against the kit: the setup/hold and pulse-width benches were run (during
+issue 9, with a script outside the repository that wraps the kit's `sg13g2_dfrbpq_1` spice
+netlist with RESET_B high as a cell of these pins; not committed, so these figures cannot be
+re-made from here) at typ.  Ours vs the kit's Liberty, ns: setup_rising rise at data slew
+0.0186, the four clock slews: 0.1246 0.0477 0.0063 -0.0364 vs 0.1125 0.0402 0.0016 -0.0369;
+fall 0.1179 -0.0087 -0.0881 -0.1686 vs 0.1125 -0.0147 -0.0910 -0.1692; hold_rising rise
+-0.0455 -0.0023 0.0285 0.0639 vs -0.0587 -0.0052 0.0267 0.0612; fall -0.0194 0.0781 0.1444
+0.2169 vs -0.0342 0.0696 0.1347 0.2123; setup fall at data slew 2.5074 0.6201 0.4954 0.4187
+0.3378 vs 0.6036 0.4899 0.4137 0.3335; hold rise at 2.5074 -0.285 -0.321 -0.299 -0.267 vs
+-0.355 -0.330 -0.301 -0.260; min_pulse_width at clock slew 0.0186, high 0.0818 vs 0.0926, low
+0.1248 vs 0.1311; clock -> Q at the table point 0.2449 / 0.2294 vs 0.2596 / 0.2468.
+
+Run time (one flop, `python -m char.characterize --cell <flop> --corner typ_1p20V_25C
+--corner slow_1p08V_125C --leakage-corner tt_1p20V_125C` on its extracted netlist, 8
+workers, the machine shared with other work, load average about 7 before the start, this
+change uncommitted): 69 tasks, 154.8 s wall, 1215.9 s of task time (typ 541 s, 796
+setup/hold runs; slow 667 s, 802 runs), critical path 49.7 s (the slow hold row at data slew
+2.5074 ns); share of the task time: setup/hold 81 %, clock -> output 10 %, pulse width 6 %,
+leakage 2 %, pin capacitance 1 %.  On 3 workers (schematic): 350 s wall, 1046 s of task time.
+
 ## Scheduler, runner and netlist
 
 - `char/scheduler.py`: one process runs every (cell, corner, bench) task of a build.  The

@@ -19,6 +19,43 @@ The extraction stops (no netlist written, `make` fails) when the extracted ports
 (type, gate net, W, L against `cells/<cell>/<cell>.cdl`) or domino structure differ from the
 schematic. The reports are written whether they pass or fail; the tests assert them.
 
+## Flip-flops (kind static_dff, the Makefile's `SEQS`)
+
+A description that lists its transistors one by one (`cells.describe.DffCell`) is extracted by
+the same Magic runs into the same `.spice`, `.rc.spice` and `.caps.json` (the caps of the ports
+and of every inner net of the description). In place of the domino-structure check the
+extraction runs the device-level check, `extract/device_check.py`, on the extracted netlist and
+on the schematic (whose nets and devices must then be the description's by name), and compares
+the extracted devices with the schematic's one to one (type, gate, W, L, ng); it refuses to
+write a netlist that fails any of them.
+
+| file | made by | content |
+|---|---|---|
+| `build/extract/<cell>.structure.txt`, `.sch_structure.txt` | `python -m extract.device_check NETLIST --cell <cell>` | terms parse, ports, bulk, devices, nets and `RESULT PASS\|FAIL` |
+| `build/extract/<cell>.seq_function.txt`, `.rc_seq_function.txt` | `python -m extract.seqcheck --netlist ... --cell <cell> --run-dir ...` | function of the C / RC netlist at typ and slow against the Verilog model in Icarus |
+
+Device-level check: only port names are read. Each description device is matched to one
+netlist device of its type, W (its size key) and L (within 0.5 nm; parallel fingers merged)
+such that one mapping of the description's nets onto the netlist's nets fits every device
+(gate on gate, drain and source on the two channel ends in either order, ports on themselves,
+never two description nets on one netlist net); the search tries every placement and asks for
+exactly one complete assignment. Every NMOS body on the ground supply, every PMOS body on the
+power supply. The terms and the report's lines are listed in the module's docstring.
+
+Function check (extract/seqcheck.py): 127 data bits (a 7-bit maximal-length LFSR, fixed seed:
+every transition, runs of 7 ones and 6 zeros), clock period 5 ns (low the first half), each
+bit applied in the middle of the low phase, the output sampled 100 ps before each rising edge
+(one sample per bit, 127 per corner), 5 fF load; ngspice at typ_1p20V_25C and
+slow_1p08V_125C (char/corners.py), one thread per run, the two at once; a sample reads 1 above
+0.8 VDD and 0 below 0.2 VDD (between fails). Icarus Verilog (`iverilog -g2012`, `vvp`) runs
+the cell's model on the same bits through a testbench written per run, which prints the
+output at the same times. The report lists the bits, one SAMPLE line per corner and sample
+(expected from Icarus, measured from ngspice), one CORNER line per corner and, last,
+`RESULT PASS` only when every sample of both corners agrees; an ngspice or iverilog error, a
+missing netlist or sample is `RESULT FAIL`. `tests/test_dff_function.py` asserts the reports
+and the planted misses (the slave transmission gate's clock gates exchanged, a netlist cut
+short, a model with its output inverted, two device gates exchanged for the extraction).
+
 ## Simulating the extracted netlist
 
 - Read the port order from its `.subckt` line (it is the schematic's order, but do not assume it).
