@@ -22,12 +22,13 @@ BLOCK_IDOM_LEF  := $(BUILD)/lef/$(LIBNAME).lef
 BLOCK_IDOM_LIB_DIR := $(BUILD)/lib
 BLOCK_IDOM_TYP  := $(BLOCK_IDOM_LIB_DIR)/$(LIBNAME)_typ_1p20V_25C.lib
 BLOCK_IDOM_SLOW := $(BLOCK_IDOM_LIB_DIR)/$(LIBNAME)_slow_1p08V_125C.lib
-# every cell of the library (cells/list.txt): its GDS for the merge, the library CDL (every
-# cell's schematic, pcells/area.mk) for the LVS netlist, its name for DONT_USE_CELLS and the
-# dont_touch hooks (IDOM_CELLS, read by block/config.mk and block/idom_cells.tcl)
-BLOCK_IDOM_GDS  := $(patsubst %,$(BUILD)/gds/%.gds,$(CELLS))
+# every row cell of the library (ROWCELLS: the domino cells and the sequential cells of
+# cells/list.txt): its GDS for the merge, the library CDL (every cell's schematic,
+# pcells/area.mk) for the LVS netlist, its name for DONT_USE_CELLS and the dont_touch hooks
+# (IDOM_CELLS, read by block/config.mk and block/idom_cells.tcl)
+BLOCK_IDOM_GDS  := $(patsubst %,$(BUILD)/gds/%.gds,$(ROWCELLS))
 BLOCK_IDOM_CDL  := $(BUILD)/cdl/$(LIBNAME).cdl
-BLOCK_DESC      := cells/list.txt cells/describe.py $(patsubst %,cells/%/cell.yaml,$(CELLS))
+BLOCK_DESC      := cells/list.txt cells/describe.py $(patsubst %,cells/%/cell.yaml,$(ROWCELLS))
 # the shared DRC/LVS gates (block/area.mk is read before signoff/area.mk defines SIGNOFF_SRC)
 BLOCK_SIGNOFF_SRC := $(wildcard signoff/*.py) signoff/drc_expected_categories.txt
 BLOCK_SRC := $(addprefix block/,config.mk constraint.sdc setRC.tcl idom_cells.tcl pre_floorplan.tcl \
@@ -35,7 +36,7 @@ BLOCK_SRC := $(addprefix block/,config.mk constraint.sdc setRC.tcl idom_cells.tc
 # the flow's command line (the flow run and the record of its variables use the same one)
 BLOCK_FLOW_ARGS = DESIGN_CONFIG=$(TOP)/block/config.mk WORK_HOME=$(BLOCK_FLOW) NUM_CORES=$(BLOCK_CORES) \
   IDOM_LEF=$(BLOCK_IDOM_LEF) IDOM_LIB_TYP=$(BLOCK_IDOM_TYP) IDOM_LIB_SLOW=$(BLOCK_IDOM_SLOW) \
-  IDOM_GDS="$(BLOCK_IDOM_GDS)" IDOM_CELLS="$(CELLS)"
+  IDOM_GDS="$(BLOCK_IDOM_GDS)" IDOM_CELLS="$(ROWCELLS)"
 BLOCK_FLOW_VARS := DONT_USE_CELLS ADDITIONAL_GDS ADDITIONAL_LEFS ADDITIONAL_TYP_LIBS ADDITIONAL_SLOW_LIBS
 
 $(BLOCK_RES)/6_final.gds $(BLOCK_RES)/6_final.odb $(BLOCK_RES)/6_final.v $(BLOCK_RES)/6_final.spef &: \

@@ -1,7 +1,8 @@
 # OpenROAD-flow-scripts configuration of idom_block (platform ihp-sg13g2).
 # Used by block/area.mk as DESIGN_CONFIG; the library's views and cells come from there
 # (IDOM_LEF, IDOM_LIB_TYP, IDOM_LIB_SLOW: the library files in build/; IDOM_GDS: the GDS of
-# every cell; IDOM_CELLS: every cell of cells/list.txt).
+# every row cell; IDOM_CELLS: every row cell of cells/list.txt, the domino cells and the
+# sequential cells).
 BLOCK_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 ifeq ($(strip $(IDOM_CELLS)),)
 $(error IDOM_CELLS is empty: block/area.mk passes the cells of cells/list.txt)
@@ -26,8 +27,9 @@ export ADDITIONAL_GDS       = $(IDOM_GDS)
 export CORNERS = typ slow
 export LAYER_PARASITICS_FILE = $(BLOCK_DIR)/setRC.tcl
 
-# the domino cells are explicitly instantiated only; the resizer must neither insert nor resize
-# them: every cell of the library is dont_use
+# the library's cells (the domino cells and the sequential cells) are explicitly instantiated
+# only; synthesis and the resizer must neither insert nor resize them: every row cell of the
+# library is dont_use
 export DONT_USE_CELLS += $(IDOM_CELLS)
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/pre_floorplan.tcl
 

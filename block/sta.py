@@ -30,7 +30,12 @@ Gate (``ok`` in the JSON is True only when all hold):
     through each output (so an arc that vanished from the Liberty fails, one output's arc
     alone included), and each data pin has its domino data checks (setup and hold, from the
     SDC) and the setup and hold checks of our Liberty (a check that OpenSTA dropped fails);
-  * every driver pin without parasitics in the SPEF drives nothing (CTS dummy loads).
+  * every driver pin without parasitics in the SPEF drives nothing (CTS dummy loads);
+  * the registers: the instances of the library's sequential cells
+    (cells.describe.cell_names(kinds=SEQ_KINDS)) in the routed netlist are exactly spec
+    ``register_instances``, and for each corner and each of them our Liberty's setup and hold
+    checks on each data pin (the description's inputs) show up in the timing (a check that
+    OpenSTA dropped, or a register without its section in the output, fails).
 """
 from __future__ import annotations
 
@@ -44,7 +49,7 @@ from pathlib import Path
 
 import yaml
 
-from cells.describe import Cell, cell_names, load
+from cells.describe import SEQ_KINDS, Cell, cell_names, load
 
 ROW = re.compile(r"^(\S+) \(([^)]*)\)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((MET|VIOLATED)\)$")
 GROUP_HDR = re.compile(r"^(max_delay/setup|min_delay/hold) group (\S+)$")
@@ -80,6 +85,12 @@ def domino_instances(netlist_text: str, cells: list[str] | None = None) -> dict[
     return dict(sorted(out.items()))
 
 
+def register_instances(netlist_text: str) -> dict[str, str]:
+    """{instance: cell} of the instances of the library's sequential cells
+    (cell_names(kinds=SEQ_KINDS)) in a flat Verilog netlist."""
+    return domino_instances(netlist_text, cell_names(kinds=SEQ_KINDS))
+
+
 def descriptions(instances: dict[str, str]) -> dict[str, Cell]:
     """{cell: description} of the cells that the instances use."""
     return {c: load(c) for c in sorted(set(instances.values()))}
@@ -113,9 +124,13 @@ def probes(d: Cell) -> list[tuple[str, str]]:
 
 
 def build_script(netlist: Path, spef: Path, sdc: Path, libs: dict[str, list[Path]],
-                 top: str, instances: dict[str, str]) -> str:
-    """The OpenSTA script; ``instances``: {instance: cell} of the domino instances."""
+                 top: str, instances: dict[str, str],
+                 registers: dict[str, str] | None = None) -> str:
+    """The OpenSTA script; ``instances``: {instance: cell} of the domino instances,
+    ``registers``: {instance: cell} of the instances of the sequential cells."""
+    registers = registers or {}
     descs = descriptions(instances)
+    rdescs = descriptions(registers)
     prb = {cell: probes(d) for cell, d in descs.items()}
     corners = list(libs)
     lines = [f"define_corners {' '.join(corners)}"]
@@ -158,6 +173,12 @@ def build_script(netlist: Path, spef: Path, sdc: Path, libs: dict[str, list[Path
                                  f"-through [get_pins {{{inst}/{out}}}] -digits 4")
             for pin in d.inputs:
                 lines.append(f'puts "@@KINDS {c} {inst} {pin}"')
+                lines.append(f"report_checks -corner {c} -path_delay min_max -format short "
+                             f"-to [get_pins {{{inst}/{pin}}}] -endpoint_path_count 8 "
+                             "-group_path_count 8")
+        for inst, cell in registers.items():
+            for pin in rdescs[cell].inputs:
+                lines.append(f'puts "@@REG {c} {inst} {pin}"')
                 lines.append(f"report_checks -corner {c} -path_delay min_max -format short "
                              f"-to [get_pins {{{inst}/{pin}}}] -endpoint_path_count 8 "
                              "-group_path_count 8")
@@ -272,13 +293,17 @@ def split_sections(out: str) -> tuple[str, list[tuple[str, str]]]:
     return head, secs
 
 
-def judge(output: str, returncode: int, spec: dict, instances: dict[str, str]) -> dict:
+def judge(output: str, returncode: int, spec: dict, instances: dict[str, str],
+          registers: dict[str, str] | None = None) -> dict:
     """Verdict and numbers from the OpenSTA output (see module docstring); ``instances``:
-    {instance: cell} of the domino instances of the netlist."""
+    {instance: cell} of the domino instances of the netlist; ``registers``: {instance: cell}
+    of its sequential instances, compared with spec ``register_instances`` when given (the
+    register sections of the output are judged against that spec list either way)."""
     descs = descriptions(instances)
     prb = {cell: probes(d) for cell, d in descs.items()}
     problems: list[str] = []
-    res: dict = {"corners": {}, "domino": {}, "warnings": {}, "unannotated": []}
+    res: dict = {"corners": {}, "domino": {}, "registers": {}, "warnings": {},
+                 "unannotated": []}
     if returncode != 0:
         problems.append(f"sta exit code {returncode}")
     for marker in ("@@READ_DONE", "@@ALL_DONE"):
@@ -293,6 +318,9 @@ def judge(output: str, returncode: int, spec: dict, instances: dict[str, str]) -
     if sorted(instances) != sorted(spec["domino_instances"]):
         problems.append(f"domino instances {sorted(instances)} != spec "
                         f"{sorted(spec['domino_instances'])}")
+    want_regs = sorted(spec.get("register_instances", []))
+    if registers is not None and sorted(registers) != want_regs:
+        problems.append(f"register instances {sorted(registers)} != spec {want_regs}")
 
     _, secs = split_sections(output)
     groups_want = set(spec["sta"]["path_groups"])
@@ -359,6 +387,13 @@ def judge(output: str, returncode: int, spec: dict, instances: dict[str, str]) -
                         ("max", "liberty check"), ("min", "liberty check")}
                 for k in sorted(want - kinds):
                     problems.append(f"{corner}: {inst}/{pin} has no {k[0]} {k[1]}")
+            elif w[0] == "@@REG":
+                corner, inst, pin = w[1], w[2], w[3]
+                kinds = parse_check_kinds(body, inst)
+                r = res["registers"].setdefault(corner, {}).setdefault(inst, {})
+                r[pin] = sorted(f"{k[0]} {k[1]}" for k in kinds)
+                for k in sorted({("max", "liberty check"), ("min", "liberty check")} - kinds):
+                    problems.append(f"{corner}: register {inst}/{pin} has no {k[0]} {k[1]}")
         except (StaError, ValueError, IndexError) as e:
             problems.append(f"{marker}: {e}")
     corners = list(spec["corners"])
@@ -374,6 +409,9 @@ def judge(output: str, returncode: int, spec: dict, instances: dict[str, str]) -
                     if arc not in d.get("to", {}).get(out, {}):
                         problems.append(f"corner {c}: {inst}/{pin}->{out} {arc} probe "
                                         f"missing")
+        for inst in want_regs:
+            if not res["registers"].get(c, {}).get(inst):
+                problems.append(f"corner {c}: register {inst} has no check section")
     # per pin: the least slack over the outputs it reaches (None when a path to one is missing
     # or the pin was not probed)
     for c, insts in res["domino"].items():
@@ -409,18 +447,22 @@ def run(netlist, spef, sdc, spec_path, kit_lib_dir, idom_lib_dir, run_dir, top="
     if missing:
         return {**base, "ok": False, "problems": [f"missing: {m}" for m in missing]}
     try:
-        instances = domino_instances(Path(netlist).read_text())
+        text = Path(netlist).read_text()
+        instances = domino_instances(text)
+        registers = register_instances(text)
         descriptions(instances)
+        descriptions(registers)
     except (StaError, ValueError) as e:       # DescriptionError is a ValueError
         return {**base, "ok": False, "problems": [f"domino instances: {e}"]}
-    script = build_script(Path(netlist), Path(spef), Path(sdc), libs, top, instances)
+    script = build_script(Path(netlist), Path(spef), Path(sdc), libs, top, instances, registers)
     (run_dir / "sta.tcl").write_text(script)
     proc = subprocess.run([exe, "-no_init", "-exit", str(run_dir / "sta.tcl")], cwd=run_dir,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run_dir / "sta.out").write_text(proc.stdout)
-    res = judge(proc.stdout, proc.returncode, spec, instances)
+    res = judge(proc.stdout, proc.returncode, spec, instances, registers)
     res.update(base)
     res["instances"] = instances
+    res["register_instances"] = registers
     res["spef_note"] = "one SPEF (OpenRCX, written by the flow) read for every corner"
     return res
 

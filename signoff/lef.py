@@ -13,7 +13,11 @@
     (as the kit's LEF does);
   * ANTENNAGATEAREA (inputs, with ANTENNAMODEL OXIDE1) and ANTENNADIFFAREA (each output) on
     Metal1, from the gates and source/drain Activ joined to the pin (see antenna_areas);
-  * OBS: Metal1 drawing (8/0) that belongs to no pin, and every other metal layer drawn.
+  * a pin's Metal2: the Metal2 (10/0) joined to the pin's Metal1 by a Via1 (19/0) is written in
+    the pin's PORT too (a router may reach the pin there; written as OBS it would cover the
+    pin's Metal1 from above);
+  * OBS: Metal1 drawing (8/0) that belongs to no pin, the Metal2 of no pin, and every other
+    metal layer drawn.
 A pin shape without a label, a label off every pin shape, a pin shape off Metal1, two pins on
 one piece of Metal1, a port without a pin or a pin that is not a port is an error.
 
@@ -40,6 +44,8 @@ from cells.describe import LIB_ROW_KINDS, Cell, DescriptionError, DffCell, cell_
 PIN = (8, 2)
 LABEL = (8, 25)
 M1 = (8, 0)
+M2 = (10, 0)
+VIA1 = (19, 0)
 BOUNDARY = (189, 4)
 # other metal layers drawn in a cell, written as OBS (GDS layer/datatype -> LEF layer name)
 OTHER_METALS = [((10, 0), "Metal2"), ((30, 0), "Metal3"), ((50, 0), "Metal4"), ((67, 0), "Metal5"),
@@ -118,6 +124,7 @@ class Layout:
     boundary: db.Box
     pins: dict[str, db.Region] = field(default_factory=dict)   # label -> pin shapes (8/2)
     pin_m1: dict[str, db.Region] = field(default_factory=dict)  # label -> Metal1 joined to them
+    pin_m2: dict[str, db.Region] = field(default_factory=dict)  # label -> Metal2 on Via1 of pin_m1
     m1: db.Region = field(default_factory=db.Region)
     others: dict[str, db.Region] = field(default_factory=dict)
 
@@ -180,8 +187,25 @@ def read_layout(gds, cell: str) -> Layout:
                 owner[i] = name
                 reg.insert(poly)
         lay.pin_m1[name] = reg.merged()
+    # a pin's Metal2: the pieces of Metal2 that a Via1 joins to the pin's Metal1
+    via1 = region(VIA1).merged()
+    m2_list = list(region(M2).merged().each())
+    m2_owner: dict[int, str] = {}
+    for name, m1r in lay.pin_m1.items():
+        vias = via1 & m1r
+        reg = db.Region()
+        for i, poly in enumerate(m2_list):
+            if not (db.Region(poly) & vias).is_empty():
+                if i in m2_owner and m2_owner[i] != name:
+                    raise LefError(f"{cell}: pins {m2_owner[i]!r} and {name!r} share one piece of Metal2")
+                m2_owner[i] = name
+                reg.insert(poly)
+        lay.pin_m2[name] = reg.merged()
     for ld, lefname in OTHER_METALS:
         r = region(ld)
+        if lefname == "Metal2":
+            for name in lay.pin_m2:
+                r = r - lay.pin_m2[name]
         if not r.is_empty():
             lay.others[lefname] = r.merged()
     return lay
@@ -261,6 +285,10 @@ def make_macro(gds, cell: str, desc=None) -> str:
         L += ["    PORT", "      LAYER Metal1 ;"]
         for b in _rects(lay.pin_m1[port]):
             L.append(f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;")
+        if not lay.pin_m2.get(port, db.Region()).is_empty():
+            L.append("      LAYER Metal2 ;")
+            for b in _rects(lay.pin_m2[port]):
+                L.append(f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;")
         L += ["    END", f"  END {port}"]
         all_pins += lay.pin_m1[port]
     obs = [("Metal1", lay.m1 - all_pins)] + sorted(lay.others.items())
@@ -445,8 +473,16 @@ def check_lef(text: str, gds_by_cell: dict[str, Path], descs: dict | None = None
                 problems.append(f"{name}.{pname}: DIRECTION/USE {p.get('DIRECTION')}/{p.get('USE')}, want {d}/{u}")
             if u in ("POWER", "GROUND") and p.get("SHAPE") != "ABUTMENT":
                 problems.append(f"{name}.{pname}: supply pin without SHAPE ABUTMENT")
-            if set(p["rects"]) != {"Metal1"}:
-                problems.append(f"{name}.{pname}: pin layers {sorted(p['rects'])}, want Metal1 only")
+            want_layers = {"Metal1"} | ({"Metal2"} if not lay.pin_m2.get(pname, db.Region()).is_empty()
+                                        else set())
+            if set(p["rects"]) != want_layers:
+                problems.append(f"{name}.{pname}: pin layers {sorted(p['rects'])}, want {sorted(want_layers)}")
+            m2 = lay.pin_m2.get(pname, db.Region())
+            m2_lef = db.Region()
+            for b in p["rects"].get("Metal2", []):
+                m2_lef.insert(b)
+            if not (m2_lef.merged() ^ m2).is_empty():
+                problems.append(f"{name}.{pname}: LEF Metal2 rects differ from the layout's Metal2 on the pin's Via1")
             shapes = lay.pin_m1.get(pname, db.Region())
             lef_reg = db.Region()
             for b in p["rects"].get("Metal1", []):

@@ -5,13 +5,23 @@ a) Every cell of cells/list.txt (cells.describe.cell_names()) has at least one i
    a copy of that netlist with the mux's instance statement removed (and, for every cell, a copy
    without the instances of that cell) fails the check, naming the missing cell.
 
+a2) The launch and capture registers are the library's sequential cell: in the source each bit
+   of d_r is the Q of an instance of a sequential cell (cells.describe.cell_names(kinds=
+   SEQ_KINDS), idom_dff_1) whose D is the same bit of d and whose clock pin is clk, each bit of
+   q_r likewise from y; no always block assigns d_r or q_r; the routed netlist holds the same
+   register instances (spec ``register_instances``); the control registers cnt and sel_r stay
+   kit flops (six kit flops in the routed netlist, none of the library's).
+
 b) The input rules of the cells hold in the block, checked by an iverilog simulation of the
    block's source (block/src/idom_block.v) with each cell's functional Verilog model
-   (cells/<cell>/<cell>.v) and testbench stand-ins for the kit inverters (the clock inverter
-   with 50 ps, so that the capture flops sample Y before the precharge in a zero-delay
-   simulation; the data inverters of the dual-rail pairs without delay); fixed seed, a reset
-   held for three cycles, released, asserted again after 40 cycles (within the input delay after
-   a rising clk, as constraint.sdc constrains rst_n), released again; samples every 50 ps.
+   (cells/<cell>/<cell>.v, the sequential cell's too) and testbench stand-ins for the kit
+   inverters (the clock inverter with 50 ps, so that the capture flops sample Y before the
+   precharge in a zero-delay simulation; the data inverters of the dual-rail pairs without
+   delay); fixed seed, a reset held for three cycles, released, asserted again after 40 cycles
+   (within the input delay after a rising clk, as constraint.sdc constrains rst_n), released
+   again; samples every 50 ps from just after the first rising clk. The launch flops have no
+   reset: before their first rising clk their Q is x in the simulation (in silicon some value,
+   the XOR's pairs still complementary through the inverters), so no sample is taken before it.
    * one-hot groups (``input_rules.at_most_one_high``, the mux's selects): at most one pin high
      at each domino instance while its clock pin is high, in every cycle, reset included; no
      select unknown; every select seen high with its data high while the instance evaluates,
@@ -37,7 +47,7 @@ import pytest
 
 from conftest import BUILD, CELLS, ROOT, need
 from block import sta
-from cells.describe import load
+from cells.describe import SEQ_KINDS, cell_names, load
 
 RES = BUILD / "block" / "flow" / "results" / "ihp-sg13g2" / "idom_block" / "base"
 SRC = ROOT / "block" / "src" / "idom_block.v"
@@ -93,6 +103,82 @@ def test_netlist_without_a_cell_fails(cell, tmp_path):
     assert cells_missing(planted.read_text()) == [cell]
 
 
+# ------------------------------------------------------------------ a2) the registers
+
+SEQS = cell_names(kinds=SEQ_KINDS)
+CONN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+
+
+def register_connections(src_text: str) -> dict[str, dict[str, str]]:
+    """{instance: {pin: net}} of the instances of the sequential cells in a source."""
+    regs = sta.register_instances(src_text)
+    out = {}
+    for inst, cell in regs.items():
+        m = re.search(r"^\s*" + re.escape(cell) + r"\s+" + re.escape(inst) + r"\s*\((.*?)\);",
+                      src_text, re.M | re.S)
+        assert m, inst
+        out[inst] = dict(CONN.findall(m.group(1)))
+    return out
+
+
+def register_problems(src_text: str) -> list[str]:
+    """Bits of d_r / q_r that are not the Q of a sequential cell's instance with D from the
+    same bit of d / y and its clock on clk, and always blocks that assign d_r or q_r."""
+    bad = []
+    conns = register_connections(src_text)
+    by_q = {}
+    for inst, pins in conns.items():
+        d = load(sta.register_instances(src_text)[inst])
+        by_q[pins.get(d.output)] = (inst, pins.get(d.inputs[0]), pins.get(d.clock))
+    for reg, src, n in (("d_r", "d", 21), ("q_r", "y", 6)):
+        for i in range(n):
+            got = by_q.get(f"{reg}[{i}]")
+            if got is None:
+                bad.append(f"{reg}[{i}] is not the output of a register instance")
+            elif got[1:] != (f"{src}[{i}]", "clk"):
+                bad.append(f"{reg}[{i}] from {got[0]} with D={got[1]} clock={got[2]}")
+        if re.search(r"\b" + reg + r"\s*<=", src_text):
+            bad.append(f"an always block assigns {reg}")
+    return bad
+
+
+def test_launch_and_capture_registers_are_the_flop():
+    src = SRC.read_text()
+    assert SEQS, "the library has no sequential cell"
+    regs = sta.register_instances(src)
+    assert len(regs) == 27 and set(regs.values()) <= set(SEQS), regs
+    assert sorted(regs) == sorted(sta.load_spec(ROOT / "block" / "spec.yaml")
+                                  ["register_instances"])
+    assert register_problems(src) == []
+
+
+def test_routed_netlist_holds_the_registers_and_kit_control_flops():
+    text = need(RES / "6_final.v").read_text()
+    assert sta.register_instances(text) == sta.register_instances(SRC.read_text())
+    # cnt (2 bits) and sel_r (4 bits): kit flops with reset, from synthesis
+    kit_flops = re.findall(r"^\s*(sg13g2_\w*df\w*)\s+\S+\s*\(", text, re.M)
+    assert len(kit_flops) == 6 and all("dfr" in f for f in kit_flops), kit_flops
+
+
+@pytest.mark.parametrize("old,new", [
+    ("idom_dff_1 u_dr3 (.D(d[3])", "idom_dff_1 u_dr3 (.D(d[4])"),     # wrong data bit
+    ("idom_dff_1 u_qr2 (.D(y[2]), .CLK(clk)", "idom_dff_1 u_qr2 (.D(y[2]), .CLK(dclk)"),
+])
+def test_planted_register_wiring_fails(old, new):
+    text = SRC.read_text()
+    assert text.count(old) == 1, f"plant does not apply: {old}"
+    assert register_problems(text.replace(old, new))
+
+
+def test_planted_register_as_always_block_fails():
+    text = SRC.read_text()
+    old = "  idom_dff_1 u_qr5 (.D(y[5]), .CLK(clk), .Q(q_r[5]));\n"
+    assert text.count(old) == 1
+    bad = register_problems(text.replace(old, "  always @(posedge clk) q_r5 <= y[5];\n")
+                            .replace("wire [5:0] q_r;", "wire [5:0] q_r; reg q_r5;"))
+    assert "q_r[5] is not the output of a register instance" in bad, bad
+
+
 # ------------------------------------------------------------------ b) input rules in the block
 
 def _ruled(desc) -> bool:
@@ -145,7 +231,9 @@ def make_testbench(ruled: dict, src_text: str) -> str:
         "    #8 rst_n = 1'b1;",
         "  end",
         "  initial begin",
-        "    #0.07;   // the first sample after the stand-in clock inverter's 50 ps",
+        "    // the first sample just after the first rising clk (the launch flops have no reset)",
+        "    // and after the stand-in clock inverter's 50 ps",
+        "    @(posedge clk) #0.07;",
         f"    for (k = 0; k < {CYCLES * 80}; k = k + 1) begin",
     ]
     for inst, c in ruled.items():
@@ -167,7 +255,8 @@ def simulate(src_text: str, tmp_path: Path) -> list[str]:
     tb = tmp_path / "tb.v"
     tb.write_text(make_testbench(RULED, src_text))
     models = sorted({str(c.verilog) for c in RULED.values()}
-                    | {str(load(c).verilog) for c in set(sta.domino_instances(src_text).values())})
+                    | {str(load(c).verilog) for c in set(sta.domino_instances(src_text).values())}
+                    | {str(load(c).verilog) for c in set(sta.register_instances(src_text).values())})
     comp = subprocess.run(["iverilog", "-g2005", "-o", str(tmp_path / "tb.vvp"), str(tb),
                            str(src), *models], capture_output=True, text=True)
     assert comp.returncode == 0, comp.stderr

@@ -4,7 +4,9 @@ every instance of a library cell is dont_touch in the final database, and the ve
 a missing GDS, an LVS log without the match line, a DRC report with an item, a schematic with
 two domino inputs swapped, and one with the two outputs of the dual-rail XOR swapped. The
 domino instances are the instances of the cells of cells/list.txt in the block's source; their
-pins come from the cells' descriptions."""
+pins come from the cells' descriptions. The registers (launch and capture flops) are the
+instances of the library's sequential cells (cells.describe.cell_names(kinds=SEQ_KINDS)) in the
+source; their layout, schematic and dont_touch are checked like the domino cells'."""
 from __future__ import annotations
 
 import shutil
@@ -17,7 +19,7 @@ from conftest import BUILD, CELLS, ROOT, need
 from block import signoff as bso
 from block import sta
 from block.spec_check import load_spec
-from cells.describe import load
+from cells.describe import SEQ_KINDS, cell_names, load
 from signoff import drc as sdrc
 from signoff import kit
 from signoff import lvs as slvs
@@ -31,11 +33,18 @@ NETLIST = LVS_DIR / "idom_block.cdl"
 DOMINO = sta.domino_instances((ROOT / "block" / "src" / "idom_block.v").read_text())
 INSTANCES = sorted(DOMINO)
 USED = sorted(set(DOMINO.values()))
+# the library's sequential cells and their instances (the registers) in the block's source
+SEQS = cell_names(kinds=SEQ_KINDS)
+ROWCELLS = CELLS + SEQS
+REGS = sta.register_instances((ROOT / "block" / "src" / "idom_block.v").read_text())
+REG_USED = sorted(set(REGS.values()))
 
 
 def test_source_instances_are_the_spec():
     assert INSTANCES == sorted(load_spec(ROOT / "block" / "spec.yaml")["domino_instances"])
     assert USED and set(USED) <= set(CELLS)
+    assert sorted(REGS) == sorted(load_spec(ROOT / "block" / "spec.yaml")["register_instances"])
+    assert REG_USED and set(REG_USED) <= set(SEQS)
 
 
 def verdict(name: str) -> dict:
@@ -62,7 +71,7 @@ def test_lvs_match():
     assert slvs.judge_lvs(LVS_DIR, GDS.stem, v["returncode"]).ok
 
 
-@pytest.mark.parametrize("cell", USED)
+@pytest.mark.parametrize("cell", USED + REG_USED)
 def test_block_uses_our_cell_layout(cell):
     """Each library cell inside 6_final.gds is, shape for shape, build/gds/<cell>.gds."""
     a, b = kdb.Layout(), kdb.Layout()
@@ -84,17 +93,21 @@ def test_block_uses_our_cell_layout(cell):
 
 def test_netlist_holds_the_library_cdl():
     """The block's LVS netlist holds the library CDL (every cell's hand-written schematic) and
-    the domino instances, each of its own cell."""
+    the domino instances and the registers, each of its own cell."""
     text = need(NETLIST).read_text()
     assert need(BUILD / "cdl" / "idom.cdl").read_text() in text
-    for c in CELLS:
+    for c in ROWCELLS:
         assert load(c).schematic.read_text() in text, c
-    inst = {t[0]: t[-1] for t in bso.cdl_instances(text) if t[-1] in CELLS}
-    assert inst == {f"X{i}": c for i, c in DOMINO.items()}
+    inst = {t[0]: t[-1] for t in bso.cdl_instances(text) if t[-1] in ROWCELLS}
+    assert inst == {f"X{i}": c for i, c in {**DOMINO, **REGS}.items()}
 
 
 def test_domino_instances_survive_in_netlist():
     assert sta.domino_instances(need(RES / "6_final.v").read_text()) == DOMINO
+
+
+def test_registers_survive_in_netlist():
+    assert sta.register_instances(need(RES / "6_final.v").read_text()) == REGS
 
 
 # ------------------------------------------------------------------ verdicts fail when they must
@@ -184,15 +197,15 @@ def test_lvs_swapped_outputs_of_a_dual_rail_instance_fail(tmp_path):
 
 
 def dont_touch_state(odb: Path, tmp_path: Path) -> dict[str, str]:
-    """{instance: '1' | '0'} for every instance of a cell of the library (cells/list.txt) in a
-    database, read by openroad."""
+    """{instance: '1' | '0'} for every instance of a row cell of the library (the domino and
+    the sequential cells of cells/list.txt) in a database, read by openroad."""
     import subprocess
     exe = shutil.which("openroad")
     if not exe:
         pytest.fail("openroad not on PATH")
     tcl = tmp_path / "dt.tcl"
     tcl.write_text(f"read_db {{{need(odb)}}}\n"
-                   "set cells {" + " ".join(CELLS) + "}\n"
+                   "set cells {" + " ".join(ROWCELLS) + "}\n"
                    "foreach inst [[ord::get_db_block] getInsts] {\n"
                    "  if {[lsearch -exact $cells [[$inst getMaster] getName]] >= 0} {\n"
                    '    puts "DT [$inst getName] [$inst isDoNotTouch]"\n'
@@ -208,10 +221,12 @@ def dont_touch_state(odb: Path, tmp_path: Path) -> dict[str, str]:
 
 def test_domino_cells_dont_touch_in_final_db(tmp_path):
     """Every instance of a library cell in 6_final.odb is dont_touch, and the resizer added
-    none: they are the domino instances of the source."""
-    assert dont_touch_state(RES / "6_final.odb", tmp_path) == {i: "1" for i in INSTANCES}
+    none: they are the domino instances and the registers of the source."""
+    assert dont_touch_state(RES / "6_final.odb", tmp_path) == \
+        {i: "1" for i in INSTANCES + sorted(REGS)}
 
 
 def test_dont_touch_query_sees_a_cell_without_it(tmp_path):
     """Before the floorplan hook (1_synth.odb) the cells are not dont_touch: the query says so."""
-    assert dont_touch_state(RES / "1_synth.odb", tmp_path) == {i: "0" for i in INSTANCES}
+    assert dont_touch_state(RES / "1_synth.odb", tmp_path) == \
+        {i: "0" for i in INSTANCES + sorted(REGS)}

@@ -1,6 +1,7 @@
 """Block specification gate: block/spec.yaml against the SDC, the flow configuration, the per-corner
 RC file, and what the flow and the sign-off STA report they used; what the flow was given for
-the library (every cell of cells/list.txt dont_use, its GDS, the library LEF and Liberty).
+the library (every row cell of cells/list.txt, the domino and the sequential cells, dont_use,
+its GDS, the library LEF and Liberty).
 Exact equality; each kind of value also gets a planted mismatch that must be caught. The
 domino instances and their pins come from the block's source and the cells' descriptions."""
 from __future__ import annotations
@@ -15,7 +16,7 @@ import pytest
 from conftest import BUILD, CELLS, ROOT, need
 from block import spec_check as sc
 from block import sta
-from cells.describe import load
+from cells.describe import SEQ_KINDS, cell_names, load
 
 BLOCK = ROOT / "block"
 SPEC = BLOCK / "spec.yaml"
@@ -29,6 +30,8 @@ I0, I1, I2 = sorted(INSTANCES)[:3]
 D0, D1, D2 = (load(INSTANCES[i]) for i in (I0, I1, I2))
 # the first instance of a cell with several outputs (the dual-rail XOR), if any
 IM = next((i for i in sorted(INSTANCES) if len(load(INSTANCES[i]).outputs) > 1), "none")
+# every row cell that the flow is given: the domino cells and the sequential cells
+ROWCELLS = CELLS + cell_names(kinds=SEQ_KINDS)
 
 
 def flow_home() -> Path:
@@ -279,18 +282,20 @@ def test_domino_instances_of_every_listed_cell_found():
 # ------------------------------------------------------------------ what the flow was given
 
 def _flow_var_args():
-    gds = {c: BUILD / "gds" / f"{c}.gds" for c in CELLS}
+    gds = {c: BUILD / "gds" / f"{c}.gds" for c in ROWCELLS}
     libs = {"TYP": BUILD / "lib" / "idom_typ_1p20V_25C.lib",
             "SLOW": BUILD / "lib" / "idom_slow_1p08V_125C.lib"}
     return gds, BUILD / "lef" / "idom.lef", libs
 
 
 def test_flow_given_every_cell():
-    """DONT_USE_CELLS holds every cell of cells/list.txt; ADDITIONAL_GDS every cell's GDS;
-    ADDITIONAL_LEFS / _TYP_LIBS / _SLOW_LIBS the library's LEF and Liberty files."""
+    """DONT_USE_CELLS holds every row cell of cells/list.txt (domino and sequential);
+    ADDITIONAL_GDS every such cell's GDS; ADDITIONAL_LEFS / _TYP_LIBS / _SLOW_LIBS the
+    library's LEF and Liberty files."""
     fv = sc.parse_flow_vars(need(FLOW_VARS).read_text())
     gds, lef, libs = _flow_var_args()
-    assert sc.compare_flow_vars(fv, CELLS, gds, lef, libs) == []
+    assert cell_names(kinds=SEQ_KINDS), "the library has no sequential cell"
+    assert sc.compare_flow_vars(fv, ROWCELLS, gds, lef, libs) == []
 
 
 @pytest.mark.parametrize("drop", ["DONT_USE_CELLS", "ADDITIONAL_GDS", "ADDITIONAL_LEFS",
@@ -300,15 +305,15 @@ def test_flow_vars_missing_a_cell_fail(drop):
     variable not recorded at all: caught."""
     fv = sc.parse_flow_vars(need(FLOW_VARS).read_text())
     gds, lef, libs = _flow_var_args()
-    want = {"DONT_USE_CELLS": CELLS[-1], "ADDITIONAL_GDS": str(gds[CELLS[-1]]),
+    want = {"DONT_USE_CELLS": ROWCELLS[-1], "ADDITIONAL_GDS": str(gds[ROWCELLS[-1]]),
             "ADDITIONAL_LEFS": str(lef), "ADDITIONAL_TYP_LIBS": str(libs["TYP"]),
             "ADDITIONAL_SLOW_LIBS": str(libs["SLOW"])}[drop]
     cut = dict(fv)
     cut[drop] = [w for w in fv[drop] if w != want and Path(w).resolve() != Path(want).resolve()]
     assert cut[drop] != fv[drop], drop
-    assert sc.compare_flow_vars(cut, CELLS, gds, lef, libs), drop
+    assert sc.compare_flow_vars(cut, ROWCELLS, gds, lef, libs), drop
     gone = {k: v for k, v in fv.items() if k != drop}
-    assert sc.compare_flow_vars(gone, CELLS, gds, lef, libs), drop
+    assert sc.compare_flow_vars(gone, ROWCELLS, gds, lef, libs), drop
 
 
 def test_flow_vars_garbled_fail():
@@ -323,7 +328,7 @@ def test_a_cell_not_in_the_flow_is_seen():
     """A library of one more cell than the flow was given fails (list grown, flow not rerun)."""
     fv = sc.parse_flow_vars(need(FLOW_VARS).read_text())
     gds, lef, libs = _flow_var_args()
-    more = CELLS + ["nokit_cell"]
+    more = ROWCELLS + ["nokit_cell"]
     gds = {**gds, "nokit_cell": BUILD / "gds" / "nokit_cell.gds"}
     bad = sc.compare_flow_vars(fv, more, gds, lef, libs)
     assert any("nokit_cell" in b for b in bad) and len(bad) == 2, bad

@@ -476,3 +476,63 @@ def test_arcs_of_one_output_removed_fail(what, tmp_path):
                 assert d["setup"] is None           # the pin's least slack needs every output
     assert all(any(f"-> {i}/{second}" in p for i in ON_MULTI) for p in res["problems"]), \
         res["problems"]
+
+
+# ------------------------------------------------------------------ the registers (idom_dff_1)
+
+REGS = sta.register_instances((BLOCK / "src" / "idom_block.v").read_text())
+
+
+def test_registers_are_the_flop_and_the_spec():
+    """The launch and capture registers are instances of the library's sequential cell, the
+    ones spec ``register_instances`` names, in the source and in the routed netlist."""
+    from cells.describe import SEQ_KINDS, cell_names
+    assert REGS and set(REGS.values()) <= set(cell_names(kinds=SEQ_KINDS))
+    assert sorted(REGS) == sorted(sta.load_spec(SPEC)["register_instances"])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_register_checks_timed(result, corner):
+    """Our Liberty's setup and hold checks on each register's data pin show up in the STA."""
+    assert result["register_instances"] == REGS
+    for inst, cell in REGS.items():
+        for pin in load(cell).inputs:
+            kinds = result["registers"][corner][inst][pin]
+            assert "max liberty check" in kinds and "min liberty check" in kinds, (inst, kinds)
+
+
+def _drop_reg_section(text: str, marker: str, keep_max: bool) -> str:
+    """The sta output with one @@REG section emptied, or with its min (hold) paths removed."""
+    i = text.index(marker + "\n")
+    j = text.index("\n@@", i + len(marker))
+    body = text[i + len(marker) + 1:j]
+    if keep_max:
+        paths = re.split(r"(?=^Startpoint: )", body, flags=re.M)
+        body = "".join(p for p in paths if "Path Type: min" not in p)
+    else:
+        body = "No paths found.\n"
+    return text[:i + len(marker) + 1] + body + text[j:]
+
+
+def test_register_hold_check_missing_fails():
+    text = need(BUILD / "block" / "sta" / "sta.out").read_text()
+    spec = sta.load_spec(SPEC)
+    inst = sorted(REGS)[0]
+    pin = load(REGS[inst]).inputs[0]
+    assert sta.judge(text, 0, spec, DOMINO, REGS)["ok"]
+    res = sta.judge(_drop_reg_section(text, f"@@REG slow {inst} {pin}", True), 0, spec,
+                    DOMINO, REGS)
+    assert res["problems"] == [f"slow: register {inst}/{pin} has no min liberty check"], \
+        res["problems"]
+    res = sta.judge(_drop_reg_section(text, f"@@REG typ {inst} {pin}", False), 0, spec,
+                    DOMINO, REGS)
+    assert f"typ: register {inst}/{pin} has no max liberty check" in res["problems"]
+    assert f"typ: register {inst}/{pin} has no min liberty check" in res["problems"]
+
+
+def test_lost_register_fails():
+    text = need(BUILD / "block" / "sta" / "sta.out").read_text()
+    fewer = {i: c for i, c in REGS.items() if i != sorted(REGS)[-1]}
+    res = sta.judge(text, 0, sta.load_spec(SPEC), DOMINO, fewer)
+    assert res["problems"] == [f"register instances {sorted(fewer)} != spec "
+                               f"{sorted(REGS)}"], res["problems"]

@@ -61,3 +61,40 @@ def test_lef_holds_the_flop(cell):
     for p in c.port_order:
         assert f"PIN {p}" in block, p
     assert "DIRECTION OUTPUT" in block.split(f"PIN {c.output}")[1].split("END")[0]
+
+
+@pytest.mark.parametrize("cell", SEQS)
+def test_lef_pin_metal2_is_a_port_not_an_obstruction(cell):
+    """Metal2 that a Via1 joins to a pin's Metal1 is written in that pin's PORT (a router may
+    reach the pin there); written as OBS it covered the pin from above and the block's router
+    found no access point. A copy of the LEF with that Metal2 moved back into OBS fails
+    check_lef."""
+    from signoff.lef import check_lef, read_layout
+    gds = need(BUILD / "gds" / f"{cell}.gds")
+    lay = read_layout(gds, cell)
+    with_m2 = [p for p, r in lay.pin_m2.items() if not r.is_empty()]
+    assert with_m2, f"{cell}: no pin has Metal2 (the case this test is for)"
+    text = need(BUILD / "lef" / "idom.lef").read_text()
+    block = text.split(f"MACRO {cell}\n")[1].split(f"END {cell}\n")[0]
+    pin = with_m2[0]
+    pblock = block.split(f"  PIN {pin}\n")[1].split(f"  END {pin}\n")[0]
+    assert "LAYER Metal2 ;" in pblock
+    m2_lines = pblock.split("LAYER Metal2 ;\n")[1].split("    END")[0]
+    rects = [ln for ln in m2_lines.splitlines() if ln.strip().startswith("RECT")]
+    assert rects
+    # the same rectangles must not appear as obstructions
+    obs = block.split("  OBS\n")[1] if "  OBS\n" in block else ""
+    for r in rects:
+        assert r.strip() not in [ln.strip() for ln in obs.splitlines()], r
+    # one cell checked: the library's other macros give only the macro-set line, not its own
+    assert [p for p in check_lef(text, {cell: gds}, None) if p.startswith(cell)] == []
+    # planted: the pin's Metal2 back into OBS (the old writer's output) fails the check
+    bad_pblock = pblock.replace("      LAYER Metal2 ;\n" + m2_lines, "")
+    bad_block = block.replace(pblock, bad_pblock)
+    if "  OBS\n" in bad_block:
+        bad_block = bad_block.replace("  OBS\n", "  OBS\n    LAYER Metal2 ;\n" +
+                                      "\n".join("      " + r.strip() for r in rects) + "\n", 1)
+    bad = text.replace(block, bad_block)
+    assert bad != text
+    probs = [p for p in check_lef(bad, {cell: gds}, None) if p.startswith(cell)]
+    assert any("Metal2" in p for p in probs), probs

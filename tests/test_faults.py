@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from cells.describe import load_all
+from cells.describe import SEQ_KINDS, cell_names, load, load_all
 from conftest import BUILD, CELL, CELLS, ROOT, need
 from extract import faults as F
 
@@ -28,8 +28,13 @@ FAULTS = F.expand(SPEC, DESCS)
 IDS = [f["id"] for f in FAULTS]
 
 
+# every cell of the library's LEF and Liberty (the domino cells and the flops): the LEF gate
+# checks the whole library file against every cell's layout
+LIB_DESCS = DESCS + [load(n) for n in cell_names(kinds=SEQ_KINDS)]
+
+
 def context(cell: str | None = CELL) -> F.Context:
-    return F.context(BY_NAME[cell] if cell else None, DESCS, SPEC, BUILD, ROOT / "views")
+    return F.context(BY_NAME[cell] if cell else None, LIB_DESCS, SPEC, BUILD, ROOT / "views")
 
 
 @pytest.fixture(scope="module")

@@ -10,7 +10,7 @@ import re
 import klayout.db as db
 import pytest
 
-from cells.describe import load
+from cells.describe import LIB_ROW_KINDS, cell_names, load
 from signoff import kit, lef
 from tests.conftest import BUILD, CELL, CELLS, ROOT, need
 
@@ -21,8 +21,12 @@ IN0, IN1, INL = D.inputs[0], D.inputs[1], D.inputs[-1]      # first, second, las
 SWAP = tuple(D.faults.get("label_swap") or (D.inputs[0], D.inputs[-1]))
 
 
+# the LEF holds every row cell, the flops included (the Makefile's ROWCELLS)
+ROWCELLS = cell_names(kinds=LIB_ROW_KINDS)
+
+
 def _gds():
-    return {c: need(BUILD / "gds" / f"{c}.gds") for c in CELLS}
+    return {c: need(BUILD / "gds" / f"{c}.gds") for c in ROWCELLS}
 
 
 def test_lef_equals_committed_view():
@@ -35,10 +39,10 @@ def test_lef_matches_layout():
 
 
 def test_lef_holds_every_cell():
-    assert sorted(lef.parse_lef(need(LEF).read_text())) == sorted(CELLS)
+    assert sorted(lef.parse_lef(need(LEF).read_text())) == sorted(ROWCELLS)
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", ROWCELLS)
 def test_lef_macro_header(cell):
     d = load(cell)
     m = lef.parse_lef(need(LEF).read_text())[cell]
@@ -243,7 +247,7 @@ def test_lef_readable_by_openroad(tmp_path):
     tech = kit.pdk_dir() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_lef {tech}\nread_lef {kit.stdcell_lef()}\nread_lef {need(LEF)}\n"
-                   f"foreach c {{{' '.join(CELLS)}}} {{\n"
+                   f"foreach c {{{' '.join(ROWCELLS)}}} {{\n"
                    "  set m [[ord::get_db] findMaster $c]\n"
                    "  if {$m == \"NULL\"} { puts \"NO MASTER $c\"; exit 1 }\n"
                    "  puts \"MASTER [$m getName] [$m getWidth] [$m getHeight]\"\n}\nexit 0\n")
@@ -252,10 +256,10 @@ def test_lef_readable_by_openroad(tmp_path):
                        cwd=tmp_path)
     out = p.stdout + p.stderr
     assert p.returncode == 0, out
-    assert f"idom.lef, created {len(CELLS)} library cells" in out, out
+    assert f"idom.lef, created {len(ROWCELLS)} library cells" in out, out
     assert not [ln for ln in out.splitlines() if re.search(r"\[(WARNING|ERROR)", ln)], out
     macros = lef.parse_lef(need(LEF).read_text())
-    for c in CELLS:
+    for c in ROWCELLS:
         w = macros[c].props["SIZE"].split(" BY ")[0]
         assert f"MASTER {c} {round(float(w) * 1000)} 3780" in out, out
 

@@ -128,6 +128,8 @@ MACRO idom_dff_1
     PORT
       LAYER Metal1 ;
         RECT 1.93 0.485 2.14 1.565 ;
+      LAYER Metal2 ;
+        RECT 1.935 0.485 2.135 3.295 ;
     END
   END D
   PIN CLK
@@ -202,7 +204,6 @@ MACRO idom_dff_1
       RECT 2.565 2.865 2.775 3.295 ;
       RECT 4.55 2.865 4.76 3.295 ;
     LAYER Metal2 ;
-      RECT 1.935 0.485 2.135 3.295 ;
       RECT 2.57 0.485 2.77 1.34 ;
       RECT 4.03 0.485 4.23 3.295 ;
       RECT 4.555 0.485 4.755 1.34 ;

@@ -3,7 +3,8 @@
 // domino XOR2 (idom_xor2_1).
 //
 // Clocking (see block/README.md):
-//   * every kit flop is clocked on the rising edge of clk;
+//   * every flop (the idom_dff_1 launch and capture flops, the kit flops of cnt and sel_r) is
+//     clocked on the rising edge of clk;
 //   * the domino cells are clocked by dclk = ~clk (one kit inverter, u_dclk);
 //   * rising clk: the launch flops change the domino inputs while dclk is low (precharge);
 //   * falling clk: dclk rises and the domino cells evaluate during the second half period;
@@ -16,9 +17,13 @@
 // kit inverter (u_xinv_a) of that flop's output (likewise B, B_N); they change only at the rising
 // clk (precharge) and are settled before dclk rises, so exactly one of each pair is high during
 // every evaluation (a first-stage dual-rail gate).
-// The domino cells and the kit inverters are instantiated in this source (not by synthesis).
-// The domino cells are kept from the resizer (DONT_USE_CELLS, set_dont_touch in
-// block/pre_floorplan.tcl); the kit inverters are not dont_touch, and CTS clones u_dclk.
+// The launch and capture registers are the library's retiming flop idom_dff_1 (no reset; they
+// hold data, not control); the counter cnt and the select register sel_r are kit flops with
+// reset (synthesised), because the mux's one-hot rule needs them reset.
+// The domino cells, the idom_dff_1 flops and the kit inverters are instantiated in this source
+// (not by synthesis). The library's cells are kept from the resizer (DONT_USE_CELLS,
+// set_dont_touch in block/pre_floorplan.tcl); the kit inverters are not dont_touch, and CTS
+// clones u_dclk.
 module idom_block (
     input  wire        clk,
     input  wire        rst_n,
@@ -26,15 +31,40 @@ module idom_block (
     output wire [5:0]  q
 );
   // launch flops: one per domino data input (d_r[14:0]: the AO32s, d_r[18:15]: the mux data,
-  // d_r[20:19]: the XOR's A and B, whose complements come from kit inverters below)
-  reg [20:0] d_r;
-  always @(posedge clk or negedge rst_n)
-    if (!rst_n) d_r <= 21'b0;
-    else        d_r <= d;
+  // d_r[20:19]: the XOR's A and B, whose complements come from kit inverters below). They are
+  // the library's retiming flop idom_dff_1, instantiated here (u_dr0..u_dr20): rising clk, no
+  // reset. They hold data, not control: whatever they hold after a reset is a data word that
+  // the domino cells evaluate and the capture flops sample like any other, and no input rule
+  // of a domino cell depends on it (the XOR's pairs are a flop and its inverse in every state).
+  wire [20:0] d_r;
+  idom_dff_1 u_dr0 (.D(d[0]), .CLK(clk), .Q(d_r[0]));
+  idom_dff_1 u_dr1 (.D(d[1]), .CLK(clk), .Q(d_r[1]));
+  idom_dff_1 u_dr2 (.D(d[2]), .CLK(clk), .Q(d_r[2]));
+  idom_dff_1 u_dr3 (.D(d[3]), .CLK(clk), .Q(d_r[3]));
+  idom_dff_1 u_dr4 (.D(d[4]), .CLK(clk), .Q(d_r[4]));
+  idom_dff_1 u_dr5 (.D(d[5]), .CLK(clk), .Q(d_r[5]));
+  idom_dff_1 u_dr6 (.D(d[6]), .CLK(clk), .Q(d_r[6]));
+  idom_dff_1 u_dr7 (.D(d[7]), .CLK(clk), .Q(d_r[7]));
+  idom_dff_1 u_dr8 (.D(d[8]), .CLK(clk), .Q(d_r[8]));
+  idom_dff_1 u_dr9 (.D(d[9]), .CLK(clk), .Q(d_r[9]));
+  idom_dff_1 u_dr10 (.D(d[10]), .CLK(clk), .Q(d_r[10]));
+  idom_dff_1 u_dr11 (.D(d[11]), .CLK(clk), .Q(d_r[11]));
+  idom_dff_1 u_dr12 (.D(d[12]), .CLK(clk), .Q(d_r[12]));
+  idom_dff_1 u_dr13 (.D(d[13]), .CLK(clk), .Q(d_r[13]));
+  idom_dff_1 u_dr14 (.D(d[14]), .CLK(clk), .Q(d_r[14]));
+  idom_dff_1 u_dr15 (.D(d[15]), .CLK(clk), .Q(d_r[15]));
+  idom_dff_1 u_dr16 (.D(d[16]), .CLK(clk), .Q(d_r[16]));
+  idom_dff_1 u_dr17 (.D(d[17]), .CLK(clk), .Q(d_r[17]));
+  idom_dff_1 u_dr18 (.D(d[18]), .CLK(clk), .Q(d_r[18]));
+  idom_dff_1 u_dr19 (.D(d[19]), .CLK(clk), .Q(d_r[19]));
+  idom_dff_1 u_dr20 (.D(d[20]), .CLK(clk), .Q(d_r[20]));
 
   // one-hot selects of the mux: a 2-bit counter and the registered decode of it. Every value of
   // cnt decodes to exactly one high bit; the decode is registered, so the selects change only
   // at the rising clk (precharge), all four at once from kit flops, with no decode glitch.
+  // cnt and sel_r stay kit flops with an asynchronous reset (synthesised from these always
+  // blocks), not idom_dff_1, which has no reset: the mux's one-hot rule needs sel_r at 0001
+  // from the reset on, so these control registers must be reset.
   reg [1:0] cnt;
   always @(posedge clk or negedge rst_n)
     if (!rst_n) cnt <= 2'd0;
@@ -73,10 +103,14 @@ module idom_block (
                       .CLK(dclk), .Y(y[4]), .Y_N(y[5]));
 
   // capture flops: sample y at the rising clk edge (end of the domino evaluation phase); both
-  // outputs of the XOR are captured, so both rails are timed and routed
-  reg [5:0] q_r;
-  always @(posedge clk or negedge rst_n)
-    if (!rst_n) q_r <= 6'b0;
-    else        q_r <= y;
+  // outputs of the XOR are captured, so both rails are timed and routed. They are idom_dff_1
+  // (u_qr0..u_qr5), rising clk, no reset: they hold data (the domino outputs), not control.
+  wire [5:0] q_r;
+  idom_dff_1 u_qr0 (.D(y[0]), .CLK(clk), .Q(q_r[0]));
+  idom_dff_1 u_qr1 (.D(y[1]), .CLK(clk), .Q(q_r[1]));
+  idom_dff_1 u_qr2 (.D(y[2]), .CLK(clk), .Q(q_r[2]));
+  idom_dff_1 u_qr3 (.D(y[3]), .CLK(clk), .Q(q_r[3]));
+  idom_dff_1 u_qr4 (.D(y[4]), .CLK(clk), .Q(q_r[4]));
+  idom_dff_1 u_qr5 (.D(y[5]), .CLK(clk), .Q(q_r[5]));
   assign q = q_r;
 endmodule

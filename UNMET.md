@@ -8,7 +8,6 @@ release is cut while it holds a row.
 
 | item | reason |
 |---|---|
-| the retiming flop `idom_dff_1` in the block | not used yet: the block's launch and capture registers (`block/src/idom_block.v`, `always @(posedge clk or negedge rst_n)`) are mapped by Yosys to the kit's flops with asynchronous reset; `idom_dff_1` has no reset, so the block would need registers without one, and the flop's Liberty is not yet in the library files the block reads (issue 9 asks for it "where our Liberty allows it") |
 | drives other than 1 | not built: the single-rail generator draws the output inverter's PMOS in one to four fingers and every other device in one finger; the dual-rail generator also draws the foot and the bottom (A-level) devices in one or two fingers; no drive 2 or 4 cell is described, and a stronger output NMOS would need fingers neither draws yet |
 | the slices: Metal2 bit lines and the Metal3 clock spine across a slice row | not drawn: the slice form of every row cell and slice rows [end-cap, slices, end-cap] are built and gated (`slices/`, README "Slices, end-caps and slice rows"), and the pin-access gate (`signoff/access.py`) reaches every signal pin of a row cell from a Metal2 line or the Metal3 clock spine, but no slice row carries its bit lines and clock spine yet |
 | views of the slice forms and of the end-cap (LEF, Liberty, Verilog) | not built: the macro's placement flow, which would read them, is not started; the slice form's timing is taken to be its row form's (same devices and wiring, no taps), not characterised on its own. The end-cap's schematic is in the library CDL (`views/idom.cdl`); the slice forms' derived schematics are in `build/slices/` only |

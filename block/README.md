@@ -1,9 +1,15 @@
 # block/ — a routed block that uses the library's domino cells
 
 `idom_block` (src/idom_block.v) puts explicitly instantiated domino cells of our library between
-kit flip-flops: three AO32 gates (`u_ao0..2`, idom_ao32_1), one one-hot 4:1 mux (`u_mux0`,
+flip-flops: three AO32 gates (`u_ao0..2`, idom_ao32_1), one one-hot 4:1 mux (`u_mux0`,
 idom_mux4_1) and one dual-rail XOR2 (`u_xor0`, idom_xor2_1), so that the routed block holds every
-cell of `cells/list.txt`. It runs through
+domino cell of `cells/list.txt`. The 21 launch flops (`d_r`, `u_dr0..u_dr20`) and the 6 capture
+flops (`q_r`, `u_qr0..u_qr5`) are the library's retiming flop idom_dff_1 (kind static_dff),
+instantiated in the source: rising clk, no reset. They hold data, not control: after a reset
+they hold some data word, which the domino cells evaluate and the capture flops sample like any
+other, and no input rule of a domino cell depends on it. The 2-bit counter `cnt` and the one-hot
+select register `sel_r` stay the kit's reset flops (synthesised, sg13g2_dfrbpq_1): the mux's
+one-hot rule needs `sel_r` at 0001 from the reset on, and idom_dff_1 has no reset. It runs through
 OpenROAD-flow-scripts (platform ihp-sg13g2) to GDS, then through the kit's DRC and LVS decks and
 OpenSTA in both CI corners.
 
@@ -22,19 +28,20 @@ netlist (6_final.v), and that the mux's selects and the XOR's dual-rail pairs ke
 input rules in the block's logic (an iverilog simulation of the source, see below).
 
 Inputs from other areas: build/lef/idom.lef, build/lib/idom_typ_1p20V_25C.lib,
-build/lib/idom_slow_1p08V_125C.lib, build/gds/<cell>.gds of every cell of cells/list.txt,
+build/lib/idom_slow_1p08V_125C.lib, build/gds/<cell>.gds of every row cell of cells/list.txt
+(ROWCELLS of the top Makefile: the domino cells and the sequential cells),
 build/cdl/idom.cdl (the library CDL: every cell's hand-written schematic).
 
 ## Circuit and clocking
 
-    d[14:0]  --> 15 launch flops d_r[14:0] (kit sg13g2_dfrbpq_1, rising clk) --> A1 A2 A3 B1 B2 of u_ao0..2
+    d[14:0]  --> 15 launch flops d_r[14:0] (idom_dff_1, rising clk, no reset) --> A1 A2 A3 B1 B2 of u_ao0..2
     d[18:15] --> 4 launch flops d_r[18:15] (rising clk) --> D0..D3 of u_mux0
-    cnt (2-bit counter, rising clk) --> decode 1 << cnt --> 4 select flops sel_r (rising clk) --> S0..S3 of u_mux0
+    cnt (2-bit counter, kit reset flops, rising clk) --> decode 1 << cnt --> 4 select flops sel_r (kit reset flops, rising clk) --> S0..S3 of u_mux0
     d[20:19] --> 2 launch flops d_r[20:19] (rising clk) --> A, B of u_xor0
                  d_r[19] --> u_xinv_a (kit sg13g2_inv_1) --> A_N of u_xor0
                  d_r[20] --> u_xinv_b (kit sg13g2_inv_1) --> B_N of u_xor0
     clk --> u_dclk (kit sg13g2_inv_2) --> dclk --> CLK of u_ao0..2, u_mux0 and u_xor0
-    Y of u_ao0..2, u_mux0, Y and Y_N of u_xor0 --> 6 capture flops q_r (rising clk) --> q[5:0]
+    Y of u_ao0..2, u_mux0, Y and Y_N of u_xor0 --> 6 capture flops q_r (idom_dff_1, rising clk, no reset) --> q[5:0]
 
 The mux's selects are one-hot by construction: a registered decode of a 2-bit counter. `cnt`
 counts 0, 1, 2, 3, 0, ... and `sel_r <= 4'b0001 << cnt`, so `sel_r` is the decode of the
@@ -51,8 +58,8 @@ asynchronous: asserting it moves the select flops to 0001 at once, whenever it c
 (constraint.sdc launches rst_n 0.1..0.8 ns after the rising clk, in precharge, but the sign-off
 STA does not time the flops' reset-to-Q arcs: OpenSTA leaves preset/clear arcs out by default,
 so no path runs from rst_n to a domino pin). A reset asserted during an evaluation can at worst
-give a wrong Y in that evaluation, which the capture flops, in reset, do not take; releasing it
-changes no flop output. tests/test_block_cells.py simulates the source with the cells' Verilog models
+give a wrong Y in that evaluation, which the capture flops (no reset) take as one wrong data
+word, as they take whatever the launch flops held; the selects stay one-hot throughout. tests/test_block_cells.py simulates the source with the cells' Verilog models
 (iverilog, fixed seed, 80 cycles, a reset at the start and one after 40 cycles): at every sample
 while the mux's CLK is high at most one select is high (in fact one is), none is unknown, and
 each select is seen passing its data to Y; planted copies of the source with a reset value or a
@@ -85,7 +92,7 @@ or with B_N the inverse of A's flop, fail.
 A footed domino gate precharges Y to 0 while its CLK is low and evaluates while CLK is high. Its
 data inputs may only rise while CLK is high: a falling input during evaluation can discharge
 the dynamic node wrongly and nothing recharges it before the next precharge. A library user
-therefore clocks it so that its inputs change only during precharge. Here every kit flop is
+therefore clocks it so that its inputs change only during precharge. Here every flop is
 clocked on the rising edge of `clk`, and the domino cells on `dclk = ~clk`:
 
 | time (period T = 4 ns)   | clk  | dclk | what happens                                             |
@@ -135,12 +142,14 @@ select pins are data pins like the AO32's: each gets the same checks).
   values of the platform's setRC.tcl (the platform has one set for all corners; spec.yaml says
   so). The flow's detail_place.tcl sources the platform's setRC.tcl itself as well; the values
   are the same.
-* The domino cells are kept from the resizer: `DONT_USE_CELLS += $(IDOM_CELLS)` (no cell of
-  the library is ever inserted or swapped in), a Liberty footprint of each cell's own, and
-  dont_touch on every instance of a cell of the library (idom_cells.tcl) in pre_floorplan.tcl
-  after `global_connect`. CTS must reconnect each domino clock pin to a leaf of the clock tree,
-  which it refuses on a dont_touch instance; pre_cts.tcl lifts dont_touch for the CTS step and
-  post_cts.tcl sets it again for routing. The clock inverter u_dclk is not
+* The library's cells are kept from synthesis and the resizer: area.mk passes every row cell
+  (ROWCELLS: the domino cells and idom_dff_1) as `IDOM_CELLS`, `DONT_USE_CELLS += $(IDOM_CELLS)`
+  (no cell of the library is ever inserted or swapped in, so synthesis maps cnt and sel_r to
+  kit flops), a Liberty footprint of each cell's own, and dont_touch on every instance of a
+  cell of the library (idom_cells.tcl) in pre_floorplan.tcl after `global_connect`. CTS must
+  reconnect each domino clock pin and each idom_dff_1 clock pin (clock sinks) to a leaf of
+  the clock tree, which it refuses on a dont_touch instance; pre_cts.tcl lifts dont_touch for
+  the CTS step and post_cts.tcl sets it again for routing. The clock inverter u_dclk is not
   dont_touch (CTS clones it next to its sinks).
 * Floorplan: die 150 x 150 um, core 100 x 100 um inside it (the power ring needs a core of 100
   um or more, 20 um inside the die).
@@ -154,7 +163,10 @@ select pins are data pins like the AO32's: each gets the same checks).
   The flow's GDS carries pins on datatype 2 and labels on 25, which the deck reads as they are.
 * STA: block/sta.py, one OpenSTA run with both corners, the routed netlist, constraint.sdc with
   propagated clocks, and the SPEF that the flow's OpenRCX extraction wrote (one extraction
-  corner; the same SPEF is read for both corners). Verdict rules: see the docstring of sta.py.
+  corner; the same SPEF is read for both corners). Verdict rules: see the docstring of sta.py;
+  besides the domino checks it asks that the registers (the instances of the sequential cells)
+  are spec `register_instances` and that our Liberty's setup_rising / hold_rising checks on
+  each register's D show up in both corners.
 
 spec.yaml holds every specification value; tests/test_block_spec.py compares it with
 constraint.sdc, config.mk, setRC.tcl, the SDC the flow wrote (6_final.sdc) and what the flow

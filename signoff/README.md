@@ -10,7 +10,7 @@ The kit's scripts run with `$PYTHON_EXE`, from `$PDK_ROOT/ihp-sg13g2/libs.tech/k
 | `drc.py` | kit DRC, full rule set (main + sg13g2_maximal decks), `--no_density --mp=1 --density_thr=1`; clean = exit 0, zero `<item>` in the `_full.lyrdb`, every category of `drc_expected_categories.txt` listed, completion lines in the main, maximal and driver logs, no ERROR line | `build/signoff/<cell>/drc.ok`, run folder `drc/` |
 | `lvs.py` | kit LVS `--run_mode=deep` and no other option (never the one that ignores a top-port mismatch; a test reads every run's command line back), against `cells/<cell>/<cell>.cdl`; match = exit 0 AND `Congratulations! Netlists match.` in `<run_dir>/<gds stem>.log` AND no ERROR / "don't match" line | `build/signoff/<cell>/lvs.ok`, run folder `lvs/` |
 | `array.py` | abutment array (3 rows: N, FS about the VDD rail, FS about the VSS rail; our cell next to itself in N, FN and FS; kit `sg13g2_inv_1` and `sg13g2_a221oi_1` read from the kit GDS at build time on both sides); geometric abutment check; kit DRC and deep LVS of the parent against a generated parent CDL that instantiates our cell by the port order of its description | `build/signoff/array/<cell>_array.{gds,cdl}`, `<cell>.abut.ok`, `<cell>.drc.ok`, `<cell>.lvs.ok` |
-| `lef.py` | LEF from the layout (SIZE from prBoundary, pins: the Metal1 joined to the 8/2 shapes that carry the 8/25 labels, as the kit's LEF, ANTENNAGATEAREA / ANTENNADIFFAREA, OBS for other metal; DIRECTION / USE of each pin from the port roles of the cell's description) for every cell of `cells/list.txt`, and a strict reader that checks a LEF against the layout | `build/lef/idom.lef` (committed copy `views/idom.lef`) |
+| `lef.py` | LEF from the layout (SIZE from prBoundary, pins: the Metal1 joined to the 8/2 shapes that carry the 8/25 labels, as the kit's LEF, and the Metal2 that a Via1 joins to that Metal1 (else the router finds the pin covered by an obstruction), ANTENNAGATEAREA / ANTENNADIFFAREA, OBS for other metal; DIRECTION / USE of each pin from the port roles of the cell's description) for every cell of `cells/list.txt`, and a strict reader that checks a LEF against the layout | `build/lef/idom.lef` (committed copy `views/idom.lef`) |
 | `access.py` | pin access from the slice template's routing layers: a copy of the cell (flat) with a Metal2 line (Mn.a wide, full height) through a Via1 on each data input and on each output, and a Metal3 spine (Mn.a, full width) through Via1 - Metal2 pad - Via2 on the clock (pins and roles from the cell's description), each via at the centre of the pin shape; the signal labels only on those lines. Fails when a pin's Metal1 does not enclose its Via1 by V1.c on every side and V1.c1 on two opposite sides; then the kit's DRC and LVS (against the cell's CDL under the name `<cell>_access`) run on the copy | `build/signoff/access/<cell>_access.{gds,cdl}`, `<cell>.ok`, `<cell>.drc.ok`, `<cell>.lvs.ok` |
 | `xor.py` | XOR of Activ, GatPoly, Metal1 against all 84 kit cells (origins aligned) | `build/signoff/<cell>/xor.{txt,ok}` |
 | `template_check.py` | cell against `pdk/template.py` (boundary, rails, NWell, pSD, taps, pins; for our cells also allowed layers, gate bands and edge margins); `--form slice` for a row cell's slice form (no tap under either rail), form `endcap` for an end-cap (taps plus the ntap1/ptap1 markers) | `build/signoff/<cell>/template.{txt,ok}`, `build/slices/<cell>.slice_template.{txt,ok}` |
