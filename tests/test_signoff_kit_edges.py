@@ -1,6 +1,6 @@
 """Kit-edge abutment gate (signoff/edges.py, signoff/kit_array.py).
 
-Read back, for every row cell (cells.describe.cell_names()): the build's abutment and DRC
+Read back, for every row cell (cells.describe.cell_names(kinds=LIB_ROW_KINDS)): the build's abutment and DRC
 verdicts of its kit-edge array, its findings file, and its coverage (recomputed from the array
 against a grouping made now, so that a group missing from the array fails). The grouping is
 judged on the kit itself: R from the rule table, edges of different shapes in different groups
@@ -25,7 +25,11 @@ from signoff import edges, kit
 from signoff.array import ROW_H, check_abutment
 from signoff.drc import run_drc
 from signoff.kit_array import ROWS, check_coverage, coverage, findings, junctions, missing_pairs
-from tests.conftest import BUILD, CELL, CELLS, need
+from cells.describe import LIB_ROW_KINDS, cell_names
+from tests.conftest import BUILD, CELL, need
+
+# every row cell, the flops included (the Makefile's ROWCELLS): the gate runs on all
+CELLS = cell_names(kinds=LIB_ROW_KINDS)
 
 KE = BUILD / "signoff" / "kitedges"
 # two kit cells used by the other abutment array; their left edges differ (checked below)
