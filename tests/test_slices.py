@@ -32,6 +32,7 @@ import klayout.db as db
 import pytest
 import yaml
 
+from char.scheduler import cores
 from cells.describe import LIB_ROW_KINDS, DescriptionError, cell_names, load, slice_name
 from pcells.endcap import tap_size
 from pdk.rules import default_rules
@@ -219,7 +220,7 @@ def test_slice_row_damages_fail_lvs(tmp_path):
     def one(what):
         g = _damaged_row(gds, top, tmp_path / f"{what}.gds", what)
         return what, run_lvs(g, top, cdl, tmp_path / f"lvs_{what}")
-    with ThreadPoolExecutor(max_workers=len(ROW_DAMAGES)) as ex:
+    with ThreadPoolExecutor(max_workers=max(1, min(len(ROW_DAMAGES), cores()))) as ex:
         res = dict(ex.map(one, ROW_DAMAGES))
     passed = [w for w, r in res.items() if r.ok]
     assert not passed, f"LVS passed on damaged rows: {passed}"
@@ -408,7 +409,7 @@ def test_slice_row_beside_a_kit_row(tmp_path):
     def drc(k):
         g, _ = built[k]
         return k, run_drc(g, f"mixed_{k}", tmp_path / k / "drc")
-    with ThreadPoolExecutor(max_workers=5) as ex:
+    with ThreadPoolExecutor(max_workers=max(1, cores())) as ex:
         lv = dict(ex.map(lvs, cases))
         dr = dict(ex.map(drc, ("ground", "power")))
     assert lv["ground"].ok, lv["ground"].reason
@@ -463,7 +464,7 @@ def test_slice_row_end_beside_kit_cells(tmp_path):
     def lvs(k):
         g, c = built[k]
         return k, run_lvs(g, f"end_{k}", c, tmp_path / k / "lvs")
-    with ThreadPoolExecutor(max_workers=3) as ex:
+    with ThreadPoolExecutor(max_workers=max(1, cores())) as ex:
         lv = dict(ex.map(lvs, ("at", "abut")))
         dr = ex.submit(run_drc, built["at"][0], "end_at", tmp_path / "at" / "drc").result()
     assert lv["at"].ok, lv["at"].reason

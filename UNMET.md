@@ -45,6 +45,8 @@ release is cut while it holds a row.
 | the fault list on the flop: Activ spacing and inner-node cut | listed misses, the damage cannot be planted: `activ_space_5nm_below_rule` / `activ_space_at_rule` find no facing Activ pair in the flop's dense strips with room for their extension, and `inner_node_cut` traces a node's gates from pin labels while the flop's inner nets lie between gates driven by inner nets (`tests/test_dff_faults.py`, xfail with these reasons). Every other cell fault of `tests/cases/faults.yaml` runs on the flop and is caught (or is the list's own expected miss). |
 | the flop's slice form after extraction | not run: the slice form of `idom_dff_1` passes the slice-row gate (DRC with latch-up, LVS, template), but the function check after extraction runs on its row form only (`build/extract/idom_dff_1.seq_function.txt`); `slices/function.py` drives the domino cells' function bench. |
 | the flop's own layout bug patch | the deliberate bug of issue 9 (the slave latch's clock phases swapped) is a schematic patch (`tests/bugs/slave_phases_swapped.idom_dff_1.schematic.patch`, caught by LVS, by the schematic-description comparison, and on a damaged extracted netlist by the function check); no layout patch of `pcells/dff.py` draws the same swap |
+| repeated code added by issues 8 and 9 | not refactored: `duplicates --change` lists 19 pairs against 733169d, among them extract/device_check.py beside extract/structure.py (netlist parsing), the flop's Liberty writer beside the domino writer in char/liberty.py, char/seq.py's task assembly beside char/characterize.py, extract/magic_extract.py's flop check beside its domino check, and DffCell's file properties repeating Cell's in cells/describe.py; found at the end of the session, left for the next |
+| CI of the tip of main | the clean-clone `.ci/run` of 6131f67 was still in its test stage at the end of the session (log /work/ci12.log on that machine); the last commit (worker counts of tests/test_slices.py read from the core count) has had no clean-clone run; issue 9 is not marked resolved |
 | a random draw of faults (score, run at review with a new seed) | not built; only the fixed list runs. |
 | charge-sharing bench: its discharge cycle keeps the input rules | not met: before the judged cycle the bench raises every data input at once in one evaluation (every inner node discharged, the worst case for the droop); for `idom_mux4_1` (four selects high) and `idom_xor2_1` (both inputs of each pair high) that state breaks the cell's input rules, which the descriptions say no characterised state uses. Legal cycles reach the same starting state (the mux: every data input high and no select, one cycle; the XOR: A alone, then A_N alone, two cycles, each inner node then held only by its capacitance); the bench does not use them yet. The judged cycle itself uses legal patterns only. Found during issue 7 (noted in `reports/idom_xor2_1_char.md`), not changed. |
 | Liberty: the tables of `idom_xor2_1`'s two outputs exchanged | not caught by a test: the two rails are drawn as mirror images and their arcs agree within about 1 % at the table point of reports/speed.md (reports/idom_xor2_1_compare.md, `make compare` at ef8810b: every data pin's rise to Y against its rise to Y_N, and the clock arcs, at both corners; the largest difference 1.04 %, B_N at slow, 0.1653 ns to Y against 0.1636 ns to Y_N; the other table entries are not compared in a report), inside the independent resimulation's tolerance, so Y's tables written under Y_N would pass it. Each output pin's `function` is checked against its rail's (tests/test_char_build.py), and a swap of the outputs' nets is caught by LVS (the block's planted swap, `tests/test_block_signoff.py`). |
